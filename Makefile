@@ -4,9 +4,12 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 IVFLAGS = -g2012 -Wall
 
-RTL_LIBRARY = rtl/sync_bit.sv rtl/reset_sync.sv
+RTL_LIBRARY = rtl/sync_bit.sv rtl/reset_sync.sv rtl/word_handshake.sv rtl/serial_divide.sv \
+  rtl/edge_count.sv
 RTL_LOOP = rtl/loop_filter.sv rtl/fine_modulator.sv rtl/lock_detect.sv
+RTL_CONTROL = rtl/band_search.sv
 RTL_COSIM = $(RTL_LIBRARY) $(RTL_LOOP) rtl/loop_cosim.sv
+RTL_ALL = $(RTL_LIBRARY) $(RTL_LOOP) $(RTL_CONTROL) rtl/loop_cosim.sv
 RTL_BENCHES = $(wildcard tests/rtl/*_tb.sv)
 
 .PHONY: rtl rtl-test
@@ -19,9 +22,9 @@ build/rtl/loop_cosim.vvp: $(RTL_COSIM)
 	$(IVERILOG) $(IVFLAGS) -s loop_cosim -o $@ $(RTL_COSIM)
 
 # Self-checking unit benches, each closing with its counts
-build/rtl/tests/%_tb.vvp: tests/rtl/%_tb.sv $(RTL_COSIM)
+build/rtl/tests/%_tb.vvp: tests/rtl/%_tb.sv $(RTL_ALL)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVFLAGS) -s $*_tb -o $@ $(RTL_COSIM) $<
+	$(IVERILOG) $(IVFLAGS) -s $*_tb -o $@ $(RTL_ALL) $<
 
 rtl-test: $(patsubst tests/rtl/%.sv,build/rtl/tests/%.vvp,$(RTL_BENCHES))
 	@status=0; for bench in $^; do \

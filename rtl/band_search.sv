@@ -1,0 +1,314 @@
+// Band search and counted fine step
+`timescale 1ps/1ps
+
+module band_search #(
+    parameter int SEARCH_CYCLES = 32,
+    parameter int FIRST_CYCLES = 64,
+    parameter int SECOND_CYCLES = 128,
+    parameter int SETTLE = 2
+) (
+    input  logic       ref_clk,
+    input  logic       div8_clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [7:0] fine_per_count,
+    output logic       code_send,
+    output logic [5:0] code_band,
+    output logic [7:0] code_fine,
+    input  logic       code_done,
+    output logic       done,
+    output logic       fail,
+    output logic [5:0] band,
+    output logic [7:0] fine
+);
+
+  typedef enum logic [3:0] {
+    IDLE, APPLY, WAIT_CODE, SETTLING, COUNT, WAIT_COUNT, DIVIDE, WAIT_DIVIDE, FINISH
+  } state_t;
+  typedef enum logic [2:0] {SEARCH, COMPARE, END_CHECK, FIRST, SECOND} stage_t;
+
+  localparam logic [11:0] SEARCH_TARGET = 12'(4 * SEARCH_CYCLES);
+  localparam logic signed [13:0] SCALE = 14'(SECOND_CYCLES / FIRST_CYCLES);
+  localparam logic signed [13:0] SECOND_GOAL = 14'(4 * SECOND_CYCLES);
+
+  logic rst_ref_n;
+  state_t state;
+  stage_t stage;
+  logic [2:0] bit_index;
+  logic [5:0] result;
+  logic [5:0] trial;
+  logic [5:0] low_band;
+  logic [11:0] low_count;
+  logic [11:0] high_count;
+  logic [5:0] kept;
+  logic [11:0] kept_count;
+  logic [2:0] settle_count;
+  logic [9:0] window;
+  logic count_start, count_done;
+  logic [11:0] count;
+  logic signed [13:0] first_error;
+  logic signed [8:0] first_step;
+  logic [7:0] second_fine;
+  logic signed [13:0] spread;
+  logic divide_start, divide_done, divide_busy;
+  logic [21:0] divide_numerator;
+  logic [13:0] divide_denominator;
+  logic [21:0] quotient;
+  logic [8:0] offset;
+  logic negative;
+  logic signed [13:0] count_signed;
+  logic signed [13:0] kept_signed;
+  logic [13:0] error_size;
+  logic [7:0] step_size;
+  logic [13:0] spread_size;
+
+  reset_sync reset_ref (
+      .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
+  );
+
+  edge_count counter (
+      .ref_clk, .div8_clk, .rst_n, .start(count_start), .cycles(window),
+      .both_edges(1'b1), .busy(), .done(count_done), .count
+  );
+
+  serial_divide #(.WIDTH(22), .DIVISOR(14)) divider (
+      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
+      .numerator(divide_numerator), .denominator(divide_denominator),
+      .busy(divide_busy), .done(divide_done), .quotient
+  );
+
+  // scale a count error to fine codes with the register (4.4 fixed point)
+  function automatic logic signed [8:0] nominal_step(input logic signed [13:0] error,
+                                                     input logic [7:0] gain);
+    logic signed [23:0] product;
+    product = 24'(error) * $signed({16'b0, gain}) + 24'sd8;
+    product = product >>> 4;
+    if (product > 24'sd127) return 9'sd127;
+    if (product < -24'sd127) return -9'sd127;
+    return 9'(product);
+  endfunction
+
+  function automatic logic [7:0] fine_clamp(input logic signed [11:0] value);
+    if (value < 0) return 8'd0;
+    if (value > 12'sd255) return 8'd255;
+    return value[7:0];
+  endfunction
+
+  function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+
+  assign trial = result | (6'd1 << bit_index);
+  assign count_signed = $signed({2'b0, count});
+  assign kept_signed = $signed({2'b0, kept_count});
+  assign first_error = SECOND_GOAL - SCALE * kept_signed;
+  assign spread = count_signed - SCALE * kept_signed;
+  assign error_size = first_error < 0 ? 14'(-first_error) : 14'(first_error);
+  assign step_size = first_step < 0 ? 8'(-first_step) : 8'(first_step);
+  assign spread_size = spread < 0 ? 14'(-spread) : 14'(spread);
+  assign offset = (quotient > 22'd255) ? 9'd255 : quotient[8:0];
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      state <= IDLE;
+      stage <= SEARCH;
+      bit_index <= 3'd5;
+      result <= '0;
+      low_band <= '0;
+      low_count <= '0;
+      high_count <= '0;
+      kept <= 6'd32;
+      kept_count <= '0;
+      settle_count <= '0;
+      window <= 10'(SEARCH_CYCLES);
+      count_start <= 1'b0;
+      code_send <= 1'b0;
+      code_band <= 6'd32;
+      code_fine <= 8'd128;
+      first_step <= '0;
+      second_fine <= 8'd128;
+      divide_start <= 1'b0;
+      divide_numerator <= '0;
+      divide_denominator <= '0;
+      negative <= 1'b0;
+      done <= 1'b0;
+      fail <= 1'b0;
+      band <= 6'd32;
+      fine <= 8'd128;
+    end else begin
+      code_send <= 1'b0;
+      count_start <= 1'b0;
+      divide_start <= 1'b0;
+      done <= 1'b0;
+      case (state)
+        IDLE:
+          if (start) begin
+            stage <= SEARCH;
+            bit_index <= 3'd5;
+            result <= '0;
+            fail <= 1'b0;
+            code_band <= 6'd32;
+            code_fine <= 8'd128;
+            window <= 10'(SEARCH_CYCLES);
+            state <= APPLY;
+          end
+
+        // put the codes out and wait for the acknowledge
+        APPLY: begin
+          code_send <= 1'b1;
+          state <= WAIT_CODE;
+        end
+        WAIT_CODE:
+          if (code_done) begin
+            settle_count <= '0;
+            state <= SETTLING;
+          end
+
+        // wait for the plates to bleed, then count
+        SETTLING:
+          if (settle_count == 3'(SETTLE - 1)) state <= COUNT;
+          else settle_count <= settle_count + 3'd1;
+        COUNT: begin
+          count_start <= 1'b1;
+          state <= WAIT_COUNT;
+        end
+
+        WAIT_COUNT:
+          if (count_done) begin
+            case (stage)
+              // keep the bit while the band is still too slow
+              SEARCH: begin
+                if (bit_index != 3'd0) begin
+                  if (count < SEARCH_TARGET) result <= trial;
+                  bit_index <= bit_index - 3'd1;
+                  code_band <= (count < SEARCH_TARGET) ? trial | (6'd1 << (bit_index - 3'd1))
+                                                       : result | (6'd1 << (bit_index - 3'd1));
+                  state <= APPLY;
+                end else if (count < SEARCH_TARGET) begin
+                  low_band <= trial;
+                  low_count <= count;
+                  if (trial == 6'd63) begin
+                    kept <= trial;
+                    kept_count <= count;
+                    state <= FINISH;
+                  end else begin
+                    code_band <= trial + 6'd1;
+                    stage <= COMPARE;
+                    state <= APPLY;
+                  end
+                end else begin
+                  low_band <= result;
+                  high_count <= count;
+                  code_band <= result;
+                  stage <= COMPARE;
+                  state <= APPLY;
+                end
+              end
+
+              // keep the band of the two whose count is nearer the target
+              COMPARE: begin
+                if (code_band == low_band) begin
+                  if (distance(count, SEARCH_TARGET) <= distance(high_count, SEARCH_TARGET)) begin
+                    kept <= low_band;
+                    kept_count <= count;
+                  end else begin
+                    kept <= low_band + 6'd1;
+                    kept_count <= high_count;
+                  end
+                end else begin
+                  if (distance(low_count, SEARCH_TARGET) <= distance(count, SEARCH_TARGET)) begin
+                    kept <= low_band;
+                    kept_count <= low_count;
+                  end else begin
+                    kept <= code_band;
+                    kept_count <= count;
+                  end
+                end
+                state <= FINISH;
+              end
+
+              // an end band out of reach even at its end fine code
+              END_CHECK:
+                if ((kept == 6'd63 && count + 12'd1 < SEARCH_TARGET)
+                    || (kept == 6'd0 && count > SEARCH_TARGET + 12'd1)) begin
+                  fail <= 1'b1;
+                  done <= 1'b1;
+                  band <= 6'd32;
+                  fine <= 8'd128;
+                  state <= IDLE;
+                end else begin
+                  code_band <= kept;
+                  code_fine <= 8'd128;
+                  window <= 10'(FIRST_CYCLES);
+                  stage <= FIRST;
+                  state <= APPLY;
+                end
+
+              // step the fine code by the register's gain
+              FIRST: begin
+                kept_count <= count;
+                code_fine <= fine_clamp(12'sd128 + 12'(nominal_step(
+                    SECOND_GOAL - SCALE * count_signed, fine_per_count)));
+                first_step <= nominal_step(SECOND_GOAL - SCALE * count_signed, fine_per_count);
+                window <= 10'(SECOND_CYCLES);
+                stage <= SECOND;
+                state <= APPLY;
+              end
+
+              default: begin
+                second_fine <= code_fine;
+                state <= DIVIDE;
+              end
+            endcase
+          end
+
+        // interpolate between the two points of the kept band
+        DIVIDE: begin
+          if ((first_step > 0 && spread > 14'sd1) || (first_step < 0 && spread < -14'sd1)) begin
+            negative <= first_error < 0;
+            divide_numerator <= 22'(error_size) * 22'(step_size) * 22'd2 + 22'(spread_size);
+            divide_denominator <= {spread_size[12:0], 1'b0};
+            divide_start <= 1'b1;
+            state <= WAIT_DIVIDE;
+          end else begin
+            // Without a usable spread, step again from the longer count.
+            band <= kept;
+            fine <= fine_clamp($signed({4'b0, second_fine})
+                               + 12'(nominal_step(SECOND_GOAL - count_signed, fine_per_count)));
+            done <= 1'b1;
+            state <= IDLE;
+          end
+        end
+        WAIT_DIVIDE:
+          if (divide_done) begin
+            band <= kept;
+            fine <= fine_clamp(negative ? 12'sd128 - $signed({3'b0, offset})
+                                        : 12'sd128 + $signed({3'b0, offset}));
+            done <= 1'b1;
+            state <= IDLE;
+          end
+
+        // check an end band, or go on to the fine step
+        default: begin
+          if (kept == 6'd63 && kept_count < SEARCH_TARGET) begin
+            code_band <= 6'd63;
+            code_fine <= 8'd255;
+            stage <= END_CHECK;
+            state <= APPLY;
+          end else if (kept == 6'd0 && kept_count > SEARCH_TARGET) begin
+            code_band <= 6'd0;
+            code_fine <= 8'd0;
+            stage <= END_CHECK;
+            state <= APPLY;
+          end else begin
+            code_band <= kept;
+            code_fine <= 8'd128;
+            window <= 10'(FIRST_CYCLES);
+            stage <= FIRST;
+            state <= APPLY;
+          end
+        end
+      endcase
+    end
+
+endmodule
