@@ -1,0 +1,144 @@
+// Register block
+`timescale 1ps/1ps
+
+module regs (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic       test_start,
+    output logic       clear_lol,
+    output logic       track_enable,
+    output logic       calibrate_enable,
+    output logic [5:0] kp_mant,
+    output logic [3:0] kp_shift,
+    output logic [5:0] ki_mant,
+    output logic [3:0] ki_shift,
+    output logic [7:0] lock_window,
+    output logic [7:0] fine_per_count,
+    output logic [6:0] band_step,
+    output logic [7:0] loop_gain,
+    output logic [5:0] slip_step,
+    output logic [7:0] test_window,
+    output logic [7:0] bias_wait,
+    input  logic [7:0] status,
+    input  logic [5:0] band,
+    input  logic [4:0] state
+);
+
+  localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] KP_MANT = 4'h1;
+  localparam logic [3:0] KP_SHIFT = 4'h2;
+  localparam logic [3:0] KI_MANT = 4'h3;
+  localparam logic [3:0] KI_SHIFT = 4'h4;
+  localparam logic [3:0] LOCK_WINDOW = 4'h5;
+  localparam logic [3:0] FINE_PER_COUNT = 4'h6;
+  localparam logic [3:0] BAND_STEP = 4'h7;
+  localparam logic [3:0] LOOP_GAIN = 4'h8;
+  localparam logic [3:0] SLIP_STEP = 4'h9;
+  localparam logic [3:0] TEST_WINDOW = 4'ha;
+  localparam logic [3:0] BIAS_WAIT = 4'hb;
+  localparam logic [3:0] STATUS = 4'hc;
+  localparam logic [3:0] BAND = 4'hd;
+  localparam logic [3:0] STATE = 4'he;
+  localparam logic [3:0] REFUSALS = 4'hf;
+
+  logic rst_ref_n;
+  logic legal;
+  logic [7:0] refusals;
+
+  reset_sync reset_ref (
+      .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
+  );
+
+  // check a write against the address and the legal range
+  always_comb
+    case (reg_addr)
+      CONTROL:        legal = reg_wdata < 8'h10;
+      KP_MANT:        legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
+      KP_SHIFT:       legal = reg_wdata <= 8'd15;
+      KI_MANT:        legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
+      KI_SHIFT:       legal = reg_wdata <= 8'd15;
+      LOCK_WINDOW:    legal = reg_wdata >= 8'd8;
+      FINE_PER_COUNT: legal = reg_wdata >= 8'd16;
+      BAND_STEP:      legal = reg_wdata >= 8'd8 && reg_wdata <= 8'd96;
+      LOOP_GAIN:      legal = reg_wdata >= 8'd16;
+      SLIP_STEP:      legal = reg_wdata <= 8'd63;
+      TEST_WINDOW:    legal = reg_wdata >= 8'd1;
+      BIAS_WAIT:      legal = reg_wdata >= 8'd4;
+      default:        legal = 1'b0;
+    endcase
+
+  // store an accepted write, count a refused one
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      test_start <= 1'b0;
+      clear_lol <= 1'b0;
+      track_enable <= 1'b1;
+      calibrate_enable <= 1'b1;
+      kp_mant <= 6'd39;
+      kp_shift <= 4'd7;
+      ki_mant <= 6'd53;
+      ki_shift <= 4'd12;
+      lock_window <= 8'd32;
+      fine_per_count <= 8'd75;
+      band_step <= 7'd56;
+      loop_gain <= 8'd85;
+      slip_step <= 6'd8;
+      test_window <= 8'd64;
+      bias_wait <= 8'd25;
+      refusals <= '0;
+    end else begin
+      test_start <= 1'b0;
+      clear_lol <= 1'b0;
+      if (reg_we && !legal) begin
+        if (refusals != 8'hff) refusals <= refusals + 8'd1;
+      end else if (reg_we) begin
+        case (reg_addr)
+          CONTROL: begin
+            test_start <= reg_wdata[0];
+            track_enable <= reg_wdata[1];
+            calibrate_enable <= reg_wdata[2];
+            clear_lol <= reg_wdata[3];
+          end
+          KP_MANT:        kp_mant <= reg_wdata[5:0];
+          KP_SHIFT:       kp_shift <= reg_wdata[3:0];
+          KI_MANT:        ki_mant <= reg_wdata[5:0];
+          KI_SHIFT:       ki_shift <= reg_wdata[3:0];
+          LOCK_WINDOW:    lock_window <= reg_wdata;
+          FINE_PER_COUNT: fine_per_count <= reg_wdata;
+          BAND_STEP:      band_step <= reg_wdata[6:0];
+          LOOP_GAIN:      loop_gain <= reg_wdata;
+          SLIP_STEP:      slip_step <= reg_wdata[5:0];
+          TEST_WINDOW:    test_window <= reg_wdata;
+          default:        bias_wait <= reg_wdata;
+        endcase
+      end
+    end
+
+  // read back one ref cycle after the address
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) reg_rdata <= '0;
+    else
+      case (reg_addr)
+        CONTROL:        reg_rdata <= {5'd0, calibrate_enable, track_enable, 1'b0};
+        KP_MANT:        reg_rdata <= {2'd0, kp_mant};
+        KP_SHIFT:       reg_rdata <= {4'd0, kp_shift};
+        KI_MANT:        reg_rdata <= {2'd0, ki_mant};
+        KI_SHIFT:       reg_rdata <= {4'd0, ki_shift};
+        LOCK_WINDOW:    reg_rdata <= lock_window;
+        FINE_PER_COUNT: reg_rdata <= fine_per_count;
+        BAND_STEP:      reg_rdata <= {1'b0, band_step};
+        LOOP_GAIN:      reg_rdata <= loop_gain;
+        SLIP_STEP:      reg_rdata <= {2'd0, slip_step};
+        TEST_WINDOW:    reg_rdata <= test_window;
+        BIAS_WAIT:      reg_rdata <= bias_wait;
+        STATUS:         reg_rdata <= status;
+        BAND:           reg_rdata <= {2'd0, band};
+        STATE:          reg_rdata <= {3'd0, state};
+        default:        reg_rdata <= refusals;
+      endcase
+
+endmodule

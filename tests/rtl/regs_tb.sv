@@ -1,0 +1,148 @@
+// Register block testbench
+`timescale 1ps/1ps
+
+module regs_tb;
+
+  localparam real PERIOD = 4000.0;
+
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic [3:0] reg_addr = 4'h0;
+  logic [7:0] reg_wdata = 8'h00;
+  logic reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic test_start, clear_lol, track_enable, calibrate_enable;
+  logic [5:0] kp_mant, ki_mant, slip_step;
+  logic [3:0] kp_shift, ki_shift;
+  logic [7:0] lock_window, fine_per_count, loop_gain, test_window, bias_wait;
+  logic [6:0] band_step;
+  logic [7:0] status = 8'ha5;
+  logic [5:0] band = 6'd41;
+  logic [4:0] state = 5'd19;
+
+  int passed = 0;
+  int failed = 0;
+  int starts = 0;
+  int clears = 0;
+
+  // reset values, lowest and highest legal values, and one refused value
+  int reset_value[12] = '{8'h06, 39, 7, 53, 12, 32, 75, 56, 85, 8, 64, 25};
+  int lowest[12]      = '{0, 1, 0, 1, 0, 8, 16, 8, 16, 0, 1, 4};
+  int highest[12]     = '{8'h0f, 63, 15, 63, 15, 255, 255, 96, 255, 63, 255, 255};
+  int refused[12]     = '{8'h10, 0, 16, 64, 16, 7, 15, 97, 15, 64, 0, 3};
+
+  regs dut (.*);
+
+  always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+  always @(posedge ref_clk) begin
+    if (test_start) starts++;
+    if (clear_lol) clears++;
+  end
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0t ps: %s", $time, what);
+    end
+  endtask
+
+  task automatic write(input int addr, input int value);
+    @(negedge ref_clk);
+    reg_addr = 4'(addr);
+    reg_wdata = 8'(value);
+    reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read(input int addr, output int value);
+    @(negedge ref_clk);
+    reg_addr = 4'(addr);
+    @(negedge ref_clk);
+    value = reg_rdata;
+  endtask
+
+  // the read-back of CONTROL shows the two enables only
+  function automatic int control_view(input int value);
+    return value & 8'h06;
+  endfunction
+
+  int value, refusals;
+
+  initial begin
+    $display("regs_tb: reset");
+    #1 rst_n = 1'b0;
+    #100;
+    check((^{reg_rdata, test_start, clear_lol, track_enable, calibrate_enable, kp_mant, kp_shift,
+             ki_mant, ki_shift, lock_window, fine_per_count, band_step, loop_gain, slip_step,
+             test_window, bias_wait}) !== 1'bx, "outputs unknown in reset");
+    repeat (3) @(posedge ref_clk);
+    rst_n = 1'b1;
+    repeat (3) @(posedge ref_clk);
+
+    $display("regs_tb: reset values");
+    for (int a = 0; a < 12; a++) begin
+      read(a, value);
+      check(value == (a == 0 ? control_view(reset_value[a]) : reset_value[a]),
+            $sformatf("address %0d reads %0d after reset", a, value));
+    end
+    check(kp_mant == 39 && kp_shift == 7 && ki_mant == 53 && ki_shift == 12 && lock_window == 32
+          && test_window == 64 && track_enable && calibrate_enable, "reset outputs wrong");
+
+    $display("regs_tb: legal writes at both ends of each range");
+    for (int a = 1; a < 12; a++) begin
+      write(a, lowest[a]);
+      read(a, value);
+      check(value == lowest[a], $sformatf("address %0d keeps %0d for lowest %0d", a, value, lowest[a]));
+      write(a, highest[a]);
+      read(a, value);
+      check(value == highest[a], $sformatf("address %0d keeps %0d for highest %0d", a, value, highest[a]));
+    end
+
+    $display("regs_tb: refused writes leave every register as it was");
+    for (int a = 1; a < 12; a++) write(a, reset_value[a]);
+    for (int a = 1; a < 12; a++) begin
+      write(a, refused[a]);
+      for (int b = 1; b < 12; b++) begin
+        read(b, value);
+        check(value == reset_value[b], $sformatf("refused write to %0d changed %0d to %0d", a, b, value));
+      end
+    end
+    write(0, refused[0]);
+    read(0, value);
+    check(value == control_view(reset_value[0]), "refused control write changed it");
+    for (int a = 12; a < 16; a++) write(a, 8'h3c);
+    read(15, refusals);
+    check(refusals == 16, $sformatf("%0d refusals counted, expected 16", refusals));
+    read(12, value);
+    check(value == 8'ha5, "status not read through");
+    read(13, value);
+    check(value == 41, "band not read through");
+    read(14, value);
+    check(value == 19, "state not read through");
+
+    $display("regs_tb: control pulses and enables");
+    write(0, 8'h09);
+    repeat (2) @(posedge ref_clk);
+    check(starts == 1 && clears == 1, $sformatf("%0d starts and %0d clears for one write", starts, clears));
+    check(!track_enable && !calibrate_enable, "enables not cleared");
+    read(0, value);
+    check(value == 0, "control pulses read back");
+    write(0, 8'h06);
+    check(track_enable && calibrate_enable, "enables not set");
+    check(starts == 1 && clears == 1, "pulse repeated");
+
+    $display("regs_tb: reset in operation");
+    write(1, 20);
+    rst_n = 1'b0;
+    #10;
+    check(kp_mant == 39 && reg_rdata == 0, "reset does not restore the defaults");
+
+    $display("regs_tb: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "regs_tb failed");
+    $finish;
+  end
+
+endmodule
