@@ -4,26 +4,39 @@
 module loop_filter #(
     parameter int FRAC = 16
 ) (
-    input  logic              fb_clk,
-    input  logic              rst_n,
-    input  logic [15:0]       tdc,
-    input  logic [5:0]        kp_mant,
-    input  logic [3:0]        kp_shift,
-    input  logic [5:0]        ki_mant,
-    input  logic [3:0]        ki_shift,
-    input  logic [7:0]        preset_fine,
-    output logic [7+FRAC:0]   level,
-    output logic signed [5:0] error
+    input  logic                   fb_clk,
+    input  logic                   rst_n,
+    input  logic [15:0]            tdc,
+    input  logic [5:0]             kp_mant,
+    input  logic [3:0]             kp_shift,
+    input  logic [5:0]             ki_mant,
+    input  logic [3:0]             ki_shift,
+    input  logic [7:0]             preset_fine,
+    input  logic                   hold,
+    input  logic                   boost,
+    input  logic [5:0]             slip_step,
+    input  logic signed [8+FRAC:0] offset,
+    input  logic                   load,
+    input  logic [7+FRAC:0]        load_value,
+    input  logic signed [8+FRAC:0] shift,
+    output logic [7+FRAC:0]        level,
+    output logic [7+FRAC:0]        integral,
+    output logic signed [5:0]      error
 );
 
   localparam int WIDTH = 8 + FRAC;
-  localparam int WIDE = WIDTH + 4;
+  localparam int WIDE = WIDTH + 6;
   localparam logic [WIDTH-1:0] TOP = '1;
 
   logic rst_fb_n;
   logic [15:0] code;
   logic primed;
-  logic [WIDTH-1:0] integral;
+  logic signed [5:0] last_error;
+  logic saturated;
+  logic raised;
+  logic signed [WIDE-1:0] slip;
+  logic signed [WIDE-1:0] integral_step;
+  logic signed [WIDE-1:0] proportional;
   logic [WIDTH-1:0] integral_next;
   logic [WIDTH-1:0] filtered;
 
@@ -42,16 +55,17 @@ module loop_filter #(
   // scale an error by mantissa times 2^-shift, in FRAC fractional bits
   function automatic logic signed [WIDE-1:0] scaled(input logic signed [5:0] e,
                                                      input logic [5:0] mant,
-                                                     input logic [3:0] shift);
+                                                     input logic [3:0] shift_by,
+                                                     input logic doubled);
     logic signed [11:0] product;
     product = 12'(e) * $signed({6'b0, mant});
-    return WIDE'(product) <<< (5'(FRAC) - 5'(shift));
+    return (WIDE'(product) <<< (5'(FRAC) - 5'(shift_by))) <<< doubled;
   endfunction
 
   // hold a sum inside the fine code range
   function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDE-1:0] value);
     if (value < 0) return '0;
-    if (value > $signed({4'b0, TOP})) return TOP;
+    if (value > $signed({6'b0, TOP})) return TOP;
     return value[WIDTH-1:0];
   endfunction
 
@@ -62,18 +76,37 @@ module loop_filter #(
 
   assign error = $signed({1'b0, ones(code)}) - 6'sd8;
 
-  assign integral_next = clamp($signed({4'b0, integral}) + scaled(error, ki_mant, ki_shift));
-  assign filtered = clamp($signed({4'b0, integral_next}) + scaled(error, kp_mant, kp_shift));
+  // Double both gains only while the code sits at a span end, because the
+  // loop gain is not yet calibrated when the raised gains are in use.
+  assign saturated = error == 6'sd8 || error == -6'sd8;
+  assign raised = boost && saturated;
+
+  // step the integrator when the code jumps from one span end to the other
+  always_comb
+    if (last_error == 6'sd8 && error == -6'sd8) slip = WIDE'({slip_step, {FRAC{1'b0}}});
+    else if (last_error == -6'sd8 && error == 6'sd8) slip = -WIDE'({slip_step, {FRAC{1'b0}}});
+    else slip = '0;
+
+  assign integral_step = hold ? '0 : scaled(error, ki_mant, ki_shift, raised) + slip;
+  assign proportional = hold ? '0 : scaled(error, kp_mant, kp_shift, raised);
+  assign integral_next = clamp($signed({6'b0, integral}) + integral_step);
+  assign filtered = clamp($signed({6'b0, integral_next}) + proportional + WIDE'(offset));
 
   // load the preset on the first edge after reset, then integrate
   always_ff @(negedge fb_clk or negedge rst_fb_n)
-    if (!rst_fb_n) primed <= 1'b0;
-    else primed <= 1'b1;
+    if (!rst_fb_n) begin
+      primed <= 1'b0;
+      last_error <= '0;
+    end else begin
+      primed <= 1'b1;
+      last_error <= error;
+    end
 
   always_ff @(negedge fb_clk or negedge rst_fb_n)
     if (!rst_fb_n) integral <= '0;
     else if (!primed) integral <= {preset_fine, {FRAC{1'b0}}};
-    else integral <= integral_next;
+    else if (load) integral <= load_value;
+    else integral <= clamp($signed({6'b0, integral_next}) + WIDE'(shift));
 
   // Pass the preset through until the integrator holds it, so that the level
   // is defined before fb runs.

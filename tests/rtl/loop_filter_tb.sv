@@ -16,11 +16,20 @@ module loop_filter_tb;
   logic [5:0] ki_mant = 6'd3;
   logic [3:0] ki_shift = 4'd5;
   logic [7:0] preset_fine = 8'd100;
+  logic hold = 1'b0;
+  logic boost = 1'b0;
+  logic [5:0] slip_step = 6'd0;
+  logic signed [24:0] offset = 25'sd0;
+  logic load = 1'b0;
+  logic [23:0] load_value = 24'd0;
+  logic signed [24:0] shift = 25'sd0;
+  logic [23:0] integral;
   logic [23:0] level;
   logic signed [5:0] error;
   int passed = 0;
   int failed = 0;
-  real integral;
+  real model;
+  logic [23:0] previous;
 
   loop_filter dut (.*);
 
@@ -55,11 +64,19 @@ module loop_filter_tb;
     kp = kp_mant * 2.0 ** (-real'(kp_shift));
     ki = ki_mant * 2.0 ** (-real'(ki_shift));
     e = $countones(code) - 8;
-    integral = clamp(integral + ki * e);
-    expected = clamp(integral + kp * e);
+    model = clamp(model + ki * e);
+    expected = clamp(model + kp * e);
     check(error == $countones(code) - 8, $sformatf("error %0d for code %h", error, code));
     check(level / UNIT == expected,
           $sformatf("level %f, expected %f, code %h", level / UNIT, expected, code));
+  endtask
+
+  // apply a code after the rising edge and look after the falling edge
+  task automatic edge_with(input logic [15:0] code);
+    @(posedge fb_clk);
+    #500 tdc = code;
+    @(negedge fb_clk);
+    #10;
   endtask
 
   initial begin
@@ -75,7 +92,7 @@ module loop_filter_tb;
     repeat (3) @(negedge fb_clk);
     #300 rst_n = 1'b1;
     wait (dut.primed);
-    integral = preset_fine;
+    model = preset_fine;
     #10;
     check(level == {preset_fine, 16'h0}, "level is not the preset after release");
 
@@ -109,6 +126,63 @@ module loop_filter_tb;
     check(level == 24'h0, "level does not hold at zero");
     step(thermometer(0));
     check(level == 24'h0, "level wrapped below zero");
+
+    $display("loop_filter_tb: load, hold and offset");
+    kp_mant = 6'd40;
+    kp_shift = 4'd6;
+    ki_mant = 6'd3;
+    ki_shift = 4'd5;
+    load = 1'b1;
+    load_value = {8'd90, 16'h8000};
+    edge_with(thermometer(8));
+    load = 1'b0;
+    check(integral == {8'd90, 16'h8000}, "load not taken");
+    hold = 1'b1;
+    offset = 25'sd3 <<< 16;
+    edge_with(thermometer(13));
+    check(level == {8'd93, 16'h8000}, $sformatf("held level %h is not the integrator plus offset", level));
+    edge_with(thermometer(8));
+    check(integral == {8'd90, 16'h8000}, $sformatf("hold moved the integrator to %h", integral));
+    hold = 1'b0;
+    offset = 25'sd0;
+
+    // The level answers a new code at once, the integrator one edge later.
+    $display("loop_filter_tb: raised gains only at a span end");
+    boost = 1'b1;
+    edge_with(thermometer(12));
+    check(level == {8'd90, 16'h8000} + 24'(4 * 3 * 2048) + 24'(4 * 40 * 1024),
+          $sformatf("boost acted inside the span: %h", level));
+    edge_with(thermometer(16));
+    check(integral == {8'd90, 16'h8000} + 24'(4 * 3 * 2048), "integrator missed the error of 4");
+    check(level == integral + 24'(2 * 8 * 3 * 2048) + 24'(2 * 8 * 40 * 1024),
+          $sformatf("boost did not double both gains at the span end: %h", level));
+    boost = 1'b0;
+    edge_with(thermometer(8));
+
+    $display("loop_filter_tb: cycle-slip step");
+    slip_step = 6'd5;
+    ki_mant = 6'd1;
+    ki_shift = 4'd15;
+    load = 1'b1;
+    load_value = {8'd100, 16'h0};
+    edge_with(thermometer(16));
+    load = 1'b0;
+    edge_with(thermometer(0));
+    check(level == {8'd105, 16'h0} - 24'(8 * 40 * 1024),
+          $sformatf("slip from the top end did not step up: %h", level));
+    edge_with(thermometer(16));
+    check(level == {8'd105, 16'h0} + 24'(8 * 2) - {8'd5, 16'h0} + 24'(8 * 40 * 1024),
+          $sformatf("slip from the bottom end did not step down: %h", level));
+    edge_with(thermometer(8));
+    slip_step = 6'd0;
+
+    $display("loop_filter_tb: shift by a band step");
+    edge_with(thermometer(8));
+    previous = integral;
+    shift = -(25'sd37 <<< 16);
+    edge_with(thermometer(8));
+    shift = 25'sd0;
+    check(integral == previous - {8'd37, 16'h0}, $sformatf("shift not applied: %h", integral));
 
     $display("loop_filter_tb: reset in operation");
     rst_n = 1'b0;
