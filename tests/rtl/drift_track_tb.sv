@@ -163,8 +163,8 @@ module drift_track_tb;
     check(at_limit, "limit not flagged at band 0");
 
     $display("drift_track_tb: no switch while tracking is off");
-    set_band(20);
     track = 1'b0;
+    set_band(20);
     set_level(250.0);
     wait_fb(3);
     check(band == 6'd20 && !at_limit, "switched with tracking off");
