@@ -10,6 +10,8 @@ module lock_detect #(
     input  logic              rst_n,
     input  logic signed [5:0] error,
     input  logic [7:0]        window,
+    input  logic              hold,
+    input  logic              watch_loss,
     output logic              lock,
     output logic              lol
 );
@@ -51,15 +53,17 @@ module lock_detect #(
 
   assign target = (window == 8'd0) ? 8'(DEFAULT_WINDOW) : window;
 
-  // count consecutive cycles in the window and at the span ends
+  // Count consecutive cycles in the window and at the span ends. A hold
+  // clears the in-window count and the lock but keeps a loss of lock, and the
+  // span-end count runs only while loss of lock is watched.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) steady <= '0;
-    else if (!in_window) steady <= '0;
+    else if (hold || !in_window) steady <= '0;
     else if (steady != 8'hff) steady <= steady + 8'd1;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) pinned <= '0;
-    else if (!saturated) pinned <= '0;
+    else if (!watch_loss || !saturated) pinned <= '0;
     else if (pinned != 4'hf) pinned <= pinned + 4'd1;
 
   // declare lock and loss of lock
@@ -67,6 +71,8 @@ module lock_detect #(
     if (!rst_ref_n) begin
       lock <= 1'b0;
       lol <= 1'b0;
+    end else if (hold) begin
+      lock <= 1'b0;
     end else if (saturated && pinned == 4'(LOSS_CYCLES - 1)) begin
       lock <= 1'b0;
       lol <= 1'b1;

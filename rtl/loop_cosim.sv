@@ -42,7 +42,7 @@ module loop_cosim (
   );
 
   lock_detect detector (
-      .ref_clk, .fb_clk, .rst_n, .error, .window, .lock, .lol
+      .ref_clk, .fb_clk, .rst_n, .error, .window, .hold(1'b0), .watch_loss(1'b1), .lock, .lol
   );
 
   assign dout = {lock, lol, coarse, fine};
