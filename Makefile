@@ -7,7 +7,8 @@ IVFLAGS = -g2012 -Wall
 RTL_LIBRARY = rtl/sync_bit.sv rtl/reset_sync.sv rtl/word_handshake.sv rtl/serial_divide.sv \
   rtl/edge_count.sv
 RTL_LOOP = rtl/loop_filter.sv rtl/fine_modulator.sv rtl/lock_detect.sv
-RTL_CONTROL = rtl/band_search.sv rtl/self_test.sv rtl/regs.sv rtl/drift_track.sv rtl/gain_cal.sv
+RTL_CONTROL = rtl/band_search.sv rtl/self_test.sv rtl/regs.sv rtl/drift_track.sv rtl/gain_cal.sv \
+  rtl/startup_seq.sv rtl/sievephase_ctrl.sv
 RTL_COSIM = $(RTL_LIBRARY) $(RTL_LOOP) rtl/loop_cosim.sv
 RTL_ALL = $(RTL_LIBRARY) $(RTL_LOOP) $(RTL_CONTROL) rtl/loop_cosim.sv
 RTL_BENCHES = $(wildcard tests/rtl/*_tb.sv)

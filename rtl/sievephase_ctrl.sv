@@ -1,0 +1,169 @@
+// Sievephase controller
+`timescale 1ps/1ps
+
+module sievephase_ctrl (
+    input  logic        ref_clk,
+    input  logic        fb_clk,
+    input  logic        div8_clk,
+    input  logic        rst_n,
+    input  logic [15:0] tdc,
+    input  logic        dcd_flag,
+    output logic        div_rst,
+    output logic        dco_en,
+    output logic [5:0]  coarse,
+    output logic [7:0]  fine,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail,
+    output logic        test_pass,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        reg_we,
+    output logic [7:0]  reg_rdata
+);
+
+  localparam logic [2:0] OP_LOAD = 3'd1;
+  localparam logic [2:0] OP_MODE = 3'd2;
+  localparam logic [2:0] OP_GAINS = 3'd3;
+  localparam logic [2:0] OP_STEPS = 3'd5;
+  localparam logic [2:0] OP_CAL = 3'd6;
+  localparam logic [5:0] RESET_BAND = 6'd32;
+  localparam logic [7:0] RESET_FINE = 8'd128;
+
+  // registers
+  logic test_start, clear_lol, track_enable, calibrate_enable;
+  logic [5:0] kp_mant, ki_mant, slip_step;
+  logic [3:0] kp_shift, ki_shift;
+  logic [7:0] lock_window, fine_per_count, loop_gain, test_window, bias_wait;
+  logic [6:0] band_step;
+  logic [7:0] status;
+  logic [5:0] lock_band;
+  logic [4:0] state_code;
+
+  // sequencer and crossing
+  logic send, done, valid, respond;
+  logic [40:0] request, command;
+  logic [15:0] reply, answer;
+  logic detect_hold, detect_watch, detect_clear;
+  logic [7:0] detect_window;
+  logic detect_lock, detect_lol;
+  logic detect_rst_n;
+
+  // fb side
+  logic rst_fb_n;
+  logic [2:0] op;
+  logic closed, boost, track;
+  logic [5:0] kp_mant_fb, ki_mant_fb, slip_fb;
+  logic [3:0] kp_shift_fb, ki_shift_fb;
+  logic [23:0] level, integral;
+  logic signed [5:0] error;
+  logic signed [24:0] shift, offset;
+  logic calibrating, cal_done;
+  logic signed [11:0] cal_sum;
+  logic [5:0] band;
+  logic at_limit_fb, at_limit;
+  logic [15:0] step_up, step_down;
+
+  // self-test
+  logic test_busy, test_done;
+  logic [11:0] test_count;
+  logic rst_ref_n;
+
+  reset_sync reset_ref (
+      .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
+  );
+
+  regs registers (
+      .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .test_start, .clear_lol,
+      .track_enable, .calibrate_enable, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
+      .fine_per_count, .band_step, .loop_gain, .slip_step, .test_window, .bias_wait, .status,
+      .band(lock_band), .state(state_code)
+  );
+
+  startup_seq sequencer (
+      .ref_clk, .div8_clk, .rst_n, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
+      .fine_per_count, .band_step, .loop_gain, .slip_step, .bias_wait, .track_enable,
+      .calibrate_enable, .clear_lol, .send, .request, .done, .reply, .detect_lock, .detect_lol,
+      .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst, .lock, .lol,
+      .cal_fail, .lock_band, .state_code
+  );
+
+  word_handshake #(.REQUEST(41), .REPLY(16)) crossing (
+      .ref_clk, .fb_clk, .rst_n, .send, .request, .busy(), .done, .reply, .valid, .command,
+      .respond, .answer
+  );
+
+  // decode the commands on fb
+  reset_sync #(.FALLING(1'b1)) reset_fb (
+      .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
+  );
+
+  assign op = valid ? command[40:38] : 3'd0;
+
+  always_ff @(negedge fb_clk or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      closed <= 1'b0;
+      boost <= 1'b0;
+      track <= 1'b0;
+      kp_mant_fb <= 6'd39;
+      kp_shift_fb <= 4'd7;
+      ki_mant_fb <= 6'd53;
+      ki_shift_fb <= 4'd12;
+      slip_fb <= 6'd0;
+    end else if (op == OP_MODE) begin
+      {track, boost, closed} <= command[2:0];
+    end else if (op == OP_GAINS) begin
+      {kp_mant_fb, kp_shift_fb, ki_mant_fb} <= command[31:16];
+      {slip_fb, ki_shift_fb} <= command[9:0];
+    end
+
+  // Answer at once, except a calibration, which answers when it ends.
+  assign respond = (valid && op != OP_CAL) || cal_done;
+  assign answer = cal_done ? 16'(cal_sum) : integral[23:8];
+
+  loop_filter #(.FRAC(16)) filter (
+      .fb_clk, .rst_n, .tdc, .kp_mant(kp_mant_fb), .kp_shift(kp_shift_fb), .ki_mant(ki_mant_fb),
+      .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed || calibrating),
+      .boost, .slip_step(slip_fb), .offset, .load(op == OP_LOAD),
+      .load_value({command[31:16], 8'd0}), .shift, .level, .integral, .error
+  );
+
+  gain_cal #(.FRAC(16)) calibration (
+      .fb_clk, .rst_n, .start(op == OP_CAL), .step(command[3:0]), .triangles(command[6:4]),
+      .error, .active(calibrating), .offset, .done(cal_done), .sum(cal_sum)
+  );
+
+  drift_track #(.FRAC(16), .RESET_BAND(RESET_BAND)) drift (
+      .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD),
+      .load_band(command[37:32]), .steps_load(op == OP_STEPS), .step_up_in(command[31:16]),
+      .step_down_in(command[15:0]), .integral, .band, .shift, .at_limit(at_limit_fb),
+      .step_up, .step_down
+  );
+
+  fine_modulator #(.FRAC(16)) modulator (
+      .div8_clk, .rst_n, .level, .band, .preset_coarse(RESET_BAND), .preset_fine(RESET_FINE),
+      .coarse, .fine
+  );
+
+  // The sequencer restarts the detector after a latched loss of lock.
+  assign detect_rst_n = rst_n && !detect_clear;
+
+  lock_detect detector (
+      .ref_clk, .fb_clk, .rst_n(detect_rst_n), .error, .window(detect_window),
+      .hold(detect_hold), .watch_loss(detect_watch), .lock(detect_lock), .lol(detect_lol)
+  );
+
+  self_test test (
+      .ref_clk, .div8_clk, .rst_n, .start(test_start), .window(test_window), .dcd_flag,
+      .busy(test_busy), .test_done, .test_pass, .count(test_count)
+  );
+
+  // status read-back
+  sync_bit sync_limit (
+      .clock(ref_clk), .rst_n(rst_ref_n), .d(at_limit_fb), .q(at_limit)
+  );
+
+  assign status = {lock, lol, cal_fail, test_pass, test_done, test_busy, at_limit,
+                   state_code == 5'd22};
+
+endmodule
