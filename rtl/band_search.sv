@@ -23,7 +23,7 @@ module band_search #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, APPLY, WAIT_CODE, SETTLING, COUNT, WAIT_COUNT, DIVIDE, WAIT_DIVIDE, FINISH
+    IDLE, APPLY, WAIT_CODE, SETTLING, WAIT_COUNT, DIVIDE, WAIT_DIVIDE, FINISH
   } state_t;
   typedef enum logic [2:0] {SEARCH, COMPARE, END_CHECK, FIRST, SECOND} stage_t;
 
@@ -53,9 +53,11 @@ module band_search #(
   logic divide_start, divide_done, divide_busy;
   logic [21:0] divide_numerator;
   logic [13:0] divide_denominator;
-  logic [21:0] quotient;
+  logic [8:0] quotient;
   logic [8:0] offset;
   logic negative;
+  logic [5:0] applied_band;
+  logic [7:0] applied_fine;
   logic signed [13:0] count_signed;
   logic signed [13:0] kept_signed;
   logic [13:0] error_size;
@@ -71,7 +73,7 @@ module band_search #(
       .both_edges(1'b1), .busy(), .done(count_done), .count
   );
 
-  serial_divide #(.WIDTH(22), .DIVISOR(14)) divider (
+  serial_divide #(.WIDTH(22), .DIVISOR(14), .QUOTIENT(9)) divider (
       .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
       .numerator(divide_numerator), .denominator(divide_denominator),
       .busy(divide_busy), .done(divide_done), .quotient
@@ -106,7 +108,7 @@ module band_search #(
   assign error_size = first_error < 0 ? 14'(-first_error) : 14'(first_error);
   assign step_size = first_step < 0 ? 8'(-first_step) : 8'(first_step);
   assign spread_size = spread < 0 ? 14'(-spread) : 14'(spread);
-  assign offset = (quotient > 22'd255) ? 9'd255 : quotient[8:0];
+  assign offset = quotient[8] ? 9'd255 : quotient;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -131,6 +133,8 @@ module band_search #(
       divide_numerator <= '0;
       divide_denominator <= '0;
       negative <= 1'b0;
+      applied_band <= 6'd32;
+      applied_fine <= 8'd128;
       done <= 1'b0;
       fail <= 1'b0;
       band <= 6'd32;
@@ -153,11 +157,18 @@ module band_search #(
             state <= APPLY;
           end
 
-        // put the codes out and wait for the acknowledge
-        APPLY: begin
-          code_send <= 1'b1;
-          state <= WAIT_CODE;
-        end
+        // Put new codes out and wait for the acknowledge. Codes already at
+        // the DCO need no settling, so their count starts at once.
+        APPLY:
+          if (code_band == applied_band && code_fine == applied_fine) begin
+            count_start <= 1'b1;
+            state <= WAIT_COUNT;
+          end else begin
+            code_send <= 1'b1;
+            applied_band <= code_band;
+            applied_fine <= code_fine;
+            state <= WAIT_CODE;
+          end
         WAIT_CODE:
           if (code_done) begin
             settle_count <= '0;
@@ -166,12 +177,12 @@ module band_search #(
 
         // wait for the plates to bleed, then count
         SETTLING:
-          if (settle_count == 3'(SETTLE - 1)) state <= COUNT;
-          else settle_count <= settle_count + 3'd1;
-        COUNT: begin
-          count_start <= 1'b1;
-          state <= WAIT_COUNT;
-        end
+          if (settle_count == 3'(SETTLE - 1)) begin
+            count_start <= 1'b1;
+            state <= WAIT_COUNT;
+          end else begin
+            settle_count <= settle_count + 3'd1;
+          end
 
         WAIT_COUNT:
           if (count_done) begin

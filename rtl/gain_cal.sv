@@ -7,73 +7,116 @@ module gain_cal #(
     input  logic                   fb_clk,
     input  logic                   rst_n,
     input  logic                   start,
-    input  logic [3:0]             step,
     input  logic [2:0]             triangles,
     input  logic signed [5:0]      error,
+    input  logic [7+FRAC:0]        level,
     output logic                   active,
     output logic signed [8+FRAC:0] offset,
     output logic                   done,
-    output logic signed [11:0]     sum
+    output logic [3:0]             size,
+    output logic signed [11:0]     sum,
+    output logic signed [15:0]     weight
 );
 
   logic rst_fb_n;
+  logic sizing;
   logic [7:0] cycle;
   logic [7:0] length;
+  logic measuring;
+  logic upward;
   logic signed [5:0] last_error;
   logic signed [6:0] change;
-  logic upward;
-  logic lagged_upward;
-  logic [3:0] size;
+  logic signed [11:0] sum_next;
+  logic [11:0] applied;
+  logic [11:0] applied_before;
+  logic signed [12:0] deviation;
+  logic [11:0] reference;
 
   reset_sync #(.FALLING(1'b1)) reset_fb (
       .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
   );
 
   // Each triangle is +D for 4 cycles, -D for 8 and +D for 4, so the phase
-  // returns to its start. A small extra offset of 3D/512 walks the start
-  // phase by about one TDC LSB over the run, so that the quantisation of the
-  // turning points averages out. A constant drift cancels in the sum.
+  // returns to its start.
   function automatic logic rising_part(input logic [7:0] index);
-    return index[3:0] < 4'd4 || index[3:0] >= 4'd12;
+    logic [7:0] position;
+    position = index & 8'h0f;
+    return position < 8'd4 || position >= 8'd12;
   endfunction
 
-  assign length = {1'b0, triangles, 4'b0000};
-  assign upward = rising_part(cycle);
-  assign lagged_upward = rising_part(cycle - 8'd3);
-  assign change = 7'(last_error) - 7'(error);
+  // Size the measuring triangles from a sizing triangle of height 2, whose
+  // sum S1 is about 32 G. The largest height D with S1 D <= 32 keeps the
+  // peak 4 G D within 4 TDC LSB.
+  function automatic logic [3:0] sized(input logic signed [11:0] sizing_sum);
+    logic [3:0] best;
+    best = 4'd15;
+    if (sizing_sum > 12'sd2)
+      for (int d = 15; d >= 2; d--)
+        if (32'(d) * 32'(sizing_sum) > 32'd32) best = 4'(d - 1);
+    return best;
+  endfunction
 
-  // The code seen on edge k left the TDC on edge k-1, and its change since
-  // the edge before answers the offset set on edge k-3.
+  // The loop stays closed, so the code that reached the DCO is the filter
+  // output, which holds the triangle and the loop's own answer to it. The
+  // code change seen on edge k left the TDC on edge k-1 and answers the
+  // level set on edge k-3, which is the level sampled on edge k-2. The gain
+  // is the signed sum of phase changes over the signed sum of those levels.
+  assign length = sizing ? 8'd16 : {1'b0, triangles, 4'b0000};
+  assign measuring = cycle >= 8'd3 && cycle <= length + 8'd2;
+  assign upward = rising_part(cycle - 8'd3);
+  assign change = 7'(last_error) - 7'(error);
+  assign sum_next = !measuring ? sum : upward ? sum + 12'(change) : sum - 12'(change);
+  assign deviation = $signed({1'b0, applied_before}) - $signed({1'b0, reference});
+
+  // run one sizing triangle at height 2, then the measuring triangles
   always_ff @(negedge fb_clk or negedge rst_fb_n)
     if (!rst_fb_n) begin
       active <= 1'b0;
+      sizing <= 1'b0;
       cycle <= '0;
-      size <= '0;
+      size <= 4'd2;
       offset <= '0;
       last_error <= '0;
+      applied <= '0;
+      applied_before <= '0;
+      reference <= '0;
       done <= 1'b0;
       sum <= '0;
+      weight <= '0;
     end else begin
       last_error <= error;
+      applied <= level[7+FRAC:FRAC-4];
+      applied_before <= applied;
       done <= 1'b0;
       if (!active) begin
         if (start) begin
           active <= 1'b1;
-          size <= step;
-          cycle <= 8'd1;
+          sizing <= 1'b1;
+          size <= 4'd2;
+          cycle <= '0;
           sum <= '0;
-          offset <= $signed({1'b0, step, {FRAC{1'b0}}}) + $signed(25'(3 * step) <<< (FRAC - 9));
+          weight <= '0;
+          reference <= level[7+FRAC:FRAC-4];
         end
       end else begin
         cycle <= cycle + 8'd1;
+        sum <= sum_next;
+        if (measuring) weight <= upward ? weight + 16'(deviation) : weight - 16'(deviation);
         if (cycle < length)
-          offset <= (upward ? $signed({1'b0, size, {FRAC{1'b0}}}) : -$signed({1'b0, size, {FRAC{1'b0}}}))
-                    + $signed(25'(3 * size) <<< (FRAC - 9));
+          offset <= rising_part(cycle) ? $signed({1'b0, size, {FRAC{1'b0}}})
+                                       : -$signed({1'b0, size, {FRAC{1'b0}}});
         else offset <= '0;
-        if (cycle >= 8'd3) sum <= lagged_upward ? sum + 12'(change) : sum - 12'(change);
         if (cycle == length + 8'd2) begin
-          active <= 1'b0;
-          done <= 1'b1;
+          if (sizing) begin
+            sizing <= 1'b0;
+            size <= sized(sum_next);
+            cycle <= '0;
+            sum <= '0;
+            weight <= '0;
+          end else begin
+            active <= 1'b0;
+            done <= 1'b1;
+          end
         end
       end
     end

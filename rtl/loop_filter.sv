@@ -56,10 +56,10 @@ module loop_filter #(
   function automatic logic signed [WIDE-1:0] scaled(input logic signed [5:0] e,
                                                      input logic [5:0] mant,
                                                      input logic [3:0] shift_by,
-                                                     input logic doubled);
+                                                     input logic [1:0] raise_by);
     logic signed [11:0] product;
     product = 12'(e) * $signed({6'b0, mant});
-    return (WIDE'(product) <<< (5'(FRAC) - 5'(shift_by))) <<< doubled;
+    return (WIDE'(product) <<< (5'(FRAC) - 5'(shift_by))) <<< raise_by;
   endfunction
 
   // hold a sum inside the fine code range
@@ -76,8 +76,10 @@ module loop_filter #(
 
   assign error = $signed({1'b0, ones(code)}) - 6'sd8;
 
-  // Double both gains only while the code sits at a span end, because the
-  // loop gain is not yet calibrated when the raised gains are in use.
+  // Double the proportional gain only while the code sits at a span end. The
+  // loop gain is not yet calibrated when the raised gain is in use, so the
+  // loop is back on its linear gains as soon as the phase enters the span,
+  // and the integral gain is left alone so that the pull-in winds up less.
   assign saturated = error == 6'sd8 || error == -6'sd8;
   assign raised = boost && saturated;
 
@@ -87,8 +89,8 @@ module loop_filter #(
     else if (last_error == -6'sd8 && error == 6'sd8) slip = -WIDE'({slip_step, {FRAC{1'b0}}});
     else slip = '0;
 
-  assign integral_step = hold ? '0 : scaled(error, ki_mant, ki_shift, raised) + slip;
-  assign proportional = hold ? '0 : scaled(error, kp_mant, kp_shift, raised);
+  assign integral_step = hold ? '0 : scaled(error, ki_mant, ki_shift, 2'd0) + slip;
+  assign proportional = hold ? '0 : scaled(error, kp_mant, kp_shift, {1'b0, raised});
   assign integral_next = clamp($signed({6'b0, integral}) + integral_step);
   assign filtered = clamp($signed({6'b0, integral_next}) + proportional + WIDE'(offset));
 

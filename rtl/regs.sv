@@ -78,10 +78,10 @@ module regs (
       clear_lol <= 1'b0;
       track_enable <= 1'b1;
       calibrate_enable <= 1'b1;
-      kp_mant <= 6'd39;
-      kp_shift <= 4'd7;
-      ki_mant <= 6'd53;
-      ki_shift <= 4'd12;
+      kp_mant <= 6'd36;
+      kp_shift <= 4'd6;
+      ki_mant <= 6'd37;
+      ki_shift <= 4'd10;
       lock_window <= 8'd32;
       fine_per_count <= 8'd75;
       band_step <= 7'd56;

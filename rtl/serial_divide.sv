@@ -3,26 +3,30 @@
 
 module serial_divide #(
     parameter int WIDTH = 20,
-    parameter int DIVISOR = 12
+    parameter int DIVISOR = 12,
+    parameter int QUOTIENT = 12
 ) (
-    input  logic               clock,
-    input  logic               rst_n,
-    input  logic               start,
-    input  logic [WIDTH-1:0]   numerator,
-    input  logic [DIVISOR-1:0] denominator,
-    output logic               busy,
-    output logic               done,
-    output logic [WIDTH-1:0]   quotient
+    input  logic                clock,
+    input  logic                rst_n,
+    input  logic                start,
+    input  logic [WIDTH-1:0]    numerator,
+    input  logic [DIVISOR-1:0]  denominator,
+    output logic                busy,
+    output logic                done,
+    output logic [QUOTIENT-1:0] quotient
 );
 
   logic [DIVISOR:0] partial;
   logic [DIVISOR:0] trial;
-  logic [WIDTH-1:0] shifted;
+  logic [QUOTIENT-1:0] shifted;
   logic [DIVISOR-1:0] divisor;
-  logic [$clog2(WIDTH+1)-1:0] steps;
+  logic [$clog2(QUOTIENT+1)-1:0] steps;
+  logic [WIDTH-1:0] upper;
 
-  // restore-free form: subtract where the partial remainder allows
-  assign trial = {partial[DIVISOR-1:0], shifted[WIDTH-1]} - {1'b0, divisor};
+  // Only QUOTIENT bits are worked out, one a cycle. A quotient that would
+  // not fit saturates at once.
+  assign upper = numerator >> QUOTIENT;
+  assign trial = {partial[DIVISOR-1:0], shifted[QUOTIENT-1]} - {1'b0, divisor};
 
   always_ff @(posedge clock or negedge rst_n)
     if (!rst_n) begin
@@ -36,19 +40,24 @@ module serial_divide #(
     end else begin
       done <= 1'b0;
       if (start && !busy) begin
-        partial <= '0;
-        shifted <= numerator;
-        divisor <= denominator;
-        quotient <= '0;
-        steps <= '0;
-        busy <= 1'b1;
+        if (upper >= WIDTH'(denominator)) begin
+          quotient <= '1;
+          done <= 1'b1;
+        end else begin
+          partial <= (DIVISOR + 1)'(upper);
+          shifted <= numerator[QUOTIENT-1:0];
+          divisor <= denominator;
+          quotient <= '0;
+          steps <= '0;
+          busy <= 1'b1;
+        end
       end else if (busy) begin
         if (!trial[DIVISOR]) partial <= trial;
-        else partial <= {partial[DIVISOR-1:0], shifted[WIDTH-1]};
-        shifted <= {shifted[WIDTH-2:0], 1'b0};
-        quotient <= {quotient[WIDTH-2:0], ~trial[DIVISOR]};
+        else partial <= {partial[DIVISOR-1:0], shifted[QUOTIENT-1]};
+        shifted <= shifted << 1;
+        quotient <= {quotient[QUOTIENT-2:0], ~trial[DIVISOR]};
         steps <= steps + 1'b1;
-        if (steps == ($clog2(WIDTH+1))'(WIDTH - 1)) begin
+        if (steps == ($clog2(QUOTIENT+1))'(QUOTIENT - 1)) begin
           busy <= 1'b0;
           done <= 1'b1;
         end

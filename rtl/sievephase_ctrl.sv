@@ -23,10 +23,9 @@ module sievephase_ctrl (
 );
 
   localparam logic [2:0] OP_LOAD = 3'd1;
-  localparam logic [2:0] OP_MODE = 3'd2;
-  localparam logic [2:0] OP_GAINS = 3'd3;
-  localparam logic [2:0] OP_STEPS = 3'd5;
-  localparam logic [2:0] OP_CAL = 3'd6;
+  localparam logic [2:0] OP_MOVE = 3'd2;
+  localparam logic [2:0] OP_STEPS = 3'd3;
+  localparam logic [2:0] OP_CAL = 3'd4;
   localparam logic [5:0] RESET_BAND = 6'd32;
   localparam logic [7:0] RESET_FINE = 8'd128;
 
@@ -42,8 +41,9 @@ module sievephase_ctrl (
 
   // sequencer and crossing
   logic send, done, valid, respond;
-  logic [40:0] request, command;
-  logic [15:0] reply, answer;
+  logic [69:0] request, command;
+  logic operating;
+  logic [31:0] reply, answer;
   logic detect_hold, detect_watch, detect_clear;
   logic [7:0] detect_window;
   logic detect_lock, detect_lol;
@@ -59,7 +59,14 @@ module sievephase_ctrl (
   logic signed [5:0] error;
   logic signed [24:0] shift, offset;
   logic calibrating, cal_done;
+  logic [3:0] cal_size;
   logic signed [11:0] cal_sum;
+  logic signed [15:0] cal_weight;
+  logic moving;
+  logic [23:0] load_value;
+  logic [5:0] load_band;
+  logic [24:0] move_sum;
+  logic [15:0] move_value;
   logic [5:0] band;
   logic at_limit_fb, at_limit;
   logic [15:0] step_up, step_down;
@@ -85,10 +92,10 @@ module sievephase_ctrl (
       .fine_per_count, .band_step, .loop_gain, .slip_step, .bias_wait, .track_enable,
       .calibrate_enable, .clear_lol, .send, .request, .done, .reply, .detect_lock, .detect_lol,
       .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst, .lock, .lol,
-      .cal_fail, .lock_band, .state_code
+      .cal_fail, .operating, .lock_band, .state_code
   );
 
-  word_handshake #(.REQUEST(41), .REPLY(16)) crossing (
+  word_handshake #(.REQUEST(70), .REPLY(32)) crossing (
       .ref_clk, .fb_clk, .rst_n, .send, .request, .busy(), .done, .reply, .valid, .command,
       .respond, .answer
   );
@@ -98,8 +105,9 @@ module sievephase_ctrl (
       .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
   );
 
-  assign op = valid ? command[40:38] : 3'd0;
+  assign op = valid ? command[69:67] : 3'd0;
 
+  // take the gains, slip step and mode that every command carries
   always_ff @(negedge fb_clk or negedge rst_fb_n)
     if (!rst_fb_n) begin
       closed <= 1'b0;
@@ -110,33 +118,42 @@ module sievephase_ctrl (
       ki_mant_fb <= 6'd53;
       ki_shift_fb <= 4'd12;
       slip_fb <= 6'd0;
-    end else if (op == OP_MODE) begin
+    end else if (valid) begin
+      {kp_mant_fb, kp_shift_fb, ki_mant_fb, ki_shift_fb} <= command[28:9];
+      slip_fb <= command[8:3];
       {track, boost, closed} <= command[2:0];
-    end else if (op == OP_GAINS) begin
-      {kp_mant_fb, kp_shift_fb, ki_mant_fb} <= command[31:16];
-      {slip_fb, ki_shift_fb} <= command[9:0];
     end
+
+  // A load sets band and integrator, a move shifts both from where they are.
+  assign moving = op == OP_MOVE;
+  assign move_value = command[60:45];
+  assign move_sum = {1'b0, integral} + 25'($signed(move_value)) * 25'sd256;
+  assign load_value = !moving ? {move_value, 8'd0}
+                    : !move_sum[24] ? move_sum[23:0]
+                    : move_value[15] ? 24'd0 : 24'hffffff;
+  assign load_band = moving ? band + command[66:61] : command[66:61];
 
   // Answer at once, except a calibration, which answers when it ends.
   assign respond = (valid && op != OP_CAL) || cal_done;
-  assign answer = cal_done ? 16'(cal_sum) : integral[23:8];
+  assign answer = cal_done ? {cal_size, cal_sum, cal_weight} : {16'd0, integral[23:8]};
 
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant(kp_mant_fb), .kp_shift(kp_shift_fb), .ki_mant(ki_mant_fb),
-      .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed || calibrating),
-      .boost, .slip_step(slip_fb), .offset, .load(op == OP_LOAD),
-      .load_value({command[31:16], 8'd0}), .shift, .level, .integral, .error
+      .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed),
+      .boost, .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
+      .shift, .level, .integral, .error
   );
 
   gain_cal #(.FRAC(16)) calibration (
-      .fb_clk, .rst_n, .start(op == OP_CAL), .step(command[3:0]), .triangles(command[6:4]),
-      .error, .active(calibrating), .offset, .done(cal_done), .sum(cal_sum)
+      .fb_clk, .rst_n, .start(op == OP_CAL), .triangles(command[31:29]), .error, .level,
+      .active(calibrating), .offset, .done(cal_done), .size(cal_size), .sum(cal_sum),
+      .weight(cal_weight)
   );
 
   drift_track #(.FRAC(16), .RESET_BAND(RESET_BAND)) drift (
-      .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD),
-      .load_band(command[37:32]), .steps_load(op == OP_STEPS), .step_up_in(command[31:16]),
-      .step_down_in(command[15:0]), .integral, .band, .shift, .at_limit(at_limit_fb),
+      .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || moving),
+      .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[60:45]),
+      .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb),
       .step_up, .step_down
   );
 
@@ -163,7 +180,6 @@ module sievephase_ctrl (
       .clock(ref_clk), .rst_n(rst_ref_n), .d(at_limit_fb), .q(at_limit)
   );
 
-  assign status = {lock, lol, cal_fail, test_pass, test_done, test_busy, at_limit,
-                   state_code == 5'd22};
+  assign status = {lock, lol, cal_fail, test_pass, test_done, test_busy, at_limit, operating};
 
 endmodule

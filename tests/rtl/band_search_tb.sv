@@ -125,6 +125,7 @@ module band_search_tb;
     $display("band_search_tb: 32 cycles at 4 GHz count %0d", dut.count);
     check(dut.count >= 127 && dut.count <= 129, "count of 32 cycles at 4 GHz not 128 +- 1");
     low_hz = 2.9e9;
+    dco_band = 32;
 
     $display("band_search_tb: references inside the range");
     search(250.0e6, 0, "250 MHz");

@@ -154,8 +154,8 @@ module loop_filter_tb;
           $sformatf("boost acted inside the span: %h", level));
     edge_with(thermometer(16));
     check(integral == {8'd90, 16'h8000} + 24'(4 * 3 * 2048), "integrator missed the error of 4");
-    check(level == integral + 24'(2 * 8 * 3 * 2048) + 24'(2 * 8 * 40 * 1024),
-          $sformatf("boost did not double both gains at the span end: %h", level));
+    check(level == integral + 24'(8 * 3 * 2048) + 24'(2 * 8 * 40 * 1024),
+          $sformatf("boost did not double the proportional gain alone at the span end: %h", level));
     boost = 1'b0;
     edge_with(thermometer(8));
 

@@ -26,7 +26,7 @@ module regs_tb;
   int clears = 0;
 
   // reset values, lowest and highest legal values, and one refused value
-  int reset_value[12] = '{8'h06, 39, 7, 53, 12, 32, 75, 56, 85, 8, 64, 25};
+  int reset_value[12] = '{8'h06, 36, 6, 37, 10, 32, 75, 56, 85, 8, 64, 25};
   int lowest[12]      = '{0, 1, 0, 1, 0, 8, 16, 8, 16, 0, 1, 4};
   int highest[12]     = '{8'h0f, 63, 15, 63, 15, 255, 255, 96, 255, 63, 255, 255};
   int refused[12]     = '{8'h10, 0, 16, 64, 16, 7, 15, 97, 15, 64, 0, 3};
@@ -88,7 +88,7 @@ module regs_tb;
       check(value == (a == 0 ? control_view(reset_value[a]) : reset_value[a]),
             $sformatf("address %0d reads %0d after reset", a, value));
     end
-    check(kp_mant == 39 && kp_shift == 7 && ki_mant == 53 && ki_shift == 12 && lock_window == 32
+    check(kp_mant == 36 && kp_shift == 6 && ki_mant == 37 && ki_shift == 10 && lock_window == 32
           && test_window == 64 && track_enable && calibrate_enable, "reset outputs wrong");
 
     $display("regs_tb: legal writes at both ends of each range");
@@ -138,7 +138,7 @@ module regs_tb;
     write(1, 20);
     rst_n = 1'b0;
     #10;
-    check(kp_mant == 39 && reg_rdata == 0, "reset does not restore the defaults");
+    check(kp_mant == 36 && reg_rdata == 0, "reset does not restore the defaults");
 
     $display("regs_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "regs_tb failed");

@@ -6,8 +6,14 @@ module sievephase_ctrl_tb;
   localparam real LSB = 4.2;
   localparam real TSPC_DELAY = 25.0;
   localparam real DIV_DELAY = 15.0;
-  localparam int OPERATE = 22;
-  localparam int FINAL = 21;
+  localparam int SEARCH = 2;
+  localparam int RESTART = 5;
+  localparam int ACQUIRE = 7;
+  localparam int CALIBRATE = 8;
+  localparam int LEARN_MOVE = 10;
+  localparam int RETURN = 12;
+  localparam int FINAL = 13;
+  localparam int OPERATE = 14;
 
   logic ref_clk = 1'b0;
   logic fb_clk = 1'b0;
@@ -141,6 +147,7 @@ module sievephase_ctrl_tb;
   // record the ref cycle at which each sequencer state is entered
   int entered[32];
   int state_now = -1;
+  int released = 0;
   int lock_before_final = 0;
   always @(posedge ref_clk) begin
     if (dut.sequencer.state != state_now) begin
@@ -151,11 +158,12 @@ module sievephase_ctrl_tb;
   end
 
   // calibration record
-  int sizing_sum, cal_sum, cal_height;
+  int cal_sum, cal_weight, cal_height;
   always @(posedge ref_clk)
-    if (dut.sequencer.state == 12 && dut.sequencer.done) begin
-      cal_sum = $signed(dut.sequencer.reply);
-      cal_height = dut.sequencer.size;
+    if (dut.sequencer.state == CALIBRATE && dut.sequencer.done) begin
+      cal_sum = $signed(dut.sequencer.reply[27:16]);
+      cal_weight = $signed(dut.sequencer.reply[15:0]);
+      cal_height = dut.sequencer.reply[31:28];
     end
 
   task automatic reset_and_release();
@@ -163,6 +171,7 @@ module sievephase_ctrl_tb;
     repeat (5) @(posedge ref_clk);
     #(ref_period / 3) rst_n = 1'b1;
     for (int i = 0; i < 32; i++) entered[i] = -1;
+    released = ref_cycles;
     state_now = -1;
     lock_before_final = 0;
   endtask
@@ -202,21 +211,24 @@ module sievephase_ctrl_tb;
     check(took > 0.0 && took < 4.0, {name, ": no lock within 4 us of reset release"});
     check(!cal_fail && !lol, {name, ": cal_fail or lol raised"});
     check(lock_before_final == 0, {name, ": lock raised before the final window"});
-    check(entered[FINAL] > entered[19] && entered[19] > entered[15] && entered[15] > entered[12],
+    check(entered[FINAL] > entered[RETURN] && entered[RETURN] > entered[LEARN_MOVE]
+          && entered[LEARN_MOVE] > entered[CALIBRATE] && entered[CALIBRATE] > 0,
           {name, ": lock window before calibration and learning ended"});
-    $display("sievephase_ctrl_tb: %s: cycles at entry: search %0d, gains %0d, restart %0d, acquire %0d, calibrate %0d, learn %0d, final %0d, operate %0d",
-             name, entered[2], entered[5], entered[7], entered[9], entered[10], entered[15],
-             entered[FINAL], entered[OPERATE]);
+    $display("sievephase_ctrl_tb: %s: ref cycles from release: search %0d, restart %0d, acquire %0d, calibrate %0d, learn %0d, return %0d, final %0d, operate %0d",
+             name, entered[SEARCH] - released, entered[RESTART] - released,
+             entered[ACQUIRE] - released, entered[CALIBRATE] - released,
+             entered[LEARN_MOVE] - released, entered[RETURN] - released,
+             entered[FINAL] - released, entered[OPERATE] - released);
     g = loop_gain_at(coarse);
-    expected = 64.0 * g * cal_height;
-    $display("sievephase_ctrl_tb: %s: calibration sum %0d at height %0d, plant gives %0.1f (G %0.3f)",
-             name, cal_sum, cal_height, expected, g);
-    check(cal_sum > 0.9 * expected && cal_sum < 1.1 * expected, {name, ": calibration off by 10 % or more"});
+    expected = 16.0 * cal_sum / cal_weight;
+    $display("sievephase_ctrl_tb: %s: calibration sums %0d over %0.2f at height %0d give G %0.3f, plant %0.3f",
+             name, cal_sum, cal_weight / 16.0, cal_height, expected, g);
+    check(expected > 0.9 * g && expected < 1.1 * g, {name, ": calibration off by 10 % or more"});
     $display("sievephase_ctrl_tb: %s: calibrated kp %0d/2^%0d, ki %0d/2^%0d; steps up %0.2f, down %0.2f",
              name, dut.kp_mant_fb, dut.kp_shift_fb, dut.ki_mant_fb, dut.ki_shift_fb,
              dut.step_up / 256.0, dut.step_down / 256.0);
-    check(((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (39.0 / 128.0 * 85.0 / 256.0) > 0.9
-          && ((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (39.0 / 128.0 * 85.0 / 256.0) < 1.1,
+    check(((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (36.0 / 64.0 * 85.0 / 256.0) > 0.9
+          && ((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (36.0 / 64.0 * 85.0 / 256.0) < 1.1,
           {name, ": calibrated kp times loop gain off by 10 % or more"});
     hold_window(200, worst);
     $display("sievephase_ctrl_tb: %s: largest phase error %0.1f ps over 200 locked cycles", name, worst);
@@ -341,7 +353,8 @@ module sievephase_ctrl_tb;
              took, coarse, fine, dut.step_up / 256.0, dut.step_down / 256.0);
     check(took > 0.0 && took < 4.0 && coarse == 6'd63, "no lock in band 63");
     check(!cal_fail, "cal_fail raised at band 63");
-    check(entered[16] >= 0 && dut.step_up == 16'(56 * 256), "band 63 learned an upper neighbour");
+    check(dut.step_up == 16'(56 * 256) && dut.step_down != 16'(56 * 256),
+          "band 63 did not learn its lower neighbour only");
 
     $display("sievephase_ctrl_tb: drift at band 63 holds the band");
     fork : top_ramp
