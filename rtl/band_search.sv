@@ -5,7 +5,7 @@ module band_search #(
     parameter int SEARCH_CYCLES = 32,
     parameter int FIRST_CYCLES = 64,
     parameter int SECOND_CYCLES = 128,
-    parameter int SETTLE = 2
+    parameter int SETTLE = 1
 ) (
     input  logic       ref_clk,
     input  logic       div8_clk,
@@ -56,6 +56,7 @@ module band_search #(
   logic [8:0] quotient;
   logic [8:0] offset;
   logic negative;
+  logic unchanged;
   logic [5:0] applied_band;
   logic [7:0] applied_fine;
   logic signed [13:0] count_signed;
@@ -101,6 +102,12 @@ module band_search #(
   endfunction
 
   assign trial = result | (6'd1 << bit_index);
+
+  // request codes and start counts in the cycle that decides them
+  assign unchanged = code_band == applied_band && code_fine == applied_fine;
+  assign code_send = state == APPLY && !unchanged;
+  assign count_start = (state == APPLY && unchanged)
+                       || (state == SETTLING && settle_count == 3'(SETTLE - 1));
   assign count_signed = $signed({2'b0, count});
   assign kept_signed = $signed({2'b0, kept_count});
   assign first_error = SECOND_GOAL - SCALE * kept_signed;
@@ -123,8 +130,6 @@ module band_search #(
       kept_count <= '0;
       settle_count <= '0;
       window <= 10'(SEARCH_CYCLES);
-      count_start <= 1'b0;
-      code_send <= 1'b0;
       code_band <= 6'd32;
       code_fine <= 8'd128;
       first_step <= '0;
@@ -140,8 +145,6 @@ module band_search #(
       band <= 6'd32;
       fine <= 8'd128;
     end else begin
-      code_send <= 1'b0;
-      count_start <= 1'b0;
       divide_start <= 1'b0;
       done <= 1'b0;
       case (state)
@@ -160,11 +163,9 @@ module band_search #(
         // Put new codes out and wait for the acknowledge. Codes already at
         // the DCO need no settling, so their count starts at once.
         APPLY:
-          if (code_band == applied_band && code_fine == applied_fine) begin
-            count_start <= 1'b1;
+          if (unchanged) begin
             state <= WAIT_COUNT;
           end else begin
-            code_send <= 1'b1;
             applied_band <= code_band;
             applied_fine <= code_fine;
             state <= WAIT_CODE;
@@ -178,7 +179,6 @@ module band_search #(
         // wait for the plates to bleed, then count
         SETTLING:
           if (settle_count == 3'(SETTLE - 1)) begin
-            count_start <= 1'b1;
             state <= WAIT_COUNT;
           end else begin
             settle_count <= settle_count + 3'd1;

@@ -32,6 +32,10 @@ module edge_count #(
   logic ack;
   logic [WIDTH-1:0] rises, falls;
   logic [WIDTH:0] total;
+  logic answered;
+  logic timed_out;
+  logic [WIDTH-1:0] result;
+  logic [WIDTH-1:0] held;
 
   reset_sync reset_ref (
       .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
@@ -86,6 +90,14 @@ module edge_count #(
 
   assign total = both_edges ? {1'b0, rises} + {1'b0, falls} : {1'b0, rises};
 
+  // Give the count in the cycle that sees the window closed, and hold it.
+  // A div8 that never answered, or stopped with its gate open, reads as zero.
+  assign answered = phase == CLOSE && seen && !ack;
+  assign timed_out = phase == CLOSE && !answered && waited == 5'(TIMEOUT);
+  assign result = total[WIDTH] ? '1 : total[WIDTH-1:0];
+  assign done = answered || timed_out;
+  assign count = answered ? result : timed_out ? '0 : held;
+
   // open the gate for a number of ref cycles, then read the held counts
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -94,10 +106,8 @@ module edge_count #(
       remaining <= '0;
       waited <= '0;
       seen <= 1'b0;
-      done <= 1'b0;
-      count <= '0;
+      held <= '0;
     end else begin
-      done <= 1'b0;
       case (phase)
         IDLE:
           if (start) begin
@@ -119,15 +129,9 @@ module edge_count #(
         default: begin
           if (ack) seen <= 1'b1;
           waited <= waited + 5'd1;
-          // A div8 that never answered, or stopped with its gate open, reads as zero.
-          if (seen && !ack) begin
+          if (done) begin
             phase <= IDLE;
-            done <= 1'b1;
-            count <= total[WIDTH] ? '1 : total[WIDTH-1:0];
-          end else if (waited == 5'(TIMEOUT)) begin
-            phase <= IDLE;
-            done <= 1'b1;
-            count <= '0;
+            held <= count;
           end
         end
       endcase

@@ -6,6 +6,7 @@ module sievephase_ctrl_tb;
   localparam real LSB = 4.2;
   localparam real TSPC_DELAY = 25.0;
   localparam real DIV_DELAY = 15.0;
+  localparam int ENABLE = 1;
   localparam int SEARCH = 2;
   localparam int RESTART = 5;
   localparam int ACQUIRE = 7;
@@ -152,7 +153,7 @@ module sievephase_ctrl_tb;
   always @(posedge ref_clk) begin
     if (dut.sequencer.state != state_now) begin
       state_now = dut.sequencer.state;
-      entered[state_now] = ref_cycles;
+      if (entered[state_now] < 0) entered[state_now] = ref_cycles;
     end
     if (lock && dut.sequencer.state != OPERATE) lock_before_final++;
   end
@@ -207,6 +208,7 @@ module sievephase_ctrl_tb;
     $display("sievephase_ctrl_tb: %s: cold start", name);
     reset_and_release();
     wait_lock(1500, took);
+    repeat (2) @(posedge ref_clk);
     $display("sievephase_ctrl_tb: %s: lock after %0.3f us in band %0d, fine %0d", name, took, coarse, fine);
     check(took > 0.0 && took < 4.0, {name, ": no lock within 4 us of reset release"});
     check(!cal_fail && !lol, {name, ": cal_fail or lol raised"});
@@ -214,11 +216,12 @@ module sievephase_ctrl_tb;
     check(entered[FINAL] > entered[RETURN] && entered[RETURN] > entered[LEARN_MOVE]
           && entered[LEARN_MOVE] > entered[CALIBRATE] && entered[CALIBRATE] > 0,
           {name, ": lock window before calibration and learning ended"});
-    $display("sievephase_ctrl_tb: %s: ref cycles from release: search %0d, restart %0d, acquire %0d, calibrate %0d, learn %0d, return %0d, final %0d, operate %0d",
-             name, entered[SEARCH] - released, entered[RESTART] - released,
-             entered[ACQUIRE] - released, entered[CALIBRATE] - released,
-             entered[LEARN_MOVE] - released, entered[RETURN] - released,
-             entered[FINAL] - released, entered[OPERATE] - released);
+    $display("sievephase_ctrl_tb: %s: ref cycles: reset and bias %0d, enable %0d, search %0d, restart and close %0d, acquisition %0d, calibration %0d, learning %0d, final window %0d, total %0d",
+             name, entered[ENABLE] - released, entered[SEARCH] - entered[ENABLE],
+             entered[RESTART] - entered[SEARCH], entered[ACQUIRE] - entered[RESTART],
+             entered[CALIBRATE] - entered[ACQUIRE], entered[LEARN_MOVE] - entered[CALIBRATE],
+             entered[FINAL] - entered[LEARN_MOVE], entered[OPERATE] - entered[FINAL],
+             entered[OPERATE] - released);
     g = loop_gain_at(coarse);
     expected = 16.0 * cal_sum / cal_weight;
     $display("sievephase_ctrl_tb: %s: calibration sums %0d over %0.2f at height %0d give G %0.3f, plant %0.3f",
