@@ -6,6 +6,7 @@ module sievephase_ctrl_tb;
   localparam real LSB = 4.2;
   localparam real TSPC_DELAY = 25.0;
   localparam real DIV_DELAY = 15.0;
+  localparam int BUDGET = 868;
   localparam int ENABLE = 1;
   localparam int SEARCH = 2;
   localparam int RESTART = 5;
@@ -211,6 +212,7 @@ module sievephase_ctrl_tb;
     repeat (2) @(posedge ref_clk);
     $display("sievephase_ctrl_tb: %s: lock after %0.3f us in band %0d, fine %0d", name, took, coarse, fine);
     check(took > 0.0 && took < 4.0, {name, ": no lock within 4 us of reset release"});
+    check(entered[OPERATE] - released <= BUDGET, {name, ": sequence longer than its budget of 868 cycles"});
     check(!cal_fail && !lol, {name, ": cal_fail or lol raised"});
     check(lock_before_final == 0, {name, ": lock raised before the final window"});
     check(entered[FINAL] > entered[RETURN] && entered[RETURN] > entered[LEARN_MOVE]
@@ -391,7 +393,7 @@ module sievephase_ctrl_tb;
     $display("sievephase_ctrl_tb: band %0d, fine %0d", coarse, fine);
     check(coarse == 6'd62 && lock && !lol, "no downward switch from band 63 in lock");
 
-    $display("sievephase_ctrl_tb: reference out of reach");
+    $display("sievephase_ctrl_tb: references out of reach");
     drift_hz = 0.0;
     low_hz = 1.5e9;
     reset_and_release();
@@ -404,6 +406,17 @@ module sievephase_ctrl_tb;
     $display("sievephase_ctrl_tb: cal_fail %0d, band %0d, fine %0d, dco_en %0d", cal_fail, coarse, fine, dco_en);
     check(cal_fail && coarse == 6'd32 && fine == 8'd128 && dco_en && !lock,
           "out-of-reach reference not flagged at the reset band");
+    low_hz = 4.3e9;
+    reset_and_release();
+    fork : failing_low
+      @(posedge cal_fail);
+      repeat (1500) @(posedge ref_clk);
+    join_any
+    disable failing_low;
+    repeat (40) @(posedge ref_clk);
+    $display("sievephase_ctrl_tb: below band 0: cal_fail %0d, band %0d, fine %0d", cal_fail, coarse, fine);
+    check(cal_fail && coarse == 6'd32 && fine == 8'd128 && dco_en && !lock,
+          "reference below band 0 not flagged at the reset band");
 
     $display("sievephase_ctrl_tb: %0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "sievephase_ctrl_tb failed");
