@@ -11,6 +11,7 @@ module self_test (
     output logic        busy,
     output logic        test_done,
     output logic        test_pass,
+    output logic        count_error,
     output logic [11:0] count
 );
 
@@ -21,6 +22,7 @@ module self_test (
   logic count_busy, count_done;
   logic [7:0] quarter;
   logic [11:0] expected;
+  logic count_ok;
 
   reset_sync reset_ref (
       .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
@@ -40,6 +42,8 @@ module self_test (
       .busy(count_busy), .done(count_done), .count
   );
 
+  assign count_ok = count + 12'd1 >= expected && count <= expected + 12'd1;
+
   // judge the rising-edge count and any duty-cycle flag in the window
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -47,7 +51,9 @@ module self_test (
       flagged <= 1'b0;
       test_done <= 1'b0;
       test_pass <= 1'b0;
+      count_error <= 1'b0;
     end else if (!running) begin
+      count_error <= 1'b0;
       if (start) begin
         running <= 1'b1;
         flagged <= dcd;
@@ -57,7 +63,8 @@ module self_test (
       if (count_done) begin
         running <= 1'b0;
         test_done <= 1'b1;
-        test_pass <= !flagged && !dcd && count + 12'd1 >= expected && count <= expected + 12'd1;
+        test_pass <= !flagged && !dcd && count_ok;
+        count_error <= !count_ok;
       end
     end
 

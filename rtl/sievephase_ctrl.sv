@@ -72,7 +72,7 @@ module sievephase_ctrl (
   logic [15:0] step_up, step_down;
 
   // self-test
-  logic test_busy, test_done;
+  logic test_busy, test_done, count_error;
   logic [11:0] test_count;
   logic rst_ref_n;
 
@@ -90,7 +90,7 @@ module sievephase_ctrl (
   startup_seq sequencer (
       .ref_clk, .div8_clk, .rst_n, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
       .fine_per_count, .band_step, .loop_gain, .slip_step, .bias_wait, .track_enable,
-      .calibrate_enable, .clear_lol, .send, .request, .done, .reply, .detect_lock, .detect_lol,
+      .calibrate_enable, .clear_lol, .count_error, .send, .request, .done, .reply, .detect_lock, .detect_lol,
       .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst, .lock, .lol,
       .cal_fail, .operating, .lock_band, .state_code
   );
@@ -172,7 +172,7 @@ module sievephase_ctrl (
 
   self_test test (
       .ref_clk, .div8_clk, .rst_n, .start(test_start), .window(test_window), .dcd_flag,
-      .busy(test_busy), .test_done, .test_pass, .count(test_count)
+      .busy(test_busy), .test_done, .test_pass, .count_error, .count(test_count)
   );
 
   // status read-back

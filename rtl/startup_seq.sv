@@ -26,6 +26,7 @@ module startup_seq #(
     input  logic        track_enable,
     input  logic        calibrate_enable,
     input  logic        clear_lol,
+    input  logic        count_error,
     output logic        send,
     output logic [69:0] request,
     input  logic        done,
@@ -210,6 +211,7 @@ module startup_seq #(
       detect_clear <= 1'b0;
       timer <= timer + 10'd1;
       if (clear_lol) lol <= 1'b0;
+      else if (count_error && state == OPERATE) lol <= 1'b1;
       if (done) mode_now <= request[2:0];
 
       case (state)

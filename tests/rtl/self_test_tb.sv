@@ -11,7 +11,8 @@ module self_test_tb;
   logic start = 1'b0;
   logic [7:0] window = 8'd64;
   logic dcd_flag = 1'b0;
-  logic busy, test_done, test_pass;
+  logic busy, test_done, test_pass, count_error;
+  int count_errors = 0;
   logic [11:0] count;
 
   int passed = 0;
@@ -19,6 +20,8 @@ module self_test_tb;
   real div8_half = REF_PERIOD / 4.0;
 
   self_test dut (.*);
+
+  always @(posedge ref_clk) if (count_error) count_errors++;
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -37,6 +40,8 @@ module self_test_tb;
 
   // run one test with div8 at a ratio of the lock frequency
   task automatic run(input real ratio, input bit expect_pass, input string name);
+    int errors_before;
+    errors_before = count_errors;
     div8_half = REF_PERIOD / 4.0 / ratio;
     repeat (4) @(posedge ref_clk);
     start <= 1'b1;
@@ -47,6 +52,9 @@ module self_test_tb;
     $display("self_test_tb: %s: count %0d of %0d, pass %0d", name, count, 8 * window, test_pass);
     check(test_done, {name, ": no result"});
     check(test_pass == expect_pass, {name, ": wrong verdict"});
+    repeat (2) @(posedge ref_clk);
+    check((count_errors - errors_before == 1) == (count > 8 * window + 1 || count + 1 < 8 * window),
+          {name, ": count error pulse wrong"});
   endtask
 
   initial begin
