@@ -1,45 +1,166 @@
-# Loop logic
+# Controller logic
 
-The logic that acts while the loop is locked is a PI filter on fb, a first-order modulator of the fine code on div8, and a lock detector on ref. The filter captures the TDC's thermometer code on fb's falling edge, half a reference period after the TDC sampled, and turns the number of ones less 8 into an error. A positive error means that fb lags ref, so it raises the fine code and with it the DCO frequency. The integrator and the proportional term are summed in 8 integer and 16 fractional bits. The integer part is the fine code, and the modulator dithers the fraction on every div8 edge. The band and the dithered fine code leave one register together, so both change on the same div8 edge.
+`sievephase_ctrl` is the whole control of the PLL. On ref it sequences the start-up, searches the band, detects lock, runs the self-test and holds the registers, so that it works before the DCO does. On fb it runs the PI filter, the gain calibration and drift tracking, and on div8 the modulator dithers the fine code. The band and the dithered fine code leave one div8 register together, so both reach the DCO on the same edge.
 
-For co-simulation, `loop_cosim` wraps the three modules with one input vector and one output vector. ngspice runs it through d_cosim and Icarus (`make rtl` builds `build/rtl/loop_cosim.vvp`). The deck lines are made by `sievephase/cosim.py`, and the gains by `python3 -m sievephase.loopgain`.
+After reset you get lock without any register write. The sequencer waits for the bias, enables the DCO at the reset band, finds the band and fine code by counting the divide-by-8 tap, restarts the divider on a ref edge and closes the loop. It then calibrates the loop gain, learns the band step to each neighbour of the lock band, returns and raises `lock` once the TDC code has stayed within ±2 of its centre for the lock window. In lock, drift tracking moves the band before the fine code runs out of range.
 
 ## Modules
 
 | Module | Clock | Function |
 |---|---|---|
-| `loop_filter` | fb, falling edge | code capture, PI filter, preset load, saturation at both ends of the fine range |
-| `fine_modulator` | div8, rising edge | error-feedback modulator of the fraction, one output register for band and fine code |
-| `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB of the centre code, loss of lock after 8 cycles at a span end |
+| `sievephase_ctrl` | ref, fb, div8 | the top, with the command decode on fb |
+| `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock |
+| `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts |
+| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising edges or both |
+| `serial_divide` | ref | unsigned division, one quotient bit a cycle |
+| `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
+| `loop_filter` | fb, falling edge | code capture, PI filter, raised gain while saturated, cycle-slip step, hold, load, shift and calibration offset |
+| `gain_cal` | fb, falling edge | closed-loop measurement of the loop gain with triangles of fine-code offset |
+| `drift_track` | fb, falling edge | band register, band switch with the learned step, refresh of the step |
+| `fine_modulator` | div8, rising edge | first-order modulator of the fraction, one output register for band and fine code |
+| `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB, loss of lock after 8 cycles at a span end |
+| `self_test` | ref, counts on div8 | div8 count over a window and the duty-cycle flag |
+| `regs` | ref | register file with range checks |
 | `reset_sync` | any | reset asserted at once and released on the second edge of its clock |
-| `sync_bit` | ref | two-flop synchroniser for a single bit |
-| `loop_cosim` | ref, fb, div8 | the top that ngspice runs |
-
-Every module synchronises `rst_n` to its own clock. The register values (gains, window and presets) are static while the loop runs.
-
-## Ports
-
-| Port | Module | Direction | Width | Meaning |
-|---|---|---|---|---|
-| `fb_clk` | filter, detector | in | 1 | feedback clock, the divide-by-16 |
-| `div8_clk` | modulator | in | 1 | divide-by-8 tap |
-| `ref_clk` | detector | in | 1 | reference after the receiver |
-| `rst_n` | all | in | 1 | asynchronous reset, active low |
-| `tdc` | filter | in | 16 | thermometer code, 8 ones at zero error |
-| `kp_mant`, `kp_shift` | filter | in | 6, 4 | proportional gain, mantissa times 2^-shift, in fine LSB per TDC LSB |
-| `ki_mant`, `ki_shift` | filter | in | 6, 4 | integral gain, in the same form |
-| `preset_fine` | filter, modulator | in | 8 | fine code loaded at reset |
-| `preset_coarse` | modulator | in | 6 | band held from reset |
-| `band` | modulator | in | 6 | band to put out with the fine code |
-| `level` | filter to modulator | out | 24 | filter output, 8 integer and 16 fractional bits |
-| `error` | filter to detector | out | 6 | signed error of the captured code |
-| `window` | detector | in | 8 | lock window in ref cycles, 0 selects the default of 64 |
-| `coarse`, `fine` | modulator | out | 6, 8 | DCO codes |
-| `lock`, `lol` | detector | out | 1 each | lock, and loss of lock (sticky until reset) |
+| `sync_bit` | any | two-flop synchroniser for a single bit, on either edge |
+| `loop_cosim` | ref, fb, div8 | the locked-loop top that ngspice runs in d_cosim |
 
 `ref` and `inside` are SystemVerilog keywords, which is why the clocks carry a `_clk` suffix.
 
+## Ports
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `ref_clk` | in | 1 | reference after the receiver |
+| `fb_clk` | in | 1 | divide-by-16 feedback |
+| `div8_clk` | in | 1 | divide-by-8 tap |
+| `rst_n` | in | 1 | asynchronous reset, active low, synchronised on each clock |
+| `tdc` | in | 16 | thermometer code sampled on fb, 8 ones at zero error, more as fb lags ref |
+| `dcd_flag` | in | 1 | duty-cycle flag |
+| `div_rst` | out | 1 | divider restart, high holds the divider, released on a ref edge |
+| `dco_en` | out | 1 | DCO enable |
+| `coarse` | out | 6 | band, frequency rises with the code |
+| `fine` | out | 8 | dithered fine code, frequency rises with the code |
+| `lock` | out | 1 | in operation and the detector in lock |
+| `lol` | out | 1 | loss of lock, latched until reset or a write of CONTROL bit 3 |
+| `cal_fail` | out | 1 | a search, calibration or relock that failed, latched until reset |
+| `test_pass` | out | 1 | verdict of the last self-test |
+| `reg_addr` | in | 4 | register address, on ref |
+| `reg_wdata` | in | 8 | write data |
+| `reg_we` | in | 1 | write strobe, one ref cycle a write |
+| `reg_rdata` | out | 8 | read data of the address one ref cycle earlier |
+
+## Start-up sequence
+
+The sequencer runs on ref and steps through the states below. The STATE register reads the code.
+
+| Code | State | What happens |
+|---|---|---|
+| 0 | BIAS | DCO off and divider held for BIAS_WAIT ref cycles |
+| 1 | ENABLE | DCO on at band 32 and fine code 128, divider released after two cycles |
+| 2 | SEARCH | band search, compare and fine step |
+| 3, 4 | FAILED, HALTED | reference out of reach, DCO left at band 32 and fine code 128 |
+| 5 | RESTART | divider held for two cycles and released on a ref edge |
+| 6 | CLOSE | searched codes loaded, loop closed with the raised gain |
+| 7 | ACQUIRE | ends after 8 cycles within ±2 LSB |
+| 8, 9 | CALIBRATE, RESCALE | loop gain measured on fb, both gains rescaled on ref |
+| 10, 11 | LEARN_MOVE, LEARN_WAIT | relock in each neighbour band, judged on a 16-cycle window |
+| 12 | RETURN | back to the lock band |
+| 13 | FINAL | learned steps stored while the lock window runs |
+| 14 | OPERATE | `lock` follows the detector, drift tracking on |
+
+The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 over 32 ref cycles, so one count is 4 f_ref / 32 (31 MHz at 250 MHz, 37.5 MHz at 300 MHz), and keeps the bit while the count is below the target of 128. The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT, counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz).
+
+Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
+
+The loop closes with the proportional gain doubled while the TDC code sits at a span end. The integral gain is not raised, so the pull-in from the restart spread winds the integrator up less. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and three measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+
+### Budget
+
+The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its behavioural plant, from the release of `rst_n` to the rise of `lock`.
+
+| Step | Ref cycles | µs at 250 MHz |
+|---|---|---|
+| Reset synchroniser and bias wait | 27 | 0.108 |
+| DCO enable and divider release | 4 | 0.016 |
+| Band search, compare and fine step | 518 | 2.072 |
+| Divider restart and loop closing | 8 | 0.032 |
+| Acquisition | 78 | 0.312 |
+| Gain calibration | 92 | 0.368 |
+| Learning of both neighbours | 98 | 0.392 |
+| Final lock window of 32 cycles and flag delay | 34 | 0.136 |
+| Total (budget 868 cycles, 3.47 µs) | 859 | 3.436 |
+
+Of the search's 518 cycles, 416 are count windows, and the other 102 go to eight code changes, nine count read-backs and the interpolation. The same sequence took 828 cycles (2.76 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+
+The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gain is a doubled proportional gain while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
+
+## Gain calibration
+
+The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first and sets D so that the peak of 4 G D stays within 4 TDC LSB.
+
+The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. The bench measured G within 3 % of its plant at 250 and 300 MHz.
+
+## Drift tracking
+
+In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whole part. Above 224 the band moves up by one and the integrator drops by the learned upward step. Below 32 the band moves down and the integrator rises by the downward step. Band and integrator change on the same fb edge, so the modulator puts both out on the same div8 edge. No switch follows for 128 fb cycles. After that time the settled change of the integrator replaces the step of the direction taken, if it lies between 0 and 128 fine LSB. At band 63 (or 0) the band holds, and STATUS bit 1 shows it for as long as the code stays past the threshold.
+
+## Self-test
+
+A write of CONTROL bit 0 starts the self-test. It counts rising div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
+
+## Loss of lock, failure and reset
+
+A TDC code at a span end for 8 cycles in operation raises `lol`. The sequencer restarts the divider, closes the loop with the raised gain, acquires and runs the lock window again, and keeps the calibrated gains and learned steps. `lol` stays high until reset or a write of CONTROL bit 3. Before operation the detector's span-end count is not watched, so the restart spread, calibration and learning cannot raise `lol`.
+
+A search that ends at band 63 with the count still more than one count below the target at fine code 255, or at band 0 more than one count above it at fine code 0, raises `cal_fail` and leaves the DCO enabled at band 32 with fine code 128. The sequencer then stops, and only a reset starts it again.
+
+While `rst_n` is low, the codes are band 32 and fine code 128 without any clock, because the modulator bypasses its register until div8 has run one edge after reset. The register already holds the presets when the bypass ends, so the hand-over cannot glitch. The filter likewise passes the preset until fb's first falling edge after reset. `div_rst` is high and `dco_en` low, and no unknown value reaches an output after `rst_n` falls.
+
+## Registers
+
+The register port runs on ref. A write to a read-only address, or a value outside the legal range, is refused and leaves every register as it was, and REFUSALS counts it. The sequencer takes the gains when the bias wait ends, so later writes to them act from the next reset.
+
+| Address | Name | Bits | Reset | Legal range | Access |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 start self-test, 1 drift tracking on, 2 gain calibration on, 3 clear `lol` | 0x06 | 0x00 to 0x0f | read/write, bits 0 and 3 read 0 |
+| 0x1 | KP_MANT | 5:0 proportional mantissa | 36 | 1 to 63 | read/write |
+| 0x2 | KP_SHIFT | 3:0 proportional shift | 6 | 0 to 15 | read/write |
+| 0x3 | KI_MANT | 5:0 integral mantissa | 37 | 1 to 63 | read/write |
+| 0x4 | KI_SHIFT | 3:0 integral shift | 10 | 0 to 15 | read/write |
+| 0x5 | LOCK_WINDOW | 7:0 final lock window in ref cycles | 32 | 8 to 255 | read/write |
+| 0x6 | FINE_PER_COUNT | 7:0 fine LSB per count of the 128-cycle window, 4 fractional bits | 75 (4.69) | 16 to 255 | read/write |
+| 0x7 | BAND_STEP | 6:0 nominal band step in fine LSB | 56 | 8 to 96 | read/write |
+| 0x8 | LOOP_GAIN | 7:0 nominal loop gain G in 1/256 | 85 (0.332) | 16 to 255 | read/write |
+| 0x9 | SLIP_STEP | 5:0 integrator step at a cycle slip, in fine LSB | 8 | 0 to 63 | read/write |
+| 0xa | TEST_WINDOW | 7:0 self-test window in units of 4 ref cycles | 64 (256 cycles) | 1 to 255 | read/write |
+| 0xb | BIAS_WAIT | 7:0 bias wait in ref cycles | 25 | 4 to 255 | read/write |
+| 0xc | STATUS | 7 `lock`, 6 `lol`, 5 `cal_fail`, 4 `test_pass`, 3 self-test done, 2 self-test running, 1 band held at an end, 0 in operation | 0x00 | none | read only |
+| 0xd | BAND | 5:0 lock band | 32 | none | read only |
+| 0xe | STATE | 4:0 sequencer state | 0 | none | read only |
+| 0xf | REFUSALS | 7:0 refused writes, saturating | 0 | none | read only |
+
+A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 75 is 300 MHz and 2 MHz a fine LSB. BAND_STEP should come from the DCO bench's band steps.
+
+## Crossings and timing
+
+Single bits cross through `sync_bit`. Words go from ref to fb through `word_handshake`, which holds the word from before the request toggles until the answer returns, and fb acts on it on the falling edge after the synchronised request changes. Every command carries the gains, the slip step and the loop mode, so that fb takes them with the command that needs them.
+
+| Command | Code | Fields | Answer |
+|---|---|---|---|
+| LOAD | 1 | band, integrator (8.8) | integrator that it replaced |
+| MOVE | 2 | band change, signed integrator shift (8.8) | integrator that it replaced |
+| STEPS | 3 | learned upward and downward steps (8.8) | none |
+| CAL | 4 | number of triangles | height, phase sum, code sum |
+| MODE | 5 | none | none |
+
+The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
+
+The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
+
 ## Co-simulation vectors
+
+For co-simulation, `loop_cosim` wraps the filter, the modulator and the detector with one input vector and one output vector, and ties the start-up inputs of the filter and the detector to their locked values. ngspice runs it through d_cosim and Icarus (`make rtl` builds `build/rtl/loop_cosim.vvp`). The deck lines are made by `sievephase/cosim.py`, and the gains by `python3 -m sievephase.loopgain`.
 
 ivlng carries at most 32 bits in one Verilog port, so the 62-bit input vector enters `loop_cosim` as `din_high[30:0]` followed by `din_low[30:0]`. In the deck it is one list of 62 nodes, most significant bit first. The output vector `dout[15:0]` is one list of 16 nodes, also most significant bit first.
 
@@ -67,27 +188,29 @@ ivlng carries at most 32 bits in one Verilog port, so the 62-bit input vector en
 
 Analog inputs enter through adc_bridge with the threshold at half the supply, and the outputs leave through dac_bridge with 10 ps edges. The register bits come from d_pullup and d_pulldown nodes. The d_cosim delay of 20 ps stands for the output register's clock-to-output time. The transient needs a step of at most 1 ps wherever a bridge samples an edge.
 
-## Reset and start-up
-
-While `rst_n` is low, the codes are the presets without any clock, because the modulator bypasses its register until div8 has run one edge after reset. The register already holds the presets when the bypass ends, so the hand-over cannot glitch. The filter likewise passes the preset until fb's first falling edge after reset, which loads it into the integrator. The lock detector needs ref only. No unknown value reaches an output after `rst_n` falls.
-
-## Timing
-
-The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The in-window and saturation flags are made on fb and cross to ref through two-flop synchronisers. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin.
-
 ## Tests
 
-`make rtl-test` runs the self-checking Icarus benches in `tests/rtl`. Each prints its progress and closes with a count of passed and failed checks, and exits non-zero on any failure.
+`make rtl-test` runs the self-checking Icarus benches in `tests/rtl`. Each prints its progress and closes with a count of passed and failed checks, and exits non-zero on any failure. The counts are from the last run of `make rtl-test`.
 
-| Bench | What it checks |
-|---|---|
-| `loop_filter_tb` | preset in reset without a clock, proportional and integral paths against a real-valued model, ones counted in a code with a bubble, saturation at both ends without wrap |
-| `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 |
-| `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3 breaking the count, the default window of 64, loss of lock after 8 saturated cycles and not after 7 |
-| `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error on an ideal DCO, divider and TDC model, and recovery from a -30 ps phase step in lock |
+| Bench | What it checks | Passed, failed |
+|---|---|---|
+| `band_search_tb` | a both-edge count of 4 GHz over 32 cycles, band and residual under 10 MHz at 250, 271.3 and 300 MHz with the fine gain at 0.4, 1 and 1.8 times the register, bands 63 and 0 in reach, `cal_fail` above band 63 and below band 0 | 33, 0 |
+| `self_test_tb` | 512 and 513 pass, 514 and 510 fail, a divide by 15, a duty-cycle flag in the window, a 16-cycle window, the count-error pulse | 30, 0 |
+| `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the refusal count, control pulses | 168, 0 |
+| `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 22, 0 |
+| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional gain at a span end only, cycle-slip steps both ways, a band-step shift | 69, 0 |
+| `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
+| `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
+| `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 46, 0 |
+| `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
-## Not built yet
+The plant of `sievephase_ctrl_tb` is an ideal DCO whose bands rise exponentially from 2.9 to 7.0 GHz with a small carry pattern, a fine gain of 0.025 % a code, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.44 µs at 250 MHz and 2.76 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 4.3 ps, and after a 1.5 ns phase jump `lock` returns 0.17 µs after `lol` rises.
 
-The raised gains for the first 200 cycles after closing, the cycle-slip step of the integrator, drift tracking and the learned band step, the start-up sequencer, band search, self-test and register block are not built yet. `lol` covers a saturated code only, not the self-test's count error.
+## Open items
 
-Two rules bind the start-up sequencer when it is built. Lock stays low until the gain calibration and the band-step learning have finished and the loop has relocked in its final band, because both throw the output out of lock again, and cold start is timed to that point. The divider restart on a ref edge places the first fb edge anywhere within a DCO period after the ref edge, far outside the TDC span, so the closing must acquire from a saturated TDC, and the model's cold starts must start from that whole spread.
+- The reset gains have not been checked for 8 MHz and 55° in this run. The loop model computes both from the calibrated gains.
+- The acquisition and the learning relocks depend on the plant, so the budget holds for the bench's plant only until the cold-start run of the model confirms it at every corner.
+- A neighbour whose fine code would fall outside the range cannot be learned. The DCO's band step must stay below about 75 fine LSB for the nearer band to leave room on both sides. The logic raises `cal_fail` and uses BAND_STEP for that neighbour.
+- The self-test runs on request only, not at the end of the start-up.
+- The controller has not been read by Yosys or run through the flow here.
