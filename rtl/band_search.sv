@@ -50,7 +50,7 @@ module band_search #(
   logic signed [8:0] first_step;
   logic [7:0] second_fine;
   logic signed [13:0] spread;
-  logic divide_start, divide_done, divide_busy;
+  logic divide_start, divide_done;
   logic [21:0] divide_numerator;
   logic [13:0] divide_denominator;
   logic [8:0] quotient;
@@ -77,7 +77,7 @@ module band_search #(
   serial_divide #(.WIDTH(22), .DIVISOR(14), .QUOTIENT(9)) divider (
       .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
       .numerator(divide_numerator), .denominator(divide_denominator),
-      .busy(divide_busy), .done(divide_done), .quotient
+      .busy(), .done(divide_done), .quotient
   );
 
   // scale a count error to fine codes with the register (4.4 fixed point)

@@ -19,7 +19,7 @@ module self_test (
   logic dcd;
   logic flagged;
   logic running;
-  logic count_busy, count_done;
+  logic count_done;
   logic [7:0] quarter;
   logic [11:0] expected;
   logic count_ok;
@@ -39,7 +39,7 @@ module self_test (
   edge_count counter (
       .ref_clk, .div8_clk, .rst_n, .start(start && !running),
       .cycles({quarter, 2'b00}), .both_edges(1'b0),
-      .busy(count_busy), .done(count_done), .count
+      .busy(), .done(count_done), .count
   );
 
   assign count_ok = count + 12'd1 >= expected && count <= expected + 12'd1;

@@ -69,11 +69,9 @@ module sievephase_ctrl (
   logic [15:0] move_value;
   logic [5:0] band;
   logic at_limit_fb, at_limit;
-  logic [15:0] step_up, step_down;
 
   // self-test
   logic test_busy, test_done, count_error;
-  logic [11:0] test_count;
   logic rst_ref_n;
 
   reset_sync reset_ref (
@@ -154,7 +152,7 @@ module sievephase_ctrl (
       .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || moving),
       .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[60:45]),
       .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb),
-      .step_up, .step_down
+      .step_up(), .step_down()
   );
 
   fine_modulator #(.FRAC(16)) modulator (
@@ -172,7 +170,7 @@ module sievephase_ctrl (
 
   self_test test (
       .ref_clk, .div8_clk, .rst_n, .start(test_start), .window(test_window), .dcd_flag,
-      .busy(test_busy), .test_done, .test_pass, .count_error, .count(test_count)
+      .busy(test_busy), .test_done, .test_pass, .count_error, .count()
   );
 
   // status read-back

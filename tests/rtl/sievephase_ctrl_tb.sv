@@ -231,7 +231,7 @@ module sievephase_ctrl_tb;
     check(expected > 0.9 * g && expected < 1.1 * g, {name, ": calibration off by 10 % or more"});
     $display("sievephase_ctrl_tb: %s: calibrated kp %0d/2^%0d, ki %0d/2^%0d; steps up %0.2f, down %0.2f",
              name, dut.kp_mant_fb, dut.kp_shift_fb, dut.ki_mant_fb, dut.ki_shift_fb,
-             dut.step_up / 256.0, dut.step_down / 256.0);
+             dut.drift.step_up / 256.0, dut.drift.step_down / 256.0);
     check(((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (36.0 / 64.0 * 85.0 / 256.0) > 0.9
           && ((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (36.0 / 64.0 * 85.0 / 256.0) < 1.1,
           {name, ": calibrated kp times loop gain off by 10 % or more"});
@@ -259,7 +259,7 @@ module sievephase_ctrl_tb;
     write(0, 8'h07);
     wait (dut.test_busy);
     wait (!dut.test_busy);
-    check(test_pass, $sformatf("self-test failed in lock, count %0d", dut.test_count));
+    check(test_pass, $sformatf("self-test failed in lock, count %0d", dut.test.count));
     fork
       write(0, 8'h07);
       begin
@@ -279,7 +279,7 @@ module sievephase_ctrl_tb;
       #100 glitch = 1'b0;
     end
     wait (!dut.test_busy);
-    $display("sievephase_ctrl_tb: self-test with two extra div8 edges counts %0d", dut.test_count);
+    $display("sievephase_ctrl_tb: self-test with two extra div8 edges counts %0d", dut.test.count);
     check(!test_pass, "self-test passed with a div8 count 2 off");
     repeat (2) @(posedge ref_clk);
     check(lol && lock, "a div8 count error in lock does not raise lol");
@@ -292,7 +292,7 @@ module sievephase_ctrl_tb;
     #200 glitch = 1'b1;
     #100 glitch = 1'b0;
     wait (!dut.test_busy);
-    $display("sievephase_ctrl_tb: self-test with one extra div8 edge counts %0d", dut.test_count);
+    $display("sievephase_ctrl_tb: self-test with one extra div8 edge counts %0d", dut.test.count);
     check(test_pass, "self-test failed with a div8 count 1 off");
     check(!lol, "lol raised for a div8 count 1 off");
 
@@ -336,7 +336,7 @@ module sievephase_ctrl_tb;
     disable ramp;
     measuring = 1'b0;
     $display("sievephase_ctrl_tb: band %0d to %0d with the DCO drifting 5 MHz/us down, fine %0d, largest error %0.1f ps, refreshed step up %0.2f",
-             band_before, coarse, fine, worst_lag, dut.step_up / 256.0);
+             band_before, coarse, fine, worst_lag, dut.drift.step_up / 256.0);
     check(coarse == band_before + 1, "no upward band switch under drift");
     check(lock && !lol, "lock lost at the band switch");
     check(worst_lag < 8.0 * LSB, "phase error reached the span end at the switch");
@@ -361,10 +361,10 @@ module sievephase_ctrl_tb;
     reset_and_release();
     wait_lock(1500, took);
     $display("sievephase_ctrl_tb: band 63: lock after %0.3f us in band %0d, fine %0d; steps up %0.2f, down %0.2f",
-             took, coarse, fine, dut.step_up / 256.0, dut.step_down / 256.0);
+             took, coarse, fine, dut.drift.step_up / 256.0, dut.drift.step_down / 256.0);
     check(took > 0.0 && took < 4.0 && coarse == 6'd63, "no lock in band 63");
     check(!cal_fail, "cal_fail raised at band 63");
-    check(dut.step_up == 16'(56 * 256) && dut.step_down != 16'(56 * 256),
+    check(dut.drift.step_up == 16'(56 * 256) && dut.drift.step_down != 16'(56 * 256),
           "band 63 did not learn its lower neighbour only");
 
     $display("sievephase_ctrl_tb: drift at band 63 holds the band");
