@@ -88,9 +88,9 @@ module sievephase_ctrl (
   startup_seq sequencer (
       .ref_clk, .div8_clk, .rst_n, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
       .fine_per_count, .band_step, .loop_gain, .slip_step, .bias_wait, .track_enable,
-      .calibrate_enable, .clear_lol, .count_error, .send, .request, .done, .reply, .detect_lock, .detect_lol,
-      .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst, .lock, .lol,
-      .cal_fail, .operating, .lock_band, .state_code
+      .calibrate_enable, .clear_lol, .count_error, .send, .request, .done, .reply, .detect_lock,
+      .detect_lol, .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst,
+      .lock, .lol, .cal_fail, .operating, .lock_band, .state_code
   );
 
   word_handshake #(.REQUEST(70), .REPLY(32)) crossing (
@@ -111,10 +111,10 @@ module sievephase_ctrl (
       closed <= 1'b0;
       boost <= 1'b0;
       track <= 1'b0;
-      kp_mant_fb <= 6'd39;
-      kp_shift_fb <= 4'd7;
-      ki_mant_fb <= 6'd53;
-      ki_shift_fb <= 4'd12;
+      kp_mant_fb <= 6'd36;
+      kp_shift_fb <= 4'd6;
+      ki_mant_fb <= 6'd37;
+      ki_shift_fb <= 4'd10;
       slip_fb <= 6'd0;
     end else if (valid) begin
       {kp_mant_fb, kp_shift_fb, ki_mant_fb, ki_shift_fb} <= command[28:9];

@@ -152,9 +152,11 @@ module startup_seq #(
   assign nominal = {1'b0, band_step, 8'd0};
   assign measured = $signed(reply[27:16]);
   assign weight = reply[15:0];
-  assign kp_scaled = normalise(19'(kp_mant) * 19'(ratio), 5'(kp_shift) + 5'd10);
-  assign ki_scaled = normalise(19'(ki_mant) * 19'(ratio), 5'(ki_shift) + 5'd10);
-  assign learned = upward ? {1'b0, anchor} - {1'b0, reply[15:0]} : {1'b0, reply[15:0]} - {1'b0, anchor};
+  // rescale the nominal gains, which the gains register holds until then
+  assign kp_scaled = normalise(19'(gains[19:14]) * 19'(ratio), 5'(gains[13:10]) + 5'd10);
+  assign ki_scaled = normalise(19'(gains[9:4]) * 19'(ratio), 5'(gains[3:0]) + 5'd10);
+  assign learned = upward ? {1'b0, anchor} - {1'b0, reply[15:0]}
+                          : {1'b0, reply[15:0]} - {1'b0, anchor};
   assign mode_wanted = track_enable ? CLOSED | TRACK : CLOSED;
 
   // pass the search's codes straight to fb
