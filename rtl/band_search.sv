@@ -5,13 +5,15 @@ module band_search #(
     parameter int SEARCH_CYCLES = 32,
     parameter int FIRST_CYCLES = 64,
     parameter int SECOND_CYCLES = 128,
-    parameter int SETTLE = 1
+    parameter int SETTLE = 1,
+    parameter int MIN_STEP = 24
 ) (
     input  logic       ref_clk,
     input  logic       div8_clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic [7:0] fine_per_count,
+    input  logic [6:0] band_step,
     output logic       code_send,
     output logic [5:0] code_band,
     output logic [7:0] code_fine,
@@ -23,7 +25,7 @@ module band_search #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, APPLY, WAIT_CODE, SETTLING, WAIT_COUNT, DIVIDE, WAIT_DIVIDE, FINISH
+    IDLE, APPLY, WAIT_CODE, SETTLING, WAIT_COUNT, DIVIDE, WAIT_DIVIDE, CENTRE, FINISH
   } state_t;
   typedef enum logic [2:0] {SEARCH, COMPARE, END_CHECK, FIRST, SECOND} stage_t;
 
@@ -57,6 +59,8 @@ module band_search #(
   logic [8:0] offset;
   logic negative;
   logic unchanged;
+  logic [7:0] found;
+  logic [8:0] half_step;
   logic [5:0] applied_band;
   logic [7:0] applied_fine;
   logic signed [13:0] count_signed;
@@ -91,6 +95,17 @@ module band_search #(
     return 9'(product);
   endfunction
 
+  // Step at least MIN_STEP codes towards the target, so that the two counts
+  // lie far enough apart for the interpolation.
+  function automatic logic signed [8:0] lever(input logic signed [13:0] error,
+                                              input logic [7:0] gain);
+    logic signed [8:0] step;
+    step = nominal_step(error, gain);
+    if (error > 0 && step < 9'(MIN_STEP)) return 9'(MIN_STEP);
+    if (error < 0 && step > -9'(MIN_STEP)) return -9'(MIN_STEP);
+    return step;
+  endfunction
+
   function automatic logic [7:0] fine_clamp(input logic signed [11:0] value);
     if (value < 0) return 8'd0;
     if (value > 12'sd255) return 8'd255;
@@ -102,6 +117,7 @@ module band_search #(
   endfunction
 
   assign trial = result | (6'd1 << bit_index);
+  assign half_step = 9'(band_step) >> 1;
 
   // request codes and start counts in the cycle that decides them
   assign unchanged = code_band == applied_band && code_fine == applied_fine;
@@ -140,6 +156,7 @@ module band_search #(
       negative <= 1'b0;
       applied_band <= 6'd32;
       applied_fine <= 8'd128;
+      found <= 8'd128;
       done <= 1'b0;
       fail <= 1'b0;
       band <= 6'd32;
@@ -258,9 +275,9 @@ module band_search #(
               // step the fine code by the register's gain
               FIRST: begin
                 kept_count <= count;
-                code_fine <= fine_clamp(12'sd128 + 12'(nominal_step(
+                code_fine <= fine_clamp(12'sd128 + 12'(lever(
                     SECOND_GOAL - SCALE * count_signed, fine_per_count)));
-                first_step <= nominal_step(SECOND_GOAL - SCALE * count_signed, fine_per_count);
+                first_step <= lever(SECOND_GOAL - SCALE * count_signed, fine_per_count);
                 window <= 10'(SECOND_CYCLES);
                 stage <= SECOND;
                 state <= APPLY;
@@ -283,21 +300,35 @@ module band_search #(
             state <= WAIT_DIVIDE;
           end else begin
             // Without a usable spread, step again from the longer count.
-            band <= kept;
-            fine <= fine_clamp($signed({4'b0, second_fine})
-                               + 12'(nominal_step(SECOND_GOAL - count_signed, fine_per_count)));
-            done <= 1'b1;
-            state <= IDLE;
+            found <= fine_clamp($signed({4'b0, second_fine})
+                                + 12'(nominal_step(SECOND_GOAL - count_signed, fine_per_count)));
+            state <= CENTRE;
           end
         end
         WAIT_DIVIDE:
           if (divide_done) begin
-            band <= kept;
-            fine <= fine_clamp(negative ? 12'sd128 - $signed({3'b0, offset})
-                                        : 12'sd128 + $signed({3'b0, offset}));
-            done <= 1'b1;
-            state <= IDLE;
+            found <= fine_clamp(negative ? 12'sd128 - $signed({3'b0, offset})
+                                         : 12'sd128 + $signed({3'b0, offset}));
+            state <= CENTRE;
           end
+
+        // Move to the neighbour band by the nominal step when that leaves the
+        // fine code nearer the middle, so that drift and learning have room on
+        // both sides.
+        CENTRE: begin
+          if (9'(found) > 9'd128 + half_step && kept != 6'd63) begin
+            band <= kept + 6'd1;
+            fine <= found - 8'(band_step);
+          end else if (9'(found) + half_step < 9'd128 && kept != 6'd0) begin
+            band <= kept - 6'd1;
+            fine <= found + 8'(band_step);
+          end else begin
+            band <= kept;
+            fine <= found;
+          end
+          done <= 1'b1;
+          state <= IDLE;
+        end
 
         // check an end band, or go on to the fine step
         default: begin

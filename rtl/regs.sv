@@ -83,7 +83,7 @@ module regs (
       ki_mant <= 6'd37;
       ki_shift <= 4'd10;
       lock_window <= 8'd32;
-      fine_per_count <= 8'd75;
+      fine_per_count <= 8'd125;
       band_step <= 7'd56;
       loop_gain <= 8'd85;
       slip_step <= 6'd8;

@@ -97,7 +97,7 @@ module startup_seq #(
   );
 
   band_search search (
-      .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count,
+      .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count, .band_step,
       .code_send(search_send), .code_band, .code_fine, .code_done(state == SEARCH && done),
       .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine)
   );
@@ -317,17 +317,19 @@ module startup_seq #(
             state <= LEARN_MOVE;
           end
 
-        // Relock in each neighbour band from the nominal step. Each load
-        // answers with the integrator it replaced, which is the settled
-        // value of the band just left.
+        // Relock in each neighbour band from the nominal step, with the raised
+        // gain for a pull-in from a span end. Each load answers with the
+        // integrator it replaced, which is the settled value of the band just
+        // left.
         LEARN_MOVE:
           if (!issued) begin
             if (!second)
               own_request <= word(OP_MOVE, (lock_band == 6'd63) ? 6'h3f : 6'h01,
-                                  (lock_band == 6'd63) ? nominal : -nominal, 16'd0, CLOSED);
+                                  (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
+                                  CLOSED | BOOST);
             else
               own_request <= word(OP_LOAD, lock_band - 6'd1, moved(anchor, nominal, 1'b0),
-                                  16'd0, CLOSED);
+                                  16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -359,7 +361,7 @@ module startup_seq #(
         // return to the lock band, which answers with the last neighbour's value
         RETURN:
           if (!issued) begin
-            own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED);
+            own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -377,7 +379,7 @@ module startup_seq #(
         // store the steps while the lock window runs, then declare lock
         FINAL: begin
           if (!issued && !steps_sent && !recovering) begin
-            own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED);
+            own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (issued && done) begin

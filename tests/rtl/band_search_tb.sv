@@ -7,7 +7,8 @@ module band_search_tb;
   logic div8_clk = 1'b0;
   logic rst_n = 1'b1;
   logic start = 1'b0;
-  logic [7:0] fine_per_count = 8'd75;
+  logic [7:0] fine_per_count = 8'd125;
+  logic [6:0] band_step = 7'd56;
   logic code_send;
   logic [5:0] code_band;
   logic [7:0] code_fine;
@@ -20,7 +21,7 @@ module band_search_tb;
   int failed = 0;
   real ref_period = 4000.0;
   real low_hz = 2.9e9;
-  real ratio = 7.0 / 2.9;
+  real step_codes = 56.0;
   real fine_relative = 2.5e-4;
   int dco_band = 32;
   int dco_fine = 128;
@@ -39,7 +40,7 @@ module band_search_tb;
 
   // DCO frequency of a band and fine code
   function automatic real dco_hz(input int b, input int c);
-    return low_hz * ratio ** (real'(b) / 63.0) * (1.0 + fine_relative * (c - 128));
+    return low_hz * $exp(step_codes * fine_relative * b) * (1.0 + fine_relative * (c - 128));
   endfunction
 
   always #(ref_period / 2) ref_clk = ~ref_clk;
@@ -99,6 +100,14 @@ module band_search_tb;
     check(band == best_band || band == best_band - 1 || band == best_band + 1,
           {name, ": band not next to the nearest"});
     check(error < 10.0e6 && error > -10.0e6, {name, ": residual of 10 MHz or more"});
+    if (band != 0 && band != 63)
+      check(fine >= 128 - 28 - 4 && fine <= 128 + 28 + 4, {name, ": fine code not centred"});
+  endtask
+
+  // place the bands so that the reference falls between two of them
+  task automatic centre_plant(input real ref_hz, input real relative);
+    fine_relative = relative;
+    low_hz = 16.0 * ref_hz / $exp(step_codes * relative * 30.4);
   endtask
 
   initial begin
@@ -131,12 +140,20 @@ module band_search_tb;
     search(250.0e6, 0, "250 MHz");
     search(300.0e6, 0, "300 MHz");
     search(271.3e6, 0, "271.3 MHz");
-    fine_relative = 1.0e-4;
+    centre_plant(250.0e6, 1.0e-4);
     search(250.0e6, 0, "250 MHz, fine gain 0.4x");
+    centre_plant(300.0e6, 1.0e-4);
     search(300.0e6, 0, "300 MHz, fine gain 0.4x");
-    fine_relative = 4.5e-4;
+    centre_plant(262.0e6, 4.5e-4);
     search(262.0e6, 0, "262 MHz, fine gain 1.8x");
+    for (int k = 0; k < 6; k++) begin
+      centre_plant(250.0e6 + 10.0e6 * k, 1.6e-4 + 0.6e-4 * k);
+      low_hz = low_hz * (1.0 + 0.37 * k * 56.0 * fine_relative);
+      search(250.0e6 + 10.0e6 * k, 0, $sformatf("%0d MHz, fine gain %0.2fx, offset %0.2f band",
+             250 + 10 * k, (1.6 + 0.6 * k) / 2.5, 0.37 * k));
+    end
     fine_relative = 2.5e-4;
+    low_hz = 2.9e9;
 
     $display("band_search_tb: end bands");
     low_hz = 1.65e9;

@@ -38,7 +38,7 @@ module sievephase_ctrl_tb;
   int failed = 0;
   real ref_period = 4000.0;
   real low_hz = 2.9e9;
-  real ratio = 7.0 / 2.9;
+  real step_codes = 56.0;
   real fine_relative = 2.5e-4;
   real drift_hz = 0.0;
   real jump = 0.0;
@@ -63,9 +63,10 @@ module sievephase_ctrl_tb;
     end
   endtask
 
-  // DCO frequency: exponential bands with a small carry pattern, linear fine code
+  // DCO frequency: bands 56 fine codes apart with a small carry pattern,
+  // linear fine code
   function automatic real band_hz(input int b);
-    return low_hz * ratio ** (real'(b) / 63.0) * (1.0 + 0.001 * ((b % 3) - 1));
+    return low_hz * $exp(step_codes * fine_relative * b) * (1.0 + 0.001 * ((b % 3) - 1));
   endfunction
 
   function automatic real dco_hz(input int b, input int c);
