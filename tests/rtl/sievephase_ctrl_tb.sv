@@ -3,7 +3,7 @@
 
 module sievephase_ctrl_tb;
 
-  localparam real LSB = 4.2;
+  real LSB = 4.2;
   localparam real TSPC_DELAY = 25.0;
   localparam real DIV_DELAY = 15.0;
   localparam int BUDGET = 868;
@@ -202,7 +202,7 @@ module sievephase_ctrl_tb;
   endtask
 
   // a cold start from reset release, checked against the budget
-  task automatic cold_start(input real ref_hz, input string name);
+  task automatic cold_start(input real ref_hz, input string name, input bit budgeted = 1'b1);
     real took, worst, expected, g;
     int value;
     ref_period = 1.0e12 / ref_hz;
@@ -213,7 +213,8 @@ module sievephase_ctrl_tb;
     repeat (2) @(posedge ref_clk);
     $display("sievephase_ctrl_tb: %s: lock after %0.3f us in band %0d, fine %0d", name, took, coarse, fine);
     check(took > 0.0 && took < 4.0, {name, ": no lock within 4 us of reset release"});
-    check(entered[OPERATE] - released <= BUDGET, {name, ": sequence longer than its budget of 868 cycles"});
+    if (budgeted)
+      check(entered[OPERATE] - released <= BUDGET, {name, ": sequence longer than its budget of 868 cycles"});
     check(!cal_fail && !lol, {name, ": cal_fail or lol raised"});
     check(lock_before_final == 0, {name, ": lock raised before the final window"});
     check(entered[FINAL] > entered[RETURN] && entered[RETURN] > entered[LEARN_MOVE]
@@ -255,6 +256,23 @@ module sievephase_ctrl_tb;
 
     cold_start(250.0e6, "250 MHz");
     cold_start(300.0e6, "300 MHz");
+
+    // Plant corners: fine LSB 0.64 and 1.88 MHz at 4 GHz, TDC LSB 3.07 and
+    // 4.8 ps, each at 250 and 300 MHz, judged on the 4 us limit only.
+    for (int k = 0; k < 8; k++) begin
+      real f;
+      fine_relative = (k % 2) ? 4.7e-4 : 1.6e-4;
+      LSB = (k / 2 % 2) ? 4.8 : 3.07;
+      seed = 100 + k;
+      f = (k / 4) ? 300.0e6 : 250.0e6;
+      low_hz = 16.0 * f / $exp(step_codes * fine_relative * (30.3 + 0.13 * k));
+      cold_start(f, $sformatf("%0.0f MHz, fine LSB %0.2f MHz, TDC LSB %0.2f ps", f / 1.0e6,
+                 fine_relative * 4.0e3, LSB), 1'b0);
+    end
+    fine_relative = 2.5e-4;
+    LSB = 4.2;
+    low_hz = 2.9e9;
+    cold_start(300.0e6, "300 MHz again");
 
     $display("sievephase_ctrl_tb: self-test in lock");
     write(0, 8'h07);
