@@ -69,7 +69,7 @@ The sequencer runs on ref and steps through the states below. The STATE register
 | 13 | FINAL | learned steps stored while the lock window runs |
 | 14 | OPERATE | `lock` follows the detector, drift tracking on |
 
-The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 over 32 ref cycles, so one count is 4 f_ref / 32 (31 MHz at 250 MHz, 37.5 MHz at 300 MHz), and keeps the bit while the count is below the target of 128. The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT, counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz).
+The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 over 32 ref cycles, so one count is 4 f_ref / 32 (31 MHz at 250 MHz, 37.5 MHz at 300 MHz), and keeps the bit while the count is below the target of 128. The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT (at least 24 codes), counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz). A fine code more than half of BAND_STEP from 128 moves to the neighbour band with the code shifted by BAND_STEP, so that drift and learning have room on both sides.
 
 Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
 
@@ -83,15 +83,15 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 |---|---|---|
 | Reset synchroniser and bias wait | 27 | 0.108 |
 | DCO enable and divider release | 4 | 0.016 |
-| Band search, compare and fine step | 518 | 2.072 |
-| Divider restart and loop closing | 8 | 0.032 |
-| Acquisition | 78 | 0.312 |
+| Band search, compare and fine step | 508 | 2.032 |
+| Divider restart and loop closing | 10 | 0.040 |
+| Acquisition | 56 | 0.224 |
 | Gain calibration | 92 | 0.368 |
-| Learning of both neighbours | 98 | 0.392 |
+| Learning of both neighbours | 104 | 0.416 |
 | Final lock window of 32 cycles and flag delay | 34 | 0.136 |
-| Total (budget 868 cycles, 3.47 µs) | 859 | 3.436 |
+| Total (budget 868 cycles, 3.47 µs) | 835 | 3.340 |
 
-Of the search's 518 cycles, 416 are count windows, and the other 102 go to eight code changes, nine count read-backs and the interpolation. The same sequence took 828 cycles (2.76 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 822 cycles (2.74 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz) the sequence took 789 to 883 cycles. The corner with the smallest loop gain misses the budget, with 883 cycles (3.53 µs) at 250 MHz, because its acquisition on the uncalibrated gains takes 100 cycles, and it meets the specification's 4 µs. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gain is a doubled proportional gain while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
@@ -99,7 +99,7 @@ The first draft of this table (845 cycles) changed on each fault that its review
 
 The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first and sets D so that the peak of 4 G D stays within 4 TDC LSB.
 
-The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. The bench measured G within 3 % of its plant at 250 and 300 MHz.
+The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. The bench measured G within 7 % of its plant at all ten plants.
 
 ## Drift tracking
 
@@ -129,7 +129,7 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 | 0x3 | KI_MANT | 5:0 integral mantissa | 37 | 1 to 63 | read/write |
 | 0x4 | KI_SHIFT | 3:0 integral shift | 10 | 0 to 15 | read/write |
 | 0x5 | LOCK_WINDOW | 7:0 final lock window in ref cycles | 32 | 8 to 255 | read/write |
-| 0x6 | FINE_PER_COUNT | 7:0 fine LSB per count of the 128-cycle window, 4 fractional bits | 75 (4.69) | 16 to 255 | read/write |
+| 0x6 | FINE_PER_COUNT | 7:0 fine LSB per count of the 128-cycle window, 4 fractional bits | 125 (7.81) | 16 to 255 | read/write |
 | 0x7 | BAND_STEP | 6:0 nominal band step in fine LSB | 56 | 8 to 96 | read/write |
 | 0x8 | LOOP_GAIN | 7:0 nominal loop gain G in 1/256 | 85 (0.332) | 16 to 255 | read/write |
 | 0x9 | SLIP_STEP | 5:0 integrator step at a cycle slip, in fine LSB | 8 | 0 to 63 | read/write |
@@ -140,7 +140,7 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 | 0xe | STATE | 4:0 sequencer state | 0 | none | read only |
 | 0xf | REFUSALS | 7:0 refused writes, saturating | 0 | none | read only |
 
-A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 75 is 300 MHz and 2 MHz a fine LSB. BAND_STEP should come from the DCO bench's band steps.
+A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 125 is 250 MHz and 1 MHz a fine LSB. The interpolation removes an error of this register, but a value within 2x of the truth keeps the first step useful. BAND_STEP should come from the DCO bench's band steps.
 
 ## Crossings and timing
 
@@ -194,7 +194,7 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 
 | Bench | What it checks | Passed, failed |
 |---|---|---|
-| `band_search_tb` | a both-edge count of 4 GHz over 32 cycles, band and residual under 10 MHz at 250, 271.3 and 300 MHz with the fine gain at 0.4, 1 and 1.8 times the register, bands 63 and 0 in reach, `cal_fail` above band 63 and below band 0 | 33, 0 |
+| `band_search_tb` | a both-edge count of 4 GHz over 32 cycles, band, centred fine code and residual under 10 MHz at 250 to 300 MHz with fine gains from 0.4 to 1.8 times the nominal, bands 63 and 0 in reach, `cal_fail` above band 63 and below band 0 | 63, 0 |
 | `self_test_tb` | 512 and 513 pass, 514 and 510 fail, a divide by 15, a duty-cycle flag in the window, a 16-cycle window, the count-error pulse | 30, 0 |
 | `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the refusal count, control pulses | 168, 0 |
 | `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 22, 0 |
@@ -202,15 +202,15 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
-| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 46, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 119, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
-The plant of `sievephase_ctrl_tb` is an ideal DCO whose bands rise exponentially from 2.9 to 7.0 GHz with a small carry pattern, a fine gain of 0.025 % a code, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.44 µs at 250 MHz and 2.76 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 4.3 ps, and after a 1.5 ns phase jump `lock` returns 0.17 µs after `lol` rises.
+The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.34 µs at 250 MHz and 2.74 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 3.9 ps, and after a 1.5 ns phase jump `lock` returns 0.17 µs after `lol` rises.
 
 ## Open items
 
 - The reset gains have not been checked for 8 MHz and 55° in this run. The loop model computes both from the calibrated gains.
-- The acquisition and the learning relocks depend on the plant, so the budget holds for the bench's plant only until the cold-start run of the model confirms it at every corner.
+- The acquisition and the learning relocks depend on the plant. The bench's plant corner with the smallest loop gain takes 883 cycles (3.53 µs) at 250 MHz, over the 868-cycle budget, and the model's cold-start run has yet to give the figure at every corner.
 - A neighbour whose fine code would fall outside the range cannot be learned. The DCO's band step must stay below about 75 fine LSB for the nearer band to leave room on both sides. The logic raises `cal_fail` and uses BAND_STEP for that neighbour.
 - The self-test runs on request only, not at the end of the start-up.
 - The controller has not been read by Yosys or run through the flow here.
