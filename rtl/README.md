@@ -111,7 +111,7 @@ A write of CONTROL bit 0 starts the self-test. It counts rising div8 edges over 
 
 ## Loss of lock, failure and reset
 
-A TDC code at a span end for 8 cycles in operation raises `lol`. The sequencer restarts the divider, closes the loop with the raised gain, acquires and runs the lock window again, and keeps the calibrated gains and learned steps. `lol` stays high until reset or a write of CONTROL bit 3. Before operation the detector's span-end count is not watched, so the restart spread, calibration and learning cannot raise `lol`.
+A TDC code at a span end for 8 cycles in operation raises `lol`. The sequencer restarts the divider, closes the loop with the raised gain, acquires and runs the lock window again, and keeps the calibrated gains and learned steps. `lol` stays high until reset or a write of CONTROL bit 3. The final lock window has no deadline, so a loop that never holds it leaves the sequencer in FINAL (STATE 13) with `lock` low. Before operation the detector's span-end count is not watched, so the restart spread, calibration and learning cannot raise `lol`.
 
 A search that ends at band 63 with the count still more than one count below the target at fine code 255, or at band 0 more than one count above it at fine code 0, raises `cal_fail` and leaves the DCO enabled at band 32 with fine code 128. The sequencer then stops, and only a reset starts it again.
 
