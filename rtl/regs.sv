@@ -113,7 +113,8 @@ module regs (
           LOOP_GAIN:      loop_gain <= reg_wdata;
           SLIP_STEP:      slip_step <= reg_wdata[5:0];
           TEST_WINDOW:    test_window <= reg_wdata;
-          default:        bias_wait <= reg_wdata;
+          BIAS_WAIT:      bias_wait <= reg_wdata;
+          default:        ;
         endcase
       end
     end
