@@ -23,6 +23,7 @@ module gain_cal #(
   logic [7:0] cycle;
   logic [7:0] length;
   logic measuring;
+  logic saturated;
   logic upward;
   logic signed [5:0] last_error;
   logic signed [6:0] change;
@@ -45,14 +46,15 @@ module gain_cal #(
   endfunction
 
   // Size the measuring triangles from a sizing triangle of height 2, whose
-  // sum S1 is about 32 G. The largest height D with S1 D <= 32 keeps the
-  // peak 4 G D within 4 TDC LSB.
+  // sum S1 is about 32 G. S1 + 1 bounds the quantised sum from above, and
+  // the largest height D with (S1 + 1) D <= 48 keeps the peak 4 G D within
+  // 6 TDC LSB.
   function automatic logic [3:0] sized(input logic signed [11:0] sizing_sum);
     logic [3:0] best;
     best = 4'd15;
-    if (sizing_sum > 12'sd2)
+    if (sizing_sum > 12'sd1)
       for (int d = 15; d >= 2; d--)
-        if (32'(d) * 32'(sizing_sum) > 32'd32) best = 4'(d - 1);
+        if (32'(d) * 32'(sizing_sum + 12'sd1) > 32'd48) best = 4'(d - 1);
     return best;
   endfunction
 
@@ -62,7 +64,11 @@ module gain_cal #(
   // level set on edge k-3, which is the level sampled on edge k-2. The gain
   // is the signed sum of phase changes over the signed sum of those levels.
   assign length = sizing ? 8'd16 : {1'b0, triangles, 4'b0000};
-  assign measuring = cycle >= 8'd3 && cycle <= length + 8'd2;
+  // A code at a span end says nothing of the phase change, so its cycle
+  // leaves both sums.
+  assign measuring = cycle >= 8'd3 && cycle <= length + 8'd2 && !saturated;
+  assign saturated = error == 6'sd8 || error == -6'sd8 || last_error == 6'sd8
+                     || last_error == -6'sd8;
   assign upward = rising_part(cycle - 8'd3);
   assign change = 7'(last_error) - 7'(error);
   assign sum_next = !measuring ? sum : upward ? sum + 12'(change) : sum - 12'(change);

@@ -6,7 +6,7 @@ module startup_seq #(
     parameter int LEARN_WINDOW = 16,
     parameter int ACQUIRE_DEADLINE = 160,
     parameter int LEARN_DEADLINE = 96,
-    parameter int CAL_TRIANGLES = 3,
+    parameter int CAL_TRIANGLES = 4,
     parameter logic [5:0] RESET_BAND = 6'd32,
     parameter logic [7:0] RESET_FINE = 8'd128
 ) (

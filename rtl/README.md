@@ -73,7 +73,7 @@ The band search is a successive approximation from bit 5 down. Each step counts 
 
 Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
 
-The loop closes with the proportional gain doubled while the TDC code sits at a span end. The integral gain is not raised, so the pull-in from the restart spread winds the integrator up less. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and three measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+The loop closes with the proportional gain doubled while the TDC code sits at a span end. The integral gain is not raised, so the pull-in from the restart spread winds the integrator up less. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
 
 ### Budget
 
@@ -86,20 +86,20 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 | Band search, compare and fine step | 508 | 2.032 |
 | Divider restart and loop closing | 10 | 0.040 |
 | Acquisition | 56 | 0.224 |
-| Gain calibration | 92 | 0.368 |
+| Gain calibration | 108 | 0.432 |
 | Learning of both neighbours | 104 | 0.416 |
 | Final lock window of 32 cycles and flag delay | 34 | 0.136 |
-| Total (budget 868 cycles, 3.47 µs) | 835 | 3.340 |
+| Total (budget 868 cycles, 3.47 µs) | 851 | 3.404 |
 
-Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 822 cycles (2.74 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz) the sequence took 789 to 883 cycles. The corner with the smallest loop gain misses the budget, with 883 cycles (3.53 µs) at 250 MHz, because its acquisition on the uncalibrated gains takes 100 cycles, and it meets the specification's 4 µs. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 834 cycles (2.78 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz) the sequence took 804 to 901 cycles. The corner with the smallest loop gain misses the budget, with 901 cycles (3.60 µs) at 250 MHz, because its acquisition on the uncalibrated gains takes 100 cycles, and it meets the specification's 4 µs. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gain is a doubled proportional gain while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
 ## Gain calibration
 
-The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first and sets D so that the peak of 4 G D stays within 4 TDC LSB.
+The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first, and its sum S1 sets the largest D with (S1 + 1) D <= 48, so that the peak of 4 G D stays within 6 TDC LSB. A cycle whose code sits at a span end leaves both sums.
 
-The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. The bench measured G within 7 % of its plant at every plant it ran.
+The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. The bench measured G within 7 % of its plant at every plant it ran, and a sweep of 24 further plants and restart phases, not kept as a bench, stayed within 7.5 %.
 
 ## Drift tracking
 
@@ -205,12 +205,12 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 119, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
-The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.34 µs at 250 MHz and 2.74 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 4.7 ps, and after a 1.5 ns phase jump `lock` returns 0.19 µs after `lol` rises.
+The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.40 µs at 250 MHz and 2.78 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 4.9 ps, and after a 1.5 ns phase jump `lock` returns 0.19 µs after `lol` rises.
 
 ## Open items
 
 - The reset gains have not been checked for 8 MHz and 55° in this run. The loop model computes both from the calibrated gains.
-- The acquisition and the learning relocks depend on the plant. The bench's plant corner with the smallest loop gain takes 883 cycles (3.53 µs) at 250 MHz, over the 868-cycle budget, and the model's cold-start run has yet to give the figure at every corner.
+- The acquisition and the learning relocks depend on the plant. The bench's plant corner with the smallest loop gain takes 901 cycles (3.60 µs) at 250 MHz, over the 868-cycle budget, and the model's cold-start run has yet to give the figure at every corner.
 - A neighbour whose fine code would fall outside the range cannot be learned. The DCO's band step must stay below about 75 fine LSB for the nearer band to leave room on both sides. The logic raises `cal_fail` and uses BAND_STEP for that neighbour.
 - The self-test runs on request only, not at the end of the start-up.
 - The controller has not been read by Yosys or run through the flow here.
