@@ -269,6 +269,17 @@ module sievephase_ctrl_tb;
       cold_start(f, $sformatf("%0.0f MHz, fine LSB %0.2f MHz, TDC LSB %0.2f ps", f / 1.0e6,
                  fine_relative * 4.0e3, LSB), 1'b0);
     end
+    // further plants between the corners, each with its own restart phase
+    for (int k = 0; k < 24; k++) begin
+      real f;
+      fine_relative = 1.6e-4 + (k % 6) * 0.6e-4;
+      LSB = 3.07 + (k % 4) * 0.57;
+      seed = 300 + 7 * k;
+      f = 250.0e6 + (k % 5) * 12.5e6;
+      low_hz = 16.0 * f / $exp(step_codes * fine_relative * (30.1 + 0.077 * k));
+      cold_start(f, $sformatf("%0.1f MHz, fine LSB %0.2f MHz, TDC LSB %0.2f ps, seed %0d", f / 1.0e6,
+                 fine_relative * 4.0e3, LSB, seed), 1'b0);
+    end
     fine_relative = 2.5e-4;
     LSB = 4.2;
     low_hz = 2.9e9;

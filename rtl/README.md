@@ -91,7 +91,7 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 | Final lock window of 32 cycles and flag delay | 34 | 0.136 |
 | Total (budget 868 cycles, 3.47 µs) | 851 | 3.404 |
 
-Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 834 cycles (2.78 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz) the sequence took 804 to 901 cycles. The corner with the smallest loop gain misses the budget, with 901 cycles (3.60 µs) at 250 MHz, because its acquisition on the uncalibrated gains takes 100 cycles, and it meets the specification's 4 µs. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 834 cycles (2.78 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz) and 24 plants between them, the sequence took 796 to 901 cycles. The corner with the smallest loop gain misses the budget, with 901 cycles (3.60 µs) at 250 MHz, because its acquisition on the uncalibrated gains takes 100 cycles, and it meets the specification's 4 µs. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gain is a doubled proportional gain while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
@@ -99,7 +99,7 @@ The first draft of this table (845 cycles) changed on each fault that its review
 
 The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first, and its sum S1 sets the largest D with (S1 + 1) D <= 48, so that the peak of 4 G D stays within 6 TDC LSB. A cycle whose code sits at a span end leaves both sums.
 
-The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. The bench measured G within 7 % of its plant at every plant it ran, and a sweep of 24 further plants and restart phases, not kept as a bench, stayed within 7.5 %.
+The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. `sievephase_ctrl_tb` measured G within 7.5 % of its plant at each of its 35 cold starts.
 
 ## Drift tracking
 
@@ -202,7 +202,7 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
-| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 119, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 311, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
 The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.40 µs at 250 MHz and 2.78 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 4.9 ps, and after a 1.5 ns phase jump `lock` returns 0.19 µs after `lol` rises.
