@@ -205,7 +205,7 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, references above band 63 and below band 0 | 311, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
-The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.40 µs at 250 MHz and 2.78 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 4.9 ps, and after a 1.5 ns phase jump `lock` returns 0.19 µs after `lol` rises.
+The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.40 µs at 250 MHz and 2.78 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 5.6 ps, and after a 1.5 ns phase jump `lock` returns 0.18 µs after `lol` rises.
 
 ## Open items
 
