@@ -255,7 +255,7 @@ module band_search #(
                 state <= FINISH;
               end
 
-              // an end band out of reach even at its end fine code
+              // fail an end band out of reach even at its end fine code
               END_CHECK:
                 if ((kept == 6'd63 && count + 12'd1 < SEARCH_TARGET)
                     || (kept == 6'd0 && count > SEARCH_TARGET + 12'd1)) begin

@@ -52,7 +52,7 @@ module drift_track #(
     else if (move_down) shift = $signed({1'b0, step_down, {(FRAC - 8){1'b0}}});
     else shift = '0;
 
-  // settled change of the integrator since the last switch
+  // measure the integrator's settled change since the last switch
   assign change = went_up ? $signed({1'b0, previous}) - $signed({1'b0, integral})
                           : $signed({1'b0, integral}) - $signed({1'b0, previous});
 

@@ -32,7 +32,7 @@ module self_test (
       .clock(ref_clk), .rst_n(rst_ref_n), .d(dcd_flag), .q(dcd)
   );
 
-  // window in units of 4 ref cycles, 0 read as the default of 64
+  // read the window in units of 4 ref cycles, and 0 as the default of 64
   assign quarter = (window == 8'd0) ? 8'd64 : window;
   assign expected = {1'b0, quarter, 3'b000};
 

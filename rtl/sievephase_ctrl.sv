@@ -173,7 +173,7 @@ module sievephase_ctrl (
       .busy(test_busy), .test_done, .test_pass, .count_error, .count()
   );
 
-  // status read-back
+  // read back the status
   sync_bit sync_limit (
       .clock(ref_clk), .rst_n(rst_ref_n), .d(at_limit_fb), .q(at_limit)
   );

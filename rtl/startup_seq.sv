@@ -164,7 +164,7 @@ module startup_seq #(
   assign request = (state == SEARCH) ? word(OP_LOAD, code_band, {code_fine, 8'd0}, 16'd0, OPEN)
                                      : own_request;
 
-  // detector settings of each state
+  // set the detector for each state
   always_comb begin
     detect_hold = !(state == ACQUIRE || state == LEARN_WAIT || state == FINAL || state == OPERATE);
     detect_watch = state == OPERATE;
@@ -280,7 +280,7 @@ module startup_seq #(
             state <= ACQUIRE;
           end
 
-        // acquisition ends after a short window inside +-2 LSB
+        // end the acquisition after a short window inside +-2 LSB
         ACQUIRE:
           if (detect_lock) begin
             if (recovering) state <= FINAL;
