@@ -385,6 +385,20 @@ module sievephase_ctrl_tb;
     $display("sievephase_ctrl_tb: lock %0.3f us after the second release", took);
     check(took > 0.0 && took < 4.0, "no lock after reset in operation");
 
+    $display("sievephase_ctrl_tb: cold start with the gain calibration off");
+    reset_and_release();
+    repeat (3) @(posedge ref_clk);
+    write(0, 8'h02);
+    wait_lock(1500, took);
+    repeat (2) @(posedge ref_clk);
+    $display("sievephase_ctrl_tb: lock after %0.3f us with kp %0d/2^%0d, ki %0d/2^%0d", took,
+             dut.kp_mant_fb, dut.kp_shift_fb, dut.ki_mant_fb, dut.ki_shift_fb);
+    check(took > 0.0 && took < 4.0 && !cal_fail && entered[CALIBRATE] < 0,
+          "no lock, or a calibration ran, with the calibration off");
+    check(dut.kp_mant_fb == 36 && dut.kp_shift_fb == 6 && dut.ki_mant_fb == 37 && dut.ki_shift_fb == 10,
+          "gains moved with the calibration off");
+    write(0, 8'h06);
+
     $display("sievephase_ctrl_tb: lock band 63");
     ref_period = 4000.0;
     low_hz = 1.65e9;
