@@ -12,21 +12,22 @@ from sievephase.waveform import MeasurementError
 
 TARGETS_HZ = (4.0e9, 4.8e9)
 FINE_MID = 128
-EN_AT = 50e-12
-EN_EDGE = 20e-12
-RST_EDGE = 10e-12
 START_HOLD = 0.5e-9
 RESTART_HOLD = 0.5e-9
 SETTLE_CYCLES = 4
 START_CYCLES = 4
 SWITCH_SETTLE = 3e-9
-CODE_AT = 0.1e-9
 GUESS_LOW = 0.6e-9
 GUESS_HIGH = 0.2e-9
 COUNT_CYCLES = 40
-STEPS_PER_PERIOD = 30
-LONGEST_STEP = 5e-12
 POWER_WINDOW = "4.8 GHz"
+FASTEST_WINDOW = "highest"
+STAGE_NODES = (("p0", "p4", "xdut.o1p", "xdut.o1n"),
+               ("xdut.o1n", "xdut.o1p", "xdut.o2p", "xdut.o2n"),
+               ("xdut.o2n", "xdut.o2p", "xdut.o3p", "xdut.o3n"))
+SAVE = ["v(p0)", "v(p4)", "v(div8)", "v(fb)", "i(vdiv)",
+        "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
+        "v(xdut.o3p)", "v(xdut.o3n)"]
 
 
 class Window:
@@ -72,80 +73,25 @@ def schedule(entries):
 
 
 def run_chain(corner, name, windows):
-    text, stop = deck(corner, windows)
-    result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
-                         save=["v(p0)", "v(div8)", "v(fb)", "i(vdiv)"], tstop=stop)
-    return result.raw
-
-
-def reset_source(windows, vdd):
-    """Inverted reset for the kit inverter that drives rst, as the logic's output does"""
-    points = [(0.0, 0.0)]
-    for window in windows:
-        if not window.restart:
-            continue
-        if window.start > 0.0:
-            points += [(window.start, vdd), (window.start + RST_EDGE, 0.0)]
-        points += [(window.release, 0.0), (window.release + RST_EDGE, vdd)]
-    return ["Vrstb rstb 0 pwl(%s)" % " ".join("%.6g %.6g" % p for p in points),
-            "Xdrvr 0 vdd rstb rst INVx2_ASAP7_75t_R"]
-
-
-def bias_nodeset(vdd):
-    """Start the operating point near the running bias.
-
-    Without every core node set, the solver failed at ss -40 C or spent
-    minutes in gmin and source stepping; a power-up run instead settles the
-    starving voltage only after tens of nanoseconds.
-    """
-    return (".nodeset v(istarve)=0.5 v(xbias.vn)=0.3 v(xbias.vp)=%g v(xbias.vm)=0.46 "
-            "v(xbias.xs)=0 v(xbias.src)=0.06" % (vdd - 0.4))
-
-
-def deck(corner, windows):
-    """Bias, DCO, phase buffers with lane loads, detector tap and divider"""
-    vdd = corner.vdd
-    step = min(LONGEST_STEP, min(w.period for w in windows) / STEPS_PER_PERIOD)
+    step = min(measure.LONGEST_STEP, min(w.period for w in windows) / measure.STEPS_PER_PERIOD)
     stop = float("%.6g" % windows[-1].stop)
-    # Every run solves its operating point at code 0, as the first run does,
-    # and steps to its first code just after; the operating point of the whole
-    # deck failed at ff -40 C with other codes at time zero.
-    codes = [dco.Window(0, 0, 0.0, 0.0, 0.0)]
-    codes += [dco.Window(w.coarse, w.fine, max(w.start, CODE_AT), w.settle, w.stop) for w in windows]
-    coarse = " ".join("c%d" % k for k in range(dco.COARSE_BITS))
-    fine = " ".join("f%d" % k for k in range(dco.FINE_BITS))
-    rings = " ".join("r%d" % k for k in range(dco.PHASES))
-    phases = " ".join("p%d" % k for k in range(dco.PHASES))
-    lines = [
-        '.include "%s"' % dco.LANES,
-        "Vdco vdco 0 %g" % vdd,
-        "Vdiv vdiv 0 %g" % vdd,
-        "Vrest vdd 0 %g" % vdd,
-        "Xbias it1 it2 it3 il1 il2 il3 istarve vdd 0 bias",
-        "Xdco %s en istarve %s %s vdco 0 dco" % (rings, coarse, fine),
-        "Xphases %s %s vdd 0 phases" % (rings, phases),
-        "Xlanes %s vdd 0 lanes" % phases,
-        "Xdcd p0 0 tap_dcd",
-        "Xdut p0 p4 rst div8 fb it1 it2 it3 il1 il2 il3 vdiv 0 divider",
-        "Ven en 0 pwl(0 0 %.6g 0 %.6g %g)" % (EN_AT, EN_AT + EN_EDGE, vdd),
-    ]
-    lines += reset_source(windows, vdd)
-    lines += dco.code_sources(codes, vdd)
+    resets = [(w.start, w.release) for w in windows if w.restart]
+    return measure.run_chain(corner, name, windows, resets, step, stop, SAVE)
 
-    # wire loads of the nets joined here
-    for net in ["it1", "it2", "it3", "il1", "il2", "il3", "en", "rst", "rstb"]:
-        lines.append("C%s %s 0 {cwire*wire*cscale}" % (net, net))
-    for k in range(dco.COARSE_BITS):
-        lines.append("Cc%d c%d 0 {cwire*wire*cscale}" % (k, k))
-    for k in range(dco.FINE_BITS):
-        lines.append("Cf%d f%d 0 {cwire*wire*cscale}" % (k, k))
-    lines += ["Cistarve istarve 0 {2f*wire*cscale}",
-              "Cdiv8 div8 0 {2f*wire*cscale}",
-              "Cfb fb 0 {2f*wire*cscale}",
-              ".options method=trap itl1=2000 itl2=2000",
-              bias_nodeset(vdd),
-              ".tran %.4g %.6g 0 %.4g" % (step, stop, step)]
-    return "\n".join(lines), stop
+
+def stage_delays(raw, window):
+    """t_CKQ, input period and half-period margin of each DIV2 in the window"""
+    t = raw["time"]
+    rows = []
+    for clock_plus, clock_minus, out_plus, out_minus in STAGE_NODES:
+        delay, period = measure.stage_delay(
+            t, raw["v(%s)" % clock_plus], raw["v(%s)" % clock_minus],
+            raw["v(%s)" % out_plus], raw["v(%s)" % out_minus], window.settle, window.stop)
+        rows.append((delay, period, measure.half_period_margin(delay, period)))
+    for stage, (delay, period, margin) in enumerate(rows, 1):
+        ngspice.progress("%s window: DIV2 %d t_CKQ %.1f ps against T_in/2 %.1f ps, margin %.1f %%"
+                         % (window.label, stage, delay * 1e12, period * 0.5e12, margin * 100))
+    return rows
 
 
 def judge(corner, windows, raw):
@@ -159,6 +105,7 @@ def judge(corner, windows, raw):
     periods = []
     restart = None
     power = None
+    delays = {}
     for window in windows:
         freq = wf.frequency(inputs[(inputs >= window.settle) & (inputs < window.stop)])
         periods.append(1.0 / freq)
@@ -167,6 +114,8 @@ def judge(corner, windows, raw):
         errors += wrong8 + wrong16
         ngspice.progress("%s: code %d/%d, %.3f GHz, %d wrong div8 and %d wrong fb counts"
                          % (window.label, window.coarse, window.fine, freq / 1e9, wrong8, wrong16))
+        if window.label in (POWER_WINDOW, FASTEST_WINDOW):
+            delays[window.label] = stage_delays(raw, window)
         if window.label == POWER_WINDOW:
             restart = measure.restart_edges(inputs, fb, window.release)
             inside = (t >= window.settle) & (t <= window.stop)
@@ -178,7 +127,7 @@ def judge(corner, windows, raw):
             lag = first - inputs[inputs < first][-1]
             ngspice.progress("divider power %.3f mW at %.3f GHz, fb after %d input edges, "
                              "%.1f ps behind the last of them" % (power, freq / 1e9, restart, lag * 1e12))
-    return errors, periods, power, restart
+    return errors, periods, power, restart, delays
 
 
 def main():
@@ -190,7 +139,7 @@ def main():
     ends = schedule([("lowest", (0, 0), GUESS_LOW, True),
                      ("highest", (dco.COARSE_MAX, dco.FINE_MAX), GUESS_HIGH, False)])
     raw = run_chain(corner, "divider_ends", ends)
-    errors, periods, _, _ = judge(corner, ends, raw)
+    errors, periods, _, _, delays = judge(corner, ends, raw)
     entries = []
     for target in TARGETS_HZ:
         code, period = near_code(periods[0], periods[1], target)
@@ -198,14 +147,28 @@ def main():
         entries.append((label, code, period, label == POWER_WINDOW))
     targets = schedule(entries)
     raw = run_chain(corner, "divider_targets", targets)
-    more, _, power, restart = judge(corner, targets, raw)
+    more, _, power, restart, more_delays = judge(corner, targets, raw)
     errors += more
-    if power is None:
-        raise MeasurementError("no %s window was run" % POWER_WINDOW)
+    delays.update(more_delays)
+    if power is None or set(delays) != {POWER_WINDOW, FASTEST_WINDOW}:
+        raise MeasurementError("no %s or %s window was run" % (POWER_WINDOW, FASTEST_WINDOW))
+
+    # least half-period margin over stages and both windows
+    margins = [(rows[stage][2], label, stage + 1)
+               for label, rows in delays.items() for stage in range(len(rows))]
+    margin, label, stage = min(margins)
+    ngspice.progress("least t_CKQ margin %.1f %% in DIV2 %d, %s window" % (margin * 100, stage, label))
+
+    spread = measure.restart_spread(corner)
 
     ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)
     ngspice.emit("restart_edges", restart)
+    for stage, (delay, _, _) in enumerate(delays[POWER_WINDOW], 1):
+        ngspice.emit("tckq%d_ps" % stage, delay * 1e12)
+    ngspice.emit("tckq_margin_pct", margin * 100)
+    ngspice.emit("restart_spread_ps", spread["spread"] * 1e12)
+    ngspice.emit("restart_mean_ps", spread["mean"] * 1e12)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,27 @@ import math
 
 import numpy as np
 
+from sievephase import dco
+from sievephase import ngspice
 from sievephase.waveform import MeasurementError
 from sievephase.waveform import checked as _signal
 
+# chain deck timing
+EN_AT = 50e-12
+EN_EDGE = 20e-12
+RST_EDGE = 10e-12
+CODE_AT = 0.1e-9
+STEPS_PER_PERIOD = 30
+LONGEST_STEP = 5e-12
 
+# restart spread
+RESTART_TARGET_HZ = 4.8e9
+RESTART_LEAD = 4e-9
+RESTART_MEASURE_CYCLES = 30
+RESTART_HOLD = 2e-9
+RESTART_EDGES = 4
+RESTART_WAIT = 1.2e-9
+RESTART_TAIL = 0.1e-9
 
 
 def _edges(edges):
@@ -186,3 +203,258 @@ def shifter_ratios(tau_lb, tau_mos, tau_b, first, stages):
     for _ in range(stages - 1):
         ratios.append(tau_lb / (tau_mos + tau_b + 2 * tau_lb / ratios[-1]))
     return ratios
+
+
+# Stage delays
+
+def differential_edges(t, plus, minus, start, stop, edge="rise"):
+    """Zero crossings of plus - minus inside [start, stop].
+
+    The hysteresis is a fifth of the signal's amplitude in the window, so
+    that one threshold serves a rail-to-rail clock and a 0.15 V CML swing.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasurementError("edge must be rise or fall")
+    t, plus = _signal(t, plus)
+    _, minus = _signal(t, minus)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("window from %.4g s to %.4g s holds too few points" % (start, stop))
+    span = t[inside]
+    difference = plus[inside] - minus[inside]
+    amplitude = 0.5 * (difference.max() - difference.min())
+    if amplitude <= 0:
+        raise MeasurementError("differential signal is flat in the window")
+    sign = 1.0 if edge == "rise" else -1.0
+    return clean_rising(span, sign * difference, 0.0, 0.2 * amplitude)
+
+
+def clock_to_output(clock_edges, output_edges):
+    """Delay from each rising clock edge to the output transition that it causes.
+
+    output_edges holds both transitions of a DIV2 output. Each transition is
+    taken as caused by the latest clock edge before it, so exactly one clock
+    edge must lie between two transitions; otherwise the stage does not
+    divide by two, or its delay exceeds a clock period, and nothing is read.
+    """
+    clock_edges = _edges(clock_edges)
+    output_edges = _edges(output_edges)
+    caused = output_edges[output_edges > clock_edges[0]]
+    if caused.size < 2:
+        raise MeasurementError("fewer than two output transitions after the first clock edge")
+    between = np.searchsorted(clock_edges, caused[1:]) - np.searchsorted(clock_edges, caused[:-1])
+    if np.any(between != 1):
+        raise MeasurementError("output does not toggle once per rising clock edge")
+    last = clock_edges[np.searchsorted(clock_edges, caused) - 1]
+    return caused - last
+
+
+def half_period_margin(delay, input_period):
+    """(T_in/2 - t_CKQ) / (T_in/2), the share of half the input period left over"""
+    if input_period <= 0 or not np.isfinite(delay):
+        raise MeasurementError("input period must be positive and the delay finite")
+    half = 0.5 * input_period
+    return (half - delay) / half
+
+
+def stage_delay(t, clock_plus, clock_minus, out_plus, out_minus, start, stop):
+    """Largest clock-to-output delay of one DIV2 in [start, stop], and its input period"""
+    clock = differential_edges(t, clock_plus, clock_minus, start, stop)
+    rises = differential_edges(t, out_plus, out_minus, start, stop, "rise")
+    falls = differential_edges(t, out_plus, out_minus, start, stop, "fall")
+    if clock.size < 3:
+        raise MeasurementError("fewer than three clock edges in the window")
+    delays = clock_to_output(clock, np.sort(np.concatenate([rises, falls])))
+    return float(delays.max()), float(np.median(np.diff(clock)))
+
+
+# Restart spread
+
+def release_times(anchor, period, points, cycles):
+    """Releases cycles + 1/points periods apart, so that they step once over a whole period"""
+    if period <= 0 or points < 2 or cycles < 1:
+        raise MeasurementError("bad period, point count or spacing")
+    k = np.arange(points)
+    return anchor + period * (k * cycles + k / points)
+
+
+def release_delays(releases, asserts, output_edges):
+    """Delay from each release to the first output edge after it.
+
+    That edge must come before the reset is raised again, so a restart that
+    gives no edge in its span fails instead of borrowing a later one.
+    """
+    releases = _edges(releases)
+    asserts = np.asarray(asserts, dtype=float)
+    if asserts.shape != releases.shape or not np.all(np.isfinite(asserts)):
+        raise MeasurementError("one reset edge is needed for each release")
+    if np.any(asserts <= releases) or np.any(asserts[:-1] > releases[1:]):
+        raise MeasurementError("reset edges and releases do not alternate")
+    output_edges = np.asarray(output_edges, dtype=float)
+    if output_edges.ndim != 1 or not np.all(np.isfinite(output_edges)):
+        raise MeasurementError("edge times are garbled")
+    delays = []
+    for release, raised in zip(releases, asserts):
+        after = output_edges[(output_edges > release) & (output_edges < raised)]
+        if after.size == 0:
+            raise MeasurementError("no output edge between the release at %.4g s and the "
+                                   "next reset" % release)
+        delays.append(after.min() - release)
+    return np.array(delays)
+
+
+def release_phases(releases, input_edges):
+    """Phase of each release after the input edge before it, in periods"""
+    releases = _edges(releases)
+    input_edges = _edges(input_edges)
+    index = np.searchsorted(input_edges, releases)
+    if np.any(index < 1) or np.any(index >= input_edges.size):
+        raise MeasurementError("a release lies outside the input edges")
+    before = input_edges[index - 1]
+    return (releases - before) / (input_edges[index] - before)
+
+
+def spread_summary(delays):
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("need two or more finite delays")
+    return float(delays.mean()), float(delays.max() - delays.min())
+
+
+# Chain deck
+
+def reset_source(resets, vdd):
+    """Inverted reset for the kit inverter that drives rst, as the logic's output does.
+
+    resets lists (raise, release) pairs; a raise at 0 means rst is high from the start.
+    """
+    points = [(0.0, 0.0)]
+    for raised, release in resets:
+        if raised > 0.0:
+            points += [(raised, vdd), (raised + RST_EDGE, 0.0)]
+        points += [(release, 0.0), (release + RST_EDGE, vdd)]
+    return ["Vrstb rstb 0 pwl(%s)" % " ".join("%.12g %.6g" % p for p in points),
+            "Xdrvr 0 vdd rstb rst INVx2_ASAP7_75t_R"]
+
+
+def bias_nodeset(vdd):
+    """Start the operating point near the running bias.
+
+    Without every core node set, the solver failed at ss -40 C or spent
+    minutes in gmin and source stepping; a power-up run instead settles the
+    starving voltage only after tens of nanoseconds.
+    """
+    return (".nodeset v(istarve)=0.5 v(xbias.vn)=0.3 v(xbias.vp)=%g v(xbias.vm)=0.46 "
+            "v(xbias.xs)=0 v(xbias.src)=0.06" % (vdd - 0.4))
+
+
+def chain_deck(corner, codes, resets, step, stop):
+    """Bias, DCO, phase buffers with lane loads, detector tap and divider.
+
+    codes lists dco.Window entries; every run solves its operating point at
+    code 0 and steps to the first of them at CODE_AT at the earliest, since
+    the operating point of the whole deck failed at ff -40 C with other codes
+    at time zero.
+    """
+    vdd = corner.vdd
+    steps = [dco.Window(0, 0, 0.0, 0.0, 0.0)]
+    steps += [dco.Window(w.coarse, w.fine, max(w.start, CODE_AT), w.settle, w.stop) for w in codes]
+    coarse = " ".join("c%d" % k for k in range(dco.COARSE_BITS))
+    fine = " ".join("f%d" % k for k in range(dco.FINE_BITS))
+    rings = " ".join("r%d" % k for k in range(dco.PHASES))
+    phases = " ".join("p%d" % k for k in range(dco.PHASES))
+    lines = [
+        '.include "%s"' % dco.LANES,
+        "Vdco vdco 0 %g" % vdd,
+        "Vdiv vdiv 0 %g" % vdd,
+        "Vrest vdd 0 %g" % vdd,
+        "Xbias it1 it2 it3 il1 il2 il3 istarve vdd 0 bias",
+        "Xdco %s en istarve %s %s vdco 0 dco" % (rings, coarse, fine),
+        "Xphases %s %s vdd 0 phases" % (rings, phases),
+        "Xlanes %s vdd 0 lanes" % phases,
+        "Xdcd p0 0 tap_dcd",
+        "Xdut p0 p4 rst div8 fb it1 it2 it3 il1 il2 il3 vdiv 0 divider",
+        "Ven en 0 pwl(0 0 %.6g 0 %.6g %g)" % (EN_AT, EN_AT + EN_EDGE, vdd),
+    ]
+    lines += reset_source(resets, vdd)
+    lines += dco.code_sources(steps, vdd)
+
+    # wire loads of the nets joined here
+    for net in ["it1", "it2", "it3", "il1", "il2", "il3", "en", "rst", "rstb"]:
+        lines.append("C%s %s 0 {cwire*wire*cscale}" % (net, net))
+    for k in range(dco.COARSE_BITS):
+        lines.append("Cc%d c%d 0 {cwire*wire*cscale}" % (k, k))
+    for k in range(dco.FINE_BITS):
+        lines.append("Cf%d f%d 0 {cwire*wire*cscale}" % (k, k))
+    lines += ["Cistarve istarve 0 {2f*wire*cscale}",
+              "Cdiv8 div8 0 {2f*wire*cscale}",
+              "Cfb fb 0 {2f*wire*cscale}",
+              ".options method=trap itl1=2000 itl2=2000",
+              bias_nodeset(vdd),
+              ".tran %.4g %.12g 0 %.4g" % (step, stop, step)]
+    return "\n".join(lines)
+
+
+def run_chain(corner, name, codes, resets, step, stop, save):
+    text = chain_deck(corner, codes, resets, step, stop)
+    result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
+                         save=save, tstop=stop)
+    return result.raw
+
+
+def restart_spread(corner, points=16, name="divider_restart"):
+    """Delay from a divider release to the first fb edge, over the DCO phase at release.
+
+    The DCO runs at the code nearest 4.8 GHz in the divider bench's deck. A
+    first run holds the divider in reset and measures the ring's period and
+    the time of its last ph0 edge. A second run, the same deck up to that
+    edge, releases div_rst at points instants that step evenly over one DCO
+    period, each after rst has been high for RESTART_HOLD, and raises it
+    again once the first fb edge must have come. The delays run from each
+    release (rst falling through vdd/2) to the first fb rising edge.
+    """
+    if points < 2:
+        raise MeasurementError("need two or more release points")
+    vdd = corner.vdd
+    code = dco.nearest_code(corner, RESTART_TARGET_HZ)
+    guess = 1.0 / code.frequency
+    step = min(LONGEST_STEP, guess / STEPS_PER_PERIOD)
+    ngspice.progress("restart spread: code %d/%d, %.3f GHz in the DCO bench"
+                     % (code.coarse, code.fine, code.frequency / 1e9))
+    window = [dco.Window(code.coarse, code.fine, CODE_AT, 0.0, 0.0)]
+
+    # measure the period with rst held high
+    held = float("%.6g" % (RESTART_LEAD + RESTART_MEASURE_CYCLES * guess))
+    raw = run_chain(corner, name + "_held", window, [(0.0, 2 * held)], step, held, ["v(p0)"])
+    inputs = clean_rising(raw["time"], raw["v(p0)"], vdd / 2, 0.1 * vdd)
+    settled = inputs[inputs >= RESTART_LEAD]
+    if settled.size < RESTART_MEASURE_CYCLES // 2:
+        raise MeasurementError("too few ph0 edges after %.3g s with rst held" % RESTART_LEAD)
+    period = float(np.mean(np.diff(settled)))
+    anchor = float(settled[-1])
+
+    # release once per span, one point of the period later each time
+    busy = RESTART_HOLD + RESTART_EDGES * period + RESTART_WAIT
+    cycles = int(math.ceil(busy / period))
+    releases = release_times(anchor + period, period, points, cycles)
+    raises = np.append(releases[1:] - RESTART_HOLD, releases[-1] + busy - RESTART_HOLD)
+    resets = [(0.0, releases[0])] + list(zip(raises[:-1], releases[1:]))
+    stop = float("%.6g" % (raises[-1] + RESTART_TAIL))
+    raw = run_chain(corner, name, window, resets, step, stop, ["v(p0)", "v(rst)", "v(fb)"])
+    t = raw["time"]
+    inputs = clean_rising(t, raw["v(p0)"], vdd / 2, 0.1 * vdd)
+    fb = clean_rising(t, raw["v(fb)"], vdd / 2, 0.1 * vdd)
+    falls = clean_rising(t, -raw["v(rst)"], -vdd / 2, 0.1 * vdd)
+    rises = clean_rising(t, raw["v(rst)"], vdd / 2, 0.1 * vdd)
+    if falls.size != points or rises.size != points:
+        raise MeasurementError("rst fell %d and rose %d times, not %d"
+                               % (falls.size, rises.size, points))
+    delays = release_delays(falls, rises, fb)
+    phases = release_phases(falls, inputs)
+    mean, spread = spread_summary(delays)
+    ngspice.progress("restart spread: %.3f GHz in the chain deck, %d releases %d periods "
+                     "apart, release phases %.3f to %.3f, delays %.1f to %.1f ps"
+                     % (1e-9 / period, points, cycles, phases.min(), phases.max(),
+                        delays.min() * 1e12, delays.max() * 1e12))
+    return {"delays": delays, "mean": mean, "spread": spread, "phases": phases,
+            "period": period, "coarse": code.coarse, "fine": code.fine}

@@ -185,3 +185,111 @@ def test_shifter_ratios_double_the_delay_each_stage():
     assert ratios[0] > ratios[1] > ratios[2]
     with pytest.raises(MeasurementError):
         measure.shifter_ratios(tau_lb, tau_mos, tau_b, 0.0, 3)
+
+
+def div2_waves(freq, delay, t_stop=6e-9, step=0.5e-12, swing=0.2):
+    """Sine clock and a DIV2 output toggling delay after each rising clock crossing"""
+    t, clk = clock(freq, t_stop, step=step, amplitude=0.35, delay=0.05e-9)
+    edges = 0.05e-9 + np.arange(1, int(t_stop * freq)) / freq
+    state = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        state[t >= edge + delay] = k % 2
+    return t, clk, swing * (2 * state - 1)
+
+
+def test_clock_to_output_reads_a_known_delay():
+    print("DIV2 output 23 ps after each rising edge of a 4.8 GHz clock")
+    t, clk, out = div2_waves(4.8e9, 23e-12)
+    delay, period = measure.stage_delay(t, clk, -clk, out, -out, 0.5e-9, 5.5e-9)
+    assert delay == pytest.approx(23e-12, abs=1e-12)
+    assert period == pytest.approx(1 / 4.8e9, rel=1e-3)
+    margin = measure.half_period_margin(delay, period)
+    half = 0.5 / 4.8e9
+    assert margin == pytest.approx((half - 23e-12) / half, abs=0.01)
+
+
+def test_clock_to_output_sees_a_swapped_clock():
+    print("clock pins swapped: the delay grows by half a period")
+    t, clk, out = div2_waves(4.8e9, 23e-12)
+    delay, _ = measure.stage_delay(t, -clk, clk, out, -out, 0.5e-9, 5.5e-9)
+    assert delay == pytest.approx(23e-12 + 0.5 / 4.8e9, abs=1e-12)
+
+
+def test_clock_to_output_rejects_an_output_that_does_not_divide():
+    print("output toggling on every other clock edge and one with only rising edges")
+    clocks = np.arange(40) * 208e-12
+    with pytest.raises(MeasurementError):
+        measure.clock_to_output(clocks, clocks[1::2] + 20e-12)
+    good = clocks[1:] + 20e-12
+    assert measure.clock_to_output(clocks, good) == pytest.approx(np.full(good.size, 20e-12))
+    with pytest.raises(MeasurementError):
+        measure.clock_to_output(clocks, np.delete(good, 10))
+
+
+def test_stage_delay_rejects_garbled_input():
+    t, clk, out = div2_waves(4.8e9, 23e-12)
+    broken = out.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.stage_delay(t, clk, -clk, broken, -out, 0.5e-9, 5.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.stage_delay(t, clk, -clk, out[:-1], -out, 0.5e-9, 5.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.stage_delay(t, clk, -clk, np.zeros_like(out), np.zeros_like(out), 0.5e-9, 5.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.half_period_margin(10e-12, 0.0)
+
+
+def test_half_period_margin_sign_and_scale():
+    assert measure.half_period_margin(25e-12, 200e-12) == pytest.approx(0.75)
+    assert measure.half_period_margin(150e-12, 200e-12) == pytest.approx(-0.5)
+    assert measure.half_period_margin(50e-12, 200e-12) < measure.half_period_margin(25e-12, 200e-12)
+
+
+def test_release_times_step_over_one_period():
+    print("16 releases, 12 periods apart, each 1/16 period later")
+    period = 208e-12
+    times = measure.release_times(1e-9, period, 16, 12)
+    phases = ((times - 1e-9) / period) % 1.0
+    assert phases == pytest.approx(np.arange(16) / 16, abs=1e-9)
+    assert np.diff(times) == pytest.approx(np.full(15, period * (12 + 1 / 16)))
+    with pytest.raises(MeasurementError):
+        measure.release_times(1e-9, period, 1, 12)
+
+
+def test_release_delays_known_answer():
+    print("fb 1.1 ns plus 5 ps per release after each of four releases")
+    releases = np.array([1e-9, 4e-9, 7e-9, 10e-9])
+    raises = releases + 2e-9
+    fb = np.concatenate([releases + 1.1e-9 + np.arange(4) * 5e-12, releases + 1.9e-9])
+    delays = measure.release_delays(releases, raises, np.sort(fb))
+    assert delays == pytest.approx(1.1e-9 + np.arange(4) * 5e-12)
+    mean, spread = measure.spread_summary(delays)
+    assert mean == pytest.approx(1.1075e-9)
+    assert spread == pytest.approx(15e-12)
+    mean, spread = measure.spread_summary(delays[::-1])
+    assert spread == pytest.approx(15e-12)
+
+
+def test_release_delays_fail_without_an_edge_in_the_span():
+    releases = np.array([1e-9, 4e-9, 7e-9])
+    raises = releases + 2e-9
+    fb = np.array([2.1e-9, 8.1e-9])
+    with pytest.raises(MeasurementError):
+        measure.release_delays(releases, raises, fb)
+    with pytest.raises(MeasurementError):
+        measure.release_delays(releases, raises[:2], fb)
+    with pytest.raises(MeasurementError):
+        measure.release_delays(releases, releases - 1e-12, fb)
+    with pytest.raises(MeasurementError):
+        measure.release_delays(releases, raises, np.array([2.1e-9, np.nan]))
+    with pytest.raises(MeasurementError):
+        measure.spread_summary([1e-9])
+
+
+def test_release_phases_known_answer():
+    inputs = np.arange(100) * 200e-12
+    releases = 1e-9 + np.array([0.25, 10.5, 20.75]) * 200e-12
+    assert measure.release_phases(releases, inputs) == pytest.approx([0.25, 0.5, 0.75])
+    with pytest.raises(MeasurementError):
+        measure.release_phases(np.array([-1e-9]), inputs)
