@@ -31,9 +31,11 @@ Nt2 itail2 vm vss vss nmos_rvt l={lm} nfin={ntail2} delvtrand={mismatch*agauss(0
 Nt3 itail3 vm vss vss nmos_rvt l={lm} nfin={ntail3} delvtrand={mismatch*agauss(0,avt,1)/sqrt(ntail3)} $ 5 units, 20 uA
 
 * level-shifter current sources into the DIV2 NMOS diodes
-Nl1 ils1 vp vdd vdd pmos_rvt l={lm} nfin={nls1} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nls1)} $ 10 units, 40 uA
-Nl2 ils2 vp vdd vdd pmos_rvt l={lm} nfin={nls2} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nls2)} $ 2 units, 8 uA
-Nl3 ils3 vp vdd vdd pmos_rvt l={lm} nfin={nls3} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nls3)} $ 1 unit, 4 uA
+* The later stages run at twice the floor found with ideal currents, since all
+* outputs fall to two thirds of their tt value at ss -40 C.
+Nl1 ils1 vp vdd vdd pmos_rvt l={lm} nfin={nls1} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nls1)} $ 10 units, 40 uA, K_LS = 2
+Nl2 ils2 vp vdd vdd pmos_rvt l={lm} nfin={nls2} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nls2)} $ 2 units, 8 uA, K_LS = 0.4
+Nl3 ils3 vp vdd vdd pmos_rvt l={lm} nfin={nls3} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nls3)} $ 1 unit, 4 uA, K_LS = 0.2
 
 * starving gate voltage for the DCO feet
 Nss istarve vp vdd vdd pmos_rvt l={lm} nfin={nstsrc} delvtrand={mismatch*agauss(0,avt,1)/sqrt(nstsrc)} $ 5 units, 20 uA

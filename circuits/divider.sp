@@ -1,7 +1,7 @@
 * Divide-by-16 chain
 .subckt divider inp inn rst div8 fb itail1 itail2 itail3 ils1 ils2 ils3 vdd vss
 
-* FMCML stages, K_LS = 2, 0.2, 0.1 with I_TAIL = 20 uA
+* FMCML stages, K_LS = 2, 0.4, 0.2 with I_TAIL = 20 uA at tt
 * The later stages take their clock pins swapped, so that every stage sits
 * with its clock high while its neighbour is held in reset and the single
 * master pull-down of each cell fixes the whole chain.
