@@ -147,7 +147,10 @@ def main():
         entries.append((label, code, period, label == POWER_WINDOW))
     targets = schedule(entries)
     raw = run_chain(corner, "divider_targets", targets)
-    more, _, power, restart, more_delays = judge(corner, targets, raw)
+    more, measured, power, restart, more_delays = judge(corner, targets, raw)
+    at = [w.label for w in targets].index(POWER_WINDOW)
+    restart_code = (targets[at].coarse, targets[at].fine)
+    restart_period = measured[at]
     errors += more
     delays.update(more_delays)
     if power is None or set(delays) != {POWER_WINDOW, FASTEST_WINDOW}:
@@ -157,9 +160,14 @@ def main():
     margins = [(rows[stage][2], label, stage + 1)
                for label, rows in delays.items() for stage in range(len(rows))]
     margin, label, stage = min(margins)
-    ngspice.progress("least t_CKQ margin %.1f %% in DIV2 %d, %s window" % (margin * 100, stage, label))
+    ngspice.progress("least t_CKQ margin %.1f %% in DIV2 %d, %s window; tckq figures "
+                     "from the %s window" % (margin * 100, stage, label, POWER_WINDOW))
 
-    spread = measure.restart_spread(corner)
+    # restart at the 4.8 GHz window's code
+    # The DCO's own search for its nearest code still stops at ff -40 C, so the
+    # code that the counts ran, within about 1 % of 4.8 GHz, serves here.
+    near = dco.NearestCode(restart_code[0], restart_code[1], 1.0 / restart_period, float("nan"))
+    spread = measure.restart_spread(corner, code=near)
 
     ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)

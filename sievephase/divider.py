@@ -23,7 +23,7 @@ RESTART_LEAD = 4e-9
 RESTART_MEASURE_CYCLES = 30
 RESTART_HOLD = 2e-9
 RESTART_EDGES = 4
-RESTART_WAIT = 1.2e-9
+RESTART_WAIT = 1.5e-9
 RESTART_TAIL = 0.1e-9
 
 
@@ -402,24 +402,28 @@ def run_chain(corner, name, codes, resets, step, stop, save):
     return result.raw
 
 
-def restart_spread(corner, points=16, name="divider_restart"):
+def restart_spread(corner, points=16, name="divider_restart", code=None):
     """Delay from a divider release to the first fb edge, over the DCO phase at release.
 
-    The DCO runs at the code nearest 4.8 GHz in the divider bench's deck. A
+    The DCO runs at the code nearest 4.8 GHz in the divider bench's deck, as
+    dco.nearest_code finds it unless code gives a band, fine code and
+    frequency already measured. A
     first run holds the divider in reset and measures the ring's period and
     the time of its last ph0 edge. A second run, the same deck up to that
     edge, releases div_rst at points instants that step evenly over one DCO
     period, each after rst has been high for RESTART_HOLD, and raises it
-    again once the first fb edge must have come. The delays run from each
+    again once the first fb edge must have come; a first release before
+    them is not measured. The delays run from each
     release (rst falling through vdd/2) to the first fb rising edge.
     """
     if points < 2:
         raise MeasurementError("need two or more release points")
     vdd = corner.vdd
-    code = dco.nearest_code(corner, RESTART_TARGET_HZ)
+    if code is None:
+        code = dco.nearest_code(corner, RESTART_TARGET_HZ)
     guess = 1.0 / code.frequency
     step = min(LONGEST_STEP, guess / STEPS_PER_PERIOD)
-    ngspice.progress("restart spread: code %d/%d, %.3f GHz in the DCO bench"
+    ngspice.progress("restart spread: code %d/%d, %.3f GHz before the run"
                      % (code.coarse, code.fine, code.frequency / 1e9))
     window = [dco.Window(code.coarse, code.fine, CODE_AT, 0.0, 0.0)]
 
@@ -434,21 +438,27 @@ def restart_spread(corner, points=16, name="divider_restart"):
     anchor = float(settled[-1])
 
     # release once per span, one point of the period later each time
+    # A first release only warms up: after the long reset from power-up its
+    # delay came about 50 ps later at ss -40 C than after the 2 ns holds, so
+    # every measured release follows the same hold after a run.
     busy = RESTART_HOLD + RESTART_EDGES * period + RESTART_WAIT
     cycles = int(math.ceil(busy / period))
-    releases = release_times(anchor + period, period, points, cycles)
-    raises = np.append(releases[1:] - RESTART_HOLD, releases[-1] + busy - RESTART_HOLD)
-    resets = [(0.0, releases[0])] + list(zip(raises[:-1], releases[1:]))
+    warm = anchor + period
+    releases = release_times(warm + cycles * period, period, points, cycles)
+    raises = np.append(releases - RESTART_HOLD, releases[-1] + busy - RESTART_HOLD)
     stop = float("%.6g" % (raises[-1] + RESTART_TAIL))
+    resets = [(0.0, warm)] + list(zip(raises[:-1], releases)) + [(raises[-1], 2 * stop)]
     raw = run_chain(corner, name, window, resets, step, stop, ["v(p0)", "v(rst)", "v(fb)"])
     t = raw["time"]
     inputs = clean_rising(t, raw["v(p0)"], vdd / 2, 0.1 * vdd)
     fb = clean_rising(t, raw["v(fb)"], vdd / 2, 0.1 * vdd)
     falls = clean_rising(t, -raw["v(rst)"], -vdd / 2, 0.1 * vdd)
     rises = clean_rising(t, raw["v(rst)"], vdd / 2, 0.1 * vdd)
-    if falls.size != points or rises.size != points:
+    if falls.size != points + 1 or rises.size != points + 1:
         raise MeasurementError("rst fell %d and rose %d times, not %d"
-                               % (falls.size, rises.size, points))
+                               % (falls.size, rises.size, points + 1))
+    falls = falls[1:]
+    rises = rises[1:]
     delays = release_delays(falls, rises, fb)
     phases = release_phases(falls, inputs)
     mean, spread = spread_summary(delays)
