@@ -20,7 +20,7 @@ LONGEST_STEP = 5e-12
 # restart spread
 RESTART_TARGET_HZ = 4.8e9
 RESTART_LEAD = 4e-9
-RESTART_MEASURE_CYCLES = 30
+RESTART_PLAN = 1.05
 RESTART_HOLD = 2e-9
 RESTART_EDGES = 4
 RESTART_WAIT = 1.5e-9
@@ -270,12 +270,23 @@ def stage_delay(t, clock_plus, clock_minus, out_plus, out_minus, start, stop):
 
 # Restart spread
 
-def release_times(anchor, period, points, cycles):
-    """Releases cycles + 1/points periods apart, so that they step once over a whole period"""
-    if period <= 0 or points < 2 or cycles < 1:
-        raise MeasurementError("bad period, point count or spacing")
-    k = np.arange(points)
-    return anchor + period * (k * cycles + k / points)
+def release_instants(edges, points, cycles):
+    """One release every cycles input periods, each 1/points of its period later than the last.
+
+    Release k lies in the period that starts at edge (k + 1) * cycles, at
+    k/points of that period's own length, so a slow drift of the clock
+    does not bunch the phases. The period from edge 0 is left to a release
+    that is not measured.
+    """
+    edges = _edges(edges)
+    if points < 2 or cycles < 1:
+        raise MeasurementError("bad point count or spacing")
+    index = (np.arange(points) + 1) * cycles
+    if index[-1] + 1 >= edges.size:
+        raise MeasurementError("%d edges are too few for %d releases %d periods apart"
+                               % (edges.size, points, cycles))
+    start = edges[index]
+    return start + np.arange(points) / points * (edges[index + 1] - start)
 
 
 def release_delays(releases, asserts, output_edges):
@@ -407,14 +418,13 @@ def restart_spread(corner, points=16, name="divider_restart", code=None):
 
     The DCO runs at the code nearest 4.8 GHz in the divider bench's deck, as
     dco.nearest_code finds it unless code gives a band, fine code and
-    frequency already measured. A
-    first run holds the divider in reset and measures the ring's period and
-    the time of its last ph0 edge. A second run, the same deck up to that
-    edge, releases div_rst at points instants that step evenly over one DCO
-    period, each after rst has been high for RESTART_HOLD, and raises it
+    frequency already measured. A first run holds the divider in reset and
+    records every ph0 edge. A second run, the same deck up to its first
+    release, releases div_rst at points instants that step evenly over one
+    DCO period, each after rst has been high for RESTART_HOLD, and raises it
     again once the first fb edge must have come; a first release before
-    them is not measured. The delays run from each
-    release (rst falling through vdd/2) to the first fb rising edge.
+    them is not measured. The delays run from each release (rst falling
+    through vdd/2) to the first fb rising edge.
     """
     if points < 2:
         raise MeasurementError("need two or more release points")
@@ -427,26 +437,33 @@ def restart_spread(corner, points=16, name="divider_restart", code=None):
                      % (code.coarse, code.fine, code.frequency / 1e9))
     window = [dco.Window(code.coarse, code.fine, CODE_AT, 0.0, 0.0)]
 
-    # measure the period with rst held high
-    held = float("%.6g" % (RESTART_LEAD + RESTART_MEASURE_CYCLES * guess))
+    # find every ph0 edge with rst held high
+    # The second run is the same deck until its first release, so its edges
+    # fall where these do; a period measured early and extrapolated left the
+    # phases bunched at ss -40 C, where the ring still drifts by 0.02 %.
+    busy = RESTART_HOLD + RESTART_EDGES * guess + RESTART_WAIT
+    cycles = int(math.ceil(busy / guess)) + 1
+    held = float("%.6g" % (RESTART_LEAD + ((points + 2) * cycles + 2) * guess * RESTART_PLAN))
     raw = run_chain(corner, name + "_held", window, [(0.0, 2 * held)], step, held, ["v(p0)"])
     inputs = clean_rising(raw["time"], raw["v(p0)"], vdd / 2, 0.1 * vdd)
     settled = inputs[inputs >= RESTART_LEAD]
-    if settled.size < RESTART_MEASURE_CYCLES // 2:
-        raise MeasurementError("too few ph0 edges after %.3g s with rst held" % RESTART_LEAD)
+    if settled.size < 2:
+        raise MeasurementError("no ph0 edges after %.3g s with rst held" % RESTART_LEAD)
     period = float(np.mean(np.diff(settled)))
-    anchor = float(settled[-1])
 
     # release once per span, one point of the period later each time
     # A first release only warms up: after the long reset from power-up its
     # delay came about 50 ps later at ss -40 C than after the 2 ns holds, so
     # every measured release follows the same hold after a run.
+    warm = float(settled[0])
+    releases = release_instants(settled, points, cycles)
     busy = RESTART_HOLD + RESTART_EDGES * period + RESTART_WAIT
-    cycles = int(math.ceil(busy / period))
-    warm = anchor + period
-    releases = release_times(warm + cycles * period, period, points, cycles)
+    if cycles * period < busy:
+        raise MeasurementError("releases %d periods apart leave too little time" % cycles)
     raises = np.append(releases - RESTART_HOLD, releases[-1] + busy - RESTART_HOLD)
     stop = float("%.6g" % (raises[-1] + RESTART_TAIL))
+    if stop > held:
+        raise MeasurementError("the held run ended at %.4g s, before %.4g s" % (held, stop))
     resets = [(0.0, warm)] + list(zip(raises[:-1], releases)) + [(raises[-1], 2 * stop)]
     raw = run_chain(corner, name, window, resets, step, stop, ["v(p0)", "v(rst)", "v(fb)"])
     t = raw["time"]

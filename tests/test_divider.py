@@ -246,15 +246,21 @@ def test_half_period_margin_sign_and_scale():
     assert measure.half_period_margin(50e-12, 200e-12) < measure.half_period_margin(25e-12, 200e-12)
 
 
-def test_release_times_step_over_one_period():
-    print("16 releases, 12 periods apart, each 1/16 period later")
-    period = 208e-12
-    times = measure.release_times(1e-9, period, 16, 12)
-    phases = ((times - 1e-9) / period) % 1.0
+def test_release_instants_step_over_one_period():
+    print("16 releases, 12 periods apart, each 1/16 period later, on a drifting clock")
+    period = 208e-12 * (1 + 1e-4 * np.arange(300))
+    edges = 1e-9 + np.concatenate([[0.0], np.cumsum(period[:-1])])
+    times = measure.release_instants(edges, 16, 12)
+    index = 12 * (np.arange(16) + 1)
+    phases = (times - edges[index]) / (edges[index + 1] - edges[index])
     assert phases == pytest.approx(np.arange(16) / 16, abs=1e-9)
-    assert np.diff(times) == pytest.approx(np.full(15, period * (12 + 1 / 16)))
+    assert measure.release_phases(times[1:], edges) == pytest.approx(np.arange(1, 16) / 16)
     with pytest.raises(MeasurementError):
-        measure.release_times(1e-9, period, 1, 12)
+        measure.release_instants(edges, 1, 12)
+    with pytest.raises(MeasurementError):
+        measure.release_instants(edges[:190], 16, 12)
+    with pytest.raises(MeasurementError):
+        measure.release_instants(edges[::-1], 16, 12)
 
 
 def test_release_delays_known_answer():
