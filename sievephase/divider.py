@@ -1,4 +1,4 @@
-"""Divider measurements and searches"""
+"""Divider measurements, searches and chain runs"""
 
 import math
 

@@ -27,17 +27,25 @@ The time constants were measured at tt in a transient of three DIV2 cells with i
 | tau_LB | 2.79 ps |
 | t_pLATCH | 13.4 ps, so tau_MOS = 19.4 ps |
 
-The first DIV2 is biased for speed at K_LS = 2. The recurrence of section V.B (equation 40) then asks for K_LS = 0.125 and 0.043 in the second and third DIV2, so that each t_CKQ is twice the one before. At 0.9 uA the third cell's one-fin follower could not slew the clock-pair gates at ff 125 C with a 10 GHz input, so the later stages sit at the floor that divided at every corner checked.
+The first DIV2 is biased for speed at K_LS = 2. The recurrence of section V.B (equation 40) then asks for K_LS = 0.125 and 0.043 in the second and third DIV2, so that each t_CKQ is twice the one before. At 0.9 uA the third cell's one-fin follower could not slew the clock-pair gates at ff 125 C with a 10 GHz input. A chain transient with ideal currents scaled to a 20 uA tail found K_LS = 0.2 and 0.1 (4 uA and 2 uA) to be the least that divided at ss and ff at both temperature ends.
 
-| Stage | I_TAIL | I_B | K_LS by equation 40 | K_LS used | Follower and sink fins | Load | t_pLS at tt | t_CKQ at tt | Input at 4.8 GHz |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 20 uA | 40 uA | 2 | 2 | 4 | 12.5 kohm | 1.2 ps | 14.6 ps | 4.8 GHz |
-| 2 | 20 uA | 4 uA | 0.125 | 0.2 | 1 | 12.5 kohm | 6.8 ps | 21.9 ps | 2.4 GHz |
-| 3 | 20 uA | 2 uA | 0.043 | 0.1 | 1 | 12.5 kohm | 11.3 ps | 28.9 ps | 1.2 GHz |
+The bias, however, is a constant-gm core whose outputs all move together, from 13.2 uA of tail current at ss -40 C to 31.9 uA at ff 125 C (bias bench). At ss -40 C a floor of 0.2 and 0.1 taken from the bias leaves 2.6 uA and 1.3 uA in the followers, and the divider bench then counted 11 errors there, 7 of them with the DCO at its highest code (5.77 GHz), while ff -40 C counted none. The later stages therefore run at twice that floor, K_LS = 0.4 and 0.2, which the bias sources as 8 uA and 4 uA at tt and 5.3 uA and 2.7 uA at ss -40 C.
+
+| Stage | I_TAIL at tt | I_B at tt | K_LS by equation 40 | K_LS used | Follower and sink fins | Load | Input at 4.8 GHz |
+|---|---|---|---|---|---|---|---|
+| 1 | 20 uA | 40 uA | 2 | 2 | 4 | 12.5 kohm | 4.8 GHz |
+| 2 | 20 uA | 8 uA | 0.125 | 0.4 | 1 | 12.5 kohm | 2.4 GHz |
+| 3 | 20 uA | 4 uA | 0.043 | 0.2 | 1 | 12.5 kohm | 1.2 GHz |
+
+The divider bench measures each stage's t_CKQ on the transistor chain at its own input frequency, from the zero crossing of the stage's differential clock to the output crossing that the edge causes, and takes the largest over the counting window. The margin that the recurrence sizes for is what is left of half the input period, (T_in/2 - t_CKQ)/(T_in/2). The table gives the figures at the code nearest 4.8 GHz (schematic, bench divider). The least margin over the three stages, in that window and with the DCO at its highest code, is tckq_margin_pct.
+
+TCKQ_TABLE
+
+The first stage sets the least margin at every corner run, and the later stages keep far more than the recurrence asks for, since their shifter current sits at the slew floor rather than at equation 40.
 
 The converter's only gate drive is the third DIV2's swing. Where the bias current is lowest (13 uA at ss -40 C) that swing is 0.15 V and the converter takes about 740 ps, so the delay from the causing ph0 edge to div8 reaches about 0.7 ns there in the divider bench, against about 0.2 ns at tt. An 18 kohm load on the third DIV2 cut the converter delay to 145 ps at ss -40 C, but the divider bench's operating point then failed to converge at that corner, so the load stays at 12.5 kohm (doc/failures/divider-converter-latency.md).
 
-Each cell draws (2 I_B + 3 I_TAIL) from the supply (equation 28), plus the 20 uA of its tail diode, so the three cells take about 0.33 mA. The NMOS pairs are lvt so that their tail nodes stay low enough for the on device to stay out of triode at the low output level, and the hold pairs have twice the fins of the track pairs so that the latches keep a loop gain above one while a slow CML clock crosses (doc/failures/divider-balanced-stall.md).
+Each cell draws (2 I_B + 3 I_TAIL) from the supply (equation 28), plus the 20 uA of its tail diode, so the three cells take about 0.34 mA at tt. The NMOS pairs are lvt so that their tail nodes stay low enough for the on device to stay out of triode at the low output level, and the hold pairs have twice the fins of the track pairs so that the latches keep a loop gain above one while a slow CML clock crosses (doc/failures/divider-balanced-stall.md).
 
 ## Converter and TSPC stage
 
@@ -57,6 +65,10 @@ The first DIV2 needs at least one clock-high phase while rst is high, or a clock
 
 The divider bench counts the rising ph0 edges from the release up to the first fb edge (restart_edges). The fourth edge causes it, but the count also holds every edge that arrives during the chain delay from ph0 to fb, which is about 230 ps at ff_cold -40 C and about 0.7 ns at ss_hot -40 C, where the small CML swing slows the converter. The count is therefore 4 where that delay is shorter than the ph0 period and grows by one for each further period of delay, up to 7 at ss -40 C.
 
+The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider bench measures it with the DCO at the code of its 4.8 GHz window. A first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
+
+The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt and 2.3 ps at ff_cold -40 C, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients for the phase-domain model, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
+
 ## Results
 
 | Figure | Bench | Corner | Value |
@@ -75,9 +87,9 @@ The divider bench counts the rising ph0 edges from the release up to the first f
 | restart_edges | divider | ff_cold -40 C | 5 |
 | restart_edges | divider | ss_hot -40 C | 7 |
 
-All figures are schematic. The benches take their currents from circuits/bias.sp, which at the time of these runs sourced 8 uA and 4 uA into ils2 and ils3, so the second and third DIV2 ran at K_LS = 0.4 and 0.2 rather than the 0.2 and 0.1 of the table above. The 0.2 and 0.1 were checked with ideal bias currents in a chain transient at ss and ff, at -40 and 125 C. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 32-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The searches bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval.
+All figures are schematic, with the shifter currents of the stage table. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 32-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The searches bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval.
 
-The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. A corner takes about 4 minutes of CPU.
+The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. The stage delays are read in the highest and the 4.8 GHz windows, and two more transients give the restart spread. A corner takes about 12 minutes on one thread.
 
 ## Devices
 
