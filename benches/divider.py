@@ -157,9 +157,8 @@ def main():
         raise MeasurementError("no %s or %s window was run" % (POWER_WINDOW, FASTEST_WINDOW))
 
     # least half-period margin over stages and both windows
-    margins = [(rows[stage][2], label, stage + 1)
-               for label, rows in delays.items() for stage in range(len(rows))]
-    margin, label, stage = min(margins)
+    margin, label, stage = measure.least_margin(
+        {label: [row[2] for row in rows] for label, rows in delays.items()})
     ngspice.progress("least t_CKQ margin %.1f %% in DIV2 %d, %s window; tckq figures "
                      "from the %s window" % (margin * 100, stage, label, POWER_WINDOW))
 

@@ -257,6 +257,15 @@ def half_period_margin(delay, input_period):
     return (half - delay) / half
 
 
+def least_margin(margins):
+    """Smallest margin of a {window: [margin of each stage]} map, with its window and stage"""
+    rows = [(float(value), label, stage)
+            for label, values in margins.items() for stage, value in enumerate(values, 1)]
+    if not rows or not all(np.isfinite(row[0]) for row in rows):
+        raise MeasurementError("no margins, or a margin that is not finite")
+    return min(rows)
+
+
 def stage_delay(t, clock_plus, clock_minus, out_plus, out_minus, start, stop):
     """Largest clock-to-output delay of one DIV2 in [start, stop], and its input period"""
     clock = differential_edges(t, clock_plus, clock_minus, start, stop)

@@ -240,6 +240,27 @@ def test_stage_delay_rejects_garbled_input():
         measure.half_period_margin(10e-12, 0.0)
 
 
+def test_stage_delay_takes_the_slower_transition_in_either_order():
+    print("rising output 20 ps and falling 31 ps after the clock, then the other way round")
+    clocks = 0.1e-9 + np.arange(40) * 208e-12
+    for first, second in ((20e-12, 31e-12), (31e-12, 20e-12)):
+        outputs = clocks[1:] + np.where(np.arange(39) % 2 == 0, first, second)
+        delays = measure.clock_to_output(clocks, outputs)
+        assert delays.max() == pytest.approx(31e-12)
+        assert delays.min() == pytest.approx(20e-12)
+
+
+def test_least_margin_picks_the_smallest_in_either_order():
+    margins = {"highest": [0.80, 0.88, 0.92], "4.8 GHz": [0.86, 0.91, 0.94]}
+    assert measure.least_margin(margins) == (0.80, "highest", 1)
+    swapped = {"4.8 GHz": [0.94, 0.91, 0.79], "highest": [0.92, 0.88, 0.80]}
+    assert measure.least_margin(swapped) == (0.79, "4.8 GHz", 3)
+    with pytest.raises(MeasurementError):
+        measure.least_margin({})
+    with pytest.raises(MeasurementError):
+        measure.least_margin({"highest": [0.8, float("nan")]})
+
+
 def test_half_period_margin_sign_and_scale():
     assert measure.half_period_margin(25e-12, 200e-12) == pytest.approx(0.75)
     assert measure.half_period_margin(150e-12, 200e-12) == pytest.approx(-0.5)
