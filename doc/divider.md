@@ -29,7 +29,7 @@ The time constants were measured at tt in a transient of three DIV2 cells with i
 
 The first DIV2 is biased for speed at K_LS = 2. The recurrence of section V.B (equation 40) then asks for K_LS = 0.125 and 0.043 in the second and third DIV2, so that each t_CKQ is twice the one before. At 0.9 uA the third cell's one-fin follower could not slew the clock-pair gates at ff 125 C with a 10 GHz input. A chain transient with ideal currents scaled to a 20 uA tail found K_LS = 0.2 and 0.1 (4 uA and 2 uA) to be the least that divided at ss and ff at both temperature ends.
 
-The bias, however, is a constant-gm core whose outputs all move together, from 13.2 uA of tail current at ss -40 C to 31.9 uA at ff 125 C (bias bench). At ss -40 C a floor of 0.2 and 0.1 taken from the bias leaves 2.6 uA and 1.3 uA in the followers, and the divider bench then counted 11 errors there, 7 of them with the DCO at its highest code (5.77 GHz), while ff -40 C counted none. The later stages therefore run at twice that floor, K_LS = 0.4 and 0.2, which the bias sources as 8 uA and 4 uA at tt and 5.3 uA and 2.7 uA at ss -40 C.
+The bias, however, is a constant-gm core whose outputs all move together, from 13.2 uA of tail current at ss -40 C to 31.9 uA at ff 125 C (bias bench at each corner, schematic). At ss -40 C a floor of 0.2 and 0.1 taken from the bias leaves 2.6 uA and 1.3 uA in the followers, and the divider bench, run on a copy of the circuits with shifter sources of 24 and 12 fins, counted 11 errors there, 7 of them with the DCO at its highest code (5.77 GHz), while ff -40 C counted none. The later stages therefore run at twice that floor, K_LS = 0.4 and 0.2, which the bias sources as 8 uA and 4 uA at tt and 5.3 uA and 2.7 uA at ss -40 C.
 
 | Stage | I_TAIL at tt | I_B at tt | K_LS by equation 40 | K_LS used | Follower and sink fins | Load | Input at 4.8 GHz |
 |---|---|---|---|---|---|---|---|
@@ -37,11 +37,28 @@ The bias, however, is a constant-gm core whose outputs all move together, from 1
 | 2 | 20 uA | 8 uA | 0.125 | 0.4 | 1 | 12.5 kohm | 2.4 GHz |
 | 3 | 20 uA | 4 uA | 0.043 | 0.2 | 1 | 12.5 kohm | 1.2 GHz |
 
-The divider bench measures each stage's t_CKQ on the transistor chain at its own input frequency, from the zero crossing of the stage's differential clock to the output crossing that the edge causes, and takes the largest over the counting window. The margin that the recurrence sizes for is what is left of half the input period, (T_in/2 - t_CKQ)/(T_in/2). The table gives the figures at the code nearest 4.8 GHz (schematic, bench divider). The least margin over the three stages, in that window and with the DCO at its highest code, is tckq_margin_pct.
+The divider bench measures each stage's t_CKQ on the transistor chain at its own input frequency, from the zero crossing of the stage's differential clock to the output crossing that the edge causes, and takes the largest over the counting window. The margin that the recurrence sizes for is what is left of half the input period, (T_in/2 - t_CKQ)/(T_in/2). The table gives the figures in the bench's 4.8 GHz window and with the DCO at its highest code, each from the bench divider run at that corner and temperature (schematic). The least margin over the three stages and both windows is tckq_margin_pct.
 
-TCKQ_TABLE
+| Run (bench divider, schematic) | Window | DCO | t_CKQ 1, 2, 3 | Margin 1, 2, 3 |
+|---|---|---|---|---|
+| tt 25 C | 4.8 GHz | 4.850 GHz | 14.4, 18.1, 23.2 ps | 86.0, 91.2, 94.4 % |
+| tt 25 C | highest | 7.236 GHz | 14.0, 17.8, 22.9 ps | 79.7, 87.1, 91.7 % |
+| tt -40 C | 4.8 GHz | 4.843 GHz | 14.6, 18.2, 23.1 ps | 85.9, 91.2, 94.4 % |
+| tt -40 C | highest | 7.515 GHz | 14.2, 17.7, 22.7 ps | 78.7, 86.7, 91.5 % |
+| tt 125 C | 4.8 GHz | 4.862 GHz | 14.1, 17.7, 23.1 ps | 86.3, 91.4, 94.4 % |
+| tt 125 C | highest | 6.800 GHz | 13.9, 17.4, 23.1 ps | 81.2, 88.1, 92.1 % |
+| ss_hot -40 C | 4.8 GHz | 4.838 GHz | 16.6, 21.4, 26.8 ps | 83.9, 89.7, 93.5 % |
+| ss_hot -40 C | highest | 5.765 GHz | 16.4, 21.1, 26.6 ps | 81.1, 87.8, 92.3 % |
+| ss_hot 125 C | 4.8 GHz | 4.862 GHz | 14.7, 19.3, 25.1 ps | 85.7, 90.6, 93.9 % |
+| ss_hot 125 C | highest | 5.112 GHz | 14.6, 19.2, 25.0 ps | 85.0, 90.2, 93.6 % |
+| ff_cold -40 C | 4.8 GHz | 4.789 GHz | 12.5, 15.4, 19.6 ps | 88.0, 92.6, 95.3 % |
+| ff_cold -40 C | highest | 9.267 GHz | 12.4, 14.7, 19.1 ps | 77.1, 86.4, 91.2 % |
+| ff_cold 125 C | 4.8 GHz | 4.822 GHz | 12.9, 15.6, 20.5 ps | 87.6, 92.5, 95.1 % |
+| ff_cold 125 C | highest | 8.646 GHz | 12.5, 15.3, 20.3 ps | 78.3, 86.8, 91.2 % |
 
-The first stage sets the least margin at every corner run, and the later stages keep far more than the recurrence asks for, since their shifter current sits at the slew floor rather than at equation 40.
+The figures tckq1_ps to tckq3_ps are the 4.8 GHz rows. tckq_margin_pct is the first stage's margin with the DCO at its highest code in every run: 79.7 %, 78.7 % and 81.2 % at tt 25, -40 and 125 C, 81.1 % and 85.0 % at ss_hot -40 and 125 C, and 77.1 % and 78.3 % at ff_cold -40 and 125 C.
+
+The later stages keep far more margin than the recurrence asks for, since their shifter current sits at the slew floor rather than at equation 40, and t_CKQ hardly moves with the input frequency.
 
 The converter's only gate drive is the third DIV2's swing. Where the bias current is lowest (13 uA at ss -40 C) that swing is 0.15 V and the converter takes about 740 ps, so the delay from the causing ph0 edge to div8 reaches about 0.7 ns there in the divider bench, against about 0.2 ns at tt. An 18 kohm load on the third DIV2 cut the converter delay to 145 ps at ss -40 C, but the divider bench's operating point then failed to converge at that corner, so the load stays at 12.5 kohm (doc/failures/divider-converter-latency.md).
 
@@ -67,7 +84,7 @@ The divider bench counts the rising ph0 edges from the release up to the first f
 
 The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider bench measures it with the DCO at the code of its 4.8 GHz window. A first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
 
-The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt and 2.3 ps at ff_cold -40 C, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients for the phase-domain model, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
+The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients for the phase-domain model, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
 
 ## Results
 
@@ -76,18 +93,30 @@ The delay from the last ph0 edge before the release to fb is the same for every 
 | fmax_ghz, fmin_ghz | div2 | tt 25 C, wire x1 and x2 | 15, 1 (the ends of the search range) |
 | fmax_ghz, fmin_ghz | div2 | ss_hot -40 C, wire x1 and x2 | 15, 1 |
 | fmax_ghz, fmin_ghz | div2 | ss_hot 125 C, wire x1 | 15, 1 |
-| fmax_ghz, fmin_ghz | div2 | ss_hot 125 C, wire x2 | 10.6, 1 |
+| fmax_ghz, fmin_ghz | div2 | ss_hot 125 C, wire x2 | 10.3, 1 |
 | count_errors | divider | tt 25 C | 0 (DCO at 2.53, 4.01, 4.85 and 7.24 GHz) |
+| count_errors | divider | tt -40 C | 0 (DCO at 2.62, 4.03, 4.84 and 7.52 GHz) |
+| count_errors | divider | tt 125 C | 0 (DCO at 2.41, 3.99, 4.86 and 6.80 GHz) |
 | count_errors | divider | ss_hot -40 C | 0 (DCO at 1.74, 4.01, 4.84 and 5.77 GHz) |
 | count_errors | divider | ss_hot 125 C | 0 (DCO at 1.58, 4.08, 4.86 and 5.11 GHz) |
 | count_errors | divider | ff_cold -40 C | 0 (DCO at 3.83, 3.99, 4.79 and 9.27 GHz) |
-| power_mw | divider | tt 25 C, ff_cold -40 C | 0.21 mW at 4.85 and 4.79 GHz |
-| power_mw | divider | ss_hot -40 C, ss_hot 125 C | 0.13 mW, 0.20 mW at 4.84 GHz |
-| restart_edges | divider | tt 25 C and ss_hot 125 C | 4 |
-| restart_edges | divider | ff_cold -40 C | 5 |
+| count_errors | divider | ff_cold 125 C | 0 (DCO at 3.61, 3.98, 4.82 and 8.65 GHz) |
+| power_mw | divider | tt 25 C, tt -40 C, tt 125 C | 0.21, 0.16, 0.28 mW |
+| power_mw | divider | ss_hot -40 C, ss_hot 125 C | 0.13, 0.20 mW |
+| power_mw | divider | ff_cold -40 C, ff_cold 125 C | 0.21, 0.37 mW |
+| restart_edges | divider | tt 25 C, tt 125 C, ss_hot 125 C and ff_cold 125 C | 4 |
+| restart_edges | divider | tt -40 C and ff_cold -40 C | 5 |
 | restart_edges | divider | ss_hot -40 C | 7 |
+| tckq1_ps to tckq3_ps, tckq_margin_pct | divider | every run above | see the stage delay table |
+| restart_mean_ps, restart_spread_ps | divider | tt 25 C | 868.0, 195.0 ps |
+| restart_mean_ps, restart_spread_ps | divider | tt -40 C | 1127.3, 198.5 ps |
+| restart_mean_ps, restart_spread_ps | divider | tt 125 C | 845.9, 194.3 ps |
+| restart_mean_ps, restart_spread_ps | divider | ss_hot -40 C | 1538.6, 201.8 ps |
+| restart_mean_ps, restart_spread_ps | divider | ss_hot 125 C | 886.6, 194.4 ps |
+| restart_mean_ps, restart_spread_ps | divider | ff_cold -40 C | 957.2, 199.4 ps |
+| restart_mean_ps, restart_spread_ps | divider | ff_cold 125 C | 824.0, 195.9 ps |
 
-All figures are schematic, with the shifter currents of the stage table. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 32-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The searches bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval.
+All figures are schematic, with the shifter currents of the stage table. The ss_hot rows of div2 and every divider row come from `signoff sim signoff/sievephase.toml BENCH --corner CORNER --at temp=T` on the circuits as described here, and the tt rows of div2 from an earlier run of the same circuits. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 32-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The searches bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval.
 
 The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. The stage delays are read in the highest and the 4.8 GHz windows, and two more transients give the restart spread. A corner takes about 12 minutes on one thread.
 
