@@ -220,9 +220,9 @@ class Parameters:
     tdc: Tdc
     isf: Isf
     device_noise: DeviceNoise
-    switch_hit_up_s: float
-    switch_hit_down_s: float
-    restart: Restart
+    switch_hit_up_s: float | None
+    switch_hit_down_s: float | None
+    restart: Restart | None
     source: str = field(default="")
 
     def __post_init__(self):
@@ -231,8 +231,17 @@ class Parameters:
         self.temperature = finite("temperature", self.temperature)
         if not self.points or not all(isinstance(p, OperatingPoint) for p in self.points):
             raise ParameterError("points must list operating points")
-        self.switch_hit_up_s = finite("switch_hit_up_s", self.switch_hit_up_s)
-        self.switch_hit_down_s = finite("switch_hit_down_s", self.switch_hit_down_s)
+        # None stands only for a part whose bench function is not there; missing() names it
+        for name in ("switch_hit_up_s", "switch_hit_down_s"):
+            value = getattr(self, name)
+            setattr(self, name, None if value is None else finite(name, value))
+        if self.restart is not None and not isinstance(self.restart, Restart):
+            raise ParameterError("restart must be a Restart")
+
+    def missing(self):
+        """Parts that were not measured, which the drift and cold-start runs need"""
+        return [name for name in ("switch_hit_up_s", "switch_hit_down_s", "restart")
+                if getattr(self, name) is None]
 
     def point(self, target_hz):
         """The operating point measured nearest a target frequency"""
@@ -242,8 +251,9 @@ class Parameters:
         out = {"corner": self.corner, "temperature": self.temperature, "source": self.source,
                "points": [asdict(p) for p in self.points],
                "switch_hit_up_s": self.switch_hit_up_s, "switch_hit_down_s": self.switch_hit_down_s}
-        for name in ("bands", "bands_temperature", "isf", "device_noise", "restart"):
+        for name in ("bands", "bands_temperature", "isf", "device_noise"):
             out[name] = getattr(self, name).to_dict()
+        out["restart"] = None if self.restart is None else self.restart.to_dict()
         out["tdc"] = asdict(self.tdc)
         return out
 
@@ -265,7 +275,8 @@ class Parameters:
                 device_noise=DeviceNoise(**data["device_noise"]),
                 switch_hit_up_s=data["switch_hit_up_s"],
                 switch_hit_down_s=data["switch_hit_down_s"],
-                restart=Restart(**data["restart"]), source=data.get("source", ""))
+                restart=None if data["restart"] is None else Restart(**data["restart"]),
+                source=data.get("source", ""))
         except TypeError as error:
             raise ParameterError("parameters are garbled: %s" % error) from error
 

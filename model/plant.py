@@ -60,7 +60,8 @@ class Plant:
             raise ParameterError("from_parameters needs a Parameters")
         return cls(parameters.bands, parameters.tdc, ref_hz, coarse, fine,
                    bands_temperature=parameters.bands_temperature,
-                   switch_hits=(parameters.switch_hit_up_s, parameters.switch_hit_down_s),
+                   switch_hits=(None if parameters.switch_hit_up_s is None
+                                else (parameters.switch_hit_up_s, parameters.switch_hit_down_s)),
                    restart=parameters.restart, temperature=parameters.temperature, **options)
 
     def describe(self):

@@ -1,0 +1,302 @@
+"""Phase-domain model fitted to the blocks at the corner"""
+
+import resource
+import shutil
+import sys
+import time
+
+import numpy as np
+
+from model import isf, limitcycle, loop, noise, timedomain
+from model.harness import HarnessError, LoopCosimPorts, run_job
+from model.parameters import (FINE_MAX, BandTable, DeviceNoise, OperatingPoint, ParameterError,
+                              Parameters, Restart, Tdc)
+from model.plant import DIVIDE, Plant
+from sievephase import cosim, dco, divider, loopgain, ngspice, ringnoise, tdc
+from sievephase.ngspice import emit, progress
+
+TARGETS = ((4.0e9, 250e6), (4.8e9, 300e6))
+NEAR_BANDS = 2
+TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 125.0)
+# The ring's frequency moves by several percent over the temperature range at every corner,
+# so a smaller move means that the deck's .temp line did not act.
+LEAST_TEMPERATURE_MOVE = 0.01
+DRIFT_HIGH = FINE_MAX - FINE_MAX // 8
+DRIFT_LOW = FINE_MAX // 8
+RESTART_POINTS = 16
+ISF_KICKS = 32
+
+LIMIT_SETTLE = 300
+LIMIT_RECORD = 300
+KP_SCALES = (0.71, 0.84, 1.0, 1.19, 1.41)
+KI_SCALES = (0.25, 0.5, 1.0, 2.0, 4.0)
+LOCK_WINDOW = 16
+BANDWIDTH_ROW = (6.4e6, 9.6e6)
+MARGIN_ROW = 55.0
+
+
+class MissingPart(RuntimeError):
+    pass
+
+
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
+def near(band):
+    return [b for b in range(band - NEAR_BANDS, band + NEAR_BANDS + 1) if 0 <= b <= dco.COARSE_MAX]
+
+
+def drift_step(table, band, fine, up, temperature):
+    """Fine step that keeps the frequency when drift tracking moves one band up or down"""
+    target = table.frequency(band, fine, temperature)
+    other = band + 1 if up else band - 1
+    low, high = table.ends(other, temperature)
+    if not low <= target <= high:
+        raise ParameterError("band %d does not reach %.4g Hz" % (other, target))
+    share = (1 / low - 1 / target) / (1 / low - 1 / high)
+    return abs(fine - int(round(FINE_MAX * share)))
+
+
+def measure(corner, missing):
+    """Every parameter of the model, from transistor runs at this corner"""
+    points = []
+    for target, ref in TARGETS:
+        code = dco.nearest_code(corner, target)
+        progress("near %.1f GHz: band %d fine %d at %.4f GHz, %.3f MHz per fine LSB"
+                 % (target / 1e9, code.coarse, code.fine, code.frequency / 1e9, code.gain / 1e6))
+        points.append(OperatingPoint(target, ref, code.coarse, code.fine, code.frequency, code.gain))
+
+    # band tables at the corner
+    bands = sorted(set(near(points[0].coarse)) | set(near(points[1].coarse)))
+    table = ringnoise.band_run(corner, bands, TARGETS[0][0], "model_bands")
+    for band, (low, high) in zip(bands, table):
+        progress("band %d: %.4f to %.4f GHz" % (band, low / 1e9, high / 1e9))
+    corner_bands = BandTable(bands, [corner.temp], table[:, :1], table[:, 1:])
+
+    # bands near 4.8 GHz over temperature
+    top = near(points[1].coarse)
+    lows, highs = [], []
+    for temperature in TEMPERATURES:
+        table = ringnoise.band_run(corner, top, TARGETS[1][0], "model_bands_%+.0fC" % temperature,
+                                   temperature=temperature)
+        lows.append(table[:, 0])
+        highs.append(table[:, 1])
+        progress("%+.0f C: band %d from %.4f to %.4f GHz" % (
+            temperature, points[1].coarse, table[top.index(points[1].coarse), 0] / 1e9,
+            table[top.index(points[1].coarse), 1] / 1e9))
+    hot_cold = BandTable(top, list(TEMPERATURES), np.array(lows).T, np.array(highs).T)
+    row = hot_cold.row(points[1].coarse)
+    move = abs(hot_cold.high[row, -1] / hot_cold.high[row, 0] - 1)
+    progress("check: band %d moves %.1f %% from -40 to 125 C (at least %.0f %% needed)"
+             % (points[1].coarse, 100 * move, 100 * LEAST_TEMPERATURE_MOVE))
+    if move < LEAST_TEMPERATURE_MOVE:
+        raise ParameterError("the DCO frequency does not move with the deck's .temp line")
+    at_corner = hot_cold.ends(points[1].coarse, corner.temp)[1]
+    measured = corner_bands.ends(points[1].coarse, corner.temp)[1]
+    progress("check: band %d top at %g C is %.4f GHz from the temperature runs, %.4f GHz measured"
+             % (points[1].coarse, corner.temp, at_corner / 1e9, measured / 1e9))
+
+    # TDC
+    fit = tdc.measure_lsb(corner, name="model_tdc")
+    tdc_model = Tdc(lsb_s=fit["lsb"], span_s=fit["span"], centre_s=fit["offset"])
+    progress("TDC: LSB %.3f ps, span %.2f ps, centre %.2f ps"
+             % (fit["lsb"] * 1e12, fit["span"] * 1e12, fit["offset"] * 1e12))
+
+    # drift-switch hit and divider restart, from the blocks' own functions
+    lock = points[1]
+    hits = {}
+    for up, fine in ((True, DRIFT_HIGH), (False, DRIFT_LOW)):
+        step = drift_step(corner_bands, lock.coarse, fine, up, corner.temp)
+        if not hasattr(dco, "switch_hit"):
+            missing.append("sievephase.dco.switch_hit is missing, so the drift-switch hit is not measured")
+            break
+        hits[up] = dco.switch_hit(corner, lock.coarse, fine, up, step,
+                                  "model_switch_%s" % ("up" if up else "down"))
+        progress("drift switch %s from band %d fine %d, step %d: hit %.2f ps"
+                 % ("up" if up else "down", lock.coarse, fine, step, hits[up] * 1e12))
+    restart = None
+    if not hasattr(divider, "restart_spread"):
+        missing.append("sievephase.divider.restart_spread is missing, so the restart spread is not measured")
+    else:
+        spread = divider.restart_spread(corner, points=RESTART_POINTS, name="model_restart")
+        restart = Restart(delays_s=spread["delays"])
+        progress("divider restart: mean %.2f ps, spread %.2f ps"
+                 % (spread["mean"] * 1e12, spread["spread"] * 1e12))
+
+    # ring ISF from kicks, and the stage's noise at the cycle's bias points
+    edges, kicks, charges, raw = ringnoise.kick_run(corner, lock.coarse, lock.fine,
+                                                    1 / lock.frequency_hz, count=ISF_KICKS)
+    sensitivity = isf.extract(edges, kicks, charges, nodes=dco.PHASES)
+    progress("ISF from %d kicks of %.1f fC: period %.2f ps, shift from %.3f to %.3f ps per fC"
+             % (ISF_KICKS, charges[0] * 1e15, sensitivity.period_s * 1e12,
+                sensitivity.shift_per_charge.min() * 1e-3, sensitivity.shift_per_charge.max() * 1e-3))
+    x, voltages = ringnoise.cycle_bias(raw, edges, kicks[0])
+    white, flicker, _ = ringnoise.stage_noise(corner, voltages)
+    device_noise = DeviceNoise(x=x, white=white, flicker=flicker)
+
+    return Parameters(corner=corner.name, temperature=corner.temp, points=points,
+                      bands=corner_bands, bands_temperature=hot_cold, tdc=tdc_model,
+                      isf=sensitivity, device_noise=device_noise,
+                      switch_hit_up_s=hits.get(True), switch_hit_down_s=hits.get(False),
+                      restart=restart, source="benches/model.py at %s" % corner.name)
+
+
+def report_loop(parameters):
+    cases = loop.cases(parameters)
+    for case in cases:
+        progress("loop %s: %.3f MHz per LSB, kp %d/2^%d ki %d/2^%d, bandwidth %.2f MHz, margin %.1f deg"
+                 % (case.label, case.fine_gain_hz / 1e6, case.gains.kp_mant, case.gains.kp_shift,
+                    case.gains.ki_mant, case.gains.ki_shift, case.bandwidth_hz / 1e6, case.margin_deg))
+    emit("bandwidth_mhz", loop.worst_bandwidth(cases).bandwidth_hz / 1e6)
+    emit("phase_margin_deg", loop.worst_margin(cases).margin_deg)
+
+
+def report_noise(corner, parameters):
+    point = parameters.point(TARGETS[1][0])
+    gains = loop.calibrated(point, parameters.tdc.lsb_s)
+    closed = loop.closed_loop(point.fine_gain_hz, parameters.tdc.lsb_s, point.ref_hz, gains)
+    white = noise.dco_white(parameters.isf, parameters.device_noise)
+    flicker = noise.dco_flicker(parameters.isf, parameters.device_noise)
+    f = noise.grid()
+    budget = noise.budget(closed, f, parameters.tdc.lsb_s, point.ref_hz, DIVIDE * point.ref_hz,
+                          point.fine_gain_hz, white, flicker)
+    for offset in (1e5, 1e6, 1e7):
+        progress("estimate: free-running DCO %.1f dBc/Hz at %.0e Hz offset"
+                 % (noise.jitter_to_dbc(noise.dco_density(offset, white, flicker), 4.8e9), offset))
+    progress("estimate (model, not a measurement): random jitter 10 kHz to 100 MHz at 4.8 GHz")
+    emit("rj_ps", budget.total * 1e12)
+    for name in ("tdc", "dco", "fine", "ref"):
+        emit("rj_%s_ps" % name, budget.rms[name] * 1e12)
+    plot_noise(corner, budget, 4.8e9)
+
+
+def plot_noise(corner, budget, dco_hz):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
+    labels = {"tdc": "TDC quantisation", "dco": "DCO (ISF and .noise)",
+              "fine": "fine-code modulator", "ref": "reference floor"}
+    for name, density in budget.densities.items():
+        axis.semilogx(budget.f, noise.jitter_to_dbc(density, dco_hz), lw=1.0,
+                      label="%s, %.2f ps" % (labels[name], budget.rms[name] * 1e12))
+    total = sum(budget.densities.values())
+    axis.semilogx(budget.f, noise.jitter_to_dbc(total, dco_hz), "k", lw=1.2,
+                  label="total, %.2f ps rms" % (budget.total * 1e12))
+    axis.set_xlabel("offset from 4.8 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title("Closed-loop phase noise at %s, model estimate" % corner.name, fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    path = corner.workdir / "phase_noise.png"
+    figure.savefig(path, dpi=72)
+    plt.close(figure)
+    progress("phase noise plot %s" % path)
+
+
+def limit_candidates(parameters, point):
+    """Register gains around the calibrated ones that keep the bandwidth and margin rows"""
+    designed = loop.calibrated(point, parameters.tdc.lsb_s)
+    table = parameters.bands_temperature
+    gains_over = loop.roaming_gains(table, point, parameters.temperature).values()
+    seen = []
+    for kp_scale in KP_SCALES:
+        for ki_scale in KI_SCALES:
+            kp = loopgain.quantise(designed.kp * kp_scale)
+            ki = loopgain.quantise(designed.ki * ki_scale)
+            if (kp, ki) in seen:
+                continue
+            kp_value, ki_value = kp[0] * 2.0 ** -kp[1], ki[0] * 2.0 ** -ki[1]
+            try:
+                results = [loopgain.response(loop.plant(k, parameters.tdc.lsb_s, point.ref_hz),
+                                             kp_value, ki_value) for k in gains_over]
+            except loopgain.GainError:
+                continue
+            if all(BANDWIDTH_ROW[0] <= r.bandwidth_hz <= BANDWIDTH_ROW[1]
+                   and r.margin_deg >= MARGIN_ROW for r in results):
+                seen.append((kp, ki))
+    return seen
+
+
+def report_limit_cycle(corner, parameters):
+    point = parameters.point(TARGETS[1][0])
+    candidates = limit_candidates(parameters, point)
+    if not candidates:
+        raise ParameterError("no register gains keep the bandwidth and margin rows")
+    plant = Plant.from_parameters(parameters, point.ref_hz, point.coarse, point.fine)
+    cases = []
+    for (kp_mant, kp_shift), (ki_mant, ki_shift) in candidates:
+        settings = cosim.Settings(kp_mant, kp_shift, ki_mant, ki_shift, LOCK_WINDOW,
+                                  point.coarse, point.fine)
+        cases.append(timedomain.case(plant.describe(), point.ref_hz, settings, 0.0,
+                                     LIMIT_SETTLE + LIMIT_RECORD))
+    progress("limit cycle: %d gain settings in one Icarus run of the shipped loop logic" % len(cases))
+    results = run_job({"cases": cases}, corner.workdir / "model_cosim",
+                      LoopCosimPorts(cosim.Settings(**cases[0]["settings"])))
+    found = []
+    for (kp, ki), result in zip(candidates, results):
+        errors = np.asarray(result["error_s"])[LIMIT_SETTLE:]
+        if np.any(np.asarray(result["lol"])):
+            progress("gains kp %d/2^%d ki %d/2^%d: loss of lock, left out" % (kp + ki))
+            continue
+        cycle = limitcycle.find(errors, parameters.tdc.lsb_s)
+        found.append((cycle, kp, ki))
+        progress("gains kp %d/2^%d ki %d/2^%d: period %d (%s), mismatch %.2f ps, peak-to-peak %.2f ps"
+                 % (kp + ki + (cycle.period, "repeats" if cycle.repeats else "does not repeat",
+                                cycle.mismatch_s * 1e12, cycle.peak_to_peak_s * 1e12)))
+    if not found:
+        raise ParameterError("every gain setting lost lock")
+    repeating = [item for item in found if item[0].repeats]
+    if repeating:
+        cycle, kp, ki = min(repeating, key=lambda item: item[0].peak_to_peak_s)
+    else:
+        cycle, kp, ki = min(found, key=lambda item: item[0].mismatch_s)
+        progress("no gain setting within the bandwidth and margin rows repeats within %d cycles; "
+                 "the best is printed" % limitcycle.LONGEST)
+    progress("limit cycle chosen: kp %d/2^%d ki %d/2^%d" % (kp + ki))
+    response = loopgain.response(loop.plant(point.fine_gain_hz, parameters.tdc.lsb_s, point.ref_hz),
+                                 kp[0] * 2.0 ** -kp[1], ki[0] * 2.0 ** -ki[1])
+    emit("limit_cycle_cycles", cycle.period)
+    emit("limit_cycle_repeats", int(cycle.repeats))
+    emit("limit_cycle_pp_ps", cycle.peak_to_peak_s * 1e12)
+    emit("limit_cycle_kp_mant", kp[0])
+    emit("limit_cycle_kp_shift", kp[1])
+    emit("limit_cycle_ki_mant", ki[0])
+    emit("limit_cycle_ki_shift", ki[1])
+    emit("limit_cycle_bandwidth_mhz", response.bandwidth_hz / 1e6)
+    emit("limit_cycle_margin_deg", response.margin_deg)
+
+
+def main():
+    corner = ngspice.Corner.from_env()
+    progress("model at %s, %g C, vdd %g V: parameters from schematic runs of the DCO, TDC and ring "
+             "stage at this corner" % (corner.name, corner.temp, corner.vdd))
+    started = cpu()
+    missing = []
+    parameters = measure(corner, missing)
+    parameters.save(corner.workdir / "parameters.json")
+    progress("parameters measured in %.1f minutes of CPU" % ((cpu() - started) / 60))
+
+    report_loop(parameters)
+    report_noise(corner, parameters)
+    report_limit_cycle(corner, parameters)
+    emit("cpu_min", (cpu() - started) / 60)
+    if missing:
+        raise MissingPart("; ".join(missing))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MissingPart as error:
+        print("model bench incomplete: %s" % error, file=sys.stderr)
+        sys.exit(1)
+    except (ngspice.SimulationError, ParameterError, dco.DcoError, tdc.MeasurementError,
+            ringnoise.RingError, loopgain.GainError, HarnessError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

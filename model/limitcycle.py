@@ -1,0 +1,60 @@
+"""Period and excursion of the locked limit cycle"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .parameters import ParameterError
+
+LONGEST = 30
+# A period repeats when every error recurs within a quarter TDC LSB, and every window of
+# one period reaches the whole excursion within the same tolerance.
+TOLERANCE_LSB = 0.25
+
+
+@dataclass
+class LimitCycle:
+    period: int
+    repeats: bool
+    mismatch_s: float
+    peak_to_peak_s: float
+
+
+def checked(errors, least):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < least or not np.all(np.isfinite(errors)):
+        raise ParameterError("need at least %d finite phase errors" % least)
+    return errors
+
+
+def mismatch(errors, period):
+    """max |e[n + P] - e[n]| over the record"""
+    return float(np.max(np.abs(errors[period:] - errors[:-period])))
+
+
+def window_shortfall(errors, period):
+    """How far the smallest peak-to-peak of any P-cycle window falls short of the whole record's"""
+    whole = np.ptp(errors)
+    windows = np.lib.stride_tricks.sliding_window_view(errors, period)
+    return float(whole - np.min(np.ptp(windows, axis=1)))
+
+
+def find(errors, lsb_s, longest=LONGEST):
+    """Shortest period P <= longest over which the phase error repeats.
+
+    With none, the P with the smallest mismatch is returned with repeats False.
+    The peak-to-peak is that of the whole record, which a repeating period
+    covers within the tolerance.
+    """
+    errors = checked(errors, 3 * longest)
+    if not lsb_s > 0:
+        raise ParameterError("LSB must be positive")
+    tolerance = TOLERANCE_LSB * lsb_s
+    scores = []
+    for period in range(1, longest + 1):
+        score = max(mismatch(errors, period), window_shortfall(errors, period))
+        if score <= tolerance:
+            return LimitCycle(period, True, score, float(np.ptp(errors)))
+        scores.append(score)
+    best = int(np.argmin(scores)) + 1
+    return LimitCycle(best, False, scores[best - 1], float(np.ptp(errors)))

@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from model import limitcycle
+from model.parameters import ParameterError
+
+LSB = 4e-12
+
+
+def pattern(values, count=300):
+    values = np.asarray(values, dtype=float) * 1e-12
+    return np.resize(values, count)
+
+
+def test_period_of_a_repeating_pattern():
+    print("finding the period of a 7-cycle pattern")
+    errors = pattern([0, 2, 4, 3, 1, -1, -2]) + 1e-14 * np.sin(np.arange(300))
+    found = limitcycle.find(errors, LSB)
+    assert found.repeats and found.period == 7
+    assert found.peak_to_peak_s == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_shortest_period_wins():
+    errors = pattern([1, -1])
+    assert limitcycle.find(errors, LSB).period == 2
+
+
+def test_slow_drift_is_no_short_period():
+    # the error creeps by 0.05 LSB a cycle, so neighbours match but no window holds the excursion
+    errors = np.resize(np.concatenate([np.linspace(0, 8e-12, 40), np.linspace(8e-12, 0, 40)]), 300)
+    found = limitcycle.find(errors, LSB)
+    assert not found.repeats
+
+
+def test_best_period_either_order():
+    # two candidates that both miss: the one with the smaller mismatch is kept
+    rng = np.random.default_rng(3)
+    base = pattern([0, 3, 0, -3, 1, 2, -1, -2, 4, 0, -4, 1, 5, -5, 2, -2, 3, -3, 0, 1, -1, 2, 3,
+                    -2, 0, 4, -4, 1, 0, 2, -1, 3, 5], 330)
+    noisy = base + rng.normal(0, 0.5e-12, base.size)
+    found = limitcycle.find(noisy, LSB)
+    assert not found.repeats
+    scores = [max(limitcycle.mismatch(noisy, p), limitcycle.window_shortfall(noisy, p))
+              for p in range(1, 31)]
+    assert found.period == int(np.argmin(scores)) + 1
+    reversed_found = limitcycle.find(noisy[::-1], LSB)
+    scores = [max(limitcycle.mismatch(noisy[::-1], p), limitcycle.window_shortfall(noisy[::-1], p))
+              for p in range(1, 31)]
+    assert reversed_found.period == int(np.argmin(scores)) + 1
+
+
+def test_peak_to_peak_with_the_largest_excursion_first_or_last():
+    first = pattern([9, 0, 1, 0, 1, 0])
+    last = pattern([0, 1, 0, 1, 0, 9])
+    assert limitcycle.find(first, LSB).peak_to_peak_s == pytest.approx(9e-12)
+    assert limitcycle.find(last, LSB).peak_to_peak_s == pytest.approx(9e-12)
+
+
+def test_garbled_or_short_input_fails():
+    for errors in ([1e-12] * 10, [np.nan] * 300, np.zeros((2, 150))):
+        with pytest.raises(ParameterError):
+            limitcycle.find(errors, LSB)
+    with pytest.raises(ParameterError):
+        limitcycle.find(pattern([0, 1]), 0.0)
