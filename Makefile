@@ -64,3 +64,16 @@ loop-behavioural: setup rtl
 # Tuning curves of the DCO at tt
 plots: setup
 	$(PYTHON) -m benches.plot_tuning
+
+MODEL_RUN = build/signoff/sievephase.sim.model/spec/model/tt
+
+.PHONY: model model-plots
+
+# Model at tt, with its phase-noise plot (an estimate) kept for the docs
+model: setup rtl
+	signoff sim $(CONFIG) model --corner tt
+	$(MAKE) model-plots
+
+model-plots:
+	@mkdir -p doc/plots
+	cp $(MODEL_RUN)/phase_noise.png doc/plots/phase_noise_tt.png

@@ -17,6 +17,9 @@ from sievephase.ngspice import emit, progress
 
 TARGETS = ((4.0e9, 250e6), (4.8e9, 300e6))
 NEAR_BANDS = 2
+# The band that holds 4.8 GHz moves by up to five bands over the temperature range, so the
+# corner's table reaches six bands either side of the lock band for the drift runs.
+DRIFT_BANDS = 6
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 125.0)
 # The ring's frequency moves by several percent over the temperature range at every corner,
 # so a smaller move means that the deck's .temp line did not act.
@@ -24,12 +27,15 @@ LEAST_TEMPERATURE_MOVE = 0.01
 DRIFT_HIGH = FINE_MAX - FINE_MAX // 8
 DRIFT_LOW = FINE_MAX // 8
 RESTART_POINTS = 16
-ISF_KICKS = 32
+ISF_KICKS = 24
 
 LIMIT_SETTLE = 300
-LIMIT_RECORD = 300
-KP_SCALES = (0.71, 0.84, 1.0, 1.19, 1.41)
-KI_SCALES = (0.25, 0.5, 1.0, 2.0, 4.0)
+LIMIT_RECORD = 3000
+KP_SCALES = (0.75, 0.82, 0.9, 1.0, 1.1, 1.2, 1.3)
+KI_SCALES = (0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8)
+LATTICE_KP_SHIFT = 5
+LATTICE_KI_SHIFT = 7
+MOST_CANDIDATES = 60
 LOCK_WINDOW = 16
 BANDWIDTH_ROW = (6.4e6, 9.6e6)
 MARGIN_ROW = 55.0
@@ -69,7 +75,8 @@ def measure(corner, missing):
         points.append(OperatingPoint(target, ref, code.coarse, code.fine, code.frequency, code.gain))
 
     # band tables at the corner
-    bands = sorted(set(near(points[0].coarse)) | set(near(points[1].coarse)))
+    reach = range(points[1].coarse - DRIFT_BANDS, points[1].coarse + DRIFT_BANDS + 1)
+    bands = sorted(set(near(points[0].coarse)) | {b for b in reach if 0 <= b <= dco.COARSE_MAX})
     table = ringnoise.band_run(corner, bands, TARGETS[0][0], "model_bands")
     for band, (low, high) in zip(bands, table):
         progress("band %d: %.4f to %.4f GHz" % (band, low / 1e9, high / 1e9))
@@ -198,27 +205,52 @@ def plot_noise(corner, budget, dco_hz):
     progress("phase noise plot %s" % path)
 
 
+def lattice_gains(low, high, finest_shift):
+    """Register gains m 2^-s in [low, high] with s at most finest_shift, smallest shift first.
+
+    A gain on a coarse lattice keeps the integrator's fraction, and with it the
+    modulator's dither, on few values, which shortens the locked limit cycle.
+    """
+    values = []
+    for shift in range(finest_shift + 1):
+        for mant in range(1, loopgain.MANTISSA_MAX + 1):
+            value = mant * 2.0 ** -shift
+            if low <= value <= high and (mant % 2 == 1 or shift == 0):
+                values.append((mant, shift))
+    return values
+
+
 def limit_candidates(parameters, point):
-    """Register gains around the calibrated ones that keep the bandwidth and margin rows"""
+    """Register gains around the calibrated ones that keep the bandwidth and margin rows.
+
+    The candidates are the calibrated gains scaled on a grid, and gains on a
+    coarse lattice near them.
+    """
     designed = loop.calibrated(point, parameters.tdc.lsb_s)
     table = parameters.bands_temperature
     gains_over = loop.roaming_gains(table, point, parameters.temperature).values()
+    pairs = [(loopgain.quantise(designed.kp * a), loopgain.quantise(designed.ki * b))
+             for a in KP_SCALES for b in KI_SCALES]
+    pairs += [(kp, ki)
+              for kp in lattice_gains(designed.kp * KP_SCALES[0], designed.kp * KP_SCALES[-1],
+                                      LATTICE_KP_SHIFT)
+              for ki in lattice_gains(designed.ki * KI_SCALES[0], designed.ki * KI_SCALES[-1],
+                                      LATTICE_KI_SHIFT)]
     seen = []
-    for kp_scale in KP_SCALES:
-        for ki_scale in KI_SCALES:
-            kp = loopgain.quantise(designed.kp * kp_scale)
-            ki = loopgain.quantise(designed.ki * ki_scale)
-            if (kp, ki) in seen:
-                continue
-            kp_value, ki_value = kp[0] * 2.0 ** -kp[1], ki[0] * 2.0 ** -ki[1]
-            try:
-                results = [loopgain.response(loop.plant(k, parameters.tdc.lsb_s, point.ref_hz),
-                                             kp_value, ki_value) for k in gains_over]
-            except loopgain.GainError:
-                continue
-            if all(BANDWIDTH_ROW[0] <= r.bandwidth_hz <= BANDWIDTH_ROW[1]
-                   and r.margin_deg >= MARGIN_ROW for r in results):
-                seen.append((kp, ki))
+    for kp, ki in pairs:
+        if (kp, ki) in seen:
+            continue
+        kp_value, ki_value = kp[0] * 2.0 ** -kp[1], ki[0] * 2.0 ** -ki[1]
+        try:
+            results = [loopgain.response(loop.plant(k, parameters.tdc.lsb_s, point.ref_hz),
+                                         kp_value, ki_value) for k in gains_over]
+        except loopgain.GainError:
+            continue
+        if all(BANDWIDTH_ROW[0] <= r.bandwidth_hz <= BANDWIDTH_ROW[1]
+               and r.margin_deg >= MARGIN_ROW for r in results):
+            seen.append((kp, ki))
+        if len(seen) >= MOST_CANDIDATES:
+            break
     return seen
 
 
@@ -228,10 +260,13 @@ def report_limit_cycle(corner, parameters):
     if not candidates:
         raise ParameterError("no register gains keep the bandwidth and margin rows")
     plant = Plant.from_parameters(parameters, point.ref_hz, point.coarse, point.fine)
+    coarse, fine = plant.code_for(DIVIDE * point.ref_hz)
+    plant = Plant.from_parameters(parameters, point.ref_hz, coarse, fine)
+    progress("limit cycle from band %d fine %d, %.4f GHz in the plant"
+             % (coarse, fine, plant.frequency / 1e9))
     cases = []
     for (kp_mant, kp_shift), (ki_mant, ki_shift) in candidates:
-        settings = cosim.Settings(kp_mant, kp_shift, ki_mant, ki_shift, LOCK_WINDOW,
-                                  point.coarse, point.fine)
+        settings = cosim.Settings(kp_mant, kp_shift, ki_mant, ki_shift, LOCK_WINDOW, coarse, fine)
         cases.append(timedomain.case(plant.describe(), point.ref_hz, settings, 0.0,
                                      LIMIT_SETTLE + LIMIT_RECORD))
     progress("limit cycle: %d gain settings in one Icarus run of the shipped loop logic" % len(cases))
@@ -240,21 +275,22 @@ def report_limit_cycle(corner, parameters):
     found = []
     for (kp, ki), result in zip(candidates, results):
         errors = np.asarray(result["error_s"])[LIMIT_SETTLE:]
-        if np.any(np.asarray(result["lol"])):
-            progress("gains kp %d/2^%d ki %d/2^%d: loss of lock, left out" % (kp + ki))
+        codes = np.asarray(result["code"])[LIMIT_SETTLE:]
+        if np.any((codes == 0) | (codes == 16)):
+            progress("gains kp %d/2^%d ki %d/2^%d: TDC saturated in lock, left out" % (kp + ki))
             continue
         cycle = limitcycle.find(errors, parameters.tdc.lsb_s)
-        found.append((cycle, kp, ki))
+        found.append((cycle, kp, ki, errors))
         progress("gains kp %d/2^%d ki %d/2^%d: period %d (%s), mismatch %.2f ps, peak-to-peak %.2f ps"
                  % (kp + ki + (cycle.period, "repeats" if cycle.repeats else "does not repeat",
                                 cycle.mismatch_s * 1e12, cycle.peak_to_peak_s * 1e12)))
     if not found:
-        raise ParameterError("every gain setting lost lock")
+        raise ParameterError("the TDC saturated in lock with every gain setting")
     repeating = [item for item in found if item[0].repeats]
     if repeating:
-        cycle, kp, ki = min(repeating, key=lambda item: item[0].peak_to_peak_s)
+        cycle, kp, ki, errors = min(repeating, key=lambda item: item[0].peak_to_peak_s)
     else:
-        cycle, kp, ki = min(found, key=lambda item: item[0].mismatch_s)
+        cycle, kp, ki, errors = min(found, key=lambda item: item[0].mismatch_s)
         progress("no gain setting within the bandwidth and margin rows repeats within %d cycles; "
                  "the best is printed" % limitcycle.LONGEST)
     progress("limit cycle chosen: kp %d/2^%d ki %d/2^%d" % (kp + ki))
@@ -263,6 +299,7 @@ def report_limit_cycle(corner, parameters):
     emit("limit_cycle_cycles", cycle.period)
     emit("limit_cycle_repeats", int(cycle.repeats))
     emit("limit_cycle_pp_ps", cycle.peak_to_peak_s * 1e12)
+    emit("limit_cycle_cover_cycles", limitcycle.cover(errors, parameters.tdc.lsb_s))
     emit("limit_cycle_kp_mant", kp[0])
     emit("limit_cycle_kp_shift", kp[1])
     emit("limit_cycle_ki_mant", ki[0])

@@ -7,6 +7,9 @@ from .parameters import Isf, ParameterError
 # Periods after a kick that are left out while the amplitude settles
 SETTLE_PERIODS = 2
 LEAST_QUIET = 2
+# The ring's bias is still settling after its start, so its period drifts slowly through
+# the record; a polynomial in the edge number takes up that drift.
+DRIFT_DEGREE = 6
 
 
 def checked_edges(edges):
@@ -24,9 +27,11 @@ def checked_edges(edges):
 def kick_shifts(edges, kick_times, settle=SETTLE_PERIODS):
     """Shift d_k of the edges caused by each kick, with the free period T.
 
-    Solves t_i = t_0 + i T + sum over kicks k before edge i of d_k by least
-    squares, leaving out the edges within `settle` periods after each kick.
-    A positive d_k means that the kick delayed the edges that follow.
+    Solves t_i = t_0 + i T + sum_p c_p u_i^p + sum over kicks k before edge i
+    of d_k by least squares, with u the edge number scaled to [-1/2, 1/2] and
+    p from 2 to DRIFT_DEGREE, leaving out the edges within `settle` periods
+    after each kick. A positive d_k means that the kick delayed the edges that
+    follow.
     """
     edges = checked_edges(edges)
     kick_times = np.asarray(kick_times, dtype=float)
@@ -48,9 +53,11 @@ def kick_shifts(edges, kick_times, settle=SETTLE_PERIODS):
     if np.any(counts < LEAST_QUIET):
         raise ParameterError("kicks lie too close together to settle between them")
 
-    design = np.column_stack([np.ones(edges.size), index, after.astype(float)])[~near]
+    scaled = (index - index.mean()) / (index[-1] - index[0])
+    drift = [scaled ** power for power in range(2, DRIFT_DEGREE + 1)]
+    design = np.column_stack([np.ones(edges.size), index] + drift + [after.astype(float)])[~near]
     solution, *_ = np.linalg.lstsq(design, edges[~near], rcond=None)
-    return solution[2:], float(solution[1])
+    return solution[DRIFT_DEGREE + 1:], float(solution[1])
 
 
 def kick_phases(edges, kick_times, period):

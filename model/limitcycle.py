@@ -58,3 +58,26 @@ def find(errors, lsb_s, longest=LONGEST):
         scores.append(score)
     best = int(np.argmin(scores)) + 1
     return LimitCycle(best, False, scores[best - 1], float(np.ptp(errors)))
+
+
+def cover(errors, lsb_s):
+    """Shortest window W such that every W consecutive cycles reach the whole excursion.
+
+    This is how long a run in lock must be to pass through the largest phase
+    error, within a quarter LSB, wherever it starts. Found by bisection, since
+    a longer window never falls further short.
+    """
+    errors = checked(errors, 3)
+    if not lsb_s > 0:
+        raise ParameterError("LSB must be positive")
+    tolerance = TOLERANCE_LSB * lsb_s
+    low, high = 1, errors.size
+    if window_shortfall(errors, low) <= tolerance:
+        return low
+    while high - low > 1:
+        middle = (low + high) // 2
+        if window_shortfall(errors, middle) <= tolerance:
+            high = middle
+        else:
+            low = middle
+    return high

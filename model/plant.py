@@ -2,7 +2,7 @@
 
 from dataclasses import asdict, dataclass
 
-from .parameters import BandTable, ParameterError, Parameters, Restart, Tdc
+from .parameters import FINE_MAX, BandTable, ParameterError, Parameters, Restart, Tdc
 
 DIVIDE = 16
 DIV8 = 8
@@ -44,7 +44,8 @@ class Plant:
         self.ref_period = 1.0 / self.ref_hz
         self.first_ref_s = float(first_ref_s)
         self.temperature_at = temperature_at
-        self.fixed_temperature = bands.temperatures[0] if temperature is None else temperature
+        self.corner_temperature = bands.temperatures[0]
+        self.fixed_temperature = self.corner_temperature if temperature is None else temperature
         self.coarse = coarse
         self.fine = fine
         self.hits = 0
@@ -90,17 +91,40 @@ class Plant:
     def temperature(self, at):
         return self.fixed_temperature if self.temperature_at is None else self.temperature_at(at)
 
-    def table_for(self, band):
-        """Bands measured over temperature first, else the table at the corner's temperature"""
-        if self.bands_temperature is not None and band in self.bands_temperature.bands:
-            return self.bands_temperature
-        return self.bands
+    def temperature_ratio(self, coarse, fine, temperature):
+        """f(T) / f(T_corner) of the nearest band that was run over temperature.
+
+        Every band is the same ring with a different load, so each moves with
+        temperature by nearly the same share.
+        """
+        table = self.bands_temperature
+        if table is None:
+            if temperature != self.corner_temperature:
+                raise ParameterError("the DCO was not run at %.1f C" % temperature)
+            return 1.0
+        nearest = min(table.bands, key=lambda b: abs(b - coarse))
+        return (table.frequency(nearest, fine, temperature)
+                / table.frequency(nearest, fine, self.corner_temperature))
 
     def dco_frequency(self, coarse, fine, temperature):
-        table = self.table_for(coarse)
-        if len(table.temperatures) == 1:
-            return table.frequency(coarse, fine, table.temperatures[0])
-        return table.frequency(coarse, fine, temperature)
+        """f(b, c, T) = f_corner(b, c) x f_T(b', c, T) / f_T(b', c, T_corner)"""
+        corner = self.bands.frequency(coarse, fine, self.corner_temperature)
+        return corner * self.temperature_ratio(coarse, fine, temperature)
+
+    def code_for(self, frequency, temperature=None):
+        """Band that holds a frequency nearest its middle, and the fine code for it"""
+        temperature = self.fixed_temperature if temperature is None else temperature
+        best = None
+        for band in self.bands.bands:
+            low = self.dco_frequency(band, 0, temperature)
+            high = self.dco_frequency(band, FINE_MAX, temperature)
+            if low <= frequency <= high:
+                share = (1 / low - 1 / frequency) / (1 / low - 1 / high)
+                if best is None or abs(share - 0.5) < abs(best[1] - 0.5):
+                    best = (band, share)
+        if best is None:
+            raise ParameterError("no measured band holds %.4g Hz" % frequency)
+        return best[0], int(round(FINE_MAX * best[1]))
 
     def switch_hit(self, before, after):
         """Signed time shift of the edges after a band switch, positive for later edges"""

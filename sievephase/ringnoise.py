@@ -10,9 +10,9 @@ from . import waveform as wf
 
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 1e-12
-KICK_SPACING_PERIODS = 6
+KICK_SPACING_PERIODS = 5
 KICK_START = 4e-9
-STEPS_PER_PERIOD = 200
+STEPS_PER_PERIOD = 150
 NOISE_INSTANTS = 16
 NOISE_LOW_HZ = 1e4
 NOISE_WHITE_HZ = 1e8
@@ -114,6 +114,9 @@ def stage_noise(corner, voltages, name="model_stage_noise"):
     deck_path = workdir / (name + ".sp")
     deck_path.write_text(deck)
     log = run_deck(corner, name, deck_path)
+    # KLU gives wrong noise, so the log must show the default sparse solver
+    if "KLU" in log or "SPARSE" not in log:
+        raise RingError("%s: the noise runs did not use the default sparse solver" % name)
 
     white = np.zeros(count)
     flicker = np.zeros((len(STAGE_DEVICES), count))

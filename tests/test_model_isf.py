@@ -33,6 +33,16 @@ def test_recovers_known_isf():
     assert result.period_s == pytest.approx(PERIOD, rel=1e-9)
 
 
+def test_slow_period_drift_is_taken_up():
+    print("extracting the ISF from a ring whose period settles through the record")
+    edges, kicks, x, shifts = synthetic()
+    # the period starts 45 fs short and settles with a 10 ns time constant
+    edges = edges - 45e-15 / PERIOD * 10e-9 * (1 - np.exp(-edges / 10e-9))
+    result = isf.extract(edges, kicks, np.full(kicks.size, CHARGE), nodes=8)
+    order = np.argsort(x)
+    assert result.shift_per_charge == pytest.approx(shifts[order] / CHARGE, rel=0.02, abs=5.0)
+
+
 def test_sign_of_a_delay_and_of_negative_charge():
     edges, kicks, _, shifts = synthetic(dc=0.2e-12, amplitude=0.0)
     result = isf.extract(edges, kicks, np.full(kicks.size, CHARGE), nodes=8)

@@ -62,3 +62,18 @@ def test_garbled_or_short_input_fails():
             limitcycle.find(errors, LSB)
     with pytest.raises(ParameterError):
         limitcycle.find(pattern([0, 1]), 0.0)
+
+
+def test_cover_of_a_rare_excursion_either_order():
+    print("finding the window that always holds a rare excursion")
+    errors = np.zeros(300)
+    errors[[50, 170]] = 8e-12
+    # the longest run without a spike is the 129 cycles after the second one
+    assert limitcycle.cover(errors, LSB) == 130
+    assert limitcycle.cover(errors[::-1], LSB) == 130
+    assert limitcycle.cover(pattern([0, 2, 4, 3]), LSB) == 4
+
+
+def test_cover_fails_on_garbled_input():
+    with pytest.raises(ParameterError):
+        limitcycle.cover([0.0, np.inf, 1.0], LSB)
