@@ -193,6 +193,7 @@ def plot_noise(corner, budget, dco_hz):
     total = sum(budget.densities.values())
     axis.semilogx(budget.f, noise.jitter_to_dbc(total, dco_hz), "k", lw=1.2,
                   label="total, %.2f ps rms" % (budget.total * 1e12))
+    axis.set_ylim(-180, None)
     axis.set_xlabel("offset from 4.8 GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title("Closed-loop phase noise at %s, model estimate" % corner.name, fontsize=9)

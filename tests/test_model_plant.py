@@ -100,3 +100,19 @@ def test_frequency_follows_temperature():
     assert cold.frequency > hot.frequency
     with pytest.raises(ParameterError):
         plant(temperature_at=lambda t: 150.0)
+
+
+def test_corner_temperature_keeps_the_corner_table():
+    parameters = Parameters.load(CASE)
+    p = plant()
+    for band in (p.coarse - 1, p.coarse):
+        assert p.dco_frequency(band, 100, 25.0) == pytest.approx(
+            parameters.bands.frequency(band, 100, 25.0), rel=1e-12)
+
+
+def test_code_for_a_frequency():
+    p = plant()
+    band, fine = p.code_for(4.8e9)
+    assert p.dco_frequency(band, fine, 25.0) == pytest.approx(4.8e9, abs=0.6 * p.bands.fine_gain(band, fine, 25.0))
+    with pytest.raises(ParameterError):
+        p.code_for(9e9)

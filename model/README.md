@@ -1,0 +1,113 @@
+# Phase-domain model
+
+The model predicts what the transistor loop cannot show in ngspice: its bandwidth and margin over the output range, its random jitter, its locked limit cycle, and (in later work) its cold start and its drift through a temperature ramp. Every parameter comes from transistor runs that the bench `model` makes at the same corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and nothing is typed in from an earlier run. The controller in every time-domain run is the shipped RTL in Icarus, driven through cocotb, with the analog blocks as a NumPy plant around it.
+
+You run it at one corner with
+
+```
+signoff sim signoff/sievephase.toml model --corner tt
+```
+
+and keep the tt phase-noise plot for the docs with `make model-plots`. The run folder (`build/signoff/sievephase.sim.model/spec/model/CORNER`) holds `parameters.json`, the decks and logs, `phase_noise.png` and the Icarus run in `model_cosim/`.
+
+The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a transient, so the DCO noise is put together from a simulated sensitivity and the devices' small-signal noise, as below.
+
+## Parameters
+
+| Quantity | Symbol | Run that gives it |
+|---|---|---|
+| Code near 4.0 and 4.8 GHz, fine gain there | K_dco | `dco.nearest_code` (four short DCO runs each) |
+| Band table at the corner, both fine ends | f_low(b), f_high(b) | one DCO run over the bands near 4.0 GHz and six bands either side of the 4.8 GHz band |
+| Band table near 4.8 GHz at -40, 0, 40, 85 and 125 °C | f_T(b, T) | five DCO runs, each with its own `.temp` after the header |
+| TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_lsb` (coarse and fine sweeps) |
+| Drift-switch hit, up from fine 224 and down from fine 31 | t_hit | `dco.switch_hit`, with the fine step that keeps the frequency |
+| Divider restart delays | t_rst | `divider.restart_spread`, 16 points |
+| Impulse sensitivity of a ring node | h(x) = dt/dq | one ring transient with 24 kicks of 1 fC into node r0 |
+| Drain current noise into a ring node | S_w(x), K_d(x) | `.noise` of the stage at 16 bias points of the cycle |
+
+The five temperature runs are checked as they run: ngspice must report each analysis at the deck's own temperature, and the lock band must move by at least 1 % from -40 to 125 °C, or the bench stops. Within a band the period is taken as linear in the fine code, so that f = 1 / (1/f_low - (1/f_low - 1/f_high) c/255). Away from the corner's temperature each band is scaled by the share by which the nearest band of the temperature runs moved, f(b, c, T) = f(b, c) f_T(b', c, T) / f_T(b', c, T_corner).
+
+`model.parameters.Parameters` holds the set and reads and writes it as JSON. A missing or garbled entry raises `ParameterError`. The drift-switch hit and the restart delays come from functions of the oscillator and divider benches. Where either function is missing, the bench still prints the figures that do not need it and then exits with an error that names the missing function.
+
+## Loop
+
+The loop is sampled at the reference rate f_ref. One fine LSB moves the feedback phase by
+
+    K_d = K_dco / (N f_ref^2 LSB)    (TDC LSB per reference cycle, N = 16)
+
+and a code change reaches the DCO one reference period after the sampling edge (half a period to capture the code on fb's falling edge, half a period to the next div8 edge). With the PI filter C(z) = k_p + k_i / (1 - z^-1), the open loop is
+
+    L(z) = C(z) K_d z^-1 (1 - z^-1)^-1
+
+and the closed loop from ref to fb is H = L / (1 + L). `sievephase/loopgain.py` computes both, the -3 dB bandwidth of H and the phase margin of L. The controller's gains (6-bit mantissa and shift) are designed for 8 MHz from the fine gain measured at each operating point, as the gain calibration sets them. Drift tracking then lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each point is also evaluated at fine codes 31 and 224 with the gain scaled along the band table. `bandwidth_mhz` is the case farthest from 8 MHz, and `phase_margin_deg` the smallest margin, over 4.0 GHz (250 MHz reference) and 4.8 GHz (300 MHz reference).
+
+## Noise estimate
+
+Each source is a one-sided density of the output's timing jitter S_τ(f), in s²/Hz, shaped by the loop and integrated from 10 kHz to 100 MHz at 4.8 GHz.
+
+| Source | Density | Transfer |
+|---|---|---|
+| TDC quantisation | LSB² / 12 / (f_ref / 2), white | \|H\|² |
+| Reference | 2 · 10^(-150/10) / (2π f_ref)², the stated floor at 300 MHz | \|H\|² |
+| DCO | W / f² + F / f³ | \|1 - H\|² |
+| Fine code after the first-order modulator at div8 (f_m = f_0 / 8) | K_dco² (2 / 12 f_m) (2 sin(π f / f_m))² sinc²(f / f_m) / (f_0 (2π f))² | \|1 - H\|² |
+
+The DCO terms follow Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, sections III and IV), written in timing rather than phase. The kicks give the node's sensitivity h(x) directly as the shift of the later edges per injected charge, which is Γ(x) / q_max scaled by -T / 2π, so no charge swing has to be assumed. The shifts are found by least squares on the edge times, t_i = t_0 + i T + drift_i + Σ d_k (kicks before edge i), with a sixth-order polynomial in the edge number taking up the slow settling of the ring's bias, and with the two periods after each kick left out. The white and flicker parts of each of the stage's 15 devices come from `.noise` with r0 held through a sensed source, at 16 instants of the cycle taken from the same transient before the first kick. Then, for the eight ring nodes,
+
+    W = 8 <h(x)² S_w(x)> / (2π)²
+    F = 8 Σ_d <h(x) √K_d(x)>² / (2π)²
+
+where < > is the mean over the cycle and K_d is device d's flicker coefficient (S = K_d / f). Each device's flicker is coherent over the cycle, so only the mean of its effective sensitivity turns it into close-in noise. The correlation between the two outputs of a stage through their shared foot, the bias's own noise and the switches of the capacitor banks are left out.
+
+`rj_ps` is the root sum of squares of `rj_tdc_ps`, `rj_dco_ps`, `rj_fine_ps` and `rj_ref_ps`. The plot `phase_noise.png` shows L(f) = (2π f_0)² S_τ / 2 of each source in the closed loop.
+
+## Time domain
+
+`model.plant.Plant` is the analog side, stepped one div8 edge at a time:
+
+| Part | Model |
+|---|---|
+| DCO | band table as above, codes acting from the moment they are read, the drift-switch hit added to the following edges at every band change (positive delays them), temperature from a function of time |
+| Divider | a div8 edge every 8 DCO cycles and an fb edge on every other one; a restart places the first fb edge one measured restart delay after the releasing ref edge |
+| TDC | code = clip(floor((t_fb - t_ref - c_0) / LSB + 8.5), 0, 16) against the nearest ref edge, given to the logic as a thermometer code |
+
+`model.harness.close_loop` drives the logic with ref, fb and div8 edges at the plant's times and with the TDC code of each fb edge. Each edge has a settle point 20 ps later (the output register's clock-to-output time, as in the d_cosim deck), where the outputs are read, ref or div8 fall, and new codes reach the plant. fb falls at the settle point of the div8 edge after it rises, so the filter captures its code half a reference period after sampling and the modulator takes the new level one div8 period later, as in the logic's timing. Edges are rounded to the simulator's 1 ps and those on the same tick are written together. Each awaited edge costs about 22 µs of CPU in Icarus and the plant about as much again in Python, so a reference cycle costs about 0.3 ms.
+
+### Interfaces
+
+| Call | What it does |
+|---|---|
+| `model.timedomain.step_response(dco_gain_hz, tdc_lsb_s, tdc_centre_s, gains, start_error_s, ref_hz, workdir, cycles=120, lock_window=16)` | phase step through `rtl/loop_cosim.sv`; returns arrays `ref_s`, `error_s`, `code`, `fine`, `lock` per reference cycle, from the first fb edge after reset is released |
+| `model.harness.run_job(job, workdir, ports)` | builds the logic with `-g2012` into `workdir/build` and runs the job's cases in one Icarus session; returns one result per case or raises `HarnessError` |
+| `model.timedomain.case(plant_description, ref_hz, settings, start_error_s, cycles)` | one case of a job; `Plant.describe()` gives the plant description |
+| `model.plant.Plant.from_parameters(parameters, ref_hz, coarse, fine, temperature_at=None)` | the plant of a corner; `temperature_at(t)` gives the die temperature in °C at time t |
+| `Plant.code_for(frequency)`, `Plant.restart(release_s, index)`, `Plant.place_fb(first_fb_s, earlier)` | code that gives a frequency; divider restart from the measured spread; fb phase for a start error |
+
+`step_response` holds the DCO exactly on 16 f_ref at its preset code with the given fine gain, releases reset a quarter period after a ref edge (as the transistor loop bench does), and places the first fb edge after the release at the start error. `gains` is a `loopgain.Gains` or a tuple (kp_mant, kp_shift, ki_mant, ki_shift).
+
+A ports class adapts the harness to a top level. It gives `toplevel` and `sources` (file names in `rtl/`), and three methods: `drive(dut, signals)` writes ref, fb, div8, rst_n and tdc; `read(dut)` returns the outputs as a dict with at least coarse, fine, lock and lol, and must raise on an unknown bit; `configure(dut, signals)` is a coroutine that writes the registers after reset is asserted. `LoopCosimPorts` serves `rtl/loop_cosim.sv`, whose registers are static inputs. For `rtl/sievephase_ctrl.sv` a ports class writes the gains and windows through reg_addr, reg_wdata and reg_we on ref edges in `configure`, and its `read` adds div_rst, dco_en, cal_fail and test_pass. `close_loop` then passes a rising div_rst release to `Plant.restart` and holds the DCO while dco_en is low; that handling, the 250 and 300 MHz cold starts over every restart delay, and the ramp from -40 to 125 °C in 1 ms are not written yet.
+
+### Limit cycle
+
+At 4.8 GHz the loop is started in lock at the plant's code for 16 f_ref and run for 300 cycles to settle and 3000 to record. The candidates are the calibrated gains scaled on a grid (kp by 0.75 to 1.3, ki by 0.2 to 2.8) and gains on coarse lattices (kp with a shift of at most 5, ki of at most 7) in the same ranges, and only those that keep the bandwidth between 6.4 and 9.6 MHz and the margin at least 55° at fine codes 31, lock and 224 are run. All run in one Icarus session.
+
+`model.limitcycle.find` takes the shortest period P of at most 30 cycles for which every error recurs P cycles later within a quarter LSB and every window of P cycles reaches the record's whole peak-to-peak within a quarter LSB. The second condition keeps a slow drift through a TDC bin from passing as a period of one. When no P qualifies, the P with the smallest shortfall is printed with `limit_cycle_repeats` = 0. `limit_cycle_cover_cycles` is the shortest window that reaches the whole excursion wherever it starts, which is how long a transistor run in lock must be to pass through the largest error.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `bandwidth_mhz` | closed-loop bandwidth farthest from 8 MHz over 4.0 and 4.8 GHz and the roaming fine codes |
+| `phase_margin_deg` | smallest phase margin over the same cases |
+| `rj_ps`, `rj_tdc_ps`, `rj_dco_ps`, `rj_fine_ps`, `rj_ref_ps` | random jitter estimate, 10 kHz to 100 MHz at 4.8 GHz, total and by source |
+| `limit_cycle_cycles`, `limit_cycle_repeats` | period of the locked limit cycle, or the best of at most 30 cycles, and whether it repeats |
+| `limit_cycle_pp_ps` | peak-to-peak of fb against ref over the recorded 3000 locked cycles |
+| `limit_cycle_cover_cycles` | shortest window that always holds the whole excursion |
+| `limit_cycle_kp_mant` ... `limit_cycle_ki_shift`, `limit_cycle_bandwidth_mhz`, `limit_cycle_margin_deg` | the chosen gains and their loop at the 4.8 GHz lock code |
+| `cpu_min` | CPU time of the bench, ngspice included |
+
+`lock_time_us`, `drift_error_ps` and `drift_lol_flags` are not printed, since the cold start and the temperature ramp are not built.
+
+## Tests
+
+`tests/test_model_*.py` test each measurement on inputs with a known answer: the ISF of synthetic edge lists (with and without a settling drift), each noise density and its integral against closed forms, the transfers each source sees, the worst bandwidth and margin in both orders, the period finder and cover window on synthetic sequences, the plant's TDC, edges, code changes and switch hits, and a phase step through the logic in Icarus. They use the generated parameter set `tests/cases/model_parameters.json`, which `tests/cases/make_model_parameters.py` writes.
