@@ -123,19 +123,45 @@ def stage_noise(corner, voltages, name="model_stage_noise"):
     for k, path in enumerate(paths):
         if not path.is_file():
             raise RingError("%s: bias point %d wrote no noise" % (name, k))
-        raw = ngspice.read_raw(path)
-        frequency = raw["frequency"]
-        low = np.argmin(np.abs(frequency - NOISE_LOW_HZ))
-        high = np.argmin(np.abs(frequency - NOISE_WHITE_HZ))
-        for d, device in enumerate(STAGE_DEVICES):
-            key = "onoise_n.xs.%s" % device
-            if key not in raw or key + "_1overf" not in raw:
-                raise RingError("%s: no noise of device %s" % (name, device))
-            total = raw[key] ** 2
-            one_over_f = raw[key + "_1overf"] ** 2
-            white[k] += total[high] - one_over_f[high]
-            flicker[d, k] = one_over_f[low] * frequency[low]
+        white[k], flicker[:, k] = split_noise(ngspice.read_raw(path))
     return white, flicker, log
+
+
+def split_noise(raw):
+    """White density summed over the stage's devices, and each device's flicker coefficient.
+
+    ngspice gives each device's output noise and its 1/f part in V/sqrt(Hz);
+    with the 1 V/A sense source they are A/sqrt(Hz). The white part is the
+    rest at NOISE_WHITE_HZ, and the flicker coefficient K is the 1/f density
+    at NOISE_LOW_HZ times that frequency.
+    """
+    if "frequency" not in raw:
+        raise RingError("noise data has no frequency vector")
+    frequency = np.asarray(raw["frequency"])
+    low = int(np.argmin(np.abs(frequency - NOISE_LOW_HZ)))
+    high = int(np.argmin(np.abs(frequency - NOISE_WHITE_HZ)))
+    if not (np.isclose(frequency[low], NOISE_LOW_HZ) and np.isclose(frequency[high], NOISE_WHITE_HZ)):
+        raise RingError("noise data lacks %g Hz or %g Hz" % (NOISE_LOW_HZ, NOISE_WHITE_HZ))
+    white = 0.0
+    flicker = np.zeros(len(STAGE_DEVICES))
+    for d, device in enumerate(STAGE_DEVICES):
+        key = "onoise_n.xs.%s" % device
+        if key not in raw or key + "_1overf" not in raw:
+            raise RingError("no noise of device %s" % device)
+        total = np.asarray(raw[key]) ** 2
+        one_over_f = np.asarray(raw[key + "_1overf"]) ** 2
+        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(one_over_f))):
+            raise RingError("noise of device %s is not finite" % device)
+        white += total[high] - one_over_f[high]
+        flicker[d] = one_over_f[low] * frequency[low]
+    if white <= 0:
+        raise RingError("the stage shows no white noise")
+    return white, flicker
+
+
+def reported_temperatures(log):
+    """Temperatures at which ngspice reports its analyses"""
+    return [float(t) for t in re.findall(r"TEMP = ([-+0-9.eE]+)", log)]
 
 
 def run_deck(corner, name, deck_path, timeout=3600):
@@ -173,7 +199,7 @@ def band_run(corner, bands, plan_hz, name, temperature=None, stretch=1.3):
     lines += dco.code_sources(windows, corner.vdd)
     result = dco.simulate(corner, name, lines, step, stop, dco.ring_nodes())
     if temperature is not None:
-        reported = [float(t) for t in re.findall(r"TEMP = ([-+0-9.eE]+)", result.log)]
+        reported = reported_temperatures(result.log)
         if not reported or any(abs(t - temperature) > 1e-6 for t in reported):
             raise RingError("%s: ngspice ran at %s C, not %g C" % (name, reported, temperature))
     raw = result.raw
