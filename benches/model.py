@@ -65,6 +65,13 @@ def drift_step(table, band, fine, up, temperature):
     return abs(fine - int(round(FINE_MAX * share)))
 
 
+def switch_band(table, lock, up):
+    """Band that a drift switch leaves: the lock band, or its neighbour at the end of the table"""
+    if up:
+        return lock if lock + 1 in table.bands else lock - 1
+    return lock if lock - 1 in table.bands else lock + 1
+
+
 def measure(corner, missing):
     """Every parameter of the model, from transistor runs at this corner"""
     points = []
@@ -115,14 +122,16 @@ def measure(corner, missing):
     lock = points[1]
     hits = {}
     for up, fine in ((True, DRIFT_HIGH), (False, DRIFT_LOW)):
-        step = drift_step(corner_bands, lock.coarse, fine, up, corner.temp)
+        band = switch_band(corner_bands, lock.coarse, up)
+        step = drift_step(corner_bands, band, fine, up, corner.temp)
+        progress("drift switch %s from band %d fine %d, fine step %d"
+                 % ("up" if up else "down", band, fine, step))
         if not hasattr(dco, "switch_hit"):
             missing.append("sievephase.dco.switch_hit is missing, so the drift-switch hit is not measured")
             break
-        hits[up] = dco.switch_hit(corner, lock.coarse, fine, up, step,
+        hits[up] = dco.switch_hit(corner, band, fine, up, step,
                                   "model_switch_%s" % ("up" if up else "down"))
-        progress("drift switch %s from band %d fine %d, step %d: hit %.2f ps"
-                 % ("up" if up else "down", lock.coarse, fine, step, hits[up] * 1e12))
+        progress("drift switch %s: hit %.2f ps" % ("up" if up else "down", hits[up] * 1e12))
     restart = None
     if not hasattr(divider, "restart_spread"):
         missing.append("sievephase.divider.restart_spread is missing, so the restart spread is not measured")
