@@ -17,9 +17,9 @@ from sievephase.ngspice import emit, progress
 
 TARGETS = ((4.0e9, 250e6), (4.8e9, 300e6))
 NEAR_BANDS = 2
-# The band that holds 4.8 GHz moves by up to five bands over the temperature range, so the
-# corner's table reaches six bands either side of the lock band for the drift runs.
-DRIFT_BANDS = 6
+# The band that holds 4.8 GHz moves by up to seven bands over the temperature range, so the
+# corner's table reaches eight bands either side of the lock band for the drift runs.
+DRIFT_BANDS = 8
 TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 125.0)
 # The ring's frequency moves by several percent over the temperature range at every corner,
 # so a smaller move means that the deck's .temp line did not act.
@@ -76,7 +76,12 @@ def measure(corner, missing):
     """Every parameter of the model, from transistor runs at this corner"""
     points = []
     for target, ref in TARGETS:
-        code = dco.nearest_code(corner, target)
+        try:
+            code = dco.nearest_code(corner, target)
+        except dco.DcoError as error:
+            # at ff_cold the search's first window, after the step to band 63, does not settle
+            progress("dco.nearest_code stopped (%s), so the code is searched from the slow end" % error)
+            code = ringnoise.slow_end_code(corner, target, name="model_code_%.0f" % (target / 1e8))
         progress("near %.1f GHz: band %d fine %d at %.4f GHz, %.3f MHz per fine LSB"
                  % (target / 1e9, code.coarse, code.fine, code.frequency / 1e9, code.gain / 1e6))
         points.append(OperatingPoint(target, ref, code.coarse, code.fine, code.frequency, code.gain))

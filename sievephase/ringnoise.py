@@ -206,3 +206,58 @@ def band_run(corner, bands, plan_hz, name, temperature=None, stretch=1.3):
     waves = [raw["v(r%d)" % k] for k in range(dco.PHASES)]
     freqs = [dco.window_frequency(raw["time"], waves, w.settle, w.stop, corner.vdd) for w in windows]
     return np.array(freqs).reshape(-1, 2)
+
+
+# Code search from the slow end
+
+SLOW_PROBE_BAND = 16
+SLOW_PROBES = [(0, 0), (0, dco.FINE_MAX), (SLOW_PROBE_BAND, 0)]
+
+
+def slow_end_plan(probe_hz, target):
+    """Code-space end periods and the band whose middle lies nearest target.
+
+    With P(b, c) = P(0, 0) - b p_band - c p_fine, the probes at (0, 0), (0, 255)
+    and (16, 0) give p_fine and p_band, and the band is the one whose middle
+    code (127.5) gives 1/target.
+    """
+    probe_hz = np.asarray(probe_hz, dtype=float)
+    if probe_hz.shape != (3,) or not np.all(np.isfinite(probe_hz)) or np.any(probe_hz <= 0):
+        raise RingError("three positive probe frequencies are needed")
+    slowest = 1 / probe_hz[0]
+    per_fine = (slowest - 1 / probe_hz[1]) / dco.FINE_MAX
+    per_band = (slowest - 1 / probe_hz[2]) / SLOW_PROBE_BAND
+    if per_fine <= 0 or per_band <= 0:
+        raise RingError("the period does not fall as the codes rise")
+    ends = (slowest, slowest - per_band * dco.COARSE_MAX - per_fine * dco.FINE_MAX)
+    guess = (slowest - 1 / target - per_fine * dco.FINE_MAX / 2) / per_band
+    return ends, int(round(min(max(guess, 0), dco.COARSE_MAX)))
+
+
+def slow_end_code(corner, target, name="model_code"):
+    """Band and fine code nearest target, found from the slow end of the code space.
+
+    Does what dco.nearest_code does, but its first run measures codes (0, 0),
+    (0, 255) and (16, 0) instead of the code space's corners. At the fast
+    cold corner a window right after the step to band 63 does not settle,
+    while these small steps do. Band and fine periods are taken as linear in
+    the code, as dco.plan_periods takes them.
+    """
+    f = dco.run_windows(corner, name + "_probe", SLOW_PROBES, [dco.GUESS_PERIOD] * 3)
+    ends, centre = slow_end_plan(f, target)
+    bands = [b for b in range(centre - 2, centre + 3) if 0 <= b <= dco.COARSE_MAX]
+    table = band_run(corner, bands, target, name + "_bands")
+    index, fine = dco.pick_code(table, target)
+    coarse = bands[index]
+
+    fine = min(max(fine, 8), dco.FINE_MAX - 8)
+    codes = [(coarse, fine - 8), (coarse, fine), (coarse, fine + 8)]
+    f = dco.frequencies(corner, codes, name=name + "_gain", ends=ends)
+    gain = (f[2] - f[0]) / 16
+    if gain <= 0:
+        raise RingError("%s: fine gain at band %d is not positive" % (name, coarse))
+    better = min(max(int(round(fine + (target - f[1]) / gain)), 0), dco.FINE_MAX)
+    frequency = f[1]
+    if better != fine:
+        frequency = dco.frequencies(corner, [(coarse, better)], name=name + "_final", ends=ends)[0]
+    return dco.NearestCode(coarse=coarse, fine=better, frequency=float(frequency), gain=float(gain))

@@ -73,3 +73,22 @@ def test_reported_temperatures():
     log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\nmore\nDoing analysis at TEMP = 125.000000"
     assert ringnoise.reported_temperatures(log) == [-40.0, 125.0]
     assert ringnoise.reported_temperatures("no analysis") == []
+
+
+def test_slow_end_plan_by_hand():
+    # P = 300 ps - 2 ps a band - 0.05 ps a fine code; the middle of band 40 is 213.625 ps
+    def period(band, fine):
+        return 300e-12 - 2e-12 * band - 0.05e-12 * fine
+    probes = [1 / period(*code) for code in ringnoise.SLOW_PROBES]
+    ends, centre = ringnoise.slow_end_plan(probes, 1 / period(40, 127.5))
+    assert centre == 40
+    assert ends[0] == pytest.approx(300e-12) and ends[1] == pytest.approx(period(63, 255))
+    # a target past either end is held to the end band
+    assert ringnoise.slow_end_plan(probes, 1 / 320e-12)[1] == 0
+    assert ringnoise.slow_end_plan(probes, 1 / 100e-12)[1] == 63
+
+
+def test_slow_end_plan_refuses_garbled_probes():
+    for probes in ([4e9, 4.1e9], [4e9, np.nan, 4.5e9], [4e9, 3.9e9, 4.5e9]):
+        with pytest.raises(RingError):
+            ringnoise.slow_end_plan(probes, 4.2e9)

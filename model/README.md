@@ -16,8 +16,8 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 
 | Quantity | Symbol | Run that gives it |
 |---|---|---|
-| Code near 4.0 and 4.8 GHz, fine gain there | K_dco | `dco.nearest_code` (four short DCO runs each) |
-| Band table at the corner, both fine ends | f_low(b), f_high(b) | one DCO run over the bands near 4.0 GHz and six bands either side of the 4.8 GHz band |
+| Code near 4.0 and 4.8 GHz, fine gain there | K_dco | `dco.nearest_code` (four short DCO runs each), or `ringnoise.slow_end_code` where its first window does not settle (ff_cold) |
+| Band table at the corner, both fine ends | f_low(b), f_high(b) | one DCO run over the bands near 4.0 GHz and eight bands either side of the 4.8 GHz band |
 | Band table near 4.8 GHz at -40, 0, 40, 85 and 125 °C | f_T(b, T) | five DCO runs, each with its own `.temp` after the header |
 | TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_lsb` (coarse and fine sweeps) |
 | Drift-switch hit, up from fine 224 and down from fine 31 | t_hit | `dco.switch_hit`, with the fine step that keeps the frequency |
