@@ -1,9 +1,7 @@
 """Phase-domain model fitted to the blocks at the corner"""
 
 import resource
-import shutil
 import sys
-import time
 
 import numpy as np
 
