@@ -292,20 +292,30 @@ def report_limit_cycle(corner, parameters):
         if np.any((codes == 0) | (codes == 16)):
             progress("gains kp %d/2^%d ki %d/2^%d: TDC saturated in lock, left out" % (kp + ki))
             continue
-        cycle = limitcycle.find(errors, parameters.tdc.lsb_s)
+        cycle = limitcycle.find(errors, parameters.tdc.lsb_s, codes)
         found.append((cycle, kp, ki, errors))
+        if np.isinf(cycle.mismatch_s):
+            progress("gains kp %d/2^%d ki %d/2^%d: TDC code %d throughout %d cycles, so the cycle is "
+                     "longer than the record; peak-to-peak %.2f ps"
+                     % (kp + ki + (codes[0], codes.size, cycle.peak_to_peak_s * 1e12)))
+            continue
         progress("gains kp %d/2^%d ki %d/2^%d: period %d (%s), mismatch %.2f ps, peak-to-peak %.2f ps"
                  % (kp + ki + (cycle.period, "repeats" if cycle.repeats else "does not repeat",
                                 cycle.mismatch_s * 1e12, cycle.peak_to_peak_s * 1e12)))
     if not found:
         raise ParameterError("the TDC saturated in lock with every gain setting")
     repeating = [item for item in found if item[0].repeats]
+    moving = [item for item in found if np.isfinite(item[0].mismatch_s)]
     if repeating:
         cycle, kp, ki, errors = min(repeating, key=lambda item: item[0].peak_to_peak_s)
-    else:
-        cycle, kp, ki, errors = min(found, key=lambda item: item[0].mismatch_s)
+    elif moving:
+        cycle, kp, ki, errors = min(moving, key=lambda item: item[0].mismatch_s)
         progress("no gain setting within the bandwidth and margin rows repeats within %d cycles; "
                  "the best is printed" % limitcycle.LONGEST)
+    else:
+        cycle, kp, ki, errors = min(found, key=lambda item: item[0].peak_to_peak_s)
+        progress("with every gain setting the TDC code stays put through the record, so the limit "
+                 "cycle is longer than %d cycles" % errors.size)
     progress("limit cycle chosen: kp %d/2^%d ki %d/2^%d" % (kp + ki))
     response = loopgain.response(loop.plant(point.fine_gain_hz, parameters.tdc.lsb_s, point.ref_hz),
                                  kp[0] * 2.0 ** -kp[1], ki[0] * 2.0 ** -ki[1])

@@ -1,5 +1,6 @@
 """Period and excursion of the locked limit cycle"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -39,25 +40,33 @@ def window_shortfall(errors, period):
     return float(whole - np.min(np.ptp(windows, axis=1)))
 
 
-def find(errors, lsb_s, longest=LONGEST):
-    """Shortest period P <= longest over which the phase error repeats.
+def find(errors, lsb_s, codes, longest=LONGEST):
+    """Shortest period P <= longest over which the phase error and the TDC code repeat.
 
-    With none, the P with the smallest mismatch is returned with repeats False.
-    The peak-to-peak is that of the whole record, which a repeating period
-    covers within the tolerance.
+    The TDC code is the loop's only feedback, so a record whose code never
+    changes has no correction in it and shows a drift, not a cycle: its period
+    is taken as longer than the record. With no period, the P with the
+    smallest mismatch is returned with repeats False. The peak-to-peak is that
+    of the whole record, which a repeating period covers within the tolerance.
     """
     errors = checked(errors, 3 * longest)
+    codes = np.asarray(codes)
+    if codes.shape != errors.shape or not np.all((codes >= 0) & (codes <= 16)):
+        raise ParameterError("need one TDC code from 0 to 16 for each phase error")
     if not lsb_s > 0:
         raise ParameterError("LSB must be positive")
+    whole = float(np.ptp(errors))
+    if np.all(codes == codes[0]):
+        return LimitCycle(errors.size, False, math.inf, whole)
     tolerance = TOLERANCE_LSB * lsb_s
     scores = []
     for period in range(1, longest + 1):
         score = max(mismatch(errors, period), window_shortfall(errors, period))
-        if score <= tolerance:
-            return LimitCycle(period, True, score, float(np.ptp(errors)))
+        if score <= tolerance and np.array_equal(codes[period:], codes[:-period]):
+            return LimitCycle(period, True, score, whole)
         scores.append(score)
     best = int(np.argmin(scores)) + 1
-    return LimitCycle(best, False, scores[best - 1], float(np.ptp(errors)))
+    return LimitCycle(best, False, scores[best - 1], whole)
 
 
 def cover(errors, lsb_s):
