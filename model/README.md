@@ -91,7 +91,7 @@ A ports class adapts the harness to a top level. It gives `toplevel` and `source
 
 At 4.8 GHz the loop is started in lock at the plant's code for 16 f_ref and run for 300 cycles to settle and 3000 to record. The candidates are the calibrated gains scaled on a grid (kp by 0.75 to 1.3, ki by 0.2 to 2.8) and gains on coarse lattices (kp with a shift of at most 5, ki of at most 7) in the same ranges, and only those that keep the bandwidth between 6.4 and 9.6 MHz and the margin at least 55° at fine codes 31, lock and 224 are run. All run in one Icarus session.
 
-`model.limitcycle.find` takes the shortest period P of at most 30 cycles for which every error recurs P cycles later within a quarter LSB and every window of P cycles reaches the record's whole peak-to-peak within a quarter LSB. The second condition keeps a slow drift through a TDC bin from passing as a period of one. When no P qualifies, the P with the smallest shortfall is printed with `limit_cycle_repeats` = 0. `limit_cycle_cover_cycles` is the shortest window that reaches the whole excursion wherever it starts, which is how long a transistor run in lock must be to pass through the largest error.
+`model.limitcycle.find` takes the shortest period P of at most 30 cycles for which the TDC code repeats exactly, every error recurs P cycles later within a quarter LSB, and every window of P cycles reaches the record's whole peak-to-peak within a quarter LSB. The last condition keeps a slow drift through a TDC bin from passing as a period of one. A record whose TDC code never changes holds no correction at all, so its cycle is counted as longer than the record. When no P qualifies, the P with the smallest shortfall is printed with `limit_cycle_repeats` = 0. `limit_cycle_cover_cycles` is the shortest window that reaches the whole excursion wherever it starts, which is how long a transistor run in lock must be to pass through the largest error.
 
 ## Figures
 
