@@ -108,6 +108,27 @@ At 4.8 GHz the loop is started in lock at the plant's code for 16 f_ref and run 
 
 `lock_time_us`, `drift_error_ps` and `drift_lol_flags` are not printed, since the cold start and the temperature ramp are not built.
 
+## Results
+
+The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C`, on the schematic. Every figure below is from the model, and the jitter figures are estimates. Each run printed these figures and then stopped with an error, because `sievephase.dco.switch_hit` and `sievephase.divider.restart_spread` are not there yet, so signoff took no figure from them and the model rows are still open.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| `bandwidth_mhz` | 7.61 | 8.81 | 7.75 | 6.4 to 9.6 |
+| `phase_margin_deg` | 59.9 | 59.2 | 59.9 | at least 55 |
+| `rj_ps` (estimate) | 0.61 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
+| `rj_tdc_ps` | 0.34 | 0.42 | 0.26 | |
+| `rj_dco_ps` | 0.50 | 0.70 | 0.39 | |
+| `rj_fine_ps` | 0.07 | 0.11 | 0.03 | |
+| `rj_ref_ps` | 0.09 | 0.08 | 0.08 | |
+| `limit_cycle_cycles` (repeats) | 29 (no) | 27 (no) | 21 (no) | plan: repeats within 30 |
+| `limit_cycle_pp_ps` | 3.06 | 2.43 | 0.69 | |
+| `limit_cycle_cover_cycles` | 2779 | 1458 | 1 | |
+| chosen kp, ki | 37/2^6, 9/2^11 | 61/2^7, 49/2^13 | 61/2^6, 27/2^12 | |
+| `cpu_min` | 9.5 | 9.7 | 11.7 | under 15 |
+
+The measured parameters behind them: fine gain 1.107, 1.786 and 0.558 MHz per LSB near 4.8 GHz (bands 46, 63 and 21), TDC LSB 4.00, 4.93 and 3.07 ps, and a move of the lock band's top frequency by 8.8, 11.4 and 6.1 % from -40 to 125 °C. At ff_cold `dco.nearest_code` stopped on its first window, as the note on the code search at ff_cold describes, and the code was found from the slow end. No gain setting gives a limit cycle that repeats within 30 cycles at any corner; the note on the locked limit cycle gives the cause. The free-running DCO estimate at 10 MHz offset is -115.3, -112.4 and -117.5 dBc/Hz.
+
 ## Tests
 
 `tests/test_model_*.py` test each measurement on inputs with a known answer: the ISF of synthetic edge lists (with and without a settling drift), each noise density and its integral against closed forms, the transfers each source sees, the worst bandwidth and margin in both orders, the period finder and cover window on synthetic sequences, the plant's TDC, edges, code changes and switch hits, and a phase step through the logic in Icarus. They use the generated parameter set `tests/cases/model_parameters.json`, which `tests/cases/make_model_parameters.py` writes.
