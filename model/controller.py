@@ -1,5 +1,6 @@
 """The whole controller in Icarus, closed around the plant"""
 
+import bisect
 import heapq
 import json
 import os
@@ -50,13 +51,20 @@ class ControllerPorts:
         return {"ref_clk": 0, "fb_clk": 0, "div8_clk": 0, "rst_n": 0, "tdc": Plant.thermometer(8),
                 "dcd_flag": 0, "reg_addr": REGISTERS["STATE"], "reg_wdata": 0, "reg_we": 0}
 
-    def drive(self, dut, signals):
-        for name in self.inputs:
-            getattr(dut, name).value = int(signals[name])
+    def __init__(self):
+        self.driven = {}
 
-    def read(self, dut):
+    def drive(self, dut, signals):
+        """Write the inputs that changed since the last drive, since each write costs a VPI call"""
+        for name in self.inputs:
+            value = int(signals[name])
+            if self.driven.get(name) != value:
+                getattr(dut, name).value = value
+                self.driven[name] = value
+
+    def read(self, dut, names=None):
         values = {}
-        for name in self.outputs:
+        for name in self.outputs if names is None else names:
             raw = getattr(dut, name).value
             if not raw.is_resolvable:
                 raise HarnessError("%s holds an unknown bit: %s" % (name, raw))
@@ -68,6 +76,49 @@ class ControllerPorts:
 
 class ControllerPlant(Plant):
     """Plant whose divider runs only while the DCO is on and the divider released"""
+
+    def __init__(self, *args, **options):
+        self.corner_cache = {}
+        self.nearest_cache = {}
+        super().__init__(*args, **options)
+
+    def dco_frequency(self, coarse, fine, temperature):
+        """The plant's f(b, c, T), with the corner figures kept and the interpolation in plain Python.
+
+        The ramps ask for a frequency at every div8 edge, and NumPy's call
+        overhead on five-point tables would set the run's CPU time.
+        """
+        key = (coarse, fine)
+        corner = self.corner_cache.get(key)
+        if corner is None:
+            corner = super().dco_frequency(coarse, fine, self.corner_temperature)
+            self.corner_cache[key] = corner
+        if temperature == self.corner_temperature:
+            return corner
+        table = self.bands_temperature
+        if table is None:
+            return super().dco_frequency(coarse, fine, temperature)
+        row = self.nearest_cache.get(coarse)
+        if row is None:
+            nearest = min(table.bands, key=lambda b: abs(b - coarse))
+            k = table.row(nearest)
+            row = (list(table.temperatures), table.low[k].tolist(), table.high[k].tolist())
+            self.nearest_cache[coarse] = row
+        return corner * self.share(row, fine, temperature) / self.share(row, fine, self.corner_temperature)
+
+    @staticmethod
+    def share(row, fine, temperature):
+        """Frequency of one temperature-table band at a fine code, linear in temperature"""
+        temps, low, high = row
+        if not temps[0] - 1e-9 <= temperature <= temps[-1] + 1e-9:
+            raise ParameterError("%.1f C lies outside the measured %.1f to %.1f C"
+                                 % (temperature, temps[0], temps[-1]))
+        k = max(1, min(bisect.bisect_left(temps, temperature), len(temps) - 1))
+        t0, t1 = temps[k - 1], temps[k]
+        weight = (temperature - t0) / (t1 - t0) if t1 > t0 else 0.0
+        f_low = low[k - 1] + (low[k] - low[k - 1]) * weight
+        f_high = high[k - 1] + (high[k] - high[k - 1]) * weight
+        return 1.0 / (1.0 / f_low - (1.0 / f_low - 1.0 / f_high) * fine / FINE_MAX)
 
     def hold(self, coarse, fine, at):
         """Codes while no edges run: they set the frequency at once, with no switch hit"""
@@ -257,8 +308,12 @@ class Driver:
             elif tick < self.now_ps:
                 raise HarnessError("event at %d ps lies before %d ps" % (tick, self.now_ps))
 
-            # read what the last edges made, then apply this batch
-            self.latest = self.ports.read(self.dut)
+            # read what the last edges made where it is used, then apply this batch
+            kinds = [item[0] for item in batch]
+            if "ref_settle" in kinds:
+                self.latest = self.ports.read(self.dut)
+            elif "div8_settle" in kinds:
+                self.latest.update(self.ports.read(self.dut, ("coarse", "fine")))
             settled = False
             for kind, at, generation in batch:
                 if generation is not None and generation != self.generation:
@@ -451,7 +506,12 @@ def read_results(path, names):
     return results
 
 
-def run_cases(cases, workdir):
+def build_logic(workdir):
+    """Compile the controller once; the runner serves every later run_cases"""
+    return build(ControllerPorts(), workdir)
+
+
+def run_cases(cases, workdir, runner=None):
     """Run controller cases in one Icarus session of the shipped logic; returns their records"""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -460,12 +520,13 @@ def run_cases(cases, workdir):
     if result_path.exists():
         result_path.unlink()
     job_path.write_text(json.dumps({"cases": cases}) + "\n")
-    ports = ControllerPorts()
-    runner = build(ports, workdir)
+    if runner is None:
+        runner = build_logic(workdir)
+    build_dir = Path(runner.build_dir)
     env = {"MODEL_JOB": str(job_path), "MODEL_RESULTS": str(result_path),
            "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
-    xml = runner.test(test_module="model.controller_cases", hdl_toplevel=ports.toplevel, seed=1,
-                      build_dir=workdir / "build", test_dir=workdir, extra_env=env,
+    xml = runner.test(test_module="model.controller_cases", hdl_toplevel=ControllerPorts.toplevel,
+                      seed=1, build_dir=build_dir, test_dir=workdir, extra_env=env,
                       results_xml=str(workdir / "results.xml"), log_file=workdir / "test.log")
     text = Path(xml).read_text() if Path(xml).is_file() else ""
     if "<failure" in text or "<error" in text or not text:
