@@ -3,7 +3,8 @@
 
 module edge_count #(
     parameter int WIDTH = 12,
-    parameter int TIMEOUT = 15
+    parameter int TIMEOUT = 15,
+    parameter bit FALLING = 1'b0
 ) (
     input  logic             ref_clk,
     input  logic             div8_clk,
@@ -88,7 +89,8 @@ module edge_count #(
   );
   assign ack = ack_rise | ack_fall;
 
-  assign total = both_edges ? {1'b0, rises} + {1'b0, falls} : {1'b0, rises};
+  // one edge's count is the rising one unless FALLING is set
+  assign total = both_edges ? {1'b0, rises} + {1'b0, falls} : FALLING ? {1'b0, falls} : {1'b0, rises};
 
   // Give the count in the cycle that sees the window closed, and hold it.
   // A div8 that never answered, or stopped with its gate open, reads as zero.

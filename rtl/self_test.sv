@@ -36,7 +36,10 @@ module self_test (
   assign quarter = (window == 8'd0) ? 8'd64 : window;
   assign expected = {1'b0, quarter, 3'b000};
 
-  edge_count counter (
+  // Count the falling edges. In lock the rising edges of div8 sit on the ref
+  // edges that open and close the window, so their count gains or loses one
+  // with the sign of the phase error, and a divider two edges off could pass.
+  edge_count #(.FALLING(1'b1)) counter (
       .ref_clk, .div8_clk, .rst_n, .start(start && !running),
       .cycles({quarter, 2'b00}), .both_edges(1'b0),
       .busy(), .done(count_done), .count

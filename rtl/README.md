@@ -11,7 +11,7 @@ After reset you get lock without any register write. The sequencer waits for the
 | `sievephase_ctrl` | ref, fb, div8 | the top, with the command decode on fb |
 | `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock |
 | `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts |
-| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising edges or both |
+| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
 | `loop_filter` | fb, falling edge | code capture, PI filter, raised gain while saturated, cycle-slip step, hold, load, shift and calibration offset |
@@ -107,7 +107,7 @@ In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whol
 
 ## Self-test
 
-A write of CONTROL bit 0 starts the self-test. It counts rising div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
+A write of CONTROL bit 0 starts the self-test. It counts falling div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. The rising edges would sit on the ref edges that open and close the window in lock, so their count would move by one with the sign of the phase error. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
 
 ## Loss of lock, failure and reset
 
