@@ -97,9 +97,9 @@ def judge_drift(record):
     kept = bool(np.all(column(record, "lock")[start:] == 1))
     ok = ups >= 1 and downs >= 1 and lol == 0 and kept and worst <= DRIFT_LIMIT_S
     figures = ("%d band moves up and %d down (bands %d to %d), fine %d to %d, lol rises %d, "
-               "lock kept %s, peak error %.2f ps (limit 20 ps), %d drift-switch hits"
+               "lock kept %s, peak error %.2f ps (limit 20 ps)"
                % (ups, downs, coarse.min(), coarse.max(), fine.min(), fine.max(), lol,
-                  "yes" if kept else "no", worst * 1e12, record["hits"]))
+                  "yes" if kept else "no", worst * 1e12))
     return ok, figures
 
 
