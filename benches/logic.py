@@ -319,12 +319,18 @@ def reset_test(workdir):
     for line in text.splitlines():
         if line.startswith("reset_tb:"):
             progress(line)
+    return reset_unknowns(text, ran.returncode)
+
+
+def reset_unknowns(text, returncode):
+    """Count of unknown output bits from the reset bench's log; a missing line or a crash fails"""
     found = re.findall(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
-        raise HarnessError("the reset bench printed no reset_unknowns line (exit %d)" % ran.returncode)
+        raise HarnessError("the reset bench printed %d reset_unknowns lines (exit %d)"
+                           % (len(found), returncode))
     unknowns = int(found[0])
-    if unknowns == 0 and ran.returncode != 0:
-        raise HarnessError("the reset bench exited with %d" % ran.returncode)
+    if unknowns == 0 and returncode != 0:
+        raise HarnessError("the reset bench exited with %d" % returncode)
     return unknowns
 
 

@@ -1,0 +1,292 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import logic
+from model import coldstart, controller, drift
+from model.controller import REGISTERS, TRACE, ControllerPlant, ControllerPorts
+from model.harness import HarnessError
+from model.parameters import BandTable, ParameterError, Restart
+from model.plant import Plant
+
+PLANTS = Path(__file__).resolve().parent / "cases" / "controller_plants.json"
+PS = 1e-12
+
+
+def record(lock, states=None, lol=None, coarse=None, period=4e-9, release=(1e-9, 0), edges=None):
+    """A record of the controller run's form, with one ref edge a period from t = 0"""
+    n = len(lock)
+    trace = {name: [0] * n for name in TRACE}
+    trace["ref_s"] = [k * period for k in range(n)]
+    trace["lock"] = list(lock)
+    trace["lol"] = [0] * n if lol is None else list(lol)
+    trace["coarse"] = [32] * n if coarse is None else list(coarse)
+    trace["address"] = [REGISTERS["STATE"]] * n
+    # read data after edge k + 1 holds the state that edge k set
+    trace["rdata"] = [0] + list(states[:-1]) if states is not None else [0] * n
+    cycles, errors, codes = edges if edges is not None else ([], [], [])
+    return {"name": "test", "trace": trace, "releases": [list(release)], "marks": [],
+            "edges": {"cycle": list(cycles), "error_s": list(errors), "code": list(codes)}}
+
+
+# Ports and plant
+
+class Value:
+    def __init__(self, value, known=True):
+        self.number = value
+        self.is_resolvable = known
+
+    def __int__(self):
+        return self.number
+
+
+class Handle:
+    def __init__(self, value=0, known=True):
+        self.value = Value(value, known)
+        self.writes = 0
+
+
+class Dut:
+    def __init__(self, known=True):
+        for name in ControllerPorts.inputs:
+            setattr(self, name, Handle())
+        for name in ControllerPorts.outputs:
+            setattr(self, name, Handle(5, known))
+
+
+def test_ports_drive_only_what_changed_and_read_every_output():
+    print("driving the controller's inputs twice on a stand-in handle set")
+    ports = ControllerPorts()
+    dut = Dut()
+    signals = ports.idle()
+    ports.drive(dut, signals)
+    assert dut.reg_addr.value == REGISTERS["STATE"]
+    assert dut.tdc.value == 0x00FF
+    dut.ref_clk.value = "untouched"
+    ports.drive(dut, signals)
+    assert dut.ref_clk.value == "untouched"
+    signals["ref_clk"] = 1
+    ports.drive(dut, signals)
+    assert dut.ref_clk.value == 1
+    values = ports.read(dut)
+    assert set(values) == set(ControllerPorts.outputs) and values["coarse"] == 5
+    with pytest.raises(HarnessError):
+        ports.read(Dut(known=False))
+
+
+def test_controller_plant_matches_the_model_plant_over_temperature():
+    parameters = controller.load_plants(PLANTS)["tt"]
+    description, filled = controller.plant_description(parameters)
+    assert filled == []
+    fast = ControllerPlant.from_description(description, 300e6, 38, 146)
+    model = Plant.from_description(description, 300e6, 38, 146)
+    for band, fine, temperature in ((38, 146, 25.0), (0, 0, -40.0), (63, 255, 125.0), (40, 17, 61.3)):
+        assert fast.dco_frequency(band, fine, temperature) == pytest.approx(
+            model.dco_frequency(band, fine, temperature), rel=1e-13)
+    # the DCO runs slower when hot
+    assert fast.dco_frequency(38, 146, 100.0) < fast.dco_frequency(38, 146, 0.0)
+    with pytest.raises(ParameterError):
+        fast.dco_frequency(38, 146, 130.0)
+
+
+def test_hold_and_shift():
+    parameters = controller.load_plants(PLANTS)["tt"]
+    description, _ = controller.plant_description(parameters)
+    plant = ControllerPlant.from_description(description, 300e6, 32, 128)
+    plant.hold(38, 146, 0.0)
+    assert plant.frequency == pytest.approx(parameters.points[1].frequency_hz, rel=1e-12)
+    first = plant.restart(10e-9, 0)
+    assert first == pytest.approx(10e-9 + parameters.restart.delays_s[0], abs=1e-18)
+    assert plant.advance() == pytest.approx(first, abs=1e-18)
+    plain = plant.next_div8()
+    plant.shift(first + 1e-12, 50e-12)
+    assert plant.next_div8() - plain == pytest.approx(50e-12, abs=1e-18)
+
+
+def test_complete_bands_keeps_the_measured_and_fits_the_rest():
+    parameters = controller.load_plants(PLANTS)["tt"]
+    whole = parameters.bands
+    chosen = [20, 21, 22, 36, 37, 38, 39, 40]
+    rows = [whole.row(b) for b in chosen]
+    part = BandTable(chosen, whole.temperatures, whole.low[rows], whole.high[rows])
+    filled_table, filled = controller.complete_bands(part)
+    assert len(filled) == 64 - len(chosen) and 0 in filled and 38 not in filled
+    assert filled_table.frequency(38, 100, 25.0) == whole.frequency(38, 100, 25.0)
+    lows = [filled_table.frequency(b, 0, 25.0) for b in range(64)]
+    assert all(b > a for a, b in zip(lows, lows[1:]))
+    # the generated bands are close to a straight line in period, so the fit lands within 3 %
+    assert filled_table.frequency(0, 0, 25.0) == pytest.approx(whole.frequency(0, 0, 25.0), rel=0.03)
+    with pytest.raises(ParameterError):
+        controller.complete_bands(BandTable([5], whole.temperatures, whole.low[[5]], whole.high[[5]]))
+    falling = BandTable([1, 2], whole.temperatures, whole.low[[2, 1]], whole.high[[2, 1]])
+    with pytest.raises(ParameterError):
+        controller.complete_bands(falling)
+
+
+def test_a_plant_without_its_restart_spread_is_refused():
+    parameters = controller.load_plants(PLANTS)["slow"]
+    parameters.restart = None
+    with pytest.raises(ParameterError):
+        controller.plant_description(parameters)
+
+
+# Results file
+
+def write_results(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_results_refuses_missing_garbled_and_short_files(tmp_path):
+    good = record([0, 1])
+    path = tmp_path / "results.json"
+    with pytest.raises(HarnessError):
+        controller.read_results(path, ["test"])
+    write_results(path, '[{"name": "test", "trace": ')
+    with pytest.raises(HarnessError):
+        controller.read_results(path, ["test"])
+    write_results(path, json.dumps([good]))
+    assert controller.read_results(path, ["test"])[0]["name"] == "test"
+    with pytest.raises(HarnessError):
+        controller.read_results(path, ["test", "other"])
+    with pytest.raises(HarnessError):
+        controller.read_results(path, ["other"])
+    broken = dict(good, trace={k: v for k, v in good["trace"].items() if k != "lock"})
+    write_results(path, json.dumps([broken]))
+    with pytest.raises(HarnessError):
+        controller.read_results(path, ["test"])
+    uneven = json.loads(json.dumps(good))
+    uneven["trace"]["lock"].append(1)
+    write_results(path, json.dumps([uneven]))
+    with pytest.raises(HarnessError):
+        controller.read_results(path, ["test"])
+
+
+# Measurements
+
+def test_lock_time_from_a_known_record():
+    print("lock rises at cycle 5, 20 ns, after a release at 1 ns")
+    known = record([0, 0, 0, 0, 0, 1, 1], release=(1e-9, 1))
+    assert controller.lock_time(known) == pytest.approx(19e-9)
+    # a lock before the release does not count
+    early = record([1, 1, 0, 0, 0, 1, 1], release=(9e-9, 3))
+    assert controller.lock_time(early) == pytest.approx(11e-9)
+    assert controller.lock_time(record([0, 0, 0])) is None
+    bare = record([0, 1])
+    bare["releases"] = []
+    with pytest.raises(HarnessError):
+        controller.lock_time(bare)
+
+
+def test_lock_order_needs_calibration_learning_and_return_first():
+    sequence = [0, 2, 7, 8, 9, 10, 11, 12, 13, 14, 14, 14]
+    lock = [0] * 9 + [1, 1, 1]
+    assert controller.lock_order(record(lock, sequence))
+    # lock one cycle into the final window
+    assert not controller.lock_order(record([0] * 8 + [1] * 4, sequence))
+    # no calibration
+    assert not controller.lock_order(record(lock, [0, 2, 7, 7, 9, 10, 11, 12, 13, 14, 14, 14]))
+    # learning ahead of calibration
+    assert not controller.lock_order(record(lock, [0, 2, 7, 10, 11, 8, 9, 12, 13, 14, 14, 14]))
+    assert not controller.lock_order(record([0] * 12, sequence))
+
+
+def test_states_move_one_cycle_earlier_and_skip_other_addresses():
+    rec = record([0] * 4, [5, 6, 7, 8])
+    assert list(controller.states(rec)) == [5, 6, 7, -1]
+    rec["trace"]["address"][2] = REGISTERS["STATUS"]
+    assert list(controller.states(rec)) == [5, -1, 7, -1]
+
+
+def test_peak_error_in_both_orders_and_over_a_range():
+    cycles = [0, 1, 2, 3]
+    for errors in ([1 * PS, -5 * PS, 3 * PS, 30 * PS], [-1 * PS, 5 * PS, -3 * PS, -30 * PS]):
+        rec = record([0] * 4, edges=(cycles, errors, [8] * 4))
+        assert controller.peak_error(rec, 0, 3) == pytest.approx(5 * PS)
+        assert controller.peak_error(rec, 2, 3) == pytest.approx(3 * PS)
+        assert controller.peak_error(rec) == pytest.approx(30 * PS)
+    with pytest.raises(HarnessError):
+        controller.peak_error(rec, 10)
+
+
+def test_rises_and_saturation_runs():
+    rec = record([0, 1, 1, 0, 1, 0], edges=([0] * 10, [0.0] * 10, [8, 16, 16, 16, 8, 0, 0, 0, 0, 9]))
+    assert controller.rises(rec, "lock") == 2
+    assert controller.rises(rec, "lock", 2) == 1
+    assert controller.longest_saturation(rec) == 4
+    rec["edges"]["code"] = rec["edges"]["code"][::-1]
+    assert controller.longest_saturation(rec) == 4
+
+
+def test_cold_start_worst_in_both_orders_and_a_start_that_never_locked():
+    for times in ([3.1e-6, 3.6e-6, 2.9e-6], [3.6e-6, 2.9e-6, 3.1e-6]):
+        result = coldstart.ColdStart(ref_hz=250e6, lock_s=list(times), ordered=[True] * 3, run_s=6.4e-6)
+        assert result.worst_s == pytest.approx(3.6e-6)
+        assert result.locked
+    result = coldstart.ColdStart(ref_hz=250e6, lock_s=[3.1e-6, None], ordered=[True, True], run_s=6.4e-6)
+    assert result.worst_s == pytest.approx(6.4e-6) and not result.locked
+    with pytest.raises(ParameterError):
+        _ = coldstart.ColdStart(ref_hz=250e6).worst_s
+
+
+def test_spread_indices_run_both_ends_and_the_middle():
+    delays = Restart(delays_s=[90e-12, 20e-12, 230e-12, 150e-12]).delays_s
+    order = coldstart.spread_indices(delays)
+    assert order[0] == 1 and order[-1] == 2 and len(order) == 4
+    with pytest.raises(ParameterError):
+        coldstart.spread_indices([20e-12, 30e-12])
+
+
+def test_ramp_figures_start_at_the_first_lock():
+    lock = [0, 0, 1, 1, 1, 1, 1, 1]
+    coarse = [32, 20, 38, 38, 39, 40, 39, 39]
+    lol = [0, 0, 0, 0, 1, 1, 0, 1]
+    cycles = list(range(8))
+    errors = [900 * PS, 40 * PS, 2 * PS, -12 * PS, 7 * PS, 3 * PS, 1 * PS, 0.0]
+    ramp = drift.measure(record(lock, lol=lol, coarse=coarse, release=(0.0, 0),
+                                edges=(cycles, errors, [8] * 8)))
+    assert ramp.peak_error_s == pytest.approx(12 * PS)
+    assert ramp.lol_flags == 2
+    assert (ramp.moves_up, ramp.moves_down) == (2, 1)
+    assert ramp.bands == (38, 40) and ramp.lock_kept
+    with pytest.raises(ParameterError):
+        drift.measure(record([0] * 8))
+
+
+def test_reset_unknowns_from_the_log():
+    assert logic.reset_unknowns("reset_tb: x\nreset_unknowns = 0\n", 0) == 0
+    assert logic.reset_unknowns("reset_unknowns = 3\n", 1) == 3
+    with pytest.raises(HarnessError):
+        logic.reset_unknowns("reset_tb: 1 passed\n", 0)
+    with pytest.raises(HarnessError):
+        logic.reset_unknowns("reset_unknowns = 0\n", 139)
+    with pytest.raises(HarnessError):
+        logic.reset_unknowns("reset_unknowns = 0\nreset_unknowns = 0\n", 0)
+
+
+# The shipped controller in Icarus
+
+def test_cold_start_of_the_shipped_controller(tmp_path):
+    print("cold start of rtl/sievephase_ctrl.sv around the tt plant at 300 MHz")
+    parameters = controller.load_plants(PLANTS)["tt"]
+    description, _ = controller.plant_description(parameters)
+    steps = [{"op": "reset", "cycles": 4},
+             {"op": "run", "cycles": 1500, "until": "lock", "after": 10}]
+    result = controller.run_cases([controller.case("cold", description, 300e6, steps, [15, 0])],
+                                  tmp_path)[0]
+    took = controller.lock_time(result)
+    assert took is not None and took < 4e-6
+    assert controller.lock_order(result)
+    # the divider starts twice: at the DCO enable and after the search
+    delays = parameters.restart.delays_s
+    assert len(result["restarts"]) == 2
+    for (release, index, first), wanted in zip(result["restarts"], (15, 0)):
+        assert index == wanted
+        assert first - release == pytest.approx(delays[index], abs=1e-15)
+    # no fb edge before the first restart
+    release_cycle = result["releases"][0][1]
+    enable = next(k for k, v in enumerate(result["trace"]["div_rst"]) if v == 0 and k > release_cycle)
+    assert min(result["edges"]["cycle"]) >= enable
+    assert result["trace"]["coarse"][-1] == parameters.points[1].coarse
