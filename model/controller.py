@@ -3,7 +3,6 @@
 import bisect
 import heapq
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -523,8 +522,12 @@ def run_cases(cases, workdir, runner=None):
     if runner is None:
         runner = build_logic(workdir)
     build_dir = Path(runner.build_dir)
-    env = {"MODEL_JOB": str(job_path), "MODEL_RESULTS": str(result_path),
-           "PYTHONPATH": os.pathsep.join([str(ROOT)] + sys.path)}
+    env = {"MODEL_JOB": str(job_path), "MODEL_RESULTS": str(result_path)}
+
+    # The runner sets the simulator's PYTHONPATH from this process's sys.path and drops
+    # one given in extra_env, so the project's root goes into sys.path for the run.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     xml = runner.test(test_module="model.controller_cases", hdl_toplevel=ControllerPorts.toplevel,
                       seed=1, build_dir=build_dir, test_dir=workdir, extra_env=env,
                       results_xml=str(workdir / "results.xml"), log_file=workdir / "test.log")
