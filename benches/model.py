@@ -308,6 +308,24 @@ def report_limit_cycle(corner, parameters):
     emit("limit_cycle_margin_deg", response.margin_deg)
 
 
+# Controller around the plant
+
+def report_controller(corner, parameters):
+    """Cold start over the restart spread at both references, and the temperature ramp at 300 MHz"""
+    from model import coldstart, drift
+
+    starts = [coldstart.cold_start(parameters, ref, corner.workdir) for _, ref in TARGETS]
+    for start in starts:
+        if not start.locked:
+            progress("cold start at %.0f MHz: a start did not lock, or locked before calibration and "
+                     "learning ended; lock_time_us is the run's length where it did not lock"
+                     % (start.ref_hz / 1e6))
+    emit("lock_time_us", max(start.worst_s for start in starts) * 1e6)
+    ramp = drift.temperature_ramp(parameters, corner.workdir, ref_hz=TARGETS[1][1])
+    emit("drift_error_ps", ramp.peak_error_s * 1e12)
+    emit("drift_lol_flags", ramp.lol_flags)
+
+
 def main():
     corner = ngspice.Corner.from_env()
     progress("model at %s, %g C, vdd %g V: parameters from schematic runs of the DCO, TDC and ring "
@@ -321,6 +339,12 @@ def main():
     report_loop(parameters)
     report_noise(corner, parameters)
     report_limit_cycle(corner, parameters)
+
+    # controller runs, which need the restart spread and the drift-switch hits
+    if parameters.missing():
+        missing.append("the cold start and the temperature ramp need %s" % ", ".join(parameters.missing()))
+    else:
+        report_controller(corner, parameters)
     emit("cpu_min", (cpu() - started) / 60)
     if missing:
         raise MissingPart("; ".join(missing))
