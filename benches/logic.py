@@ -25,6 +25,9 @@ HELD = 100
 SELF_TEST_COUNT = 512
 CONTROL_RUN = 0x06
 RAMP_RATE = 165.0 / 1e-3
+DRIFT_START = 25.0
+DRIFT_UP_CODES = 140
+DRIFT_DOWN_CODES = 200
 
 
 def cpu():
@@ -40,6 +43,22 @@ def cold(after=HELD):
 def draws(number, count=8):
     """Restart delay indices of a case, drawn with a fixed seed"""
     return np.random.default_rng(100 + number).integers(0, 16, count).tolist()
+
+
+def drift_swing(parameters):
+    """Top and bottom temperatures of a ramp from 25 C that moves the fine code 140 codes up, then 200 down.
+
+    From a centred code, 140 codes carry it past 7/8 of the range, and from
+    the code after an upward switch 200 codes carry it below 1/8. The ramp
+    stays within the measured -40 to 125 C.
+    """
+    point = parameters.point(4.8e9)
+    plant = Plant.from_parameters(parameters, 300e6, point.coarse, point.fine)
+    move = abs(plant.dco_frequency(point.coarse, point.fine, 85.0)
+               - plant.dco_frequency(point.coarse, point.fine, -15.0)) / 100.0
+    per_degree = move / point.fine_gain_hz
+    top = min(DRIFT_START + DRIFT_UP_CODES / per_degree, 125.0)
+    return top, max(top - DRIFT_DOWN_CODES / per_degree, -40.0)
 
 
 def reference_for(parameters, band, fine, temperature):
@@ -218,13 +237,13 @@ def build_cases(plants):
         cases.append((controller.case(name, descriptions[plant], ref_hz, steps, draws(number),
                                       temperature), judge, about, extra or {}))
 
-    # cold starts
+    # start cold at each plant and reference
     for plant in ("tt", "slow", "fast"):
         for ref in (250e6, 300e6):
             add("cold_%s_%.0f" % (plant, ref / 1e6), plant, ref, cold(), judge_cold,
                 "cold start of the %s plant at %.0f MHz" % (plant, ref / 1e6))
 
-    # a reference above band 63 at fine 255
+    # aim the reference above band 63 at fine 255
     top = slow.bands.frequency(63, 255, slow.temperature)
     add("cal_fail", "slow", 1.06 * top / DIVIDE,
         [{"op": "reset", "cycles": 4},
@@ -233,15 +252,16 @@ def build_cases(plants):
         judge_cal_fail, "reference %.1f MHz, 6 %% above the slow plant's top of %.3f GHz"
         % (1.06 * top / DIVIDE / 1e6, top / 1e9))
 
-    # temperature ramp through band switches both ways at the specified rate
-    rise, fall = 70.0, 85.0
-    up_s, down_s = rise / RAMP_RATE, fall / RAMP_RATE
-    add("drift", "tt", 300e6,
-        cold(50) + [{"op": "ramp", "points": [[0, 25.0], [up_s, 25.0 + rise],
-                                               [up_s + down_s, 25.0 + rise - fall]]},
-                    {"op": "run", "cycles": int((up_s + down_s) * 300e6) + 200}],
-        judge_drift, "tt plant at 300 MHz, 25 to %.0f to %.0f C at 165 C/ms"
-        % (25 + rise, 25 + rise - fall), temperature=25.0)
+    # ramp through band switches both ways at the specified rate, sized for each plant
+    for plant in ("tt", "slow", "fast"):
+        top, bottom = drift_swing(plants[plant])
+        up_s, down_s = (top - DRIFT_START) / RAMP_RATE, (top - bottom) / RAMP_RATE
+        add("drift_%s" % plant, plant, 300e6,
+            cold(50) + [{"op": "ramp", "points": [[0, DRIFT_START], [up_s, top],
+                                                   [up_s + down_s, bottom]]},
+                        {"op": "run", "cycles": int((up_s + down_s) * 300e6) + 200}],
+            judge_drift, "%s plant at 300 MHz, %.0f to %.0f to %.0f C at 165 C/ms"
+            % (plant, DRIFT_START, top, bottom), temperature=DRIFT_START)
 
     # lock in band 63, then heat so that the fine code runs past 224
     end_temperature = 85.0
@@ -256,11 +276,11 @@ def build_cases(plants):
         "then 36 C hotter in 150 us" % (end_temperature, end_ref / 1e6),
         temperature=end_temperature)
 
-    # reset pulse in lock
+    # pulse rst_n low in lock
     add("reset_in_operation", "tt", 300e6, cold() + cold(), judge_reset,
         "tt plant at 300 MHz, rst_n low for 4 cycles in lock")
 
-    # phase hit that saturates the TDC
+    # hit the phase so that the TDC saturates
     hit_s = 1.5e-9
     add("loss_of_lock", "fast", 250e6,
         cold() + [{"op": "hit", "delay_s": hit_s},
@@ -271,7 +291,7 @@ def build_cases(plants):
         judge_loss, "fast plant at 250 MHz, fb edges moved %.1f ns late in lock" % (hit_s * 1e9),
         extra={"hit_s": hit_s})
 
-    # self-test
+    # run the self-test clean, with the duty-cycle flag and with spurious edges
     start = {"op": "write", "address": REGISTERS["CONTROL"], "value": CONTROL_RUN | 0x01}
     tail = [{"op": "run", "cycles": 300},
             {"op": "probe", "name": "count", "path": "test.count"},
@@ -288,7 +308,7 @@ def build_cases(plants):
         judge_self_test(False, 514), "tt plant at 250 MHz, two spurious div8 pulses in the window",
         extra={"dcd": False})
 
-    # register refusals
+    # write refused values between two reads of every register
     reads = [{"op": "read", "name": name, "address": address} for name, address in REGISTERS.items()]
     refused = [(REGISTERS["BAND"], 5), (REGISTERS["REFUSALS"], 0), (REGISTERS["STATUS"], 0xff),
                (REGISTERS["STATE"], 1), (REGISTERS["KP_MANT"], 0), (REGISTERS["BAND_STEP"], 100),
@@ -343,11 +363,11 @@ def main():
     progress("controller rtl/sievephase_ctrl.sv in Icarus through cocotb, closed around the NumPy "
              "plant with the generated plants of %s" % PLANTS.relative_to(ROOT))
 
-    # reset test
+    # run the reset test
     unknowns = reset_test(workdir)
     emit("reset_unknowns", unknowns)
 
-    # controller cases
+    # run the controller cases
     plants = controller.load_plants(PLANTS)
     for name, parameters in plants.items():
         point = parameters.point(4.8e9)

@@ -10,7 +10,7 @@ import numpy as np
 
 from .harness import LOGIC_DELAY_S, PS, ROOT, HarnessError, build
 from .parameters import FINE_MAX, BandTable, ParameterError, Parameters
-from .plant import DIV8, Plant
+from .plant import Plant
 
 RESET_BAND = 32
 RESET_FINE = 128
@@ -204,7 +204,8 @@ class Driver:
     point, where div8 falls and the codes act on the DCO. The divider runs
     only while dco_en is high and div_rst low. On its release by a ref edge,
     the first fb edge follows that edge by a delay from the plant's restart
-    spread.
+    spread. The gate is read at each ref settle point, so after an
+    asynchronous reset the divider stops up to one reference period late.
     """
 
     def __init__(self, dut, plant, ports, restart_indices, first_ref_s):
@@ -367,7 +368,7 @@ class Driver:
         following = self.plant.advance()
         self.push(following, "div8", self.generation)
         if self.glitches:
-            # a spurious div8 pulse halfway to the next edge
+            # add a spurious div8 pulse halfway to the next edge
             self.push((at + following) / 2, "glitch", self.generation)
             self.glitches -= 1
 

@@ -83,11 +83,14 @@ module drift_track #(
         quiet <= 8'(SETTLE);
       end else if (quiet != '0) begin
         quiet <= quiet - 8'd1;
-        // Refresh the step of the direction taken, and keep the old one if
-        // the change is not a plausible band step.
+        // Refresh both steps from the settled change, and keep the old ones
+        // if it is not a plausible band step. The change is the step between
+        // the two bands just joined, exact for the way back and the nearest
+        // estimate onward; the step learned for the other direction belongs
+        // to a band pair that is no longer a neighbour.
         if (quiet == 8'd1 && change > 0 && change < $signed({1'b0, 8'd128, {FRAC{1'b0}}})) begin
-          if (went_up) step_up <= change[WIDTH-1:FRAC-8];
-          else step_down <= change[WIDTH-1:FRAC-8];
+          step_up <= change[WIDTH-1:FRAC-8];
+          step_down <= change[WIDTH-1:FRAC-8];
         end
       end
     end

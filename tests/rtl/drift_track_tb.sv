@@ -134,16 +134,17 @@ module drift_track_tb;
     set_level(187.5);
     wait_fb(SETTLE);
     check(step_up == 16'h2580, $sformatf("step up %h, expected 37.5 (2580)", step_up));
-    check(step_down == 16'h2a00, "step down changed on an upward switch");
+    check(step_down == 16'h2580, $sformatf("step down %h, expected the upward switch's 37.5 (2580)", step_down));
 
     $display("drift_track_tb: switch down below 32");
     set_level(31.5);
     wait_fb(1);
     check(band == 6'd32, $sformatf("band %0d after falling below 32", band));
-    check(integral == 24'($rtoi(73.5 * 65536.0)), $sformatf("integrator %h not shifted by 42", integral));
+    check(integral == 24'($rtoi(69.0 * 65536.0)), $sformatf("integrator %h not shifted by 37.5", integral));
     set_level(72.0);
     wait_fb(SETTLE);
     check(step_down == 16'h2880, $sformatf("step down %h, expected 40.5 (2880)", step_down));
+    check(step_up == 16'h2880, $sformatf("step up %h, expected the downward switch's 40.5 (2880)", step_up));
 
     $display("drift_track_tb: hold at the top band");
     set_band(63);

@@ -103,7 +103,7 @@ The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and r
 
 ## Drift tracking
 
-In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whole part. Above 224 the band moves up by one and the integrator drops by the learned upward step. Below 32 the band moves down and the integrator rises by the downward step. Band and integrator change on the same fb edge, so the modulator puts both out on the same div8 edge. No switch follows for 128 fb cycles. After that time the settled change of the integrator replaces the step of the direction taken, if it lies between 0 and 128 fine LSB. At band 63 (or 0) the band holds, and STATUS bit 1 shows it for as long as the code stays past the threshold.
+In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whole part. Above 224 the band moves up by one and the integrator drops by the learned upward step. Below 32 the band moves down and the integrator rises by the downward step. Band and integrator change on the same fb edge, so the modulator puts both out on the same div8 edge. No switch follows for 128 fb cycles. After that time the settled change of the integrator replaces both steps, if it lies between 0 and 128 fine LSB. The change is the step between the two bands just joined, so it is exact for a switch back and the nearest estimate for the next switch onward. At band 63 (or 0) the band holds, and STATUS bit 1 shows it for as long as the code stays past the threshold.
 
 ## Self-test
 
