@@ -31,10 +31,16 @@ class ColdStart:
 
     @property
     def worst_s(self):
-        """Worst lock time, or the run's length (a lower bound) where a start never locked"""
+        """Worst lock time, or the run's length (a lower bound) where a start failed.
+
+        A start fails when it never locks, or when lock rises before the
+        calibration and learning ended or with cal_fail raised, which is a
+        lock on the uncalibrated gains.
+        """
         if not self.lock_s:
             raise ParameterError("no cold start was run")
-        return max(self.run_s if t is None else t for t in self.lock_s)
+        return max(t if t is not None and ordered else self.run_s
+                   for t, ordered in zip(self.lock_s, self.ordered))
 
 
 def spread_indices(delays):
@@ -70,7 +76,7 @@ def cold_start(parameters, ref_hz, workdir):
     for job, record in zip(cases, records):
         index = job["restart_indices"][0]
         took = controller.lock_time(record)
-        ordered = controller.lock_order(record)
+        ordered = controller.lock_order(record) and not controller.rises(record, "cal_fail")
         result.delays_s.append(float(delays[index]))
         result.lock_s.append(took)
         result.ordered.append(ordered)
@@ -79,5 +85,5 @@ def cold_start(parameters, ref_hz, workdir):
                     "lock %.3f us after release" % (took * 1e6) if took is not None
                     else "no lock in %.2f us" % (result.run_s * 1e6),
                     controller.column(record, "coarse")[-1], controller.column(record, "fine")[-1],
-                    "" if ordered else ", lock before calibration and learning ended"))
+                    "" if ordered else ", lock before calibration and learning ended, or cal_fail"))
     return result

@@ -226,6 +226,8 @@ def test_cold_start_worst_in_both_orders_and_a_start_that_never_locked():
         assert result.locked
     result = coldstart.ColdStart(ref_hz=250e6, lock_s=[3.1e-6, None], ordered=[True, True], run_s=6.4e-6)
     assert result.worst_s == pytest.approx(6.4e-6) and not result.locked
+    early = coldstart.ColdStart(ref_hz=250e6, lock_s=[3.1e-6, 2.5e-6], ordered=[True, False], run_s=6.4e-6)
+    assert early.worst_s == pytest.approx(6.4e-6) and not early.locked
     with pytest.raises(ParameterError):
         _ = coldstart.ColdStart(ref_hz=250e6).worst_s
 
