@@ -132,13 +132,16 @@ def judge_end_band(record):
     status = record["reads"]["status"][-1]
     held = bool(np.all(coarse == 63))
     kept = bool(np.all(column(record, "lock")[first:] == 1)) and quiet(record, "lol")
+    ordered = controller.lock_order(record) and quiet(record, "cal_fail")
     ok = (took is not None and took <= LOCK_LIMIT_S and held and up == nominal and down != nominal
-          and bool(status & 0x02) and kept and column(record, "fine")[start:].max() > 224)
-    figures = ("lock %.3f us in band %d, steps up %.2f (nominal %.0f) and down %.2f, band held at 63 "
-               "%s with fine up to %d, STATUS %02x (limit bit %d), lock kept %s"
-               % ((took or float("nan")) * 1e6, coarse[0], up / 256, nominal / 256, down / 256,
-                  "yes" if held else "no", column(record, "fine")[start:].max(), status,
-                  (status >> 1) & 1, "yes" if kept else "no"))
+          and bool(status & 0x02) and kept and ordered and column(record, "fine")[start:].max() > 224)
+    figures = ("lock %.3f us in band %d, after calibration and learning without cal_fail %s, steps up "
+               "%.2f (nominal %.0f) and down %.2f, band held at 63 %s with fine up to %d, STATUS %02x "
+               "(limit bit %d), lock kept %s"
+               % ((took or float("nan")) * 1e6, coarse[0], "yes" if ordered else "no", up / 256,
+                  nominal / 256, down / 256, "yes" if held else "no",
+                  column(record, "fine")[start:].max(), status, (status >> 1) & 1,
+                  "yes" if kept else "no"))
     return ok, figures
 
 
@@ -232,16 +235,24 @@ def build_cases(plants):
             raise ParameterError("plant %s lacks bands %s" % (name, filled))
     cases = []
 
-    def add(name, plant, ref_hz, steps, judge, about, temperature=None, extra=None):
+    def add(name, plant, ref_hz, steps, judge, about, temperature=None, extra=None, restarts=None):
         number = len(cases)
-        cases.append((controller.case(name, descriptions[plant], ref_hz, steps, draws(number),
+        cases.append((controller.case(name, descriptions[plant], ref_hz, steps,
+                                      draws(number) if restarts is None else restarts,
                                       temperature), judge, about, extra or {}))
 
-    # start cold at each plant and reference
+    # start cold at each plant and reference, then again with every restart at the latest delay
     for plant in ("tt", "slow", "fast"):
         for ref in (250e6, 300e6):
             add("cold_%s_%.0f" % (plant, ref / 1e6), plant, ref, cold(), judge_cold,
                 "cold start of the %s plant at %.0f MHz" % (plant, ref / 1e6))
+    for plant in ("tt", "slow", "fast"):
+        delays = plants[plant].restart.delays_s
+        latest = int(np.argmax(delays))
+        for ref in (250e6, 300e6):
+            add("cold_%s_%.0f_late" % (plant, ref / 1e6), plant, ref, cold(), judge_cold,
+                "cold start of the %s plant at %.0f MHz, every restart %.0f ps after its ref edge"
+                % (plant, ref / 1e6, delays[latest] * 1e12), restarts=[latest])
 
     # aim the reference above band 63 at fine 255
     top = slow.bands.frequency(63, 255, slow.temperature)
@@ -396,7 +407,7 @@ def main():
         if name == "cal_fail" and ok:
             cal_fail_flagged = 1
         if name.startswith("cold_"):
-            took = None if record is None else controller.lock_time(record)
+            took = None if record is None or not ok else controller.lock_time(record)
             lock_times.append(float("inf") if took is None else took)
         progress("%.1f minutes of CPU so far" % ((cpu() - started) / 60))
 
@@ -406,7 +417,7 @@ def main():
     if all(np.isfinite(lock_times)):
         emit("cold_lock_us", max(lock_times) * 1e6)
     else:
-        progress("a cold start did not lock, so cold_lock_us is not printed")
+        progress("a cold start failed, so cold_lock_us is not printed")
     emit("cpu_min", (cpu() - started) / 60)
     return 0
 

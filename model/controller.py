@@ -285,7 +285,7 @@ class Driver:
             self.trace[name].append(row[name])
 
     def register_port(self):
-        """Present the next write, or the watched address, for the next ref edge"""
+        """Note the address that this ref edge took, then present the next write or address"""
         self.address = self.signals["reg_addr"]
         if self.writes:
             address, value = self.writes.pop(0)
@@ -327,8 +327,8 @@ class Driver:
                 elif kind == "ref_settle":
                     self.signals["ref_clk"] = 0
                     self.gate()
-                    self.sample()
                     self.register_port()
+                    self.sample()
                     settled = True
                 elif kind == "release":
                     self.signals["rst_n"] = 1

@@ -274,9 +274,15 @@ def test_cold_start_of_the_shipped_controller(tmp_path):
     parameters = controller.load_plants(PLANTS)["tt"]
     description, _ = controller.plant_description(parameters)
     steps = [{"op": "reset", "cycles": 4},
-             {"op": "run", "cycles": 1500, "until": "lock", "after": 10}]
+             {"op": "run", "cycles": 1500, "until": "lock", "after": 10},
+             {"op": "read", "name": "status", "address": REGISTERS["STATUS"]},
+             {"op": "read", "name": "band", "address": REGISTERS["BAND"]},
+             {"op": "run", "cycles": 3}]
     result = controller.run_cases([controller.case("cold", description, 300e6, steps, [15, 0])],
                                   tmp_path)[0]
+    # the reads in lock show up as other addresses, never as states
+    assert result["reads"]["status"] == [0x81] and result["reads"]["band"] == [parameters.points[1].coarse]
+    assert max(controller.states(result)) == controller.STATE_OPERATE
     took = controller.lock_time(result)
     assert took is not None and took < 4e-6
     assert controller.lock_order(result)
