@@ -4,7 +4,7 @@
 
 The whole controller, `rtl/sievephase_ctrl.sv` as shipped, runs in Icarus through cocotb, and the NumPy plant of `model/plant.py` closes its loops. No second implementation of the logic exists in Python. `model/controller.py` holds the ports class `ControllerPorts`, the plant `ControllerPlant` and the `Driver` that runs inside the simulator, and `model/controller_cases.py` is the cocotb test module that runs the cases of a job.
 
-The driver puts every edge at the plant's time. Each ref edge is followed 20 ps later by a settle point, where the outputs are sampled into the per-cycle trace, ref falls and the register port takes its next address or write. Each div8 edge moves the plant by eight DCO cycles at the present codes, every other one is an fb edge with its TDC code, and the codes read 20 ps after a div8 edge act on the DCO from then on. The divider runs only while `dco_en` is high and `div_rst` low. When the divider is released on a ref edge, the first fb edge follows that edge by a delay from the plant's restart spread, and the case gives the index of the delay for each restart in turn. While the divider is held, the codes set the DCO frequency at once and no edge runs. The div8 edges run at the DCO frequency over 8 through the band search, so the controller counts them as it would count the divider.
+The driver puts every edge at the plant's time. Each ref edge is followed 20 ps later by a settle point, where the outputs are sampled into the per-cycle trace, ref falls and the register port takes its next address or write. Each div8 edge moves the plant by eight DCO cycles at the present codes, every other one is an fb edge with its TDC code, and the codes read 20 ps after a div8 edge act on the DCO from then on. The divider runs only while `dco_en` is high and `div_rst` low. When the divider is released on a ref edge, the first fb edge follows that edge by a delay from the plant's restart spread, and the case gives the index of the delay for each restart in turn. While the divider is held, the codes set the DCO frequency at once and no edge runs. The driver reads `dco_en` and `div_rst` at each settle point of ref, so after an asynchronous reset the divider stops up to one reference period late. The div8 edges run at the DCO frequency over 8 through the band search, so the controller counts them as it would count the divider.
 
 A case is a list of steps, each run in order:
 
@@ -34,15 +34,17 @@ The model bench calls two functions once its parameters are measured, and only w
 
 The ramp locks at 4.8 GHz (300 MHz) and -40 °C, ramps the plant to 125 °C in 1 ms with drift tracking on, and runs 200 cycles more. The plant takes each band's frequency at the corner and scales it by the nearest band of the temperature table, and adds the measured drift-switch hit to the edges after each band switch. A start that never locks gives the run's length (6.4 µs at 250 MHz) as its lock time, which fails the row.
 
-On the generated plants of `tests/cases/controller_plants.json`, direct calls of both functions gave these model figures:
+On the generated plants of `tests/cases/controller_plants.json`, direct calls of both functions gave these model figures (16 restart delays at each reference, ramp at 300 MHz):
 
-| Plant | Worst cold start, 250 and 300 MHz | Ramp peak error | lol rises | Band moves | CPU |
-|---|---|---|---|---|---|
-| tt | 3.34 µs, 2.81 µs (16 delays each) | 18.7 ps | 0 | 5 up | 10 s for both cold starts, 94 s for the ramp |
-| slow | not run | 18.5 ps | 0 | 7 up | about 95 s for the ramp |
-| fast | 3.43 µs (250 MHz) | 30.0 ps | 1 | 2 up | about 95 s for the ramp |
+| Plant | Worst cold start at 250 MHz | at 300 MHz | Ramp peak error | lol rises | Band moves | CPU, cold starts and ramp |
+|---|---|---|---|---|---|---|
+| tt | 3.34 µs | 2.81 µs | 18.7 ps | 0 | 5 up | 13 s, 111 s |
+| slow | 3.51 µs | failed at the 250 ps delay (5.33 µs printed) | 18.5 ps | 0 | 7 up | 15 s, 116 s |
+| fast | 3.43 µs | 2.75 µs | 30.0 ps | 1 | 2 up | 12 s, 127 s |
 
-The ramp's peak errors come at the band switches. Away from them the error stays within 3 ps. Drift tracking shifts the integrator by the step that the last switch in the same direction settled to, and the generated bands alternate their step by ±5 %, so each switch leaves an error of up to 10 % of a band step. At the fast plant's fine LSB of 1.88 MHz, the second switch (band 44 to 45) left about 5 fine LSB (10 MHz), which held the TDC at its span end for more than 8 cycles and raised `lol`. How far this reaches the measured DCO depends on how much its band steps differ from band to band.
+At the slow plant's latest restart delay the acquisition ran past its deadline, which raised `cal_fail` and skipped the calibration and learning (see `doc/failures/logic-acquisition-deadline.md`).
+
+The ramp's peak errors come at the band switches. Away from them the error stays within 3 ps. Drift tracking shifts the integrator by the step that the last switch settled to, and the generated bands alternate their step by ±5 %, so a switch onward in the same direction can miss by up to 10 % of a band step. At the fast plant's fine LSB of 1.88 MHz, the second upward switch (band 44 to 45, 49.4 fine LSB, shifted by the 54.6 of bands 43 to 44) left about 5 fine LSB (10 MHz), which held the TDC at its span end for more than 8 cycles and raised `lol`. A trial with the doubled proportional gain at a span end kept on in operation (not in the shipped logic) kept lock on the same plant, with 24.5 ps of peak error. On the tt plant a miss of 5.6 fine LSB (6.7 MHz) gave 18.7 ps, so the drift row holds only while neighbouring band steps differ by less than about 7 MHz. How far the measured DCO stays inside that depends on how much its band steps differ from band to band.
 
 ### Logic bench
 
@@ -58,9 +60,10 @@ The plants are generated by `tests/cases/make_controller_plants.py` from round f
 
 | Case | Plant, reference | Passes when |
 |---|---|---|
-| `cold_tt_250` to `cold_fast_300` | each plant at 250 and 300 MHz | `lock` rises within 4.0 µs of the release, only in OPERATE after calibration, learning and the return, and stays high, with no `lol` or `cal_fail` |
+| `cold_tt_250` to `cold_fast_300` | each plant at 250 and 300 MHz, restart delays drawn | `lock` rises within 4.0 µs of the release, only in OPERATE after calibration, learning and the return, and stays high, with no `lol` or `cal_fail` |
+| `cold_tt_250_late` to `cold_fast_300_late` | the same, every restart at the latest delay of the spread | as above |
 | `cal_fail` | slow, 6 % above its top band | `cal_fail` rises, band 32, fine code 128 and `dco_en` high at the end, `lock` low throughout |
-| `drift` | tt, 300 MHz, 25 to 95 to 10 °C at 165 °C/ms | bands move up and down, no `lol`, `lock` kept, peak error within 20 ps |
+| `drift_tt`, `drift_slow`, `drift_fast` | each plant at 300 MHz, from 25 °C up and then down at 165 °C/ms, far enough to move the fine code 140 codes up and 200 down (within -40 to 125 °C) | bands move up and down, no `lol`, `lock` kept, peak error within 20 ps |
 | `end_band` | slow at 85 °C, fine 150 of band 63 | lock in band 63 within 4 µs, the upward step left at BAND_STEP and the downward one learned, band held at 63 as the fine code passes 224, STATUS bit 1 set, `lock` kept |
 | `reset_in_operation` | tt, 300 MHz | reset values while `rst_n` is low, relock within 4 µs in the right order |
 | `loss_of_lock` | fast, 250 MHz, 1.5 ns phase hit | TDC at a span end for more than 8 cycles, `lol` rises, stays high through the relock until CONTROL bit 3 clears it |
@@ -69,4 +72,6 @@ The plants are generated by `tests/cases/make_controller_plants.py` from round f
 
 The register map uses all 16 addresses, so the read-only ones stand for an unused address.
 
-In the run of `signoff sim signoff/sievephase.toml logic` all 15 cases passed, with `reset_unknowns = 0`, `cal_fail_flagged = 1` and a worst cold start of 3.42 µs (slow plant at 250 MHz). The bench took 2.2 minutes of CPU, of which the drift case's 282,000 reference cycles took about 1.8. The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On a patched copy the bench printed `failures = 1`: the `drift` case moved the band down three times, raised `lol` and reached 1.67 ns of phase error.
+In the last run of `signoff sim signoff/sievephase.toml logic` 22 of the 23 cases passed, with `reset_unknowns = 0`, `cal_fail_flagged = 1` and `failures = 1`. The case that failed is `cold_slow_300_late`, whose acquisition ran past its deadline and raised `cal_fail` (see `doc/failures/logic-acquisition-deadline.md`), so `cold_lock_us` was not printed. The bench took 7.1 minutes of CPU, nearly all of it in the three drift cases (about a million reference cycles). signoff did not take the figures of that run, because the bench reads no netlist (see the open rows in `signoff/pending`).
+
+The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On a patched copy the bench printed `failures = 4`: besides `cold_slow_300_late`, each drift case moved the band down three or four times as the fine code rose, raised `lol` and lost the phase by half a reference period.
