@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a worked case, and the plan was fixed before design work. A second reading of the plan, also without simulation, added three cases (R1 to R3). The table keeps the project's answer to each: the fix that was built, and the bench or run that covers it, or "pending" with the reason.
+The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a worked case, and the plan was fixed before design work. A second reading of the plan, also without simulation, added three cases (R1 to R3), and a third, before the controller and the model were built, added findings 9 to 13. The table keeps the project's answer to each: the fix that was built, and the bench or run that covers it, or "pending" with the reason.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,22 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The binary band search, a saturating TDC and no frequency detector give cold starts from 3.6 to 24 us, or none.
      - serious
      - Nearer-band search, counted fine step, aligned divider restart, raised gains and a cycle-slip step.
-     - Pending: the sequencer, band search and model are not built yet.
+     - Bench ``logic`` (cold starts at 250 and 300 MHz around three plants) and bench ``model`` (row cold_lock at each corner, from the measured band table and restart spread).
    * - 4
      - An open-loop gain calibration read on the TDC slips 35 to 115 ps a cycle and misses 10 % in 28 % of trials.
      - serious
      - Closed-loop gain calibration after the first lock, within 0.5 us.
-     - Pending: calibration and the model are not built yet. The transistor loop bench sets its gains from the DCO gain and TDC LSB that it measures at the corner.
+     - ``gain_cal`` calibrates in closed loop, checked within 10 % by ``sievephase_ctrl_tb`` over 32 plants; bench ``model`` (row loop_bandwidth at each corner) and bench ``logic`` (cal_fail case).
    * - 5
      - Band switches break the 20 ps drift limit: a 4 MHz step error gives 17 to 23 ps, and coarse and fine change on different clocks.
      - serious
      - Band step at most 3/8 of the fine range, steps learned to 1 LSB, and one output register for coarse and fine.
-     - Bench ``dco`` (band step, overlap); the single output register is in ``fine_modulator``. Drift rows pending with the model.
+     - Bench ``dco`` (band step, overlap, switch_hit_ps); the single output register is in ``fine_modulator``; bench ``logic`` drift and end-band cases; bench ``model`` (rows drift_phase_error and drift_no_lol).
    * - 6
      - The sequencer and counters run on fb, which exists only once the DCO runs, so cold start hangs.
      - serious
      - Control on ref with a synchronised reset; only capture, PI, drift and modulator on fb and div8.
-     - ``lock_detect`` runs on ref and takes its in-window bit through a two-flop synchroniser. The sequencer is pending.
+     - The sequencer, band search, lock detector, self-test and registers run on ref. Bench ``logic`` (reset in operation) and the Icarus reset test (row logic_reset).
    * - 7
      - A single-inverter TDC line has a 7.5 to 10.5 ps stage, so the deterministic jitter at ss_hot is 11 to 17 ps.
      - serious
@@ -56,7 +56,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Lock is declared at the first lock, before gain calibration and band-step learning throw the loop out of lock again, so cold_lock passes while lasting lock comes after 4.17 us.
      - serious
      - Lock stays low until calibration and learning have finished and the loop has relocked in its final band, and cold_lock is measured to that point.
-     - Pending: the sequencer is not built yet (row lock_after_calibration).
+     - ``startup_seq`` raises lock only after the final relock; bench ``logic`` checks that lock stays low until calibration and learning end in every cold start.
    * - R2
      - The four-stage ring can latch in a common-mode state at power-up, and no bench starts it from rest.
      - serious
@@ -66,4 +66,29 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A divider restart on a ref edge places the first feedback edge anywhere in a DCO period, mostly outside the 67 ps TDC span, and the divider cells have no reset port.
      - serious
      - Reset ports on ``div2`` and ``tspc_div2``; ``cml_to_cmos`` holds no state and needs none.
-     - Bench ``divider`` figure ``restart_edges`` (the DCO edges from release to the first fb edge, 4 to 7 over the corners). The restart spread over a whole DCO period and the model's start from it are pending (row restart_spread).
+     - Bench ``divider`` figure ``restart_edges`` (the DCO edges from release to the first fb edge, 4 to 7 over the corners). Bench ``divider`` also measures the restart spread over a whole DCO period (restart_spread_ps), and the model's cold starts run from the measured delays.
+   * - 9
+     - Once lock waits for calibration and learning (R1), the plan's steps plus three relocks that each end in a 64-cycle window take 4.17 us at 250 MHz, before any pull-in from the restart spread.
+     - serious
+     - A start-up budget at 250 MHz with 16-cycle learning windows and a 32-cycle final window. Its first draft was read once more before the sequencer was written, and that reading found its counts starting before the codes had crossed to the div8 register, 16-cycle search counts that can leave a band the fine array cannot reach, a fine step that relied on a fine-gain register, raised gains that destabilise a high-gain corner, a calibration too coarse for 10 %, relocks without deadlines and a loss of lock cleared by the restart. The built sequence answers each of these (``rtl/README.md``, Budget) and takes 851 cycles (3.40 us) on the nominal plant of its Icarus bench.
+     - Bench ``logic`` (row logic_bench: cold starts at 250 and 300 MHz over the restart spread, lock held low until learning ends) and bench ``model`` (row cold_lock at each corner, from the measured restart spread).
+   * - 10
+     - At 5.3 s of CPU per ns of deck, a 150-cycle ss_hot run from the model's state does not fit the loop bench's time-out or CI.
+     - serious
+     - Gains or a dither of the TDC code that make the locked limit cycle repeat within 30 cycles, so that the held window covers a whole period.
+     - Bench ``model`` prints the limit cycle's period and peak-to-peak at each corner. No gain setting inside the bandwidth and margin rows repeats within 30 cycles in the model (``doc/failures/model-limit-cycle.md``), so row deterministic_jitter stays pending.
+   * - 11
+     - The deck can preset only the integer fine code, so a start from the model's state is up to one fine LSB off and its transient hides the limit cycle.
+     - serious
+     - The start from the model's state was dropped in favour of finding 10.
+     - Row deterministic_jitter (pending with finding 10).
+   * - 12
+     - The agreement measure can use up its 20 % on offsets alone: one LSB of TDC centre error is 19 % of a 25 ps step at ss_hot, and a 25 ps start lies past the span at ff_cold.
+     - serious
+     - The loop starts 5 TDC LSB behind the measured centre, each run's own settled mean is removed, the cycles from closing to the lock flag are judged, and the largest difference is divided by the step from the start to that mean. Bench ``tdc`` now drives and loads the TDC as the deck does, so that its centre predicts the loop's offset.
+     - Bench ``loop`` (row model_agreement at every corner, figure step_error_pct, both responses in its lock-transient plot).
+   * - 13
+     - The band-switch hit was measured on a coarse step alone, while a drift switch also moves the fine code by about 70 LSB, which opens fine plates through their 1 ns bleed resistors.
+     - serious
+     - The switch that drift tracking makes (band and fine step on one edge, from fine codes near 1/8 and 7/8, at the band nearest 4.8 GHz and at a carry band) is measured, and both banks got the same plate fix (``doc/failures/dco-plate-recovery.md``).
+     - Bench ``dco`` figure switch_hit_ps at every corner and both temperature ends; bench ``model`` adds the hit at every band switch of its temperature ramp (row drift_phase_error).
