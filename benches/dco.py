@@ -6,6 +6,9 @@ from sievephase import dco, ngspice
 from sievephase.ngspice import progress
 
 TARGET = 4.8e9
+# Drift tracking switches once the fine code passes 7/8 of its range or falls below 1/8.
+SWITCH_UP_FROM = 225
+SWITCH_DOWN_FROM = 31
 
 
 def main():
@@ -57,6 +60,21 @@ def main():
         if not (held and ordered and near):
             started = 0
 
+    # measure the drift switch at the band nearest 4.8 GHz and at the carry near it
+    carry = dco.carry_band(coarse)
+    cases = [(coarse, SWITCH_UP_FROM, True), (coarse, SWITCH_DOWN_FROM, False),
+             (carry, SWITCH_UP_FROM, True), (carry + 1, SWITCH_DOWN_FROM, False)]
+    cases = [c for c in cases if 0 <= (c[0] + 1 if c[2] else c[0] - 1) <= dco.COARSE_MAX]
+    hits = []
+    for band, fine, up in dict.fromkeys(cases):
+        step = dco.drift_step(table, band, fine, up)
+        after = dco.switch_codes(band, fine, up, step)
+        name = "dco_switch_%d_%d_%s" % (band, fine, "up" if up else "down")
+        hit = dco.switch_hit(corner, band, fine, up, step, name)
+        progress("switch %d/%d to %d/%d (step %d codes): hit %+.2f ps"
+                 % (band, fine, after[0], after[1], step, hit * 1e12))
+        hits.append(hit)
+
     ngspice.emit("fmin_ghz", table[0, 0] / 1e9)
     ngspice.emit("fmax_ghz", table[-1, 1] / 1e9)
     ngspice.emit("overlap_pct", 100 * overlaps.min())
@@ -65,6 +83,7 @@ def main():
     ngspice.emit("supply_mhz_per_pct", (raised - lowered) / 2 / 1e6)
     ngspice.emit("power_mw", power * 1e3)
     ngspice.emit("started", started)
+    ngspice.emit("switch_hit_ps", max(abs(h) for h in hits) * 1e12)
 
 
 if __name__ == "__main__":

@@ -538,3 +538,141 @@ def startup_run(corner, coarse, fine, period, common_mode, name):
         raise DcoError("%s: phase 0 rose %d times after en" % (name, edges.size))
     lags = phase_lags(time, waves, vdd, after=en_at)
     return held, lags, 1.0 / (edges[-1] - edges[-2])
+
+
+# Drift switch
+
+SWITCH_STEP = 4e-12
+SWITCH_BEFORE = 2e-9
+HIT_SPAN = 30e-9
+HIT_WINDOW = 4e-9
+# A settled final window fits a straight line of edge times to within this share of a period,
+# and the mean periods of its halves differ by less than HIT_DRIFT.
+HIT_RESIDUAL = 0.02
+HIT_DRIFT = 0.002
+
+
+def switch_codes(band, fine, up, step):
+    """Code after a drift switch: the band by one and the fine code back by step"""
+    if step <= 0:
+        raise DcoError("band step of %d fine codes is not positive" % step)
+    band_after = band + 1 if up else band - 1
+    fine_after = fine - step if up else fine + step
+    if not (0 <= band <= COARSE_MAX and 0 <= band_after <= COARSE_MAX):
+        raise DcoError("band %d has no neighbour %s" % (band, "above" if up else "below"))
+    if not (0 <= fine <= FINE_MAX and 0 <= fine_after <= FINE_MAX):
+        raise DcoError("fine code %d moved by %d leaves the fine range" % (fine, step))
+    return band_after, fine_after
+
+
+def sequence_hit(edges, switch, span=HIT_SPAN, window=HIT_WINDOW):
+    """Phase hit of one edge sequence against an ideal step to its final period at switch.
+
+    The phase at the switch is extrapolated from the edges before it, and the
+    final period and phase are a straight-line fit of the edges in the window
+    that starts span after the switch. The hit is how much later the fitted
+    edges come than those of the ideal step, positive for a lag.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise DcoError("an edge list is empty or holds a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise DcoError("edge times do not increase")
+    before = edges[edges < switch]
+    index = np.arange(edges.size)
+    inside = (edges >= switch + span) & (edges <= switch + span + window)
+    if before.size < 3:
+        raise DcoError("%d edges before the switch, fewer than 3" % before.size)
+    if np.count_nonzero(inside) < 4:
+        raise DcoError("%d edges in the final window, fewer than 4" % np.count_nonzero(inside))
+
+    # phase at the switch in edge counts
+    period_before = np.mean(np.diff(before))
+    phase = before.size - 1 + (switch - before[-1]) / period_before
+
+    # final period and its fit
+    n = index[inside]
+    t = edges[inside]
+    period, offset = np.polyfit(n, t, 1)
+    residual = t - (offset + period * n)
+    if np.max(np.abs(residual)) > HIT_RESIDUAL * period:
+        raise DcoError("final window is not settled: edges stray %.3g s from a line"
+                       % np.max(np.abs(residual)))
+    half = t.size // 2
+    early = (t[half] - t[0]) / (n[half] - n[0])
+    late = (t[-1] - t[half]) / (n[-1] - n[half])
+    if abs(late - early) > HIT_DRIFT * period:
+        raise DcoError("final window is not settled: period drifts from %.4g to %.4g s"
+                       % (early, late))
+    ideal = switch + (n - phase) * period
+    return float(np.mean(offset + period * n - ideal))
+
+
+def hit_from_edges(sequences, switch, span=HIT_SPAN, window=HIT_WINDOW):
+    """Mean phase hit over several edge sequences of one run (phases, rising and falling)"""
+    if len(sequences) == 0:
+        raise DcoError("no edge sequence")
+    return float(np.mean([sequence_hit(s, switch, span, window) for s in sequences]))
+
+
+def switch_hit(corner, band, fine, up, step, name):
+    """Phase hit in seconds of a drift switch from (band, fine), positive when the output lags.
+
+    The band moves by one (up or down) and the fine code by step the other
+    way, all bits on one edge, after the ring has run at the first code. The
+    hit is the phase that the ring loses over 30 ns after the switch against
+    an instantaneous step to the frequency it settles at.
+    """
+    band_after, fine_after = switch_codes(band, fine, up, step)
+    vdd = corner.vdd
+    en_at = 50e-12
+    switch = en_at + EN_EDGE + RING_SETTLE + SWITCH_BEFORE
+    stop = switch + HIT_SPAN + HIT_WINDOW + 0.2e-9
+    windows = [Window(band, fine, 0.0, 0.0, switch),
+               Window(band_after, fine_after, switch, switch, stop)]
+    lines = ring_and_loads(corner)
+    lines.append("Ven en 0 pwl(0 0 %.12g 0 %.12g %g)" % (en_at, en_at + EN_EDGE, vdd))
+    lines += code_sources(windows, vdd)
+    result = simulate(corner, name, lines, SWITCH_STEP, stop, ring_nodes())
+    raw = result.raw
+    time = raw["time"]
+    start = switch - SWITCH_BEFORE
+    sequences = []
+    for k in range(PHASES):
+        for edge in ("rise", "fall"):
+            sequences.append(wf.crossings(time, raw["v(r%d)" % k], vdd / 2, edge, after=start))
+    return hit_from_edges(sequences, switch)
+
+
+def fine_for(table, band, frequency):
+    """Fine code of band at frequency, by interpolation in period, not clamped"""
+    table = check_table(table)
+    low, high = table[band]
+    return FINE_MAX * (1 / low - 1 / frequency) / (1 / low - 1 / high)
+
+
+def drift_step(table, band, fine, up):
+    """Fine codes that keep the frequency when the band moves by one, as drift tracking learns it"""
+    table = check_table(table)
+    low, high = table[band]
+    frequency = 1 / (1 / low - (1 / low - 1 / high) * fine / FINE_MAX)
+    other = band + 1 if up else band - 1
+    if not 0 <= other < len(table):
+        raise DcoError("band %d has no neighbour %s" % (band, "above" if up else "below"))
+    step = int(round(abs(fine - fine_for(table, other, frequency))))
+    if step <= 0:
+        raise DcoError("bands %d and %d do not step" % (band, other))
+    return step
+
+
+def carry_band(band, reach=8, bands=COARSE_MAX + 1):
+    """Lower band of the pair near band whose switch toggles the most coarse bits, nearest first"""
+    best = None
+    for lower in sorted(range(max(band - reach, 0), min(band + reach, bands - 1)),
+                        key=lambda b: abs(b - band)):
+        toggled = bin(lower ^ (lower + 1)).count("1")
+        if best is None or toggled > best[1]:
+            best = (lower, toggled)
+    if best is None:
+        raise DcoError("no band pair near band %d" % band)
+    return best[0]

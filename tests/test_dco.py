@@ -238,3 +238,96 @@ def test_schedule_settles_longer_after_a_large_disconnection():
     # 31 to 32 disconnects 32 units, 32 to 33 only one
     assert settle[1] > settle[2] > 0
     assert windows[1].start == pytest.approx(windows[0].stop)
+
+
+# drift switch hit
+
+def recovering_edges(f_before, f_after, switch, error, tau, stop=40e-9, start=1e-9):
+    """Edge times of a ring whose frequency steps at switch to f_after - error, recovering with tau"""
+    t = np.arange(start, stop, 0.1e-12)
+    late = np.clip(t - switch, 0.0, None)
+    cycles = np.where(t < switch, f_before * (t - start),
+                      f_before * (switch - start) + f_after * late
+                      - error * tau * (1 - np.exp(-late / tau)))
+    counts = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]))
+    return np.interp(counts, cycles, t)
+
+
+def test_hit_of_a_recovering_step_is_known():
+    # 20 MHz short of the final frequency, recovering over 1 ns, loses 20e6 * 1e-9 cycles
+    edges = recovering_edges(4.75e9, 4.8e9, 5e-9, 20e6, 1e-9)
+    expected = 20e6 * 1e-9 / 4.8e9
+    assert dco.sequence_hit(edges, 5e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_hit_sign_follows_the_error():
+    slow = recovering_edges(4.8e9, 4.8e9, 5e-9, 20e6, 1e-9)
+    fast = recovering_edges(4.8e9, 4.8e9, 5e-9, -40e6, 1e-9)
+    assert dco.sequence_hit(slow, 5e-9) > 0
+    assert dco.sequence_hit(fast, 5e-9) == pytest.approx(-40e6 * 1e-9 / 4.8e9, rel=0.02)
+
+
+def test_instant_step_has_no_hit():
+    # the frequency steps by 2 % with no recovery, and the switch falls inside a period
+    edges = recovering_edges(4.7e9, 4.8e9, 5.03e-9, 0.0, 1e-9)
+    assert abs(dco.sequence_hit(edges, 5.03e-9)) < 0.02e-12
+
+
+def test_hit_averages_sequences():
+    small = recovering_edges(4.8e9, 4.8e9, 5e-9, 10e6, 1e-9)
+    large = recovering_edges(4.8e9, 4.8e9, 5e-9, 30e6, 1e-9)
+    assert dco.hit_from_edges([small, large], 5e-9) == pytest.approx(
+        20e6 * 1e-9 / 4.8e9, rel=0.02)
+    assert dco.hit_from_edges([large, small], 5e-9) == pytest.approx(
+        dco.hit_from_edges([small, large], 5e-9), rel=1e-12)
+
+
+def test_hit_refuses_garbled_edges():
+    edges = recovering_edges(4.8e9, 4.8e9, 5e-9, 20e6, 1e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges[::-1], 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(np.append(edges, np.nan), 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges[edges > 4.9e-9], 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges[edges < 30e-9], 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.hit_from_edges([], 5e-9)
+
+
+def test_hit_refuses_an_unsettled_window():
+    # a recovery of 20 ns is still moving 30 ns after the switch
+    edges = recovering_edges(4.8e9, 4.8e9, 5e-9, 600e6, 20e-9, stop=60e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges, 5e-9)
+
+
+def test_switch_codes_move_band_and_fine_apart():
+    assert dco.switch_codes(31, 225, True, 90) == (32, 135)
+    assert dco.switch_codes(32, 31, False, 90) == (31, 121)
+    with pytest.raises(dco.DcoError):
+        dco.switch_codes(63, 225, True, 90)
+    with pytest.raises(dco.DcoError):
+        dco.switch_codes(5, 31, True, 90)
+    with pytest.raises(dco.DcoError):
+        dco.switch_codes(5, 31, False, 0)
+
+
+def test_drift_step_keeps_the_frequency():
+    # bands 1 % apart with a 2.5 % fine range step by about 0.4 of the range
+    table = table_from(4.5e9 * 1.01 ** np.arange(6), 0.025)
+    up = dco.drift_step(table, 2, 225, True)
+    down = dco.drift_step(table, 3, 31, False)
+    assert 90 <= up <= 115 and 90 <= down <= 115
+    low, high = table[3]
+    before = 1 / (1 / table[2, 0] - (1 / table[2, 0] - 1 / table[2, 1]) * 225 / dco.FINE_MAX)
+    after = 1 / (1 / low - (1 / low - 1 / high) * (225 - up) / dco.FINE_MAX)
+    assert after == pytest.approx(before, rel=0.025 / 255)
+
+
+def test_carry_band_takes_the_most_toggled_bits():
+    assert dco.carry_band(29) == 31
+    assert dco.carry_band(34) == 31
+    assert dco.carry_band(12) == 15
+    assert dco.carry_band(61) == 55
