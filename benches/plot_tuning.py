@@ -14,7 +14,8 @@ from sievephase.ngspice import progress
 ROOT = ngspice.ROOT
 OUTPUT = ROOT / "doc" / "plots" / "dco_tuning_tt.png"
 WORKDIR = ROOT / "build" / "plot_tuning"
-CELLS = ("dco_stage", "coarse_bank", "fine_array", "phase_buffer", "sampler_input", "bias")
+CELLS = ("dco_stage", "coarse_bank", "fine_array", "bank_driver", "phase_buffer", "sampler_input",
+         "bias")
 KIT_CELL = "INVx1_ASAP7_75t_R"
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
 BANDS = range(0, dco.COARSE_MAX + 1, 4)

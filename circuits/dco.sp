@@ -7,23 +7,24 @@ Xs2 ph4 ph0 ph1 ph5 en istarve vdd vss dco_stage
 Xs3 ph5 ph1 ph2 ph6 en istarve vdd vss dco_stage
 Xs4 ph6 ph2 ph3 ph7 en istarve vdd vss dco_stage
 
-* code inverters
+* bank bit drivers
 * A code bit of 1 drives its bank bit low and so removes capacitance, which makes the
-* frequency rise with the code.
-Xic0 vss vdd c0 cb0 INVx1_ASAP7_75t_R
-Xic1 vss vdd c1 cb1 INVx1_ASAP7_75t_R
-Xic2 vss vdd c2 cb2 INVx1_ASAP7_75t_R
-Xic3 vss vdd c3 cb3 INVx1_ASAP7_75t_R
-Xic4 vss vdd c4 cb4 INVx1_ASAP7_75t_R
-Xic5 vss vdd c5 cb5 INVx1_ASAP7_75t_R
-Xif0 vss vdd f0 fb0 INVx1_ASAP7_75t_R
-Xif1 vss vdd f1 fb1 INVx1_ASAP7_75t_R
-Xif2 vss vdd f2 fb2 INVx1_ASAP7_75t_R
-Xif3 vss vdd f3 fb3 INVx1_ASAP7_75t_R
-Xif4 vss vdd f4 fb4 INVx1_ASAP7_75t_R
-Xif5 vss vdd f5 fb5 INVx1_ASAP7_75t_R
-Xif6 vss vdd f6 fb6 INVx1_ASAP7_75t_R
-Xif7 vss vdd f7 fb7 INVx1_ASAP7_75t_R
+* frequency rise with the code. Each driver is sized with its net, eight banks of switch
+* gates, so that the bits of a carry change together.
+Xic0 c0 cb0 vdd vss bank_driver fins=8
+Xic1 c1 cb1 vdd vss bank_driver fins=16
+Xic2 c2 cb2 vdd vss bank_driver fins=32
+Xic3 c3 cb3 vdd vss bank_driver fins=64
+Xic4 c4 cb4 vdd vss bank_driver fins=128
+Xic5 c5 cb5 vdd vss bank_driver fins=256
+Xif0 f0 fb0 vdd vss bank_driver fins=1
+Xif1 f1 fb1 vdd vss bank_driver fins=1
+Xif2 f2 fb2 vdd vss bank_driver fins=1
+Xif3 f3 fb3 vdd vss bank_driver fins=2
+Xif4 f4 fb4 vdd vss bank_driver fins=4
+Xif5 f5 fb5 vdd vss bank_driver fins=8
+Xif6 f6 fb6 vdd vss bank_driver fins=8
+Xif7 f7 fb7 vdd vss bank_driver fins=16
 
 * coarse banks, one per ring node
 Xc0 ph0 cb0 cb1 cb2 cb3 cb4 cb5 vss coarse_bank

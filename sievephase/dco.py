@@ -27,6 +27,7 @@ MEASURE_PERIODS = 1.3
 STEPS_PER_PERIOD = 40
 LONGEST_STEP = 8e-12
 PLAN_STEP = 5e-12
+SPAN_STEP = 2.5e-12
 SETTLED = 0.01
 SPREAD = 0.04
 BANDS_PER_RUN = 16
@@ -427,7 +428,7 @@ def nearest_code(corner, target):
     fourth run measures the refined code when it differs.
     """
     span_codes = [(COARSE_MAX, FINE_MAX), (0, FINE_MAX), (COARSE_MAX, 0)]
-    f = run_windows(corner, "dco_near_span", span_codes, [GUESS_PERIOD] * 3)
+    f = run_windows(corner, "dco_near_span", span_codes, [GUESS_PERIOD] * 3, step=SPAN_STEP)
     per_band = (1 / f[1] - 1 / f[0]) / COARSE_MAX
     per_fine = (1 / f[2] - 1 / f[0]) / FINE_MAX
     ends = (1 / f[1] + per_fine * FINE_MAX, 1 / f[0])
@@ -543,6 +544,9 @@ def startup_run(corner, coarse, fine, period, common_mode, name):
 # Drift switch
 
 SWITCH_STEP = 4e-12
+# The ring's frequency still creeps by a few MHz with a time constant of about 5 ns after its
+# start, so the switch waits 14 ns, which leaves about half a picosecond of that in the hit.
+SWITCH_RUN_IN = 14e-9
 SWITCH_BEFORE = 2e-9
 HIT_SPAN = 30e-9
 HIT_WINDOW = 4e-9
@@ -626,7 +630,7 @@ def switch_hit(corner, band, fine, up, step, name):
     band_after, fine_after = switch_codes(band, fine, up, step)
     vdd = corner.vdd
     en_at = 50e-12
-    switch = en_at + EN_EDGE + RING_SETTLE + SWITCH_BEFORE
+    switch = en_at + EN_EDGE + SWITCH_RUN_IN + SWITCH_BEFORE
     stop = switch + HIT_SPAN + HIT_WINDOW + 0.2e-9
     windows = [Window(band, fine, 0.0, 0.0, switch),
                Window(band_after, fine_after, switch, switch, stop)]

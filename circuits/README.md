@@ -34,9 +34,11 @@ Every net carries a wire capacitor to `vss`. A subcircuit loads the nets it crea
 | Signal | Sense |
 |---|---|
 | coarse `c5..c0`, fine `f7..f0` at the `dco` level | binary code, the DCO frequency rises with the code |
-| `b5..b0`, `f7..f0` at `coarse_bank` and `fine_array` | high connects the capacitor; `dco.sp` drives each from the code bit through a kit inverter |
+| `b5..b0`, `f7..f0` at `coarse_bank` and `fine_array` | high connects the capacitor; `dco.sp` drives each from the code bit through a `bank_driver` sized with the net, so that the bits of a carry change together |
 | `en` | high runs the ring; low holds it in one differential state |
 | `rst` | high holds the divider cells with their outputs low; after release the first DIV2 output rises on the first rising ph0 edge, and div8 and fb on the fourth |
 | TDC code | number of ones in `q15..q0`, thermometer from `q0`; it rises as `fb` lags `ref`, is 8 near zero error and saturates at 0 and 16 |
+
+The code inputs of `dco.sp` load their nets in proportion to the bit's weight, from 3 fins of gate on `f0` to 768 on `c5`, so whatever drives them must give the bits of one code change equal edges.
 
 Kit cells keep the kit's port order (`VSS VDD A Y` for `INVx1_ASAP7_75t_R` and `INVx2_ASAP7_75t_R`). The kit's BUFx2 is not used, because its netlist has no operating point with its input low.
