@@ -27,6 +27,8 @@ MEASURE_PERIODS = 1.3
 STEPS_PER_PERIOD = 40
 LONGEST_STEP = 8e-12
 PLAN_STEP = 5e-12
+# The code search's first run reaches 9.3 GHz at ff_cold, where the 8 ps step planned from
+# a guessed period let single periods wander by 3 %.
 SPAN_STEP = 2.5e-12
 SETTLED = 0.01
 SPREAD = 0.04
