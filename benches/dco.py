@@ -83,7 +83,7 @@ def main():
     ngspice.emit("supply_mhz_per_pct", (raised - lowered) / 2 / 1e6)
     ngspice.emit("power_mw", power * 1e3)
     ngspice.emit("started", started)
-    ngspice.emit("switch_hit_ps", max(abs(h) for h in hits) * 1e12)
+    ngspice.emit("switch_hit_ps", abs(dco.worst_hit(hits)) * 1e12)
 
 
 if __name__ == "__main__":

@@ -621,6 +621,14 @@ def hit_from_edges(sequences, switch, span=HIT_SPAN, window=HIT_WINDOW):
     return float(np.mean([sequence_hit(s, switch, span, window) for s in sequences]))
 
 
+def worst_hit(hits):
+    """The signed hit of largest magnitude"""
+    hits = np.asarray(hits, dtype=float)
+    if hits.ndim != 1 or hits.size == 0 or not np.all(np.isfinite(hits)):
+        raise DcoError("switch hits are missing or not finite")
+    return float(hits[np.argmax(np.abs(hits))])
+
+
 def switch_hit(corner, band, fine, up, step, name):
     """Phase hit in seconds of a drift switch from (band, fine), positive when the output lags.
 

@@ -331,3 +331,14 @@ def test_carry_band_takes_the_most_toggled_bits():
     assert dco.carry_band(34) == 31
     assert dco.carry_band(12) == 15
     assert dco.carry_band(61) == 55
+
+
+def test_worst_hit_keeps_the_sign_in_either_order():
+    assert dco.worst_hit([1.0e-12, -3.0e-12, 2.0e-12]) == -3.0e-12
+    assert dco.worst_hit([2.0e-12, -3.0e-12, 1.0e-12]) == -3.0e-12
+    assert dco.worst_hit([4.0e-12, -3.0e-12]) == 4.0e-12
+    assert dco.worst_hit([-3.0e-12, 4.0e-12]) == 4.0e-12
+    with pytest.raises(dco.DcoError):
+        dco.worst_hit([])
+    with pytest.raises(dco.DcoError):
+        dco.worst_hit([1e-12, float("nan")])

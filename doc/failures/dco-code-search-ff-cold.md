@@ -1,5 +1,7 @@
 # DCO code search stops at ff_cold
 
-At ff_cold and -40 C the search for the code nearest 4.8 GHz, which the phases and loop benches run first, stops on its first run: the window after the step from band 0 to band 63 (fine code 0) drifts by more than half a percent, with single periods between 114.7 and 118.7 ps. The dco bench itself, which sweeps every band with longer settling, passes at that corner.
+At ff_cold and -40 C the search for the code nearest 4.8 GHz, which the phases and loop benches run first, stopped on its first run. Its windows at the highest code (9.3 GHz) refused to settle, with single periods between 107 and 111 ps and jumps of 1.5 % while the codes stood still. The dco bench itself, which measures the ends at a 5 ps step, passed at that corner.
 
-The windows are now judged by the drift between their halves rather than the scatter of single periods, which the 2.7 ps time step at 9 GHz makes about 1 %, and the first window waits 3 ns for the starve filters after the ring starts. Measuring the three end codes in an order that only connects capacitors did not help either, since the first window then drifted. The cause, most likely the slow recovery of disconnected capacitors at the fast cold corner, is not mended yet, so phase spacing and lock at ff_cold stay open.
+The first run of the search measures three corners of the code space before any period is known, so its time step was planned from a guessed period of 0.6 ns and came out at the 8 ps longest step, 14 steps for each period at 9.3 GHz. The disconnected capacitors, suspected before, were not the cause: the same run with the old bank drivers settles as well once the step is fine.
+
+That run now takes a 2.5 ps step. Its periods at the highest code then stay within 0.2 % and the search ends at code 21/131 (4.798 GHz) at ff_cold and -40 C (schematic, a run of the search alone outside the benches). The windows are still judged by the drift between their halves rather than the scatter of single periods, and the first window still waits 3 ns for the starve filters after the ring starts.

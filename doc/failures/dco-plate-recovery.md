@@ -1,0 +1,28 @@
+# DCO phase hit at a drift switch
+
+In lock, drift tracking moves the band by one and the fine code back by the learned band step on the same edge. Bench `dco` measures the phase that this switch costs the output (figure `switch_hit_ps`, function `switch_hit` in the bench library). The ring first runs 16 ns at fine code 225 (or 31), then every code bit changes on one 10 ps edge, to the next band up with the fine code lowered by the band step (or the next band down with it raised). The hit is the phase lost over the next 30 ns against an instantaneous step to the frequency that the ring settles at, taken from the edges of all eight phases. It is positive when the output lags. The bench measures both directions at the band nearest 4.8 GHz and at the carry near it that toggles the most coarse bits.
+
+## Cause
+
+An opened bottom plate that recovers through its 1 ns bleed resistor was the suspected cause. The measured frequency does not show it. At a carry, nearly all of the hit fell in the first half nanosecond, and the frequency then stayed within 0.6 MHz of its final value, which is the ring's own start-up creep rather than a plate recovering.
+
+The hit came from the bank bit drivers. Every bank bit was driven by a kit INVx1, whatever its load. Bank bit 5 carries 2048 fins of switch gate over the eight banks and bit 0 only 64, so at a carry the small bits moved within tens of picoseconds and the large bit took hundreds. For that time the ring ran with up to 16 units of capacitance too many (moving up) or too few (moving down), which is several bands off. The hit therefore changed sign with the direction and grew with the bits toggled.
+
+## Fix
+
+Each bank bit now has its own `bank_driver`, an inverter with one NMOS fin for every eight fins of switch gate on its net and a PMOS of twice that. All bank nets then switch in about 6 ps (25 to 75 %), within 2 ps of each other. The wider PMOS makes a connecting capacitor switch a few picoseconds ahead of an opening one, which took the remaining hit at tt and -40 C from -3.5 ps to -2.5 ps.
+
+A small hit remains, a lead of 1 to 2.5 ps in both directions. Its most likely source is the charge that a connecting capacitor draws from a node that is high at the switch. An open plate pulled to vdd by a PMOS (with 250 ps to settle through a resistor) changed the carry hits at tt and -40 C from -2.5 and -2.4 ps to -2.4 and -1.5 ps, with a dip of its own of 5 MHz for a nanosecond, and it moves the tuning. It was not adopted.
+
+## Results
+
+Schematic runs of bench `dco` (`signoff sim signoff/sievephase.toml dco --corner X`, both temperature ends). Before the fix the tt runs waited only 3 ns before the switch, so their non-carry hits carry a few picoseconds of the ring's start-up creep.
+
+| Corner, temperature | Switches (band/fine) | Before (ps) | After (ps) |
+|---|---|---|---|
+| tt, -40 C | 47/225 up, 48/31 down | +33.7, -37.7 | |
+| tt, 125 C | 47/225 up, 48/31 down | +45.5, -31.8 | |
+| ff_cold, -40 C | 15/225 up, 16/31 down | +22.6, -8.7 | |
+| ff_cold, 125 C | 31/225 up, 32/31 down | +119.8, -31.8 | |
+| ss_hot, -40 C | 55/225 up, 56/31 down | not run | -2.0, -2.0 |
+| ss_hot, 125 C | 55/225 up, 56/31 down | not run | -1.3, -1.1 |
