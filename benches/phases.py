@@ -16,6 +16,7 @@ EN_AT = 50e-12
 START_PERIODS = 3
 MEASURE_PERIODS = 2
 RETUNE = 0.02
+RETUNES = 2
 
 # A 2 ps longest step gave the same spacing as 1 ps within 2 fs at tt, seed 1,
 # and halves the run time.
@@ -72,8 +73,19 @@ def seed_run(corner, coarse, fine, period, seed):
     lines += [dco.OPTIONS % "trap", ".tran %.4g %.6g 0 %.4g" % (STEP / 10, stop, STEP)]
     save = ([sampler(k, lane) for k in range(PHASES) for lane in range(LANES)]
             + ["v(p0)", "i(vbuf)"])
-    result = ngspice.run(corner, "phases_seed_%d" % seed, "\n".join(lines), levels=("dco", "phases"),
-                         seed=seed, mismatch=True, save=save, tstop=stop)
+    name = "phases_seed_%d" % seed
+    try:
+        result = ngspice.run(corner, name, "\n".join(lines), levels=("dco", "phases"),
+                             seed=seed, mismatch=True, save=save, tstop=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+        # rerun without the bias nodeset, which some seeds' offsets at -40 C lead astray
+        ngspice.progress("seed %d: no operating point from the bias nodeset, rerun without it" % seed)
+        lines = [line for line in lines if not line.startswith(".nodeset")]
+        result = ngspice.run(corner, name + "_free", "\n".join(lines), levels=("dco", "phases"),
+                             seed=seed, mismatch=True, save=save, tstop=stop)
     raw = result.raw
     time = raw["time"]
     start = stop - MEASURE_PERIODS * period - 0.5 * period
@@ -115,16 +127,17 @@ def main():
     for seed in SEEDS:
         error, frequency, power = seed_run(corner, code.coarse, code.fine, 1 / code.frequency, seed)
 
-        # retune the fine code of a seed whose mismatch moved it off 4.8 GHz
-        fine = code.fine
-        if abs(frequency / TARGET - 1) > RETUNE:
-            fine = int(round(code.fine + (TARGET - frequency) / code.gain))
-            fine = min(max(fine, 0), dco.FINE_MAX)
-            ngspice.progress("seed %d runs at %.4f GHz, fine code %d instead"
-                             % (seed, frequency / 1e9, fine))
-            error, frequency, power = seed_run(corner, code.coarse, fine, 1 / TARGET, seed)
+        # retune a seed whose mismatch moved it off 4.8 GHz, across bands where needed
+        coarse, fine = code.coarse, code.fine
+        for _ in range(RETUNES):
+            if abs(frequency / TARGET - 1) <= RETUNE:
+                break
+            coarse, fine = dco.retune(code, coarse, fine, frequency, TARGET)
+            ngspice.progress("seed %d runs at %.4f GHz, code %d/%d instead"
+                             % (seed, frequency / 1e9, coarse, fine))
+            error, frequency, power = seed_run(corner, coarse, fine, 1 / TARGET, seed)
         ngspice.progress("seed %d: code %d/%d, %.4f GHz, worst spacing error %+.3f ps, "
-                         "buffers %.3f mW" % (seed, code.coarse, fine, frequency / 1e9,
+                         "buffers %.3f mW" % (seed, coarse, fine, frequency / 1e9,
                                               error * 1e12, power * 1e3))
         frequencies.append(frequency)
         if abs(error) > abs(worst):

@@ -68,6 +68,7 @@ class NearestCode:
     fine: int
     frequency: float
     gain: float
+    step: int = 0
 
 
 # Deck text
@@ -451,7 +452,30 @@ def nearest_code(corner, target):
     frequency = f[1]
     if better != fine:
         frequency = frequencies(corner, [(coarse, better)], name="dco_near_final", ends=ends)[0]
-    return NearestCode(coarse=coarse, fine=better, frequency=float(frequency), gain=float(gain))
+    up = index + 1 < len(bands)
+    step = drift_step(table, index, better, up)
+    return NearestCode(coarse=coarse, fine=better, frequency=float(frequency), gain=float(gain),
+                       step=step)
+
+
+def retune(code, coarse, fine, frequency, target):
+    """Code that moves a ring measured at frequency to target.
+
+    The fine code moves by the fine gain, and the band by one for every band
+    step that the fine code would otherwise run off the array.
+    """
+    if not (code.gain > 0 and code.step > 0):
+        raise DcoError("retuning needs a positive fine gain and band step")
+    if not (frequency > 0 and target > 0):
+        raise DcoError("retuning needs positive frequencies")
+    wanted = fine + (target - frequency) / code.gain
+    while wanted > FINE_MAX and coarse < COARSE_MAX:
+        coarse += 1
+        wanted -= code.step
+    while wanted < 0 and coarse > 0:
+        coarse -= 1
+        wanted += code.step
+    return coarse, min(max(int(round(wanted)), 0), FINE_MAX)
 
 
 def supply_run(corner, coarse, fine, period, change=0.01, name="dco_supply"):

@@ -342,3 +342,27 @@ def test_worst_hit_keeps_the_sign_in_either_order():
         dco.worst_hit([])
     with pytest.raises(dco.DcoError):
         dco.worst_hit([1e-12, float("nan")])
+
+
+def test_retune_moves_fine_code_by_the_gain():
+    code = dco.NearestCode(coarse=22, fine=128, frequency=4.8e9, gain=0.5e6, step=80)
+    assert dco.retune(code, 22, 128, 4.79e9, 4.8e9) == (22, 148)
+    assert dco.retune(code, 22, 128, 4.81e9, 4.8e9) == (22, 108)
+
+
+def test_retune_steps_bands_in_both_directions():
+    code = dco.NearestCode(coarse=22, fine=128, frequency=4.8e9, gain=0.5e6, step=80)
+    # 236 MHz needs 472 codes, five band steps and 72 codes either way
+    assert dco.retune(code, 22, 128, 4.564e9, 4.8e9) == (27, 200)
+    assert dco.retune(code, 22, 128, 5.036e9, 4.8e9) == (17, 56)
+    assert dco.retune(code, 22, 10, 4.81e9, 4.8e9) == (21, 70)
+    assert dco.retune(code, 63, 250, 4.7e9, 4.8e9) == (63, 255)
+
+
+def test_retune_refuses_missing_gain_or_step():
+    with pytest.raises(dco.DcoError):
+        dco.retune(dco.NearestCode(22, 128, 4.8e9, 0.0, 80), 22, 128, 4.7e9, 4.8e9)
+    with pytest.raises(dco.DcoError):
+        dco.retune(dco.NearestCode(22, 128, 4.8e9, 0.5e6, 0), 22, 128, 4.7e9, 4.8e9)
+    with pytest.raises(dco.DcoError):
+        dco.retune(dco.NearestCode(22, 128, 4.8e9, 0.5e6, 80), 22, 128, float("nan"), 4.8e9)
