@@ -10,9 +10,9 @@ The hit came from the bank bit drivers. Every bank bit was driven by a kit INVx1
 
 ## Fix
 
-Each bank bit now has its own `bank_driver`, an inverter with one NMOS fin for every eight fins of switch gate on its net and a PMOS of twice that. All bank nets then switch in about 6 ps (25 to 75 %), within 2 ps of each other. The wider PMOS makes a connecting capacitor switch a few picoseconds ahead of an opening one, which took the remaining hit at tt and -40 C from -3.5 ps to -2.5 ps.
+Each bank bit now has its own `bank_driver`, an inverter with one NMOS fin for every eight fins of switch gate on its net and a PMOS of twice that. At tt and -40 C every bank net then switches in about 4 ps (25 to 75 %), and the bits that move the same way cross mid-supply within 1 ps of each other. The wider PMOS makes a connecting bit cross about 3 ps ahead of an opening one. With equal fins the carry at tt and -40 C lost -3.5 ps, and with the wider PMOS -2.5 ps (schematic, `switch_hit` run alone outside the bench, as are the other comparisons in this section).
 
-A small hit remains, a lead of 1 to 2.5 ps in both directions. Its most likely source is the charge that a connecting capacitor draws from a node that is high at the switch. An open plate pulled to vdd by a PMOS (with 250 ps to settle through a resistor) changed the carry hits at tt and -40 C from -2.5 and -2.4 ps to -2.4 and -1.5 ps, with a dip of its own of 5 MHz for a nanosecond, and it moves the tuning. It was not adopted.
+A small hit remains, a lead of up to 2.5 ps in both directions. Its most likely source is the charge that a connecting capacitor draws from a node that is high at the switch. An open plate pulled to vdd by a PMOS (with 250 ps to settle through a resistor) changed the carry hits at tt and -40 C from -2.5 and -2.4 ps to -2.4 and -1.5 ps, with a dip of its own of 5 MHz for a nanosecond, and it moves the tuning. It was not adopted.
 
 ## Results
 
@@ -20,9 +20,11 @@ Schematic runs of bench `dco` (`signoff sim signoff/sievephase.toml dco --corner
 
 | Corner, temperature | Switches (band/fine) | Before (ps) | After (ps) |
 |---|---|---|---|
-| tt, -40 C | 47/225 up, 48/31 down | +33.7, -37.7 | |
-| tt, 125 C | 47/225 up, 48/31 down | +45.5, -31.8 | |
+| tt, -40 C | 47/225 up, 48/31 down | +33.7, -37.7 | -2.5, -2.4 |
+| tt, 125 C | 47/225 up, 48/31 down | +45.5, -31.8 | -1.0, -0.8 |
 | ff_cold, -40 C | 15/225 up, 16/31 down | +22.6, -8.7 | |
 | ff_cold, 125 C | 31/225 up, 32/31 down | +119.8, -31.8 | |
 | ss_hot, -40 C | 55/225 up, 56/31 down | not run | -2.0, -2.0 |
 | ss_hot, 125 C | 55/225 up, 56/31 down | not run | -1.3, -1.1 |
+
+At the band nearest 4.8 GHz, where the band move toggles one or two coarse bits, the hits were between -6.1 and +1.8 ps before the fix and are between -1.4 and -0.1 ps after it. The function and the bench name a hit by its sign, and the model adds it at every drift switch.
