@@ -152,11 +152,22 @@ def simulate(corner, name, lines, step, stop, save):
 
     Trap keeps the ring's frequency error small at 40 steps a period, but
     at some corners the bias's weak-inversion core stops converging under it,
-    so that run is repeated under gear, whose error is then about the same.
+    so that run is repeated first without the bias nodeset and then under
+    gear, whose error is then about the same.
     """
     try:
         deck = lines + [OPTIONS % "trap", ".tran %.4g %.12g" % (step, stop)]
         return ngspice.run(corner, name, "\n".join(deck), levels=("dco",), save=save, tstop=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+    # drop the bias nodeset, which loses the operating point at some codes at ff_cold and -40 C
+    free = [line for line in lines if not line.startswith(".nodeset")]
+    try:
+        deck = free + [OPTIONS % "trap", ".tran %.4g %.12g" % (step, stop)]
+        return ngspice.run(corner, name + "_free", "\n".join(deck), levels=("dco",), save=save,
+                           tstop=stop)
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
@@ -423,7 +434,7 @@ def run_band_steps(runs):
 
 
 def nearest_code(corner, target):
-    """Band and fine code nearest target, with the frequency and fine gain measured there.
+    """Band and fine code nearest target, with the frequency, fine gain and band step there.
 
     Three short runs: three corners of the code space, the fine ends of the
     bands around the estimate, and the chosen code with its neighbours eight

@@ -200,9 +200,27 @@ def test_simulate_repeats_under_gear_only_for_a_convergence_stop(monkeypatch):
         return "result"
 
     monkeypatch.setattr(dco.ngspice, "run", fake_run)
-    assert dco.simulate(None, "run", ["* deck"], 4e-12, 1e-9, ["v(r0)"]) == "result"
-    assert decks[1][0] == "run_gear"
-    assert ".tran 2e-12 1e-09" in decks[1][1]
+    lines = ["* deck", ".nodeset v(istarve)=0.5"]
+    assert dco.simulate(None, "run", lines, 4e-12, 1e-9, ["v(r0)"]) == "result"
+    assert [name for name, _ in decks] == ["run", "run_free", "run_gear"]
+    assert ".nodeset" in decks[0][1] and ".nodeset" not in decks[1][1]
+    assert ".tran 4e-12 1e-09" in decks[1][1]
+    assert ".tran 2e-12 1e-09" in decks[2][1]
+
+
+def test_simulate_drops_the_nodeset_before_gear(monkeypatch):
+    decks = []
+
+    def fake_run(corner, name, body, **options):
+        decks.append(name)
+        if ".nodeset" in body:
+            raise dco.ngspice.SimulationError("%s: Transient op failed, timestep too small" % name)
+        return "result"
+
+    monkeypatch.setattr(dco.ngspice, "run", fake_run)
+    assert dco.simulate(None, "run", ["* deck", ".nodeset v(istarve)=0.5"], 4e-12, 1e-9,
+                        ["v(r0)"]) == "result"
+    assert decks == ["run", "run_free"]
 
     def broken_run(corner, name, body, **options):
         raise dco.ngspice.SimulationError("%s: ngspice exit code 1" % name)
