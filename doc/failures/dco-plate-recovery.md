@@ -16,15 +16,15 @@ A small hit remains, a lead of up to 2.5 ps in both directions. Its most likely 
 
 ## Results
 
-Schematic runs of bench `dco` (`signoff sim signoff/sievephase.toml dco --corner X`, both temperature ends). Before the fix the tt runs waited only 3 ns before the switch, so their non-carry hits carry a few picoseconds of the ring's start-up creep.
+Schematic runs of bench `dco` (`signoff sim signoff/sievephase.toml dco --corner X`, both temperature ends). Before the fix the tt runs waited only 3 ns before the switch, so their non-carry hits carry a few picoseconds of the ring's start-up creep, and the ss_hot figures before it come from `switch_hit` run alone at -40 C with the old drivers.
 
 | Corner, temperature | Switches (band/fine) | Before (ps) | After (ps) |
 |---|---|---|---|
 | tt, -40 C | 47/225 up, 48/31 down | +33.7, -37.7 | -2.5, -2.4 |
 | tt, 125 C | 47/225 up, 48/31 down | +45.5, -31.8 | -1.0, -0.8 |
 | ff_cold, -40 C | 15/225 up, 16/31 down | +22.6, -8.7 | |
-| ff_cold, 125 C | 31/225 up, 32/31 down | +119.8, -31.8 | |
-| ss_hot, -40 C | 55/225 up, 56/31 down | not run | -2.0, -2.0 |
+| ff_cold, 125 C | 31/225 up, 32/31 down | +119.8, -31.8 | -1.0, -1.0 |
+| ss_hot, -40 C | 55/225 up, 56/31 down | +10.9, -21.2 | -2.0, -2.0 |
 | ss_hot, 125 C | 55/225 up, 56/31 down | not run | -1.3, -1.1 |
 
 At the band nearest 4.8 GHz, where the band move toggles one or two coarse bits, the hits were between -6.1 and +1.8 ps before the fix and are between -1.4 and -0.1 ps after it. The function and the bench name a hit by its sign, and the model adds it at every drift switch.
