@@ -22,9 +22,13 @@ Schematic runs of bench `dco` (`signoff sim signoff/sievephase.toml dco --corner
 |---|---|---|---|
 | tt, -40 C | 47/225 up, 48/31 down | +33.7, -37.7 | -2.5, -2.4 |
 | tt, 125 C | 47/225 up, 48/31 down | +45.5, -31.8 | -1.0, -0.8 |
-| ff_cold, -40 C | 15/225 up, 16/31 down | +22.6, -8.7 | |
+| ff_cold, -40 C | 15/225 up, 16/31 down | +22.6, -8.7 | -1.1, -1.2 |
 | ff_cold, 125 C | 31/225 up, 32/31 down | +119.8, -31.8 | -1.0, -1.0 |
 | ss_hot, -40 C | 55/225 up, 56/31 down | +10.9, -21.2 | -2.0, -2.0 |
 | ss_hot, 125 C | 55/225 up, 56/31 down | not run | -1.3, -1.1 |
 
 At the band nearest 4.8 GHz, where the band move toggles one or two coarse bits, the hits were between -6.1 and +1.8 ps before the fix and are between -1.4 and -0.1 ps after it. The function and the bench name a hit by its sign, and the model adds it at every drift switch.
+
+With the new drivers the switch from 15/225 at ff_cold and -40 C found no operating point from the bias nodeset, under trap or gear. Every DCO run that stops this way is now repeated without the nodeset before it falls back to gear, and that run converged.
+
+The band ends, overlap, fine LSB and band step do not move with the drivers. After the fix bench `dco` gives, as the least of both temperature ends, an overlap of 65.3 % at ff_cold, 65.3 % at ss_hot and 65.6 % at tt, a largest band step of 34.7 % of the fine range, and a fine LSB of at most 1.88 MHz near 4.8 GHz (ss_hot, 125 C).
