@@ -27,7 +27,7 @@ Schematic runs of bench `dco` (`signoff sim signoff/sievephase.toml dco --corner
 | ss_hot, -40 C | 55/225 up, 56/31 down | +10.9, -21.2 | -2.0, -2.0 |
 | ss_hot, 125 C | 55/225 up, 56/31 down | not run | -1.3, -1.1 |
 
-At the band nearest 4.8 GHz, where the band move toggles one or two coarse bits, the hits were between -6.1 and +1.8 ps before the fix and are between -1.4 and -0.1 ps after it. The function and the bench name a hit by its sign, and the model adds it at every drift switch.
+At the band nearest 4.8 GHz, where the band move toggles one or two coarse bits, the hits were between -6.1 and +1.8 ps before the fix and are between -1.4 and -0.1 ps after it. `switch_hit` returns the hit with its sign, the bench prints the largest magnitude, and the model adds the hit at every drift switch.
 
 With the new drivers the switch from 15/225 at ff_cold and -40 C found no operating point from the bias nodeset, under trap or gear. Every DCO run that stops this way is now repeated without the nodeset before it falls back to gear, and that run converged.
 
