@@ -200,9 +200,27 @@ def test_simulate_repeats_under_gear_only_for_a_convergence_stop(monkeypatch):
         return "result"
 
     monkeypatch.setattr(dco.ngspice, "run", fake_run)
-    assert dco.simulate(None, "run", ["* deck"], 4e-12, 1e-9, ["v(r0)"]) == "result"
-    assert decks[1][0] == "run_gear"
-    assert ".tran 2e-12 1e-09" in decks[1][1]
+    lines = ["* deck", ".nodeset v(istarve)=0.5"]
+    assert dco.simulate(None, "run", lines, 4e-12, 1e-9, ["v(r0)"]) == "result"
+    assert [name for name, _ in decks] == ["run", "run_free", "run_gear"]
+    assert ".nodeset" in decks[0][1] and ".nodeset" not in decks[1][1]
+    assert ".tran 4e-12 1e-09" in decks[1][1]
+    assert ".tran 2e-12 1e-09" in decks[2][1]
+
+
+def test_simulate_drops_the_nodeset_before_gear(monkeypatch):
+    decks = []
+
+    def fake_run(corner, name, body, **options):
+        decks.append(name)
+        if ".nodeset" in body:
+            raise dco.ngspice.SimulationError("%s: Transient op failed, timestep too small" % name)
+        return "result"
+
+    monkeypatch.setattr(dco.ngspice, "run", fake_run)
+    assert dco.simulate(None, "run", ["* deck", ".nodeset v(istarve)=0.5"], 4e-12, 1e-9,
+                        ["v(r0)"]) == "result"
+    assert decks == ["run", "run_free"]
 
     def broken_run(corner, name, body, **options):
         raise dco.ngspice.SimulationError("%s: ngspice exit code 1" % name)
@@ -238,3 +256,131 @@ def test_schedule_settles_longer_after_a_large_disconnection():
     # 31 to 32 disconnects 32 units, 32 to 33 only one
     assert settle[1] > settle[2] > 0
     assert windows[1].start == pytest.approx(windows[0].stop)
+
+
+# drift switch hit
+
+def recovering_edges(f_before, f_after, switch, error, tau, stop=40e-9, start=1e-9):
+    """Edge times of a ring whose frequency steps at switch to f_after - error, recovering with tau"""
+    t = np.arange(start, stop, 0.1e-12)
+    late = np.clip(t - switch, 0.0, None)
+    cycles = np.where(t < switch, f_before * (t - start),
+                      f_before * (switch - start) + f_after * late
+                      - error * tau * (1 - np.exp(-late / tau)))
+    counts = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]))
+    return np.interp(counts, cycles, t)
+
+
+def test_hit_of_a_recovering_step_is_known():
+    # 20 MHz short of the final frequency, recovering over 1 ns, loses 20e6 * 1e-9 cycles
+    edges = recovering_edges(4.75e9, 4.8e9, 5e-9, 20e6, 1e-9)
+    expected = 20e6 * 1e-9 / 4.8e9
+    assert dco.sequence_hit(edges, 5e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_hit_sign_follows_the_error():
+    slow = recovering_edges(4.8e9, 4.8e9, 5e-9, 20e6, 1e-9)
+    fast = recovering_edges(4.8e9, 4.8e9, 5e-9, -40e6, 1e-9)
+    assert dco.sequence_hit(slow, 5e-9) > 0
+    assert dco.sequence_hit(fast, 5e-9) == pytest.approx(-40e6 * 1e-9 / 4.8e9, rel=0.02)
+
+
+def test_instant_step_has_no_hit():
+    # the frequency steps by 2 % with no recovery, and the switch falls inside a period
+    edges = recovering_edges(4.7e9, 4.8e9, 5.03e-9, 0.0, 1e-9)
+    assert abs(dco.sequence_hit(edges, 5.03e-9)) < 0.02e-12
+
+
+def test_hit_averages_sequences():
+    small = recovering_edges(4.8e9, 4.8e9, 5e-9, 10e6, 1e-9)
+    large = recovering_edges(4.8e9, 4.8e9, 5e-9, 30e6, 1e-9)
+    assert dco.hit_from_edges([small, large], 5e-9) == pytest.approx(
+        20e6 * 1e-9 / 4.8e9, rel=0.02)
+    assert dco.hit_from_edges([large, small], 5e-9) == pytest.approx(
+        dco.hit_from_edges([small, large], 5e-9), rel=1e-12)
+
+
+def test_hit_refuses_garbled_edges():
+    edges = recovering_edges(4.8e9, 4.8e9, 5e-9, 20e6, 1e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges[::-1], 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(np.append(edges, np.nan), 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges[edges > 4.9e-9], 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges[edges < 30e-9], 5e-9)
+    with pytest.raises(dco.DcoError):
+        dco.hit_from_edges([], 5e-9)
+
+
+def test_hit_refuses_an_unsettled_window():
+    # a recovery of 20 ns is still moving 30 ns after the switch
+    edges = recovering_edges(4.8e9, 4.8e9, 5e-9, 600e6, 20e-9, stop=60e-9)
+    with pytest.raises(dco.DcoError):
+        dco.sequence_hit(edges, 5e-9)
+
+
+def test_switch_codes_move_band_and_fine_apart():
+    assert dco.switch_codes(31, 225, True, 90) == (32, 135)
+    assert dco.switch_codes(32, 31, False, 90) == (31, 121)
+    with pytest.raises(dco.DcoError):
+        dco.switch_codes(63, 225, True, 90)
+    with pytest.raises(dco.DcoError):
+        dco.switch_codes(5, 31, True, 90)
+    with pytest.raises(dco.DcoError):
+        dco.switch_codes(5, 31, False, 0)
+
+
+def test_drift_step_keeps_the_frequency():
+    # bands 1 % apart with a 2.5 % fine range step by about 0.4 of the range
+    table = table_from(4.5e9 * 1.01 ** np.arange(6), 0.025)
+    up = dco.drift_step(table, 2, 225, True)
+    down = dco.drift_step(table, 3, 31, False)
+    assert 90 <= up <= 115 and 90 <= down <= 115
+    low, high = table[3]
+    before = 1 / (1 / table[2, 0] - (1 / table[2, 0] - 1 / table[2, 1]) * 225 / dco.FINE_MAX)
+    after = 1 / (1 / low - (1 / low - 1 / high) * (225 - up) / dco.FINE_MAX)
+    assert after == pytest.approx(before, rel=0.025 / 255)
+
+
+def test_carry_band_takes_the_most_toggled_bits():
+    assert dco.carry_band(29) == 31
+    assert dco.carry_band(34) == 31
+    assert dco.carry_band(12) == 15
+    assert dco.carry_band(61) == 55
+
+
+def test_worst_hit_keeps_the_sign_in_either_order():
+    assert dco.worst_hit([1.0e-12, -3.0e-12, 2.0e-12]) == -3.0e-12
+    assert dco.worst_hit([2.0e-12, -3.0e-12, 1.0e-12]) == -3.0e-12
+    assert dco.worst_hit([4.0e-12, -3.0e-12]) == 4.0e-12
+    assert dco.worst_hit([-3.0e-12, 4.0e-12]) == 4.0e-12
+    with pytest.raises(dco.DcoError):
+        dco.worst_hit([])
+    with pytest.raises(dco.DcoError):
+        dco.worst_hit([1e-12, float("nan")])
+
+
+def test_retune_moves_fine_code_by_the_gain():
+    code = dco.NearestCode(coarse=22, fine=128, frequency=4.8e9, gain=0.5e6, step=80)
+    assert dco.retune(code, 22, 128, 4.79e9, 4.8e9) == (22, 148)
+    assert dco.retune(code, 22, 128, 4.81e9, 4.8e9) == (22, 108)
+
+
+def test_retune_steps_bands_in_both_directions():
+    code = dco.NearestCode(coarse=22, fine=128, frequency=4.8e9, gain=0.5e6, step=80)
+    # 236 MHz needs 472 codes, five band steps and 72 codes either way
+    assert dco.retune(code, 22, 128, 4.564e9, 4.8e9) == (27, 200)
+    assert dco.retune(code, 22, 128, 5.036e9, 4.8e9) == (17, 56)
+    assert dco.retune(code, 22, 10, 4.81e9, 4.8e9) == (21, 70)
+    assert dco.retune(code, 63, 250, 4.7e9, 4.8e9) == (63, 255)
+
+
+def test_retune_refuses_missing_gain_or_step():
+    with pytest.raises(dco.DcoError):
+        dco.retune(dco.NearestCode(22, 128, 4.8e9, 0.0, 80), 22, 128, 4.7e9, 4.8e9)
+    with pytest.raises(dco.DcoError):
+        dco.retune(dco.NearestCode(22, 128, 4.8e9, 0.5e6, 0), 22, 128, 4.7e9, 4.8e9)
+    with pytest.raises(dco.DcoError):
+        dco.retune(dco.NearestCode(22, 128, 4.8e9, 0.5e6, 80), 22, 128, float("nan"), 4.8e9)
