@@ -90,5 +90,5 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - 13
      - The band-switch hit was measured on a coarse step alone, while a drift switch also moves the fine code by about 70 LSB, which opens fine plates through their 1 ns bleed resistors.
      - serious
-     - The switch that drift tracking makes (band and fine step on one edge, from fine codes near 1/8 and 7/8, at the band nearest 4.8 GHz and at a carry band) is measured, and both banks got the same plate fix (``doc/failures/dco-plate-recovery.md``).
+     - The switch that drift tracking makes (band and fine step on one edge, from fine codes near 1/8 and 7/8, at the band nearest 4.8 GHz and at a carry band) is measured. It reached 120 ps, and the cause was not the plates but the bank-bit drivers: one kit inverter drove every bit whatever its switch load, so a carry left the ring several bands off for hundreds of ps. Each bit now has a ``bank_driver`` sized to its load, and the hit is at most 2.5 ps (``doc/failures/dco-plate-recovery.md``). A plate pull-up was tried and not adopted.
      - Bench ``dco`` figure switch_hit_ps at every corner and both temperature ends; bench ``model`` adds the hit at every band switch of its temperature ramp (row drift_phase_error).
