@@ -8,9 +8,12 @@ from sievephase import ngspice
 from sievephase import tdc
 
 # Sweeps repeat an edge pair every 500 ps, since a code depends only on its own
-# pair and the line has settled well before the next one. Hold and power come
-# from a separate run at the 300 MHz reference.
+# pair and the line has settled well before the next one. Pairs beyond the span
+# are 1 ns apart, because with fb leading by over 150 ps the last stages at ss_hot
+# would still see the ref pulse of the pair before. Hold and power come from a
+# separate run at the 300 MHz reference.
 SWEEP_PERIOD = 500e-12
+BEYOND_PERIOD = 1e-9
 REFERENCE_PERIOD = 1 / 300e6
 COARSE_STEP = 8e-12
 COARSE_REACH = 64e-12
@@ -47,7 +50,7 @@ def main():
     # Step beyond each end of the span
     ends = tdc.ordered_transitions(found)
     beyond = np.concatenate([ends[0] - path - np.array(BEYOND)[::-1], ends[-1] - path + np.array(BEYOND)])
-    far_deltas, far_codes, _, _ = tdc.sweep(corner, "tdc_beyond", beyond, SWEEP_PERIOD)
+    far_deltas, far_codes, _, _ = tdc.sweep(corner, "tdc_beyond", beyond, BEYOND_PERIOD)
     ngspice.progress("beyond the span: codes %s" % " ".join(str(c) for c in far_codes))
 
     # Hold the codes through a 300 MHz period and take the power

@@ -16,12 +16,17 @@ Nin a d t vss nmos_rvt l=20n nfin=4 delvtrand={mismatch*agauss(0,avt,1)/sqrt(4)}
 Nref b vdd t vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ one fin sets the decision current that d must beat
 Ntl t clk vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,avt,1)/sqrt(2)} $ two fins: fast evaluation, light load on the fb line
 
-* output held while clk is low
-* q is driven only after a decision (sb low pulls it up, rb low pulls it down) and floats during precharge.
-Npi r rb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ minimum inverter turns rb low into a pull-down gate
-Nri r rb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ keeps r low through precharge
-Npo q sb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ drives a wire and one logic input within tens of ps
-Nno q r vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ matched to Npo
+* output latch
+* A NAND set/reset latch takes sb and rb, so q keeps the last decision while both sit
+* precharged high, and every node has a driven DC path whatever clk does.
+Npq1 q sb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ sets q on sb low, within tens of ps into a wire and one logic input
+Npq2 q qb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ holds a one through precharge
+Nnq1 q qb nq vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ late input next to q for a quick fall
+Nnq2 nq sb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ one fin, the same gate load on sb as Nnb2 puts on rb
+Npb1 qb rb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ mirrors Npq1, so sb and rb carry equal loads and the pair stays balanced
+Npb2 qb q vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ holds qb high while q is low
+Nnb1 qb q nqb vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ matched to Nnq1
+Nnb2 nqb rb vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,avt,1)/sqrt(1)} $ matched to Nnq2
 
 * wire loads
 Csb sb vss {cwire*wire*cscale}
@@ -29,5 +34,7 @@ Crb rb vss {cwire*wire*cscale}
 Ca a vss {cwire*wire*cscale}
 Cb b vss {cwire*wire*cscale}
 Ct t vss {cwire*wire*cscale}
-Cr r vss {cwire*wire*cscale}
+Cqb qb vss {cwire*wire*cscale}
+Cnq nq vss {cwire*wire*cscale}
+Cnqb nqb vss {cwire*wire*cscale}
 .ends tdc_sampler

@@ -175,10 +175,8 @@ def deck(corner, delays, period, first=0.5e-9, step=2e-12):
     ]
     for i in range(STAGES):
         lines.append("Cq%d q%d 0 {cwire*wire*cscale+%s*cscale}" % (i, i, LOGIC_INPUT))
-    # Start from the initial conditions: the q nodes float at DC while fb is low.
-    lines.append(".ic " + " ".join("v(q%d)=0" % i for i in range(STAGES)))
     lines.append(".option method=trap")
-    lines.append(".tran 0.5p %.12g 0 %g uic" % (tstop, step))
+    lines.append(".tran 0.5p %.12g 0 %g" % (tstop, step))
     return "\n".join(lines), tstop
 
 
@@ -234,13 +232,17 @@ def sweep(corner, name, delays, period, step=2e-12, at_fall=False):
     """Run one transient with one pair of edges per period and read every pair.
 
     A corner with a seed runs with threshold mismatch drawn from that seed.
+    The run leads with one pair that is not returned, because the samplers'
+    inner nodes start fully charged at the operating point, which moves the
+    first decision by more than a picosecond.
     """
-    body, tstop = deck(corner, delays, period, step=step)
+    delays = np.asarray(delays, dtype=float)
+    body, tstop = deck(corner, np.concatenate([delays[:1], delays]), period, step=step)
     save = ["v(ref)", "v(fb)", "i(vddt)"] + ["v(q%d)" % i for i in range(STAGES)]
     result = ngspice.run(corner, name, body, levels=("tdc",), save=save, tstop=tstop,
                          seed=corner.seed, mismatch=corner.seed is not None)
-    deltas, codes, settle = read_sweep(result.raw, corner.vdd, len(delays), period, at_fall)
-    return deltas, codes, settle, result.raw
+    deltas, codes, settle = read_sweep(result.raw, corner.vdd, delays.size + 1, period, at_fall)
+    return deltas[1:], codes[1:], settle[1:], result.raw
 
 
 def measure_lsb(corner, name="tdc_lsb", coarse=6e-12, fine=2e-12, reach=66e-12, period=500e-12):
