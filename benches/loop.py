@@ -74,19 +74,14 @@ def top_lines(corner, ref_delay, release, settings):
                               lol="lol")
     for node in ("lock", "lol", "rst_n"):
         body += "Cw%s %s 0 {cwire*wire*cscale}\n" % (node, node)
-
-    # operating point
-    # The TDC outputs float while its fb line is low, which leaves the deck without an
-    # operating point, so ref and fb are held high while it is found and released at
-    # the start.
-    body += ".ic v(ref)=%g v(fb)=%g\n" % (vdd, vdd)
     return body
 
 
 def tran(tstop):
-    # A tenfold gmin and more iterations let the operating point converge at ff_cold.
-    return (".options method=trap gmin=1e-10 itl1=500\n" + cosim.tran_line(tstop, MAX_STEP)
-            + "\n")
+    # A tenfold gmin and more iterations let the operating point converge at ff_cold, and
+    # a 1 Gohm shunt on every node lets it converge at all, as in the DCO bench's decks.
+    return (".options method=trap gmin=1e-10 itl1=500 rshunt=1e9\n"
+            + cosim.tran_line(tstop, MAX_STEP) + "\n")
 
 
 def start_run(corner, settings, name):
