@@ -14,7 +14,6 @@ from sievephase import tdc
 # separate run at the 300 MHz reference.
 SWEEP_PERIOD = 500e-12
 BEYOND_PERIOD = 1e-9
-REFERENCE_PERIOD = 1 / 300e6
 COARSE_STEP = 8e-12
 COARSE_REACH = 64e-12
 FINE_STEP = 1e-12
@@ -47,6 +46,11 @@ def main():
     found = tdc.transitions(fine_deltas, fine_codes)
     ngspice.progress("fine sweep: %d pairs, %d transitions" % (fine.size, len(found)))
 
+    # Cross code 8 at the reference period for the centre
+    path = float(np.mean(fine_deltas - fine))
+    centre = tdc.measure_centre(corner, "tdc_centre", found, path)
+    ngspice.progress("centre sweep at the reference period: middle of code 8 at %+.2f ps" % (centre * 1e12))
+
     # Step beyond each end of the span
     ends = tdc.ordered_transitions(found)
     beyond = np.concatenate([ends[0] - path - np.array(BEYOND)[::-1], ends[-1] - path + np.array(BEYOND)])
@@ -56,9 +60,9 @@ def main():
     # Hold the codes through a 300 MHz period and take the power
     held = np.array([ends[0] - path - 30e-12, ends[7] - path, 0.0 - path, ends[-1] - path + 30e-12, ends[11] - path])
     hold_deltas, hold_codes, hold_settle, raw = tdc.sweep(
-        corner, "tdc_hold", held, REFERENCE_PERIOD, at_fall=True)
-    start = 0.5e-9 + REFERENCE_PERIOD - tdc.EDGE
-    power = tdc.supply_power(raw, corner.vdd, start, start + (held.size - 1) * REFERENCE_PERIOD)
+        corner, "tdc_hold", held, tdc.REFERENCE_PERIOD, at_fall=True)
+    start = 0.5e-9 + tdc.REFERENCE_PERIOD - tdc.EDGE
+    power = tdc.supply_power(raw, corner.vdd, start, start + (held.size - 1) * tdc.REFERENCE_PERIOD)
     ngspice.progress("300 MHz run: codes %s held to the next edges" % " ".join(str(c) for c in hold_codes))
 
     # Check for a falling code inside the span, and count wrong end codes beyond it
@@ -73,11 +77,11 @@ def main():
     all_codes = all_codes[swept | ~inside]
     settle = max(fine_settle.max(), hold_settle.max())
 
-    # Report, with the offset taken as the middle of code 8
+    # Report, with the centre taken as the middle of code 8 at the reference period
     ngspice.emit("missing_codes", len(tdc.missing_codes(all_codes)))
     ngspice.emit("saturation_errors", tdc.saturation_errors(all_deltas, all_codes, found))
     ngspice.emit("lsb_ps", tdc.lsb(found) * 1e12)
-    ngspice.emit("offset_ps", tdc.offset(found) * 1e12)
+    ngspice.emit("centre_ps", centre * 1e12)
     ngspice.emit("dnl_lsb_max", float(np.max(np.abs(tdc.dnl(found)))))
     ngspice.emit("span_ps", tdc.span(found) * 1e12)
     ngspice.emit("settle_ps", settle * 1e12)

@@ -9,7 +9,14 @@ STAGES = 16
 CENTRE = 8
 EDGE = 30e-12
 SOURCE_OHMS = 50.0
-LOGIC_INPUT = "0.5f"
+
+# The centre is swept at the loop's reference period, because the samplers' inner
+# nodes recover through the whole low half of fb, which moves their decision by
+# about half a picosecond between a 500 ps sweep and the 300 MHz reference.
+REFERENCE_PERIOD = 1 / 300e6
+CENTRE_STEP = 0.5e-12
+CENTRE_MARGIN = 1.5e-12
+CENTRE_SEED = 11
 
 # Levels between these shares of vdd are neither 0 nor 1
 LOW_SHARE = 0.25
@@ -141,11 +148,37 @@ def pwl_clock(rising, period, vdd, invert=False):
     return "PWL(" + " ".join("%.12g %.6g" % point for point in points) + ")"
 
 
-def deck(corner, delays, period, first=0.5e-9, step=2e-12):
-    """Deck with ref through rxbuf from a 50 ohm source and fb from a kit inverter.
+# fb driver at the sizes of the divider's TSPC output path
+# Bench tdc has no divider cells, so the driver is written out here: the converter's
+# two-fin inverter gives the div8 edge, a one-fin stage with a two-high pull-down gives
+# the edge of the TSPC's outb, and the TSPC's two-fin output inverter drives fb. Gate-only
+# devices stand for the TSPC gates that load div8 and outb.
+FB_DRIVER = [
+    "Ncp ck fin vddb vddb pmos_rvt l=20n nfin=2",
+    "Ncn ck fin 0 0 nmos_rvt l=20n nfin=2",
+    "Nkp1 vddb ck vddb vddb pmos_rvt l=20n nfin=1",
+    "Nkn1 0 ck 0 0 nmos_rvt l=20n nfin=1",
+    "Nbp outb ck vddb vddb pmos_rvt l=20n nfin=1",
+    "Nbn1 outb ck st 0 nmos_rvt l=20n nfin=1",
+    "Nbn2 st vddb 0 0 nmos_rvt l=20n nfin=1",
+    "Nlp vddb outb vddb vddb pmos_rvt l=20n nfin=1",
+    "Nln 0 outb 0 0 nmos_rvt l=20n nfin=1",
+    "Nop fb outb vddb vddb pmos_rvt l=20n nfin=2",
+    "Non fb outb 0 0 nmos_rvt l=20n nfin=2",
+    "Cck ck 0 {cwire*wire*cscale}",
+    "Cst st 0 {cwire*wire*cscale}",
+    "Coutb outb 0 {cwire*wire*cscale}",
+]
 
-    Each pair of edges is placed so that fb follows ref by about the requested
-    delay. Returns the deck body and the stop time.
+
+def deck(corner, delays, period, first=0.5e-9, step=2e-12):
+    """Deck with the TDC driven and loaded as in the loop deck.
+
+    ref comes from a 50 ohm source with 30 ps edges through rxbuf, and fb from
+    the TSPC output path (FB_DRIVER); both nets carry their 2 fF wire and no
+    other load, and each q only its local wire, since the logic's bridges
+    load nothing. Each pair of edges is placed so that fb follows ref by
+    about the requested delay. Returns the deck body and the stop time.
     """
     qs = " ".join("q%d" % i for i in range(STAGES))
     ref_edges = first + period * np.arange(len(delays))
@@ -157,24 +190,20 @@ def deck(corner, delays, period, first=0.5e-9, step=2e-12):
         "VDDB vddb 0 {vdd}",
         "* reference from a 50 ohm source",
         "Vref sref 0 " + pwl_clock(ref_edges, period, corner.vdd),
-        "Rref sref rin %g" % SOURCE_OHMS,
+        "Rref sref rin {%g*rscale}" % SOURCE_OHMS,
         "Crin rin 0 {cwire*wire*cscale}",
         "Xrx rin ref vddt 0 rxbuf",
         "Cref ref 0 {2f*wire*cscale}",
-        "Xlogref 0 vddb ref logref INVx2_ASAP7_75t_R",
-        "Clogref logref 0 {cwire*wire*cscale}",
-        "* feedback from a CMOS driver standing in for the divider",
+        "* feedback from the TSPC output path",
         "Vfb sfb 0 " + pwl_clock(fb_edges, period, corner.vdd, invert=True),
-        "Rfb sfb fin %g" % SOURCE_OHMS,
+        "Rfb sfb fin {%g*rscale}" % SOURCE_OHMS,
         "Cfin fin 0 {cwire*wire*cscale}",
-        "Xdiv 0 vddb fin fb INVx2_ASAP7_75t_R",
+    ] + FB_DRIVER + [
         "Cfb fb 0 {2f*wire*cscale}",
-        "Xlogfb 0 vddb fb logfb INVx2_ASAP7_75t_R",
-        "Clogfb logfb 0 {cwire*wire*cscale}",
         "Xtdc ref fb %s vddt 0 tdc" % qs,
     ]
     for i in range(STAGES):
-        lines.append("Cq%d q%d 0 {cwire*wire*cscale+%s*cscale}" % (i, i, LOGIC_INPUT))
+        lines.append("Cq%d q%d 0 {cwire*wire*cscale}" % (i, i))
     lines.append(".option method=trap")
     lines.append(".tran 0.5p %.12g 0 %g" % (tstop, step))
     return "\n".join(lines), tstop
@@ -245,11 +274,38 @@ def sweep(corner, name, delays, period, step=2e-12, at_fall=False):
     return deltas[1:], codes[1:], settle[1:], result.raw
 
 
+def centre_delays(found, shift, step=CENTRE_STEP, margin=CENTRE_MARGIN, seed=CENTRE_SEED):
+    """Requested delays across code 8 for the centre sweep, in a fixed shuffled order.
+
+    found holds measured transitions, and shift is the measured less the
+    requested delay of the earlier sweep. The delays run from the 7-to-8 to
+    the 8-to-9 transition with a margin on each side.
+    """
+    if CENTRE not in found or CENTRE + 1 not in found:
+        raise MeasurementError("no transitions around code %d to centre a sweep on" % CENTRE)
+    low, high = found[CENTRE], found[CENTRE + 1]
+    if not (np.isfinite(low) and np.isfinite(high) and np.isfinite(shift) and high > low):
+        raise MeasurementError("code %d runs from %.3g to %.3g s, which bounds no sweep" % (CENTRE, low, high))
+    if not (step > 0 and margin >= step):
+        raise MeasurementError("the centre sweep needs a positive step and a margin of at least one step")
+    delays = np.arange(low - margin, high + margin + step / 2, step) - shift
+    np.random.default_rng(seed).shuffle(delays)
+    return delays
+
+
+def measure_centre(corner, name, found, shift):
+    """Middle of code 8 with the edge pairs one reference period apart, as in the loop"""
+    delays = centre_delays(found, shift)
+    deltas, codes, _, _ = sweep(corner, name, delays, REFERENCE_PERIOD)
+    return offset(transitions(deltas, codes))
+
+
 def measure_lsb(corner, name="tdc_lsb", coarse=6e-12, fine=2e-12, reach=66e-12, period=500e-12):
-    """LSB and centre of the TDC at the corner, from a coarse and a fine sweep.
+    """LSB and centre of the TDC at the corner, from a coarse, a fine and a centre sweep.
 
     The coarse sweep finds the span; the fine sweep covers it with a few
-    steps to spare on each side. Returns a dict in seconds.
+    steps to spare on each side, and the centre sweep crosses code 8 at the
+    reference period. Returns a dict in seconds, the centre under 'offset'.
     """
     coarse_delays = np.arange(-reach, reach + coarse / 2, coarse)
     deltas, codes, _, _ = sweep(corner, name + "_coarse", coarse_delays, period)
@@ -259,5 +315,7 @@ def measure_lsb(corner, name="tdc_lsb", coarse=6e-12, fine=2e-12, reach=66e-12, 
     fine_delays = np.arange(edges[0] - shift - 2 * coarse, edges[-1] - shift + 2 * coarse, fine)
     deltas, codes, settle, _ = sweep(corner, name + "_fine", fine_delays, period)
     found = transitions(deltas, codes)
-    return {"lsb": lsb(found), "offset": offset(found), "span": span(found),
+    shift = np.mean(deltas - fine_delays)
+    centre = measure_centre(corner, name + "_centre", found, shift)
+    return {"lsb": lsb(found), "offset": centre, "span": span(found),
             "first": found[1], "last": found[STAGES], "settle": float(settle.max())}

@@ -201,3 +201,69 @@ def test_pwl_clock_edges_and_inversion():
     assert [float(x) for x in inverted[4:-1].split()][1::2][2] == 0.0
     with pytest.raises(MeasurementError):
         tdc.pwl_clock([1e-9, 2e-9], 3e-9, VDD)
+
+
+def test_centre_delays_cover_code_8_with_margins():
+    print("centre sweep across code 8 from -2 to +3 ps, measured 1 ps later than requested")
+    found = {8: -2e-12, 9: 3e-12}
+    delays = tdc.centre_delays(found, 1e-12, step=0.5e-12, margin=1.5e-12)
+    ordered = np.sort(delays)
+    assert ordered.size == 17
+    assert ordered[0] == pytest.approx(-4.5e-12, abs=1e-15)
+    assert ordered[-1] == pytest.approx(3.5e-12, abs=1e-15)
+    assert np.allclose(np.diff(ordered), 0.5e-12)
+    assert not np.all(np.diff(delays) > 0)
+    again = tdc.centre_delays(found, 1e-12, step=0.5e-12, margin=1.5e-12)
+    assert np.array_equal(delays, again)
+
+
+def test_centre_delays_follow_the_sign_of_the_shift():
+    print("a negative shift moves the requested delays later")
+    found = {8: -2e-12, 9: 2e-12}
+    late = np.sort(tdc.centre_delays(found, -3e-12, step=1e-12, margin=1e-12))
+    early = np.sort(tdc.centre_delays(found, 3e-12, step=1e-12, margin=1e-12))
+    assert late[0] == pytest.approx(0.0, abs=1e-15)
+    assert early[0] == pytest.approx(-6e-12, abs=1e-15)
+
+
+def test_centre_delays_fail_without_code_8_or_with_garbled_input():
+    print("no code 8, reversed transitions, NaN shift, zero step")
+    with pytest.raises(MeasurementError):
+        tdc.centre_delays({7: -6e-12, 8: -2e-12}, 0.0)
+    with pytest.raises(MeasurementError):
+        tdc.centre_delays({8: 2e-12, 9: -2e-12}, 0.0)
+    with pytest.raises(MeasurementError):
+        tdc.centre_delays({8: -2e-12, 9: 2e-12}, np.nan)
+    with pytest.raises(MeasurementError):
+        tdc.centre_delays({8: -2e-12, 9: 2e-12}, 0.0, step=0.0)
+
+
+@pytest.mark.parametrize("order", ["rising", "shuffled"])
+def test_centre_of_a_sweep_across_code_8(order):
+    print("ideal 4 ps TDC centred at -7.5 ps, centre sweep %s" % order)
+    thresholds = ideal_thresholds(4e-12, -7.5e-12)
+    found = {8: thresholds[7], 9: thresholds[8]}
+    deltas = np.sort(tdc.centre_delays(found, 0.0, step=0.5e-12, margin=1.5e-12)) + 0.1e-12
+    if order == "shuffled":
+        deltas = deltas[np.random.default_rng(3).permutation(deltas.size)]
+    centre = tdc.offset(tdc.transitions(deltas, transfer(thresholds, deltas)))
+    assert centre == pytest.approx(-7.5e-12, abs=0.3e-12)
+
+
+def test_deck_drives_the_tdc_as_the_loop_deck_does():
+    print("deck text: ref through rxbuf, fb from the TSPC output path, no held nodes")
+
+    class Corner:
+        vdd = VDD
+
+    body, tstop = tdc.deck(Corner(), [0.0, 5e-12], 500e-12)
+    lines = body.splitlines()
+    assert "Xrx rin ref vddt 0 rxbuf" in lines
+    assert "Rref sref rin {50*rscale}" in lines
+    assert "Cref ref 0 {2f*wire*cscale}" in lines
+    assert "Cfb fb 0 {2f*wire*cscale}" in lines
+    assert "Non fb outb 0 0 nmos_rvt l=20n nfin=2" in lines
+    assert "Nop fb outb vddb vddb pmos_rvt l=20n nfin=2" in lines
+    assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xrx", "Xtdc"]
+    assert not any(line.startswith(".ic") or line.endswith("uic") for line in lines)
+    assert tstop == pytest.approx(0.5e-9 + 2 * 500e-12)
