@@ -287,6 +287,17 @@ def main():
         ngspice.emit("held_worst_ps", outcome.held_worst * 1e12)
         ngspice.emit("held_code_worst", outcome.worst_code)
         ngspice.emit("static_offset_ps", outcome.offset * 1e12)
+
+        # Bracket code 8 with the loop's own cycles, since a held window that sits
+        # mostly in one neighbouring code puts the mean error up to an LSB from it.
+        try:
+            middle, spread = loopcheck.code_centre(outcome.errors, outcome.tdc_codes)
+        except MeasurementError as exc:
+            ngspice.progress("no middle of code 8 from the loop's cycles: %s" % exc)
+        else:
+            ngspice.progress("middle of code 8 in the loop %.2f +- %.2f ps, bench tdc centre %.2f ps"
+                             % (middle * 1e12, spread * 1e12, fit["offset"] * 1e12))
+            ngspice.emit("tdc_centre_in_loop_ps", middle * 1e12)
         # The deterministic-jitter row needs a run through the model's largest excursion,
         # since the limit cycle lasts microseconds and a short window reads low, so the
         # jitter of this window goes under a name of its own.

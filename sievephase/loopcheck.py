@@ -110,3 +110,31 @@ def predict_lock_cycles(loop, gains, start_error, lsb, window, limit=400):
         # a higher code shortens the fb period, which moves fb earlier
         error -= step * applied
     raise MeasurementError("no lock within %d cycles of the sampled loop" % limit)
+
+
+def code_centre(errors, codes, centre=CENTRE):
+    """Middle of a code in the loop, from the edge error and TDC code of each cycle.
+
+    Each edge of the code lies halfway between the largest error with a lower
+    code and the smallest error with this code or above (and likewise for
+    the next code), so the loop's own cycles bracket the TDC's transitions.
+    Returns the middle and the half-width of its uncertainty, in seconds.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if errors.ndim != 1 or errors.shape != codes.shape or errors.size == 0:
+        raise MeasurementError("need one code for each edge error")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("edge errors hold NaN or infinity")
+    edges = []
+    for k in (centre, centre + 1):
+        below = errors[codes < k]
+        above = errors[codes >= k]
+        if below.size == 0 or above.size == 0:
+            raise MeasurementError("the loop's cycles do not cross into code %d" % k)
+        low, high = below.max(), above.min()
+        if low > high:
+            raise MeasurementError("code %d starts before a lower code ends (%.3g > %.3g s)" % (k, low, high))
+        edges.append((low, high))
+    (low8, high8), (low9, high9) = edges
+    return 0.25 * (low8 + high8 + low9 + high9), 0.25 * ((high8 - low8) + (high9 - low9))

@@ -169,6 +169,7 @@ FB_DRIVER = [
     "Cst st 0 {cwire*wire*cscale}",
     "Coutb outb 0 {cwire*wire*cscale}",
 ]
+FB_LEAD = 30e-12
 
 
 def deck(corner, delays, period, first=0.5e-9, step=2e-12):
@@ -182,7 +183,9 @@ def deck(corner, delays, period, first=0.5e-9, step=2e-12):
     """
     qs = " ".join("q%d" % i for i in range(STAGES))
     ref_edges = first + period * np.arange(len(delays))
-    fb_edges = ref_edges + np.asarray(delays, dtype=float)
+    # Lead the fb source by the driver's delay at tt less the receiver's, so that the
+    # sweeps' reach stays centred at every corner.
+    fb_edges = ref_edges + np.asarray(delays, dtype=float) - FB_LEAD
     tstop = ref_edges[-1] + period
     lines = [
         "* the TDC and receiver alone on vddt",

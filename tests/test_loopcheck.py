@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from sievephase import loopcheck, loopgain
 from sievephase.waveform import MeasurementError
 
+CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 300e6
 LSB = 4.2e-12
 
@@ -84,3 +87,45 @@ def test_thermometer_codes_count_ones_in_either_bit_order():
         loopcheck.thermometer_codes(t, [], 0.35, [0.5e-9])
     with pytest.raises(MeasurementError):
         loopcheck.thermometer_codes(t, [high[:10]], 0.35, [0.5e-9])
+
+
+def test_code_centre_brackets_the_transitions():
+    print("loop cycles around code 8 of a TDC with edges at -6 and -2 ps")
+    errors = np.array([-9.0, -7.0, -6.2, -5.8, -4.0, -2.3, -1.7, 1.0]) * 1e-12
+    codes = np.where(errors < -6e-12, 7, np.where(errors < -2e-12, 8, 9))
+    for order in (slice(None), slice(None, None, -1)):
+        middle, spread = loopcheck.code_centre(errors[order], codes[order])
+        assert middle == pytest.approx(-4e-12, abs=0.01e-12)
+        assert spread == pytest.approx(0.25e-12, abs=0.01e-12)
+
+
+def test_code_centre_sign_follows_the_errors():
+    print("the same cycles with fb later by 5 ps")
+    errors = np.array([-9.0, -6.2, -5.8, -2.3, -1.7]) * 1e-12
+    codes = np.array([7, 7, 8, 8, 9])
+    early, _ = loopcheck.code_centre(errors, codes)
+    late, _ = loopcheck.code_centre(errors + 5e-12, codes)
+    assert late - early == pytest.approx(5e-12, abs=1e-15)
+    assert early < 0
+
+
+def test_code_centre_fails_without_both_edges_or_on_garbled_input():
+    print("no code 9, crossed codes, NaN, mismatched lengths")
+    with pytest.raises(MeasurementError):
+        loopcheck.code_centre([-7e-12, -5e-12], [7, 8])
+    with pytest.raises(MeasurementError):
+        loopcheck.code_centre([-7e-12, -8e-12, -1e-12], [7, 8, 9])
+    with pytest.raises(MeasurementError):
+        loopcheck.code_centre([-7e-12, np.nan, -1e-12], [7, 8, 9])
+    with pytest.raises(MeasurementError):
+        loopcheck.code_centre([-7e-12, -5e-12], [7, 8, 9])
+
+
+def test_code_centre_of_the_recorded_tt_lock():
+    print("case file loop_lock_tt.csv")
+    data = np.loadtxt(CASES / "loop_lock_tt.csv", delimiter=",", skiprows=2)
+    middle, spread = loopcheck.code_centre(data[:, 2] * 1e-12, data[:, 4].astype(int))
+    assert middle == pytest.approx(-4.72e-12, abs=0.05e-12)
+    assert spread == pytest.approx(0.23e-12, abs=0.05e-12)
+    held = data[-30:, 2].mean() * 1e-12
+    assert held == pytest.approx(-7.50e-12, abs=0.05e-12)
