@@ -14,8 +14,8 @@ SOURCE_OHMS = 50.0
 # nodes recover through the whole low half of fb, which moves their decision by
 # about half a picosecond between a 500 ps sweep and the 300 MHz reference.
 REFERENCE_PERIOD = 1 / 300e6
-CENTRE_STEP = 0.5e-12
-CENTRE_MARGIN = 1.5e-12
+CENTRE_STEP = 1e-12
+CENTRE_MARGIN = 1e-12
 CENTRE_SEED = 11
 
 # Levels between these shares of vdd are neither 0 nor 1
