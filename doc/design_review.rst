@@ -51,7 +51,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - With kit flip-flops the deck holds 850 to 950 devices and a 64-cycle lock window, so the loop run takes 32 to 45 minutes a corner.
      - serious
      - Compact own TDC flip-flops, a 16-cycle lock window and at least 30 locked cycles after the flag.
-     - Bench ``loop`` (row lock_typical), with its transistor count and CPU time in the README. The sampler came out at 13 devices, so the deck holds 822 transistors rather than 650. With a 3 ps largest step the main transient at tt took 21.5 minutes of CPU.
+     - Bench ``loop`` (row lock_typical), with its transistor count and CPU time in the README. The sampler came out at 17 devices with its output latch, so the deck holds 886 transistors rather than 650. With a 3 ps largest step the main transient at tt took 33.6 minutes of CPU, and the whole bench 42 of its 45 minutes.
    * - R1
      - Lock is declared at the first lock, before gain calibration and band-step learning throw the loop out of lock again, so cold_lock passes while lasting lock comes after 4.17 us.
      - serious

@@ -21,4 +21,6 @@ All figures are from the schematic in single-bench runs (`signoff sim signoff/si
 | ss_hot, latch | 0 | 0 | 4.87 | -0.02 | 0.23 | 0.0105 |
 | ff_cold, latch | 0 | 0 | 3.07 | +0.28 | 0.35 | 0.0130 |
 
-The earlier sign-off run gave an LSB of 4.80 ps at ss_hot and 3.07 ps at ff_cold with the floating outputs. The loop deck's operating point is covered in doc/failures/loop-kit-buffer-operating-point.md.
+The earlier sign-off run gave an LSB of 4.80 ps at ss_hot and 3.07 ps at ff_cold with the floating outputs.
+
+The loop deck now finds its operating point without holding ref and fb (doc/failures/loop-kit-buffer-operating-point.md). One run of bench loop at tt on the schematic locked 102.5 ns after closing, held 36 cycles with every TDC code within 1 of the centre, and drew 4.74 mW, as before. The deck holds 886 transistors instead of 822, and its main transient took 33.6 minutes of CPU for 80,452 time points, against 21.5 minutes for about 79,000 points before, so the whole bench took 42 of its 45 minutes.
