@@ -37,6 +37,6 @@ Every net carries a wire capacitor to `vss`. A subcircuit loads the nets it crea
 | `b5..b0`, `f7..f0` at `coarse_bank` and `fine_array` | high connects the capacitor; `dco.sp` drives each from the code bit through a kit inverter |
 | `en` | high runs the ring; low holds it in one differential state |
 | `rst` | high holds the divider cells with their outputs low; after release the first DIV2 output rises on the first rising ph0 edge, and div8 and fb on the fourth |
-| TDC code | number of ones in `q15..q0`, thermometer from `q0`; it rises as `fb` lags `ref`, is 8 near zero error and saturates at 0 and 16 |
+| TDC code | number of ones in `q15..q0`, thermometer from `q0`; it rises as `fb` lags `ref`, is 8 around the centre that bench tdc prints as `centre_ps` (about one LSB with `fb` ahead) and saturates at 0 and 16 |
 
 Kit cells keep the kit's port order (`VSS VDD A Y` for `INVx1_ASAP7_75t_R` and `INVx2_ASAP7_75t_R`). The kit's BUFx2 is not used, because its netlist has no operating point with its input low.

@@ -16,6 +16,8 @@ The loop figures come from one run of bench loop at tt (`signoff sim signoff/sie
 |---|---|---|---|---|
 | tt | +0.62 | -4.20 | -4.71 ± 0.22 | -7.50 |
 | ss_hot | -0.02 | -8.41 | not run | -12.4 (floating outputs) |
-| ff_cold | +0.28 | CENTRE_FF | not run | not run |
+| ff_cold | +0.28 | -3.13 | not run | not run |
+
+With the loop drive bench tdc has no missing code and no saturation error at tt, ss_hot and ff_cold, with an LSB of 3.93, 4.87 and 3.06 ps. The 1 ps step of the centre sweep leaves each edge of code 8 uncertain by 0.5 ps, and a 0.5 ps step moved the centre by 0.01 ps at tt and ss_hot and by 0.25 ps at ff_cold.
 
 At tt the bench's centre lies 0.51 ps (0.13 LSB) from the middle of code 8 in the loop, and 3.3 ps (0.84 LSB) from the loop's static offset. The fb offset chain was trimmed with the kit-inverter drive, so it now puts the middle of code 8 about one LSB away from zero error, and a retrim of its ten-fin stage would bring it back.
