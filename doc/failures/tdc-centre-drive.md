@@ -2,7 +2,7 @@
 
 The transistor loop locked with fb 7.5 ps ahead of ref at the TDC inputs at tt (12.4 ps at ss_hot), while bench tdc put the middle of code 8 within 0.6 ps of zero. Three things differed.
 
-The bench drove fb from a kit inverter with three-fin devices and loaded ref and fb with a second kit inverter each, standing for the logic. In the loop deck fb comes from the TSPC stage's two-fin output inverter, whose edge takes about 21 ps from 20 to 80 % on the 2 fF net, and the logic's bridges load nothing. The slower edge delays the fb offset chain's first stage, so fb must arrive earlier for the same code. The bench now drives fb through the TSPC output path at its own sizes (a two-fin inverter for div8, a one-fin stage with a two-high pull-down for outb, and the two-fin output inverter, with gate-only devices for the TSPC's other gates), and ref from a `{50*rscale}` source through rxbuf, with only the 2 fF wire on each net and the local wire on each q. In a scratch deck at tt this driver and a TSPC divide-by-2 clocked by the same edge gave the same fb edge (20 to 80 % in 21.1 and 21.2 ps) and the same delay to the TDC's first fb stage within 0.01 ps.
+The bench drove fb from a kit inverter with three-fin devices and loaded ref and fb with a second kit inverter each, standing for the logic. In the loop deck fb comes from the TSPC stage's two-fin output inverter, whose edge takes about 21 ps from 20 to 80 % on the 2 fF net, and the logic's bridges load nothing. The slower edge delays the fb offset chain's first stage, so fb must arrive earlier for the same code. The bench now drives fb through the TSPC output path at its own sizes (a two-fin inverter for div8, a one-fin stage with a two-high pull-down for outb, and the two-fin output inverter, with gate-only devices for the TSPC's other gates), and ref from a `{50*rscale}` source through rxbuf, with only the 2 fF wire on each net and the local wire on each q. In a scratch deck at tt this driver and a TSPC divide-by-2 clocked by the same edge gave the same fb edge (20 to 80 % in 21.1 and 21.2 ps) and the same delay to the TDC's first fb stage within 0.01 ps, and at ss_hot 32.5 ps for both edges and again 0.01 ps.
 
 The bench swept its pairs 500 ps apart, while the loop runs at 300 MHz. The samplers' inner nodes recover through the whole low half of fb, and a scratch sweep at tt moved the middle of code 8 from +0.88 to +0.37 ps between the two spacings. The centre is now swept across code 8 with the pairs one reference period apart (`centre_ps` in bench tdc, the key 'offset' of `measure_lsb`).
 
