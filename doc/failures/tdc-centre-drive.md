@@ -6,7 +6,7 @@ The bench drove fb from a kit inverter with three-fin devices and loaded ref and
 
 The bench swept its pairs 500 ps apart, while the loop runs at 300 MHz. The samplers' inner nodes recover through the whole low half of fb, and a scratch sweep at tt moved the middle of code 8 from +0.88 to +0.37 ps between the two spacings. The centre is now swept across code 8 with the pairs one reference period apart (`centre_ps` in bench tdc, the key 'offset' of `measure_lsb`).
 
-The loop's static offset is the mean edge error over its last 30 cycles. In the tt run the loop sat in code 7 for most of those cycles while its integrator walked the phase slowly back, so the mean lies near the lower edge of code 8 and not at its middle. The loop's own cycles bracket its code 8 from -6.27 to -3.16 ps, and bench loop now prints the middle of that bracket as `tdc_centre_in_loop_ps`.
+The loop's static offset is the mean edge error over its last 30 cycles. In the tt run the loop sat in code 7 for 24 of those cycles while its integrator walked the phase slowly back, so the mean (-7.50 ps) lies inside code 7, 1.2 ps below the lower edge of code 8. The loop's own cycles bracket its code 8 from -6.27 to -3.16 ps, and bench loop now prints the middle of that bracket as `tdc_centre_in_loop_ps`.
 
 ## Figures
 
