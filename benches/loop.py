@@ -74,19 +74,14 @@ def top_lines(corner, ref_delay, release, settings):
                               lol="lol")
     for node in ("lock", "lol", "rst_n"):
         body += "Cw%s %s 0 {cwire*wire*cscale}\n" % (node, node)
-
-    # operating point
-    # The TDC outputs float while its fb line is low, which leaves the deck without an
-    # operating point, so ref and fb are held high while it is found and released at
-    # the start.
-    body += ".ic v(ref)=%g v(fb)=%g\n" % (vdd, vdd)
     return body
 
 
 def tran(tstop):
-    # A tenfold gmin and more iterations let the operating point converge at ff_cold.
-    return (".options method=trap gmin=1e-10 itl1=500\n" + cosim.tran_line(tstop, MAX_STEP)
-            + "\n")
+    # A tenfold gmin and more iterations let the operating point converge at ff_cold, and
+    # a 1 Gohm shunt on every node lets it converge at all, as in the DCO bench's decks.
+    return (".options method=trap gmin=1e-10 itl1=500 rshunt=1e9\n"
+            + cosim.tran_line(tstop, MAX_STEP) + "\n")
 
 
 def start_run(corner, settings, name):
@@ -292,6 +287,17 @@ def main():
         ngspice.emit("held_worst_ps", outcome.held_worst * 1e12)
         ngspice.emit("held_code_worst", outcome.worst_code)
         ngspice.emit("static_offset_ps", outcome.offset * 1e12)
+
+        # Bracket code 8 with the loop's own cycles, since a held window that sits
+        # mostly in one neighbouring code puts the mean error up to an LSB from it.
+        try:
+            middle, spread = loopcheck.code_centre(outcome.errors, outcome.tdc_codes)
+        except MeasurementError as exc:
+            ngspice.progress("no middle of code 8 from the loop's cycles: %s" % exc)
+        else:
+            ngspice.progress("middle of code 8 in the loop %.2f +- %.2f ps, bench tdc centre %.2f ps"
+                             % (middle * 1e12, spread * 1e12, fit["offset"] * 1e12))
+            ngspice.emit("tdc_centre_in_loop_ps", middle * 1e12)
         # The deterministic-jitter row needs a run through the model's largest excursion,
         # since the limit cycle lasts microseconds and a short window reads low, so the
         # jitter of this window goes under a name of its own.

@@ -37,7 +37,7 @@ Every net carries a wire capacitor to `vss`. A subcircuit loads the nets it crea
 | `b5..b0`, `f7..f0` at `coarse_bank` and `fine_array` | high connects the capacitor; `dco.sp` drives each from the code bit through a `bank_driver` sized with the net, so that the bits of a carry change together |
 | `en` | high runs the ring; low holds it in one differential state |
 | `rst` | high holds the divider cells with their outputs low; after release the first DIV2 output rises on the first rising ph0 edge, and div8 and fb on the fourth |
-| TDC code | number of ones in `q15..q0`, thermometer from `q0`; it rises as `fb` lags `ref`, is 8 near zero error and saturates at 0 and 16 |
+| TDC code | number of ones in `q15..q0`, thermometer from `q0`; it rises as `fb` lags `ref`, is 8 around the centre that bench tdc prints as `centre_ps` (about one LSB with `fb` ahead) and saturates at 0 and 16 |
 
 The code inputs of `dco.sp` load their nets in proportion to the bit's weight, from 3 fins of gate on `f0` to 768 on `c5`, so whatever drives them must give the bits of one code change equal edges.
 
