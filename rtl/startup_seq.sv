@@ -1,0 +1,413 @@
+// Start-up sequencer
+`timescale 1ps/1ps
+
+module startup_seq #(
+    parameter int ACQUIRE_WINDOW = 8,
+    parameter int LEARN_WINDOW = 16,
+    parameter int ACQUIRE_DEADLINE = 160,
+    parameter int LEARN_DEADLINE = 96,
+    parameter int CAL_TRIANGLES = 4,
+    parameter logic [5:0] RESET_BAND = 6'd32,
+    parameter logic [7:0] RESET_FINE = 8'd128
+) (
+    input  logic        ref_clk,
+    input  logic        div8_clk,
+    input  logic        rst_n,
+    input  logic [5:0]  kp_mant,
+    input  logic [3:0]  kp_shift,
+    input  logic [5:0]  ki_mant,
+    input  logic [3:0]  ki_shift,
+    input  logic [7:0]  lock_window,
+    input  logic [7:0]  fine_per_count,
+    input  logic [6:0]  band_step,
+    input  logic [7:0]  loop_gain,
+    input  logic [5:0]  slip_step,
+    input  logic [7:0]  bias_wait,
+    input  logic        track_enable,
+    input  logic        calibrate_enable,
+    input  logic        clear_lol,
+    input  logic        count_error,
+    output logic        send,
+    output logic [69:0] request,
+    input  logic        done,
+    input  logic [31:0] reply,
+    input  logic        detect_lock,
+    input  logic        detect_lol,
+    output logic        detect_hold,
+    output logic        detect_watch,
+    output logic        detect_clear,
+    output logic [7:0]  detect_window,
+    output logic        dco_en,
+    output logic        div_rst,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail,
+    output logic        operating,
+    output logic [5:0]  lock_band,
+    output logic [4:0]  state_code
+);
+
+  localparam logic [2:0] OP_LOAD = 3'd1;
+  localparam logic [2:0] OP_MOVE = 3'd2;
+  localparam logic [2:0] OP_STEPS = 3'd3;
+  localparam logic [2:0] OP_CAL = 3'd4;
+  localparam logic [2:0] OP_MODE = 3'd5;
+
+  localparam logic [2:0] OPEN = 3'b000;
+  localparam logic [2:0] CLOSED = 3'b001;
+  localparam logic [2:0] BOOST = 3'b010;
+  localparam logic [2:0] TRACK = 3'b100;
+
+  typedef enum logic [4:0] {
+    BIAS, ENABLE, SEARCH, FAILED, HALTED, RESTART, CLOSE, ACQUIRE, CALIBRATE, RESCALE,
+    LEARN_MOVE, LEARN_WAIT, RETURN, FINAL, OPERATE
+  } state_t;
+
+  logic rst_ref_n;
+  state_t state;
+  logic issued;
+  logic [9:0] timer;
+  logic recovering;
+  logic second;
+  logic settled;
+  logic steps_sent;
+  logic upward;
+  logic [2:0] mode_now;
+  logic [2:0] mode_wanted;
+  logic [19:0] gains;
+  logic [69:0] own_request;
+  logic own_send;
+  logic [7:0] lock_fine;
+  logic [15:0] anchor;
+  logic [15:0] step_up, step_down;
+  logic [15:0] nominal;
+  logic [16:0] learned;
+  logic [3:0] size;
+  logic search_start, search_send, search_done, search_fail;
+  logic [5:0] search_band, code_band;
+  logic [7:0] search_fine, code_fine;
+  logic divide_start, divide_done;
+  logic [12:0] ratio;
+  logic [9:0] kp_scaled, ki_scaled;
+  logic signed [11:0] measured;
+  logic [15:0] weight;
+
+  reset_sync reset_ref (
+      .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
+  );
+
+  band_search search (
+      .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count, .band_step,
+      .code_send(search_send), .code_band, .code_fine, .code_done(state == SEARCH && done),
+      .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine)
+  );
+
+  // Nominal over measured loop gain, with 10 fractional bits. The measured
+  // gain is the phase sum over the level sum (16ths of a code), and the
+  // nominal gain is the register in units of 1/256.
+  serial_divide #(.WIDTH(24), .DIVISOR(14), .QUOTIENT(13)) divider (
+      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
+      .numerator(24'(loop_gain) * 24'(weight)), .denominator({measured, 2'b00}),
+      .busy(), .done(divide_done), .quotient(ratio)
+  );
+
+  // round mantissa times 2^-exponent to a 6-bit mantissa and a 4-bit shift
+  function automatic logic [9:0] normalise(input logic [18:0] product, input logic [4:0] exponent);
+    logic [4:0] drop;
+    logic [19:0] rounded;
+    logic signed [6:0] shift;
+    drop = '0;
+    for (int i = 0; i < 14; i++) if ((product >> drop) > 19'd63) drop = drop + 5'd1;
+    rounded = (drop == 0) ? 20'(product) : (20'(product) + (20'd1 << (drop - 5'd1))) >> drop;
+    if (rounded == 20'd64) begin
+      rounded = 20'd32;
+      drop = drop + 5'd1;
+    end
+    shift = $signed({2'b0, exponent}) - $signed({2'b0, drop});
+    if (shift < 0) return {6'd63, 4'd0};
+    if (shift > 7'sd15) begin
+      rounded = rounded >> (shift - 7'sd15);
+      return {(rounded == 0) ? 6'd1 : rounded[5:0], 4'd15};
+    end
+    return {rounded[5:0], shift[3:0]};
+  endfunction
+
+  // clamp a shifted integrator preset to the fine range
+  function automatic logic [15:0] moved(input logic [15:0] from, input logic [15:0] by,
+                                        input logic up);
+    logic [16:0] total;
+    total = up ? {1'b0, from} - {1'b0, by} : {1'b0, from} + {1'b0, by};
+    if (total[16]) return up ? 16'd0 : 16'hffff;
+    return total[15:0];
+  endfunction
+
+  // Every command carries the gains, the slip step and the loop mode, so
+  // that fb takes them with the command that needs them.
+  function automatic logic [69:0] word(input logic [2:0] op, input logic [5:0] band,
+                                       input logic [15:0] value, input logic [15:0] extra,
+                                       input logic [2:0] mode);
+    return {op, band, value, extra, gains, slip_step, mode};
+  endfunction
+
+  assign nominal = {1'b0, band_step, 8'd0};
+  assign measured = $signed(reply[27:16]);
+  assign weight = reply[15:0];
+  // rescale the nominal gains, which the gains register holds until then
+  assign kp_scaled = normalise(19'(gains[19:14]) * 19'(ratio), 5'(gains[13:10]) + 5'd10);
+  assign ki_scaled = normalise(19'(gains[9:4]) * 19'(ratio), 5'(gains[3:0]) + 5'd10);
+  assign learned = upward ? {1'b0, anchor} - {1'b0, reply[15:0]}
+                          : {1'b0, reply[15:0]} - {1'b0, anchor};
+  assign mode_wanted = track_enable ? CLOSED | TRACK : CLOSED;
+
+  // pass the search's codes straight to fb
+  assign send = own_send || (state == SEARCH && search_send);
+  assign request = (state == SEARCH) ? word(OP_LOAD, code_band, {code_fine, 8'd0}, 16'd0, OPEN)
+                                     : own_request;
+
+  // set the detector for each state
+  always_comb begin
+    detect_hold = !(state == ACQUIRE || state == LEARN_WAIT || state == FINAL || state == OPERATE);
+    detect_watch = state == OPERATE;
+    case (state)
+      ACQUIRE:    detect_window = 8'(ACQUIRE_WINDOW);
+      LEARN_WAIT: detect_window = 8'(LEARN_WINDOW);
+      default:    detect_window = lock_window;
+    endcase
+  end
+
+  assign operating = state == OPERATE;
+  assign lock = operating && detect_lock;
+  assign state_code = state;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      state <= BIAS;
+      issued <= 1'b0;
+      timer <= '0;
+      own_send <= 1'b0;
+      own_request <= '0;
+      dco_en <= 1'b0;
+      div_rst <= 1'b1;
+      search_start <= 1'b0;
+      divide_start <= 1'b0;
+      detect_clear <= 1'b0;
+      recovering <= 1'b0;
+      second <= 1'b0;
+      settled <= 1'b0;
+      steps_sent <= 1'b0;
+      upward <= 1'b1;
+      mode_now <= OPEN;
+      gains <= '0;
+      lock_fine <= RESET_FINE;
+      anchor <= '0;
+      step_up <= '0;
+      step_down <= '0;
+      size <= 4'd1;
+      lol <= 1'b0;
+      cal_fail <= 1'b0;
+      lock_band <= RESET_BAND;
+    end else begin
+      own_send <= 1'b0;
+      search_start <= 1'b0;
+      divide_start <= 1'b0;
+      detect_clear <= 1'b0;
+      timer <= timer + 10'd1;
+      if (clear_lol) lol <= 1'b0;
+      else if (count_error && state == OPERATE) lol <= 1'b1;
+      if (done) mode_now <= request[2:0];
+
+      case (state)
+        // wait for the bias with the DCO off and the divider held
+        BIAS:
+          if (timer >= 10'(bias_wait) - 10'd1) begin
+            dco_en <= 1'b1;
+            gains <= {kp_mant, kp_shift, ki_mant, ki_shift};
+            timer <= '0;
+            state <= ENABLE;
+          end
+
+        // let the DCO start at the reset band, then release the divider
+        ENABLE: begin
+          if (timer == 10'd1) div_rst <= 1'b0;
+          if (timer == 10'd3) begin
+            search_start <= 1'b1;
+            state <= SEARCH;
+          end
+        end
+
+        SEARCH:
+          if (search_done) begin
+            lock_band <= search_band;
+            lock_fine <= search_fine;
+            if (search_fail) begin
+              cal_fail <= 1'b1;
+              state <= FAILED;
+            end else begin
+              timer <= '0;
+              div_rst <= 1'b1;
+              state <= RESTART;
+            end
+          end
+
+        // leave a reference out of reach at the reset band
+        FAILED:
+          if (!issued) begin
+            own_request <= word(OP_LOAD, RESET_BAND, {RESET_FINE, 8'd0}, 16'd0, OPEN);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (done) begin
+            issued <= 1'b0;
+            lock_band <= RESET_BAND;
+            state <= HALTED;
+          end
+        HALTED: ;
+
+        // restart the divider on a ref edge, then close with raised gains
+        RESTART:
+          if (timer == 10'd1) begin
+            div_rst <= 1'b0;
+            state <= CLOSE;
+          end
+        CLOSE:
+          if (!issued) begin
+            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
+            else own_request <= word(OP_LOAD, lock_band, {lock_fine, 8'd0}, 16'd0, CLOSED | BOOST);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (done) begin
+            issued <= 1'b0;
+            timer <= '0;
+            state <= ACQUIRE;
+          end
+
+        // end the acquisition after a short window inside +-2 LSB
+        ACQUIRE:
+          if (detect_lock) begin
+            if (recovering) state <= FINAL;
+            else if (calibrate_enable) state <= CALIBRATE;
+            else state <= LEARN_MOVE;
+          end else if (timer == 10'(ACQUIRE_DEADLINE)) begin
+            cal_fail <= 1'b1;
+            step_up <= nominal;
+            step_down <= nominal;
+            state <= FINAL;
+          end
+
+        // measure the loop gain on fb, then rescale both gains
+        CALIBRATE:
+          if (!issued) begin
+            own_request <= word(OP_CAL, 6'd0, 16'd0, 16'(CAL_TRIANGLES), CLOSED);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (done) begin
+            issued <= 1'b0;
+            size <= reply[31:28];
+            if (measured <= 0 || $signed(weight) <= 0) begin
+              cal_fail <= 1'b1;
+              state <= LEARN_MOVE;
+            end else begin
+              divide_start <= 1'b1;
+              state <= RESCALE;
+            end
+          end
+        RESCALE:
+          if (divide_done) begin
+            if (ratio < 13'd256 || ratio > 13'd4096) cal_fail <= 1'b1;
+            else gains <= {kp_scaled, ki_scaled};
+            state <= LEARN_MOVE;
+          end
+
+        // Relock in each neighbour band from the nominal step, with the raised
+        // gain for a pull-in from a span end. Each load answers with the
+        // integrator it replaced, which is the settled value of the band just
+        // left.
+        LEARN_MOVE:
+          if (!issued) begin
+            if (!second)
+              own_request <= word(OP_MOVE, (lock_band == 6'd63) ? 6'h3f : 6'h01,
+                                  (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
+                                  CLOSED | BOOST);
+            else
+              own_request <= word(OP_LOAD, lock_band - 6'd1, moved(anchor, nominal, 1'b0),
+                                  16'd0, CLOSED | BOOST);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (done) begin
+            issued <= 1'b0;
+            if (!second) begin
+              anchor <= reply[15:0];
+              upward <= lock_band != 6'd63;
+              step_up <= nominal;
+              step_down <= nominal;
+            end else begin
+              if (settled && !learned[16] && !learned[15]) step_up <= learned[15:0];
+              else cal_fail <= 1'b1;
+              upward <= 1'b0;
+            end
+            timer <= '0;
+            state <= LEARN_WAIT;
+          end
+        LEARN_WAIT:
+          if (detect_lock || timer == 10'(LEARN_DEADLINE)) begin
+            settled <= detect_lock;
+            if (!second && upward && lock_band != 6'd0) begin
+              second <= 1'b1;
+              state <= LEARN_MOVE;
+            end else begin
+              state <= RETURN;
+            end
+          end
+
+        // return to the lock band, which answers with the last neighbour's value
+        RETURN:
+          if (!issued) begin
+            own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (done) begin
+            issued <= 1'b0;
+            if (settled && !learned[16] && !learned[15]) begin
+              if (upward) step_up <= learned[15:0];
+              else step_down <= learned[15:0];
+            end else begin
+              cal_fail <= 1'b1;
+            end
+            steps_sent <= 1'b0;
+            state <= FINAL;
+          end
+
+        // store the steps while the lock window runs, then declare lock
+        FINAL: begin
+          if (!issued && !steps_sent && !recovering) begin
+            own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (issued && done) begin
+            issued <= 1'b0;
+            steps_sent <= 1'b1;
+          end
+          if (detect_lock && !issued && (steps_sent || recovering)) state <= OPERATE;
+        end
+
+        // follow drift, and reacquire after a loss of lock
+        default: begin
+          if (!issued && mode_now != mode_wanted) begin
+            own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, mode_wanted);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (issued && done) begin
+            issued <= 1'b0;
+          end
+          if (detect_lol && !issued) begin
+            lol <= 1'b1;
+            detect_clear <= 1'b1;
+            recovering <= 1'b1;
+            timer <= '0;
+            div_rst <= 1'b1;
+            state <= RESTART;
+          end
+        end
+      endcase
+    end
+
+endmodule
