@@ -6,7 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sievephase import cosim, dco, loopcheck, loopgain, netcount, ngspice, settling, tdc
+from model import timedomain
+from model.harness import HarnessError
+from sievephase import agreement, cosim, dco, loopcheck, loopgain, netcount, ngspice, settling, tdc
 from sievephase import waveform as wf
 from sievephase.ngspice import ROOT, SimulationError
 from sievephase.waveform import MeasurementError
@@ -15,7 +17,7 @@ LANES = ROOT / "benches" / "lanes.inc"
 
 REF_HZ = 300e6
 DIVIDE = 16
-START_ERROR = 25e-12
+START_LSB = 5
 LOCK_WINDOW = 16
 HELD_CYCLES = 30
 SPARE_CYCLES = 10
@@ -106,13 +108,13 @@ def start_run(corner, settings, name):
     return ref_edges, fb_edges, frequency
 
 
-def place_reference(ref_edges, fb_edges):
-    """Reference delay and logic release that put the first error near START_ERROR"""
+def place_reference(ref_edges, fb_edges, start_error):
+    """Reference delay and logic release that put the first error near start_error"""
     period = 1 / REF_HZ
     anchor = ref_edges[ref_edges > CLOSE_AFTER - period]
     if anchor.size == 0:
         raise MeasurementError("no reference edge near the loop closing")
-    shift = loopcheck.reference_delay(fb_edges, anchor[0], period, START_ERROR)
+    shift = loopcheck.reference_delay(fb_edges, anchor[0], period, start_error)
     release = anchor[0] + shift + period / 4
     return FIRST_REF + shift, release
 
@@ -193,6 +195,43 @@ def measure(raw, corner, release, lsb):
                    held.worst, dj_pp, power, offset, worst_code, times, errors, fine, codes)
 
 
+@dataclass
+class ModelRun:
+    errors: np.ndarray
+    fine: np.ndarray
+    lock_cycle: int
+    agreement: agreement.Agreement
+    shifted: np.ndarray
+
+
+def compare_model(corner, outcome, release, dco_gain, fit, gains):
+    """The model's response to this run's phase step, and the agreement of the two.
+
+    The cycles from closing to the transistor lock flag are judged. The
+    transistor run's settled mean is taken over its cycles after the flag, and
+    the model's over its own cycles after its flag.
+    """
+    judged = int(np.count_nonzero(outcome.times < release + outcome.lock_time))
+    cycles = outcome.errors.size + SPARE_CYCLES
+    ngspice.progress("model: %d cycles from a %.2f ps start with the shipped loop logic in Icarus"
+                     % (cycles, outcome.errors[0] * 1e12))
+    response = timedomain.step_response(dco_gain, fit["lsb"], fit["offset"], gains,
+                                        float(outcome.errors[0]), REF_HZ,
+                                        corner.workdir / "model_step", cycles=cycles,
+                                        lock_window=LOCK_WINDOW)
+    locked = np.nonzero(np.asarray(response["lock"]) > 0)[0]
+    if locked.size == 0:
+        raise MeasurementError("the model did not lock within %d cycles" % cycles)
+    lock_cycle = int(locked[0])
+    errors = np.asarray(response["error_s"], dtype=float)
+    result = agreement.step_agreement(outcome.errors, errors, judged, judged, lock_cycle)
+    ngspice.progress("model: lock flag at cycle %d, transistors at cycle %d; largest difference "
+                     "%.1f %% of the %.2f ps step at cycle %d"
+                     % (lock_cycle, judged, result.error_pct, result.step * 1e12, result.worst_cycle))
+    shifted = errors - result.model_mean + result.transistor_mean
+    return ModelRun(errors, np.asarray(response["fine"]), lock_cycle, result, shifted)
+
+
 def write_step(corner, outcome, release):
     lines = ["cycle,time_ns,error_ps,fine,tdc_code"]
     for n, (at, error, code, tdc_code) in enumerate(zip(outcome.times, outcome.errors,
@@ -201,14 +240,22 @@ def write_step(corner, outcome, release):
     (corner.workdir / "step_response.csv").write_text("\n".join(lines) + "\n")
 
 
-def plot(corner, outcome, release, lsb, path):
+def plot(corner, outcome, release, lsb, path, model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     at = (outcome.times - release) * 1e9
-    top.plot(at, outcome.errors * 1e12, ".-", lw=0.8, ms=3)
+    top.plot(at, outcome.errors * 1e12, ".-", lw=0.8, ms=3, label="transistors")
+    if model is not None:
+        # draw the model about the transistor run's settled mean, as the comparison does
+        shown = model.shifted[: at.size]
+        top.plot(at[: shown.size], shown * 1e12, "x--", lw=0.8, ms=3, color="C1",
+                 label="model (phase-domain, shipped logic)")
+        bottom.step(at[: shown.size], model.fine[: shown.size], where="post", lw=0.8,
+                    color="C1", ls="--")
+        top.legend(fontsize=7, loc="upper right")
     centre = outcome.offset if np.isfinite(outcome.offset) else 0.0
     top.axhspan((centre - 2 * lsb) * 1e12, (centre + 2 * lsb) * 1e12, color="0.9")
     top.set_ylabel("fb lag behind ref (ps)")
@@ -255,9 +302,11 @@ def main():
 
     # place the reference, then run the whole deck
     ref_edges, fb_edges, frequency = start_run(corner, settings, "loop_start")
-    ref_delay, release = place_reference(ref_edges, fb_edges)
+    # start about 5 LSB behind the measured centre, inside the span at every corner
+    start_error = fit["offset"] + START_LSB * lsb
+    ref_delay, release = place_reference(ref_edges, fb_edges, start_error)
     ngspice.emit("preset_error_mhz", (frequency - DIVIDE * REF_HZ) / 1e6)
-    cycles = loopcheck.predict_lock_cycles(loop, gains, START_ERROR, lsb, LOCK_WINDOW)
+    cycles = loopcheck.predict_lock_cycles(loop, gains, START_LSB * lsb, lsb, LOCK_WINDOW)
     tstop = release + (cycles + HELD_CYCLES + SPARE_CYCLES) * period
     ngspice.progress("loop run: reference delay %.2f ps, release at %.2f ns, lock expected after "
                      "%d cycles, %.1f ns in all" % (ref_delay * 1e12, release * 1e9, cycles, tstop * 1e9))
@@ -271,8 +320,11 @@ def main():
     ngspice.progress("loop run: %d transistors, %.1f minutes of CPU" % (devices, cpu / 60))
     outcome = measure(result.raw, corner, release, lsb)
 
+    # run the model from this run's own gains and start
+    model = compare_model(corner, outcome, release, code.gain, fit, gains) if outcome.locked else None
+
     write_step(corner, outcome, release)
-    plot(corner, outcome, release, lsb, corner.workdir / "lock_transient.png")
+    plot(corner, outcome, release, lsb, corner.workdir / "lock_transient.png", model)
     for n, (at, error, fine, tdc_code) in enumerate(zip(outcome.times, outcome.errors,
                                                          outcome.codes, outcome.tdc_codes)):
         ngspice.progress("cycle %d at %.2f ns: error %.2f ps, TDC code %d, fine %d"
@@ -297,12 +349,17 @@ def main():
         # jitter of this window goes under a name of its own.
         ngspice.emit("dj_window_pp_ps", outcome.dj_pp * 1e12)
         ngspice.emit("power_mw", outcome.power * 1e3)
+    if model is not None:
+        ngspice.emit("model_lock_cycle", model.lock_cycle)
+        ngspice.emit("step_worst_cycle", model.agreement.worst_cycle)
+        ngspice.emit("step_error_pct", model.agreement.error_pct)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasurementError, loopgain.GainError, dco.DcoError) as exc:
+    except (SimulationError, MeasurementError, loopgain.GainError, dco.DcoError,
+            HarnessError) as exc:
         print("loop: %s" % exc, file=sys.stderr)
         sys.exit(1)
