@@ -15,7 +15,9 @@ SOURCE_OHMS = 50.0
 # about half a picosecond between a 500 ps sweep and the 300 MHz reference.
 REFERENCE_PERIOD = 1 / 300e6
 CENTRE_STEP = 1e-12
-CENTRE_MARGIN = 1e-12
+# The code-8 edges move by up to a few ps between the fine sweep's 500 ps spacing and the
+# reference period, so the centre sweep reaches 4 ps beyond them.
+CENTRE_MARGIN = 4e-12
 CENTRE_SEED = 11
 
 # Levels between these shares of vdd are neither 0 nor 1
