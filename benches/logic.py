@@ -324,7 +324,7 @@ def build_cases(plants):
     refused = [(REGISTERS["BAND"], 5), (REGISTERS["REFUSALS"], 0), (REGISTERS["STATUS"], 0xff),
                (REGISTERS["STATE"], 1), (REGISTERS["KP_MANT"], 0), (REGISTERS["BAND_STEP"], 100),
                (REGISTERS["LOCK_WINDOW"], 7), (REGISTERS["FINE_PER_COUNT"], 15),
-               (REGISTERS["CONTROL"], 0x10), (REGISTERS["TEST_WINDOW"], 0)]
+               (REGISTERS["CONTROL"], 0x20), (REGISTERS["TEST_WINDOW"], 0)]
     writes = [{"op": "write", "address": a, "value": v} for a, v in refused]
     add("register_refusal", "tt", 300e6,
         cold(20) + reads + writes + reads

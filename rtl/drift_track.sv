@@ -85,12 +85,18 @@ module drift_track #(
         quiet <= quiet - 8'd1;
         // Refresh both steps from the settled change, and keep the old ones
         // if it is not a plausible band step. The change is the step between
-        // the two bands just joined, exact for the way back and the nearest
-        // estimate onward; the step learned for the other direction belongs
-        // to a band pair that is no longer a neighbour.
+        // the two bands just joined, exact for the way back. The step onward
+        // is taken from the pair behind, the old step for the way back,
+        // because the coarse bank's carries make neighbouring steps alternate
+        // and the step two bands away is the nearer estimate.
         if (quiet == 8'd1 && change > 0 && change < $signed({1'b0, 8'd128, {FRAC{1'b0}}})) begin
-          step_up <= change[WIDTH-1:FRAC-8];
-          step_down <= change[WIDTH-1:FRAC-8];
+          if (went_up) begin
+            step_up <= step_down;
+            step_down <= change[WIDTH-1:FRAC-8];
+          end else begin
+            step_down <= step_up;
+            step_up <= change[WIDTH-1:FRAC-8];
+          end
         end
       end
     end

@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 
 module loop_filter #(
-    parameter int FRAC = 16
+    parameter int FRAC = 16,
+    parameter logic [127:0] DITHER_TABLE = {{2{{4{8'sd32}}, {4{-8'sd32}}}}}
 ) (
     input  logic                   fb_clk,
     input  logic                   rst_n,
@@ -14,6 +15,7 @@ module loop_filter #(
     input  logic [7:0]             preset_fine,
     input  logic                   hold,
     input  logic                   boost,
+    input  logic                   dither,
     input  logic [5:0]             slip_step,
     input  logic signed [8+FRAC:0] offset,
     input  logic                   load,
@@ -32,6 +34,8 @@ module loop_filter #(
   logic [15:0] code;
   logic primed;
   logic signed [5:0] last_error;
+  logic [3:0] dither_index;
+  logic signed [9:0] dithered;
   logic saturated;
   logic raised;
   logic signed [WIDE-1:0] slip;
@@ -52,14 +56,16 @@ module loop_filter #(
     return total;
   endfunction
 
-  // scale an error by mantissa times 2^-shift, in FRAC fractional bits
-  function automatic logic signed [WIDE-1:0] scaled(input logic signed [5:0] e,
+  // scale an error in 16ths of an LSB by mantissa times 2^-shift
+  function automatic logic signed [WIDE-1:0] scaled(input logic signed [9:0] e,
                                                      input logic [5:0] mant,
                                                      input logic [3:0] shift_by,
                                                      input logic [1:0] raise_by);
-    logic signed [11:0] product;
-    product = 12'(e) * $signed({6'b0, mant});
-    return (WIDE'(product) <<< (5'(FRAC) - 5'(shift_by))) <<< raise_by;
+    logic signed [16:0] product;
+    logic signed [WIDE+3:0] wide;
+    product = 17'(e) * $signed({11'b0, mant});
+    wide = ((WIDE + 4)'(product) <<< (5'(FRAC) - 5'(shift_by))) <<< raise_by;
+    return WIDE'(wide >>> 4);
   endfunction
 
   // hold a sum inside the fine code range
@@ -76,10 +82,12 @@ module loop_filter #(
 
   assign error = $signed({1'b0, ones(code)}) - 6'sd8;
 
-  // Double the proportional gain only while the code sits at a span end. The
-  // loop gain is not yet calibrated when the raised gain is in use, so the
-  // loop is back on its linear gains as soon as the phase enters the span,
-  // and the integral gain is left alone so that the pull-in winds up less.
+  // Raise the gains only while the code sits at a span end, the proportional
+  // one by 2 and the integral one by 4. The loop gain is not yet calibrated
+  // when the raised gains are in use, and a plant at a third of the nominal
+  // gain needs the faster slew of the integrator to take up the search's
+  // frequency residual before the phase crosses the span. Inside the span the
+  // loop is back on its linear gains.
   assign saturated = error == 6'sd8 || error == -6'sd8;
   assign raised = boost && saturated;
 
@@ -89,8 +97,17 @@ module loop_filter #(
     else if (last_error == -6'sd8 && error == 6'sd8) slip = -WIDE'({slip_step, {FRAC{1'b0}}});
     else slip = '0;
 
-  assign integral_step = hold ? '0 : scaled(error, ki_mant, ki_shift, 2'd0) + slip;
-  assign proportional = hold ? '0 : scaled(error, kp_mant, kp_shift, {1'b0, raised});
+  // Add a periodic offset in 16ths of an LSB to the captured error. It
+  // moves the phase across a code edge every few cycles, so that the code
+  // changes in lock and the limit cycle repeats within the table's period.
+  always_ff @(negedge fb_clk or negedge rst_fb_n)
+    if (!rst_fb_n) dither_index <= '0;
+    else dither_index <= dither_index + 4'd1;
+
+  assign dithered = {error, 4'b0} + (dither ? 10'($signed(DITHER_TABLE[8*dither_index +: 8])) : 10'sd0);
+
+  assign integral_step = hold ? '0 : scaled(dithered, ki_mant, ki_shift, raised ? 2'd2 : 2'd0) + slip;
+  assign proportional = hold ? '0 : scaled(dithered, kp_mant, kp_shift, {1'b0, raised});
   assign integral_next = clamp($signed({6'b0, integral}) + integral_step);
   assign filtered = clamp($signed({6'b0, integral_next}) + proportional + WIDE'(offset));
 

@@ -12,6 +12,7 @@ module regs (
     output logic       clear_lol,
     output logic       track_enable,
     output logic       calibrate_enable,
+    output logic       dither_off,
     output logic [5:0] kp_mant,
     output logic [3:0] kp_shift,
     output logic [5:0] ki_mant,
@@ -56,7 +57,7 @@ module regs (
   // check a write against the address and the legal range
   always_comb
     case (reg_addr)
-      CONTROL:        legal = reg_wdata < 8'h10;
+      CONTROL:        legal = reg_wdata < 8'h20;
       KP_MANT:        legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
       KP_SHIFT:       legal = reg_wdata <= 8'd15;
       KI_MANT:        legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
@@ -78,6 +79,7 @@ module regs (
       clear_lol <= 1'b0;
       track_enable <= 1'b1;
       calibrate_enable <= 1'b1;
+      dither_off <= 1'b0;
       kp_mant <= 6'd36;
       kp_shift <= 4'd6;
       ki_mant <= 6'd37;
@@ -102,6 +104,7 @@ module regs (
             track_enable <= reg_wdata[1];
             calibrate_enable <= reg_wdata[2];
             clear_lol <= reg_wdata[3];
+            dither_off <= reg_wdata[4];
           end
           KP_MANT:        kp_mant <= reg_wdata[5:0];
           KP_SHIFT:       kp_shift <= reg_wdata[3:0];
@@ -124,7 +127,7 @@ module regs (
     if (!rst_ref_n) reg_rdata <= '0;
     else
       case (reg_addr)
-        CONTROL:        reg_rdata <= {5'd0, calibrate_enable, track_enable, 1'b0};
+        CONTROL:        reg_rdata <= {3'd0, dither_off, 1'b0, calibrate_enable, track_enable, 1'b0};
         KP_MANT:        reg_rdata <= {2'd0, kp_mant};
         KP_SHIFT:       reg_rdata <= {4'd0, kp_shift};
         KI_MANT:        reg_rdata <= {2'd0, ki_mant};

@@ -30,7 +30,7 @@ module sievephase_ctrl (
   localparam logic [7:0] RESET_FINE = 8'd128;
 
   // registers
-  logic test_start, clear_lol, track_enable, calibrate_enable;
+  logic test_start, clear_lol, track_enable, calibrate_enable, dither_off, dither_off_fb;
   logic [5:0] kp_mant, ki_mant, slip_step;
   logic [3:0] kp_shift, ki_shift;
   logic [7:0] lock_window, fine_per_count, loop_gain, test_window, bias_wait;
@@ -80,7 +80,7 @@ module sievephase_ctrl (
 
   regs registers (
       .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .test_start, .clear_lol,
-      .track_enable, .calibrate_enable, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
+      .track_enable, .calibrate_enable, .dither_off, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
       .fine_per_count, .band_step, .loop_gain, .slip_step, .test_window, .bias_wait, .status,
       .band(lock_band), .state(state_code)
   );
@@ -122,6 +122,11 @@ module sievephase_ctrl (
       {track, boost, closed} <= command[2:0];
     end
 
+  // the dither switch is static, so a synchroniser is enough
+  sync_bit #(.FALLING(1'b1)) sync_dither (
+      .clock(fb_clk), .rst_n(rst_n), .d(dither_off), .q(dither_off_fb)
+  );
+
   // A load sets band and integrator, a move shifts both from where they are.
   assign moving = op == OP_MOVE;
   assign move_value = command[60:45];
@@ -138,7 +143,7 @@ module sievephase_ctrl (
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant(kp_mant_fb), .kp_shift(kp_shift_fb), .ki_mant(ki_mant_fb),
       .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed),
-      .boost, .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
+      .boost, .dither(!dither_off_fb), .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
       .shift, .level, .integral, .error
   );
 

@@ -36,7 +36,7 @@ module drift_track_tb;
   // The integrator is held, so that only loads and band switches move it.
   loop_filter filter (
       .fb_clk, .rst_n, .tdc(16'h00ff), .kp_mant(6'd40), .kp_shift(4'd6), .ki_mant(6'd3),
-      .ki_shift(4'd5), .preset_fine(8'd128), .hold(1'b1), .boost(1'b0), .slip_step(6'd0),
+      .ki_shift(4'd5), .preset_fine(8'd128), .hold(1'b1), .boost(1'b0), .dither(1'b0), .slip_step(6'd0),
       .offset(25'sd0), .load(level_load), .load_value, .shift, .level, .integral, .error
   );
 
@@ -133,8 +133,8 @@ module drift_track_tb;
     check(band == 6'd33, "switched again inside the settling time");
     set_level(187.5);
     wait_fb(SETTLE);
-    check(step_up == 16'h2580, $sformatf("step up %h, expected 37.5 (2580)", step_up));
     check(step_down == 16'h2580, $sformatf("step down %h, expected the upward switch's 37.5 (2580)", step_down));
+    check(step_up == 16'h2a00, $sformatf("step up %h, expected the old downward step 42 (2a00)", step_up));
 
     $display("drift_track_tb: switch down below 32");
     set_level(31.5);
@@ -143,8 +143,8 @@ module drift_track_tb;
     check(integral == 24'($rtoi(69.0 * 65536.0)), $sformatf("integrator %h not shifted by 37.5", integral));
     set_level(72.0);
     wait_fb(SETTLE);
-    check(step_down == 16'h2880, $sformatf("step down %h, expected 40.5 (2880)", step_down));
     check(step_up == 16'h2880, $sformatf("step up %h, expected the downward switch's 40.5 (2880)", step_up));
+    check(step_down == 16'h2a00, $sformatf("step down %h, expected the old upward step 42 (2a00)", step_down));
 
     $display("drift_track_tb: hold at the top band");
     set_band(63);

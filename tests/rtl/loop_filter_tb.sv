@@ -18,6 +18,7 @@ module loop_filter_tb;
   logic [7:0] preset_fine = 8'd100;
   logic hold = 1'b0;
   logic boost = 1'b0;
+  logic dither = 1'b0;
   logic [5:0] slip_step = 6'd0;
   logic signed [24:0] offset = 25'sd0;
   logic load = 1'b0;
@@ -30,6 +31,7 @@ module loop_filter_tb;
   int failed = 0;
   real model;
   logic [23:0] previous;
+  int above, below;
 
   loop_filter dut (.*);
 
@@ -154,8 +156,8 @@ module loop_filter_tb;
           $sformatf("boost acted inside the span: %h", level));
     edge_with(thermometer(16));
     check(integral == {8'd90, 16'h8000} + 24'(4 * 3 * 2048), "integrator missed the error of 4");
-    check(level == integral + 24'(8 * 3 * 2048) + 24'(2 * 8 * 40 * 1024),
-          $sformatf("boost did not double the proportional gain alone at the span end: %h", level));
+    check(level == integral + 24'(4 * 8 * 3 * 2048) + 24'(2 * 8 * 40 * 1024),
+          $sformatf("boost did not double the proportional and quadruple the integral gain at the span end: %h", level));
     boost = 1'b0;
     edge_with(thermometer(8));
 
@@ -183,6 +185,30 @@ module loop_filter_tb;
     edge_with(thermometer(8));
     shift = 25'sd0;
     check(integral == previous - {8'd37, 16'h0}, $sformatf("shift not applied: %h", integral));
+
+    $display("loop_filter_tb: dither of the error, 4 cycles at +2 LSB and 4 at -2 LSB");
+    kp_mant = 6'd40;
+    kp_shift = 4'd6;
+    ki_mant = 6'd3;
+    ki_shift = 4'd5;
+    load = 1'b1;
+    load_value = {8'd120, 16'h0};
+    edge_with(thermometer(8));
+    load = 1'b0;
+    edge_with(thermometer(8));
+    check(level == integral, $sformatf("level %h moved off the integrator with the dither off", level));
+    dither = 1'b1;
+    previous = integral;
+    above = 0;
+    below = 0;
+    repeat (8) begin
+      edge_with(thermometer(8));
+      if (level == integral + 24'(2 * 40 * 1024 + 2 * 3 * 2048)) above++;
+      if (level == integral - 24'(2 * 40 * 1024 + 2 * 3 * 2048)) below++;
+    end
+    check(above == 4 && below == 4, $sformatf("dither of the level %0d times up and %0d down", above, below));
+    check(integral == previous, $sformatf("integrator %h did not return to %h after one period", integral, previous));
+    dither = 1'b0;
 
     $display("loop_filter_tb: reset in operation");
     rst_n = 1'b0;

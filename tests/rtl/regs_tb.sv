@@ -11,7 +11,7 @@ module regs_tb;
   logic [7:0] reg_wdata = 8'h00;
   logic reg_we = 1'b0;
   logic [7:0] reg_rdata;
-  logic test_start, clear_lol, track_enable, calibrate_enable;
+  logic test_start, clear_lol, track_enable, calibrate_enable, dither_off;
   logic [5:0] kp_mant, ki_mant, slip_step;
   logic [3:0] kp_shift, ki_shift;
   logic [7:0] lock_window, fine_per_count, loop_gain, test_window, bias_wait;
@@ -28,8 +28,8 @@ module regs_tb;
   // reset values, lowest and highest legal values, and one refused value
   int reset_value[12] = '{8'h06, 36, 6, 37, 10, 32, 125, 56, 85, 8, 64, 25};
   int lowest[12]      = '{0, 1, 0, 1, 0, 8, 16, 8, 16, 0, 1, 4};
-  int highest[12]     = '{8'h0f, 63, 15, 63, 15, 255, 255, 96, 255, 63, 255, 255};
-  int refused[12]     = '{8'h10, 0, 16, 64, 16, 7, 15, 97, 15, 64, 0, 3};
+  int highest[12]     = '{8'h1f, 63, 15, 63, 15, 255, 255, 96, 255, 63, 255, 255};
+  int refused[12]     = '{8'h20, 0, 16, 64, 16, 7, 15, 97, 15, 64, 0, 3};
 
   regs dut (.*);
 
@@ -64,9 +64,9 @@ module regs_tb;
     value = reg_rdata;
   endtask
 
-  // the read-back of CONTROL shows the two enables only
+  // the read-back of CONTROL shows the two enables and the dither switch only
   function automatic int control_view(input int value);
-    return value & 8'h06;
+    return value & 8'h16;
   endfunction
 
   int value, refusals;
@@ -132,6 +132,12 @@ module regs_tb;
     check(value == 0, "control pulses read back");
     write(0, 8'h06);
     check(track_enable && calibrate_enable, "enables not set");
+    check(!dither_off, "dither off after a write of 06");
+    write(0, 8'h16);
+    check(dither_off && track_enable, "dither not switched off by bit 4");
+    read(0, value);
+    check(value == 8'h16, $sformatf("control read back %h, not 16", value));
+    write(0, 8'h06);
     check(starts == 1 && clears == 1, "pulse repeated");
 
     $display("regs_tb: reset in operation");
