@@ -6,7 +6,8 @@ module drift_track #(
     parameter logic [5:0] RESET_BAND = 6'd32,
     parameter logic [7:0] UPPER = 8'd224,
     parameter logic [7:0] LOWER = 8'd32,
-    parameter int SETTLE = 128
+    parameter int SETTLE = 128,
+    parameter int RAISED = 32
 ) (
     input  logic               fb_clk,
     input  logic               rst_n,
@@ -20,6 +21,7 @@ module drift_track #(
     output logic [5:0]         band,
     output logic signed [8+FRAC:0] shift,
     output logic               at_limit,
+    output logic               settling,
     output logic [15:0]        step_up,
     output logic [15:0]        step_down
 );
@@ -51,6 +53,10 @@ module drift_track #(
     if (move_up) shift = -$signed({1'b0, step_up, {(FRAC - 8){1'b0}}});
     else if (move_down) shift = $signed({1'b0, step_down, {(FRAC - 8){1'b0}}});
     else shift = '0;
+
+  // Ask for the raised gains over the first cycles after a switch, so that
+  // the loop takes up the error of the step before the phase leaves the span.
+  assign settling = quiet > 8'(SETTLE - RAISED);
 
   // measure the integrator's settled change since the last switch
   assign change = went_up ? $signed({1'b0, previous}) - $signed({1'b0, integral})
@@ -85,18 +91,12 @@ module drift_track #(
         quiet <= quiet - 8'd1;
         // Refresh both steps from the settled change, and keep the old ones
         // if it is not a plausible band step. The change is the step between
-        // the two bands just joined, exact for the way back. The step onward
-        // is taken from the pair behind, the old step for the way back,
-        // because the coarse bank's carries make neighbouring steps alternate
-        // and the step two bands away is the nearer estimate.
+        // the two bands just joined, exact for the way back and the nearest
+        // estimate onward; the step learned for the other direction belongs
+        // to a band pair that is no longer a neighbour.
         if (quiet == 8'd1 && change > 0 && change < $signed({1'b0, 8'd128, {FRAC{1'b0}}})) begin
-          if (went_up) begin
-            step_up <= step_down;
-            step_down <= change[WIDTH-1:FRAC-8];
-          end else begin
-            step_down <= step_up;
-            step_up <= change[WIDTH-1:FRAC-8];
-          end
+          step_up <= change[WIDTH-1:FRAC-8];
+          step_down <= change[WIDTH-1:FRAC-8];
         end
       end
     end

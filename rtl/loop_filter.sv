@@ -15,6 +15,7 @@ module loop_filter #(
     input  logic [7:0]             preset_fine,
     input  logic                   hold,
     input  logic                   boost,
+    input  logic                   gear,
     input  logic                   dither,
     input  logic [5:0]             slip_step,
     input  logic signed [8+FRAC:0] offset,
@@ -87,9 +88,10 @@ module loop_filter #(
   // when the raised gains are in use, and a plant at a third of the nominal
   // gain needs the faster slew of the integrator to take up the search's
   // frequency residual before the phase crosses the span. Inside the span the
-  // loop is back on its linear gains.
+  // loop is back on its linear gains, except while gear is high after a band
+  // switch.
   assign saturated = error == 6'sd8 || error == -6'sd8;
-  assign raised = boost && saturated;
+  assign raised = (boost && saturated) || gear;
 
   // step the integrator when the code jumps from one span end to the other
   always_comb

@@ -69,6 +69,7 @@ module sievephase_ctrl (
   logic [15:0] move_value;
   logic [5:0] band;
   logic at_limit_fb, at_limit;
+  logic settling;
 
   // self-test
   logic test_busy, test_done, count_error;
@@ -143,7 +144,7 @@ module sievephase_ctrl (
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant(kp_mant_fb), .kp_shift(kp_shift_fb), .ki_mant(ki_mant_fb),
       .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed),
-      .boost, .dither(!dither_off_fb), .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
+      .boost, .gear(settling), .dither(!dither_off_fb && !settling), .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
       .shift, .level, .integral, .error
   );
 
@@ -156,7 +157,7 @@ module sievephase_ctrl (
   drift_track #(.FRAC(16), .RESET_BAND(RESET_BAND)) drift (
       .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || moving),
       .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[60:45]),
-      .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb),
+      .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb), .settling,
       .step_up(), .step_down()
   );
 

@@ -23,6 +23,7 @@ module drift_track_tb;
   logic signed [24:0] shift;
   logic at_limit;
   logic [15:0] step_up, step_down;
+  logic settling;
   logic [5:0] coarse;
   logic [7:0] fine;
 
@@ -36,13 +37,13 @@ module drift_track_tb;
   // The integrator is held, so that only loads and band switches move it.
   loop_filter filter (
       .fb_clk, .rst_n, .tdc(16'h00ff), .kp_mant(6'd40), .kp_shift(4'd6), .ki_mant(6'd3),
-      .ki_shift(4'd5), .preset_fine(8'd128), .hold(1'b1), .boost(1'b0), .dither(1'b0), .slip_step(6'd0),
+      .ki_shift(4'd5), .preset_fine(8'd128), .hold(1'b1), .boost(1'b0), .gear(1'b0), .dither(1'b0), .slip_step(6'd0),
       .offset(25'sd0), .load(level_load), .load_value, .shift, .level, .integral, .error
   );
 
   drift_track #(.SETTLE(SETTLE)) dut (
       .fb_clk, .rst_n, .track, .load(band_load), .load_band, .steps_load, .step_up_in,
-      .step_down_in, .integral, .band, .shift, .at_limit, .step_up, .step_down
+      .step_down_in, .integral, .band, .shift, .at_limit, .settling, .step_up, .step_down
   );
 
   fine_modulator modulator (
@@ -124,8 +125,11 @@ module drift_track_tb;
     wait_fb(1);
     check(band == 6'd33, $sformatf("band %0d after passing 224", band));
     check(integral == 24'($rtoi(185.0 * 65536.0)), $sformatf("integrator %h not shifted by 40", integral));
+    check(settling, "no raised gains right after the switch");
     wait_fb(2);
     check(coarse == 6'd33 && fine == 8'd185, $sformatf("codes %0d/%0d at the DCO", coarse, fine));
+    wait_fb(30);
+    check(!settling, "raised gains held past 32 cycles after the switch");
 
     $display("drift_track_tb: the step is refreshed from the settled integrator");
     set_level(187.5);
@@ -133,8 +137,8 @@ module drift_track_tb;
     check(band == 6'd33, "switched again inside the settling time");
     set_level(187.5);
     wait_fb(SETTLE);
+    check(step_up == 16'h2580, $sformatf("step up %h, expected 37.5 (2580)", step_up));
     check(step_down == 16'h2580, $sformatf("step down %h, expected the upward switch's 37.5 (2580)", step_down));
-    check(step_up == 16'h2a00, $sformatf("step up %h, expected the old downward step 42 (2a00)", step_up));
 
     $display("drift_track_tb: switch down below 32");
     set_level(31.5);
@@ -143,8 +147,8 @@ module drift_track_tb;
     check(integral == 24'($rtoi(69.0 * 65536.0)), $sformatf("integrator %h not shifted by 37.5", integral));
     set_level(72.0);
     wait_fb(SETTLE);
+    check(step_down == 16'h2880, $sformatf("step down %h, expected 40.5 (2880)", step_down));
     check(step_up == 16'h2880, $sformatf("step up %h, expected the downward switch's 40.5 (2880)", step_up));
-    check(step_down == 16'h2a00, $sformatf("step down %h, expected the old upward step 42 (2a00)", step_down));
 
     $display("drift_track_tb: hold at the top band");
     set_band(63);

@@ -18,6 +18,7 @@ module loop_filter_tb;
   logic [7:0] preset_fine = 8'd100;
   logic hold = 1'b0;
   logic boost = 1'b0;
+  logic gear = 1'b0;
   logic dither = 1'b0;
   logic [5:0] slip_step = 6'd0;
   logic signed [24:0] offset = 25'sd0;

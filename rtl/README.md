@@ -14,9 +14,9 @@ After reset you get lock without any register write. The sequencer waits for the
 | `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
-| `loop_filter` | fb, falling edge | code capture, PI filter, raised gain while saturated, cycle-slip step, hold, load, shift and calibration offset |
+| `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, cycle-slip step, hold, load, shift and calibration offset |
 | `gain_cal` | fb, falling edge | closed-loop measurement of the loop gain with triangles of fine-code offset |
-| `drift_track` | fb, falling edge | band register, band switch with the learned step, refresh of the step |
+| `drift_track` | fb, falling edge | band register, band switch with the learned step, raised gains after a switch, refresh of the step |
 | `fine_modulator` | div8, rising edge | first-order modulator of the fraction, one output register for band and fine code |
 | `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB, loss of lock after 8 cycles at a span end |
 | `self_test` | ref, counts on div8 | div8 count over a window and the duty-cycle flag |
@@ -73,7 +73,7 @@ The band search is a successive approximation from bit 5 down. Each step counts 
 
 Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
 
-The loop closes with the proportional gain doubled while the TDC code sits at a span end. The integral gain is not raised, so the pull-in from the restart spread winds the integrator up less. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+The loop closes with raised gains while the TDC code sits at a span end: the proportional gain doubled and the integral gain quadrupled. The restart spread leaves the first fb edge up to one DCO period (about 250 ps) late, far outside the TDC span, and the search leaves a frequency residual of up to about 15 fine LSB. On a plant at a third of the nominal loop gain the nominal integrator slews too slowly to take up that residual before the phase crosses the span, so the phase overshot to the other span end and rang for more than 160 cycles. The quadrupled integral gain takes up the residual while the code is saturated, and inside the span the loop runs on its linear gains. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
 
 ### Budget
 
@@ -85,15 +85,15 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 | DCO enable and divider release | 4 | 0.016 |
 | Band search, compare and fine step | 508 | 2.032 |
 | Divider restart and loop closing | 10 | 0.040 |
-| Acquisition | 56 | 0.224 |
-| Gain calibration | 108 | 0.432 |
-| Learning of both neighbours | 104 | 0.416 |
-| Final lock window of 32 cycles and flag delay | 34 | 0.136 |
-| Total (budget 868 cycles, 3.47 µs) | 851 | 3.404 |
+| Acquisition | 42 | 0.168 |
+| Gain calibration | 110 | 0.440 |
+| Learning of both neighbours | 108 | 0.432 |
+| Final lock window of 32 cycles and flag delay | 32 | 0.128 |
+| Total (budget 868 cycles, 3.47 µs) | 841 | 3.364 |
 
-Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 834 cycles (2.78 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz) and 24 plants between them, the sequence took 796 to 901 cycles. The corner with the smallest loop gain misses the budget, with 901 cycles (3.60 µs) at 250 MHz, because its acquisition on the uncalibrated gains takes 100 cycles, and it meets the specification's 4 µs. The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 823 cycles (2.74 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the acquisition took 26 to 96 cycles and the sequence 821 to 890 cycles, and every start locked within 3.48 µs. Seven of the 35 starts miss the 868-cycle budget by up to 22 cycles, the longest at the corner with the smallest loop gain (300 MHz, 0.64 MHz, 4.8 ps, 96 cycles of acquisition). The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
-The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gain is a doubled proportional gain while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
+The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gains act only while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
 ## Gain calibration
 
@@ -103,7 +103,13 @@ The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and r
 
 ## Drift tracking
 
-In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whole part. Above 224 the band moves up by one and the integrator drops by the learned upward step. Below 32 the band moves down and the integrator rises by the downward step. Band and integrator change on the same fb edge, so the modulator puts both out on the same div8 edge. No switch follows for 128 fb cycles. After that time the settled change of the integrator replaces both steps, if it lies between 0 and 128 fine LSB. The change is the step between the two bands just joined, so it is exact for a switch back and the nearest estimate for the next switch onward. At band 63 (or 0) the band holds, and STATUS bit 1 shows it for as long as the code stays past the threshold.
+In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whole part. Above 224 the band moves up by one and the integrator drops by the learned upward step. Below 32 the band moves down and the integrator rises by the downward step. Band and integrator change on the same fb edge, so the modulator puts both out on the same div8 edge. For the first 32 fb cycles after a switch the filter runs on its raised gains (proportional doubled, integral quadrupled) inside the span as well, so that it takes up the error of the step before the phase leaves the span. No switch follows for 128 fb cycles. After that time the settled change of the integrator replaces both steps, if it lies between 0 and 128 fine LSB. The change is the step between the two bands just joined, so it is exact for a switch back and the nearest estimate for the next switch onward. At band 63 (or 0) the band holds, and STATUS bit 1 shows it for as long as the code stays past the threshold.
+
+A switch onward misses by the difference between two neighbouring band steps. A step error of e fine LSB moves the DCO by e K (K the fine gain) at once, and the phase error it leaves grows with e K over the loop's natural frequency, which the raised gains double for the first 32 cycles. STEP_TOLERANCE
+
+## Dither of the error
+
+The filter adds a square offset of +2 TDC LSB for four fb cycles and -2 LSB for the next four to the captured error, in both paths, so that the phase crosses a code edge in every period of eight cycles even when the loop sits in the middle of a code. Without it the code stays on 8 in lock, and the limit cycle takes hundreds of cycles to pass through its largest excursion. The offset averages to zero over each period, so the integrator returns to its value and the mean phase does not move. The TDC code that the lock detector, the calibration and the span-end logic see is not dithered. CONTROL bit 4 turns the dither off, and it is on after reset.
 
 ## Self-test
 
@@ -123,7 +129,7 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 
 | Address | Name | Bits | Reset | Legal range | Access |
 |---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 start self-test, 1 drift tracking on, 2 gain calibration on, 3 clear `lol` | 0x06 | 0x00 to 0x0f | read/write, bits 0 and 3 read 0 |
+| 0x0 | CONTROL | 0 start self-test, 1 drift tracking on, 2 gain calibration on, 3 clear `lol`, 4 dither off | 0x06 | 0x00 to 0x1f | read/write, bits 0 and 3 read 0 |
 | 0x1 | KP_MANT | 5:0 proportional mantissa | 36 | 1 to 63 | read/write |
 | 0x2 | KP_SHIFT | 3:0 proportional shift | 6 | 0 to 15 | read/write |
 | 0x3 | KI_MANT | 5:0 integral mantissa | 37 | 1 to 63 | read/write |
@@ -144,7 +150,7 @@ A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains 
 
 ## Crossings and timing
 
-Single bits cross through `sync_bit`. Words go from ref to fb through `word_handshake`, which holds the word from before the request toggles until the answer returns, and fb acts on it on the falling edge after the synchronised request changes. Every command carries the gains, the slip step and the loop mode, so that fb takes them with the command that needs them.
+Single bits cross through `sync_bit`, among them the dither switch, which fb takes on its falling edge. Words go from ref to fb through `word_handshake`, which holds the word from before the request toggles until the answer returns, and fb acts on it on the falling edge after the synchronised request changes. Every command carries the gains, the slip step and the loop mode, so that fb takes them with the command that needs them.
 
 | Command | Code | Fields | Answer |
 |---|---|---|---|
@@ -160,7 +166,7 @@ The filter output is launched on fb's falling edge and captured on the next risi
 
 ## Co-simulation vectors
 
-For co-simulation, `loop_cosim` wraps the filter, the modulator and the detector with one input vector and one output vector, and ties the start-up inputs of the filter and the detector to their locked values. ngspice runs it through d_cosim and Icarus (`make rtl` builds `build/rtl/loop_cosim.vvp`). The deck lines are made by `sievephase/cosim.py`, and the gains by `python3 -m sievephase.loopgain`.
+For co-simulation, `loop_cosim` wraps the filter, the modulator and the detector with one input vector and one output vector, and ties the start-up inputs of the filter and the detector to their locked values. The filter runs with the dither on, as in the product, so the vectors are unchanged. ngspice runs it through d_cosim and Icarus (`make rtl` builds `build/rtl/loop_cosim.vvp`). The deck lines are made by `sievephase/cosim.py`, and the gains by `python3 -m sievephase.loopgain`.
 
 ivlng carries at most 32 bits in one Verilog port, so the 62-bit input vector enters `loop_cosim` as `din_high[30:0]` followed by `din_low[30:0]`. In the deck it is one list of 62 nodes, most significant bit first. The output vector `dout[15:0]` is one list of 16 nodes, also most significant bit first.
 
@@ -196,9 +202,9 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 |---|---|---|
 | `band_search_tb` | a both-edge count of 4 GHz over 32 cycles, band, centred fine code and residual under 10 MHz at 250 to 300 MHz with fine gains from 0.4 to 1.8 times the nominal, bands 63 and 0 in reach, `cal_fail` above band 63 and below band 0 | 63, 0 |
 | `self_test_tb` | 512 and 513 pass, 514 and 510 fail, a divide by 15, a duty-cycle flag in the window, a 16-cycle window, the count-error pulse | 30, 0 |
-| `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the refusal count, control pulses | 168, 0 |
-| `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 22, 0 |
-| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional gain at a span end only, cycle-slip steps both ways, a band-step shift | 69, 0 |
+| `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the refusal count, control pulses, the dither switch | 171, 0 |
+| `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the raised gains for 32 cycles after a switch, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 25, 0 |
+| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional and quadrupled integral gain at a span end only, cycle-slip steps both ways, a band-step shift, the dither's four cycles up and four down with the integrator back after a period | 72, 0 |
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
