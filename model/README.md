@@ -131,13 +131,13 @@ On the generated plants of `tests/cases/controller_plants.json`, direct calls of
 
 | Plant | Worst cold start at 250 MHz | at 300 MHz | Ramp peak error | lol rises | Band moves | CPU, cold starts and ramp |
 |---|---|---|---|---|---|---|
-| tt | 3.34 µs | 2.81 µs | 18.7 ps | 0 | 5 up | 13 s, 111 s |
-| slow | 3.51 µs | failed at the 250 ps delay (5.33 µs printed) | 18.5 ps | 0 | 7 up | 15 s, 116 s |
-| fast | 3.43 µs | 2.75 µs | 30.0 ps | 1 | 2 up | 12 s, 127 s |
+| tt | 3.34 µs | 2.86 µs | 14.3 ps | 0 | 5 up | 13 s, 114 s |
+| slow | 3.52 µs | 2.99 µs | 14.5 ps | 0 | 7 up | 12 s, 122 s |
+| fast | 3.36 µs | 2.76 µs | 17.5 ps | 0 | 2 up | 11 s, 113 s |
 
-At the slow plant's latest restart delay the acquisition ran past its deadline, which raised `cal_fail` and skipped the calibration and learning (see `doc/failures/logic-acquisition-deadline.md`).
+These figures are from the logic with the quadrupled integral gain at a span end in acquisition, the raised gains for 32 cycles after a drift switch and the dither of the error. Before those changes the slow plant's start at 300 MHz and its latest restart delay ran past the acquisition deadline (see `doc/failures/logic-acquisition-deadline.md`), and the fast plant's ramp raised `lol` with 30.0 ps of peak error (see `doc/failures/logic-drift-step-onward.md`).
 
-The ramp's peak errors come at the band switches. Away from them the error stays within 3 ps. Drift tracking shifts the integrator by the step that the last switch settled to, and the generated bands alternate their step by ±5 %, so a switch onward in the same direction can miss by up to 10 % of a band step. At the fast plant's fine LSB of 1.88 MHz, the second upward switch (band 44 to 45, 49.4 fine LSB, shifted by the 54.6 of bands 43 to 44) left about 5 fine LSB (10 MHz), which held the TDC at its span end for more than 8 cycles and raised `lol`. A trial with the doubled proportional gain at a span end kept on in operation (not in the shipped logic) kept lock on the same plant, with 24.5 ps of peak error. On the tt plant a miss of 5.6 fine LSB (6.7 MHz) gave 18.7 ps, so the drift row holds only while neighbouring band steps differ by less than about 7 MHz. How far the measured DCO stays inside that depends on how much its band steps differ from band to band.
+The ramp's peak errors come at the band switches. Drift tracking shifts the integrator by the step that the last switch settled to, and the generated bands vary their step by ±5 % in a three-band pattern, so a switch onward in the same direction can miss by up to 10 % of a band step (4.8 to 6.0 MHz at the switches of these ramps). The raised gains after a switch take the miss up before it costs more than 17.5 ps, and a miss of about 7 MHz is what the 20 ps row tolerates.
 
 ### Logic bench
 

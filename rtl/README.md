@@ -105,11 +105,11 @@ The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and r
 
 In operation with CONTROL bit 1 set, `drift_track` watches the integrator's whole part. Above 224 the band moves up by one and the integrator drops by the learned upward step. Below 32 the band moves down and the integrator rises by the downward step. Band and integrator change on the same fb edge, so the modulator puts both out on the same div8 edge. For the first 32 fb cycles after a switch the filter runs on its raised gains (proportional doubled, integral quadrupled) inside the span as well, so that it takes up the error of the step before the phase leaves the span. No switch follows for 128 fb cycles. After that time the settled change of the integrator replaces both steps, if it lies between 0 and 128 fine LSB. The change is the step between the two bands just joined, so it is exact for a switch back and the nearest estimate for the next switch onward. At band 63 (or 0) the band holds, and STATUS bit 1 shows it for as long as the code stays past the threshold.
 
-A switch onward misses by the difference between two neighbouring band steps. A step error of e fine LSB moves the DCO by e K (K the fine gain) at once, and the phase error it leaves grows with e K over the loop's natural frequency, which the raised gains double for the first 32 cycles. STEP_TOLERANCE
+A switch onward misses by the difference between two neighbouring band steps. A step error of e fine LSB moves the DCO by e K (K the fine gain) at once, and the phase error it leaves grows with e K over the loop's natural frequency, which the raised gains double for the first 32 cycles. The dither of the error pauses over the same 32 cycles, since the raised gains would scale its offset into the fine code. In the model's temperature ramps at 300 MHz the onward switches missed by up to 6.0 MHz and gave at most 17.5 ps of peak error, so a switch tolerates a step error of about 7 MHz within the 20 ps row. On a DCO whose neighbouring band steps differ by more, the row is at risk (see `doc/failures/logic-drift-step-onward.md`).
 
 ## Dither of the error
 
-The filter adds a square offset of +2 TDC LSB for four fb cycles and -2 LSB for the next four to the captured error, in both paths, so that the phase crosses a code edge in every period of eight cycles even when the loop sits in the middle of a code. Without it the code stays on 8 in lock, and the limit cycle takes hundreds of cycles to pass through its largest excursion. The offset averages to zero over each period, so the integrator returns to its value and the mean phase does not move. The TDC code that the lock detector, the calibration and the span-end logic see is not dithered. CONTROL bit 4 turns the dither off, and it is on after reset.
+The filter adds a square offset of +2 TDC LSB for four fb cycles and -2 LSB for the next four to the captured error, in both paths, so that the phase crosses a code edge in every period of eight cycles even when the loop sits in the middle of a code. It pauses for the first 32 cycles after a drift switch. Without it the code stays on 8 in lock, and the limit cycle takes hundreds of cycles to pass through its largest excursion. The offset averages to zero over each period, so the integrator returns to its value and the mean phase does not move. The TDC code that the lock detector, the calibration and the span-end logic see is not dithered. CONTROL bit 4 turns the dither off, and it is on after reset.
 
 ## Self-test
 
@@ -211,12 +211,14 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, a start with the calibration off, references above band 63 and below band 0 | 313, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
-The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.40 µs at 250 MHz and 2.78 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 5.6 ps, and after a 1.5 ns phase jump `lock` returns 0.18 µs after `lol` rises.
+The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.36 µs at 250 MHz and 2.74 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 5.8 ps, after a 1.5 ns phase jump `lock` returns 0.16 µs after `lol` rises, and the 200 locked cycles of each start stay within 3.3 to 5.9 ps with the dither on.
 
 ## Open items
 
 - The reset gains have not been checked for 8 MHz and 55° in this run. The loop model computes both from the calibrated gains.
-- The acquisition and the learning relocks depend on the plant. The bench's plant corner with the smallest loop gain takes 901 cycles (3.60 µs) at 250 MHz, over the 868-cycle budget, and the model's cold-start run has yet to give the figure at every corner.
+- The acquisition and the learning relocks depend on the plant. Seven of the 35 cold starts of `sievephase_ctrl_tb` take 869 to 890 cycles, over the 868-cycle budget, and so do the logic bench's `cold_slow_250_late` (3.49 µs, 872 cycles) and `cold_slow_300_late` (890 cycles at 300 MHz). All lock within 4 µs.
+- With the dither the locked limit cycle reaches its whole excursion within 12 cycles, but the TDC code sequence does not repeat exactly over 3000 cycles, so the model still prints `limit_cycle_repeats` = 0. The model has not been run at ss_hot with the dither.
+- The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate.
 - A neighbour whose fine code would fall outside the range cannot be learned. The DCO's band step must stay below about 75 fine LSB for the nearer band to leave room on both sides. The logic raises `cal_fail` and uses BAND_STEP for that neighbour.
 - The self-test runs on request only, not at the end of the start-up.
-- The controller has not been read by Yosys or run through the flow here.
+- The controller is read by Yosys (`read_slang rtl/*.sv`, top `sievephase_ctrl`) without errors or warnings, but has not been run through the flow here.
