@@ -100,8 +100,8 @@ module loop_filter #(
     else slip = '0;
 
   // Add a periodic offset in 16ths of an LSB to the captured error. It
-  // moves the phase across a code edge every few cycles, so that the code
-  // changes in lock and the limit cycle repeats within the table's period.
+  // moves the phase across a code edge every period, so that the code
+  // changes in lock and a short window holds the limit cycle's excursion.
   always_ff @(negedge fb_clk or negedge rst_fb_n)
     if (!rst_fb_n) dither_index <= '0;
     else dither_index <= dither_index + 4'd1;
