@@ -167,7 +167,7 @@ The register map uses all 16 addresses, so the read-only ones stand for an unuse
 
 In the last run of `signoff sim signoff/sievephase.toml logic` all 23 cases passed, with `reset_unknowns = 0`, `cal_fail_flagged = 1`, `failures = 0` and `cold_lock_us = 3.487` (`cold_slow_250_late`). `cold_slow_300_late` locked after calibration and learning 2.97 µs after the release, and the drift cases peaked at 6.35 ps (tt), 9.00 ps (slow) and 6.52 ps (fast) with no `lol`. The locked errors of the cold starts over their 100 held cycles were 4.8 to 7.0 ps with the dither of the error on. The bench took 7.4 minutes of CPU, nearly all of it in the three drift cases (about a million reference cycles). signoff did not take the figures of that run, because the bench reads no netlist (see the open rows in `signoff/pending`).
 
-The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On a patched copy the bench printed `failures = 4`: besides `cold_slow_300_late`, each drift case moved the band down three or four times as the fine code rose, raised `lol` and lost the phase by half a reference period.
+The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On a patched copy of the same logic the bench printed `failures = 3`: each drift case moved the band down three or four times as the fine code rose, raised `lol` and lost the phase by half a reference period (1667 ps), while the other 20 cases passed.
 
 ## Figures
 
