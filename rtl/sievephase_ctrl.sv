@@ -30,7 +30,7 @@ module sievephase_ctrl (
   localparam logic [7:0] RESET_FINE = 8'd128;
 
   // registers
-  logic test_start, clear_lol, track_enable, calibrate_enable;
+  logic test_start, clear_lol, track_enable, calibrate_enable, dither_off, dither_off_fb;
   logic [5:0] kp_mant, ki_mant, slip_step;
   logic [3:0] kp_shift, ki_shift;
   logic [7:0] lock_window, fine_per_count, loop_gain, test_window, bias_wait;
@@ -69,6 +69,7 @@ module sievephase_ctrl (
   logic [15:0] move_value;
   logic [5:0] band;
   logic at_limit_fb, at_limit;
+  logic settling;
 
   // self-test
   logic test_busy, test_done, count_error;
@@ -80,7 +81,7 @@ module sievephase_ctrl (
 
   regs registers (
       .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .test_start, .clear_lol,
-      .track_enable, .calibrate_enable, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
+      .track_enable, .calibrate_enable, .dither_off, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
       .fine_per_count, .band_step, .loop_gain, .slip_step, .test_window, .bias_wait, .status,
       .band(lock_band), .state(state_code)
   );
@@ -122,6 +123,11 @@ module sievephase_ctrl (
       {track, boost, closed} <= command[2:0];
     end
 
+  // the dither switch is static, so a synchroniser is enough
+  sync_bit #(.FALLING(1'b1)) sync_dither (
+      .clock(fb_clk), .rst_n(rst_n), .d(dither_off), .q(dither_off_fb)
+  );
+
   // A load sets band and integrator, a move shifts both from where they are.
   assign moving = op == OP_MOVE;
   assign move_value = command[60:45];
@@ -138,7 +144,7 @@ module sievephase_ctrl (
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant(kp_mant_fb), .kp_shift(kp_shift_fb), .ki_mant(ki_mant_fb),
       .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed),
-      .boost, .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
+      .boost, .gear(settling), .dither(!dither_off_fb && !settling), .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
       .shift, .level, .integral, .error
   );
 
@@ -151,7 +157,7 @@ module sievephase_ctrl (
   drift_track #(.FRAC(16), .RESET_BAND(RESET_BAND)) drift (
       .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || moving),
       .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[60:45]),
-      .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb),
+      .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb), .settling,
       .step_up(), .step_down()
   );
 
