@@ -69,6 +69,12 @@ def top_lines(corner, ref_delay, release, settings):
 
         "* logic reset",
         "Vrst rst_n 0 PWL(0 0 %.6g 0 %.6g {vdd})" % (release, release + 10e-12),
+
+        "* TDC line cuts for the operating point",
+        "* Each TDC line runs about 36 inverters from the receiver or the divider, and at ff_cold",
+        "* their gain overflows the Newton steps of the operating point. Its input buffers and",
+        "* middle stages are held at their rest values (ref and fb low) and released at time 0.",
+        ".ic v(xtop.xtdc.rb1)=%g v(xtop.xtdc.o1)=%g v(xtop.xtdc.r8)=0 v(xtop.xtdc.f8)=0" % (vdd, vdd),
     ]
     body = "\n".join(lines) + "\n"
     body += cosim.cosim_lines({"ref": "ref", "fb": "fb", "div8": "div8", "rst_n": "rst_n"},
