@@ -1,0 +1,39 @@
+# Loop deck without an operating point at ff_cold
+
+At ff_cold the loop deck found no operating point, although the 1 Gohm shunt on every node let it converge at tt and ss_hot. Dynamic gmin, true gmin, source stepping and the transient's own start all failed, every node came out NaN, and the first singular pivot was named on a lane sampler node. The first start of bench loop (`loop_tune`, logic held in reset) stopped there.
+
+## Cause
+
+The TDC's two delay lines are long chains of inverters. From refin the ref path runs through the receiver, the TDC's ref buffer and 16 stages, about 36 inverters, and from the TSPC output the fb path runs through the six-stage offset chain and 16 stages, about 38. In the DC solution every one of them sits at a rail, but the Newton iterates pass the lines through their high-gain region, where the gains of the stages multiply along the line. In the ff process at -40 C the iterates grow until the kit's compact model returns NaN, and at tt and ss_hot they just stay in range.
+
+The failure follows the length of the lines and not any one cell. Scratch decks of the loop at ff_cold, each a 1 ps transient with the logic held in reset, gave:
+
+| Deck | Operating point |
+|---|---|
+| whole deck | fails |
+| without the TDC | converges |
+| without the 16 samplers, or without the 16 stages | fails |
+| without the fb offset chain, or with its input on ground instead of fb | converges |
+| offset chain slvt devices replaced by rvt | fails |
+| nodeset on all 70 line nodes | fails |
+| `.ic` on the offset chain's first node only | fails |
+| `.ic` on the four nodes of the fix below | converges |
+
+Bench tdc's own deck (receiver, TSPC-like fb driver and TDC, no shunt) shows the same with ref low and fb high. It fails at ff_cold and at tt, and also with the 1 Gohm shunt. With the samplers removed it fails with 16 stages and converges with 14, 12, 8 or 1. It converges with a nodeset on every line node, with ref high as well, or with the four held nodes below.
+
+A nodeset alone is no cure in the whole deck, since it is released after the first iterations and the later Newton steps of the whole deck cross the lines again. A power-up ramp of vdd from 0 over 100 ps was tried as well. It gives a trivial operating point, but the transient stopped on a step too small at 164 ps, while the TDC lines were still settling from the ramp.
+
+## Fix
+
+Bench loop holds four TDC nodes at their rest values while the operating point is found (`.ic`, released at time 0):
+
+| Node | Held at | Cuts |
+|---|---|---|
+| `xtop.xtdc.rb1` | vdd | the ref line from the receiver |
+| `xtop.xtdc.o1` | vdd | the fb line from the divider |
+| `xtop.xtdc.r8` | 0 | the ref line in half |
+| `xtop.xtdc.f8` | 0 | the fb line in half |
+
+These are the values of the solution itself, since ref and fb are low at time 0 in every run of the bench. The reference pulse starts low, and the divider is held in reset until 1.5 ns. Release therefore moves nothing. In the 1 ps run at tt the held nodes stayed within 5 uV of their held values after release. The circuit is unchanged, since a powered chip reaches this state by a transient and never solves it from an arbitrary guess.
+
+The 1 ps transient of the loop deck with the logic held in reset now finds its operating point at ff_cold (10 s), tt (7 s) and ss_hot (12 s) in scratch runs with the corners' headers. The whole loops at tt and ss_hot were not rerun here.
