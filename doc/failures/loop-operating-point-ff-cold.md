@@ -4,7 +4,7 @@ At ff_cold the loop deck found no operating point, although the 1 Gohm shunt on 
 
 ## Cause
 
-The TDC's two delay lines are long chains of inverters. From refin the ref path runs through the receiver, the TDC's ref buffer and 16 stages, about 36 inverters, and from the TSPC output the fb path runs through the six-stage offset chain and 16 stages, about 38. In the DC solution every one of them sits at a rail, but the Newton iterates pass the lines through their high-gain region, where the gains of the stages multiply along the line. In the ff process at -40 C the iterates grow until the kit's compact model returns NaN, and at tt and ss_hot they just stay in range.
+The TDC's two delay lines are long chains of inverters. From refin the ref path runs through the receiver, the TDC's ref buffer and 16 stages, about 36 inverters, and from the TSPC output the fb path runs through the six-stage offset chain and 16 stages, about 38. In the DC solution every one of them sits at a rail, but the Newton iterates pass the lines through their high-gain region, where the gains of the stages multiply along the line. In the loop deck at ff_cold the iterates grow until the kit's compact model returns NaN, while at tt and ss_hot they stay in range.
 
 The failure follows the length of the lines and not any one cell. Scratch decks of the loop at ff_cold, each a 1 ps transient with the logic held in reset, gave:
 
