@@ -29,6 +29,7 @@ PRE_STOP = 8e-9
 RING_SETTLED = 4e-9
 FIRST_REF = 1e-9
 MAX_STEP = 3e-12
+FALLBACK_STEP = 2e-12
 SAMPLER = "xlanes.s0_0"
 
 TDC_NODES = ["q%d" % i for i in range(16)]
@@ -85,20 +86,39 @@ def top_lines(corner, ref_delay, release, settings):
     return body
 
 
-def tran(tstop):
+def tran(tstop, step=MAX_STEP):
     # A tenfold gmin and more iterations let the operating point converge at ff_cold, and
     # a 1 Gohm shunt on every node lets it converge at all, as in the DCO bench's decks.
     return (".options method=trap gmin=1e-10 itl1=500 rshunt=1e9\n"
-            + cosim.tran_line(tstop, MAX_STEP) + "\n")
+            + cosim.tran_line(tstop, step) + "\n")
 
 
-def start_run(corner, settings, name):
-    """The deck with the logic held in reset: ref and fb edges and the DCO frequency"""
-    body = top_lines(corner, FIRST_REF, PRE_STOP * 2, settings) + tran(PRE_STOP)
+def run_deck(corner, name, lines, tstop, save, step):
+    """Run the deck at step, and once more at FALLBACK_STEP when that step fails"""
+    try:
+        result = ngspice.run(corner, name, lines + tran(tstop, step), levels=LEVELS, save=save,
+                             tstop=tstop)
+        return result, step
+    except SimulationError as error:
+        if step <= FALLBACK_STEP or "timestep too small" not in str(error).lower():
+            raise
+
+    # At ff_cold a 3 ps step stops on a step too small at the first TDC decision after
+    # the divider's release, so the run is repeated at the finer step, with which a
+    # scratch 8 ns start ran through.
+    ngspice.progress("%s: step too small with %.0f ps steps, rerun with %.0f ps steps"
+                     % (name, step * 1e12, FALLBACK_STEP * 1e12))
+    result = ngspice.run(corner, name + "_fine", lines + tran(tstop, FALLBACK_STEP), levels=LEVELS,
+                         save=save, tstop=tstop)
+    return result, FALLBACK_STEP
+
+
+def start_run(corner, settings, name, step=MAX_STEP):
+    """The deck with the logic held in reset: ref and fb edges, the DCO frequency and the step"""
+    body = top_lines(corner, FIRST_REF, PRE_STOP * 2, settings)
     ngspice.progress("%s: %.0f ns with the logic held in reset, band %d fine %d"
                      % (name, PRE_STOP * 1e9, settings.preset_coarse, settings.preset_fine))
-    result = ngspice.run(corner, name, body, levels=LEVELS,
-                         save=["v(ref)", "v(fb)", "v(p0)"], tstop=PRE_STOP)
+    result, step = run_deck(corner, name, body, PRE_STOP, ["v(ref)", "v(fb)", "v(p0)"], step)
     t = result.raw["time"]
     level = corner.vdd / 2
     ref_edges = wf.rising(t, result.raw["v(ref)"], level)
@@ -106,7 +126,7 @@ def start_run(corner, settings, name):
     ring = wf.rising(t, result.raw["v(p0)"], level, after=RING_SETTLED)
     frequency = wf.frequency(ring, least=8)
     ngspice.progress("DCO at %.4f GHz in the whole deck" % (frequency / 1e9))
-    return ref_edges, fb_edges, frequency
+    return ref_edges, fb_edges, frequency, step
 
 
 def place_reference(ref_edges, fb_edges, start_error):
@@ -295,14 +315,14 @@ def main():
 
     # retune the fine code in the whole deck, whose loads and time step differ from the DCO
     # bench's, since a saturating TDC cannot pull in a frequency error of many LSB
-    _, _, frequency = start_run(corner, settings, "loop_tune")
+    _, _, frequency, step = start_run(corner, settings, "loop_tune")
     fine = int(round(code.fine + (DIVIDE * REF_HZ - frequency) / code.gain))
     if not 0 <= fine <= dco.FINE_MAX:
         raise dco.DcoError("fine code %d for %.2f GHz is off the array" % (fine, DIVIDE * REF_HZ / 1e9))
     settings = cosim.Settings.from_gains(gains, LOCK_WINDOW, code.coarse, fine)
 
     # place the reference, then run the whole deck
-    ref_edges, fb_edges, frequency = start_run(corner, settings, "loop_start")
+    ref_edges, fb_edges, frequency, step = start_run(corner, settings, "loop_start", step)
     # start about 5 LSB behind the measured centre, inside the span at every corner
     start_error = fit["offset"] + START_LSB * lsb
     ref_delay, release = place_reference(ref_edges, fb_edges, start_error)
@@ -311,14 +331,15 @@ def main():
     tstop = release + (cycles + HELD_CYCLES + SPARE_CYCLES) * period
     ngspice.progress("loop run: reference delay %.2f ps, release at %.2f ns, lock expected after "
                      "%d cycles, %.1f ns in all" % (ref_delay * 1e12, release * 1e9, cycles, tstop * 1e9))
-    body = top_lines(corner, ref_delay, release, settings) + tran(tstop)
+    body = top_lines(corner, ref_delay, release, settings)
     sources = [corner.netlist, LANES] + [ROOT / "circuits" / (level + ".sp") for level in LEVELS]
     devices = netcount.transistors(netcount.subcircuits(sources),
                                    ["sievephase", "lanes"] + ["INVx1_ASAP7_75t_R"] * 2)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = ngspice.run(corner, "loop", body, levels=LEVELS, save=SAVE, tstop=tstop)
+    result, step = run_deck(corner, "loop", body, tstop, SAVE, step)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    ngspice.progress("loop run: %d transistors, %.1f minutes of CPU" % (devices, cpu / 60))
+    ngspice.progress("loop run: %d transistors, %.1f minutes of CPU, largest step %.0f ps"
+                     % (devices, cpu / 60, step * 1e12))
     outcome = measure(result.raw, corner, release, lsb)
 
     # run the model from this run's own gains and start
