@@ -37,3 +37,7 @@ Bench loop holds four TDC nodes at their rest values while the operating point i
 These are the values of the solution itself, since ref and fb are low at time 0 in every run of the bench. The reference pulse starts low, and the divider is held in reset until 1.5 ns. Release therefore moves nothing. In the 1 ps run at tt the held nodes stayed within 5 uV of their held values after release. The circuit is unchanged, since a powered chip reaches this state by a transient and never solves it from an arbitrary guess.
 
 The 1 ps transient of the loop deck with the logic held in reset now finds its operating point at ff_cold (10 s), tt (7 s) and ss_hot (12 s) in scratch runs with the corners' headers. The whole loops at tt and ss_hot were not rerun here.
+
+## Time step
+
+With the operating point found, the first start (`loop_tune`) stopped on a step too small at 2.53 ns, at the first TDC decision after the divider's release, with fb's edge in the first stages of the fb line and the samplers of stages 0 and 1 deciding. Scratch reruns of the same deck ran through the whole 8 ns start with a largest step of 2 ps (95 s) and through 3.5 ns with 1 ps, while 3 ps stopped at the same point again. Bench loop now runs each deck with 3 ps steps, and when that run stops on a step too small it runs the deck again with 2 ps steps and keeps that step for the later runs of the bench. At tt and ss_hot the first run goes through, so their decks and run times do not change.
