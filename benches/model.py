@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from contextlib import contextmanager
 
 import numpy as np
 
@@ -24,7 +25,7 @@ TEMPERATURES = (-40.0, 0.0, 40.0, 85.0, 125.0)
 LEAST_TEMPERATURE_MOVE = 0.01
 DRIFT_HIGH = FINE_MAX - FINE_MAX // 8
 DRIFT_LOW = FINE_MAX // 8
-RESTART_POINTS = 16
+RESTART_POINTS = 8
 ISF_KICKS = 24
 
 LIMIT_SETTLE = 300
@@ -46,6 +47,21 @@ class MissingPart(RuntimeError):
 def cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@contextmanager
+def stage(name):
+    """Print the CPU of one stage, its finished ngspice and Icarus runs apart from Python's own"""
+    total, children = cpu(), children_cpu()
+    yield
+    total, children = cpu() - total, children_cpu() - children
+    progress("cpu: %s took %.2f min (%.2f in simulators, %.2f in Python)"
+             % (name, total / 60, children / 60, (total - children) / 60))
 
 
 def near(band):
@@ -73,21 +89,28 @@ def switch_band(table, lock, up):
 def measure(corner, missing):
     """Every parameter of the model, from transistor runs at this corner"""
     points = []
-    for target, ref in TARGETS:
-        try:
-            code = dco.nearest_code(corner, target)
-        except dco.DcoError as error:
-            # at ff_cold the search's first window, after the step to band 63, does not settle
-            progress("dco.nearest_code stopped (%s), so the code is searched from the slow end" % error)
-            code = ringnoise.slow_end_code(corner, target, name="model_code_%.0f" % (target / 1e8))
-        progress("near %.1f GHz: band %d fine %d at %.4f GHz, %.3f MHz per fine LSB"
-                 % (target / 1e9, code.coarse, code.fine, code.frequency / 1e9, code.gain / 1e6))
-        points.append(OperatingPoint(target, ref, code.coarse, code.fine, code.frequency, code.gain))
+    codes = []
+    with stage("codes near 4.0 and 4.8 GHz"):
+        for target, ref in TARGETS:
+            try:
+                code = dco.nearest_code(corner, target)
+            except dco.DcoError as error:
+                # at ff_cold the search's first window, after the step to band 63, does not settle
+                progress("dco.nearest_code stopped (%s), so the code is searched from the slow end"
+                         % error)
+                code = ringnoise.slow_end_code(corner, target,
+                                               name="model_code_%.0f" % (target / 1e8))
+            progress("near %.1f GHz: band %d fine %d at %.4f GHz, %.3f MHz per fine LSB"
+                     % (target / 1e9, code.coarse, code.fine, code.frequency / 1e9, code.gain / 1e6))
+            codes.append(code)
+            points.append(OperatingPoint(target, ref, code.coarse, code.fine, code.frequency,
+                                         code.gain))
 
     # band tables at the corner
     reach = range(points[1].coarse - DRIFT_BANDS, points[1].coarse + DRIFT_BANDS + 1)
     bands = sorted(set(near(points[0].coarse)) | {b for b in reach if 0 <= b <= dco.COARSE_MAX})
-    table = ringnoise.band_run(corner, bands, TARGETS[0][0], "model_bands")
+    with stage("band table"):
+        table = ringnoise.band_run(corner, bands, TARGETS[0][0], "model_bands")
     for band, (low, high) in zip(bands, table):
         progress("band %d: %.4f to %.4f GHz" % (band, low / 1e9, high / 1e9))
     corner_bands = BandTable(bands, [corner.temp], table[:, :1], table[:, 1:])
@@ -96,8 +119,9 @@ def measure(corner, missing):
     top = near(points[1].coarse)
     lows, highs = [], []
     for temperature in TEMPERATURES:
-        table = ringnoise.band_run(corner, top, TARGETS[1][0], "model_bands_%+.0fC" % temperature,
-                                   temperature=temperature)
+        with stage("bands at %+.0f C" % temperature):
+            table = ringnoise.band_run(corner, top, TARGETS[1][0],
+                                       "model_bands_%+.0fC" % temperature, temperature=temperature)
         lows.append(table[:, 0])
         highs.append(table[:, 1])
         progress("%+.0f C: band %d from %.4f to %.4f GHz" % (
@@ -116,7 +140,8 @@ def measure(corner, missing):
              % (points[1].coarse, corner.temp, at_corner / 1e9, measured / 1e9))
 
     # TDC
-    fit = tdc.measure_lsb(corner, name="model_tdc")
+    with stage("TDC"):
+        fit = tdc.measure_lsb(corner, name="model_tdc")
     tdc_model = Tdc(lsb_s=fit["lsb"], span_s=fit["span"], centre_s=fit["offset"])
     progress("TDC: LSB %.3f ps, span %.2f ps, centre %.2f ps"
              % (fit["lsb"] * 1e12, fit["span"] * 1e12, fit["offset"] * 1e12))
@@ -132,27 +157,33 @@ def measure(corner, missing):
         if not hasattr(dco, "switch_hit"):
             missing.append("sievephase.dco.switch_hit is missing, so the drift-switch hit is not measured")
             break
-        hits[up] = dco.switch_hit(corner, band, fine, up, step,
-                                  "model_switch_%s" % ("up" if up else "down"))
+        with stage("drift switch %s" % ("up" if up else "down")):
+            hits[up] = dco.switch_hit(corner, band, fine, up, step,
+                                      "model_switch_%s" % ("up" if up else "down"))
         progress("drift switch %s: hit %.2f ps" % ("up" if up else "down", hits[up] * 1e12))
     restart = None
     if not hasattr(divider, "restart_spread"):
         missing.append("sievephase.divider.restart_spread is missing, so the restart spread is not measured")
     else:
-        spread = divider.restart_spread(corner, points=RESTART_POINTS, name="model_restart")
+        # reuse the 4.8 GHz code, which is the code that restart_spread would search for again
+        with stage("divider restart"):
+            spread = divider.restart_spread(corner, points=RESTART_POINTS, name="model_restart",
+                                            code=codes[1])
         restart = Restart(delays_s=spread["delays"])
         progress("divider restart: mean %.2f ps, spread %.2f ps"
                  % (spread["mean"] * 1e12, spread["spread"] * 1e12))
 
     # ring ISF from kicks, and the stage's noise at the cycle's bias points
-    edges, kicks, charges, raw = ringnoise.kick_run(corner, lock.coarse, lock.fine,
-                                                    1 / lock.frequency_hz, count=ISF_KICKS)
+    with stage("ISF kicks"):
+        edges, kicks, charges, raw = ringnoise.kick_run(corner, lock.coarse, lock.fine,
+                                                        1 / lock.frequency_hz, count=ISF_KICKS)
     sensitivity = isf.extract(edges, kicks, charges, nodes=dco.PHASES)
     progress("ISF from %d kicks of %.1f fC: period %.2f ps, shift from %.3f to %.3f ps per fC"
              % (ISF_KICKS, charges[0] * 1e15, sensitivity.period_s * 1e12,
                 sensitivity.shift_per_charge.min() * 1e-3, sensitivity.shift_per_charge.max() * 1e-3))
     x, voltages = ringnoise.cycle_bias(raw, edges, kicks[0])
-    white, flicker, _ = ringnoise.stage_noise(corner, voltages)
+    with stage("stage noise"):
+        white, flicker, _ = ringnoise.stage_noise(corner, voltages)
     device_noise = DeviceNoise(x=x, white=white, flicker=flicker)
 
     return Parameters(corner=corner.name, temperature=corner.temp, points=points,
@@ -337,14 +368,18 @@ def report_controller(corner, parameters):
     """Cold start over the restart spread at both references, and the temperature ramp at 300 MHz"""
     from model import coldstart, drift
 
-    starts = [coldstart.cold_start(parameters, ref, corner.workdir) for _, ref in TARGETS]
+    starts = []
+    for _, ref in TARGETS:
+        with stage("cold starts at %.0f MHz" % (ref / 1e6)):
+            starts.append(coldstart.cold_start(parameters, ref, corner.workdir))
     for start in starts:
         if not start.locked:
             progress("cold start at %.0f MHz: a start did not lock, or locked before calibration and "
                      "learning ended; lock_time_us is the run's length where it did not lock"
                      % (start.ref_hz / 1e6))
     emit("lock_time_us", max(start.worst_s for start in starts) * 1e6)
-    ramp = drift.temperature_ramp(parameters, corner.workdir, ref_hz=TARGETS[1][1])
+    with stage("temperature ramp"):
+        ramp = drift.temperature_ramp(parameters, corner.workdir, ref_hz=TARGETS[1][1])
     emit("drift_error_ps", ramp.peak_error_s * 1e12)
     emit("drift_lol_flags", ramp.lol_flags)
 
@@ -359,9 +394,12 @@ def main():
     parameters.save(corner.workdir / "parameters.json")
     progress("parameters measured in %.1f minutes of CPU" % ((cpu() - started) / 60))
 
-    report_loop(parameters)
-    report_noise(corner, parameters)
-    report_limit_cycle(corner, parameters)
+    with stage("loop response"):
+        report_loop(parameters)
+    with stage("noise estimate"):
+        report_noise(corner, parameters)
+    with stage("limit cycle"):
+        report_limit_cycle(corner, parameters)
 
     # controller runs, which need the restart spread and the drift-switch hits
     if parameters.missing():

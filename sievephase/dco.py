@@ -1,5 +1,6 @@
 """Ring DCO measurements"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -147,6 +148,13 @@ def code_sources(windows, vdd):
 OPTIONS = ".options method=%s gmin=1e-10 itl1=500 rshunt=1e9"
 
 
+def whole_steps(stop, step):
+    """stop rounded up to a whole number of steps"""
+    if step <= 0 or stop <= 0:
+        raise DcoError("step %g s and stop %g s must be positive" % (step, stop))
+    return float("%.12g" % (math.ceil(stop / step - 1e-6) * step))
+
+
 def simulate(corner, name, lines, step, stop, save):
     """Run one transient under trap, or under gear at half the step when trap fails to converge.
 
@@ -155,6 +163,9 @@ def simulate(corner, name, lines, step, stop, save):
     so that run is repeated first without the bias nodeset and then under
     gear, whose error is then about the same.
     """
+    # End on a whole number of steps. With the switch run's stop at 12567.5 steps, trap reached
+    # the stop at tt 25 C and then failed there with 'timestep too small' on every try.
+    stop = whole_steps(stop, step)
     try:
         deck = lines + [OPTIONS % "trap", ".tran %.4g %.12g" % (step, stop)]
         return ngspice.run(corner, name, "\n".join(deck), levels=("dco",), save=save, tstop=stop)

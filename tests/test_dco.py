@@ -208,6 +208,33 @@ def test_simulate_repeats_under_gear_only_for_a_convergence_stop(monkeypatch):
     assert ".tran 2e-12 1e-09" in decks[2][1]
 
 
+def test_stop_is_rounded_up_to_whole_steps():
+    print("switch run's stop of 12567.5 steps of 4 ps")
+    assert dco.whole_steps(5.027e-08, 4e-12) == pytest.approx(5.0272e-08, rel=1e-12)
+    assert dco.whole_steps(5.028e-08, 4e-12) == pytest.approx(5.028e-08, rel=1e-12)
+    assert dco.whole_steps(5.0281e-08, 4e-12) == pytest.approx(5.0284e-08, rel=1e-12)
+    with pytest.raises(dco.DcoError):
+        dco.whole_steps(5.027e-08, 0.0)
+    with pytest.raises(dco.DcoError):
+        dco.whole_steps(-1e-9, 4e-12)
+
+
+def test_simulate_ends_every_try_on_a_whole_step(monkeypatch):
+    decks = []
+
+    def fake_run(corner, name, body, **options):
+        decks.append((name, body, options["tstop"]))
+        if ".options method=trap" in body:
+            raise dco.ngspice.SimulationError("%s: doAnalyses: TRAN:  Timestep too small" % name)
+        return "result"
+
+    monkeypatch.setattr(dco.ngspice, "run", fake_run)
+    dco.simulate(None, "run", ["* deck"], 4e-12, 5.027e-08, ["v(r0)"])
+    assert ".tran 4e-12 5.0272e-08" in decks[0][1] and ".tran 4e-12 5.0272e-08" in decks[1][1]
+    assert ".tran 2e-12 5.0272e-08" in decks[2][1]
+    assert [stop for _, _, stop in decks] == [pytest.approx(5.0272e-08, rel=1e-12)] * 3
+
+
 def test_simulate_drops_the_nodeset_before_gear(monkeypatch):
     decks = []
 
