@@ -36,3 +36,20 @@ def test_drift_step_off_the_table_fails():
     table = Parameters.load(CASE).bands
     with pytest.raises(ParameterError):
         bench.drift_step(table, table.bands[-1], bench.DRIFT_HIGH, True, 25.0)
+
+
+def test_stage_counts_a_finished_child_as_simulator_time(capsys):
+    import re
+    import subprocess
+    import sys
+
+    print("stage around a child that spins for about 0.3 s of CPU")
+    with bench.stage("spin"):
+        subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                        "while time.process_time() < end: pass"], check=True)
+    line = [text for text in capsys.readouterr().out.splitlines() if "cpu: spin" in text]
+    assert len(line) == 1
+    total, children, own = (float(v) for v in re.findall(r"([0-9.]+) (?:min|in)", line[0]))
+    assert 0.25 / 60 <= children <= 0.6 / 60
+    assert total == pytest.approx(children + own, abs=0.011)
+    assert own < children

@@ -21,7 +21,7 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 | Band table near 4.8 GHz at -40, 0, 40, 85 and 125 °C | f_T(b, T) | five DCO runs, each with its own `.temp` after the header |
 | TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_lsb` (coarse and fine sweeps) |
 | Drift-switch hit, up from fine 224 and down from fine 31 of the lock band (or of its neighbour where the lock band ends the table) | t_hit | `dco.switch_hit`, with the fine step that keeps the frequency |
-| Divider restart delays | t_rst | `divider.restart_spread`, 16 points |
+| Divider restart delays | t_rst | `divider.restart_spread`, 8 points 1/8 of a DCO period apart, at the 4.8 GHz code found above |
 | Impulse sensitivity of a ring node | h(x) = dt/dq | one ring transient with 24 kicks of 1 fC into node r0 |
 | Drain current noise into a ring node | S_w(x), K_d(x) | `.noise` of the stage at 16 bias points of the cycle |
 
