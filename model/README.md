@@ -27,6 +27,10 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 
 The five temperature runs are checked as they run: ngspice must report each analysis at the deck's own temperature, and the lock band must move by at least 1 % from -40 to 125 °C, or the bench stops. Within a band the period is taken as linear in the fine code, so that f = 1 / (1/f_low - (1/f_low - 1/f_high) c/255). Away from the corner's temperature each band is scaled by the share by which the nearest band of the temperature runs moved, f(b, c, T) = f(b, c) f_T(b', c, T) / f_T(b', c, T_corner).
 
+The eight divider releases lie 1/8 of a DCO period apart from the start of a period, so they sample the whole period evenly. The restart delay falls by one period across the period and jumps back at its end, so the measured delays span 7/8 of a period (about 180 ps at 4.8 GHz) and any other release lies within 1/8 of a period (26 ps) of a measured delay. The cold starts run every measured delay, since they take only seconds of CPU.
+
+The bench prints a `cpu:` line after each stage with its CPU in minutes, split into the finished ngspice and Icarus runs and Python's own work, and `cpu_min` for the whole bench. Every DCO transient ends on a whole number of its steps, because a stop half a step off the grid failed under trap at the stop time and sent the drift-switch runs to gear at four times the CPU (the note "Drift-switch runs fail under trap at their stop time").
+
 `model.parameters.Parameters` holds the set and reads and writes it as JSON. A missing or garbled entry raises `ParameterError`. The drift-switch hit and the restart delays come from functions of the oscillator and divider benches. Where either function is missing, the bench still prints the figures that do not need it and then exits with an error that names the missing function.
 
 ## Loop
