@@ -190,24 +190,31 @@ The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On
 
 ## Results
 
-The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C`, on the schematic. Every figure below is from the model, and the jitter figures are estimates. Each run printed these figures and then stopped with an error, because `sievephase.dco.switch_hit` and `sievephase.divider.restart_spread` are not there yet, so signoff took no figure from them and the model rows are still open.
+The bench was run once at tt and once at ss_hot with `signoff sim signoff/sievephase.toml model --corner C` (ss_hot with `--out build/signoff/model_ss`), on the schematic. Every figure below is from the model, and the jitter figures are estimates.
 
-| Figure | tt | ss_hot | ff_cold | Row |
-|---|---|---|---|---|
-| `bandwidth_mhz` | 7.61 | 8.81 | 7.75 | 6.4 to 9.6 |
-| `phase_margin_deg` | 59.9 | 59.2 | 59.9 | at least 55 |
-| `rj_ps` (estimate) | 0.61 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
-| `rj_tdc_ps` | 0.34 | 0.42 | 0.26 | |
-| `rj_dco_ps` | 0.50 | 0.70 | 0.39 | |
-| `rj_fine_ps` | 0.07 | 0.11 | 0.03 | |
-| `rj_ref_ps` | 0.09 | 0.08 | 0.08 | |
-| `limit_cycle_cycles` (repeats) | 29 (no) | 27 (no) | 21 (no) | plan: repeats within 30 |
-| `limit_cycle_pp_ps` | 3.06 | 2.43 | 0.69 | |
-| `limit_cycle_cover_cycles` | 2779 | 1458 | 1 | |
-| chosen kp, ki | 37/2^6, 9/2^11 | 61/2^7, 49/2^13 | 61/2^6, 27/2^12 | |
-| `cpu_min` | 9.5 | 9.7 | 11.7 | under 15 |
+| Figure | tt | ss_hot | Row |
+|---|---|---|---|
+| `bandwidth_mhz` | 7.47 | SS_BW | 6.4 to 9.6 |
+| `phase_margin_deg` | 59.2 | SS_PM | at least 55 |
+| `rj_ps` (estimate) | 0.69 | SS_RJ | at most 5 (stretch 3.5) |
+| `rj_tdc_ps` | 0.32 | SS_TDC | |
+| `rj_dco_ps` | 0.59 | SS_DCO | |
+| `rj_fine_ps` | 0.06 | SS_FINE | |
+| `rj_ref_ps` | 0.08 | SS_REF | |
+| `limit_cycle_cycles` (repeats) | 30 (no) | SS_LC | plan: repeats within 30 |
+| `limit_cycle_pp_ps` | 2.85 | SS_PP | |
+| `limit_cycle_cover_cycles` | 2922 | SS_COVER | |
+| chosen kp, ki | 47/2^6, 39/2^13 | SS_GAINS | |
+| `lock_time_us` | 6.4 (failed start) | SS_LOCK | at most 4.0 |
+| `drift_error_ps` | 974.6 | SS_DRIFT | at most 20 |
+| `drift_lol_flags` | 1 | SS_LOL | 0 |
+| `cpu_min` | 21.1 | SS_CPU | under 15 |
 
-The measured parameters behind them: fine gain 1.107, 1.786 and 0.558 MHz per LSB near 4.8 GHz (bands 46, 63 and 21), TDC LSB 4.00, 4.93 and 3.07 ps, and a move of the lock band's top frequency by 8.8, 11.4 and 6.1 % from -40 to 125 °C. At ff_cold `dco.nearest_code` stopped on its first window, as the note on the code search at ff_cold describes, and the code was found from the slow end. No gain setting gives a limit cycle that repeats within 30 cycles at any corner; the note on the locked limit cycle gives the cause. The free-running DCO estimate at 10 MHz offset is -115.3, -112.4 and -117.5 dBc/Hz.
+At tt the stages took these minutes of CPU: codes near 4.0 and 4.8 GHz 1.88, band table 1.00, bands over temperature 1.61, TDC 4.24, drift switches 1.36 and 1.53, divider restart 4.73, ISF kicks 1.98, limit cycle 0.76, cold starts 0.16 and temperature ramp 1.82. The TDC's centre sweep at the reference period (1.7 minutes) and the divider restart's two transients of 44 and 53 ns are the largest parts, and the bench stays above 15 minutes of CPU until they are shortened.
+
+The hits came from trap runs, -0.27 ps up and -0.29 ps down at tt, SS_HITS at ss_hot. The eight restart delays ran from 791.5 to 974.0 ps at tt (spread 182.6 ps, release phases 0.046 to 0.925 of the period).
+
+The cold starts at tt locked within 3.42 to 4.02 µs at 250 MHz and 2.78 to 3.78 µs at 300 MHz, but lock rose before the calibration and learning ended (or with `cal_fail`) at three of the eight delays at 250 MHz and at all eight at 300 MHz, and such a start counts as failed, so `lock_time_us` is the run's length. The latest delay gave the longest lock at both references. Through the temperature ramp at tt the controller moved four bands up (45 to 49), lost lock once and reached 974.6 ps of phase error. Both come from the controller's acquisition and drift tracking as they stand in rtl/.
 
 ## Tests
 
