@@ -21,11 +21,15 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 | Band table near 4.8 GHz at -40, 0, 40, 85 and 125 °C | f_T(b, T) | five DCO runs, each with its own `.temp` after the header |
 | TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_lsb` (coarse and fine sweeps) |
 | Drift-switch hit, up from fine 224 and down from fine 31 of the lock band (or of its neighbour where the lock band ends the table) | t_hit | `dco.switch_hit`, with the fine step that keeps the frequency |
-| Divider restart delays | t_rst | `divider.restart_spread`, 16 points |
+| Divider restart delays | t_rst | `divider.restart_spread`, 8 points 1/8 of a DCO period apart, at the 4.8 GHz code found above |
 | Impulse sensitivity of a ring node | h(x) = dt/dq | one ring transient with 24 kicks of 1 fC into node r0 |
 | Drain current noise into a ring node | S_w(x), K_d(x) | `.noise` of the stage at 16 bias points of the cycle |
 
 The five temperature runs are checked as they run: ngspice must report each analysis at the deck's own temperature, and the lock band must move by at least 1 % from -40 to 125 °C, or the bench stops. Within a band the period is taken as linear in the fine code, so that f = 1 / (1/f_low - (1/f_low - 1/f_high) c/255). Away from the corner's temperature each band is scaled by the share by which the nearest band of the temperature runs moved, f(b, c, T) = f(b, c) f_T(b', c, T) / f_T(b', c, T_corner).
+
+The eight divider releases lie 1/8 of a DCO period apart from the start of a period, so they sample the whole period evenly. The restart delay falls by one period across the period and jumps back at its end, so the measured delays span 7/8 of a period (about 180 ps at 4.8 GHz) and any other release lies within 1/8 of a period (26 ps) of a measured delay. The cold starts run every measured delay, since they take only seconds of CPU.
+
+The bench prints a `cpu:` line after each stage with its CPU in minutes, split into the finished ngspice and Icarus runs and Python's own work, and `cpu_min` for the whole bench. Every DCO transient ends on a whole number of its steps, because a stop half a step off the grid failed under trap at the stop time and sent the drift-switch runs to gear at four times the CPU (the note "Drift-switch runs fail under trap at their stop time").
 
 `model.parameters.Parameters` holds the set and reads and writes it as JSON. A missing or garbled entry raises `ParameterError`. The drift-switch hit and the restart delays come from functions of the oscillator and divider benches. Where either function is missing, the bench still prints the figures that do not need it and then exits with an error that names the missing function.
 
@@ -186,24 +190,31 @@ The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On
 
 ## Results
 
-The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C`, on the schematic. Every figure below is from the model, and the jitter figures are estimates. Each run printed these figures and then stopped with an error, because `sievephase.dco.switch_hit` and `sievephase.divider.restart_spread` are not there yet, so signoff took no figure from them and the model rows are still open.
+The bench was run once at tt and once at ss_hot with `signoff sim signoff/sievephase.toml model --corner C` (ss_hot with `--out build/signoff/model_ss`), on the schematic. Every figure below is from the model, and the jitter figures are estimates.
 
-| Figure | tt | ss_hot | ff_cold | Row |
-|---|---|---|---|---|
-| `bandwidth_mhz` | 7.61 | 8.81 | 7.75 | 6.4 to 9.6 |
-| `phase_margin_deg` | 59.9 | 59.2 | 59.9 | at least 55 |
-| `rj_ps` (estimate) | 0.61 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
-| `rj_tdc_ps` | 0.34 | 0.42 | 0.26 | |
-| `rj_dco_ps` | 0.50 | 0.70 | 0.39 | |
-| `rj_fine_ps` | 0.07 | 0.11 | 0.03 | |
-| `rj_ref_ps` | 0.09 | 0.08 | 0.08 | |
-| `limit_cycle_cycles` (repeats) | 29 (no) | 27 (no) | 21 (no) | plan: repeats within 30 |
-| `limit_cycle_pp_ps` | 3.06 | 2.43 | 0.69 | |
-| `limit_cycle_cover_cycles` | 2779 | 1458 | 1 | |
-| chosen kp, ki | 37/2^6, 9/2^11 | 61/2^7, 49/2^13 | 61/2^6, 27/2^12 | |
-| `cpu_min` | 9.5 | 9.7 | 11.7 | under 15 |
+| Figure | tt | ss_hot | Row |
+|---|---|---|---|
+| `bandwidth_mhz` | 7.47 | 8.81 | 6.4 to 9.6 |
+| `phase_margin_deg` | 59.2 | 59.2 | at least 55 |
+| `rj_ps` (estimate) | 0.69 | 0.83 | at most 5 (stretch 3.5) |
+| `rj_tdc_ps` | 0.32 | 0.42 | |
+| `rj_dco_ps` | 0.59 | 0.70 | |
+| `rj_fine_ps` | 0.06 | 0.11 | |
+| `rj_ref_ps` | 0.08 | 0.08 | |
+| `limit_cycle_cycles` (repeats) | 30 (no) | 29 (no) | plan: repeats within 30 |
+| `limit_cycle_pp_ps` | 2.85 | 4.28 | |
+| `limit_cycle_cover_cycles` | 2922 | 1995 | |
+| chosen kp, ki | 47/2^6, 39/2^13 | 13/2^5, 1/2^6 | |
+| `lock_time_us` | 6.4 (failed start) | 6.4 (failed start) | at most 4.0 |
+| `drift_error_ps` | 974.6 | 994.2 | at most 20 |
+| `drift_lol_flags` | 1 | 1 | 0 |
+| `cpu_min` | 21.1 | 20.5 | under 15 |
 
-The measured parameters behind them: fine gain 1.107, 1.786 and 0.558 MHz per LSB near 4.8 GHz (bands 46, 63 and 21), TDC LSB 4.00, 4.93 and 3.07 ps, and a move of the lock band's top frequency by 8.8, 11.4 and 6.1 % from -40 to 125 °C. At ff_cold `dco.nearest_code` stopped on its first window, as the note on the code search at ff_cold describes, and the code was found from the slow end. No gain setting gives a limit cycle that repeats within 30 cycles at any corner; the note on the locked limit cycle gives the cause. The free-running DCO estimate at 10 MHz offset is -115.3, -112.4 and -117.5 dBc/Hz.
+At tt the stages took these minutes of CPU: codes near 4.0 and 4.8 GHz 1.88, band table 1.00, bands over temperature 1.61, TDC 4.24, drift switches 1.36 and 1.53, divider restart 4.73, ISF kicks 1.98, limit cycle 0.76, cold starts 0.16 and temperature ramp 1.82. The TDC's centre sweep at the reference period (1.7 minutes) and the divider restart's two transients of 44 and 53 ns are the largest parts, and the bench stays above 15 minutes of CPU until they are shortened.
+
+The hits came from trap runs, -0.27 ps up and -0.29 ps down at tt, -0.25 ps and -0.28 ps at ss_hot. The eight restart delays ran from 791.5 to 974.0 ps at tt (spread 182.6 ps, release phases 0.046 to 0.925 of the period).
+
+The cold starts at tt locked within 3.42 to 4.02 µs at 250 MHz and 2.78 to 3.78 µs at 300 MHz, but lock rose before the calibration and learning ended (or with `cal_fail`) at three of the eight delays at 250 MHz and at all eight at 300 MHz, and such a start counts as failed, so `lock_time_us` is the run's length. The latest delay gave the longest lock at both references. Through the temperature ramp at tt the controller moved four bands up (45 to 49), lost lock once and reached 974.6 ps of phase error. At ss_hot every start locked within 2.76 to 4.13 µs but before the calibration and learning ended, and the ramp moved three bands up (59 to 62) and lost lock once, with 994.2 ps of error. Both come from the controller's acquisition and drift tracking as they stand in rtl/. In the tt ramp the first upward switch (band 45 to 46) moved the fine code back from 225 to 169, 56 codes against the 82 that keep the frequency, and lock fell at that switch and at each of the next two. The peak error equals the longest restart delay at both corners (974.0 and 994.2 ps), so it is the divider restart of the re-acquisition after the loss of lock, not a phase error in lock.
 
 ## Tests
 
