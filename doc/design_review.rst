@@ -76,7 +76,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - At 5.3 s of CPU per ns of deck, a 150-cycle ss_hot run from the model's state does not fit the loop bench's time-out or CI.
      - serious
      - Gains or a dither of the TDC code that make the locked limit cycle repeat within 30 cycles, so that the held window covers a whole period.
-     - Bench ``model`` prints the limit cycle's period and peak-to-peak at each corner. No gain setting inside the bandwidth and margin rows repeats within 30 cycles in the model (``doc/failures/model-limit-cycle.md``), so row deterministic_jitter stays pending.
+     - Bench ``model`` prints the limit cycle's period, peak-to-peak and the window that holds its largest excursion at each corner. No gain setting inside the bandwidth and margin rows made it repeat within 30 cycles, so the filter now dithers the captured error by ±2 LSB over eight cycles, which brought that window to 12 cycles in the model at tt, though the cycle still does not repeat exactly (``doc/failures/model-limit-cycle.md``). Row deterministic_jitter stays pending until the ss_hot window is judged.
    * - 11
      - The deck can preset only the integer fine code, so a start from the model's state is up to one fine LSB off and its transient hides the limit cycle.
      - serious

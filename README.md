@@ -19,41 +19,33 @@ The divide-by-16 is the part that sets the design apart: three folded MOS curren
 
 ## Results
 
-Every figure below is from the schematic (no layout exists). It was measured by the named bench in a whole sign-off run in a clean clone, except where a single-bench run (`signoff sim`) after the last fixes is named: the DCO at tt and -40 °C, the duty-cycle detector at ff_cold, and the loop at tt. The model rows are not built yet, so no figure here is a model estimate. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates. A figure names its run: "CI" is the whole sign-off run in a clean clone recorded under Continuous integration, and "single" is a single-bench run (`signoff sim`) of the same revision of the circuits. Rows that are not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Result | Bench, corners |
-|---|---|---|---|
-| DCO lowest frequency | at most 4.0 GHz | 1.58 to 3.84 GHz | `dco`, every corner at -40 and 125 °C |
-| DCO highest frequency | at least 4.8 GHz | 5.11 to 9.39 GHz | `dco`, every corner at -40 and 125 °C |
-| Overlap of adjacent bands | at least 50 % | 65.3 % or more | `dco`, every corner at -40 and 125 °C |
-| Fine LSB near 4.8 GHz | at most 2 MHz (plan) | 0.64 to 1.88 MHz | `dco` |
-| First DIV2 range | 3.6 to 5.3 GHz | 1 to 10.3 GHz or wider (the search spans 1 to 15 GHz) | `div2`, ss_hot at -40 and 125 °C, wiring ×1 and ×2 |
-| Divider chain count errors | 0 | 0 | `divider`, every corner at -40 and 125 °C, DCO at its code ends and near 4.0 and 4.8 GHz |
-| Phase spacing error, 30 seeds | at most 4 ps | 1.66 ps (tt), 1.99 ps (ss_hot); 1.67 and 2.35 ps with doubled wiring | `phases`; ff_cold not measured (open) |
-| TDC missing codes and saturation errors | 0 | 0 | `tdc`, every corner |
-| TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.94 ps (tt), 4.80 ps (ss_hot), 3.07 ps (ff_cold) | `tdc` |
-| Bias start-up | started | started after ramps of 1 ns to 10 µs | `bias`, every corner at -40 and 125 °C |
-| Duty-cycle flag | 45/55 flagged, 48/52 quiet, 30 seeds | met at every corner (ff_cold in a single-bench run) | `dcd` |
-| Lock at 4.8 GHz, tt | locked | locked: flag 102.5 ns after closing from a 24.8 ps error, 35 cycles held, TDC code within ±1 of its centre | `loop`, tt, single-bench run as `make loop` makes it |
-| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW | `loop`, tt, single-bench run as `make loop` makes it |
-| Lock at 4.8 GHz, every corner | locked | tt and ss_hot locked; ff_cold not run (open) | `loop` |
-
-The ss_hot figures come from the waveform of the sign-off run's ss_hot loop transient, judged by the bench's own measurement after the bench had stopped on a printing fault that is now mended: locked, with a static offset of -12.4 ps, 2.75 ps of peak-to-peak time interval error over its 35 locked cycles and 3.80 mW. The time interval error of such a short window reads low against a limit cycle of microseconds, so the deterministic-jitter row waits for the run through the model's largest excursion.
+RESULTS_TABLE
 
 ## The transistor loop
 
-The bench `loop` measures the DCO gain and the TDC LSB at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags ref by about 25 ps when the loop closes. It then runs the whole transistor deck, with the logic in Icarus through d_cosim, until at least 30 reference cycles follow the lock flag. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period.
+Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim, until at least 30 reference cycles follow the lock flag. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
 
-The deck holds 822 transistors, kit inverters included, with 356 of them in the TDC. At tt the main transient took 21.5 minutes of CPU in the run of `make loop` (about 79,000 time points at a 3 ps largest step), and the whole bench about 30 minutes with its DCO, TDC and start runs. The loop locks with fb 7.5 ps ahead of ref at the TDC inputs, which is the TDC's static offset in the deck's drive and loads, so lock is judged on the TDC code that the loop regulates.
+The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The tuning curves of the DCO at tt are in `doc/plots/dco_tuning_tt.png`, made by `make plots`. The lock transient is made by the bench's plot from the waveform of its tt run.
+The tuning curves of the DCO at tt are in `doc/plots/dco_tuning_tt.png`, made by `make plots`.
 
+## Controller
+
+The controller `sievephase_ctrl` in `rtl/` holds the start-up sequencer, the band search, the PI filter with its modulator, the lock detector, drift tracking, the self-test and the register block. It starts the DCO, finds its band by counting the divide-by-8 tap, interpolates the fine code from two counts, restarts the divider on a reference edge, closes the loop, calibrates the loop gain in closed loop, learns the band step to each neighbour of the lock band, and raises `lock` only after the final relock. `rtl/README.md` gives its ports, registers, sequence and budget (841 cycles, 3.36 µs at 250 MHz on the nominal plant of its Icarus bench). In lock the filter adds a dither of ±2 TDC LSB over eight cycles to the captured error, so that the locked limit cycle is short enough for a transistor window to hold its largest excursion.
+
+## Phase-domain model
+
+The model in `model/` (NumPy, SciPy, and the shipped RTL in Icarus through cocotb) takes every parameter from transistor runs that bench `model` makes at the corner: the DCO's band table, fine gain and drift-switch hit, its frequency at five temperatures, the TDC's LSB, span and centre, the divider restart delays over a whole DCO period, and the ring's impulse sensitivity and device noise. `model/README.md` gives its equations. The jitter figures are estimates, since ngspice has no periodic noise analysis and its devices are silent in a transient. Phase noise by source at tt is in `doc/plots/phase_noise_tt.png`.
+
+Bench `logic` closes the controller's loops around the model's plant with three generated plants committed in `tests/cases/` (fine LSB 0.64 to 1.88 MHz, TDC LSB 3.07 to 4.80 ps). Its 23 self-checking cases cover cold starts at 250 and 300 MHz over the restart spread, a reference that the DCO cannot reach, drift with band switches, an end band, reset in operation, loss of lock and recovery, the self-test passing and failing, and refused register writes. The reset test in Icarus counts unknown output bits after reset.
 
 ## Getting started
 
-The sign-off tool `signoff` must be on the PATH; the project needs it and does not ship it. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open rows in `signoff/pending`. ngspice 45 with the Icarus link (ivlng), Icarus Verilog and the ASAP7 kit under `$PDK_ROOT` are also needed.
+The sign-off tool `signoff` must be on the PATH; the project needs it and does not ship it. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open rows in `signoff/pending`. ngspice 45 with the Icarus link (ivlng), Icarus Verilog 13 and the ASAP7 kit under `$PDK_ROOT` are also needed, and the Python packages of `requirements.txt` (NumPy, SciPy, matplotlib, pytest and cocotb, which runs the controller in Icarus for the model and the logic bench).
 
 Two commands do all the set-up on a fresh machine:
 
@@ -62,16 +54,19 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the logic, runs the whole transistor loop at tt and leaves `doc/plots/lock_transient_tt.png` |
 | `make test` | installs the Python packages, builds the logic, runs the unit tests and the Icarus benches, then `signoff run signoff/sievephase.toml` |
 
-`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make loop-behavioural` (the loop on behavioural stand-ins) and `make plots` (the DCO tuning curves).
+`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-behavioural` (the loop on behavioural stand-ins) and `make plots` (the DCO tuning curves).
+
+CI_SECTION
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the levels `dco.sp`, `divider.sp`, `tdc.sp`, `phases.sp` and `sievephase.sp`; `circuits/README.md` gives the netlist conventions |
-| `rtl/` | loop filter, fine-code modulator, lock detector and the co-simulation top; `rtl/README.md` |
+| `rtl/` | the controller `sievephase_ctrl` and its modules, and the co-simulation top `loop_cosim`; `rtl/README.md` |
 | `benches/` | the command benches that `signoff` runs, and the lane load `lanes.inc` |
 | `sievephase/` | the bench library: ngspice runs, edge measurements, loop gains, co-simulation lines |
-| `tests/` | unit tests of every measurement, and the Icarus benches in `tests/rtl/` |
+| `model/` | the phase-domain model, its plant and the cocotb harness around the controller; `model/README.md` |
+| `tests/` | unit tests of every measurement, the Icarus benches in `tests/rtl/`, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the open rows |
 | `doc/` | the design review table, design notes, notes on failures met, plots |
