@@ -15,11 +15,11 @@ The failure follows the length of the lines and not any one cell. Scratch decks 
 | without the 16 samplers, or without the 16 stages | fails |
 | without the fb offset chain, or with its input on ground instead of fb | converges |
 | offset chain slvt devices replaced by rvt | fails |
-| nodeset on all 70 line nodes | fails |
+| nodeset on all 72 line nodes | fails |
 | `.ic` on the offset chain's first node only | fails |
 | `.ic` on the four nodes of the fix below | converges |
 
-Bench tdc's own deck (receiver, TSPC-like fb driver and TDC, no shunt) shows the same with ref low and fb high. It fails at ff_cold and at tt, and also with the 1 Gohm shunt. With the samplers removed it fails with 16 stages and converges with 14, 12, 8 or 1. It converges with a nodeset on every line node, with ref high as well, or with the four held nodes below.
+Bench tdc's own deck (receiver, TSPC-like fb driver and TDC, no shunt) shows the same with ref low and fb high. It fails at ff_cold with and without the 1 Gohm shunt, and at tt without it. With the samplers removed it fails with 16 stages and converges with 14, 12, 8 or 1. It converges with a nodeset on every line node, with ref high as well, or with the four held nodes below.
 
 A nodeset alone is no cure in the whole deck, since it is released after the first iterations and the later Newton steps of the whole deck cross the lines again. A power-up ramp of vdd from 0 over 100 ps was tried as well. It gives a trivial operating point, but the transient stopped on a step too small at 164 ps, while the TDC lines were still settling from the ramp.
 
@@ -40,4 +40,4 @@ The 1 ps transient of the loop deck with the logic held in reset now finds its o
 
 ## Time step
 
-With the operating point found, the first start (`loop_tune`) stopped on a step too small at 2.53 ns, at the first TDC decision after the divider's release, with fb's edge in the first stages of the fb line and the samplers of stages 0 and 1 deciding. Scratch reruns of the same deck ran through the whole 8 ns start with a largest step of 2 ps (95 s) and through 3.5 ns with 1 ps, while 3 ps stopped at the same point again. Bench loop now runs each deck with 3 ps steps, and when that run stops on a step too small it runs the deck again with 2 ps steps and keeps that step for the later runs of the bench. At tt and ss_hot the first run goes through, so their decks and run times do not change. The ff_cold start deck with the four held nodes, given the tt and ss_hot headers, ran through its 8 ns with 3 ps steps in scratch runs (77 and 71 s).
+With the operating point found, the first start (`loop_tune`) stopped on a step too small at 2.53 ns, at the first TDC decision after the divider's release, with fb's edge in the first stages of the fb line and the samplers of stages 0 and 1 deciding. Scratch reruns of the same deck ran through the whole 8 ns start with a largest step of 2 ps (95 s) and of 1 ps (144 s), while 3 ps stopped at the same point again. Bench loop now runs each deck with 3 ps steps, and when that run stops on a step too small it runs the deck again with 2 ps steps and keeps that step for the later runs of the bench. At tt and ss_hot the first run goes through, so their decks and run times do not change. The ff_cold start deck with the four held nodes, given the tt and ss_hot headers, ran through its 8 ns with 3 ps steps in scratch runs (77 and 71 s).
