@@ -41,3 +41,5 @@ The 1 ps transient of the loop deck with the logic held in reset now finds its o
 ## Time step
 
 With the operating point found, the first start (`loop_tune`) stopped on a step too small at 2.53 ns, at the first TDC decision after the divider's release, with fb's edge in the first stages of the fb line and the samplers of stages 0 and 1 deciding. Scratch reruns of the same deck ran through the whole 8 ns start with a largest step of 2 ps (95 s) and of 1 ps (144 s), while 3 ps stopped at the same point again. Bench loop now runs each deck with 3 ps steps, and when that run stops on a step too small it runs the deck again with 2 ps steps and keeps that step for the later runs of the bench. At tt and ss_hot the first run goes through, so their decks and run times do not change. The ff_cold start deck with the four held nodes, given the tt and ss_hot headers, ran through its 8 ns with 3 ps steps in scratch runs (77 and 71 s).
+
+A run of bench loop at ff_cold with both changes (`signoff sim signoff/sievephase.toml loop --corner ff_cold`, schematic) found band 21 fine 131 at 4.7978 GHz and a TDC LSB of 3.065 ps. Its first start reran with 2 ps steps, and both starts ran through. The second start put the DCO at 4.7935 GHz with fine code 91 (preset error -6.46 MHz), and the 223 ns main transient began with 2 ps steps. Its outcome is not recorded in this note.
