@@ -20,7 +20,7 @@ DIVIDE = 16
 START_LSB = 5
 LOCK_WINDOW = 16
 HELD_CYCLES = 30
-SPARE_CYCLES = 10
+SPARE_CYCLES = 30
 REF_EDGE = 30e-12
 EN_AT = 0.2e-9
 DIVIDER_RELEASE = 1.5e-9
@@ -322,7 +322,22 @@ def main():
     settings = cosim.Settings.from_gains(gains, LOCK_WINDOW, code.coarse, fine)
 
     # place the reference, then run the whole deck
+    tuned = frequency
     ref_edges, fb_edges, frequency, step = start_run(corner, settings, "loop_start", step)
+
+    # The DCO bench's gain comes from codes 8 apart and scatters, so where the first
+    # retune missed by over half an LSB the gain between the two deck runs sets a second.
+    target = DIVIDE * REF_HZ
+    if fine != code.fine and abs(frequency - target) > code.gain / 2:
+        deck_gain = (frequency - tuned) / (fine - code.fine)
+        if deck_gain > 0:
+            better = int(round(fine + (target - frequency) / deck_gain))
+            if better != fine and 0 <= better <= dco.FINE_MAX:
+                ngspice.progress("second retune: %.3f MHz per fine LSB in the deck, fine %d"
+                                 % (deck_gain / 1e6, better))
+                settings = cosim.Settings.from_gains(gains, LOCK_WINDOW, code.coarse, better)
+                ref_edges, fb_edges, frequency, step = start_run(corner, settings,
+                                                                 "loop_start_retuned", step)
     # start about 5 LSB behind the measured centre, inside the span at every corner
     start_error = fit["offset"] + START_LSB * lsb
     ref_delay, release = place_reference(ref_edges, fb_edges, start_error)

@@ -21,7 +21,33 @@ The divide-by-16 is the part that sets the design apart: three folded MOS curren
 
 Every figure below comes from the schematic (no layout exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates. A figure names its run: "CI" is the whole sign-off run in a clean clone recorded under Continuous integration, and "single" is a single-bench run (`signoff sim`) of the same revision of the circuits. Rows that are not met stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | Result | Source, run |
+|---|---|---|---|
+| DCO lowest frequency | at most 4.0 GHz | 1.58 to 3.84 GHz | schematic, bench `dco` single, every corner at -40 and 125 °C |
+| DCO highest frequency | at least 4.8 GHz | 5.11 to 9.40 GHz | schematic, bench `dco` single, every corner at -40 and 125 °C |
+| Overlap of adjacent bands | at least 50 % | 65.3 % or more | schematic, bench `dco` single, every corner at -40 and 125 °C |
+| Drift-switch phase hit (band and fine step on one edge) | about 3 ps (plan) | 2.5 ps or less | schematic, bench `dco` single, every corner at -40 and 125 °C |
+| First DIV2 range | 3.6 to 5.3 GHz | 1 to 15 GHz (10.3 GHz at 125 °C with doubled wiring) | schematic, bench `div2` single, ss_hot at -40 and 125 °C |
+| Divider chain count errors | 0 | 0 | schematic, bench `divider` single, every corner at -40 and 125 °C |
+| Least DIV2 t_CKQ margin to half the input period | (method) | 77.1 % or more | schematic, bench `divider` single, every corner at -40 and 125 °C |
+| Phase spacing error, 30 seeds | at most 4 ps | 1.66 ps (tt), 1.99 ps (ss_hot), 2.11 ps (ff_cold); 2.35 ps and 2.11 ps with doubled wiring at ss_hot and ff_cold | schematic, bench `phases` (tt and ss_hot from the previous CI run, ff_cold single) |
+| TDC missing codes and saturation errors | 0 | 0 | schematic, bench `tdc` single, every corner |
+| TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.93 ps (tt), 4.87 ps (ss_hot), 3.06 ps (ff_cold) | schematic, bench `tdc` single |
+| Bias start-up | started | started | schematic, bench `bias`, previous CI run |
+| Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner | schematic, bench `dcd`, previous CI run |
+| Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` single |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` single |
+| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
+| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.999 µs (ss_hot); not met at tt and ff_cold (learning relocks raise cal_fail) | model, bench `model` single |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 15.1 ps, no lol (ss_hot); not met at tt (lol at the first switch) | model, bench `model` single |
+| Lock at 4.8 GHz | locked | locked at tt and ss_hot; ff_cold in the CI run | schematic, bench `loop`: ss_hot single; tt CI |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 7.7 % (ss_hot) | schematic and model, bench `loop` single |
+| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot) | schematic, bench `loop` (tt from the previous CI revision's single run, ss_hot single) |
+| Logic bench failures, cases | 0, at least 6 | 0 of 23 | Icarus around the model's plants, bench `logic` single |
+| cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
+| Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
+
+The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The jitter window of the locked ss_hot loop, with the dither on, is 5.4 ps peak-to-peak over 37 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
 
 ## The transistor loop
 
