@@ -190,31 +190,19 @@ The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On
 
 ## Results
 
-The bench was run once at tt and once at ss_hot with `signoff sim signoff/sievephase.toml model --corner C` (ss_hot with `--out build/signoff/model_ss`), on the schematic. Every figure below is from the model, and the jitter figures are estimates.
+The figures of the present revision are in the top README's results table, each with its run. The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C` on the schematic, with the controller of the present revision in Icarus. Every figure below is from the model, and the jitter figures are estimates.
 
-| Figure | tt | ss_hot | Row |
-|---|---|---|---|
-| `bandwidth_mhz` | 7.47 | 8.81 | 6.4 to 9.6 |
-| `phase_margin_deg` | 59.2 | 59.2 | at least 55 |
-| `rj_ps` (estimate) | 0.69 | 0.83 | at most 5 (stretch 3.5) |
-| `rj_tdc_ps` | 0.32 | 0.42 | |
-| `rj_dco_ps` | 0.59 | 0.70 | |
-| `rj_fine_ps` | 0.06 | 0.11 | |
-| `rj_ref_ps` | 0.08 | 0.08 | |
-| `limit_cycle_cycles` (repeats) | 30 (no) | 29 (no) | plan: repeats within 30 |
-| `limit_cycle_pp_ps` | 2.85 | 4.28 | |
-| `limit_cycle_cover_cycles` | 2922 | 1995 | |
-| chosen kp, ki | 47/2^6, 39/2^13 | 13/2^5, 1/2^6 | |
-| `lock_time_us` | 6.4 (failed start) | 6.4 (failed start) | at most 4.0 |
-| `drift_error_ps` | 974.6 | 994.2 | at most 20 |
-| `drift_lol_flags` | 1 | 1 | 0 |
-| `cpu_min` | 21.1 | 20.5 | under 15 |
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| `bandwidth_mhz` | 7.47 | 8.81 | 7.72 | 6.4 to 9.6 |
+| `phase_margin_deg` | 59.2 | 59.2 | 59.5 | at least 55 |
+| `rj_ps` (estimate) | 0.69 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
+| `lock_time_us` | 6.4 (failed starts) | 3.999 | 6.4 (failed starts) | at most 4.0 |
+| `drift_error_ps` | 1002 | 15.1 | | at most 20 |
+| `drift_lol_flags` | 1 | 0 | | 0 |
+| `cpu_min` | 22.5 | 21.5 | | under 15 (plan) |
 
-At tt the stages took these minutes of CPU: codes near 4.0 and 4.8 GHz 1.88, band table 1.00, bands over temperature 1.61, TDC 4.24, drift switches 1.36 and 1.53, divider restart 4.73, ISF kicks 1.98, limit cycle 0.76, cold starts 0.16 and temperature ramp 1.82. The TDC's centre sweep at the reference period (1.7 minutes) and the divider restart's two transients of 44 and 53 ns are the largest parts, and the bench stays above 15 minutes of CPU until they are shortened.
-
-The hits came from trap runs, -0.27 ps up and -0.29 ps down at tt, -0.25 ps and -0.28 ps at ss_hot. The eight restart delays ran from 791.5 to 974.0 ps at tt (spread 182.6 ps, release phases 0.046 to 0.925 of the period).
-
-The cold starts at tt locked within 3.42 to 4.02 µs at 250 MHz and 2.78 to 3.78 µs at 300 MHz, but lock rose before the calibration and learning ended (or with `cal_fail`) at three of the eight delays at 250 MHz and at all eight at 300 MHz, and such a start counts as failed, so `lock_time_us` is the run's length. The latest delay gave the longest lock at both references. Through the temperature ramp at tt the controller moved four bands up (45 to 49), lost lock once and reached 974.6 ps of phase error. At ss_hot every start locked within 2.76 to 4.13 µs but before the calibration and learning ended, and the ramp moved three bands up (59 to 62) and lost lock once, with 994.2 ps of error. Both come from the controller's acquisition and drift tracking as they stand in rtl/. In the tt ramp the first upward switch (band 45 to 46) moved the fine code back from 225 to 169, 56 codes against the 82 that keep the frequency, and lock fell at that switch and at each of the next two. The peak error equals the longest restart delay at both corners (974.0 and 994.2 ps), so it is the divider restart of the re-acquisition after the loss of lock, not a phase error in lock.
+At tt and ff_cold every cold start raised `cal_fail` in its learning relocks, which start from the nominal band step of 56 fine codes while the DCO steps 82 to 88 (`rtl/README.md`, Open items), so the starts count as failed and the figure is the run's length. The tt ramp starts from such a start and loses lock at its first band switch. At tt the largest stages are the TDC with its centre sweep (4.4 minutes of CPU) and the divider restart (4.6 minutes).
 
 ## Tests
 

@@ -220,5 +220,6 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - With the dither the locked limit cycle reaches its whole excursion within 12 cycles, but the TDC code sequence does not repeat exactly over 3000 cycles, so the model still prints `limit_cycle_repeats` = 0. The model has not been run at ss_hot with the dither.
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate.
 - A neighbour whose fine code would fall outside the range cannot be learned. The DCO's band step must stay below about 75 fine LSB for the nearer band to leave room on both sides. The logic raises `cal_fail` and uses BAND_STEP for that neighbour.
+- BAND_STEP resets to 56 fine codes, while the DCO as built steps 82 to 88 codes a band (bench `dco`, 34.4 to 34.7 % of the fine range). In the model at tt and ff_cold the learning relocks that start from 56 miss their 96-cycle deadline and raise `cal_fail`. A reset value of 82 was tried and made one start of `sievephase_ctrl_tb` raise `cal_fail` where the lower neighbour's code falls off the array, so the reset value stays until the learning handles such a neighbour.
 - The self-test runs on request only, not at the end of the start-up.
 - The controller is read by Yosys (`read_slang rtl/*.sv`, top `sievephase_ctrl`) without errors or warnings, but has not been run through the flow here.
