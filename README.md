@@ -19,22 +19,22 @@ The divide-by-16 is the part that sets the design apart: three folded MOS curren
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates. A figure names its run: "CI" is the whole sign-off run in a clean clone recorded under Continuous integration, and "single" is a single-bench run (`signoff sim`) of the same revision of the circuits. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates. A figure names its run: "CI" is the whole `.ci/run` in a clean clone described under Continuous integration, and "single" is a single-bench run (`signoff sim`) of the same circuits. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Source, run |
 |---|---|---|---|
-| DCO lowest frequency | at most 4.0 GHz | 1.58 to 3.84 GHz | schematic, bench `dco` single, every corner at -40 and 125 °C |
-| DCO highest frequency | at least 4.8 GHz | 5.11 to 9.40 GHz | schematic, bench `dco` single, every corner at -40 and 125 °C |
-| Overlap of adjacent bands | at least 50 % | 65.3 % or more | schematic, bench `dco` single, every corner at -40 and 125 °C |
-| Drift-switch phase hit (band and fine step on one edge) | about 3 ps (plan) | 2.5 ps or less | schematic, bench `dco` single, every corner at -40 and 125 °C |
-| First DIV2 range | 3.6 to 5.3 GHz | 1 to 15 GHz (10.3 GHz at 125 °C with doubled wiring) | schematic, bench `div2` single, ss_hot at -40 and 125 °C |
-| Divider chain count errors | 0 | 0 | schematic, bench `divider` single, every corner at -40 and 125 °C |
-| Least DIV2 t_CKQ margin to half the input period | (method) | 77.1 % or more | schematic, bench `divider` single, every corner at -40 and 125 °C |
-| Phase spacing error, 30 seeds | at most 4 ps | 1.66 ps (tt), 1.99 ps (ss_hot), 2.11 ps (ff_cold); 2.35 ps and 2.11 ps with doubled wiring at ss_hot and ff_cold | schematic, bench `phases` (tt and ss_hot from the previous CI run, ff_cold single) |
-| TDC missing codes and saturation errors | 0 | 0 | schematic, bench `tdc` single, every corner |
-| TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.93 ps (tt), 4.87 ps (ss_hot), 3.06 ps (ff_cold) | schematic, bench `tdc` single |
-| Bias start-up | started | started | schematic, bench `bias`, previous CI run |
-| Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner | schematic, bench `dcd`, previous CI run |
+| DCO lowest frequency | at most 4.0 GHz | 1.58 to 3.84 GHz | schematic, bench `dco` CI, every corner at -40 and 125 °C |
+| DCO highest frequency | at least 4.8 GHz | 5.11 to 9.40 GHz | schematic, bench `dco` CI, every corner at -40 and 125 °C |
+| Overlap of adjacent bands | at least 50 % | 65.3 % or more | schematic, bench `dco` CI, every corner at -40 and 125 °C |
+| Drift-switch phase hit (band and fine step on one edge) | about 3 ps (plan) | 2.53 ps or less | schematic, bench `dco` CI, every corner at -40 and 125 °C |
+| First DIV2 range | 3.6 to 5.3 GHz | 1 to 15 GHz, the search's ends (10.3 GHz at 125 °C with doubled wiring) | schematic, bench `div2` CI, ss_hot at -40 and 125 °C |
+| Divider chain count errors | 0 | 0 | schematic, bench `divider` CI, every corner at -40 and 125 °C |
+| Least DIV2 t_CKQ margin to half the input period | (method) | 77.1 % or more | schematic, bench `divider` CI, every corner at -40 and 125 °C |
+| Phase spacing error, 30 seeds | at most 4 ps | 2.02 ps (tt), 2.41 ps (ss_hot), 2.11 ps (ff_cold); 2.10, 3.11 and 2.11 ps with doubled wiring | schematic, bench `phases` CI |
+| TDC missing codes and saturation errors | 0 | 0 | schematic, bench `tdc` CI, every corner |
+| TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.93 ps (tt), 4.87 ps (ss_hot), 3.06 ps (ff_cold) | schematic, bench `tdc` CI |
+| Bias start-up | started | started | schematic, bench `bias` CI, every corner at -40 and 125 °C |
+| Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner, 30 seeds | schematic, bench `dcd` CI |
 | Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` single |
 | Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` single |
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
@@ -82,7 +82,20 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-behavioural` (the loop on behavioural stand-ins) and `make plots` (the DCO tuning curves).
 
-CI_SECTION
+## Continuous integration
+
+`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each, longest first. Their CPU time a corner, from the single-bench runs of this revision, is:
+
+| Bench | CPU a corner |
+|---|---|
+| `loop` | 31 minutes for the main transient at tt, about 40 with its DCO, TDC and start runs; ss_hot 27 and about 36 |
+| `model` | 21 to 22 minutes (the plan allows 15; the TDC's centre sweep and the divider restart take 9 of them) |
+| `logic` | 7 to 8 minutes, run once |
+| `dco` | 12 to 15 minutes at each temperature end |
+| `divider` | about 12 minutes at each temperature end |
+| `tdc` | 8 to 9 minutes |
+
+CI_WALL
 
 ## Layout
 
