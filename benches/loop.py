@@ -30,6 +30,7 @@ RING_SETTLED = 4e-9
 FIRST_REF = 1e-9
 MAX_STEP = 3e-12
 FALLBACK_STEP = 2e-12
+STOP_GRID = 6e-12
 SAMPLER = "xlanes.s0_0"
 
 TDC_NODES = ["q%d" % i for i in range(16)]
@@ -95,6 +96,8 @@ def tran(tstop, step=MAX_STEP):
 
 def run_deck(corner, name, lines, tstop, save, step):
     """Run the deck at step, and once more at FALLBACK_STEP when that step fails"""
+    # end on a whole step of either step size, since trap stops short of a stop between steps
+    tstop = dco.whole_steps(tstop, STOP_GRID)
     try:
         result = ngspice.run(corner, name, lines + tran(tstop, step), levels=LEVELS, save=save,
                              tstop=tstop)

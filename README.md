@@ -40,7 +40,7 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.999 µs (ss_hot); not met at tt and ff_cold (learning relocks raise cal_fail) | model, bench `model` single |
 | Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 15.1 ps, no lol (ss_hot); not met at tt (lol at the first switch) | model, bench `model` single |
-| Lock at 4.8 GHz | locked | locked at tt and ss_hot; ff_cold in the CI run | schematic, bench `loop`: ss_hot single; tt CI |
+| Lock at 4.8 GHz | locked | locked at ss_hot; tt locked in the previous revision, and in the clean-clone run of this revision the tt and ss_hot loops stopped because their stop time fell between time steps, which is mended since and not yet rerun; ff_cold open | schematic, bench `loop` single (ss_hot) |
 | Model against transistors on a phase step | at most 20 % (stretch 10 %) | 7.7 % (ss_hot) | schematic and model, bench `loop` single |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot) | schematic, bench `loop` (tt from the previous CI revision's single run, ss_hot single) |
 | Logic bench failures, cases | 0, at least 6 | 0 of 23 | Icarus around the model's plants, bench `logic` single |
