@@ -6,7 +6,7 @@ The sampler drove q only after a decision: sb low pulled it up and an inverted r
 
 The four output devices were replaced by a NAND set/reset latch on sb and rb, as in a sense-amplifier flip-flop. Both NAND gates are built from one-fin devices and have the same fins, so sb and rb carry equal gate loads and the regenerative pair stays balanced. While both nodes are precharged high the latch holds the last decision, and every node has a driven DC path. The sampler now has 17 devices, and the TDC 420.
 
-The TDC sweeps now solve the operating point with fb low. The samplers' inner nodes (a, b and t) then sit at their fully rested voltages, about 30 to 70 mV below vdd at tt. That moved the first decision of a sweep by more than 1 ps and gave a falling code at the 0-to-1 transition at tt. Each sweep therefore leads with one pair whose code is not used. With that lead pair placed 500 ps ahead of a pair where fb leads by 187 ps, the last stages at ss_hot still saw the ref pulse of the leading pair and gave a bubble, so the pairs beyond the span are now 1 ns apart.
+The TDC sweeps now solve the operating point with fb low. The samplers' inner nodes (a, b and t) then sit at their fully rested voltages, about 30 to 70 mV below vdd at tt. That moved the first decision of a sweep by more than 1 ps and gave a falling code at the 0-to-1 transition at tt. Each sweep therefore leads with one pair whose code is not used. With that leading pair placed 500 ps ahead of a pair where fb leads by 187 ps, the last stages at ss_hot still saw the ref pulse of the leading pair and gave a bubble, so the pairs beyond the span are now 1 ns apart.
 
 A scratch sweep at tt that set each time difference once after code 0 and once after code 16 shows a hysteresis of about 0.5 ps (an eighth of an LSB): a stage whose q was low decides high about 0.5 ps earlier. This is below the 1 ps step of the fine sweep, and it moves the two edges of code 8 by equal amounts in opposite directions, so the centre does not move.
 
