@@ -95,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 | `divider` | about 12 minutes at each temperature end |
 | `tdc` | 8 to 9 minutes |
 
-The whole `.ci/run` of this revision was run once in a clean clone with an empty HOME, on 8 cores, started at 06:07. The unit tests, the Icarus benches and every block bench had finished 25 minutes in, and benches `logic` and `model` 48 minutes in. In that run the loop benches started only 26 minutes in, behind the block benches, and the run had not ended when this was written, so its wall time is not recorded here. The configuration now starts the loop and model benches first, and the ff_cold loop, which does not finish within its 75 minutes, then bounds the run at about 80 minutes against CI's 120 (an estimate from the bench times above, not a measured run). The previous revision's whole run took 2196 s.
+The whole `.ci/run` of revision 96eca65, whose design and benches this revision keeps unchanged, took 5812 s (97 minutes) on 8 cores in the project's CI, where it passed with `signoff run` OPEN on the rows of `signoff/pending`. Its output is not kept for a passing run, so the time of each bench in it is not known; the ff_cold loop, which does not finish within its 75 minutes, is the longest bench. This is within CI's 120 minutes but well above the 45 minutes aimed at. The previous revision's whole run took 2196 s.
 
 ## Layout
 
