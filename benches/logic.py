@@ -28,6 +28,8 @@ RAMP_RATE = 165.0 / 1e-3
 DRIFT_START = 25.0
 DRIFT_UP_CODES = 140
 DRIFT_DOWN_CODES = 200
+OFF_FINE = 164
+OFF_DOWN_CODES = 150
 
 
 def cpu():
@@ -45,6 +47,15 @@ def draws(number, count=8):
     return np.random.default_rng(100 + number).integers(0, 16, count).tolist()
 
 
+def codes_per_degree(parameters):
+    """Fine codes a degree that hold the frequency near 4.8 GHz"""
+    point = parameters.point(4.8e9)
+    plant = Plant.from_parameters(parameters, 300e6, point.coarse, point.fine)
+    move = abs(plant.dco_frequency(point.coarse, point.fine, 85.0)
+               - plant.dco_frequency(point.coarse, point.fine, -15.0)) / 100.0
+    return move / point.fine_gain_hz
+
+
 def drift_swing(parameters):
     """Top and bottom temperatures of a ramp from 25 C that moves the fine code 140 codes up, then 200 down.
 
@@ -52,11 +63,7 @@ def drift_swing(parameters):
     the code after an upward switch 200 codes carry it below 1/8. The ramp
     stays within the measured -40 to 125 C.
     """
-    point = parameters.point(4.8e9)
-    plant = Plant.from_parameters(parameters, 300e6, point.coarse, point.fine)
-    move = abs(plant.dco_frequency(point.coarse, point.fine, 85.0)
-               - plant.dco_frequency(point.coarse, point.fine, -15.0)) / 100.0
-    per_degree = move / point.fine_gain_hz
+    per_degree = codes_per_degree(parameters)
     top = min(DRIFT_START + DRIFT_UP_CODES / per_degree, 125.0)
     return top, max(top - DRIFT_DOWN_CODES / per_degree, -40.0)
 
@@ -128,7 +135,7 @@ def judge_end_band(record):
     first = int(np.argmax(column(record, "lock") == 1))
     coarse = column(record, "coarse")[first:]
     up, down = record["probes"]["step_up"][0], record["probes"]["step_down"][0]
-    nominal = 56 * 256
+    nominal = controller.RESET_BAND_STEP * 256
     status = record["reads"]["status"][-1]
     held = bool(np.all(coarse == 63))
     kept = bool(np.all(column(record, "lock")[first:] == 1)) and quiet(record, "lol")
@@ -142,6 +149,29 @@ def judge_end_band(record):
                   nominal / 256, down / 256, "yes" if held else "no",
                   column(record, "fine")[start:].max(), status, (status >> 1) & 1,
                   "yes" if kept else "no"))
+    return ok, figures
+
+
+def judge_neighbour_off(record):
+    took = controller.lock_time(record)
+    start = mark_cycle(record, "ramp")
+    coarse = column(record, "coarse")[start:]
+    steps = np.diff(coarse)
+    downs = int(np.sum(steps < 0))
+    up, down = record["probes"]["step_up"][0], record["probes"]["step_down"][0]
+    nominal = controller.RESET_BAND_STEP * 256
+    worst = controller.peak_error(record, start)
+    lol = controller.rises(record, "lol", start)
+    kept = bool(np.all(column(record, "lock")[start:] == 1))
+    ordered = controller.lock_order(record) and quiet(record, "cal_fail")
+    ok = (took is not None and took <= LOCK_LIMIT_S and ordered and down == nominal and up != nominal
+          and downs >= 1 and lol == 0 and kept and worst <= DRIFT_LIMIT_S)
+    figures = ("lock %.3f us in band %d, after calibration and learning without cal_fail %s, steps up "
+               "%.2f and down %.2f (nominal %.0f), %d band moves down (bands %d to %d), lol rises %d, "
+               "lock kept %s, peak error %.2f ps (limit 20 ps)"
+               % ((took or float("nan")) * 1e6, coarse[0], "yes" if ordered else "no", up / 256,
+                  down / 256, nominal / 256, downs, coarse.min(), coarse.max(), lol,
+                  "yes" if kept else "no", worst * 1e12))
     return ok, figures
 
 
@@ -286,6 +316,23 @@ def build_cases(plants):
         judge_end_band, "slow plant at %.0f C, reference %.2f MHz at fine 150 of band 63, "
         "then 36 C hotter in 150 us" % (end_temperature, end_ref / 1e6),
         temperature=end_temperature)
+
+    # lock near the top of a band, so that the lower neighbour lies off the array, then cool
+    # until drift tracking moves down on the nominal step
+    tt_point = tt.point(4.8e9)
+    off_temperature = 85.0
+    off_ref = reference_for(tt, tt_point.coarse, OFF_FINE, off_temperature)
+    off_bottom = max(off_temperature - OFF_DOWN_CODES / codes_per_degree(tt), -40.0)
+    off_s = (off_temperature - off_bottom) / RAMP_RATE
+    add("neighbour_off", "tt", off_ref,
+        cold(50) + [{"op": "probe", "name": "step_up", "path": "drift.step_up"},
+                    {"op": "probe", "name": "step_down", "path": "drift.step_down"},
+                    {"op": "ramp", "points": [[0, off_temperature], [off_s, off_bottom]]},
+                    {"op": "run", "cycles": int(off_s * off_ref) + 200}],
+        judge_neighbour_off, "tt plant at %.0f C, reference %.2f MHz at fine %d of band %d, then "
+        "%.0f to %.0f C at 165 C/ms" % (off_temperature, off_ref / 1e6, OFF_FINE, tt_point.coarse,
+                                         off_temperature, off_bottom),
+        temperature=off_temperature)
 
     # pulse rst_n low in lock
     add("reset_in_operation", "tt", 300e6, cold() + cold(), judge_reset,

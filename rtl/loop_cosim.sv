@@ -32,7 +32,7 @@ module loop_cosim (
   // the start-up and calibration inputs are idle in the locked loop
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .preset_fine,
-      .hold(1'b0), .boost(1'b0), .gear(1'b0), .dither(1'b1), .slip_step(6'd0), .offset(25'sd0), .load(1'b0),
+      .hold(1'b0), .boost(1'b0), .gear(1'b0), .dither(1'b1), .slip_step(6'd0), .offset(25'sd0), .load(1'b0), .pull_in(1'b0),
       .load_value(24'd0), .shift(25'sd0), .level, .integral(), .error
   );
 

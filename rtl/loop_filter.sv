@@ -20,6 +20,7 @@ module loop_filter #(
     input  logic [5:0]             slip_step,
     input  logic signed [8+FRAC:0] offset,
     input  logic                   load,
+    input  logic                   pull_in,
     input  logic [7+FRAC:0]        load_value,
     input  logic signed [8+FRAC:0] shift,
     output logic [7+FRAC:0]        level,
@@ -44,6 +45,10 @@ module loop_filter #(
   logic signed [WIDE-1:0] proportional;
   logic [WIDTH-1:0] integral_next;
   logic [WIDTH-1:0] filtered;
+  logic armed;
+  logic started;
+  logic arrive;
+  logic [WIDTH-1:0] resume;
 
   reset_sync #(.FALLING(1'b1)) reset_fb (
       .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
@@ -108,9 +113,19 @@ module loop_filter #(
 
   assign dithered = {error, 4'b0} + (dither ? 10'($signed(DITHER_TABLE[8*dither_index +: 8])) : 10'sd0);
 
-  assign integral_step = hold ? '0 : scaled(dithered, ki_mant, ki_shift, raised ? 2'd2 : 2'd0) + slip;
+  assign integral_step = hold ? '0
+                       : scaled(dithered, ki_mant, ki_shift, (armed && saturated) ? 2'd3 : raised ? 2'd2 : 2'd0)
+                         + slip;
   assign proportional = hold ? '0 : scaled(dithered, kp_mant, kp_shift, {1'b0, raised});
-  assign integral_next = clamp($signed({6'b0, integral}) + integral_step);
+
+  // A divider restart leaves fb up to about 1 ns late, far past the span.
+  // While the code sits at that span end, the integral gain is raised
+  // eightfold to slew the phase back, and the integrator then holds far more
+  // than the frequency needs. Once the code first leaves that end, the
+  // integrator returns to its value at the closing, so that the phase stops
+  // near the span instead of overshooting by hundreds of picoseconds.
+  assign arrive = armed && started && error != last_error;
+  assign integral_next = arrive ? resume : clamp($signed({6'b0, integral}) + integral_step);
   assign filtered = clamp($signed({6'b0, integral_next}) + proportional + WIDE'(offset));
 
   // load the preset on the first edge after reset, then integrate
@@ -121,6 +136,21 @@ module loop_filter #(
     end else begin
       primed <= 1'b1;
       last_error <= error;
+    end
+
+  // arm the pull-in, and drop it if the code starts inside the span
+  always_ff @(negedge fb_clk or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      armed <= 1'b0;
+      started <= 1'b0;
+      resume <= '0;
+    end else if (pull_in) begin
+      armed <= 1'b1;
+      started <= 1'b0;
+      resume <= load ? load_value : integral;
+    end else if (armed) begin
+      if (arrive || (!started && !saturated)) armed <= 1'b0;
+      if (saturated) started <= 1'b1;
     end
 
   always_ff @(negedge fb_clk or negedge rst_fb_n)

@@ -86,7 +86,7 @@ module regs (
       ki_shift <= 4'd10;
       lock_window <= 8'd32;
       fine_per_count <= 8'd125;
-      band_step <= 7'd56;
+      band_step <= 7'd85;
       loop_gain <= 8'd85;
       slip_step <= 6'd8;
       test_window <= 8'd64;

@@ -26,8 +26,10 @@ module sievephase_ctrl (
   localparam logic [2:0] OP_MOVE = 3'd2;
   localparam logic [2:0] OP_STEPS = 3'd3;
   localparam logic [2:0] OP_CAL = 3'd4;
+  localparam logic [2:0] OP_MODE = 3'd5;
   localparam logic [5:0] RESET_BAND = 6'd32;
   localparam logic [7:0] RESET_FINE = 8'd128;
+  localparam logic [7:0] FINE_GUARD = 8'd8;
 
   // registers
   logic test_start, clear_lol, track_enable, calibrate_enable, dither_off, dither_off_fb;
@@ -62,7 +64,7 @@ module sievephase_ctrl (
   logic [3:0] cal_size;
   logic signed [11:0] cal_sum;
   logic signed [15:0] cal_weight;
-  logic moving;
+  logic moving, refused, pull_in;
   logic [23:0] load_value;
   logic [5:0] load_band;
   logic [24:0] move_sum;
@@ -86,7 +88,7 @@ module sievephase_ctrl (
       .band(lock_band), .state(state_code)
   );
 
-  startup_seq sequencer (
+  startup_seq #(.FINE_GUARD(FINE_GUARD)) sequencer (
       .ref_clk, .div8_clk, .rst_n, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
       .fine_per_count, .band_step, .loop_gain, .slip_step, .bias_wait, .track_enable,
       .calibrate_enable, .clear_lol, .count_error, .send, .request, .done, .reply, .detect_lock,
@@ -137,14 +139,23 @@ module sievephase_ctrl (
                     : move_value[15] ? 24'd0 : 24'hffffff;
   assign load_band = moving ? band + command[66:61] : command[66:61];
 
+  // Refuse a move that would leave the fine code within FINE_GUARD of an
+  // end, so that learning skips a neighbour band that the array cannot reach.
+  assign refused = moving && (move_sum[24] || move_sum[23:16] < FINE_GUARD
+                              || move_sum[23:16] > 8'd255 - FINE_GUARD);
+
+  // close after a restart on a load or mode change with bit 29 set
+  assign pull_in = (op == OP_LOAD || op == OP_MODE) && command[29];
+
   // Answer at once, except a calibration, which answers when it ends.
   assign respond = (valid && op != OP_CAL) || cal_done;
-  assign answer = cal_done ? {cal_size, cal_sum, cal_weight} : {16'd0, integral[23:8]};
+  assign answer = cal_done ? {cal_size, cal_sum, cal_weight} : {15'd0, refused, integral[23:8]};
 
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant(kp_mant_fb), .kp_shift(kp_shift_fb), .ki_mant(ki_mant_fb),
       .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed),
-      .boost, .gear(settling), .dither(!dither_off_fb && !settling), .slip_step(slip_fb), .offset, .load(op == OP_LOAD || moving), .load_value,
+      .boost, .gear(settling), .dither(!dither_off_fb && !settling), .slip_step(slip_fb), .offset,
+      .load(op == OP_LOAD || (moving && !refused)), .pull_in, .load_value,
       .shift, .level, .integral, .error
   );
 
@@ -155,7 +166,7 @@ module sievephase_ctrl (
   );
 
   drift_track #(.FRAC(16), .RESET_BAND(RESET_BAND)) drift (
-      .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || moving),
+      .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || (moving && !refused)),
       .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[60:45]),
       .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb), .settling,
       .step_up(), .step_down()

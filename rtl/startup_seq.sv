@@ -4,11 +4,12 @@
 module startup_seq #(
     parameter int ACQUIRE_WINDOW = 8,
     parameter int LEARN_WINDOW = 16,
-    parameter int ACQUIRE_DEADLINE = 160,
+    parameter int ACQUIRE_DEADLINE = 256,
     parameter int LEARN_DEADLINE = 96,
     parameter int CAL_TRIANGLES = 4,
     parameter logic [5:0] RESET_BAND = 6'd32,
-    parameter logic [7:0] RESET_FINE = 8'd128
+    parameter logic [7:0] RESET_FINE = 8'd128,
+    parameter logic [7:0] FINE_GUARD = 8'd8
 ) (
     input  logic        ref_clk,
     input  logic        div8_clk,
@@ -53,6 +54,8 @@ module startup_seq #(
   localparam logic [2:0] OP_CAL = 3'd4;
   localparam logic [2:0] OP_MODE = 3'd5;
 
+  localparam logic [15:0] PULL_IN = 16'd1;
+
   localparam logic [2:0] OPEN = 3'b000;
   localparam logic [2:0] CLOSED = 3'b001;
   localparam logic [2:0] BOOST = 3'b010;
@@ -70,6 +73,8 @@ module startup_seq #(
   logic recovering;
   logic second;
   logic settled;
+  logic away;
+  logic refused;
   logic steps_sent;
   logic upward;
   logic [2:0] mode_now;
@@ -132,13 +137,11 @@ module startup_seq #(
     return {rounded[5:0], shift[3:0]};
   endfunction
 
-  // clamp a shifted integrator preset to the fine range
-  function automatic logic [15:0] moved(input logic [15:0] from, input logic [15:0] by,
-                                        input logic up);
+  // check that the lower neighbour's shifted code keeps FINE_GUARD from the top
+  function automatic logic lower_fits(input logic [15:0] from, input logic [15:0] by);
     logic [16:0] total;
-    total = up ? {1'b0, from} - {1'b0, by} : {1'b0, from} + {1'b0, by};
-    if (total[16]) return up ? 16'd0 : 16'hffff;
-    return total[15:0];
+    total = {1'b0, from} + {1'b0, by};
+    return !total[16] && total[15:8] <= 8'd255 - FINE_GUARD;
   endfunction
 
   // Every command carries the gains, the slip step and the loop mode, so
@@ -151,6 +154,7 @@ module startup_seq #(
 
   assign nominal = {1'b0, band_step, 8'd0};
   assign measured = $signed(reply[27:16]);
+  assign refused = reply[16];
   assign weight = reply[15:0];
   // rescale the nominal gains, which the gains register holds until then
   assign kp_scaled = normalise(19'(gains[19:14]) * 19'(ratio), 5'(gains[13:10]) + 5'd10);
@@ -194,6 +198,7 @@ module startup_seq #(
       recovering <= 1'b0;
       second <= 1'b0;
       settled <= 1'b0;
+      away <= 1'b0;
       steps_sent <= 1'b0;
       upward <= 1'b1;
       mode_now <= OPEN;
@@ -270,8 +275,8 @@ module startup_seq #(
           end
         CLOSE:
           if (!issued) begin
-            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
-            else own_request <= word(OP_LOAD, lock_band, {lock_fine, 8'd0}, 16'd0, CLOSED | BOOST);
+            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, PULL_IN, CLOSED | BOOST);
+            else own_request <= word(OP_LOAD, lock_band, {lock_fine, 8'd0}, PULL_IN, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -320,7 +325,9 @@ module startup_seq #(
         // Relock in each neighbour band from the nominal step, with the raised
         // gain for a pull-in from a span end. Each load answers with the
         // integrator it replaced, which is the settled value of the band just
-        // left.
+        // left. A neighbour whose shifted code would come within FINE_GUARD of
+        // an end is skipped and keeps the nominal step: fb refuses the first
+        // move, and the second load is not sent.
         LEARN_MOVE:
           if (!issued) begin
             if (!second)
@@ -328,29 +335,37 @@ module startup_seq #(
                                   (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
                                   CLOSED | BOOST);
             else
-              own_request <= word(OP_LOAD, lock_band - 6'd1, moved(anchor, nominal, 1'b0),
-                                  16'd0, CLOSED | BOOST);
+              own_request <= word(OP_LOAD, lock_band - 6'd1, anchor + nominal, 16'd0,
+                                  CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
             issued <= 1'b0;
+            timer <= '0;
             if (!second) begin
               anchor <= reply[15:0];
               upward <= lock_band != 6'd63;
               step_up <= nominal;
               step_down <= nominal;
+              away <= !refused;
+              if (!refused) state <= LEARN_WAIT;
+              else if (lock_band != 6'd63 && lock_band != 6'd0 && lower_fits(reply[15:0], nominal))
+                second <= 1'b1;
+              else state <= RETURN;
             end else begin
-              if (settled && !learned[16] && !learned[15]) step_up <= learned[15:0];
-              else cal_fail <= 1'b1;
+              if (away) begin
+                if (settled && !learned[16] && !learned[15]) step_up <= learned[15:0];
+                else cal_fail <= 1'b1;
+              end
               upward <= 1'b0;
+              away <= 1'b1;
+              state <= LEARN_WAIT;
             end
-            timer <= '0;
-            state <= LEARN_WAIT;
           end
         LEARN_WAIT:
           if (detect_lock || timer == 10'(LEARN_DEADLINE)) begin
             settled <= detect_lock;
-            if (!second && upward && lock_band != 6'd0) begin
+            if (!second && lock_band != 6'd63 && lock_band != 6'd0 && lower_fits(anchor, nominal)) begin
               second <= 1'b1;
               state <= LEARN_MOVE;
             end else begin
@@ -360,12 +375,16 @@ module startup_seq #(
 
         // return to the lock band, which answers with the last neighbour's value
         RETURN:
-          if (!issued) begin
+          if (!away) begin
+            steps_sent <= 1'b0;
+            state <= FINAL;
+          end else if (!issued) begin
             own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
             issued <= 1'b0;
+            away <= 1'b0;
             if (settled && !learned[16] && !learned[15]) begin
               if (upward) step_up <= learned[15:0];
               else step_down <= learned[15:0];

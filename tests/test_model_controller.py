@@ -79,22 +79,22 @@ def test_controller_plant_matches_the_model_plant_over_temperature():
     parameters = controller.load_plants(PLANTS)["tt"]
     description, filled = controller.plant_description(parameters)
     assert filled == []
-    fast = ControllerPlant.from_description(description, 300e6, 38, 146)
-    model = Plant.from_description(description, 300e6, 38, 146)
-    for band, fine, temperature in ((38, 146, 25.0), (0, 0, -40.0), (63, 255, 125.0), (40, 17, 61.3)):
+    fast = ControllerPlant.from_description(description, 300e6, 47, 104)
+    model = Plant.from_description(description, 300e6, 47, 104)
+    for band, fine, temperature in ((47, 104, 25.0), (0, 0, -40.0), (63, 255, 125.0), (40, 17, 61.3)):
         assert fast.dco_frequency(band, fine, temperature) == pytest.approx(
             model.dco_frequency(band, fine, temperature), rel=1e-13)
     # the DCO runs slower when hot
-    assert fast.dco_frequency(38, 146, 100.0) < fast.dco_frequency(38, 146, 0.0)
+    assert fast.dco_frequency(47, 104, 100.0) < fast.dco_frequency(47, 104, 0.0)
     with pytest.raises(ParameterError):
-        fast.dco_frequency(38, 146, 130.0)
+        fast.dco_frequency(47, 104, 130.0)
 
 
 def test_hold_and_shift():
     parameters = controller.load_plants(PLANTS)["tt"]
     description, _ = controller.plant_description(parameters)
     plant = ControllerPlant.from_description(description, 300e6, 32, 128)
-    plant.hold(38, 146, 0.0)
+    plant.hold(47, 104, 0.0)
     assert plant.frequency == pytest.approx(parameters.points[1].frequency_hz, rel=1e-12)
     first = plant.restart(10e-9, 0)
     assert first == pytest.approx(10e-9 + parameters.restart.delays_s[0], abs=1e-18)

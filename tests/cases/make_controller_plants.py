@@ -3,8 +3,8 @@
 The file is generated: three plants in the model's parameter format, each
 with all 64 bands, so that the band search runs over the whole range. The
 figures are round numbers in the spread that the schematic benches gave
-(fine LSB 0.64 to 1.88 MHz near 4.8 GHz, TDC LSB 3.07 to 4.80 ps, highest
-band top 5.11 to 9.39 GHz), not measurements. Run
+(fine LSB 0.64 to 1.88 MHz near 4.8 GHz, band step 82 to 88 fine codes, TDC
+LSB 3.07 to 4.80 ps, highest band top 5.11 to 9.39 GHz), not measurements. Run
 python3 tests/cases/make_controller_plants.py to remake it.
 """
 
@@ -23,9 +23,9 @@ BANDS = 64
 # name, corner temperature, fine LSB at 4.8 GHz, band step in fine codes, top of band 63,
 # TDC LSB and centre, drift-switch hits up and down, earliest restart delay
 PLANTS = (
-    ("tt", 25.0, 1.20e6, 56, 7.7e9, 3.94e-12, -1.0e-12, 1.5e-12, -1.0e-12, 40e-12),
-    ("slow", 125.0, 0.92e6, 60, 5.05e9, 4.80e-12, 1.5e-12, 2.5e-12, -2.0e-12, 55e-12),
-    ("fast", -40.0, 1.88e6, 52, 8.9e9, 3.07e-12, -2.0e-12, 1.0e-12, -0.8e-12, 30e-12),
+    ("tt", 25.0, 1.20e6, 85, 7.7e9, 3.94e-12, -1.0e-12, 1.5e-12, -1.0e-12, 40e-12),
+    ("slow", 125.0, 0.92e6, 88, 5.05e9, 4.80e-12, 1.5e-12, 2.5e-12, -2.0e-12, 55e-12),
+    ("fast", -40.0, 1.88e6, 82, 8.9e9, 3.07e-12, -2.0e-12, 1.0e-12, -0.8e-12, 30e-12),
 )
 # fractional frequency change per degree, about 8 % over the range
 TEMPCO = -5e-4

@@ -38,7 +38,7 @@ module drift_track_tb;
   loop_filter filter (
       .fb_clk, .rst_n, .tdc(16'h00ff), .kp_mant(6'd40), .kp_shift(4'd6), .ki_mant(6'd3),
       .ki_shift(4'd5), .preset_fine(8'd128), .hold(1'b1), .boost(1'b0), .gear(1'b0), .dither(1'b0), .slip_step(6'd0),
-      .offset(25'sd0), .load(level_load), .load_value, .shift, .level, .integral, .error
+      .offset(25'sd0), .load(level_load), .pull_in(1'b0), .load_value, .shift, .level, .integral, .error
   );
 
   drift_track #(.SETTLE(SETTLE)) dut (

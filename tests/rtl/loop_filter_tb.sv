@@ -23,6 +23,7 @@ module loop_filter_tb;
   logic [5:0] slip_step = 6'd0;
   logic signed [24:0] offset = 25'sd0;
   logic load = 1'b0;
+  logic pull_in = 1'b0;
   logic [23:0] load_value = 24'd0;
   logic signed [24:0] shift = 25'sd0;
   logic [23:0] integral;
@@ -210,6 +211,38 @@ module loop_filter_tb;
     check(above == 4 && below == 4, $sformatf("dither of the level %0d times up and %0d down", above, below));
     check(integral == previous, $sformatf("integrator %h did not return to %h after one period", integral, previous));
     dither = 1'b0;
+
+    // The raised integral gain of 8 x 3/32 ramps 6 codes an edge at a span end.
+    $display("loop_filter_tb: pull-in after a restart");
+    boost = 1'b1;
+    load = 1'b1;
+    pull_in = 1'b1;
+    load_value = {8'd100, 16'h0};
+    edge_with(thermometer(16));
+    load = 1'b0;
+    pull_in = 1'b0;
+    repeat (3) edge_with(thermometer(16));
+    check(integral == {8'd118, 16'h0}, $sformatf("pull-in ramp reached %h, not 118", integral));
+    edge_with(thermometer(10));
+    check(level == {8'd100, 16'h0} + 24'(2 * 40 * 1024),
+          $sformatf("level %h did not return to 100 on leaving the span end", level));
+    edge_with(thermometer(8));
+    check(integral == {8'd100, 16'h0}, $sformatf("integrator %h did not return to 100", integral));
+    repeat (2) edge_with(thermometer(16));
+    edge_with(thermometer(8));
+    check(integral == {8'd106, 16'h0}, $sformatf("a second run returned or ramped wrongly: %h", integral));
+
+    $display("loop_filter_tb: pull-in that starts inside the span");
+    load = 1'b1;
+    pull_in = 1'b1;
+    edge_with(thermometer(8));
+    load = 1'b0;
+    pull_in = 1'b0;
+    edge_with(thermometer(9));
+    repeat (2) edge_with(thermometer(16));
+    edge_with(thermometer(8));
+    check(integral == {8'd106, 16'h1800}, $sformatf("integrator %h, not 106.09 with the pull-in dropped", integral));
+    boost = 1'b0;
 
     $display("loop_filter_tb: reset in operation");
     rst_n = 1'b0;

@@ -26,7 +26,7 @@ module regs_tb;
   int clears = 0;
 
   // reset values, lowest and highest legal values, and one refused value
-  int reset_value[12] = '{8'h06, 36, 6, 37, 10, 32, 125, 56, 85, 8, 64, 25};
+  int reset_value[12] = '{8'h06, 36, 6, 37, 10, 32, 125, 85, 85, 8, 64, 25};
   int lowest[12]      = '{0, 1, 0, 1, 0, 8, 16, 8, 16, 0, 1, 4};
   int highest[12]     = '{8'h1f, 63, 15, 63, 15, 255, 255, 96, 255, 63, 255, 255};
   int refused[12]     = '{8'h20, 0, 16, 64, 16, 7, 15, 97, 15, 64, 0, 3};

@@ -5,7 +5,6 @@ module sievephase_ctrl_tb;
 
   real LSB = 4.2;
   localparam real TSPC_DELAY = 25.0;
-  localparam real DIV_DELAY = 15.0;
   localparam int BUDGET = 868;
   localparam int ENABLE = 1;
   localparam int SEARCH = 2;
@@ -37,8 +36,9 @@ module sievephase_ctrl_tb;
   int passed = 0;
   int failed = 0;
   real ref_period = 4000.0;
+  real div_delay = 15.0;
   real low_hz = 2.9e9;
-  real step_codes = 56.0;
+  real step_codes = 85.0;
   real fine_relative = 2.5e-4;
   real drift_hz = 0.0;
   real jump = 0.0;
@@ -63,7 +63,7 @@ module sievephase_ctrl_tb;
     end
   endtask
 
-  // DCO frequency: bands 56 fine codes apart with a small carry pattern,
+  // DCO frequency: bands 85 fine codes apart with a small carry pattern,
   // linear fine code
   function automatic real band_hz(input int b);
     return low_hz * $exp(step_codes * fine_relative * b) * (1.0 + 0.001 * ((b % 3) - 1));
@@ -92,7 +92,7 @@ module sievephase_ctrl_tb;
         div8 = 1'b0;
         fb_clk <= #(TSPC_DELAY) 1'b0;
         wait (dco_en && !div_rst);
-        #(DIV_DELAY + 1.0e12 / dco_hz(coarse, fine) * $urandom(seed) / 4294967296.0);
+        #(div_delay + 1.0e12 / dco_hz(coarse, fine) * $urandom(seed) / 4294967296.0);
         seed = seed + 1;
       end
       div8 = ~div8;
@@ -243,6 +243,64 @@ module sievephase_ctrl_tb;
     check(lock && !lol, {name, ": lock lost"});
   endtask
 
+  // Lock band 31 at a fine code near one end, on bands 88 codes apart, so
+  // that one neighbour lies off the array. That neighbour is skipped without
+  // cal_fail and keeps the nominal step, and a drift switch towards it uses
+  // that step.
+  task automatic neighbour_off(input int code, input bit upper);
+    real took;
+    int band_before;
+    string name;
+    name = upper ? "upper neighbour off" : "lower neighbour off";
+    $display("sievephase_ctrl_tb: %s: lock at fine %0d of band 31, bands 88 codes apart", name, code);
+    ref_period = 4000.0;
+    drift_hz = 0.0;
+    step_codes = 88.0;
+    low_hz = 4.0e9 / ($exp(step_codes * fine_relative * 31) * (1.0 + 0.001 * ((31 % 3) - 1))
+                      * (1.0 + fine_relative * (code - 128)));
+    reset_and_release();
+    wait_lock(1500, took);
+    repeat (2) @(posedge ref_clk);
+    $display("sievephase_ctrl_tb: %s: lock after %0.3f us in band %0d, settled code %0.2f; steps up %0.2f, down %0.2f",
+             name, took, coarse, dut.sequencer.anchor / 256.0, dut.drift.step_up / 256.0,
+             dut.drift.step_down / 256.0);
+    check(took > 0.0 && took < 4.0 && coarse == 6'd31, {name, ": no lock in band 31 within 4 us"});
+    check(!cal_fail && !lol, {name, ": cal_fail or lol raised"});
+    check(entered[FINAL] > entered[RETURN] && entered[RETURN] > entered[LEARN_MOVE],
+          {name, ": lock window before the learning ended"});
+    if (upper)
+      check(dut.drift.step_up == 16'(85 * 256) && dut.drift.step_down != 16'(85 * 256),
+            {name, ": the lower neighbour alone not learned"});
+    else
+      check(dut.drift.step_down == 16'(85 * 256) && dut.drift.step_up != 16'(85 * 256),
+            {name, ": the upper neighbour alone not learned"});
+
+    band_before = coarse;
+    measuring = 1'b1;
+    lag_count = 0;
+    worst_lag = 0.0;
+    fork : towards
+      forever begin
+        @(posedge ref_clk);
+        drift_hz = drift_hz + (upper ? -5.0e6 : 5.0e6) * ref_period / 1.0e6;
+      end
+      begin
+        wait (coarse != band_before);
+        repeat (400) @(posedge ref_clk);
+      end
+      repeat (20000) @(posedge ref_clk);
+    join_any
+    disable towards;
+    measuring = 1'b0;
+    $display("sievephase_ctrl_tb: %s: band %0d to %0d on the nominal step, fine %0d, largest error %0.1f ps",
+             name, band_before, coarse, fine, worst_lag);
+    check(coarse == (upper ? band_before + 1 : band_before - 1), {name, ": no band switch towards it"});
+    check(lock && !lol, {name, ": lock lost at the band switch"});
+    check(worst_lag < 8.0 * LSB, {name, ": phase error reached the span end at the switch"});
+    step_codes = 85.0;
+    drift_hz = 0.0;
+  endtask
+
   initial begin
     real took, worst, start;
     int value, band_before, switches;
@@ -283,6 +341,11 @@ module sievephase_ctrl_tb;
     fine_relative = 2.5e-4;
     LSB = 4.2;
     low_hz = 2.9e9;
+    // the schematic divider's first fb edge, 0.79 to 1.06 ns after its release
+    div_delay = 800.0;
+    cold_start(250.0e6, "250 MHz, first fb edge 0.8 ns late", 1'b0);
+    cold_start(300.0e6, "300 MHz, first fb edge 0.8 ns late", 1'b0);
+    div_delay = 15.0;
     cold_start(300.0e6, "300 MHz again");
 
     $display("sievephase_ctrl_tb: self-test in lock");
@@ -401,14 +464,14 @@ module sievephase_ctrl_tb;
 
     $display("sievephase_ctrl_tb: lock band 63");
     ref_period = 4000.0;
-    low_hz = 1.65e9;
+    low_hz = 1.045e9;
     reset_and_release();
     wait_lock(1500, took);
     $display("sievephase_ctrl_tb: band 63: lock after %0.3f us in band %0d, fine %0d; steps up %0.2f, down %0.2f",
              took, coarse, fine, dut.drift.step_up / 256.0, dut.drift.step_down / 256.0);
     check(took > 0.0 && took < 4.0 && coarse == 6'd63, "no lock in band 63");
     check(!cal_fail, "cal_fail raised at band 63");
-    check(dut.drift.step_up == 16'(56 * 256) && dut.drift.step_down != 16'(56 * 256),
+    check(dut.drift.step_up == 16'(85 * 256) && dut.drift.step_down != 16'(85 * 256),
           "band 63 did not learn its lower neighbour only");
 
     $display("sievephase_ctrl_tb: drift at band 63 holds the band");
@@ -443,9 +506,12 @@ module sievephase_ctrl_tb;
     $display("sievephase_ctrl_tb: band %0d, fine %0d", coarse, fine);
     check(coarse == 6'd62 && lock && !lol, "no downward switch from band 63 in lock");
 
+    neighbour_off(90, 1'b1);
+    neighbour_off(168, 1'b0);
+
     $display("sievephase_ctrl_tb: references out of reach");
     drift_hz = 0.0;
-    low_hz = 1.5e9;
+    low_hz = 0.95e9;
     reset_and_release();
     fork : failing
       @(posedge cal_fail);

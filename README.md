@@ -43,7 +43,7 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Lock at 4.8 GHz | locked | locked at ss_hot; tt locked in the previous revision, and in the clean-clone run of this revision the tt and ss_hot loops stopped because their stop time fell between time steps, which is mended since and not yet rerun; ff_cold open | schematic, bench `loop` single (ss_hot) |
 | Model against transistors on a phase step | at most 20 % (stretch 10 %) | 7.7 % (ss_hot) | schematic and model, bench `loop` single |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot) | schematic, bench `loop` (tt from the previous CI revision's single run, ss_hot single) |
-| Logic bench failures, cases | 0, at least 6 | 0 of 23 | Icarus around the model's plants, bench `logic` single |
+| Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` single |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
 
@@ -61,13 +61,13 @@ The tuning curves of the DCO at tt are in `doc/plots/dco_tuning_tt.png`, made by
 
 ## Controller
 
-The controller `sievephase_ctrl` in `rtl/` holds the start-up sequencer, the band search, the PI filter with its modulator, the lock detector, drift tracking, the self-test and the register block. It starts the DCO, finds its band by counting the divide-by-8 tap, interpolates the fine code from two counts, restarts the divider on a reference edge, closes the loop, calibrates the loop gain in closed loop, learns the band step to each neighbour of the lock band, and raises `lock` only after the final relock. `rtl/README.md` gives its ports, registers, sequence and budget (841 cycles, 3.36 µs at 250 MHz on the nominal plant of its Icarus bench). In lock the filter adds a dither of ±2 TDC LSB over eight cycles to the captured error, so that the locked limit cycle is short enough for a transistor window to hold its largest excursion.
+The controller `sievephase_ctrl` in `rtl/` holds the start-up sequencer, the band search, the PI filter with its modulator, the lock detector, drift tracking, the self-test and the register block. It starts the DCO, finds its band by counting the divide-by-8 tap, interpolates the fine code from two counts, restarts the divider on a reference edge, closes the loop and pulls the phase in from the divider's restart delay, calibrates the loop gain in closed loop, learns the band step to each neighbour of the lock band, and raises `lock` only after the final relock. `rtl/README.md` gives its ports, registers, sequence and budget (837 cycles, 3.35 µs at 250 MHz on the nominal plant of its Icarus bench). In lock the filter adds a dither of ±2 TDC LSB over eight cycles to the captured error, so that the locked limit cycle is short enough for a transistor window to hold its largest excursion.
 
 ## Phase-domain model
 
 The model in `model/` (NumPy, SciPy, and the shipped RTL in Icarus through cocotb) takes every parameter from transistor runs that bench `model` makes at the corner: the DCO's band table, fine gain and drift-switch hit, its frequency at five temperatures, the TDC's LSB, span and centre, the divider restart delays over a whole DCO period, and the ring's impulse sensitivity and device noise. `model/README.md` gives its equations. The jitter figures are estimates, since ngspice has no periodic noise analysis and its devices are silent in a transient. Phase noise by source at tt is in `doc/plots/phase_noise_tt.png`.
 
-Bench `logic` closes the controller's loops around the model's plant with three generated plants committed in `tests/cases/` (fine LSB 0.64 to 1.88 MHz, TDC LSB 3.07 to 4.80 ps). Its 23 self-checking cases cover cold starts at 250 and 300 MHz over the restart spread, a reference that the DCO cannot reach, drift with band switches, an end band, reset in operation, loss of lock and recovery, the self-test passing and failing, and refused register writes. The reset test in Icarus counts unknown output bits after reset.
+Bench `logic` closes the controller's loops around the model's plant with three generated plants committed in `tests/cases/` (fine LSB 0.64 to 1.88 MHz, TDC LSB 3.07 to 4.80 ps). Its 24 self-checking cases cover cold starts at 250 and 300 MHz over the restart spread, a reference that the DCO cannot reach, drift with band switches, an end band, a neighbour band that the fine array cannot reach, reset in operation, loss of lock and recovery, the self-test passing and failing, and refused register writes. The reset test in Icarus counts unknown output bits after reset.
 
 ## Getting started
 

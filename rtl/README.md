@@ -14,7 +14,7 @@ After reset you get lock without any register write. The sequencer waits for the
 | `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
-| `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, cycle-slip step, hold, load, shift and calibration offset |
+| `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, pull-in after a restart, cycle-slip step, hold, load, shift and calibration offset |
 | `gain_cal` | fb, falling edge | closed-loop measurement of the loop gain with triangles of fine-code offset |
 | `drift_track` | fb, falling edge | band register, band switch with the learned step, raised gains after a switch, refresh of the step |
 | `fine_modulator` | div8, rising edge | first-order modulator of the fraction, one output register for band and fine code |
@@ -73,7 +73,11 @@ The band search is a successive approximation from bit 5 down. Each step counts 
 
 Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
 
-The loop closes with raised gains while the TDC code sits at a span end: the proportional gain doubled and the integral gain quadrupled. The restart spread leaves the first fb edge up to one DCO period (about 250 ps) late, far outside the TDC span, and the search leaves a frequency residual of up to about 15 fine LSB. On a plant at a third of the nominal loop gain the nominal integrator slews too slowly to take up that residual before the phase crosses the span, so the phase overshot to the other span end and rang for more than 160 cycles. The quadrupled integral gain takes up the residual while the code is saturated, and inside the span the loop runs on its linear gains. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+The loop closes with raised gains while the TDC code sits at a span end: the proportional gain doubled and the integral gain quadrupled. The search leaves a frequency residual of up to about 15 fine LSB (about 30 at ff_cold, where the fine LSB is smallest). On a plant at a third of the nominal loop gain the nominal integrator slews too slowly to take up that residual before the phase crosses the span, so the phase overshot to the other span end and rang for more than 160 cycles. The quadrupled integral gain takes up the residual while the code is saturated, and inside the span the loop runs on its linear gains.
+
+The divider's first fb edge comes 0.79 to 0.97 ns after the releasing ref edge at tt and 0.87 to 1.06 ns at ff_cold (schematic, bench `model`), far outside the TDC span of about 60 ps. The closing command therefore starts a pull-in. While the code stays at the span end it started at, the integral gain is raised eightfold, and the integrator ramps until the phase arrives. When the code first leaves that end, the integrator returns to its value at the closing, so the phase stops near the span rather than running on with the frequency that the ramp built up. A pull-in that starts inside the span ends at once. In the model's cold starts at tt the phase then swung to at most 150 ps early, against 1.5 ns without the return, and the acquisition took 40 to 85 cycles instead of running past its deadline. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+
+A neighbour whose shifted code would fall below 8 or above 247 is skipped in the same way as the missing neighbour of an end band. It keeps BAND_STEP as its step, `cal_fail` stays low, and drift tracking uses that step for a switch towards it. The learning reaches the first neighbour with a MOVE, which fb refuses in that case (the answer's bit 16 is set, and band and integrator stay as they were), and the sequencer checks the second neighbour's code before it sends the load. The guard of 8 codes covers the spread of the true step around BAND_STEP, so that a relock never starts for a neighbour whose code the array cannot hold. With bands 82 to 88 codes apart, the three bands need more than the 256 codes of the array when the lock code sits near either end of its window of about ±45 codes around 128, so one neighbour can lie off the array. Seven of the 35 cold starts of `sievephase_ctrl_tb` skip one neighbour, and so does the tt start of the model at 300 MHz (lock code 167).
 
 ### Budget
 
@@ -83,15 +87,15 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 |---|---|---|
 | Reset synchroniser and bias wait | 27 | 0.108 |
 | DCO enable and divider release | 4 | 0.016 |
-| Band search, compare and fine step | 508 | 2.032 |
-| Divider restart and loop closing | 10 | 0.040 |
-| Acquisition | 42 | 0.168 |
+| Band search, compare and fine step | 528 | 2.112 |
+| Divider restart and loop closing | 8 | 0.032 |
+| Acquisition | 22 | 0.088 |
 | Gain calibration | 110 | 0.440 |
-| Learning of both neighbours | 108 | 0.432 |
+| Learning of both neighbours | 106 | 0.424 |
 | Final lock window of 32 cycles and flag delay | 32 | 0.128 |
-| Total (budget 868 cycles, 3.47 µs) | 841 | 3.364 |
+| Total (budget 868 cycles, 3.47 µs) | 837 | 3.348 |
 
-Of the search's 508 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 823 cycles (2.74 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the acquisition took 26 to 96 cycles and the sequence 821 to 890 cycles, and every start locked within 3.48 µs. Seven of the 35 starts miss the 868-cycle budget by up to 22 cycles, the longest at the corner with the smallest loop gain (300 MHz, 0.64 MHz, 4.8 ps, 96 cycles of acquisition). The acquisition has a deadline of 160 cycles and each learning relock one of 96 cycles, and a sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 528 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 851 cycles (2.83 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the acquisition took 10 to 70 cycles, the learning 50 to 108 cycles (the short ones skip a neighbour) and the sequence 781 to 857 cycles, and every start locked within 3.42 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 872 cycles (3.49 µs) at 250 MHz and 867 cycles at 300 MHz, 70 and 68 of them in the acquisition, so such a start can miss the 868-cycle budget while it meets 4 µs. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gains act only while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
@@ -99,7 +103,7 @@ The first draft of this table (845 cycles) changed on each fault that its review
 
 The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first, and its sum S1 sets the largest D with (S1 + 1) D <= 48, so that the peak of 4 G D stays within 6 TDC LSB. A cycle whose code sits at a span end leaves both sums.
 
-The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. `sievephase_ctrl_tb` measured G within 7.5 % of its plant at each of its 35 cold starts.
+The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. `sievephase_ctrl_tb` measured G within 7 % of its plant at each of its 35 cold starts.
 
 ## Drift tracking
 
@@ -117,7 +121,7 @@ A write of CONTROL bit 0 starts the self-test. It counts falling div8 edges over
 
 ## Loss of lock, failure and reset
 
-A TDC code at a span end for 8 cycles in operation raises `lol`. The sequencer restarts the divider, closes the loop with the raised gain, acquires and runs the lock window again, and keeps the calibrated gains and learned steps. `lol` stays high until reset or a write of CONTROL bit 3. The final lock window has no deadline, so a loop that never holds it leaves the sequencer in FINAL (STATE 13) with `lock` low. Before operation the detector's span-end count is not watched, so the restart spread, calibration and learning cannot raise `lol`.
+A TDC code at a span end for 8 cycles in operation raises `lol`. The sequencer restarts the divider, closes the loop with the raised gain and a pull-in that returns the integrator to its locked value, acquires and runs the lock window again, and keeps the calibrated gains and learned steps. `lol` stays high until reset or a write of CONTROL bit 3. The final lock window has no deadline, so a loop that never holds it leaves the sequencer in FINAL (STATE 13) with `lock` low. Before operation the detector's span-end count is not watched, so the restart spread, calibration and learning cannot raise `lol`.
 
 A search that ends at band 63 with the count still more than one count below the target at fine code 255, or at band 0 more than one count above it at fine code 0, raises `cal_fail` and leaves the DCO enabled at band 32 with fine code 128. The sequencer then stops, and only a reset starts it again.
 
@@ -136,7 +140,7 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 | 0x4 | KI_SHIFT | 3:0 integral shift | 10 | 0 to 15 | read/write |
 | 0x5 | LOCK_WINDOW | 7:0 final lock window in ref cycles | 32 | 8 to 255 | read/write |
 | 0x6 | FINE_PER_COUNT | 7:0 fine LSB per count of the 128-cycle window, 4 fractional bits | 125 (7.81) | 16 to 255 | read/write |
-| 0x7 | BAND_STEP | 6:0 nominal band step in fine LSB | 56 | 8 to 96 | read/write |
+| 0x7 | BAND_STEP | 6:0 nominal band step in fine LSB | 85 | 8 to 96 | read/write |
 | 0x8 | LOOP_GAIN | 7:0 nominal loop gain G in 1/256 | 85 (0.332) | 16 to 255 | read/write |
 | 0x9 | SLIP_STEP | 5:0 integrator step at a cycle slip, in fine LSB | 8 | 0 to 63 | read/write |
 | 0xa | TEST_WINDOW | 7:0 self-test window in units of 4 ref cycles | 64 (256 cycles) | 1 to 255 | read/write |
@@ -146,7 +150,9 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 | 0xe | STATE | 4:0 sequencer state | 0 | none | read only |
 | 0xf | REFUSALS | 7:0 refused writes, saturating | 0 | none | read only |
 
-A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 125 is 250 MHz and 1 MHz a fine LSB. The interpolation removes an error of this register, but a value within 2x of the truth keeps the first step useful. BAND_STEP should come from the DCO bench's band steps.
+A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 125 is 250 MHz and 1 MHz a fine LSB. The interpolation removes an error of this register, but a value within 2x of the truth keeps the first step useful.
+
+BAND_STEP resets to 85 codes, the middle of the DCO's band steps. Bench `dco` gives a largest step of 34.4 to 34.7 % of the fine range over its corners (88 codes), and the band table of bench `model` at tt steps 82 to 84 codes (schematic). The reset value is thus within 3 codes of every measured step, which is the error that a learning relock starts from and that a skipped neighbour's switch carries. The search's threshold of half the step (42 codes) leaves the lock code within about 45 codes of 128 on that DCO.
 
 ## Crossings and timing
 
@@ -154,11 +160,11 @@ Single bits cross through `sync_bit`, among them the dither switch, which fb tak
 
 | Command | Code | Fields | Answer |
 |---|---|---|---|
-| LOAD | 1 | band, integrator (8.8) | integrator that it replaced |
-| MOVE | 2 | band change, signed integrator shift (8.8) | integrator that it replaced |
+| LOAD | 1 | band, integrator (8.8), pull-in (extra bit 0) | integrator that it replaced |
+| MOVE | 2 | band change, signed integrator shift (8.8) | integrator that it replaced, bit 16 set and nothing moved when the shifted code would fall below 8 or above 247 |
 | STEPS | 3 | learned upward and downward steps (8.8) | none |
 | CAL | 4 | number of triangles | height, phase sum, code sum |
-| MODE | 5 | none | none |
+| MODE | 5 | pull-in (extra bit 0) | none |
 
 The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
 
@@ -204,22 +210,21 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `self_test_tb` | 512 and 513 pass, 514 and 510 fail, a divide by 15, a duty-cycle flag in the window, a 16-cycle window, the count-error pulse | 30, 0 |
 | `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the refusal count, control pulses, the dither switch | 171, 0 |
 | `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the raised gains for 32 cycles after a switch, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 25, 0 |
-| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional and quadrupled integral gain at a span end only, cycle-slip steps both ways, a band-step shift, the dither's four cycles up and four down with the integrator back after a period | 72, 0 |
+| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional and quadrupled integral gain at a span end only, cycle-slip steps both ways, a band-step shift, the dither's four cycles up and four down with the integrator back after a period, the pull-in's eightfold ramp and its return on leaving the span end, a later run without a return, a pull-in that starts inside the span | 77, 0 |
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
-| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, a start with the calibration off, references above band 63 and below band 0 | 313, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 343, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
-The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 56 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.36 µs at 250 MHz and 2.74 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 5.8 ps, after a 1.5 ns phase jump `lock` returns 0.16 µs after `lol` rises, and the 200 locked cycles of each start stay within 3.3 to 5.9 ps with the dither on.
+The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 85 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.35 µs at 250 MHz and 2.83 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 6.3 ps, after a 1.5 ns phase jump `lock` returns 0.10 µs after `lol` rises, and the 200 locked cycles of each start stay within 3.4 to 6.0 ps with the dither on. The two starts with a neighbour off the array use bands 88 codes apart and lock at fine code 90 and 168 of band 31. Their switches towards the skipped neighbour, 92 codes away with the carry pattern, peak at 21.3 ps (upward) and 14.7 ps (downward).
 
 ## Open items
 
 - The reset gains have not been checked for 8 MHz and 55° in this run. The loop model computes both from the calibrated gains.
-- The acquisition and the learning relocks depend on the plant. Seven of the 35 cold starts of `sievephase_ctrl_tb` take 869 to 890 cycles, over the 868-cycle budget, and so do the logic bench's `cold_slow_250_late` (3.49 µs, 872 cycles) and `cold_slow_300_late` (890 cycles at 300 MHz). All lock within 4 µs.
+- The acquisition and the learning relocks depend on the plant. The plants of `sievephase_ctrl_tb` and of bench `logic` put the first fb edge after a restart at most about one DCO period late, while the schematic divider gives 0.79 to 1.06 ns, so only two starts of `sievephase_ctrl_tb` and the model's cold starts exercise the pull-in from that far. With 0.8 ns the nominal start of `sievephase_ctrl_tb` takes 872 cycles at 250 MHz, over the 868-cycle budget, and in the model at ff_cold the slowest start locks 3.85 µs after the release.
 - With the dither the locked limit cycle reaches its whole excursion within 12 cycles, but the TDC code sequence does not repeat exactly over 3000 cycles, so the model still prints `limit_cycle_repeats` = 0. The model has not been run at ss_hot with the dither.
-- The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate.
-- A neighbour whose fine code would fall outside the range cannot be learned. The DCO's band step must stay below about 75 fine LSB for the nearer band to leave room on both sides. The logic raises `cal_fail` and uses BAND_STEP for that neighbour.
-- BAND_STEP resets to 56 fine codes, while the DCO as built steps 82 to 88 codes a band (bench `dco`, 34.4 to 34.7 % of the fine range). In the model at tt and ff_cold the learning relocks that start from 56 miss their 96-cycle deadline and raise `cal_fail`. A reset value of 82 was tried and made one start of `sievephase_ctrl_tb` raise `cal_fail` where the lower neighbour's code falls off the array, so the reset value stays until the learning handles such a neighbour.
+- The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
+- A skipped neighbour keeps BAND_STEP, so the first switch towards it misses by the difference between 85 and the true step, at most 3 codes on the DCO as measured (about 5.6 MHz at the largest fine LSB of 1.88 MHz), within the 7 MHz that a switch tolerates. On a plant whose step is 92 codes the miss of 7 codes gave 21.3 ps in `sievephase_ctrl_tb`.
 - The self-test runs on request only, not at the end of the start-up.
 - The controller is read by Yosys (`read_slang rtl/*.sv`, top `sievephase_ctrl`) without errors or warnings, but has not been run through the flow here.
