@@ -256,6 +256,41 @@ def test_ramp_figures_start_at_the_first_lock():
         drift.measure(record([0] * 8))
 
 
+def neighbour_off_record(up, down, coarse_tail, errors):
+    """Lock at cycle 9 in band 47, the ramp marked at cycle 10"""
+    states = [0, 2, 7, 8, 9, 10, 11, 12, 13] + [14] * 7
+    lock = [0] * 9 + [1] * 7
+    cycles = list(range(9, 16))
+    rec = record(lock, states, coarse=[32] * 9 + list(coarse_tail), release=(1e-9, 0),
+                 edges=(cycles, errors, [8] * 7))
+    rec["marks"] = [["ramp", 10]]
+    rec["probes"] = {"step_up": [up], "step_down": [down]}
+    return rec
+
+
+def test_neighbour_off_judge_needs_the_nominal_step_down_and_a_clean_switch():
+    print("judging a lock with the lower neighbour skipped and one band move down")
+    nominal = controller.RESET_BAND_STEP * 256
+    moved = [47, 47, 47, 46, 46, 46, 46]
+    calm = [25 * PS, 4 * PS, -6 * PS, 9 * PS, -3 * PS, 2 * PS, 1 * PS]
+    assert logic.judge_neighbour_off(neighbour_off_record(80 * 256, nominal, moved, calm))[0]
+    # steps the wrong way round, no move down, a 25 ps error after the ramp began
+    assert not logic.judge_neighbour_off(neighbour_off_record(nominal, 80 * 256, moved, calm))[0]
+    assert not logic.judge_neighbour_off(neighbour_off_record(80 * 256, nominal, [47] * 7, calm))[0]
+    assert not logic.judge_neighbour_off(neighbour_off_record(80 * 256, nominal, moved,
+                                                              calm[:4] + [25 * PS] + calm[5:]))[0]
+    bare = neighbour_off_record(80 * 256, nominal, moved, calm)
+    del bare["probes"]["step_down"]
+    with pytest.raises(KeyError):
+        logic.judge_neighbour_off(bare)
+
+
+def test_codes_per_degree_of_the_tt_plant():
+    # 5e-4 of 4.8 GHz a degree over a fine LSB of 1.2 MHz
+    tt = controller.load_plants(PLANTS)["tt"]
+    assert logic.codes_per_degree(tt) == pytest.approx(2.0, rel=0.01)
+
+
 def test_reset_unknowns_from_the_log():
     assert logic.reset_unknowns("reset_tb: x\nreset_unknowns = 0\n", 0) == 0
     assert logic.reset_unknowns("reset_unknowns = 3\n", 1) == 3

@@ -38,8 +38,8 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` single |
 | Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` single |
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
-| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.999 µs (ss_hot); not met at tt and ff_cold (learning relocks raise cal_fail) | model, bench `model` single |
-| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 15.1 ps, no lol (ss_hot); not met at tt (lol at the first switch) | model, bench `model` single |
+| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.431 µs (tt), 3.379 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` single |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 9.36 ps (tt), 14.80 ps (ss_hot), 6.58 ps (ff_cold), no lol | model, bench `model` single |
 | Lock at 4.8 GHz | locked | locked at ss_hot; tt locked in the previous revision, and in the clean-clone run of this revision the tt and ss_hot loops stopped because their stop time fell between time steps, which is mended since and not yet rerun; ff_cold open | schematic, bench `loop` single (ss_hot) |
 | Model against transistors on a phase step | at most 20 % (stretch 10 %) | 7.7 % (ss_hot) | schematic and model, bench `loop` single |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot) | schematic, bench `loop` (tt from the previous CI revision's single run, ss_hot single) |
@@ -47,7 +47,7 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
 
-The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The jitter window of the locked ss_hot loop, with the dither on, is 5.4 ps peak-to-peak over 37 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
+The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The jitter window of the locked ss_hot loop, with the dither on, is 5.4 ps peak-to-peak over 37 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
 
 ## The transistor loop
 

@@ -198,12 +198,12 @@ The figures of the present revision are in the top README's results table, each 
 | `bandwidth_mhz` | 7.47 | 8.81 | 7.72 | 6.4 to 9.6 |
 | `phase_margin_deg` | 59.2 | 59.2 | 59.5 | at least 55 |
 | `rj_ps` (estimate) | 0.69 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
-| `lock_time_us` | 6.4 (failed starts) | 3.999 | 6.4 (failed starts) | at most 4.0 |
-| `drift_error_ps` | 1002 | 15.1 | | at most 20 |
-| `drift_lol_flags` | 1 | 0 | | 0 |
-| `cpu_min` | 22.5 | 21.5 | | under 15 (plan) |
+| `lock_time_us` | 3.431 | 3.379 | 3.847 | at most 4.0 |
+| `drift_error_ps` | 9.36 | 14.80 | 6.58 | at most 20 |
+| `drift_lol_flags` | 0 | 0 | 0 | 0 |
+| `cpu_min` | 22.9 | 18.9 | 21.8 | under 15 (plan) |
 
-At tt and ff_cold every cold start raised `cal_fail` in its learning relocks, which start from the nominal band step of 56 fine codes while the DCO steps 82 to 88 (`rtl/README.md`, Open items), so the starts count as failed and the figure is the run's length. The tt ramp starts from such a start and loses lock at its first band switch. At tt the largest stages are the TDC with its centre sweep (4.4 minutes of CPU) and the divider restart (4.6 minutes).
+The cold start, ramp and CPU figures are from runs with the controller that resets BAND_STEP to 85 and pulls the phase in after a restart (`doc/failures/logic-learning-band-step.md`). Every cold start locked after calibration and learning with no `cal_fail`. The slowest, at ff_cold, 250 MHz and the two latest restart delays, spent 189 cycles in the acquisition. Each ramp moved four bands up (five at ff_cold), and its peak error came at a band switch. At tt the largest stages are the TDC with its centre sweep (4.4 minutes of CPU) and the divider restart (4.6 minutes).
 
 ## Tests
 

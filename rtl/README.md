@@ -75,7 +75,7 @@ Each count starts one cycle after the returned acknowledge of its code change, s
 
 The loop closes with raised gains while the TDC code sits at a span end: the proportional gain doubled and the integral gain quadrupled. The search leaves a frequency residual of up to about 15 fine LSB (about 30 at ff_cold, where the fine LSB is smallest). On a plant at a third of the nominal loop gain the nominal integrator slews too slowly to take up that residual before the phase crosses the span, so the phase overshot to the other span end and rang for more than 160 cycles. The quadrupled integral gain takes up the residual while the code is saturated, and inside the span the loop runs on its linear gains.
 
-The divider's first fb edge comes 0.79 to 0.97 ns after the releasing ref edge at tt and 0.87 to 1.06 ns at ff_cold (schematic, bench `model`), far outside the TDC span of about 60 ps. The closing command therefore starts a pull-in. While the code stays at the span end it started at, the integral gain is raised eightfold, and the integrator ramps until the phase arrives. When the code first leaves that end, the integrator returns to its value at the closing, so the phase stops near the span rather than running on with the frequency that the ramp built up. A pull-in that starts inside the span ends at once. In the model's cold starts at tt the phase then swung to at most 150 ps early, against 1.5 ns without the return, and the acquisition took 40 to 85 cycles instead of running past its deadline. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+The divider's first fb edge comes 0.79 to 0.97 ns after the releasing ref edge at tt, 0.81 to 0.99 ns at ss_hot and 0.87 to 1.06 ns at ff_cold (schematic, bench `model`), far outside the TDC span of about 60 ps. The closing command therefore starts a pull-in. While the code stays at the span end it started at, the integral gain is raised eightfold, and the integrator ramps until the phase arrives. When the code first leaves that end, the integrator returns to its value at the closing, so the phase stops near the span rather than running on with the frequency that the ramp built up. A pull-in that starts inside the span ends at once. In the model's cold starts at tt the phase then swung to at most 150 ps early, against 1.5 ns without the return, and the acquisition took 40 to 85 cycles instead of running past its deadline. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
 
 A neighbour whose shifted code would fall below 8 or above 247 is skipped in the same way as the missing neighbour of an end band. It keeps BAND_STEP as its step, `cal_fail` stays low, and drift tracking uses that step for a switch towards it. The learning reaches the first neighbour with a MOVE, which fb refuses in that case (the answer's bit 16 is set, and band and integrator stay as they were), and the sequencer checks the second neighbour's code before it sends the load. The guard of 8 codes covers the spread of the true step around BAND_STEP, so that a relock never starts for a neighbour whose code the array cannot hold. With bands 82 to 88 codes apart, the three bands need more than the 256 codes of the array when the lock code sits near either end of its window of about ±45 codes around 128, so one neighbour can lie off the array. Seven of the 35 cold starts of `sievephase_ctrl_tb` skip one neighbour, and so does the tt start of the model at 300 MHz (lock code 167).
 

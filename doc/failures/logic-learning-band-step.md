@@ -1,10 +1,10 @@
 # Learning from the nominal band step, and the pull-in after a restart
 
-BAND_STEP reset to 56 fine codes, while the DCO as built steps 82 to 88 codes a band. In bench `model` at tt and ff_cold the learning relocks started about 26 codes from the neighbour's code, missed their 96-cycle deadline and raised `cal_fail`, so every cold start counted as failed. The tt temperature ramp started from such a start and lost lock at its first band switch, which used the nominal step.
+BAND_STEP reset to 56 fine codes, while the DCO as built steps 82 to 88 codes a band. A learning relock that starts 26 codes from the neighbour's code misses its 96-cycle deadline and raises `cal_fail`, and an earlier run of bench `model` put the failed cold starts at tt and ff_cold down to that. The tt temperature ramp started from such a start and lost lock at its first band switch, which used the nominal step.
 
 A reset value of 82 alone made one start of `sievephase_ctrl_tb` raise `cal_fail`, because the lower neighbour's shifted code lay past the top of the array and its relock could not settle. BAND_STEP now resets to 85, the middle of the measured steps. The learning skips a neighbour whose shifted code would fall below 8 or above 247, keeps BAND_STEP as its step and leaves `cal_fail` low (`rtl/README.md`, Start-up sequence). The guard of 8 codes covers the spread of the true step around 85.
 
-With that change every cold start of bench `model` at tt still failed, now in the acquisition, and the revision before it failed there as well. The restart puts the first fb edge 0.79 to 0.97 ns after the ref edge at tt and 0.87 to 1.06 ns at ff_cold, about 15 times the TDC span. While the code sat at the span end, the quadrupled integral gain wound the integrator up by 50 to 110 codes, the phase swung 0.4 to 1.5 ns past the span, and the acquisition ran past its deadline of 160 cycles. With the deadline lifted to 600 cycles as a probe, the acquisition took 166 to 243 cycles at tt and 287 to 439 cycles at ff_cold, where the worst start locked 4.87 µs after the release.
+With that change every cold start of bench `model` at tt still failed, in the acquisition, which ends before the learning. The revision before it fails there too on the parameters that bench `model` measures on the present circuits. The restart puts the first fb edge 0.79 to 0.97 ns after the ref edge at tt and 0.87 to 1.06 ns at ff_cold, about 15 times the TDC span. While the code sat at the span end, the quadrupled integral gain wound the integrator up by 50 to 110 codes, the phase swung 0.4 to 1.5 ns past the span, and the acquisition ran past its deadline of 160 cycles. With the deadline lifted to 600 cycles as a probe, the acquisition took 166 to 243 cycles at tt and 287 to 439 cycles at ff_cold, where the worst start locked 4.87 µs after the release.
 
 The attempts below were direct runs of `model.coldstart.cold_start` on the parameter sets that bench `model` measured at tt and ff_cold, with the eight restart delays at 250 and 300 MHz each.
 
@@ -21,10 +21,10 @@ The logic now uses the last form of the table. The closing command after a resta
 
 In single runs of bench `model` on this revision (schematic parameters, model figures) the figures were:
 
-| Figure | tt | ff_cold | Row |
-|---|---|---|---|
-| `lock_time_us` | TT_LOCK | FF_LOCK | at most 4.0 |
-| `drift_error_ps` | TT_DRIFT | FF_DRIFT | at most 20 |
-| `drift_lol_flags` | TT_LOL | FF_LOL | 0 |
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| `lock_time_us` | 3.431 | 3.379 | 3.847 | at most 4.0 |
+| `drift_error_ps` | 9.36 | 14.80 | 6.58 | at most 20 |
+| `drift_lol_flags` | 0 | 0 | 0 | 0 |
 
-The ff_cold cold start has 0.15 µs of margin, all of it taken by the acquisition at the two latest restart delays at 250 MHz.
+Every cold start locked after calibration and learning with no `cal_fail`, and the ramps moved four bands up at tt and ss_hot and five at ff_cold without `lol`. At ss_hot, where both rows were met before, the cold start went from 3.999 to 3.379 µs and the ramp from 15.1 to 14.8 ps. The ff_cold cold start keeps 0.15 µs of margin to the row. Its two latest restart delays at 250 MHz take 3.85 µs, against 3.33 to 3.52 µs for the others, because the search residual of about 30 codes there drives a second saturated run after the pull-in.
