@@ -29,8 +29,9 @@ PRE_STOP = 8e-9
 RING_SETTLED = 4e-9
 FIRST_REF = 1e-9
 MAX_STEP = 3e-12
-FALLBACK_STEP = 2e-12
+FALLBACK_STEPS = (2e-12,)
 STOP_GRID = 6e-12
+TOLERANCES = "reltol=3e-3 vntol=1e-4 abstol=1e-10"
 SAMPLER = "xlanes.s0_0"
 
 TDC_NODES = ["q%d" % i for i in range(16)]
@@ -90,30 +91,81 @@ def top_lines(corner, ref_delay, release, settings):
 def tran(tstop, step=MAX_STEP):
     # A tenfold gmin and more iterations let the operating point converge at ff_cold, and
     # a 1 Gohm shunt on every node lets it converge at all, as in the DCO bench's decks.
-    return (".options method=trap gmin=1e-10 itl1=500 rshunt=1e9\n"
+    # XSPICE cuts trtol to 1, so at the default tolerances a tenth of the steps were
+    # rejected. The looser ones below leave the TDC's transitions within 3 fs.
+    return (".options klu method=trap gmin=1e-10 itl1=500 rshunt=1e9 %s\n" % TOLERANCES
             + cosim.tran_line(tstop, step) + "\n")
 
 
-def run_deck(corner, name, lines, tstop, save, step):
-    """Run the deck at step, and once more at FALLBACK_STEP when that step fails"""
-    # end on a whole step of either step size, since trap stops short of a stop between steps
-    tstop = dco.whole_steps(tstop, STOP_GRID)
-    try:
-        result = ngspice.run(corner, name, lines + tran(tstop, step), levels=LEVELS, save=save,
-                             tstop=tstop)
-        return result, step
-    except SimulationError as error:
-        if step <= FALLBACK_STEP or "timestep too small" not in str(error).lower():
-            raise
+def run_deck(corner, name, lines, tstop, save, step, commands=("run",)):
+    """Run the deck at step, and again at each finer step of FALLBACK_STEPS while one fails.
 
-    # At ff_cold a 3 ps step stops on a step too small at the first TDC decision after
-    # the divider's release, so the run is repeated at the finer step, with which a
-    # scratch 8 ns start ran through.
-    ngspice.progress("%s: step too small with %.0f ps steps, rerun with %.0f ps steps"
-                     % (name, step * 1e12, FALLBACK_STEP * 1e12))
-    result = ngspice.run(corner, name + "_fine", lines + tran(tstop, FALLBACK_STEP), levels=LEVELS,
-                         save=save, tstop=tstop)
-    return result, FALLBACK_STEP
+    Returns the result and the step that ran through. The stop time is checked
+    here only for the plain run command, since other commands may end the run
+    early on purpose.
+    """
+    # end on a whole step of every step size, since trap stops short of a stop between steps
+    tstop = dco.whole_steps(tstop, STOP_GRID)
+    check = tstop if tuple(commands) == ("run",) else None
+    tries = [step] + [finer for finer in FALLBACK_STEPS if finer < step]
+    for count, size in enumerate(tries):
+        # At ff_cold a 3 ps step stops on a step too small at every TDC decision, where the
+        # samplers regenerate, so the run is repeated at a finer step. A 2.5 ps step ran
+        # through the starts but stopped in the loop run.
+        if count:
+            ngspice.progress("%s: step too small with %.1f ps steps, rerun with %.1f ps steps"
+                             % (name, tries[count - 1] * 1e12, size * 1e12))
+        try:
+            result = ngspice.run(corner, name if count == 0 else "%s_%dfs" % (name, round(size * 1e15)),
+                                 lines + tran(tstop, size), levels=LEVELS, save=save, tstop=check,
+                                 commands=commands)
+            return result, size
+        except SimulationError as error:
+            if count == len(tries) - 1 or "timestep too small" not in str(error).lower():
+                raise
+
+
+def held_span():
+    """Time that the run goes on after the lock flag: the held cycles and one to spare"""
+    return (HELD_CYCLES + 1) / REF_HZ
+
+
+def lock_stop(release, tstop, level):
+    """Control lines that end the run a held span after the lock flag rises.
+
+    The run pauses where the flag first passes level after release, and goes
+    on to the first stop on the release grid that is a held span later, so that
+    it ends a quarter period after a reference edge as a full run does. Without
+    a flag it runs to tstop.
+    """
+    period = 1 / REF_HZ
+    whole = int(round(held_span() * REF_HZ))
+    # Resume only a run that the flag paused, with the flag up at its last point alone,
+    # since resume after an aborted run starts the analysis again from time 0.
+    return [
+        "stop when time > %.12g when v(lock) > %.6g" % (release, level),
+        "run",
+        "let last = length(time) - 1",
+        "let lock_seen = time[last]",
+        "let flag_now = v(lock)[last]",
+        "let flag_before = v(lock)[last - 1]",
+        "if lock_seen < %.12g" % (tstop - period / 2),
+        "  if flag_now > %.6g" % level,
+        "    if flag_before <= %.6g" % level,
+        "      delete all",
+        "      let run_end = %.12g + (ceil((lock_seen - %.12g) / %.12g) + %d) * %.12g"
+        % (release, release, period, whole, period),
+        "      stop when time > $&run_end",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+    ]
+
+
+def cpu_minutes():
+    """CPU time of every simulation so far"""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
 
 def start_run(corner, settings, name, step=MAX_STEP):
@@ -128,7 +180,8 @@ def start_run(corner, settings, name, step=MAX_STEP):
     fb_edges = wf.rising(t, result.raw["v(fb)"], level, after=DIVIDER_RELEASE)
     ring = wf.rising(t, result.raw["v(p0)"], level, after=RING_SETTLED)
     frequency = wf.frequency(ring, least=8)
-    ngspice.progress("DCO at %.4f GHz in the whole deck" % (frequency / 1e9))
+    ngspice.progress("DCO at %.4f GHz in the whole deck, %.1f minutes of CPU so far"
+                     % (frequency / 1e9, cpu_minutes()))
     return ref_edges, fb_edges, frequency, step
 
 
@@ -302,11 +355,12 @@ def main():
     # measure the DCO and the TDC at this corner
     ngspice.progress("DCO code nearest %.2f GHz" % (DIVIDE * REF_HZ / 1e9))
     code = dco.nearest_code(corner, DIVIDE * REF_HZ)
-    ngspice.progress("band %d fine %d at %.4f GHz, %.3f MHz per fine LSB"
-                     % (code.coarse, code.fine, code.frequency / 1e9, code.gain / 1e6))
+    ngspice.progress("band %d fine %d at %.4f GHz, %.3f MHz per fine LSB, %.1f minutes of CPU"
+                     % (code.coarse, code.fine, code.frequency / 1e9, code.gain / 1e6, cpu_minutes()))
     fit = tdc.measure_lsb(corner)
     lsb = fit["lsb"]
-    ngspice.progress("TDC LSB %.3f ps, centre %.2f ps" % (lsb * 1e12, fit["offset"] * 1e12))
+    ngspice.progress("TDC LSB %.3f ps, centre %.2f ps, %.1f minutes of CPU so far"
+                     % (lsb * 1e12, fit["offset"] * 1e12, cpu_minutes()))
 
     # set the filter for 8 MHz from the measured gains
     loop = loopgain.Loop(code.gain, lsb, REF_HZ, DIVIDE)
@@ -346,18 +400,24 @@ def main():
     ref_delay, release = place_reference(ref_edges, fb_edges, start_error)
     ngspice.emit("preset_error_mhz", (frequency - DIVIDE * REF_HZ) / 1e6)
     cycles = loopcheck.predict_lock_cycles(loop, gains, START_LSB * lsb, lsb, LOCK_WINDOW)
-    tstop = release + (cycles + HELD_CYCLES + SPARE_CYCLES) * period
+    tstop = dco.whole_steps(release + (cycles + HELD_CYCLES + SPARE_CYCLES) * period, STOP_GRID)
     ngspice.progress("loop run: reference delay %.2f ps, release at %.2f ns, lock expected after "
                      "%d cycles, %.1f ns in all" % (ref_delay * 1e12, release * 1e9, cycles, tstop * 1e9))
     body = top_lines(corner, ref_delay, release, settings)
     sources = [corner.netlist, LANES] + [ROOT / "circuits" / (level + ".sp") for level in LEVELS]
     devices = netcount.transistors(netcount.subcircuits(sources),
                                    ["sievephase", "lanes"] + ["INVx1_ASAP7_75t_R"] * 2)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result, step = run_deck(corner, "loop", body, tstop, SAVE, step)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    ngspice.progress("loop run: %d transistors, %.1f minutes of CPU, largest step %.0f ps"
-                     % (devices, cpu / 60, step * 1e12))
+    before = cpu_minutes()
+    # The spare cycles allow for a late lock, and the run ends a held span after the flag.
+    level = corner.vdd / 2
+    result, step = run_deck(corner, "loop", body, tstop, SAVE, step,
+                            commands=lock_stop(release, tstop, level))
+    cpu = cpu_minutes() - before
+    t = result.raw["time"]
+    if not loopcheck.record_complete(t, result.raw["v(lock)"], level, release, tstop, held_span()):
+        raise SimulationError("loop: run ended at %.4g s, short of its stop" % t[-1])
+    ngspice.progress("loop run: %d transistors, %.1f minutes of CPU, largest step %.1f ps, "
+                     "ended at %.1f ns" % (devices, cpu, step * 1e12, t[-1] * 1e9))
     outcome = measure(result.raw, corner, release, lsb)
 
     # run the model from this run's own gains and start
@@ -377,7 +437,7 @@ def main():
     ngspice.emit("dco_gain_mhz", code.gain / 1e6)
     ngspice.emit("bandwidth_design_mhz", gains.response.bandwidth_hz / 1e6)
     ngspice.emit("devices", devices)
-    ngspice.emit("loop_cpu_min", cpu / 60)
+    ngspice.emit("loop_cpu_min", cpu)
     if outcome.locked:
         ngspice.emit("lock_time_ns", outcome.lock_time * 1e9)
         ngspice.emit("held_cycles", outcome.held_cycles)
@@ -404,6 +464,7 @@ def main():
         ngspice.emit("model_lock_cycle", model.lock_cycle)
         ngspice.emit("step_worst_cycle", model.agreement.worst_cycle)
         ngspice.emit("step_error_pct", model.agreement.error_pct)
+    ngspice.emit("bench_cpu_min", cpu_minutes())
     return 0
 
 

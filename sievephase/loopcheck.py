@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, rising
 
 CENTRE = 8
 SPAN = 16
@@ -80,6 +80,23 @@ def mean_power(time, supply_current, vdd, start):
     t = time[inside]
     charge = np.trapezoid(current[inside], t)
     return -vdd * charge / (t[-1] - t[0])
+
+
+def record_complete(time, flag, level, after, tstop, span):
+    """True when a run reached span past the flag's first rise after `after`, or tstop.
+
+    A run that ends itself a set time after its lock flag rises must still
+    reach tstop when the flag never rises.
+    """
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    if time.size < 2 or time.shape != flag.shape:
+        raise MeasurementError("time and flag differ in shape")
+    if not (span > 0 and tstop > 0):
+        raise MeasurementError("span and stop time must be positive")
+    rises = rising(time, flag, level, after=after)
+    needed = tstop if rises.size == 0 else min(tstop, rises[0] + span)
+    return bool(time[-1] >= needed * (1 - 1e-6))
 
 
 def predict_lock_cycles(loop, gains, start_error, lsb, window, limit=400):

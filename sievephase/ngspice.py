@@ -92,11 +92,12 @@ def deck_text(corner, title, body, levels=(), seed=None, mismatch=False,
 
 
 def run(corner, name, body, levels=(), seed=None, mismatch=False, params=None,
-        save=None, tstop=None, timeout=3600):
+        save=None, tstop=None, timeout=3600, commands=("run",)):
     """Write and run one deck in the corner's folder.
 
     body holds the circuit and its analysis line; save lists the vectors that
     are written to NAME.raw; tstop, when given, is checked against the raw file.
+    commands are the control lines that run the analysis.
     """
     workdir = Path(corner.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -104,7 +105,7 @@ def run(corner, name, body, levels=(), seed=None, mismatch=False, params=None,
     raw_path = workdir / (name + ".raw")
     if raw_path.exists():
         raw_path.unlink()
-    control = [".control", "set filetype=binary", "run"]
+    control = [".control", "set filetype=binary"] + list(commands)
     if save:
         control.append("write %s %s" % (raw_path, " ".join(save)))
     control += ["quit", ".endc"]

@@ -129,3 +129,49 @@ def test_code_centre_of_the_recorded_tt_lock():
     assert spread == pytest.approx(0.23e-12, abs=0.05e-12)
     held = data[-30:, 2].mean() * 1e-12
     assert held == pytest.approx(-7.50e-12, abs=0.05e-12)
+
+
+def flag_wave(rise_at, stop, step=3e-12):
+    t = np.arange(0.0, stop + step / 2, step)
+    v = np.zeros_like(t) if rise_at is None else 0.7 * np.clip((t - rise_at) / 10e-12, 0, 1)
+    return t, v
+
+
+def test_record_complete_after_the_flag():
+    span = 31 * PERIOD
+    t, v = flag_wave(50e-9, 50e-9 + span + 10e-12)
+    assert loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+    # a record a period short, and one that stops at the flag
+    t, v = flag_wave(50e-9, 50e-9 + span - PERIOD)
+    assert not loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+    t, v = flag_wave(50e-9, 50.1e-9)
+    assert not loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+
+
+def test_record_complete_needs_the_stop_without_a_flag():
+    span = 31 * PERIOD
+    t, v = flag_wave(None, 300e-9)
+    assert loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+    t, v = flag_wave(None, 290e-9)
+    assert not loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+    # a flag before release does not count as the lock flag
+    t, v = flag_wave(3e-9, 290e-9)
+    assert not loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+
+
+def test_record_complete_stops_at_tstop_for_a_late_flag():
+    span = 31 * PERIOD
+    t, v = flag_wave(280e-9, 300e-9)
+    assert loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+    t, v = flag_wave(280e-9, 295e-9)
+    assert not loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, span)
+
+
+def test_record_complete_refuses_garbled_input():
+    t, v = flag_wave(50e-9, 200e-9)
+    with pytest.raises(MeasurementError):
+        loopcheck.record_complete(t, v[:-1], 0.35, 7e-9, 300e-9, 31 * PERIOD)
+    with pytest.raises(MeasurementError):
+        loopcheck.record_complete(t[:1], v[:1], 0.35, 7e-9, 300e-9, 31 * PERIOD)
+    with pytest.raises(MeasurementError):
+        loopcheck.record_complete(t, v, 0.35, 7e-9, 300e-9, 0.0)
