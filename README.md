@@ -40,20 +40,20 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.431 µs (tt), 3.379 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` single |
 | Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 9.36 ps (tt), 14.80 ps (ss_hot), 6.58 ps (ff_cold), no lol | model, bench `model` single |
-| Lock at 4.8 GHz | locked | locked at ss_hot; tt locked in the previous revision, and in the clean-clone run of this revision the tt and ss_hot loops stopped because their stop time fell between time steps, which is mended since and not yet rerun; ff_cold open | schematic, bench `loop` single (ss_hot) |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 7.7 % (ss_hot) | schematic and model, bench `loop` single |
-| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot) | schematic, bench `loop` (tt from the previous CI revision's single run, ss_hot single) |
+| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, 30 or more cycles held, TDC code within 2 of its centre | schematic, bench `loop` single |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.6 % (tt), 9.3 % (ss_hot); not met at ff_cold, 31.2 and 37.1 % in two runs | schematic and model, bench `loop` single |
+| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` single |
 | Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` single |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
 
-The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The jitter window of the locked ss_hot loop, with the dither on, is 5.4 ps peak-to-peak over 37 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
+The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that ends the loop run 31 cycles after the lock flag. The jitter window of the locked ss_hot loop, with the dither on, is 5.5 ps peak-to-peak over 31 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
 
 ## The transistor loop
 
-Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim, until at least 30 reference cycles follow the lock flag. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
+Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
 
-The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8.
+The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8. The deck runs with a largest step of 3 ps, KLU and a relative tolerance of 3e-3. At ff_cold a 3 ps step stops at every TDC decision, where the samplers regenerate, so the bench falls back to 2 ps there.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -88,9 +88,9 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | CPU a corner |
 |---|---|
-| `loop` | 31 minutes for the main transient at tt, about 40 with its DCO, TDC and start runs; ss_hot 27 and about 36 |
+| `loop` | 26 minutes at tt (19 of them in the loop run), 24 at ss_hot (17), 37 at ff_cold (28, at a 2 ps step) |
 | `model` | 21 to 22 minutes (the plan allows 15; the TDC's centre sweep and the divider restart take 9 of them) |
-| `logic` | 7 to 8 minutes, run once |
+| `logic` | about 9 minutes, run once |
 | `dco` | 12 to 15 minutes at each temperature end |
 | `divider` | about 12 minutes at each temperature end |
 | `tdc` | 8 to 9 minutes |
