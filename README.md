@@ -51,9 +51,9 @@ The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision
 
 ## The transistor loop
 
-Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim, until at least 30 reference cycles follow the lock flag. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
+Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
 
-The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8.
+The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8. The deck runs with a largest step of 3 ps, KLU and a relative tolerance of 3e-3. At ff_cold a 3 ps step stops at every TDC decision, where the samplers regenerate, so the bench falls back to 2 ps there.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -88,7 +88,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | CPU a corner |
 |---|---|
-| `loop` | 31 minutes for the main transient at tt, about 40 with its DCO, TDC and start runs; ss_hot 27 and about 36 |
+| `loop` | 26 minutes at tt (19 of them in the loop run), 24 at ss_hot (17), 37 at ff_cold (28, at a 2 ps step) |
 | `model` | 21 to 22 minutes (the plan allows 15; the TDC's centre sweep and the divider restart take 9 of them) |
 | `logic` | 7 to 8 minutes, run once |
 | `dco` | 12 to 15 minutes at each temperature end |

@@ -16,6 +16,18 @@ The deck's options now use KLU and looser tolerances (reltol 3e-3, vntol 0.1 mV,
 
 The bench now prints the CPU time after each step.
 
+## Result
+
+Bench loop now takes, on a machine shared with other runs (schematic; ff_cold by `signoff sim`, tt and ss_hot by the bench's own command with the corner's header):
+
+| Corner | Whole bench | Loop run | Run ends at | Lock flag after closing | Verdict |
+|---|---|---|---|---|---|
+| tt | 26.1 min | 18.9 min | 203.3 ns | 92.5 ns (cycle 28) | locked |
+| ss_hot | 24.5 min | 17.0 min | 203.2 ns | 92.5 ns (cycle 28) | locked |
+| ff_cold | 36.7 min | 28.3 min, 2 ps step | 226.6 ns | 115.9 ns (cycle 35) | locked |
+
+At tt the lock time (92.533 ns) and the verdict are the same as with the previous options and the fixed stop, whose loop run took 40.5 minutes. The TDC code differs in 11 of the 59 cycles, all next to a code boundary, because the ring's 0.18 MHz shift moves the loop's phase by up to 1.9 ps over the run. The TDC's own transitions do not move (above).
+
 ## Attempts at a 3 ps step at ff_cold
 
 Each attempt ran the loop deck at ff_cold with the logic held in reset (band 21, fine 131), for 8 ns or for 3.5 ns where only the first TDC decision was tried. CPU times are from a machine shared with other runs and scatter by up to a third.
