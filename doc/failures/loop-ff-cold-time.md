@@ -1,6 +1,6 @@
 # Loop bench too long at ff_cold
 
-Bench `loop` did not finish at ff_cold within its 75 minutes, and CI's whole run timed out behind it. At tt the bench took about 45 minutes of CPU and at ss_hot about 40. The time went mostly into the loop run. At tt (single-bench run, schematic, on a loaded machine) the DCO code search took 0.9 minutes, the TDC calibration 4.3, the three 8 ns start runs 3.0 and the 290 ns loop run 40.5.
+Bench `loop` did not finish at ff_cold within its 75 minutes, and CI's whole run timed out behind it. At tt the bench took about 45 minutes of CPU and at ss_hot about 40. The time went mostly into the loop run. At tt (single-bench run, schematic, on a loaded machine) the DCO code search took about 1 minute, the TDC calibration about 4.5 and the three 8 ns start runs about 3, by the times of their files, and the 290 ns loop run 40.5 minutes of CPU.
 
 ## Cause
 
