@@ -1,6 +1,6 @@
 # Loop bench too long at ff_cold
 
-Bench `loop` did not finish at ff_cold within its 75 minutes, and CI's whole run timed out behind it. At tt the bench took about 45 minutes of CPU and at ss_hot about 40. The time went mostly into the loop run. At tt (single-bench run, schematic, on a loaded machine) the DCO code search took 0.9 minutes, the TDC calibration 4.3, the three 8 ns start runs 3.0 and the 290 ns loop run 40.5.
+Bench `loop` did not finish at ff_cold within its 75 minutes, and CI's whole run timed out behind it. At tt the bench took about 45 minutes of CPU and at ss_hot about 40. The time went mostly into the loop run. At tt (single-bench run, schematic, on a loaded machine) the DCO code search took about 1 minute, the TDC calibration about 4.5 and the three 8 ns start runs about 3, by the times of their files, and the 290 ns loop run 40.5 minutes of CPU.
 
 ## Cause
 
@@ -15,6 +15,18 @@ The loop run now pauses where the lock flag rises (`stop when` in the control bl
 The deck's options now use KLU and looser tolerances (reltol 3e-3, vntol 0.1 mV, abstol 0.1 nA). KLU gives the same waveforms as the default solver, bit for bit, in a tt start run. XSPICE cuts trtol to 1, so that at the default tolerances about a tenth of the time points were rejected (286 of 3101 in a tt start run, 845 of 4587 in a ff_cold start run at 2.5 ps), and the looser tolerances remove nearly all of them. Their effect on the TDC was checked in the TDC bench's own deck at tt, driven at the reference period with 29 edge pairs from -20.6 to -6.6 ps: every code was the same at both settings, and the transitions to codes 5, 6, 7 and 8 moved by 3 fs at most. The ring runs 0.18 MHz faster (0.2 fine LSB at tt), which the start runs measure in the same deck.
 
 The bench now prints the CPU time after each step.
+
+## Result
+
+Bench loop now takes, on a machine shared with other runs (schematic; ff_cold by `signoff sim`, tt and ss_hot by the bench's own command with the corner's header):
+
+| Corner | Whole bench | Loop run | Run ends at | Lock flag after closing | Verdict |
+|---|---|---|---|---|---|
+| tt | 26.1 min | 18.9 min | 203.3 ns | 92.5 ns (cycle 28) | locked |
+| ss_hot | 24.5 min | 17.0 min | 203.2 ns | 92.5 ns (cycle 28) | locked |
+| ff_cold | 36.7 min | 28.3 min, 2 ps step | 226.6 ns | 115.9 ns (cycle 35) | locked |
+
+At tt the lock time (92.533 ns) and the verdict are the same as with the previous options and the fixed stop, whose loop run took 40.5 minutes. The TDC code differs in 11 of the 59 cycles, all next to a code boundary, because the ring's 0.18 MHz shift moves the loop's phase by up to 1.9 ps over the run. The TDC's own transitions do not move (above).
 
 ## Attempts at a 3 ps step at ff_cold
 
