@@ -26,6 +26,12 @@ LEAST_TEMPERATURE_MOVE = 0.01
 DRIFT_HIGH = FINE_MAX - FINE_MAX // 8
 DRIFT_LOW = FINE_MAX // 8
 RESTART_POINTS = 8
+# The first fb edge comes at most 1.1 ns after a release at the three corners, well inside the
+# four DCO periods and 0.8 ns that each release is given before rst rises again.
+RESTART_WAIT = 0.8e-9
+# The switch hit comes within 0.04 ps of its 30 ns figure by 15 ns after the switch at tt and
+# ff_cold, so the model's switch runs stop there.
+SWITCH_SPAN = 15e-9
 ISF_KICKS = 24
 
 LIMIT_SETTLE = 300
@@ -91,13 +97,23 @@ def measure(corner, missing):
     points = []
     codes = []
     with stage("codes near 4.0 and 4.8 GHz"):
+        # run the code space's corners once for both targets
+        try:
+            span = dco.code_span(corner)
+        except dco.DcoError as error:
+            # at ff_cold the search's first window, after the step to band 63, can fail to settle
+            progress("the code span run stopped (%s), so the codes are searched from the slow end"
+                     % error)
+            span = None
         for target, ref in TARGETS:
-            try:
-                code = dco.nearest_code(corner, target)
-            except dco.DcoError as error:
-                # at ff_cold the search's first window, after the step to band 63, does not settle
-                progress("dco.nearest_code stopped (%s), so the code is searched from the slow end"
-                         % error)
+            code = None
+            if span is not None:
+                try:
+                    code = dco.nearest_code(corner, target, span=span)
+                except dco.DcoError as error:
+                    progress("dco.nearest_code stopped (%s), so the code is searched from the "
+                             "slow end" % error)
+            if code is None:
                 code = ringnoise.slow_end_code(corner, target,
                                                name="model_code_%.0f" % (target / 1e8))
             progress("near %.1f GHz: band %d fine %d at %.4f GHz, %.3f MHz per fine LSB"
@@ -141,10 +157,10 @@ def measure(corner, missing):
 
     # TDC
     with stage("TDC"):
-        fit = tdc.measure_lsb(corner, name="model_tdc")
+        fit = tdc.measure_windows(corner, name="model_tdc")
     tdc_model = Tdc(lsb_s=fit["lsb"], span_s=fit["span"], centre_s=fit["offset"])
-    progress("TDC: LSB %.3f ps, span %.2f ps, centre %.2f ps"
-             % (fit["lsb"] * 1e12, fit["span"] * 1e12, fit["offset"] * 1e12))
+    progress("TDC: LSB %.3f ps, span %.2f ps, centre %.2f ps (%d fine points)"
+             % (fit["lsb"] * 1e12, fit["span"] * 1e12, fit["offset"] * 1e12, fit["fine_points"]))
 
     # drift-switch hit and divider restart, from the blocks' own functions
     lock = points[1]
@@ -159,16 +175,17 @@ def measure(corner, missing):
             break
         with stage("drift switch %s" % ("up" if up else "down")):
             hits[up] = dco.switch_hit(corner, band, fine, up, step,
-                                      "model_switch_%s" % ("up" if up else "down"))
+                                      "model_switch_%s" % ("up" if up else "down"),
+                                      span=SWITCH_SPAN)
         progress("drift switch %s: hit %.2f ps" % ("up" if up else "down", hits[up] * 1e12))
     restart = None
-    if not hasattr(divider, "restart_spread"):
-        missing.append("sievephase.divider.restart_spread is missing, so the restart spread is not measured")
+    if not hasattr(divider, "retimed_spread"):
+        missing.append("sievephase.divider.retimed_spread is missing, so the restart spread is not measured")
     else:
         # reuse the 4.8 GHz code, which is the code that restart_spread would search for again
         with stage("divider restart"):
-            spread = divider.restart_spread(corner, points=RESTART_POINTS, name="model_restart",
-                                            code=codes[1])
+            spread = divider.retimed_spread(corner, codes[1], points=RESTART_POINTS,
+                                            name="model_restart", wait=RESTART_WAIT)
         restart = Restart(delays_s=spread["delays"])
         progress("divider restart: mean %.2f ps, spread %.2f ps"
                  % (spread["mean"] * 1e12, spread["spread"] * 1e12))

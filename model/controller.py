@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .harness import LOGIC_DELAY_S, PS, ROOT, HarnessError, build
+from .harness import LOGIC_DELAY_S, PS, ROOT, HarnessError, build, port_value
 from .parameters import FINE_MAX, BandTable, ParameterError, Parameters
 from .plant import Plant
 
@@ -52,23 +52,28 @@ class ControllerPorts:
 
     def __init__(self):
         self.driven = {}
+        self.handles = {}
+        self.dut = None
+
+    def handle(self, dut, name):
+        if dut is not self.dut:
+            self.dut, self.handles = dut, {}
+        handle = self.handles.get(name)
+        if handle is None:
+            handle = self.handles[name] = getattr(dut, name)
+        return handle
 
     def drive(self, dut, signals):
         """Write the inputs that changed since the last drive, since each write costs a VPI call"""
         for name in self.inputs:
             value = int(signals[name])
             if self.driven.get(name) != value:
-                getattr(dut, name).value = value
+                self.handle(dut, name).value = value
                 self.driven[name] = value
 
     def read(self, dut, names=None):
-        values = {}
-        for name in self.outputs if names is None else names:
-            raw = getattr(dut, name).value
-            if not raw.is_resolvable:
-                raise HarnessError("%s holds an unknown bit: %s" % (name, raw))
-            values[name] = int(raw)
-        return values
+        return {name: port_value(self.handle(dut, name), name)
+                for name in (self.outputs if names is None else names)}
 
 
 # Plant with the divider's enable and restart

@@ -21,6 +21,18 @@ class HarnessError(RuntimeError):
     pass
 
 
+def port_value(handle, name):
+    """Integer value of a port, refused when it holds an unknown bit.
+
+    The bit string comes straight from the simulator object, because building
+    cocotb's LogicArray for each read took about a third of a long run's CPU.
+    """
+    text = handle._handle.get_signal_val_binstr()
+    if not text or text.strip("01"):
+        raise HarnessError("%s holds an unknown bit: %s" % (name, text))
+    return int(text, 2)
+
+
 # Ports of the logic under test
 
 class LoopCosimPorts:
@@ -35,6 +47,9 @@ class LoopCosimPorts:
             raise HarnessError("loop_cosim needs its register Settings")
         self.settings = settings
         self.register_bits = settings.bits()
+        self.dut = None
+        self.handles = None
+        self.driven = None
 
     def vector(self, signals):
         """din, most significant bit first, in the order of sievephase.cosim.INPUTS"""
@@ -52,16 +67,22 @@ class LoopCosimPorts:
         """Registers are static inputs here, so nothing is written"""
         return None
 
+    def handles_for(self, dut):
+        if dut is not self.dut:
+            self.dut, self.handles, self.driven = dut, (dut.din_high, dut.din_low, dut.dout), None
+        return self.handles
+
     def drive(self, dut, signals):
+        """Write the input vector when it changed, since each write costs a VPI call"""
+        self.handles_for(dut)
         value = self.vector(signals)
-        dut.din_high.value = value >> 31
-        dut.din_low.value = value & ((1 << 31) - 1)
+        if value != self.driven:
+            self.handles[0].value = value >> 31
+            self.handles[1].value = value & ((1 << 31) - 1)
+            self.driven = value
 
     def read(self, dut):
-        raw = dut.dout.value
-        if not raw.is_resolvable:
-            raise HarnessError("dout holds an unknown bit: %s" % raw)
-        value = int(raw)
+        value = port_value(self.handles_for(dut)[2], "dout")
         return {"lock": (value >> 15) & 1, "lol": (value >> 14) & 1,
                 "coarse": (value >> 8) & 0x3F, "fine": value & 0xFF}
 

@@ -444,16 +444,22 @@ def run_band_steps(runs):
     return np.array([pairs[band] for band in sorted(pairs)])
 
 
-def nearest_code(corner, target):
+def code_span(corner):
+    """Frequencies at three corners of the code space: (63, 255), (0, 255) and (63, 0)"""
+    span_codes = [(COARSE_MAX, FINE_MAX), (0, FINE_MAX), (COARSE_MAX, 0)]
+    return run_windows(corner, "dco_near_span", span_codes, [GUESS_PERIOD] * 3, step=SPAN_STEP)
+
+
+def nearest_code(corner, target, span=None):
     """Band and fine code nearest target, with the frequency, fine gain and band step there.
 
-    Three short runs: three corners of the code space, the fine ends of the
-    bands around the estimate, and the chosen code with its neighbours eight
-    codes away, from which the gain is taken and the fine code refined. A
-    fourth run measures the refined code when it differs.
+    Three short runs: three corners of the code space (unless span gives
+    what code_span measured), the fine ends of the bands around the
+    estimate, and the chosen code with its neighbours eight codes away, from
+    which the gain is taken and the fine code refined. A fourth run measures
+    the refined code when it differs.
     """
-    span_codes = [(COARSE_MAX, FINE_MAX), (0, FINE_MAX), (COARSE_MAX, 0)]
-    f = run_windows(corner, "dco_near_span", span_codes, [GUESS_PERIOD] * 3, step=SPAN_STEP)
+    f = code_span(corner) if span is None else span
     per_band = (1 / f[1] - 1 / f[0]) / COARSE_MAX
     per_fine = (1 / f[2] - 1 / f[0]) / FINE_MAX
     ends = (1 / f[1] + per_fine * FINE_MAX, 1 / f[0])
@@ -675,19 +681,20 @@ def worst_hit(hits):
     return float(hits[np.argmax(np.abs(hits))])
 
 
-def switch_hit(corner, band, fine, up, step, name):
+def switch_hit(corner, band, fine, up, step, name, span=HIT_SPAN):
     """Phase hit in seconds of a drift switch from (band, fine), positive when the output lags.
 
     The band moves by one (up or down) and the fine code by step the other
     way, all bits on one edge, after the ring has run at the first code. The
-    hit is the phase that the ring loses over 30 ns after the switch against
-    an instantaneous step to the frequency it settles at.
+    hit is the phase that the ring loses over span (30 ns unless given)
+    after the switch against an instantaneous step to the frequency it
+    settles at.
     """
     band_after, fine_after = switch_codes(band, fine, up, step)
     vdd = corner.vdd
     en_at = 50e-12
     switch = en_at + EN_EDGE + SWITCH_RUN_IN + SWITCH_BEFORE
-    stop = switch + HIT_SPAN + HIT_WINDOW + 0.2e-9
+    stop = switch + span + HIT_WINDOW + 0.2e-9
     windows = [Window(band, fine, 0.0, 0.0, switch),
                Window(band_after, fine_after, switch, switch, stop)]
     lines = ring_and_loads(corner)
@@ -701,7 +708,7 @@ def switch_hit(corner, band, fine, up, step, name):
     for k in range(PHASES):
         for edge in ("rise", "fall"):
             sequences.append(wf.crossings(time, raw["v(r%d)" % k], vdd / 2, edge, after=start))
-    return hit_from_edges(sequences, switch)
+    return hit_from_edges(sequences, switch, span)
 
 
 def fine_for(table, band, frequency):

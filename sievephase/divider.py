@@ -25,6 +25,12 @@ RESTART_HOLD = 2e-9
 RESTART_EDGES = 4
 RESTART_WAIT = 1.5e-9
 RESTART_TAIL = 0.1e-9
+RESTART_SAVE = ["v(p0)", "v(rst)", "v(fb)"]
+# one-run restart spread: XSPICE delays, the ph0 window after each request in periods, and
+# the widest gap allowed between release phases in points
+RETIME_DELAY = 1e-12
+RETIME_PERIODS = 3
+RETIME_GAP = 1.5
 
 
 def _edges(edges):
@@ -368,13 +374,14 @@ def bias_nodeset(vdd):
             "v(xbias.xs)=0 v(xbias.src)=0.06" % (vdd - 0.4))
 
 
-def chain_deck(corner, codes, resets, step, stop):
+def chain_deck(corner, codes, resets, step, stop, reset_lines=None, solver=None):
     """Bias, DCO, phase buffers with lane loads, detector tap and divider.
 
     codes lists dco.Window entries; every run solves its operating point at
     code 0 and steps to the first of them at CODE_AT at the earliest, since
     the operating point of the whole deck failed at ff -40 C with other codes
-    at time zero.
+    at time zero. reset_lines, when given, drive rstb in place of the source
+    that resets describes, and solver names a linear solver option (klu).
     """
     vdd = corner.vdd
     steps = [dco.Window(0, 0, 0.0, 0.0, 0.0)]
@@ -396,7 +403,7 @@ def chain_deck(corner, codes, resets, step, stop):
         "Xdut p0 p4 rst div8 fb it1 it2 it3 il1 il2 il3 vdiv 0 divider",
         "Ven en 0 pwl(0 0 %.6g 0 %.6g %g)" % (EN_AT, EN_AT + EN_EDGE, vdd),
     ]
-    lines += reset_source(resets, vdd)
+    lines += reset_source(resets, vdd) if reset_lines is None else list(reset_lines)
     lines += dco.code_sources(steps, vdd)
 
     # wire loads of the nets joined here
@@ -409,8 +416,10 @@ def chain_deck(corner, codes, resets, step, stop):
     lines += ["Cistarve istarve 0 {2f*wire*cscale}",
               "Cdiv8 div8 0 {2f*wire*cscale}",
               "Cfb fb 0 {2f*wire*cscale}",
-              ".options method=trap itl1=2000 itl2=2000",
-              bias_nodeset(vdd),
+              ".options method=trap itl1=2000 itl2=2000"]
+    if solver is not None:
+        lines.append(".options %s" % solver)
+    lines += [bias_nodeset(vdd),
               ".tran %.4g %.12g 0 %.4g" % (step, stop, step)]
     return "\n".join(lines)
 
@@ -420,6 +429,26 @@ def run_chain(corner, name, codes, resets, step, stop, save):
     result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
                          save=save, tstop=stop)
     return result.raw
+
+
+def read_restarts(raw, vdd, points):
+    """Delays and release phases of the measured restarts of a run, with rst's edges.
+
+    rst must fall once for the warm-up release and once for each point, and
+    rise after each of them. Returns the delays and phases of the measured
+    releases, and every time at which rst fell and rose.
+    """
+    t = raw["time"]
+    inputs = clean_rising(t, raw["v(p0)"], vdd / 2, 0.1 * vdd)
+    fb = clean_rising(t, raw["v(fb)"], vdd / 2, 0.1 * vdd)
+    falls = clean_rising(t, -raw["v(rst)"], -vdd / 2, 0.1 * vdd)
+    rises = clean_rising(t, raw["v(rst)"], vdd / 2, 0.1 * vdd)
+    if falls.size != points + 1 or rises.size != points + 1:
+        raise MeasurementError("rst fell %d and rose %d times, not %d"
+                               % (falls.size, rises.size, points + 1))
+    delays = release_delays(falls[1:], rises[1:], fb)
+    phases = release_phases(falls[1:], inputs)
+    return delays, phases, falls, rises
 
 
 def restart_spread(corner, points=16, name="divider_restart", code=None):
@@ -474,23 +503,172 @@ def restart_spread(corner, points=16, name="divider_restart", code=None):
     if stop > held:
         raise MeasurementError("the held run ended at %.4g s, before %.4g s" % (held, stop))
     resets = [(0.0, warm)] + list(zip(raises[:-1], releases)) + [(raises[-1], 2 * stop)]
-    raw = run_chain(corner, name, window, resets, step, stop, ["v(p0)", "v(rst)", "v(fb)"])
-    t = raw["time"]
-    inputs = clean_rising(t, raw["v(p0)"], vdd / 2, 0.1 * vdd)
-    fb = clean_rising(t, raw["v(fb)"], vdd / 2, 0.1 * vdd)
-    falls = clean_rising(t, -raw["v(rst)"], -vdd / 2, 0.1 * vdd)
-    rises = clean_rising(t, raw["v(rst)"], vdd / 2, 0.1 * vdd)
-    if falls.size != points + 1 or rises.size != points + 1:
-        raise MeasurementError("rst fell %d and rose %d times, not %d"
-                               % (falls.size, rises.size, points + 1))
-    falls = falls[1:]
-    rises = rises[1:]
-    delays = release_delays(falls, rises, fb)
-    phases = release_phases(falls, inputs)
+    raw = run_chain(corner, name, window, resets, step, stop, RESTART_SAVE)
+    delays, phases, _, _ = read_restarts(raw, vdd, points)
     mean, spread = spread_summary(delays)
     ngspice.progress("restart spread: %.3f GHz in the chain deck, %d releases %d periods "
                      "apart, release phases %.3f to %.3f, delays %.1f to %.1f ps"
                      % (1e-9 / period, points, cycles, phases.min(), phases.max(),
+                        delays.min() * 1e12, delays.max() * 1e12))
+    return {"delays": delays, "mean": mean, "spread": spread, "phases": phases,
+            "period": period, "coarse": code.coarse, "fine": code.fine}
+
+
+# Restart spread in one run
+
+def retimed_requests(period, points, start, hold=RESTART_HOLD, edges=RESTART_EDGES,
+                     wait=RESTART_WAIT, lag=0.0):
+    """Request times and ph0 offsets of the raises of rst in a one-run restart spread.
+
+    There are points + 2 raises. The first starts the hold of a warm-up
+    release, the next points start the holds of the measured releases, and
+    the last ends the last release. Raise j comes at the first or second
+    rising ph0 edge after request j, delayed by its offset, so it lies less
+    than three periods after the request. The offsets place measured release
+    k, hold after its raise and lag after the ph0 edge's own offset,
+    k/points of a period after a ph0 edge, as restart_spread places it. The
+    spacing leaves the hold and then edges periods and wait after each
+    release.
+    """
+    if points < 2 or not (period > 0 and hold > 0 and wait >= 0 and edges >= 1 and lag >= 0):
+        raise MeasurementError("bad period, point count, hold, wait or lag for the restart spread")
+    spacing = hold + (edges + RETIME_PERIODS) * period + wait
+    requests = start + spacing * np.arange(points + 2)
+    shares = np.mod(np.arange(points) / points - (hold + lag) / period, 1.0)
+    offsets = np.concatenate([[0.0], shares * period, [0.0]])
+    return requests, offsets
+
+
+def retimed_reset(requests, offsets, hold, period, vdd):
+    """XSPICE lines that drive rstb, and rst through the kit inverter, from ph0's own edges.
+
+    ph0 reaches the bridge only through a window of RETIME_PERIODS periods
+    after each request, so that the bridge adds few time points. A window
+    may open while ph0 is high, which looks like an edge, so a first flop
+    arms on the first rising edge in the window and raise j comes on the
+    second, offsets[j] later. Release j follows raise j by hold and lasts
+    until raise j + 1. rst is high from the start, so the first raise
+    changes nothing and the last one only ends the last release.
+    """
+    requests = _edges(requests)
+    offsets = np.asarray(offsets, dtype=float)
+    if requests.size < 3 or offsets.shape != requests.shape:
+        raise MeasurementError("one offset is needed for each of three or more requests")
+    if not np.all(np.isfinite(offsets)) or np.any(offsets < 0) or not (hold > 0 and period > 0):
+        raise MeasurementError("offsets must be finite and not negative, and the hold and "
+                               "period positive")
+    length = RETIME_PERIODS * period
+    if np.any(np.diff(requests) <= length + 3 * RST_EDGE):
+        raise MeasurementError("requests closer than a window of %d periods" % RETIME_PERIODS)
+    count = requests.size
+    tiny = RETIME_DELAY
+    window = [(0.0, 0.0)]
+    for at in requests:
+        opened = at + 2 * RST_EDGE
+        window += [(opened, 0.0), (opened + RST_EDGE, vdd), (opened + length, vdd),
+                   (opened + length + RST_EDGE, 0.0)]
+    lines = [
+        "* rst raised and released on ph0 edges",
+        # ngspice drops trtol from 7 to 1 when it meets A devices, which shortened the steps
+        # of the whole run and moved the ring's frequency by 0.2 %, so trtol is kept at 7
+        ".control", "set xtrtol=7", ".endc",
+        "Vretime_window retime_window 0 pwl(%s)" % " ".join("%.12g %.6g" % p for p in window),
+        "Bretime_gate retime_gated 0 v=v(p0)*v(retime_window)/%g" % vdd,
+        ".model retime_adc adc_bridge in_low=%g in_high=%g rise_delay=%g fall_delay=%g"
+        % (vdd / 2, vdd / 2, tiny, tiny),
+        ".model retime_dac dac_bridge out_low=0 out_high=%g out_undef=%g t_rise=%g t_fall=%g"
+        % (vdd, vdd / 2, RST_EDGE, RST_EDGE),
+        ".model retime_arm d_dff clk_delay=%g set_delay=%g reset_delay=%g rise_delay=%g "
+        "fall_delay=%g ic=0" % (tiny, tiny, tiny, tiny, tiny),
+        ".model retime_hold d_buffer rise_delay=%.12g fall_delay=%.12g" % (hold, hold),
+        ".model retime_gate d_and rise_delay=%g fall_delay=%g" % (tiny, tiny),
+        ".model retime_any d_or rise_delay=%g fall_delay=%g" % (tiny, tiny),
+    ]
+    for j, offset in enumerate(offsets):
+        lines.append(".model retime_flop%d d_dff clk_delay=%.12g set_delay=%g reset_delay=%g "
+                     "rise_delay=%g fall_delay=%g ic=0" % (j, offset + tiny, tiny, tiny, tiny, tiny))
+    for j, at in enumerate(requests):
+        lines.append("Vretime_ask%d retime_ask%d 0 pwl(0 0 %.12g 0 %.12g %g)"
+                     % (j, j, at, at + RST_EDGE, vdd))
+    lines.append("Aretime_in [retime_gated %s] [retime_clock %s] retime_adc"
+                 % (" ".join("retime_ask%d" % j for j in range(count)),
+                    " ".join("retime_asked%d" % j for j in range(count))))
+    for j in range(count):
+        lines.append("Aretime_arm%d retime_asked%d retime_clock NULL NULL retime_armed%d NULL "
+                     "retime_arm" % (j, j, j))
+        lines.append("Aretime_flop%d retime_armed%d retime_clock NULL NULL retime_raise%d "
+                     "retime_low%d retime_flop%d" % (j, j, j, j, j))
+    for j in range(count - 1):
+        lines.append("Aretime_hold%d retime_raise%d retime_release%d retime_hold" % (j, j, j))
+        lines.append("Aretime_gate%d [retime_release%d retime_low%d] retime_open%d retime_gate"
+                     % (j, j, j + 1, j))
+    lines += [
+        "Aretime_any [%s] retime_rstb retime_any"
+        % " ".join("retime_open%d" % j for j in range(count - 1)),
+        "Aretime_dac [retime_rstb] [rstb] retime_dac",
+        "Xdrvr 0 vdd rstb rst INVx2_ASAP7_75t_R",
+    ]
+    return lines
+
+
+def largest_phase_gap(phases):
+    """Widest gap between release phases around the DCO cycle, in periods"""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasurementError("need two or more finite release phases")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise MeasurementError("release phases must lie in [0, 1)")
+    ordered = np.sort(phases)
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 1))))
+
+
+def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_WAIT):
+    """Restart spread as restart_spread measures it, from one run with rst timed by ph0.
+
+    The held run is not needed, because each raise of rst waits for a rising
+    ph0 edge and then for its own share of the period at code, and each
+    release follows its raise by RESTART_HOLD. The release phases therefore
+    step evenly over one period wherever the ring's edges fall. A first
+    release only warms the chain up. wait is the time left after the last
+    of RESTART_EDGES periods that follow each release, before the next
+    hold. The run uses KLU, which took about a quarter less CPU on this deck
+    than the default solver and gave the same delays to 0.01 ps at tt.
+    """
+    if points < 2:
+        raise MeasurementError("need two or more release points")
+    vdd = corner.vdd
+    guess = 1.0 / code.frequency
+    step = min(LONGEST_STEP, guess / STEPS_PER_PERIOD)
+    ngspice.progress("restart spread: code %d/%d, %.3f GHz before the run"
+                     % (code.coarse, code.fine, code.frequency / 1e9))
+    window = [dco.Window(code.coarse, code.fine, CODE_AT, 0.0, 0.0)]
+    # Take off the bridges' and gates' delays and half a step of the bridge's lag, so that
+    # the phases fall where restart_spread puts them.
+    lag = 4 * RETIME_DELAY + step / 2
+    requests, offsets = retimed_requests(guess, points, RESTART_LEAD - RESTART_HOLD, wait=wait,
+                                         lag=lag)
+    stop = float("%.6g" % (requests[-1] + (RETIME_PERIODS + 1) * guess + RESTART_TAIL))
+    lines = retimed_reset(requests, offsets, RESTART_HOLD, guess, vdd)
+    text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu")
+    result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
+                         save=RESTART_SAVE, tstop=stop)
+    delays, phases, falls, rises = read_restarts(result.raw, vdd, points)
+
+    # check that each hold lasted RESTART_HOLD and that the phases cover the period
+    holds = falls[1:] - rises[:-1]
+    if np.any(np.abs(holds - RESTART_HOLD) > 0.5 * guess):
+        raise MeasurementError("rst was held for %.1f to %.1f ps, not %.1f ps"
+                               % (holds.min() * 1e12, holds.max() * 1e12, RESTART_HOLD * 1e12))
+    gap = largest_phase_gap(phases)
+    if gap > RETIME_GAP / points:
+        raise MeasurementError("release phases leave a gap of %.3f of a period, more than %.3f"
+                               % (gap, RETIME_GAP / points))
+    inputs = clean_rising(result.raw["time"], result.raw["v(p0)"], vdd / 2, 0.1 * vdd)
+    period = float(np.mean(np.diff(inputs[inputs >= RESTART_LEAD])))
+    mean, spread = spread_summary(delays)
+    ngspice.progress("restart spread: %.3f GHz in the chain deck, %d releases in one run, "
+                     "release phases %.3f to %.3f (widest gap %.3f), delays %.1f to %.1f ps"
+                     % (1e-9 / period, points, phases.min(), phases.max(), gap,
                         delays.min() * 1e12, delays.max() * 1e12))
     return {"delays": delays, "mean": mean, "spread": spread, "phases": phases,
             "period": period, "coarse": code.coarse, "fine": code.fine}

@@ -324,3 +324,122 @@ def measure_lsb(corner, name="tdc_lsb", coarse=6e-12, fine=2e-12, reach=66e-12, 
     centre = measure_centre(corner, name + "_centre", found, shift)
     return {"lsb": lsb(found), "offset": centre, "span": span(found),
             "first": found[1], "last": found[STAGES], "settle": float(settle.max())}
+
+
+# Fine windows for the model
+
+WINDOW_KEYS = (1, CENTRE, CENTRE + 1, STAGES)
+
+
+def window_delays(found, shift, start, stop, step, half, keys=WINDOW_KEYS):
+    """Requested delays of a fine grid that lie within half of a coarse transition in keys.
+
+    The grid runs from start to stop by step, as np.arange gives it, and
+    found holds transitions in measured time, which lies shift later than
+    the requested delay.
+    """
+    missing = [k for k in keys if k not in found]
+    if missing:
+        raise MeasurementError("no coarse transitions into codes %s to window" % missing)
+    centres = np.array([found[k] for k in keys], dtype=float) - shift
+    if not (np.all(np.isfinite(centres)) and np.isfinite(start) and np.isfinite(stop)):
+        raise MeasurementError("transitions, shift or grid ends are not finite")
+    if not (step > 0 and half >= step and stop > start):
+        raise MeasurementError("the fine windows need a positive step, a half-width of at least "
+                               "one step and a grid that rises")
+    grid = np.arange(start, stop, step)
+    near = np.min(np.abs(grid[:, None] - centres[None, :]), axis=1) <= half * (1 + 1e-9)
+    return grid[near]
+
+
+def bracketed(deltas, codes, keys, widest):
+    """Transitions into each code in keys, each halfway between sweep points at most widest apart"""
+    deltas, codes = sorted_transfer(deltas, codes)
+    found = {}
+    for k in keys:
+        below = deltas[codes < k]
+        above = deltas[codes >= k]
+        if not (below.size and above.size):
+            raise MeasurementError("the sweep does not cross into code %d" % k)
+        if above.min() - below.max() > widest:
+            raise MeasurementError("the sweep crosses into code %d over %.2f ps, more than %.2f ps"
+                                   % (k, (above.min() - below.max()) * 1e12, widest * 1e12))
+        found[k] = 0.5 * (below.max() + above.min())
+    return found
+
+
+def measure_windows(corner, name="tdc_windows", coarse=6e-12, fine=2e-12, reach=66e-12,
+                    period=500e-12):
+    """LSB, span and centre as measure_lsb finds them, with the fine sweep cut to windows.
+
+    The coarse sweep and the fine grid are measure_lsb's, but the fine sweep
+    runs only the grid points within one coarse step of the coarse
+    transitions into codes 1, 8, 9 and 16, the only ones that the LSB, the
+    span and the centre sweep use. Each of them must fall between
+    neighbouring points of the grid. The centre sweep's grid runs in two
+    passes (measure_centre_passes). Returns a dict in seconds, the centre
+    under 'offset'.
+    """
+    coarse_delays = np.arange(-reach, reach + coarse / 2, coarse)
+    deltas, codes, _, _ = sweep(corner, name + "_coarse", coarse_delays, period)
+    found = transitions(deltas, codes)
+    edges = ordered_transitions(found)
+    shift = np.mean(deltas - coarse_delays)
+
+    # fine points near the transitions used
+    fine_delays = window_delays(found, shift, edges[0] - shift - 2 * coarse,
+                                edges[-1] - shift + 2 * coarse, fine, coarse)
+    deltas, codes, _, _ = sweep(corner, name + "_fine", fine_delays, period)
+    found = bracketed(deltas, codes, WINDOW_KEYS, 1.5 * fine)
+    shift = np.mean(deltas - fine_delays)
+
+    centre = measure_centre_passes(corner, name + "_centre", found, shift)
+    first, last = found[1], found[STAGES]
+    return {"lsb": (last - first) / (STAGES - 1), "offset": centre, "span": last - first,
+            "first": first, "last": last, "fine_points": int(fine_delays.size)}
+
+
+def between_points(grid, codes, keys=(CENTRE, CENTRE + 1)):
+    """Grid points halfway between the even-indexed points that bracket each transition in keys.
+
+    grid is the rising 1 ps grid, and codes the codes of grid[::2] in the
+    same order, which must not fall. Returns the odd-indexed points that
+    lie between the last point below each code and the first one at or
+    above it, in rising order.
+    """
+    grid = np.asarray(grid, dtype=float)
+    codes = np.asarray(codes)
+    if grid.ndim != 1 or grid.size < 3 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+        raise MeasurementError("the grid must rise through three or more finite points")
+    if codes.shape != grid[::2].shape:
+        raise MeasurementError("one code is needed for each even-indexed grid point")
+    if np.any(np.diff(codes) < 0):
+        raise MeasurementError("codes fall along the grid: %s" % " ".join(str(c) for c in codes))
+    points = set()
+    for k in keys:
+        above = np.nonzero(codes >= k)[0]
+        if above.size == 0 or above[0] == 0:
+            raise MeasurementError("the first pass does not cross into code %d" % k)
+        points.add(2 * above[0] - 1)
+    return grid[sorted(points)]
+
+
+def measure_centre_passes(corner, name, found, shift):
+    """Middle of code 8 as measure_centre finds it, from its own grid in two runs.
+
+    The first run takes every other point of the 1 ps grid, which brackets
+    each edge of code 8 within 2 ps, and the second the grid points in
+    those brackets, so that each edge again lies between neighbouring points
+    of the grid, from fewer edge pairs.
+    """
+    grid = np.sort(centre_delays(found, shift))
+    first = grid[::2]
+    order = np.random.default_rng(CENTRE_SEED).permutation(first.size)
+    deltas, codes, _, _ = sweep(corner, name + "_first", first[order], REFERENCE_PERIOD)
+    ranked = np.empty_like(codes)
+    ranked[order] = codes
+    second = between_points(grid, ranked)
+    more_deltas, more_codes, _, _ = sweep(corner, name + "_second", second, REFERENCE_PERIOD)
+    found = bracketed(np.concatenate([deltas, more_deltas]), np.concatenate([codes, more_codes]),
+                      (CENTRE, CENTRE + 1), 1.5 * CENTRE_STEP)
+    return offset(found)

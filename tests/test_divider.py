@@ -320,3 +320,121 @@ def test_release_phases_known_answer():
     assert measure.release_phases(releases, inputs) == pytest.approx([0.25, 0.5, 0.75])
     with pytest.raises(MeasurementError):
         measure.release_phases(np.array([-1e-9]), inputs)
+
+
+def test_retimed_requests_known_answer():
+    print("four points at 200 ps, 2.05 ns hold, four edges and 1.5 ns after each release")
+    requests, offsets = measure.retimed_requests(200e-12, 4, 2e-9, hold=2.05e-9, edges=4,
+                                                 wait=1.5e-9)
+    spacing = 2.05e-9 + (4 + measure.RETIME_PERIODS) * 200e-12 + 1.5e-9
+    assert requests == pytest.approx(2e-9 + spacing * np.arange(6))
+    assert offsets == pytest.approx([0.0, 150e-12, 0.0, 50e-12, 100e-12, 0.0], abs=1e-18)
+    phases = np.mod((offsets[1:-1] + 2.05e-9) / 200e-12, 1.0)
+    assert phases == pytest.approx([0.0, 0.25, 0.5, 0.75], abs=1e-9)
+
+
+def test_retimed_requests_reject_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.retimed_requests(200e-12, 1, 2e-9)
+    with pytest.raises(MeasurementError):
+        measure.retimed_requests(-200e-12, 4, 2e-9)
+    with pytest.raises(MeasurementError):
+        measure.retimed_requests(200e-12, 4, 2e-9, hold=0.0)
+    with pytest.raises(MeasurementError):
+        measure.retimed_requests(200e-12, 4, 2e-9, lag=-1e-12)
+
+
+def test_retimed_requests_take_off_the_lag():
+    print("a 10 ps lag moves every measured offset 10 ps earlier, within the period")
+    _, plain = measure.retimed_requests(200e-12, 4, 2e-9, hold=2.05e-9)
+    _, lagged = measure.retimed_requests(200e-12, 4, 2e-9, hold=2.05e-9, lag=10e-12)
+    assert np.mod(plain[1:-1] - lagged[1:-1], 200e-12) == pytest.approx(np.full(4, 10e-12))
+    assert lagged[2] == pytest.approx(190e-12)
+
+
+def test_retimed_reset_lines():
+    print("deck lines for three requests: windows, an arm and a flop each, two releases")
+    requests = np.array([2e-9, 7e-9, 12e-9])
+    offsets = np.array([0.0, 60e-12, 0.0])
+    lines = measure.retimed_reset(requests, offsets, 2e-9, 200e-12, 0.7)
+    text = "\n".join(lines)
+    assert lines[-1].startswith("Xdrvr 0 vdd rstb rst ")
+    assert lines.index("set xtrtol=7") == lines.index(".control") + 1
+    assert sum(line.startswith("Aretime_flop") for line in lines) == 3
+    assert sum(line.startswith("Aretime_arm") for line in lines) == 3
+    assert sum(line.startswith("Aretime_hold") for line in lines) == 2
+    assert "retime_flop1 d_dff clk_delay=6.1e-11 " in text
+    assert "rise_delay=2e-09 fall_delay=2e-09" in text
+    assert "Aretime_gate1 [retime_release1 retime_low2]" in text
+    window = [line for line in lines if line.startswith("Vretime_window")][0]
+    values = [float(x) for x in window[window.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    top = levels.index(0.7)
+    assert times[top - 1] == pytest.approx(2e-9 + 2 * measure.RST_EDGE)
+    assert times[top + 1] - times[top - 1] == pytest.approx(measure.RETIME_PERIODS * 200e-12)
+    assert levels.count(0.7) == 6
+
+
+def test_retimed_reset_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        measure.retimed_reset([2e-9, 7e-9, 12e-9], [0.0, 60e-12], 2e-9, 200e-12, 0.7)
+    with pytest.raises(MeasurementError):
+        measure.retimed_reset([2e-9, 7e-9, 12e-9], [0.0, -1e-12, 0.0], 2e-9, 200e-12, 0.7)
+    with pytest.raises(MeasurementError):
+        measure.retimed_reset([2e-9, 2.3e-9, 12e-9], [0.0, 0.0, 0.0], 2e-9, 200e-12, 0.7)
+    with pytest.raises(MeasurementError):
+        measure.retimed_reset([7e-9, 2e-9, 12e-9], [0.0, 0.0, 0.0], 2e-9, 200e-12, 0.7)
+
+
+@pytest.mark.parametrize("order", ["rising", "shuffled"])
+def test_largest_phase_gap_known_answer(order):
+    print("eight even phases, then three uneven ones, %s" % order)
+    even = (0.04 + np.arange(8) / 8) % 1.0
+    uneven = np.array([0.1, 0.2, 0.9])
+    if order == "shuffled":
+        even = even[np.random.default_rng(5).permutation(8)]
+        uneven = uneven[::-1]
+    assert measure.largest_phase_gap(even) == pytest.approx(0.125)
+    assert measure.largest_phase_gap(uneven) == pytest.approx(0.7)
+
+
+def test_largest_phase_gap_rejects_garbled_phases():
+    with pytest.raises(MeasurementError):
+        measure.largest_phase_gap([0.5])
+    with pytest.raises(MeasurementError):
+        measure.largest_phase_gap([0.1, np.nan])
+    with pytest.raises(MeasurementError):
+        measure.largest_phase_gap([0.1, 1.0])
+    with pytest.raises(MeasurementError):
+        measure.largest_phase_gap([-0.1, 0.5])
+
+
+def restart_raw(releases, raises, delays, period=200e-12, step=1e-12, vdd=0.7):
+    """p0, rst and fb of a run: rst high except from each release to the next raise"""
+    stop = raises[-1] + 1e-9
+    t = np.arange(0.0, stop, step)
+    p0 = np.where(np.mod(t, period) < period / 2, vdd, 0.0)
+    rst = np.full(t.size, vdd)
+    fb = np.zeros(t.size)
+    for release, raised, delay in zip(releases, raises, delays):
+        rst[(t >= release) & (t < raised)] = 0.0
+        fb[(t >= release + delay) & (t < release + delay + 0.5e-9)] = vdd
+    return {"time": t, "v(p0)": p0, "v(rst)": rst, "v(fb)": fb}
+
+
+def test_read_restarts_known_answer():
+    print("a warm-up release and three measured ones, 2 ns holds, delays of 0.9 to 1.0 ns")
+    releases = np.array([2e-9, 7.05e-9, 12.1e-9, 17.15e-9])
+    raises = np.append(releases[1:] - 2e-9, releases[-1] + 2.5e-9)
+    delays = np.array([0.8e-9, 0.9e-9, 0.95e-9, 1.0e-9])
+    raw = restart_raw(releases, raises, delays)
+    found, phases, falls, rises = measure.read_restarts(raw, 0.7, 3)
+    assert found == pytest.approx(delays[1:], abs=2e-12)
+    assert phases == pytest.approx([0.25, 0.5, 0.75], abs=0.02)
+    assert falls.size == 4 and rises.size == 4
+    assert falls[1:] - rises[:-1] == pytest.approx(np.full(3, 2e-9), abs=2e-12)
+    with pytest.raises(MeasurementError):
+        measure.read_restarts(raw, 0.7, 4)
+    raw["v(fb)"][:] = 0.0
+    with pytest.raises(MeasurementError):
+        measure.read_restarts(raw, 0.7, 3)

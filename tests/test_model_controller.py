@@ -32,19 +32,20 @@ def record(lock, states=None, lol=None, coarse=None, period=4e-9, release=(1e-9,
 
 # Ports and plant
 
-class Value:
-    def __init__(self, value, known=True):
-        self.number = value
-        self.is_resolvable = known
+class Simulated:
+    """The simulator object behind a handle, which gives its value as a bit string"""
 
-    def __int__(self):
-        return self.number
+    def __init__(self, bits):
+        self.bits = bits
+
+    def get_signal_val_binstr(self):
+        return self.bits
 
 
 class Handle:
-    def __init__(self, value=0, known=True):
-        self.value = Value(value, known)
-        self.writes = 0
+    def __init__(self, bits="0"):
+        self.value = None
+        self._handle = Simulated(bits)
 
 
 class Dut:
@@ -52,7 +53,7 @@ class Dut:
         for name in ControllerPorts.inputs:
             setattr(self, name, Handle())
         for name in ControllerPorts.outputs:
-            setattr(self, name, Handle(5, known))
+            setattr(self, name, Handle("00000101" if known else "00000x01"))
 
 
 def test_ports_drive_only_what_changed_and_read_every_output():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import timedomain
+from model import harness, timedomain
 from model.harness import HarnessError, LoopCosimPorts
 from sievephase import loopgain
 from sievephase.cosim import Settings
@@ -48,3 +48,56 @@ def test_input_vector_order():
     assert value & 0xFF == 7
     with pytest.raises(HarnessError):
         LoopCosimPorts((1, 2))
+
+
+
+class Simulated:
+    def __init__(self, bits):
+        self.bits = bits
+
+    def get_signal_val_binstr(self):
+        return self.bits
+
+
+class Handle:
+    def __init__(self, bits="0"):
+        self.value = None
+        self.writes = []
+        self._handle = Simulated(bits)
+
+    def __setattr__(self, name, value):
+        if name == "value" and value is not None:
+            self.writes.append(value)
+        object.__setattr__(self, name, value)
+
+
+def test_port_value_reads_bits_and_refuses_unknown_ones():
+    print("bit strings 0101, x, z and empty")
+    assert harness.port_value(Handle("0101"), "dout") == 5
+    assert harness.port_value(Handle("1" * 40), "dout") == (1 << 40) - 1
+    for bits in ("01x1", "z", ""):
+        with pytest.raises(HarnessError):
+            harness.port_value(Handle(bits), "dout")
+
+
+def test_loop_ports_write_only_a_changed_vector():
+    print("the same vector twice, then a new one, on stand-in handles")
+
+    class Dut:
+        din_high = Handle()
+        din_low = Handle()
+        dout = Handle("10" + "000011" + "00001111")
+
+    ports = LoopCosimPorts(Settings(1, 2, 3, 4, 5, 6, 7))
+    dut = Dut()
+    signals = {"ref": 1, "fb": 0, "div8": 0, "rst_n": 0, "tdc": 0x00FF}
+    ports.drive(dut, signals)
+    ports.drive(dut, signals)
+    assert len(dut.din_high.writes) == 1 and len(dut.din_low.writes) == 1
+    value = ports.vector(signals)
+    assert dut.din_high.writes[0] == value >> 31
+    assert dut.din_low.writes[0] == value & ((1 << 31) - 1)
+    signals["ref"] = 0
+    ports.drive(dut, signals)
+    assert len(dut.din_high.writes) == 2
+    assert ports.read(dut) == {"lock": 1, "lol": 0, "coarse": 3, "fine": 15}

@@ -267,3 +267,104 @@ def test_deck_drives_the_tdc_as_the_loop_deck_does():
     assert [line.split()[0] for line in lines if line.startswith("X")] == ["Xrx", "Xtdc"]
     assert not any(line.startswith(".ic") or line.endswith("uic") for line in lines)
     assert tstop == pytest.approx(0.5e-9 + 2 * 500e-12)
+
+
+def test_window_delays_keep_the_grid_near_the_transitions_used():
+    print("4 ps TDC centred at -2 ps, coarse transitions 1 ps off, grid from -40 to 36 ps")
+    thresholds = ideal_thresholds(4e-12, -2e-12)
+    found = {k: thresholds[k - 1] + 1e-12 for k in range(1, 17)}
+    grid = np.arange(-40e-12, 36e-12, 2e-12)
+    delays = tdc.window_delays(found, 0.5e-12, -40e-12, 36e-12, 2e-12, 6e-12)
+    assert np.all(np.isin(delays, grid))
+    assert delays.size == 20
+    centres = np.array([found[k] for k in tdc.WINDOW_KEYS]) - 0.5e-12
+    assert np.all(np.min(np.abs(delays[:, None] - centres[None, :]), axis=1) <= 6e-12)
+    left = np.setdiff1d(grid, delays)
+    assert np.all(np.min(np.abs(left[:, None] - centres[None, :]), axis=1) > 6e-12)
+
+
+def test_window_delays_fail_on_missing_or_garbled_input():
+    print("no code 16, NaN shift, half-width below a step, falling grid")
+    found = {k: (k - 8.5) * 4e-12 for k in range(1, 17)}
+    short = {k: v for k, v in found.items() if k != 16}
+    with pytest.raises(MeasurementError):
+        tdc.window_delays(short, 0.0, -40e-12, 40e-12, 2e-12, 6e-12)
+    with pytest.raises(MeasurementError):
+        tdc.window_delays(found, np.nan, -40e-12, 40e-12, 2e-12, 6e-12)
+    with pytest.raises(MeasurementError):
+        tdc.window_delays(found, 0.0, -40e-12, 40e-12, 2e-12, 1e-12)
+    with pytest.raises(MeasurementError):
+        tdc.window_delays(found, 0.0, 40e-12, -40e-12, 2e-12, 6e-12)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_bracketed_transitions_of_windows_match_the_full_sweep(order):
+    print("ideal 3.5 ps TDC centred at -4 ps, full 2 ps sweep against its windows, %s" % order)
+    thresholds = ideal_thresholds(3.5e-12, -4e-12)
+    grid = np.arange(-40e-12, 36e-12, 2e-12) + 0.3e-12
+    full = tdc.transitions(grid, transfer(thresholds, grid))
+    coarse = {k: thresholds[k - 1] - 2.5e-12 for k in range(1, 17)}
+    deltas = tdc.window_delays(coarse, 0.0, grid[0], grid[-1] + 1e-12, 2e-12, 6e-12)
+    if order == "falling":
+        deltas = deltas[::-1]
+    found = tdc.bracketed(deltas, transfer(thresholds, deltas), tdc.WINDOW_KEYS, 3e-12)
+    for k in tdc.WINDOW_KEYS:
+        assert found[k] == pytest.approx(full[k], abs=1e-18)
+    lsb = (found[16] - found[1]) / 15
+    assert lsb == pytest.approx(3.5e-12, abs=2 / 15 * 1e-12)
+
+
+def test_bracketed_fails_on_a_gap_a_missing_crossing_or_a_falling_code():
+    print("points 6 ps apart around code 8, no point above code 15, a code that falls")
+    with pytest.raises(MeasurementError):
+        tdc.bracketed([-10e-12, -4e-12, 2e-12], [6, 7, 9], (8,), 3e-12)
+    with pytest.raises(MeasurementError):
+        tdc.bracketed([20e-12, 22e-12], [14, 15], (16,), 3e-12)
+    with pytest.raises(MeasurementError):
+        tdc.bracketed([-2e-12, 0.0, 2e-12], [8, 7, 9], (8,), 3e-12)
+    assert tdc.bracketed([-2e-12, 0.0, 2e-12], [7, 7, 8], (8,), 3e-12)[8] == pytest.approx(1e-12)
+
+
+def test_between_points_pick_the_grid_points_inside_each_bracket():
+    print("1 ps grid of 11 points, code 8 from grid point 4 and code 9 from point 8")
+    grid = np.arange(11) * 1e-12 - 5e-12
+    codes = np.array([7, 7, 8, 8, 9, 9])
+    assert tdc.between_points(grid, codes) == pytest.approx([-2e-12, 2e-12])
+    print("both edges inside one bracket give one point")
+    assert tdc.between_points(grid, np.array([7, 7, 7, 9, 9, 9])) == pytest.approx([0.0])
+    print("an edge on the last even point's side")
+    assert tdc.between_points(grid, np.array([7, 7, 7, 7, 8, 9])) == pytest.approx([2e-12, 4e-12])
+
+
+@pytest.mark.parametrize("order", ["rising", "shuffled"])
+def test_two_passes_give_the_single_sweep_centre(order):
+    print("ideal 4 ps TDC centred at -5.3 ps, 1 ps grid against its two passes, first pass %s" % order)
+    thresholds = ideal_thresholds(4e-12, -5.3e-12)
+    grid = np.arange(-13e-12, 3.5e-12, 1e-12)
+    single = tdc.offset(tdc.transitions(grid, transfer(thresholds, grid)))
+    first = grid[::2]
+    permutation = np.arange(first.size)
+    if order == "shuffled":
+        permutation = np.random.default_rng(2).permutation(first.size)
+    swept = transfer(thresholds, first[permutation])
+    seen = np.empty_like(swept)
+    seen[permutation] = swept
+    second = tdc.between_points(grid, seen)
+    deltas = np.concatenate([first, second])
+    found = tdc.bracketed(deltas, transfer(thresholds, deltas), (8, 9), 1.5e-12)
+    assert tdc.offset(found) == pytest.approx(single, abs=1e-18)
+    assert tdc.offset(found) == pytest.approx(-5.3e-12, abs=0.5e-12)
+
+
+def test_between_points_fail_on_garbled_codes():
+    grid = np.arange(11) * 1e-12
+    with pytest.raises(MeasurementError):
+        tdc.between_points(grid, np.array([7, 8, 7, 9, 9, 9]))
+    with pytest.raises(MeasurementError):
+        tdc.between_points(grid, np.array([8, 8, 8, 9, 9, 9]))
+    with pytest.raises(MeasurementError):
+        tdc.between_points(grid, np.array([6, 7, 7, 7, 8, 8]))
+    with pytest.raises(MeasurementError):
+        tdc.between_points(grid, np.array([7, 8, 9]))
+    with pytest.raises(MeasurementError):
+        tdc.between_points(grid[::-1], np.array([7, 7, 8, 8, 9, 9]))
