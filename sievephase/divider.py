@@ -539,7 +539,7 @@ def retimed_requests(period, points, start, hold=RESTART_HOLD, edges=RESTART_EDG
     return requests, offsets
 
 
-def retimed_reset(requests, offsets, hold, period, vdd):
+def retimed_reset(requests, offsets, hold, period, vdd, keep_trtol=True):
     """XSPICE lines that drive rstb, and rst through the kit inverter, from ph0's own edges.
 
     ph0 reaches the bridge only through a window of RETIME_PERIODS periods
@@ -548,7 +548,10 @@ def retimed_reset(requests, offsets, hold, period, vdd):
     arms on the first rising edge in the window and raise j comes on the
     second, offsets[j] later. Release j follows raise j by hold and lasts
     until raise j + 1. rst is high from the start, so the first raise
-    changes nothing and the last one only ends the last release.
+    changes nothing and the last one only ends the last release. ngspice
+    lowers trtol from 7 to 1 when it meets A devices, which shortened the
+    steps of the whole run and moved the ring's frequency by 0.2 %, so
+    keep_trtol sets it back to 7.
     """
     requests = _edges(requests)
     offsets = np.asarray(offsets, dtype=float)
@@ -567,11 +570,10 @@ def retimed_reset(requests, offsets, hold, period, vdd):
         opened = at + 2 * RST_EDGE
         window += [(opened, 0.0), (opened + RST_EDGE, vdd), (opened + length, vdd),
                    (opened + length + RST_EDGE, 0.0)]
-    lines = [
-        "* rst raised and released on ph0 edges",
-        # ngspice drops trtol from 7 to 1 when it meets A devices, which shortened the steps
-        # of the whole run and moved the ring's frequency by 0.2 %, so trtol is kept at 7
-        ".control", "set xtrtol=7", ".endc",
+    lines = ["* rst raised and released on ph0 edges"]
+    if keep_trtol:
+        lines += [".control", "set xtrtol=7", ".endc"]
+    lines += [
         "Vretime_window retime_window 0 pwl(%s)" % " ".join("%.12g %.6g" % p for p in window),
         "Bretime_gate retime_gated 0 v=v(p0)*v(retime_window)/%g" % vdd,
         ".model retime_adc adc_bridge in_low=%g in_high=%g rise_delay=%g fall_delay=%g"
@@ -605,7 +607,11 @@ def retimed_reset(requests, offsets, hold, period, vdd):
     lines += [
         "Aretime_any [%s] retime_rstb retime_any"
         % " ".join("retime_open%d" % j for j in range(count - 1)),
-        "Aretime_dac [retime_rstb] [rstb] retime_dac",
+        # Drive rstb through 1 kOhm: with the bridge on rstb itself the ff_cold run stopped
+        # with 'timestep too small' at the bias core as the first measured release began.
+        # The resistor's time constant with the net's load is well below a picosecond.
+        "Aretime_dac [retime_rstb] [retime_driven] retime_dac",
+        "Rretime retime_driven rstb 1k",
         "Xdrvr 0 vdd rstb rst INVx2_ASAP7_75t_R",
     ]
     return lines
@@ -648,10 +654,21 @@ def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_
     requests, offsets = retimed_requests(guess, points, RESTART_LEAD - RESTART_HOLD, wait=wait,
                                          lag=lag)
     stop = float("%.6g" % (requests[-1] + (RETIME_PERIODS + 1) * guess + RESTART_TAIL))
-    lines = retimed_reset(requests, offsets, RESTART_HOLD, guess, vdd)
-    text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu")
-    result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
-                         save=RESTART_SAVE, tstop=stop)
+    try:
+        lines = retimed_reset(requests, offsets, RESTART_HOLD, guess, vdd)
+        text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu")
+        result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
+                             save=RESTART_SAVE, tstop=stop)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # repeat with the shorter steps of trtol 1, which ran where trtol 7 stopped
+        ngspice.progress("restart spread: the run stopped (timestep too small), so it is "
+                         "repeated with ngspice's trtol of 1 for A devices")
+        lines = retimed_reset(requests, offsets, RESTART_HOLD, guess, vdd, keep_trtol=False)
+        text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu")
+        result = ngspice.run(corner, name + "_trtol", text, levels=("dco", "phases", "divider"),
+                             save=RESTART_SAVE, tstop=stop)
     delays, phases, falls, rises = read_restarts(result.raw, vdd, points)
 
     # check that each hold lasted RESTART_HOLD and that the phases cover the period

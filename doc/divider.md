@@ -84,7 +84,9 @@ The divider bench counts the rising ph0 edges from the release up to the first f
 
 The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider bench measures it with the DCO at the code of its 4.8 GHz window. A first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
 
-The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients for the phase-domain model, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
+The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
+
+The phase-domain model uses `retimed_spread(corner, code, points=8)`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 791.9 to 971.0 ps at release phases 0.061 to 0.921, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.5 instead of 5.0 minutes of CPU (schematic, bench `model` single).
 
 ## Results
 

@@ -16,18 +16,20 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 
 | Quantity | Symbol | Run that gives it |
 |---|---|---|
-| Code near 4.0 and 4.8 GHz, fine gain there | K_dco | `dco.nearest_code` (four short DCO runs each), or `ringnoise.slow_end_code` where its first window does not settle (ff_cold) |
+| Code near 4.0 and 4.8 GHz, fine gain there | K_dco | `dco.nearest_code` (three short DCO runs each, after one `dco.code_span` run that both share), or `ringnoise.slow_end_code` where a window does not settle (ff_cold) |
 | Band table at the corner, both fine ends | f_low(b), f_high(b) | one DCO run over the bands near 4.0 GHz and eight bands either side of the 4.8 GHz band |
 | Band table near 4.8 GHz at -40, 0, 40, 85 and 125 °C | f_T(b, T) | five DCO runs, each with its own `.temp` after the header |
-| TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_lsb` (coarse and fine sweeps) |
-| Drift-switch hit, up from fine 224 and down from fine 31 of the lock band (or of its neighbour where the lock band ends the table) | t_hit | `dco.switch_hit`, with the fine step that keeps the frequency |
-| Divider restart delays | t_rst | `divider.restart_spread`, 8 points 1/8 of a DCO period apart, at the 4.8 GHz code found above |
+| TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_windows`: the coarse sweep of `tdc.measure_lsb`, its fine grid only within 6 ps of the transitions into codes 1, 8, 9 and 16, and the centre sweep's 1 ps grid in two passes |
+| Drift-switch hit, up from fine 224 and down from fine 31 of the lock band (or of its neighbour where the lock band ends the table) | t_hit | `dco.switch_hit` over 15 ns after the switch, with the fine step that keeps the frequency |
+| Divider restart delays | t_rst | `divider.retimed_spread`, 8 points 1/8 of a DCO period apart, at the 4.8 GHz code found above, in one transient |
 | Impulse sensitivity of a ring node | h(x) = dt/dq | one ring transient with 24 kicks of 1 fC into node r0 |
 | Drain current noise into a ring node | S_w(x), K_d(x) | `.noise` of the stage at 16 bias points of the cycle |
 
 The five temperature runs are checked as they run: ngspice must report each analysis at the deck's own temperature, and the lock band must move by at least 1 % from -40 to 125 °C, or the bench stops. Within a band the period is taken as linear in the fine code, so that f = 1 / (1/f_low - (1/f_low - 1/f_high) c/255). Away from the corner's temperature each band is scaled by the share by which the nearest band of the temperature runs moved, f(b, c, T) = f(b, c) f_T(b', c, T) / f_T(b', c, T_corner).
 
-The eight divider releases lie 1/8 of a DCO period apart from the start of a period, so they sample the whole period evenly. The restart delay falls by one period across the period and jumps back at its end, so the measured delays span 7/8 of a period (about 180 ps at 4.8 GHz) and any other release lies within 1/8 of a period (26 ps) of a measured delay. The cold starts run every measured delay, since they take only seconds of CPU.
+The eight divider releases lie 1/8 of a DCO period apart from the start of a period, so they sample the whole period evenly. `divider.retimed_spread` needs no held run to find the ph0 edges: in its deck XSPICE flops raise rst on a ph0 edge plus each release's own share of the period and release it 2 ns later, and the bench fails when the measured phases leave a gap wider than 1.5/8 of a period. The restart delay falls by one period across the period and jumps back at its end, so the measured delays span 7/8 of a period (about 180 ps at 4.8 GHz) and any other release lies within 1/8 of a period (26 ps) of a measured delay. The cold starts run every measured delay, since they take only seconds of CPU.
+
+The TDC's fine windows hold the same grid points around those four transitions as the whole fine sweep, so the LSB, span and centre came out the same to the printed digit at tt. The drift-switch hit grows slowly after the switch while the ring's start-up creep dies away, and over 15 ns it lay within 0.04 ps of its 30 ns value at tt and ff_cold, less than the 0.06 ps between trap and gear runs of the same switch.
 
 The bench prints a `cpu:` line after each stage with its CPU in minutes, split into the finished ngspice and Icarus runs and Python's own work, and `cpu_min` for the whole bench. Every DCO transient ends on a whole number of its steps, because a stop half a step off the grid failed under trap at the stop time and sent the drift-switch runs to gear at four times the CPU (the note "Drift-switch runs fail under trap at their stop time").
 
