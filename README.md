@@ -95,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 | `divider` | about 12 minutes at each temperature end |
 | `tdc` | 8 to 9 minutes |
 
-The whole `.ci/run` of revision 96eca65, whose design and benches this revision keeps unchanged, took 5812 s (97 minutes) on 8 cores in the project's CI, where it passed with `signoff run` OPEN on the rows of `signoff/pending`. Its output is not kept for a passing run, so the time of each bench in it is not known; the ff_cold loop, which does not finish within its 75 minutes, is the longest bench. This is within CI's 120 minutes but well above the 45 minutes aimed at. The previous revision's whole run took 2196 s.
+The whole `.ci/run` of revision 65b8b7f took 4314 s (72 minutes) on 8 cores in a clean clone on this machine, where it passed with `signoff run` OPEN on the rows of `signoff/pending`: 3957 s for the spec and 331 s for the planted logic fault. signoff started the short benches first, so the loop runs began about 23 minutes in, and the ff_cold loop (37.5 minutes of CPU at a 2 ps step) set the end of the spec. In that run bench `model` took 13.9 (tt), 13.0 (ss_hot) and 15.0 (ff_cold) minutes of CPU and bench `loop` 25.8, 23.9 and 37.5. This is within CI's 120 minutes but above the 45 minutes aimed at. The earlier run of revision 96eca65 took 5812 s, and a later run of the same design did not finish within 7200 s.
 
 ## Layout
 
