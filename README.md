@@ -38,8 +38,8 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` single |
 | Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` single |
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
-| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.431 µs (tt), 3.379 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` single |
-| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 9.36 ps (tt), 14.80 ps (ss_hot), 6.58 ps (ff_cold), no lol | model, bench `model` single |
+| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI of 65b8b7f |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.19 ps (ss_hot), 7.18 ps (ff_cold), no lol | model, bench `model` CI of 65b8b7f |
 | Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, 30 or more cycles held, TDC code within 2 of its centre | schematic, bench `loop` single |
 | Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.6 % (tt), 9.3 % (ss_hot); not met at ff_cold, 31.2 and 37.1 % in two runs | schematic and model, bench `loop` single |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` single |
