@@ -9,6 +9,7 @@ from model.controller import REGISTERS, TRACE, ControllerPlant, ControllerPorts
 from model.harness import HarnessError
 from model.parameters import BandTable, ParameterError, Restart
 from model.plant import Plant
+from stand_ins import Handle
 
 PLANTS = Path(__file__).resolve().parent / "cases" / "controller_plants.json"
 PS = 1e-12
@@ -31,22 +32,6 @@ def record(lock, states=None, lol=None, coarse=None, period=4e-9, release=(1e-9,
 
 
 # Ports and plant
-
-class Simulated:
-    """The simulator object behind a handle, which gives its value as a bit string"""
-
-    def __init__(self, bits):
-        self.bits = bits
-
-    def get_signal_val_binstr(self):
-        return self.bits
-
-
-class Handle:
-    def __init__(self, bits="0"):
-        self.value = None
-        self._handle = Simulated(bits)
-
 
 class Dut:
     def __init__(self, known=True):

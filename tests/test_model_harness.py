@@ -5,6 +5,7 @@ from model import harness, timedomain
 from model.harness import HarnessError, LoopCosimPorts
 from sievephase import loopgain
 from sievephase.cosim import Settings
+from stand_ins import Handle
 
 LSB = 4e-12
 GAIN = 1.1e6
@@ -48,27 +49,6 @@ def test_input_vector_order():
     assert value & 0xFF == 7
     with pytest.raises(HarnessError):
         LoopCosimPorts((1, 2))
-
-
-
-class Simulated:
-    def __init__(self, bits):
-        self.bits = bits
-
-    def get_signal_val_binstr(self):
-        return self.bits
-
-
-class Handle:
-    def __init__(self, bits="0"):
-        self.value = None
-        self.writes = []
-        self._handle = Simulated(bits)
-
-    def __setattr__(self, name, value):
-        if name == "value" and value is not None:
-            self.writes.append(value)
-        object.__setattr__(self, name, value)
 
 
 def test_port_value_reads_bits_and_refuses_unknown_ones():
