@@ -26,9 +26,9 @@ LEAST_TEMPERATURE_MOVE = 0.01
 DRIFT_HIGH = FINE_MAX - FINE_MAX // 8
 DRIFT_LOW = FINE_MAX // 8
 RESTART_POINTS = 8
-# The first fb edge comes at most 1.1 ns after a release at the three corners, well inside the
-# four DCO periods and 0.8 ns that each release is given before rst rises again.
-RESTART_WAIT = 0.8e-9
+# The first fb edge comes at most 1.1 ns after a release at the three corners, inside the four
+# DCO periods and 0.5 ns that each release is given before rst rises again.
+RESTART_WAIT = 0.5e-9
 # The switch hit comes within 0.04 ps of its 30 ns figure by 15 ns after the switch at tt and
 # ff_cold, so the model's switch runs stop there.
 SWITCH_SPAN = 15e-9

@@ -370,40 +370,41 @@ def bracketed(deltas, codes, keys, widest):
 
 def measure_windows(corner, name="tdc_windows", coarse=6e-12, fine=2e-12, reach=66e-12,
                     period=500e-12):
-    """LSB, span and centre as measure_lsb finds them, with the fine sweep cut to windows.
+    """LSB, span and centre as measure_lsb finds them, from fewer edge pairs.
 
     The coarse sweep and the fine grid are measure_lsb's, but the fine sweep
     runs only the grid points within one coarse step of the coarse
     transitions into codes 1, 8, 9 and 16, the only ones that the LSB, the
-    span and the centre sweep use. Each of them must fall between
-    neighbouring points of the grid. The centre sweep's grid runs in two
-    passes (measure_centre_passes). Returns a dict in seconds, the centre
-    under 'offset'.
+    span and the centre sweep use. The coarse grid, the fine windows and
+    the centre sweep's grid each run in two passes (sweep_passes), and each
+    of those transitions must fall between neighbouring points of its grid.
+    Returns a dict in seconds, the centre under 'offset'.
     """
-    coarse_delays = np.arange(-reach, reach + coarse / 2, coarse)
-    deltas, codes, _, _ = sweep(corner, name + "_coarse", coarse_delays, period)
+    coarse_grid = np.arange(-reach, reach + coarse / 2, coarse)
+    deltas, codes, asked = sweep_passes(corner, name + "_coarse", coarse_grid, period)
     found = transitions(deltas, codes)
     edges = ordered_transitions(found)
-    shift = np.mean(deltas - coarse_delays)
+    found.update(bracketed(deltas, codes, WINDOW_KEYS, 1.5 * coarse))
+    shift = np.mean(deltas - asked)
 
     # fine points near the transitions used
-    fine_delays = window_delays(found, shift, edges[0] - shift - 2 * coarse,
-                                edges[-1] - shift + 2 * coarse, fine, coarse)
-    deltas, codes, _, _ = sweep(corner, name + "_fine", fine_delays, period)
+    fine_grid = window_delays(found, shift, edges[0] - shift - 2 * coarse,
+                              edges[-1] - shift + 2 * coarse, fine, coarse)
+    deltas, codes, asked = sweep_passes(corner, name + "_fine", fine_grid, period)
     found = bracketed(deltas, codes, WINDOW_KEYS, 1.5 * fine)
-    shift = np.mean(deltas - fine_delays)
+    shift = np.mean(deltas - asked)
 
     centre = measure_centre_passes(corner, name + "_centre", found, shift)
     first, last = found[1], found[STAGES]
     return {"lsb": (last - first) / (STAGES - 1), "offset": centre, "span": last - first,
-            "first": first, "last": last, "fine_points": int(fine_delays.size)}
+            "first": first, "last": last, "fine_points": int(fine_grid.size)}
 
 
 def between_points(grid, codes, keys=(CENTRE, CENTRE + 1)):
     """Grid points halfway between the even-indexed points that bracket each transition in keys.
 
-    grid is the rising 1 ps grid, and codes the codes of grid[::2] in the
-    same order, which must not fall. Returns the odd-indexed points that
+    grid is a rising grid, and codes the codes of grid[::2] in the same
+    order, which must not fall. Returns the odd-indexed points that
     lie between the last point below each code and the first one at or
     above it, in rising order.
     """
@@ -424,22 +425,37 @@ def between_points(grid, codes, keys=(CENTRE, CENTRE + 1)):
     return grid[sorted(points)]
 
 
+def sweep_passes(corner, name, grid, period, keys=WINDOW_KEYS, seed=None):
+    """Sweep a rising grid in two runs: its even-indexed points, then the points between them.
+
+    The second run takes the odd-indexed points that between_points finds
+    for keys. The first run goes in rising order, or shuffled with seed.
+    Returns the measured differences and codes of both runs and the
+    requested delays.
+    """
+    grid = np.asarray(grid, dtype=float)
+    first = grid[::2]
+    order = np.arange(first.size)
+    if seed is not None:
+        order = np.random.default_rng(seed).permutation(first.size)
+    deltas, codes, _, _ = sweep(corner, name + "_first", first[order], period)
+    ranked = np.empty_like(codes)
+    ranked[order] = codes
+    second = between_points(grid, ranked, keys)
+    more_deltas, more_codes, _, _ = sweep(corner, name + "_second", second, period)
+    return (np.concatenate([deltas, more_deltas]), np.concatenate([codes, more_codes]),
+            np.concatenate([first[order], second]))
+
+
 def measure_centre_passes(corner, name, found, shift):
     """Middle of code 8 as measure_centre finds it, from its own grid in two runs.
 
-    The first run takes every other point of the 1 ps grid, which brackets
-    each edge of code 8 within 2 ps, and the second the grid points in
-    those brackets, so that each edge again lies between neighbouring points
-    of the grid, from fewer edge pairs.
+    The first run takes every other point of the 1 ps grid, in a fixed
+    shuffled order, which brackets each edge of code 8 within 2 ps, and the
+    second the grid points in those brackets, so that each edge again lies
+    between neighbouring points of the grid, from fewer edge pairs.
     """
     grid = np.sort(centre_delays(found, shift))
-    first = grid[::2]
-    order = np.random.default_rng(CENTRE_SEED).permutation(first.size)
-    deltas, codes, _, _ = sweep(corner, name + "_first", first[order], REFERENCE_PERIOD)
-    ranked = np.empty_like(codes)
-    ranked[order] = codes
-    second = between_points(grid, ranked)
-    more_deltas, more_codes, _, _ = sweep(corner, name + "_second", second, REFERENCE_PERIOD)
-    found = bracketed(np.concatenate([deltas, more_deltas]), np.concatenate([codes, more_codes]),
-                      (CENTRE, CENTRE + 1), 1.5 * CENTRE_STEP)
-    return offset(found)
+    deltas, codes, _ = sweep_passes(corner, name, grid, REFERENCE_PERIOD, (CENTRE, CENTRE + 1),
+                                    seed=CENTRE_SEED)
+    return offset(bracketed(deltas, codes, (CENTRE, CENTRE + 1), 1.5 * CENTRE_STEP))

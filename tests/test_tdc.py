@@ -368,3 +368,31 @@ def test_between_points_fail_on_garbled_codes():
         tdc.between_points(grid, np.array([7, 8, 9]))
     with pytest.raises(MeasurementError):
         tdc.between_points(grid[::-1], np.array([7, 7, 8, 8, 9, 9]))
+
+
+@pytest.mark.parametrize("centre", [-4.2e-12, -3.1e-12])
+def test_measure_windows_on_an_ideal_tdc_matches_the_whole_sweeps(monkeypatch, centre):
+    print("ideal 3.9 ps TDC centred at %.1f ps, fb 8.6 ps late at the inputs; sweeps counted"
+          % (centre * 1e12))
+    thresholds = ideal_thresholds(3.9e-12, centre)
+    runs = []
+
+    def fake_sweep(corner, name, delays, period, step=2e-12, at_fall=False):
+        deltas = np.asarray(delays, dtype=float) - 8.6e-12
+        runs.append((name, deltas.size))
+        return deltas, transfer(thresholds, deltas), np.zeros(deltas.size), None
+
+    monkeypatch.setattr(tdc, "sweep", fake_sweep)
+    fit = tdc.measure_windows(None, name="t")
+    coarse = np.arange(-66e-12, 69e-12, 6e-12) - 8.6e-12
+    whole = tdc.transitions(coarse, transfer(thresholds, coarse))
+    edges = tdc.ordered_transitions(whole)
+    fine = np.arange(edges[0] - 12e-12, edges[-1] + 12e-12, 2e-12)
+    whole = tdc.transitions(fine, transfer(thresholds, fine))
+    assert fit["lsb"] == pytest.approx(tdc.lsb(whole), abs=1e-18)
+    assert fit["span"] == pytest.approx(tdc.span(whole), abs=1e-18)
+    assert fit["lsb"] == pytest.approx(3.9e-12, abs=0.15e-12)
+    assert fit["offset"] == pytest.approx(centre, abs=0.5e-12)
+    assert [name for name, _ in runs] == ["t_coarse_first", "t_coarse_second", "t_fine_first",
+                                          "t_fine_second", "t_centre_first", "t_centre_second"]
+    assert sum(size for _, size in runs) < 23 + 22 + 12
