@@ -607,11 +607,12 @@ def retimed_reset(requests, offsets, hold, period, vdd, keep_trtol=True):
     lines += [
         "Aretime_any [%s] retime_rstb retime_any"
         % " ".join("retime_open%d" % j for j in range(count - 1)),
-        # Drive rstb through 1 kOhm: with the bridge on rstb itself the ff_cold run stopped
-        # with 'timestep too small' at the bias core as the first measured release began.
-        # The resistor's time constant with the net's load is well below a picosecond.
+        # Round the bridge's ramp with 1 kOhm and 4 fF (4 ps). The end of the bridge's ramp is
+        # no breakpoint, so trap rang through it, and at ff_cold the run stopped with
+        # 'timestep too small' at the bias core as a release began.
         "Aretime_dac [retime_rstb] [retime_driven] retime_dac",
         "Rretime retime_driven rstb 1k",
+        "Cretime rstb 0 4f",
         "Xdrvr 0 vdd rstb rst INVx2_ASAP7_75t_R",
     ]
     return lines

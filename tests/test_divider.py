@@ -366,7 +366,7 @@ def test_retimed_reset_lines():
     assert "retime_flop1 d_dff clk_delay=6.1e-11 " in text
     assert "rise_delay=2e-09 fall_delay=2e-09" in text
     assert "Aretime_gate1 [retime_release1 retime_low2]" in text
-    assert "Rretime retime_driven rstb 1k" in lines
+    assert "Rretime retime_driven rstb 1k" in lines and "Cretime rstb 0 4f" in lines
     assert "set xtrtol=7" not in measure.retimed_reset(requests, offsets, 2e-9, 200e-12, 0.7,
                                                        keep_trtol=False)
     window = [line for line in lines if line.startswith("Vretime_window")][0]

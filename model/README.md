@@ -19,7 +19,7 @@ The jitter figures are estimates. ngspice has no periodic noise analysis and its
 | Code near 4.0 and 4.8 GHz, fine gain there | K_dco | `dco.nearest_code` (three short DCO runs each, after one `dco.code_span` run that both share), or `ringnoise.slow_end_code` where a window does not settle (ff_cold) |
 | Band table at the corner, both fine ends | f_low(b), f_high(b) | one DCO run over the bands near 4.0 GHz and eight bands either side of the 4.8 GHz band |
 | Band table near 4.8 GHz at -40, 0, 40, 85 and 125 °C | f_T(b, T) | five DCO runs, each with its own `.temp` after the header |
-| TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_windows`: the coarse sweep of `tdc.measure_lsb`, its fine grid only within 6 ps of the transitions into codes 1, 8, 9 and 16, and the centre sweep's 1 ps grid in two passes |
+| TDC LSB, span and centre (middle of code 8) | LSB, c_0 | `tdc.measure_windows`: the coarse grid of `tdc.measure_lsb`, its fine grid only within 6 ps of the transitions into codes 1, 8, 9 and 16, and the centre sweep's 1 ps grid, each in two passes (every other point, then the points between those that bracket a transition used) |
 | Drift-switch hit, up from fine 224 and down from fine 31 of the lock band (or of its neighbour where the lock band ends the table) | t_hit | `dco.switch_hit` over 15 ns after the switch, with the fine step that keeps the frequency |
 | Divider restart delays | t_rst | `divider.retimed_spread`, 8 points 1/8 of a DCO period apart, at the 4.8 GHz code found above, in one transient |
 | Impulse sensitivity of a ring node | h(x) = dt/dq | one ring transient with 24 kicks of 1 fC into node r0 |
@@ -29,7 +29,7 @@ The five temperature runs are checked as they run: ngspice must report each anal
 
 The eight divider releases lie 1/8 of a DCO period apart from the start of a period, so they sample the whole period evenly. `divider.retimed_spread` needs no held run to find the ph0 edges: in its deck XSPICE flops raise rst on a ph0 edge plus each release's own share of the period and release it 2 ns later, and the bench fails when the measured phases leave a gap wider than 1.5/8 of a period. The restart delay falls by one period across the period and jumps back at its end, so the measured delays span 7/8 of a period (about 180 ps at 4.8 GHz) and any other release lies within 1/8 of a period (26 ps) of a measured delay. The cold starts run every measured delay, since they take only seconds of CPU.
 
-The TDC's fine windows hold the same grid points around those four transitions as the whole fine sweep, so the LSB, span and centre came out the same to the printed digit at tt. The drift-switch hit grows slowly after the switch while the ring's start-up creep dies away, and over 15 ns it lay within 0.04 ps of its 30 ns value at tt and ff_cold, less than the 0.06 ps between trap and gear runs of the same switch.
+Each transition that the TDC figures use still falls between neighbouring points of the grid that `tdc.measure_lsb` sweeps, so the LSB, span and centre came out the same to the printed digit at tt. At ff_cold the centre moved from -2.63 to -3.13 ps, one step of the 1 ps grid at one edge of code 8, which is the sweep's resolution; a single sweep of the same grid gave -3.13 ps too, as does bench `tdc`. The drift-switch hit grows slowly after the switch while the ring's start-up creep dies away, and over 15 ns it lay within 0.04 ps of its 30 ns value at tt and ff_cold, less than the 0.06 ps between trap and gear runs of the same switch.
 
 The bench prints a `cpu:` line after each stage with its CPU in minutes, split into the finished ngspice and Icarus runs and Python's own work, and `cpu_min` for the whole bench. Every DCO transient ends on a whole number of its steps, because a stop half a step off the grid failed under trap at the stop time and sent the drift-switch runs to gear at four times the CPU (the note "Drift-switch runs fail under trap at their stop time").
 
