@@ -89,7 +89,7 @@ Two commands do all the set-up on a fresh machine:
 | Bench | CPU a corner |
 |---|---|
 | `loop` | 26 minutes at tt (19 of them in the loop run), 24 at ss_hot (17), 37 at ff_cold (28, at a 2 ps step) |
-| `model` | 14.5 minutes at tt and 15.7 at ff_cold (the plan allows 15), after the divider restart became one run and the TDC's centre sweep two passes |
+| `model` | 13.3 minutes at tt and 14.9 at ff_cold in single-bench runs (the plan allows 15); the TDC's sweeps take about 3 of them, the ISF kicks about 1.8 and the temperature ramp about 1.3 |
 | `logic` | about 9 minutes, run once |
 | `dco` | 12 to 15 minutes at each temperature end |
 | `divider` | about 12 minutes at each temperature end |
