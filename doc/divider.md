@@ -86,7 +86,7 @@ The sequencer releases rst on a ref edge while the DCO runs free, so the first f
 
 The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
 
-The phase-domain model uses `retimed_spread(corner, code, points=8)`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The bridge drives rstb through 1 kΩ with 4 fF on rstb, which rounds the end of its 10 ps ramp by about 4 ps. The end of a bridge's ramp is no breakpoint, so trap rang through it, and at ff_cold the run stopped with "timestep too small" at the bias core as a release began. A run that still stops that way is repeated with trtol at 1, which ran there at twice the CPU. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 791.9 to 971.0 ps at release phases 0.061 to 0.921, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.5 instead of 5.0 minutes of CPU (schematic, bench `model` single).
+The phase-domain model uses `retimed_spread(corner, code, points=8)`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The bridge drives rstb through 1 kΩ with 4 fF on rstb, which rounds the end of its 10 ps ramp by about 4 ps. The end of a bridge's ramp is no breakpoint, so trap rang through it, and at ff_cold the run stopped with "timestep too small" at the bias core as a release began. A run that still stops that way is repeated with trtol at 1, which ran there at twice the CPU. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 783.3 to 964.9 ps at release phases 0.090 to 0.965, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.2 instead of 5.0 minutes of CPU, and at ff_cold -40 C 870.5 to 1052.9 ps at 0.064 to 0.936 against 872.1 to 1055.0 ps at 0.045 to 0.922, in 1.6 instead of 5.1 minutes (schematic, bench `model` single). The phases scatter by up to 0.02 of a period about their steps, because the bridge sees an edge up to one 5 ps step late.
 
 ## Results
 
