@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .harness import LOGIC_DELAY_S, PS, ROOT, HarnessError, build, port_value
+from .harness import LOGIC_DELAY_S, PS, ROOT, HarnessError, build, deposit, port_value
 from .parameters import FINE_MAX, BandTable, ParameterError, Parameters
 from .plant import Plant
 
@@ -69,7 +69,7 @@ class ControllerPorts:
         for name in self.inputs:
             value = int(signals[name])
             if self.driven.get(name) != value:
-                self.handle(dut, name).value = value
+                deposit(self.handle(dut, name), value)
                 self.driven[name] = value
 
     def read(self, dut, names=None):

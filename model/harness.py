@@ -33,6 +33,18 @@ def port_value(handle, name):
     return int(text, 2)
 
 
+def deposit(handle, value):
+    """Write an integer of at most 32 bits to a port at once.
+
+    cocotb holds each write until the ReadWrite phase of its time step, and
+    that queue with its value conversion took about 30 % of a cosimulation's
+    CPU. The harness writes only from its timer callbacks and reads the ports
+    only at a later time step, so the records of the cold starts, the limit
+    cycle and the temperature ramp came out the same to the bit.
+    """
+    handle._handle.set_signal_val_int(0, int(value))
+
+
 # Ports of the logic under test
 
 class LoopCosimPorts:
@@ -77,8 +89,8 @@ class LoopCosimPorts:
         self.handles_for(dut)
         value = self.vector(signals)
         if value != self.driven:
-            self.handles[0].value = value >> 31
-            self.handles[1].value = value & ((1 << 31) - 1)
+            deposit(self.handles[0], value >> 31)
+            deposit(self.handles[1], value & ((1 << 31) - 1))
             self.driven = value
 
     def read(self, dut):
