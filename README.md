@@ -89,8 +89,8 @@ Two commands do all the set-up on a fresh machine:
 | Bench | CPU a corner |
 |---|---|
 | `loop` | 26 minutes at tt (19 of them in the loop run), 24 at ss_hot (17), 37 at ff_cold (28, at a 2 ps step) |
-| `model` | 13.3 minutes at tt and 14.9 at ff_cold in single-bench runs (the plan allows 15); the TDC's sweeps take about 3 of them, the ISF kicks about 1.8 and the temperature ramp about 1.3 |
-| `logic` | about 9 minutes, run once |
+| `model` | 14.3 minutes at tt, 14.7 at ss_hot and 15.4 at ff_cold in single-bench runs beside seven other simulations (the plan allows 15); the TDC's sweeps take about 3 of them, the ISF kicks about 2 and the temperature ramp about 1.1 |
+| `logic` | about 5 minutes, run once |
 | `dco` | 12 to 15 minutes at each temperature end |
 | `divider` | about 12 minutes at each temperature end |
 | `tdc` | 8 to 9 minutes |

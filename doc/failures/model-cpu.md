@@ -1,0 +1,34 @@
+# Bench model above its CPU budget on a loaded machine
+
+The plan gives bench `model` 15 minutes of CPU a corner. In the clean-clone CI run of 65b8b7f it took 13.9 (tt), 13.0 (ss_hot) and 15.0 (ff_cold) minutes, so ff_cold had no margin under CI's load.
+
+## Cause
+
+Nearly all of the CPU is in ngspice, in about twenty short transistor runs that measure the DCO, the TDC, the drift-switch hit, the divider restart and the ring's ISF. CI runs eight simulations at once on the machine's eight cores, and the CPU of one deck then varies by up to a third from run to run. In two runs of this revision at ss_hot, for example, the TDC's sweeps took 3.6 and 4.3 minutes, and in three runs at ff_cold the drift switch down took 1.1 to 1.6 minutes.
+
+## Cuts
+
+These cuts leave the figures of the bench as they were (schematic, bench `model` single-bench runs):
+
+- The TDC's coarse grid, fine windows and centre sweep each run in two passes, every other point first and then the points that bracket a transition used. The LSB, span and centre came out the same to the printed digit at tt. At ff_cold the centre moved by one 1 ps step of its grid (see the model's README).
+- Each divider restart is given four DCO periods and 0.5 ns before rst rises again, instead of 0.8 ns more.
+- The drift-switch runs stop 15 ns after the switch, where the hit lies within 0.04 ps of its 30 ns value.
+- The cosimulation writes its input ports through the simulator handle at once, instead of through cocotb's queue of writes. The cold starts, the limit cycle and the ramp gave the same records to the bit, and the three took 1.6 instead of 2.5 minutes at tt. Bench `logic`, on the same harness, fell from 9.2 to 5.1 minutes.
+
+## Result
+
+Runs of this revision, each beside seven other simulations on the machine:
+
+| Stage | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| codes near 4.0 and 4.8 GHz | 1.67 | 1.36 | 1.60 |
+| band tables, corner and five temperatures | 2.86 | 1.53 | 2.35 |
+| TDC | 3.21 | 4.25 | 2.85 |
+| drift switches, up and down | 1.82 | 2.36 | 2.44 |
+| divider restart | 1.35 | 1.73 | 1.87 |
+| ISF kicks | 1.74 | 1.79 | 2.14 |
+| limit cycle | 0.44 | 0.32 | 0.85 |
+| cold starts and ramp | 1.15 | 1.29 | 1.22 |
+| `cpu_min` | 14.3 | 14.7 | 15.4 |
+
+The bench stays above the plan's 15 minutes at ff_cold on a loaded machine and is not near the 13 minutes aimed at. Fewer ISF kicks were not taken. Taking every other of the 24 kicks of the tt and ff_cold runs, the random jitter came out 1 to 4 % lower, because the coarser ISF misses its peaks, and a cut that lowers a jitter estimate is not safe.
