@@ -81,3 +81,35 @@ model: setup rtl
 model-plots:
 	@mkdir -p doc/plots
 	cp $(MODEL_RUN)/phase_noise.png doc/plots/phase_noise_tt.png
+
+# Shortest bench of each block at the crossings of the specification's ranges
+CROSSINGS_DIR = build/signoff/crossings
+CROSSINGS_JOBS ?= 2
+CROSSINGS_REVISION ?= $(shell git rev-parse --short HEAD)
+CROSSINGS = $(shell $(PYTHON) -m sievephase.crossings names)
+CROSSING_BENCHES = dco divider tdc phases dcd div2 bias
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(CROSSINGS_DIR)/$(crossing)/$(bench).status))
+
+.PHONY: crossings crossing-runs crossings-table
+
+# Every run, then the table; a failed run still leaves its row
+crossings: setup rtl
+	-$(MAKE) -j$(CROSSINGS_JOBS) crossing-runs
+	$(MAKE) crossings-table
+
+crossing-runs: $(CROSSING_RUNS)
+
+crossings-table:
+	$(PYTHON) -m sievephase.crossings table $(CROSSINGS_DIR) doc/crossings.md \
+	  --revision $(CROSSINGS_REVISION)
+
+# Keep the exit code beside each run, since --out empties the run folder first
+$(CROSSINGS_DIR)/%.status: FORCE
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "# crossing $(*D), bench $(*F)"
+	@arguments=$$($(PYTHON) -m sievephase.crossings args $(*D)) && \
+	  signoff sim $(CONFIG) $(*F) $$arguments --out $(CROSSINGS_DIR)/$* > $(CROSSINGS_DIR)/$*.log 2>&1; \
+	  echo $$? > $@
+
+FORCE:
