@@ -186,6 +186,17 @@ def check_headers(bench_dir, expected):
     return len(folders)
 
 
+def bench_error(log):
+    """The first reason that signoff gives for a bench command that exited badly"""
+    if not log.is_file():
+        return None
+    for line in log.read_text(errors="replace").splitlines():
+        found = re.search(r"the command of bench \S+ exited with \d+: (.*?)(; see |$)", line)
+        if found:
+            return found.group(1).strip()
+    return None
+
+
 def judge(runs, bench, crossing, corners, rows):
     """Rows of one bench at one crossing, with every reason it cannot pass"""
     outcome = Outcome(bench, crossing)
@@ -193,14 +204,15 @@ def judge(runs, bench, crossing, corners, rows):
     status = base.with_name(bench + ".status")
 
     # read the exit code kept beside the run
+    exit_code = None
     if not status.is_file():
         outcome.problems.append("no run (no status file)")
     else:
         words = status.read_text().split()
         if not words or not words[0].lstrip("-").isdigit():
             outcome.problems.append("unreadable status file")
-        elif int(words[0]) != 0:
-            outcome.problems.append("signoff sim exited with %s" % words[0])
+        else:
+            exit_code = int(words[0])
 
     # confirm that the overrides reached the decks
     try:
@@ -228,6 +240,15 @@ def judge(runs, bench, crossing, corners, rows):
                              "stretch": row.stretch})
     if not rows.get(bench):
         outcome.problems.append("the limits hold no row for bench %s" % bench)
+
+    # signoff sim exits with 1 on a missed row, so only an exit that no miss explains fails the run
+    missed = any(entry["status"] == "missed" for entry in outcome.rows)
+    if exit_code not in (None, 0) and not (exit_code == 1 and missed):
+        outcome.problems.append("signoff sim exited with %d" % exit_code)
+    if outcome.problems:
+        error = bench_error(base.with_name(bench + ".log"))
+        if error:
+            outcome.problems.append("bench error: " + error.replace("|", "/"))
     return outcome
 
 
@@ -252,7 +273,9 @@ def table(outcomes, corners, revision):
             crossing.name, crossing.about, expected["process"], expected["vdd"],
             expected["temp"], expected["rscale"], expected["cscale"],
             " ".join(crossing.arguments())))
+    passed = sum(1 for outcome in outcomes if outcome.passed)
     lines += ["", "## Results", "",
+              "%d of %d runs met every row of their bench." % (passed, len(outcomes)), "",
               "| Bench | Crossing | Row | Limit | Worst | Where | Status |",
               "|---|---|---|---|---|---|---|"]
     for outcome in outcomes:
@@ -260,7 +283,7 @@ def table(outcomes, corners, revision):
             row = entry["row"]
             value = "-" if entry["value"] is None else "%g" % entry["value"]
             status = entry["status"] + (" (stretch)" if entry["stretch"] else "")
-            if outcome.problems:
+            if outcome.problems and entry["status"] != "missed":
                 status = "failed run"
             lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (
                 outcome.bench, outcome.crossing.name, row.name, row.limit_text(), value,

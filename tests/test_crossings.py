@@ -164,3 +164,34 @@ def test_row_absent_from_values_fails(tmp_path):
     by_row = {entry["row"].name: entry for entry in outcome.rows}
     assert by_row["div2_low"]["status"] == "no value"
     assert not outcome.passed
+
+
+def test_exit_explained_by_a_miss_keeps_the_rows(tmp_path):
+    print("exit code 1 with a missed row shows the miss and the met row")
+    runs = tmp_path / "runs"
+    make_run(runs, "ss_passives_low", "div2", "div2_missed_worst_last.csv", status="1")
+    outcome = judge(runs, "div2", "ss_passives_low")
+    assert outcome.problems == []
+    assert not outcome.passed
+    assert {entry["status"] for entry in outcome.rows} == {"missed"}
+
+
+def test_met_row_of_a_failed_run_is_never_shown_met(tmp_path):
+    print("a crashed run's surviving figure is not a pass")
+    runs = tmp_path / "runs"
+    make_all(runs, "bias", "bias_started.csv")
+    (runs / "ff_hot_low" / "bias.status").write_text("2\n")
+    code, text = run_main(runs, tmp_path, "bias")
+    assert code == 1
+    assert "| bias | ff_hot_low | bias_startup | at least 1 | 1 | ss_hot temp=-40.0 | failed run |" in text
+    assert "| bias | ff_hot_low | signoff sim exited with 2 |" in text
+
+
+def test_bench_error_is_quoted(tmp_path):
+    print("the bench's own error line reaches the table")
+    runs = tmp_path / "runs"
+    make_run(runs, "ss_passives_low", "divider", None, status="1")
+    shutil.copy(CASES / "divider_stopped.log", runs / "ss_passives_low" / "divider.log")
+    outcome = judge(runs, "divider", "ss_passives_low")
+    assert not outcome.passed
+    assert "bench error: divider: output does not toggle once per rising clock edge" in outcome.problems
