@@ -103,13 +103,14 @@ crossings-table:
 	$(PYTHON) -m sievephase.crossings table $(CROSSINGS_DIR) doc/crossings.md \
 	  --revision $(CROSSINGS_REVISION)
 
-# Keep the exit code beside each run, since --out empties the run folder first
+# Keep the exit code beside each run, since --out empties the run folder first.
+# One core a run, so that the rows with doubled wiring do not run side by side.
 $(CROSSINGS_DIR)/%.status: FORCE
 	@mkdir -p $(@D)
 	@rm -f $@
 	@echo "# crossing $(*D), bench $(*F)"
 	@arguments=$$($(PYTHON) -m sievephase.crossings args $(*D)) && \
-	  signoff sim $(CONFIG) $(*F) $$arguments --out $(CROSSINGS_DIR)/$* > $(CROSSINGS_DIR)/$*.log 2>&1; \
+	  signoff sim $(CONFIG) $(*F) $$arguments -j 1 --out $(CROSSINGS_DIR)/$* > $(CROSSINGS_DIR)/$*.log 2>&1; \
 	  echo $$? > $@
 
 FORCE:
