@@ -14,4 +14,4 @@ The bench sets the bias core's nodes near their running values (`vn` 0.3 V, `vp`
 
 ## Status
 
-Not fixed in the bench. The options change every deck of the divider chain, which benches divider and model share, so it needs those benches rerun at the sign-off corners before it can go in. With those options added in a scratch copy, bench divider ran through its counting runs at this crossing (schematic, single-bench run): 0 wrong div8 and 0 wrong fb counts at code 0/0 (2.71 GHz), 63/255 (7.64 GHz), 31/128 (3.99 GHz) and 43/128 (4.81 GHz), and a least t_CKQ margin of 77.1 % in the first DIV2.
+Not fixed in the bench. The options change every deck of the divider chain, which benches divider and model share, so it needs those benches rerun at the sign-off corners before it can go in. With those options added in a scratch copy, bench divider ran through at this crossing (schematic, single-bench run) and met row divider_chain: 0 wrong div8 and 0 wrong fb counts at code 0/0 (2.71 GHz), 63/255 (7.64 GHz), 31/128 (3.99 GHz) and 43/128 (4.81 GHz), a least t_CKQ margin of 77.1 % in the first DIV2, and a restart spread of 196 ps.
