@@ -14,8 +14,17 @@ Bench divider stopped after its first run, since an output no longer toggled onc
 
 ## Cause
 
-The cause is not found yet. The bias is a constant-gm reference, so its currents scale as one over its resistor. At this crossing the bias bench gives 24.3 uA on itail1 and 55.4 uA on ils1, against 20.5 uA and 43.6 uA at ss_hot. With R_D at 0.85 the DIV2 swing should hold, and the smaller capacitors should make the cells faster, yet the first DIV2 is slower. The first suspect is drain room: the larger currents leave the tail source and the clock pair less headroom at 0.665 V and 125 C, and the hold pairs then lose the gain above one that keeps the second DIV2 out of its balanced state.
+The resistors set it, not the capacitors. Bench div2 at ss, 0.665 V, 125 C with the two scales apart (schematic, single-bench runs on revision 35e5850) gave:
+
+| rscale | cscale | Highest input frequency, nominal wiring | Doubled wiring |
+|---|---|---|---|
+| 0.85 | 0.85 | 11.0 GHz | 5.24 GHz |
+| 0.85 | 1.15 | 8.51 GHz | does not divide at 4.8 GHz |
+| 1.15 | 0.85 | 15 GHz, the search's end | 13.7 GHz |
+| 1.15 | 1.15 (ss_hot) | 15 GHz, the search's end | 10.3 GHz |
+
+The bias is a constant-gm reference, so its currents scale as one over its resistor. With rscale at 0.85 the bias bench gives 24.3 uA on itail1 and 55.4 uA on ils1, against 20.5 uA and 43.6 uA at ss_hot. R_D falls by the same factor, so the DIV2 swing should hold, yet the first DIV2 is slower. The first suspect is drain room: the larger currents leave the tail source and the clock pair less headroom at 0.665 V and 125 C, and the hold pairs then lose the gain above one that keeps the second DIV2 out of its balanced state. The sign-off corner ss_hot takes rscale at 1.15, so it does not show this.
 
 ## Status
 
-Not fixed. The next step is to read the tail and clock-pair drain voltages of the first two DIV2 cells at this crossing and at ss_hot, and to try the hold-pair fins and the level-shifter current of the later stages against both.
+Not fixed. The next step is to read the tail and clock-pair drain voltages of the first two DIV2 cells with rscale at 0.85 and at 1.15, and to try a bias current that does not follow the resistor, or more drain room in the tail, against both.
