@@ -22,6 +22,7 @@ GUESS_HIGH = 0.2e-9
 COUNT_CYCLES = 40
 POWER_WINDOW = "4.8 GHz"
 FASTEST_WINDOW = "highest"
+RESTART_POINTS = 16
 STAGE_NODES = (("p0", "p4", "xdut.o1p", "xdut.o1n"),
                ("xdut.o1n", "xdut.o1p", "xdut.o2p", "xdut.o2n"),
                ("xdut.o2n", "xdut.o2p", "xdut.o3p", "xdut.o3n"))
@@ -164,9 +165,11 @@ def main():
 
     # restart at the 4.8 GHz window's code
     # The DCO's own search for its nearest code still stops at ff -40 C, so the
-    # code that the counts ran, within about 1 % of 4.8 GHz, serves here.
+    # code that the counts ran, within about 1 % of 4.8 GHz, serves here. The
+    # releases are timed from ph0 in one run, which needs no held run to find
+    # the edges first and covers the period with the same 16 points.
     near = dco.NearestCode(restart_code[0], restart_code[1], 1.0 / restart_period, float("nan"))
-    spread = measure.restart_spread(corner, code=near)
+    spread = measure.retimed_spread(corner, near, points=RESTART_POINTS, name="divider_restart")
 
     ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)

@@ -24,7 +24,8 @@ SHUFFLE_SEED = 7
 
 def main():
     corner = ngspice.Corner.from_env()
-    ngspice.progress("tdc at %s, %.3f V, %g C" % (corner.name, corner.vdd, corner.temp))
+    ngspice.progress("tdc at %s, %.3f V, %g C, wire x%g"
+                     % (corner.name, corner.vdd, corner.temp, corner.params["wire"]))
     if corner.seed is not None:
         ngspice.progress("threshold mismatch from seed %d" % corner.seed)
 
