@@ -54,6 +54,14 @@ pytest: setup rtl
 # The README's test command: unit tests, logic benches and the whole sign-off
 test: setup rtl rtl-test pytest
 	signoff run $(CONFIG)
+	$(MAKE) wire-margins
+
+# Each divider, phase and TDC figure with wire x1 and x2, from the last signoff run
+SIGNOFF_RUN = build/signoff/sievephase
+
+.PHONY: wire-margins
+wire-margins:
+	$(PYTHON) -m benches.wire_margins $(SIGNOFF_RUN)
 
 # Lock the transistor loop at tt and keep its lock transient
 loop: setup rtl

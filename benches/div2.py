@@ -179,7 +179,12 @@ class Probe:
                                      OUTPUT_HYSTERESIS)
         chain = measure.divides(inputs, third, 8, start, stop, WINDOW_CYCLES // 8 - 2)
         power = mean_power(t, -raw["i(vcml)"], self.corner.vdd, start, stop)
+        inside = (t >= start) & (t <= stop)
+        drive = float(np.ptp(clock[inside]))
         self.chain[round(freq_ghz, 6)] = (chain, power)
+        ngspice.progress("%.3f GHz: divide-by-8 %s, clock %.3f V peak-to-peak differential, "
+                         "DIV2 cells %.1f uW" % (freq_ghz, "divides" if chain else "fails",
+                                                 drive, power * 1e6))
         return counted, float(swing.min()), float(np.median(swing))
 
     def passes(self, freq_ghz):

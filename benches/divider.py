@@ -23,10 +23,10 @@ COUNT_CYCLES = 40
 POWER_WINDOW = "4.8 GHz"
 FASTEST_WINDOW = "highest"
 RESTART_POINTS = 16
-STAGE_NODES = (("p0", "p4", "xdut.o1p", "xdut.o1n"),
+STAGE_NODES = (("xdut.ckp", "xdut.ckn", "xdut.o1p", "xdut.o1n"),
                ("xdut.o1n", "xdut.o1p", "xdut.o2p", "xdut.o2n"),
                ("xdut.o2n", "xdut.o2p", "xdut.o3p", "xdut.o3n"))
-SAVE = ["v(p0)", "v(p4)", "v(div8)", "v(fb)", "i(vdiv)",
+SAVE = ["v(p0)", "v(p4)", "v(div8)", "v(fb)", "i(vdiv)", "v(xdut.ckp)", "v(xdut.ckn)",
         "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
         "v(xdut.o3p)", "v(xdut.o3n)"]
 

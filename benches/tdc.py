@@ -20,6 +20,23 @@ FINE_STEP = 1e-12
 FINE_MARGIN = 5e-12
 BEYOND = (10e-12, 20e-12, 40e-12, 70e-12, 100e-12, 150e-12)
 SHUFFLE_SEED = 7
+WIDENINGS = 2
+
+
+def widened(coarse, low_found, high_found):
+    """Further coarse delays, one reach beyond each end of the sweep whose end code is missing"""
+    coarse = np.asarray(coarse, dtype=float)
+    if coarse.ndim != 1 or coarse.size < 2 or not np.all(np.isfinite(coarse)):
+        raise tdc.MeasurementError("garbled coarse sweep")
+    if low_found and high_found:
+        raise tdc.MeasurementError("both end codes are found, so nothing needs adding")
+    steps = np.arange(1, int(round(COARSE_REACH / COARSE_STEP)) + 1) * COARSE_STEP
+    parts = []
+    if not low_found:
+        parts.append(coarse.min() - steps[::-1])
+    if not high_found:
+        parts.append(coarse.max() + steps)
+    return np.concatenate(parts)
 
 
 def main():
@@ -29,13 +46,24 @@ def main():
     if corner.seed is not None:
         ngspice.progress("threshold mismatch from seed %d" % corner.seed)
 
-    # Locate the span
+    # Locate the span, reaching further out on a side whose end code is missing
     coarse = np.arange(-COARSE_REACH, COARSE_REACH + COARSE_STEP / 2, COARSE_STEP)
     deltas, codes, _, _ = tdc.sweep(corner, "tdc_coarse", coarse, SWEEP_PERIOD)
-    found = tdc.transitions(deltas, codes)
-    if 1 not in found or tdc.STAGES not in found:
-        raise tdc.MeasurementError("the coarse sweep from %.0f to %.0f ps does not reach both end codes" % (
-            coarse[0] * 1e12, coarse[-1] * 1e12))
+    for extra in range(WIDENINGS + 1):
+        found = tdc.transitions(deltas, codes)
+        if 1 in found and tdc.STAGES in found:
+            break
+        if extra == WIDENINGS:
+            raise tdc.MeasurementError("the coarse sweep from %.0f to %.0f ps does not reach both end codes"
+                                       % (coarse[0] * 1e12, coarse[-1] * 1e12))
+        more = widened(coarse, 1 in found, tdc.STAGES in found)
+        ngspice.progress("coarse sweep: an end code is missing, so %.0f to %.0f ps are added"
+                         % (more.min() * 1e12, more.max() * 1e12))
+        more_deltas, more_codes, _, _ = tdc.sweep(corner, "tdc_coarse_%d" % (extra + 1), more, SWEEP_PERIOD)
+        order = np.argsort(np.concatenate([coarse, more]))
+        coarse = np.concatenate([coarse, more])[order]
+        deltas = np.concatenate([deltas, more_deltas])[order]
+        codes = np.concatenate([codes, more_codes])[order]
     first, last = found[1], found[tdc.STAGES]
     path = float(np.mean(deltas - coarse))
     ngspice.progress("coarse sweep: transitions from %.1f to %.1f ps" % (first * 1e12, last * 1e12))
