@@ -169,7 +169,13 @@ def main():
     # releases are timed from ph0 in one run, which needs no held run to find
     # the edges first and covers the period with the same 16 points.
     near = dco.NearestCode(restart_code[0], restart_code[1], 1.0 / restart_period, float("nan"))
-    spread = measure.retimed_spread(corner, near, points=RESTART_POINTS, name="divider_restart")
+    try:
+        spread = measure.retimed_spread(corner, near, points=RESTART_POINTS, name="divider_restart")
+    except ngspice.SimulationError as error:
+        # fall back to the two plain transients, whose deck holds no XSPICE bridge
+        ngspice.progress("restart spread: the one-run deck failed (%s), so the held run and "
+                         "the release run measure it" % str(error).splitlines()[0])
+        spread = measure.restart_spread(corner, points=RESTART_POINTS, code=near)
 
     ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)

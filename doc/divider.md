@@ -1,6 +1,6 @@
 # Divide-by-16
 
-The divide-by-16 takes the buffered ring phases ph0 and ph4 as a complementary rail-to-rail clock and gives the divide-by-8 tap (div8) and the feedback clock (fb), both rail to rail. Three folded MOS current-mode logic (FMCML) DIV2 cells divide by 8, a CML-to-CMOS converter restores the third output to full swing, and a true single-phase clock (TSPC) DIV2 divides by 2 once more.
+The divide-by-16 takes the buffered ring phases ph0 and ph4 as a complementary rail-to-rail clock and gives the divide-by-8 tap (div8) and the feedback clock (fb), both rail to rail. Each phase passes one inverter (2 + 2 fins of slvt) before the first DIV2, so that the cell sees a sharp edge whatever load the lanes' trunks put on ph0 and ph4 (doc/failures/divider-doubled-wiring.md). Three folded MOS current-mode logic (FMCML) DIV2 cells divide by 8, a CML-to-CMOS converter restores the third output to full swing, and a true single-phase clock (TSPC) DIV2 divides by 2 once more.
 
 The DIV2 cell is the master-slave FMCML flip-flop of the divider paper (Design of Low-Voltage Power Efficient Frequency Dividers in Folded MOS Current Mode Logic, section II, Figs. 2 and 3) with Q-bar fed back to D. A single PMOS clock pair steers the tail current into one of two NMOS folding mirrors. Each mirror feeds the track pair of one latch and the hold pair of the other, and resistors load all four outputs. A source follower at each clock input shifts the clock down so that the PMOS pair stays on at 0.665 V. The stacked MCML latch needs two gate-source drops plus the load drop and does not fit that supply, whereas the folded cell needs one gate-source drop and two saturation voltages.
 
@@ -11,7 +11,7 @@ The DIV2 cell is the master-slave FMCML flip-flop of the divider paper (Design o
 | `div2` | `clkp clkn outp outn rst itail ils vdd vss` | size parameters `ntail npair nmir ndp nlat nls nsink rload`; outp rises on the rising edge of clkp - clkn |
 | `cml_to_cmos` | `inp inn out vdd vss` | out follows inp - inn |
 | `tspc_div2` | `clk rst out outb vdd vss` | out toggles on the rising edge of clk; outb is its complement, a dynamic node |
-| `divider` | `inp inn rst div8 fb itail1 itail2 itail3 ils1 ils2 ils3 vdd vss` | level above the cells |
+| `divider` | `inp inn rst div8 fb itail1 itail2 itail3 ils1 ils2 ils3 vdd vss` | level above the cells; inp and inn each drive one input inverter |
 
 The bias sinks `itail_k` from a diode-connected `pmos_slvt` of 2 fins in each DIV2 and sources `ils_k` into a diode-connected `nmos_lvt` (4 fins in the first DIV2, 1 fin in the others). Both mirrors are 1:1, so the cell currents follow the bias over corners.
 
@@ -66,7 +66,7 @@ Each cell draws (2 I_B + 3 I_TAIL) from the supply (equation 28), plus the 20 uA
 
 ## Converter and TSPC stage
 
-The converter compares the third DIV2's outputs with two `pmos_slvt` devices of 8 fins whose sources sit at vdd, into an NMOS mirror, followed by an inverter. The CML high level is vdd itself, so the PMOS on the high side has no gate drive and the comparison holds at every corner without a current ratio (doc/failures/divider-converter-ratio.md). The TSPC stage is the nine-transistor positive-edge flip-flop with its inverted output fed back, followed by an inverter that drives fb.
+The converter compares the third DIV2's outputs with two `pmos_slvt` devices of 16 fins whose sources sit at vdd, into an NMOS mirror, followed by an inverter. The CML high level is vdd itself, so the PMOS on the high side has no gate drive and the comparison holds at every corner without a current ratio (doc/failures/divider-converter-ratio.md). With 8 fins the div8 tap stalled at ss -40 C with every wire load doubled, and 16 fins carry twice the current from the same small swing (doc/failures/divider-doubled-wiring.md). The TSPC stage is the nine-transistor positive-edge flip-flop with its inverted output fed back, followed by an inverter that drives fb.
 
 ## Reset and restart
 
@@ -82,11 +82,11 @@ The first DIV2 needs at least one clock-high phase while rst is high, or a clock
 
 The divider bench counts the rising ph0 edges from the release up to the first fb edge (restart_edges). The fourth edge causes it, but the count also holds every edge that arrives during the chain delay from ph0 to fb, which is about 230 ps at ff_cold -40 C and about 0.7 ns at ss_hot -40 C, where the small CML swing slows the converter. The count is therefore 4 where that delay is shorter than the ph0 period and grows by one for each further period of delay, up to 7 at ss -40 C.
 
-The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider bench measures it with the DCO at the code of its 4.8 GHz window. A first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
+The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider bench measures it with the DCO at the code of its 4.8 GHz window, in one transient through `retimed_spread(corner, code, points=16)`, which is described below. `restart_spread` in sievephase/divider.py measures the same delays in two transients. Its first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
 
-The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16, name='divider_restart')` in sievephase/divider.py runs the same two transients, with the DCO at the code that `dco.nearest_code` picks, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code instead, because the DCO's code search still stops at ff_cold -40 C.
+The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover about 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16)` picks the DCO code with `dco.nearest_code` unless it is given one, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code, because the DCO's code search still stops at ff_cold -40 C.
 
-The phase-domain model uses `retimed_spread(corner, code, points=8)`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 791.9 to 971.0 ps at release phases 0.061 to 0.921, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.5 instead of 5.0 minutes of CPU (schematic, bench `model` single).
+The divider bench (16 points) and the phase-domain model (8 points) use `retimed_spread`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 791.9 to 971.0 ps at release phases 0.061 to 0.921, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.5 instead of 5.0 minutes of CPU (schematic, bench `model` single). With 16 points at tt -40 C it took the divider bench from 718 to 484 s of CPU, and gave a mean of 1123.4 ps and a spread of 190.0 ps against 1127.3 and 198.5 ps from the two transients, with release phases from 0.067 to 0.987 of the period (schematic, bench `divider` single, both on the circuits before the input inverters).
 
 ## Results
 
