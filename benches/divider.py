@@ -54,6 +54,29 @@ class Window:
         self.stop = self.settle + count_cycles * period
 
 
+def centred(input_edges, output_edges):
+    """Output edges moved by one constant so that they fall midway between input edges.
+
+    The chain delay is fixed, so moving every output edge alike cannot hide a
+    lost or extra edge, yet an output edge that lands within a step of an
+    input edge would be counted on either side of it at random.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if input_edges.ndim != 1 or input_edges.size < 3 or not np.all(np.diff(input_edges) > 0):
+        raise MeasurementError("garbled input edges")
+    if output_edges.ndim != 1 or not np.all(np.isfinite(output_edges)):
+        raise MeasurementError("garbled output edges")
+    inside = output_edges[(output_edges > input_edges[0]) & (output_edges < input_edges[-1])]
+    if inside.size == 0:
+        return output_edges
+    before = np.searchsorted(input_edges, inside) - 1
+    spans = input_edges[before + 1] - input_edges[before]
+    phase = float(np.median((inside - input_edges[before]) / spans))
+    period = float(np.median(np.diff(input_edges)))
+    return output_edges + (0.5 - phase) * period
+
+
 def near_code(period_low, period_high, target):
     """Band at mid fine code whose planned period is nearest the target's"""
     codes = [(coarse, FINE_MID) for coarse in range(dco.COARSE_MAX + 1)]
@@ -110,8 +133,9 @@ def judge(corner, windows, raw):
     for window in windows:
         freq = wf.frequency(inputs[(inputs >= window.settle) & (inputs < window.stop)])
         periods.append(1.0 / freq)
-        wrong8 = measure.count_errors(inputs, div8, 8, window.settle, window.stop)
-        wrong16 = measure.count_errors(inputs, fb, 16, window.settle, window.stop)
+        inside = inputs[(inputs >= window.start) & (inputs < window.stop)]
+        wrong8 = measure.count_errors(inputs, centred(inside, div8), 8, window.settle, window.stop)
+        wrong16 = measure.count_errors(inputs, centred(inside, fb), 16, window.settle, window.stop)
         errors += wrong8 + wrong16
         ngspice.progress("%s: code %d/%d, %.3f GHz, %d wrong div8 and %d wrong fb counts"
                          % (window.label, window.coarse, window.fine, freq / 1e9, wrong8, wrong16))
