@@ -21,18 +21,23 @@ class MarginError(RuntimeError):
 
 
 def read_figures(text):
-    """Figures of a bench's command.log; every line that is not progress must be one"""
+    """Figures of a bench's command.log, empty when the bench stopped before printing any.
+
+    Progress lines start with '#', and any other line with ' = ' must be a figure.
+    """
     figures = {}
     for line in text.splitlines():
         line = line.strip()
         if not line or line.startswith("#"):
             continue
         match = FIGURE.match(line)
-        if not match:
-            raise MarginError("unreadable line in a bench log: %r" % line)
-        figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise MarginError("the bench log holds no figure")
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        elif " = " in line:
+            raise MarginError("unreadable figure in a bench log: %r" % line)
+    if figures and not all(line.strip() == "" or line.lstrip().startswith("#") or FIGURE.match(line.strip())
+                           for line in text.splitlines()):
+        raise MarginError("a bench log mixes figures with other lines")
     return figures
 
 
@@ -126,6 +131,13 @@ def rows(runs, limits, single=1.0, doubled=2.0):
         if single not in by_wire or doubled not in by_wire:
             continue
         (one, source_one), (two, source_two) = by_wire[single], by_wire[doubled]
+        if not one or not two:
+            table.append({"bench": bench, "corner": corner, "temp": temp, "figure": "(run failed)",
+                          "x1": None if not one else len(one), "x2": None if not two else len(two),
+                          "change": None, "low": None, "high": None, "margin_x1": None,
+                          "margin_x2": None, "shrinks": False, "failed": True,
+                          "runs": (source_one, source_two)})
+            continue
         for name in sorted(set(one) | set(two)):
             if name not in one or name not in two:
                 raise MarginError("%s at %s %g C prints %s with one wiring only"
@@ -139,7 +151,7 @@ def rows(runs, limits, single=1.0, doubled=2.0):
             table.append({"bench": bench, "corner": corner, "temp": temp, "figure": name,
                           "x1": one[name], "x2": two[name], "change": two[name] - one[name],
                           "low": low, "high": high, "margin_x1": before, "margin_x2": after,
-                          "shrinks": shrinks, "runs": (source_one, source_two)})
+                          "shrinks": shrinks, "failed": False, "runs": (source_one, source_two)})
     return table
 
 
@@ -170,6 +182,11 @@ def render(table, markdown=False):
         flag = " (shrinks by over half)" if row["shrinks"] else ""
         if row["margin_x1"] and row["margin_x2"] is not None and row["margin_x1"] > 0:
             flag = " (%.0f %% kept)" % (100 * row["margin_x2"] / row["margin_x1"]) + flag
+        if row["failed"]:
+            cells.append([row["bench"], row["corner"], "%g C" % row["temp"], row["figure"],
+                          "failed" if row["x1"] is None else "ran", "failed" if row["x2"] is None else "ran",
+                          "-", "-", "-", "-", " / ".join(row["runs"])])
+            continue
         cells.append([row["bench"], row["corner"], "%g C" % row["temp"], row["figure"],
                       number(row["x1"]), number(row["x2"]), "%+.4g" % row["change"],
                       limit_text(row), number(row["margin_x1"]), number(row["margin_x2"]) + flag,
@@ -206,8 +223,10 @@ def main(argv=None):
         print("# %s at %s %g C ran with wire x%s only" % (bench, corner, temp,
                                                           " and x".join("%g" % w for w in wires)))
     shrunk = [row for row in table if row["shrinks"]]
-    print("# %d figures, %d of them with a margin that shrinks by more than half"
-          % (len(table), len(shrunk)))
+    failed = [row for row in table if row["failed"]]
+    print("# %d figures, %d of them with a margin that shrinks by more than half; "
+          "%d pairs with a failed run, which signoff judges" % (len(table) - len(failed), len(shrunk),
+                                                                 len(failed)))
     return 0
 
 

@@ -62,14 +62,24 @@ def test_folder_names_give_corner_temperature_and_wire():
         wm.condition("nokit_temp_25", corners)
 
 
-def test_garbled_logs_fail():
-    with pytest.raises(wm.MarginError):
-        wm.read_figures("# progress only\n")
+def test_garbled_logs_fail_and_a_stopped_run_has_no_figures():
     with pytest.raises(wm.MarginError):
         wm.read_figures("lsb_ps = 4.1\nlsb_ps = four\n")
     with pytest.raises(wm.MarginError):
-        wm.read_figures("lsb_ps 4.1\n")
+        wm.read_figures("lsb_ps = 4.1\nlsb_ps 4.1\n")
     assert wm.read_figures("# x\nlsb_ps = 4.1e0\n") == {"lsb_ps": 4.1}
+    assert wm.read_figures("# x\nTraceback (most recent call last):\nMeasurementError: q14\n") == {}
+
+
+def test_a_failed_run_is_listed_not_dropped(tmp_path, capsys):
+    corners, limits = wm.load_config(CONFIG)
+    for name, text in (("ss_hot", "lsb_ps = 4.87\n"), ("ss_hot_wire_2", "# tdc\nTraceback\n")):
+        (tmp_path / "spec" / "tdc" / name).mkdir(parents=True)
+        (tmp_path / "spec" / "tdc" / name / "command.log").write_text(text)
+    rows = wm.rows(wm.collect([tmp_path], corners), limits)
+    assert [(row["figure"], row["failed"], row["x2"]) for row in rows] == [("(run failed)", True, None)]
+    assert wm.main(["--config", str(CONFIG), str(tmp_path)]) == 0
+    assert "1 pairs with a failed run" in capsys.readouterr().out
 
 
 def test_missing_folder_or_figure_fails(tmp_path):
