@@ -1,14 +1,12 @@
 * Dummy divider input tap
 .subckt tap_dummy in vdd vss
 
-* input inverter and source follower as at the divider input
+* source follower, whose 4-fin gate loads a phase about as the divider's 2+2-fin input inverter does
+* An inverter here as well made the divider bench's operating point fail at ff -40 C.
 * A resistor stands for the follower's current sink, since the dummy has no bias port.
-Nip mid in vdd vdd pmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,avt,1)/sqrt(2)} $ same device as the divider's input inverter
-Nin mid in vss vss nmos_slvt l=20n nfin=2 delvtrand={mismatch*agauss(0,avt,1)/sqrt(2)} $ as Nip
-Nsf out mid vdd vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,avt,1)/sqrt(4)} $ same device as the divider's input follower
+Nsf out in vdd vss nmos_slvt l=20n nfin=4 delvtrand={mismatch*agauss(0,avt,1)/sqrt(4)} $ same device as the first DIV2's input follower
 Rsf out vss {30k*rscale} $ about 10 uA, enough to keep the follower on across the swing
 
 * wire loads
-Cmid mid vss {cwire*wire*cscale}
 Cout out vss {cwire*wire*cscale}
 .ends
