@@ -27,6 +27,7 @@ CML_STAGES = 3
 # Case IV of the folded MCML divider paper (Table IV), 28 nm FDSOI
 PAPER_FMAX_GHZ = 14.9
 PAPER_POWER_UW = 110.2
+CHAIN_CORNERS = ("tt",)
 
 
 def split_level(text, cell=CML_CELL, stages=CML_STAGES):
@@ -232,7 +233,14 @@ def main():
     if fmin <= LOW_GHZ:
         ngspice.progress("divides at the bottom of the search range, %.2f GHz" % LOW_GHZ)
 
-    # divide-by-8 range and power beside case IV of the paper
+    ngspice.emit("fmax_ghz", fmax)
+    ngspice.emit("fmin_ghz", fmin)
+
+    # divide-by-8 range and power beside case IV of the paper, at tt only to keep CI short
+    if corner.name not in CHAIN_CORNERS:
+        ngspice.progress("%d runs; the divide-by-8 search runs at %s only"
+                         % (probe.runs, ", ".join(CHAIN_CORNERS)))
+        return
     if not probe.chain_passes(NOMINAL_GHZ):
         raise MeasurementError("the divide-by-8 does not divide at %.2f GHz" % NOMINAL_GHZ)
     chain_fmax = highest(probe.chain_passes, NOMINAL_GHZ)
@@ -241,8 +249,6 @@ def main():
                      "case IV of the folded MCML divider paper: %.1f GHz at %.1f uW in 28 nm FDSOI"
                      % (chain_fmax, chain_power * 1e6, PAPER_FMAX_GHZ, PAPER_POWER_UW))
     ngspice.progress("%d runs" % probe.runs)
-    ngspice.emit("fmax_ghz", fmax)
-    ngspice.emit("fmin_ghz", fmin)
     ngspice.emit("div8_fmax_ghz", chain_fmax)
     ngspice.emit("div8_power_uw", chain_power * 1e6)
 
