@@ -23,6 +23,7 @@ COUNT_CYCLES = 40
 POWER_WINDOW = "4.8 GHz"
 FASTEST_WINDOW = "highest"
 RESTART_POINTS = 16
+RETRY_STEP = 0.7
 STAGE_NODES = (("xdut.ckp", "xdut.ckn", "xdut.o1p", "xdut.o1n"),
                ("xdut.o1n", "xdut.o1p", "xdut.o2p", "xdut.o2n"),
                ("xdut.o2n", "xdut.o2p", "xdut.o3p", "xdut.o3n"))
@@ -100,7 +101,16 @@ def run_chain(corner, name, windows):
     step = min(measure.LONGEST_STEP, min(w.period for w in windows) / measure.STEPS_PER_PERIOD)
     stop = float("%.6g" % windows[-1].stop)
     resets = [(w.start, w.release) for w in windows if w.restart]
-    return measure.run_chain(corner, name, windows, resets, step, stop, SAVE)
+    try:
+        return measure.run_chain(corner, name, windows, resets, step, stop, SAVE)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+        # rerun with a shorter largest step, which moves the time points off the one that stalled
+        ngspice.progress("%s stopped (timestep too small), so it is repeated with a %.3g ps largest step"
+                         % (name, RETRY_STEP * step * 1e12))
+        return measure.run_chain(corner, name + "_retry", windows, resets, RETRY_STEP * step, stop, SAVE)
 
 
 def stage_delays(raw, window):
