@@ -11,6 +11,7 @@ from sievephase.ngspice import ROOT
 BENCHES = ("div2", "divider", "phases", "tdc")
 CONFIG = ROOT / "signoff" / "sievephase.toml"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$")
+FIGURE_LIKE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = \S+$")
 CONDITION = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)(?:_temp_(?P<temp>-?[0-9.]+))?"
                        r"(?:_wire_(?P<wire>[0-9.]+))?$")
 SHRINK = 0.5
@@ -23,7 +24,7 @@ class MarginError(RuntimeError):
 def read_figures(text):
     """Figures of a bench's command.log, empty when the bench stopped before printing any.
 
-    Progress lines start with '#', and any other line with ' = ' must be a figure.
+    Progress lines start with '#', and a line of the form 'name = value' must be a figure.
     """
     figures = {}
     for line in text.splitlines():
@@ -33,7 +34,7 @@ def read_figures(text):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-        elif " = " in line:
+        elif FIGURE_LIKE.match(line):
             raise MarginError("unreadable figure in a bench log: %r" % line)
     if figures and not all(line.strip() == "" or line.lstrip().startswith("#") or FIGURE.match(line.strip())
                            for line in text.splitlines()):

@@ -68,7 +68,7 @@ def test_garbled_logs_fail_and_a_stopped_run_has_no_figures():
     with pytest.raises(wm.MarginError):
         wm.read_figures("lsb_ps = 4.1\nlsb_ps 4.1\n")
     assert wm.read_figures("# x\nlsb_ps = 4.1e0\n") == {"lsb_ps": 4.1}
-    assert wm.read_figures("# x\nTraceback (most recent call last):\nMeasurementError: q14\n") == {}
+    assert wm.read_figures("# x\nTraceback (most recent call last):\n  a, b = sweep(x)\nMeasurementError: q14\n") == {}
 
 
 def test_a_failed_run_is_listed_not_dropped(tmp_path, capsys):
