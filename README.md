@@ -49,6 +49,14 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 
 The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that ends the loop run 31 cycles after the lock flag. The jitter window of the locked ss_hot loop, with the dither on, is 5.5 ps peak-to-peak over 31 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
 
+## Wiring margins
+
+The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit, from the last sign-off run, and `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic, single-bench runs of the circuits with the divider's input inverters; the x1 figures of `phases` and `tdc` from CI of 65b8b7f, whose circuits they share).
+
+README_WIRE_TABLE
+
+The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/tdc-lsb-doubled-wiring.md`). The divider chain counted errors at ss_hot with doubled wiring until its inputs were buffered and its converter widened (`doc/failures/divider-doubled-wiring.md`).
+
 ## The transistor loop
 
 Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.

@@ -32,4 +32,10 @@ RESULTS_TABLE
 
 ## Where a margin shrinks by more than half
 
-SHRINK_NOTES
+The TDC's LSB keeps 23 % of its margin at tt (3.93 to 5.13 ps against 5.5 ps) and misses the bound at ss_hot, where the bench stopped in its fine sweep and the same sweep, read without its one unresolved pair, gives 6.61 ps. The slow ref line sets its stage delay with a one-fin inverter, and the wire load on its internal node is a large share of that node, so doubling it slows the ref stage about three times as much as the three-fin fb stage, and the difference of the two, which is the LSB, grows by about a third. Its span and settling time grow with it. This is not fixed (`doc/failures/tdc-lsb-doubled-wiring.md`).
+
+The divider chain has no margin to show in its count, which is 0 against 0 in every run. Before the fix it counted errors at both temperature ends of ss_hot with doubled wiring (`doc/failures/divider-doubled-wiring.md`). The least DIV2 t_CKQ margin, which has no row, falls by 3 to 5 points, since doubled wiring slows every DIV2 output by 25 to 32 %.
+
+The phase spacing at ss_hot keeps 56 % of its margin (2.41 to 3.11 ps against 4 ps). Doubling the trunks doubles both their capacitance and their resistance, so the phase edges at the samplers slow, and the same threshold offsets of the 30 seeds turn into larger time errors. The buffers' power rises by about 70 % (1.6 mW at tt) for the same reason, which would still leave the 4.74 mW that bench `loop` measures at tt far below the specification's 32 mW.
+
+The first DIV2's highest frequency keeps 59 % of its margin at ss_hot 125 °C (36.8 to 24.0 GHz against 5.3 GHz). Before the divider's inputs were buffered, the bench's kit inverter drove the 2 fF input wire, doubled to 4 fF, straight into the first DIV2, its clock no longer reached the rails above about 11 GHz, and the cell stopped dividing at 10.3 GHz (CI of 65b8b7f). With only the 2 fF on the input doubled the cell failed at 11.2 GHz as well, and with everything but that 2 fF doubled it divided, which located the cause.
