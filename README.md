@@ -53,7 +53,23 @@ The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision
 
 The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit, from the last sign-off run, and `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic, single-bench runs of the circuits with the divider's input inverters; the x1 figures of `phases` and `tdc` from CI of 65b8b7f, whose circuits they share).
 
-README_WIRE_TABLE
+| Figure | Limit | Corner | wire x1 | wire x2 | Change | Margin x1, x2 |
+|---|---|---|---|---|---|---|
+| First DIV2 highest frequency | at least 5.3 GHz | ss_hot -40 °C | 37.97 GHz | 28.26 GHz | -9.71 GHz | 32.67, 22.96 GHz |
+| First DIV2 highest frequency | at least 5.3 GHz | ss_hot 125 °C | 36.85 GHz | 23.99 GHz | -12.85 GHz | 31.55, 18.69 GHz |
+| First DIV2 lowest frequency | at most 3.6 GHz | ss_hot -40 and 125 °C | 1 GHz (search floor) | 1 GHz | 0 | at least 2.6 GHz |
+| Divider chain count errors | 0 | ff_cold and ss_hot at -40 °C | 0 | 0 | 0 | 0, 0 |
+| Divider chain count errors | 0 | tt at -40 and 125 °C, ss_hot and ff_cold at 125 °C | not rerun | 0 | - | -, 0 |
+| Least DIV2 t_CKQ margin | none | ff_cold -40 °C | 78.1 % | 73.9 % | -4.2 points | - |
+| Least DIV2 t_CKQ margin | none | ss_hot -40 °C | 81.4 % | 77.1 % | -4.4 points | - |
+| Phase spacing error | at most 4 ps | tt | 2.02 ps | 2.10 ps | +0.08 ps | 1.98, 1.90 ps |
+| Phase spacing error | at most 4 ps | ss_hot | 2.41 ps | 3.11 ps | +0.70 ps | 1.59, 0.89 ps |
+| Phase spacing error | at most 4 ps | ff_cold | 2.11 ps | 2.11 ps | 0.00 ps | 1.89, 1.89 ps |
+| Phase buffer power | none | tt | 2.25 mW | 3.85 mW | +1.60 mW | - |
+| TDC LSB | at most 5.5 ps (plan) | tt | 3.93 ps | 5.13 ps | +1.20 ps | 1.57, 0.37 ps |
+| TDC LSB | at most 5.5 ps (plan) | ss_hot | 4.87 ps | 6.61 ps (bench stopped, read from its fine sweep) | +1.74 ps | 0.63, -1.11 ps (missed) |
+| TDC LSB | at most 5.5 ps (plan) | ff_cold | 3.06 ps | 3.93 ps | +0.87 ps | 2.44, 1.57 ps |
+| TDC missing codes, saturation errors | 0 | tt and ff_cold | 0 | 0 | 0 | 0, 0 |
 
 The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/tdc-lsb-doubled-wiring.md`). The divider chain counted errors at ss_hot with doubled wiring until its inputs were buffered and its converter widened (`doc/failures/divider-doubled-wiring.md`).
 

@@ -68,6 +68,10 @@ Each cell draws (2 I_B + 3 I_TAIL) from the supply (equation 28), plus the 20 uA
 
 The converter compares the third DIV2's outputs with two `pmos_slvt` devices of 16 fins whose sources sit at vdd, into an NMOS mirror, followed by an inverter. The CML high level is vdd itself, so the PMOS on the high side has no gate drive and the comparison holds at every corner without a current ratio (doc/failures/divider-converter-ratio.md). With 8 fins the div8 tap stalled at ss -40 C with every wire load doubled, and 16 fins carry twice the current from the same small swing (doc/failures/divider-doubled-wiring.md). The TSPC stage is the nine-transistor positive-edge flip-flop with its inverted output fed back, followed by an inverter that drives fb.
 
+## Against the divider paper
+
+At tt 25 C the divide-by-8, judged at the third DIV2's output, divides up to 67.1 GHz of input, where its three DIV2 cells draw 213.8 uW, and the first DIV2 keeps 80 % of its swing up to 49.0 GHz (bench `div2` single, schematic). The clock reaches the level through kit inverters, with 0.81 V of differential swing at 67 GHz. Case IV of Table IV in the divider paper (customized cells with I_TAIL of 10 uA and I_B of 20, 2 and 1 uA) reaches 14.9 GHz at 110.2 uW in 28 nm FDSOI with a 0.3 V clock. The cells here follow the same method with twice the tail current and K_LS of 2, 0.4 and 0.2, which accounts for about twice the power, while the speed belongs to the 7 nm FinFET kit and the rail-to-rail clock. The comparison is therefore of the method, not of the process.
+
 ## Reset and restart
 
 A high `rst` pulls the master output of each DIV2 low through one `nmos_lvt` of 2 fins and pulls the precharged node of the TSPC stage low. With its clock high, a DIV2's slave copies the forced master, so its output goes low. The second and third cells take their clock pins swapped, so a first DIV2 held low gives the next cell a clock held high, and the single pull-down fixes the whole chain. The reset device sits on an internal node, so the outputs carry no extra load.
@@ -92,10 +96,10 @@ The divider bench (16 points) and the phase-domain model (8 points) use `retimed
 
 | Figure | Bench | Corner | Value |
 |---|---|---|---|
-| fmax_ghz, fmin_ghz | div2 | tt 25 C, wire x1 and x2 | 15, 1 (the ends of the search range) |
-| fmax_ghz, fmin_ghz | div2 | ss_hot -40 C, wire x1 and x2 | 15, 1 |
-| fmax_ghz, fmin_ghz | div2 | ss_hot 125 C, wire x1 | 15, 1 |
-| fmax_ghz, fmin_ghz | div2 | ss_hot 125 C, wire x2 | 10.3, 1 |
+| fmax_ghz, fmin_ghz | div2 | tt 25 C, wire x1 | 48.98, 1 (the bottom of the search) |
+| div8_fmax_ghz, div8_power_uw | div2 | tt 25 C, wire x1 | 67.09 GHz, 213.8 uW |
+| fmax_ghz, fmin_ghz | div2 | ss_hot -40 C, wire x1 and x2 | 37.97 and 28.26, 1 |
+| fmax_ghz, fmin_ghz | div2 | ss_hot 125 C, wire x1 and x2 | 36.85 and 23.99, 1 |
 | count_errors | divider | tt 25 C | 0 (DCO at 2.53, 4.01, 4.85 and 7.24 GHz) |
 | count_errors | divider | tt -40 C | 0 (DCO at 2.62, 4.03, 4.84 and 7.52 GHz) |
 | count_errors | divider | tt 125 C | 0 (DCO at 2.41, 3.99, 4.86 and 6.80 GHz) |
@@ -118,7 +122,7 @@ The divider bench (16 points) and the phase-domain model (8 points) use `retimed
 | restart_mean_ps, restart_spread_ps | divider | ff_cold -40 C | 957.2, 199.4 ps |
 | restart_mean_ps, restart_spread_ps | divider | ff_cold 125 C | 824.0, 195.9 ps |
 
-All figures are schematic, with the shifter currents of the stage table. The ss_hot rows of div2 and every divider row come from `signoff sim signoff/sievephase.toml BENCH --corner CORNER --at temp=T` on the circuits as described here, and the tt rows of div2 from an earlier run of the same circuits. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 48-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The search for the highest frequency starts at 15 GHz and, while the cell still divides there, raises the top by half, at most five times, so that fmax_ghz is where the cell stops dividing rather than where the search stopped. The searches then bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval. The lowest frequency is searched down to 1 GHz only, where every run still divides. At tt the bench also searches the highest input frequency at which the third DIV2's output divides by exactly 8 (div8_fmax_ghz), the divider paper's criterion for its divide-by-8, and prints the power of the three DIV2 cells there (div8_power_uw), which draw from their own supply in the bench's copy of the level.
+All figures are schematic, with the shifter currents of the stage table, and come from `signoff sim signoff/sievephase.toml BENCH --corner CORNER --at temp=T`. The div2 rows are runs of the circuits as described here. The divider rows and the stage delay table are runs of the circuits before the input inverters and the 16-fin converter pair, and doc/wire-margins.md gives the divider runs on the present circuits, with single and doubled wiring. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 48-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The search for the highest frequency starts at 15 GHz and, while the cell still divides there, raises the top by half, at most five times, so that fmax_ghz is where the cell stops dividing rather than where the search stopped. The searches then bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval. The lowest frequency is searched down to 1 GHz only, where every run still divides. At tt the bench also searches the highest input frequency at which the third DIV2's output divides by exactly 8 (div8_fmax_ghz), the divider paper's criterion for its divide-by-8, and prints the power of the three DIV2 cells there (div8_power_uw), which draw from their own supply in the bench's copy of the level.
 
 The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. The stage delays are read in the highest and the 4.8 GHz windows, and one more transient gives the restart spread. Before counting, the bench moves every div8 and fb edge by one constant so that the edges fall midway between ph0 edges, because at ss -40 C the chain delay came within a picosecond of a whole number of periods, and the counts then read 7 and 9 in turn while the division was exact. A run that stops with a time step too small is repeated with 0.7 of its largest step, which ff_cold -40 C needs, and where the one-run restart deck fails the bench falls back to the two transients. A run takes 6 to 8 minutes of CPU, and up to 14 where a fallback runs.
 
