@@ -51,7 +51,7 @@ The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision
 
 ## Wiring margins
 
-The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit, from the last sign-off run, and `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic, single-bench runs of the circuits with the divider's input inverters; the x1 figures of `phases` and `tdc` from CI of 65b8b7f, whose circuits they share).
+The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit, from the last sign-off run, and `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic; `div2` and `divider` from single-bench runs of the circuits with the divider's input inverters, `phases` and the single-wiring `tdc` figures from CI of 65b8b7f, whose phase and TDC circuits are the present ones, and the doubled-wiring `tdc` figures from single-bench runs).
 
 | Figure | Limit | Corner | wire x1 | wire x2 | Change | Margin x1, x2 |
 |---|---|---|---|---|---|---|

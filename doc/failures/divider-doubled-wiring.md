@@ -14,7 +14,7 @@ The first is the clock edge at the divider input. ph0 and ph4 are the near ends 
 | the divider's own only | 25 ps | 18, then 9, 5 and 2 |
 | the lane trunks only | 47 ps | 18, then 28, 14 and 14 |
 
-Which stage races depends on the exact waveforms, but the trunk load alone is enough. Each divider input now passes one inverter before the first DIV2, so that the cell sees an edge set by the inverter and one follower gate, whatever the trunks do. The inverter has 2 + 2 fins of slvt, which loads ph0 and ph4 about as the 4-fin follower did, so the tap dummies on the other phases stay 4-fin followers. Dummies with the same inverter in front were tried first, but the divider bench then lost its operating point at tt -40 C with doubled wiring and its transient at ff -40 C (a time step too small at the bias core), while the follower dummies ran.
+Which stage races depends on the exact waveforms, but the trunk load alone is enough. Each divider input now passes one inverter before the first DIV2, so that the cell sees an edge set by the inverter and one follower gate, whatever the trunks do. The inverter has 2 + 2 fins of slvt, which loads ph0 and ph4 about as the 4-fin follower did, so the tap dummies on the other phases stay 4-fin followers. Dummies with the same inverter in front were tried first, but the divider bench then lost its operating point at tt -40 C with doubled wiring and its transient at ff -40 C (a time step too small at the bias core). With the follower dummies tt -40 C ran, and ff -40 C ran once the bench repeated a stalled chain run with 0.7 of its largest step.
 
 The second cause is the CML-to-CMOS converter at ss -40 C, where it was already the slowest part of the chain (doc/failures/divider-converter-latency.md). With the input inverters (kit INVx2 in this test) the three DIV2 stages divided correctly at ss_hot -40 C with doubled wiring, but at the highest code the div8 tap stayed between 0.28 V and vdd and never completed a period. Widening the converter's PMOS pair from 8 to 16 fins doubled the current that the third DIV2's 0.16 V swing can steer, and div8 then toggled in every window.
 
