@@ -22,10 +22,12 @@ GUESS_HIGH = 0.2e-9
 COUNT_CYCLES = 40
 POWER_WINDOW = "4.8 GHz"
 FASTEST_WINDOW = "highest"
-STAGE_NODES = (("p0", "p4", "xdut.o1p", "xdut.o1n"),
+RESTART_POINTS = 16
+RETRY_STEP = 0.7
+STAGE_NODES = (("xdut.ckp", "xdut.ckn", "xdut.o1p", "xdut.o1n"),
                ("xdut.o1n", "xdut.o1p", "xdut.o2p", "xdut.o2n"),
                ("xdut.o2n", "xdut.o2p", "xdut.o3p", "xdut.o3n"))
-SAVE = ["v(p0)", "v(p4)", "v(div8)", "v(fb)", "i(vdiv)",
+SAVE = ["v(p0)", "v(p4)", "v(div8)", "v(fb)", "i(vdiv)", "v(xdut.ckp)", "v(xdut.ckn)",
         "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)",
         "v(xdut.o3p)", "v(xdut.o3n)"]
 
@@ -53,6 +55,29 @@ class Window:
         self.stop = self.settle + count_cycles * period
 
 
+def centred(input_edges, output_edges):
+    """Output edges moved by one constant so that they fall midway between input edges.
+
+    The chain delay is fixed, so moving every output edge alike cannot hide a
+    lost or extra edge, yet an output edge that lands within a step of an
+    input edge would be counted on either side of it at random.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if input_edges.ndim != 1 or input_edges.size < 3 or not np.all(np.diff(input_edges) > 0):
+        raise MeasurementError("garbled input edges")
+    if output_edges.ndim != 1 or not np.all(np.isfinite(output_edges)):
+        raise MeasurementError("garbled output edges")
+    inside = output_edges[(output_edges > input_edges[0]) & (output_edges < input_edges[-1])]
+    if inside.size == 0:
+        return output_edges
+    before = np.searchsorted(input_edges, inside) - 1
+    spans = input_edges[before + 1] - input_edges[before]
+    phase = float(np.median((inside - input_edges[before]) / spans))
+    period = float(np.median(np.diff(input_edges)))
+    return output_edges + (0.5 - phase) * period
+
+
 def near_code(period_low, period_high, target):
     """Band at mid fine code whose planned period is nearest the target's"""
     codes = [(coarse, FINE_MID) for coarse in range(dco.COARSE_MAX + 1)]
@@ -76,7 +101,16 @@ def run_chain(corner, name, windows):
     step = min(measure.LONGEST_STEP, min(w.period for w in windows) / measure.STEPS_PER_PERIOD)
     stop = float("%.6g" % windows[-1].stop)
     resets = [(w.start, w.release) for w in windows if w.restart]
-    return measure.run_chain(corner, name, windows, resets, step, stop, SAVE)
+    try:
+        return measure.run_chain(corner, name, windows, resets, step, stop, SAVE)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+        # rerun with a shorter largest step, which moves the time points off the one that stalled
+        ngspice.progress("%s stopped (timestep too small), so it is repeated with a %.3g ps largest step"
+                         % (name, RETRY_STEP * step * 1e12))
+        return measure.run_chain(corner, name + "_retry", windows, resets, RETRY_STEP * step, stop, SAVE)
 
 
 def stage_delays(raw, window):
@@ -109,8 +143,9 @@ def judge(corner, windows, raw):
     for window in windows:
         freq = wf.frequency(inputs[(inputs >= window.settle) & (inputs < window.stop)])
         periods.append(1.0 / freq)
-        wrong8 = measure.count_errors(inputs, div8, 8, window.settle, window.stop)
-        wrong16 = measure.count_errors(inputs, fb, 16, window.settle, window.stop)
+        inside = inputs[(inputs >= window.start) & (inputs < window.stop)]
+        wrong8 = measure.count_errors(inputs, centred(inside, div8), 8, window.settle, window.stop)
+        wrong16 = measure.count_errors(inputs, centred(inside, fb), 16, window.settle, window.stop)
         errors += wrong8 + wrong16
         ngspice.progress("%s: code %d/%d, %.3f GHz, %d wrong div8 and %d wrong fb counts"
                          % (window.label, window.coarse, window.fine, freq / 1e9, wrong8, wrong16))
@@ -164,9 +199,17 @@ def main():
 
     # restart at the 4.8 GHz window's code
     # The DCO's own search for its nearest code still stops at ff -40 C, so the
-    # code that the counts ran, within about 1 % of 4.8 GHz, serves here.
+    # code that the counts ran, within about 1 % of 4.8 GHz, serves here. The
+    # releases are timed from ph0 in one run, which needs no held run to find
+    # the edges first and covers the period with the same 16 points.
     near = dco.NearestCode(restart_code[0], restart_code[1], 1.0 / restart_period, float("nan"))
-    spread = measure.restart_spread(corner, code=near)
+    try:
+        spread = measure.retimed_spread(corner, near, points=RESTART_POINTS, name="divider_restart")
+    except ngspice.SimulationError as error:
+        # fall back to the two plain transients, whose deck holds no XSPICE bridge
+        ngspice.progress("restart spread: the one-run deck failed (%s), so the held run and "
+                         "the release run measure it" % str(error).splitlines()[0])
+        spread = measure.restart_spread(corner, points=RESTART_POINTS, code=near)
 
     ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)

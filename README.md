@@ -49,6 +49,30 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 
 The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that ends the loop run 31 cycles after the lock flag. The jitter window of the locked ss_hot loop, with the dither on, is 5.5 ps peak-to-peak over 31 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
 
+## Wiring margins
+
+The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit, from the last sign-off run, and `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic; `div2` and `divider` from single-bench runs of the circuits with the divider's input inverters, `phases` and the single-wiring `tdc` figures from CI of 65b8b7f, whose phase and TDC circuits are the present ones, and the doubled-wiring `tdc` figures from single-bench runs).
+
+| Figure | Limit | Corner | wire x1 | wire x2 | Change | Margin x1, x2 |
+|---|---|---|---|---|---|---|
+| First DIV2 highest frequency | at least 5.3 GHz | ss_hot -40 °C | 37.97 GHz | 28.26 GHz | -9.71 GHz | 32.67, 22.96 GHz |
+| First DIV2 highest frequency | at least 5.3 GHz | ss_hot 125 °C | 36.85 GHz | 23.99 GHz | -12.85 GHz | 31.55, 18.69 GHz |
+| First DIV2 lowest frequency | at most 3.6 GHz | ss_hot -40 and 125 °C | 1 GHz (search floor) | 1 GHz | 0 | at least 2.6 GHz |
+| Divider chain count errors | 0 | ff_cold and ss_hot at -40 °C | 0 | 0 | 0 | 0, 0 |
+| Divider chain count errors | 0 | tt at -40 and 125 °C, ss_hot and ff_cold at 125 °C | not rerun | 0 | - | -, 0 |
+| Least DIV2 t_CKQ margin | none | ff_cold -40 °C | 78.1 % | 73.9 % | -4.2 points | - |
+| Least DIV2 t_CKQ margin | none | ss_hot -40 °C | 81.4 % | 77.1 % | -4.4 points | - |
+| Phase spacing error | at most 4 ps | tt | 2.02 ps | 2.10 ps | +0.08 ps | 1.98, 1.90 ps |
+| Phase spacing error | at most 4 ps | ss_hot | 2.41 ps | 3.11 ps | +0.70 ps | 1.59, 0.89 ps |
+| Phase spacing error | at most 4 ps | ff_cold | 2.11 ps | 2.11 ps | 0.00 ps | 1.89, 1.89 ps |
+| Phase buffer power | none | tt | 2.25 mW | 3.85 mW | +1.60 mW | - |
+| TDC LSB | at most 5.5 ps (plan) | tt | 3.93 ps | 5.13 ps | +1.20 ps | 1.57, 0.37 ps |
+| TDC LSB | at most 5.5 ps (plan) | ss_hot | 4.87 ps | 6.61 ps (bench stopped, read from its fine sweep) | +1.74 ps | 0.63, -1.11 ps (missed) |
+| TDC LSB | at most 5.5 ps (plan) | ff_cold | 3.06 ps | 3.93 ps | +0.87 ps | 2.44, 1.57 ps |
+| TDC missing codes, saturation errors | 0 | tt and ff_cold | 0 | 0 | 0 | 0, 0 |
+
+The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/tdc-lsb-doubled-wiring.md`). The divider chain counted errors at ss_hot with doubled wiring until its inputs were buffered and its converter widened (`doc/failures/divider-doubled-wiring.md`).
+
 ## The transistor loop
 
 Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
