@@ -1,12 +1,13 @@
 """Closed loop on transistors"""
 
+import json
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from model import timedomain
+from model import limitcycle, timedomain
 from model.harness import HarnessError
 from sievephase import agreement, cosim, dco, loopcheck, loopgain, netcount, ngspice, settling, tdc
 from sievephase import waveform as wf
@@ -24,15 +25,20 @@ SPARE_CYCLES = 30
 REF_EDGE = 30e-12
 EN_AT = 0.2e-9
 DIVIDER_RELEASE = 1.5e-9
-CLOSE_AFTER = 6e-9
-PRE_STOP = 8e-9
-RING_SETTLED = 4e-9
+# The starve bias recovers from the ring's start over about 15 ns, so the ring is measured
+# from 16 ns on and the loop closes on the first reference edge after 17.7 ns.
+CLOSE_AFTER = 18e-9
+PRE_STOP = 20e-9
+RING_SETTLED = 16e-9
 FIRST_REF = 1e-9
 MAX_STEP = 3e-12
 FALLBACK_STEPS = (2e-12,)
 STOP_GRID = 6e-12
 TOLERANCES = "reltol=3e-3 vntol=1e-4 abstol=1e-10"
 SAMPLER = "xlanes.s0_0"
+MODEL_SETTLE = 300
+MODEL_RECORD = 3000
+RUN_RECORD = "loop_run.json"
 
 TDC_NODES = ["q%d" % i for i in range(16)]
 COARSE_NODES = ["c%d" % i for i in range(6)]
@@ -169,7 +175,7 @@ def cpu_minutes():
 
 
 def start_run(corner, settings, name, step=MAX_STEP):
-    """The deck with the logic held in reset: ref and fb edges, the DCO frequency and the step"""
+    """The deck with the logic held in reset: ref and fb edges, the settled DCO frequency and the step"""
     body = top_lines(corner, FIRST_REF, PRE_STOP * 2, settings)
     ngspice.progress("%s: %.0f ns with the logic held in reset, band %d fine %d"
                      % (name, PRE_STOP * 1e9, settings.preset_coarse, settings.preset_fine))
@@ -185,15 +191,98 @@ def start_run(corner, settings, name, step=MAX_STEP):
     return ref_edges, fb_edges, frequency, step
 
 
-def place_reference(ref_edges, fb_edges, start_error):
+def scaled_edges(fb_edges, measured, expected):
+    """fb edges of a start run moved to a ring at the expected frequency.
+
+    fb counts ring edges from the divider's release, so each fb edge moves in
+    proportion to its time since then.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if not (measured > 0 and expected > 0):
+        raise MeasurementError("ring frequencies must be positive")
+    return DIVIDER_RELEASE + (fb_edges - DIVIDER_RELEASE) * measured / expected
+
+
+def extended_edges(fb_edges, frequency, until):
+    """fb edges carried on at the settled ring's fb period past the run's end, up to until"""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size == 0:
+        raise MeasurementError("no feedback edges to carry on")
+    fb_period = DIVIDE / frequency
+    count = int(np.ceil((until - fb_edges[-1]) / fb_period))
+    extra = fb_edges[-1] + fb_period * np.arange(1, max(count, 0) + 1)
+    return np.concatenate([fb_edges, extra])
+
+
+def place_reference(ref_edges, fb_edges, start_error, frequency):
     """Reference delay and logic release that put the first error near start_error"""
     period = 1 / REF_HZ
     anchor = ref_edges[ref_edges > CLOSE_AFTER - period]
     if anchor.size == 0:
         raise MeasurementError("no reference edge near the loop closing")
+    fb_edges = extended_edges(fb_edges, frequency, anchor[0] + period)
     shift = loopcheck.reference_delay(fb_edges, anchor[0], period, start_error)
     release = anchor[0] + shift + period / 4
     return FIRST_REF + shift, release
+
+
+def locked_tie(edges, period):
+    """Time interval error of an edge train against an ideal clock of the given period.
+
+    In lock the output's mean period is the reference's divided by 16, so the
+    ideal clock has that period and only its offset is fitted (the mean).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("TIE needs three or more finite edges")
+    if not period > 0:
+        raise MeasurementError("the ideal period must be positive")
+    count = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(count) != 1):
+        raise MeasurementError("an edge is missing or doubled in the train")
+    tie = edges - edges[0] - count * period
+    return tie - np.mean(tie)
+
+
+def window_jitter(edges, start, cycles, ref_hz=REF_HZ, divide=DIVIDE):
+    """Peak-to-peak TIE of the output edges in `cycles` reference periods from start"""
+    edges = np.asarray(edges, dtype=float)
+    stop = start + cycles / ref_hz
+    inside = edges[(edges >= start) & (edges < stop)]
+    # a window whose edges fall short of the count is cut off or holds a gap
+    if inside.size < cycles * divide - 1:
+        raise MeasurementError("%d output edges in %d reference cycles, %d expected"
+                               % (inside.size, cycles, cycles * divide))
+    return wf.peak_to_peak(locked_tie(inside, 1 / (ref_hz * divide)))
+
+
+@dataclass
+class LimitCycle:
+    period: int
+    cover: int
+    peak_to_peak: float
+
+
+def limit_cycle(errors, lsb, longest=limitcycle.LONGEST):
+    """Period, covering window and peak-to-peak of a locked model record.
+
+    The period is the shortest P up to `longest` over which every error recurs
+    within the model's tolerance and every P-cycle window reaches the whole
+    excursion. The TDC code is not asked to change, since the filter's dither
+    moves the loop while the code holds. A record without such a period gets
+    period 0.
+    """
+    errors = limitcycle.checked(errors, 3 * longest)
+    if not lsb > 0:
+        raise MeasurementError("LSB must be positive")
+    tolerance = limitcycle.TOLERANCE_LSB * lsb
+    period = 0
+    for candidate in range(1, longest + 1):
+        if (limitcycle.mismatch(errors, candidate) <= tolerance
+                and limitcycle.window_shortfall(errors, candidate) <= tolerance):
+            period = candidate
+            break
+    return LimitCycle(period, limitcycle.cover(errors, lsb), float(np.ptp(errors)))
 
 
 LEVELS = ("dco", "divider", "tdc", "phases", "sievephase")
@@ -211,6 +300,7 @@ class Outcome:
     held_cycles: int
     held_worst: float
     dj_pp: float
+    dj_cycles: int
     power: float
     offset: float
     worst_code: int
@@ -241,8 +331,8 @@ def measure(raw, corner, release, lsb):
     try:
         lock_at, fell = settling.flag_rise(t, raw["v(lock)"], level)
     except MeasurementError:
-        return Outcome(0, "the lock flag never rose", np.nan, np.nan, 0, np.nan, np.nan, np.nan,
-                       np.nan, 0, times, errors, fine, codes)
+        return Outcome(0, "the lock flag never rose", np.nan, np.nan, 0, np.nan, np.nan, 0,
+                       np.nan, np.nan, 0, times, errors, fine, codes)
     after = times > lock_at
     offset = float(np.mean(errors[after][-HELD_CYCLES:])) if np.any(after) else np.nan
     held = settling.held_lock(times, errors - offset, bound, lock_at)
@@ -255,9 +345,14 @@ def measure(raw, corner, release, lsb):
     except MeasurementError:
         settle = np.nan
 
-    # jitter and power over the held cycles
+    # jitter over the whole reference cycles held after the flag, and power
     sampler = wf.rising(t, raw["v(%s)" % SAMPLER], level, after=lock_at)
-    dj_pp = wf.peak_to_peak(wf.time_interval_error(sampler))
+    dj_cycles = int(np.floor((t[-1] - lock_at) * REF_HZ + 1e-6))
+    try:
+        dj_pp = window_jitter(sampler, lock_at, dj_cycles)
+    except MeasurementError as exc:
+        ngspice.progress("no jitter over the held cycles: %s" % exc)
+        dj_pp = np.nan
     power = loopcheck.mean_power(t, raw["i(vdd)"], corner.vdd, lock_at)
 
     checks = [(not fell, "the lock flag fell again"), (not lol, "loss of lock was flagged"),
@@ -269,7 +364,7 @@ def measure(raw, corner, release, lsb):
     failed = [text for ok, text in checks if not ok]
     locked = 0 if failed else 1
     return Outcome(locked, "; ".join(failed) or "locked", lock_at - release, settle, held.cycles,
-                   held.worst, dj_pp, power, offset, worst_code, times, errors, fine, codes)
+                   held.worst, dj_pp, dj_cycles, power, offset, worst_code, times, errors, fine, codes)
 
 
 @dataclass
@@ -279,34 +374,50 @@ class ModelRun:
     lock_cycle: int
     agreement: agreement.Agreement
     shifted: np.ndarray
+    limit: LimitCycle
 
 
 def compare_model(corner, outcome, release, dco_gain, fit, gains):
-    """The model's response to this run's phase step, and the agreement of the two.
+    """The model's response to this run's phase step, the agreement of the two, and its limit cycle.
 
     The cycles from closing to the transistor lock flag are judged. The
     transistor run's settled mean is taken over its cycles after the flag, and
-    the model's over its own cycles after its flag.
+    the model's over as many cycles after its own flag. The same model run goes
+    on for MODEL_RECORD locked cycles after MODEL_SETTLE, which give its limit
+    cycle.
     """
     judged = int(np.count_nonzero(outcome.times < release + outcome.lock_time))
-    cycles = outcome.errors.size + SPARE_CYCLES
+    compared = outcome.errors.size + SPARE_CYCLES
+    cycles = max(compared, MODEL_SETTLE + MODEL_RECORD)
     ngspice.progress("model: %d cycles from a %.2f ps start with the shipped loop logic in Icarus"
                      % (cycles, outcome.errors[0] * 1e12))
     response = timedomain.step_response(dco_gain, fit["lsb"], fit["offset"], gains,
                                         float(outcome.errors[0]), REF_HZ,
                                         corner.workdir / "model_step", cycles=cycles,
                                         lock_window=LOCK_WINDOW)
-    locked = np.nonzero(np.asarray(response["lock"]) > 0)[0]
+    locked = np.nonzero(np.asarray(response["lock"])[:compared] > 0)[0]
     if locked.size == 0:
-        raise MeasurementError("the model did not lock within %d cycles" % cycles)
+        raise MeasurementError("the model did not lock within %d cycles" % compared)
     lock_cycle = int(locked[0])
-    errors = np.asarray(response["error_s"], dtype=float)
+    whole = np.asarray(response["error_s"], dtype=float)
+    if np.any(np.asarray(response["lock"])[lock_cycle:] <= 0):
+        limit = None
+        ngspice.progress("model: the lock flag fell within %d cycles, so no limit cycle" % cycles)
+    else:
+        limit = limit_cycle(whole[MODEL_SETTLE:], fit["lsb"])
+        ngspice.progress("model: limit cycle over %d locked cycles: period %s, every %d-cycle "
+                         "window reaches the whole %.2f ps peak-to-peak"
+                         % (whole.size - MODEL_SETTLE,
+                            limit.period or "none within %d" % limitcycle.LONGEST,
+                            limit.cover, limit.peak_to_peak * 1e12))
+    errors = whole[:compared]
     result = agreement.step_agreement(outcome.errors, errors, judged, judged, lock_cycle)
     ngspice.progress("model: lock flag at cycle %d, transistors at cycle %d; largest difference "
                      "%.1f %% of the %.2f ps step at cycle %d"
                      % (lock_cycle, judged, result.error_pct, result.step * 1e12, result.worst_cycle))
     shifted = errors - result.model_mean + result.transistor_mean
-    return ModelRun(errors, np.asarray(response["fine"]), lock_cycle, result, shifted)
+    return ModelRun(errors, np.asarray(response["fine"])[:compared], lock_cycle, result, shifted,
+                    limit)
 
 
 def write_step(corner, outcome, release):
@@ -384,21 +495,23 @@ def main():
 
     # The DCO bench's gain comes from codes 8 apart and scatters, so where the first
     # retune missed by over half an LSB the gain between the two deck runs sets a second.
+    # Its fb edges are scaled from the last start run instead of a third run, which
+    # saves a start run's CPU, and the loop run measures its preset frequency itself.
     target = DIVIDE * REF_HZ
     if fine != code.fine and abs(frequency - target) > code.gain / 2:
         deck_gain = (frequency - tuned) / (fine - code.fine)
         if deck_gain > 0:
             better = int(round(fine + (target - frequency) / deck_gain))
             if better != fine and 0 <= better <= dco.FINE_MAX:
-                ngspice.progress("second retune: %.3f MHz per fine LSB in the deck, fine %d"
-                                 % (deck_gain / 1e6, better))
+                expected = frequency + deck_gain * (better - fine)
+                ngspice.progress("second retune: %.3f MHz per fine LSB in the deck, fine %d, "
+                                 "%.4f GHz expected" % (deck_gain / 1e6, better, expected / 1e9))
+                fb_edges = scaled_edges(fb_edges, frequency, expected)
+                frequency = expected
                 settings = cosim.Settings.from_gains(gains, LOCK_WINDOW, code.coarse, better)
-                ref_edges, fb_edges, frequency, step = start_run(corner, settings,
-                                                                 "loop_start_retuned", step)
     # start about 5 LSB behind the measured centre, inside the span at every corner
     start_error = fit["offset"] + START_LSB * lsb
-    ref_delay, release = place_reference(ref_edges, fb_edges, start_error)
-    ngspice.emit("preset_error_mhz", (frequency - DIVIDE * REF_HZ) / 1e6)
+    ref_delay, release = place_reference(ref_edges, fb_edges, start_error, frequency)
     cycles = loopcheck.predict_lock_cycles(loop, gains, START_LSB * lsb, lsb, LOCK_WINDOW)
     tstop = dco.whole_steps(release + (cycles + HELD_CYCLES + SPARE_CYCLES) * period, STOP_GRID)
     ngspice.progress("loop run: reference delay %.2f ps, release at %.2f ns, lock expected after "
@@ -418,7 +531,17 @@ def main():
         raise SimulationError("loop: run ended at %.4g s, short of its stop" % t[-1])
     ngspice.progress("loop run: %d transistors, %.1f minutes of CPU, largest step %.1f ps, "
                      "ended at %.1f ns" % (devices, cpu, step * 1e12, t[-1] * 1e9))
+    preset = wf.frequency(wf.rising(t, result.raw["v(%s)" % SAMPLER], level, after=RING_SETTLED,
+                                    before=release), least=8)
+    ngspice.progress("DCO at %.4f GHz in the loop run before the release" % (preset / 1e9))
+    ngspice.emit("preset_error_mhz", (preset - DIVIDE * REF_HZ) / 1e6)
     outcome = measure(result.raw, corner, release, lsb)
+    record = {"corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                         "temp": corner.temp, "params": corner.params, "seed": corner.seed,
+                         "header": str(corner.header), "netlist": str(corner.netlist)},
+              "ref_delay": ref_delay, "release": release, "settings": asdict(settings),
+              "step": step, "lock_at": release + outcome.lock_time, "lsb": lsb}
+    (corner.workdir / RUN_RECORD).write_text(json.dumps(record, indent=1) + "\n")
 
     # run the model from this run's own gains and start
     model = compare_model(corner, outcome, release, code.gain, fit, gains) if outcome.locked else None
@@ -455,15 +578,29 @@ def main():
             ngspice.progress("middle of code 8 in the loop %.2f +- %.2f ps, bench tdc centre %.2f ps"
                              % (middle * 1e12, spread * 1e12, fit["offset"] * 1e12))
             ngspice.emit("tdc_centre_in_loop_ps", middle * 1e12)
-        # The deterministic-jitter row needs a run through the model's largest excursion,
-        # since the limit cycle lasts microseconds and a short window reads low, so the
-        # jitter of this window goes under a name of its own.
-        ngspice.emit("dj_window_pp_ps", outcome.dj_pp * 1e12)
         ngspice.emit("power_mw", outcome.power * 1e3)
     if model is not None:
         ngspice.emit("model_lock_cycle", model.lock_cycle)
         ngspice.emit("step_worst_cycle", model.agreement.worst_cycle)
         ngspice.emit("step_error_pct", model.agreement.error_pct)
+
+    # The held window counts as deterministic jitter only when it is at least one period of
+    # the model's limit cycle and long enough to reach its whole excursion wherever it starts.
+    if outcome.locked:
+        ngspice.emit("dj_window_cycles", outcome.dj_cycles)
+    if model is not None and model.limit is not None:
+        limit = model.limit
+        needed = max(limit.period, limit.cover)
+        ngspice.emit("dj_model_pp_ps", limit.peak_to_peak * 1e12)
+        ngspice.emit("dj_model_period_cycles", limit.period)
+        ngspice.emit("dj_model_cover_cycles", limit.cover)
+        if not np.isfinite(outcome.dj_pp):
+            ngspice.progress("no deterministic jitter, since the held window gave no TIE")
+        elif outcome.dj_cycles < needed:
+            ngspice.progress("no deterministic jitter: %d held cycles, %d needed"
+                             % (outcome.dj_cycles, needed))
+        else:
+            ngspice.emit("dj_pp_ps", outcome.dj_pp * 1e12)
     ngspice.emit("bench_cpu_min", cpu_minutes())
     return 0
 
