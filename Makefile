@@ -61,6 +61,17 @@ loop: setup rtl
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock_transient.png doc/plots/lock_transient_tt.png
 
+# Locked ss_hot loop rerun at a 1 ps step, beside the 10 held cycles of its 3 ps run.
+# The 3 ps run is made first when its folder holds no record of one.
+LOOP_SS_HOT = build/signoff/loop_ss_hot
+LOOP_SS_HOT_RUN = $(LOOP_SS_HOT)/spec/loop/ss_hot
+
+.PHONY: loop-step
+
+loop-step: setup rtl
+	@test -f $(LOOP_SS_HOT_RUN)/loop_run.json || signoff sim $(CONFIG) loop --corner ss_hot --out $(LOOP_SS_HOT)
+	$(PYTHON) -m benches.loop_step $(LOOP_SS_HOT_RUN)
+
 # Loop closed on behavioural stand-ins, as a check of the logic in d_cosim
 loop-behavioural: setup rtl
 	signoff sim $(CONFIG) loop_behavioural --corner tt
