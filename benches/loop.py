@@ -1,6 +1,7 @@
 """Closed loop on transistors"""
 
 import json
+import os
 import resource
 import sys
 from dataclasses import asdict, dataclass
@@ -540,7 +541,8 @@ def main():
                          "temp": corner.temp, "params": corner.params, "seed": corner.seed,
                          "header": str(corner.header), "netlist": str(corner.netlist)},
               "ref_delay": ref_delay, "release": release, "settings": asdict(settings),
-              "step": step, "lock_at": release + outcome.lock_time, "lsb": lsb}
+              "step": step, "lock_at": release + outcome.lock_time, "lsb": lsb,
+              "spice_init": os.environ.get("SPICE_USERINIT_DIR", "")}
     (corner.workdir / RUN_RECORD).write_text(json.dumps(record, indent=1) + "\n")
 
     # run the model from this run's own gains and start

@@ -1,6 +1,7 @@
 """Time-step check of the locked loop's jitter"""
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def held_jitter(raw, vdd, start, cycles=CYCLES):
 def main(argv):
     if len(argv) != 2:
         raise SimulationError("usage: python3 -m benches.loop_step RUN_FOLDER")
-    folder = Path(argv[1])
+    folder = Path(argv[1]).resolve()
     record = read_record(folder)
     start = record["lock_at"]
 
@@ -60,7 +61,12 @@ def main(argv):
                      "flag at %.2f ns" % (record["corner"]["name"], record["step"] * 1e12,
                                           coarse * 1e12, CYCLES, start * 1e9))
 
-    # rerun the same deck at the finer step, up to the end of that window
+    # rerun the same deck at the finer step, up to the end of that window, with the
+    # simulator's start-up file of the first run, which loads the kit's device models
+    init = record.get("spice_init") or str(folder.parents[2] / "spice")
+    if not Path(init, ".spiceinit").exists():
+        raise SimulationError("no simulator start-up file in %s" % init)
+    os.environ["SPICE_USERINIT_DIR"] = init
     corner = corner_from(record, folder / "step_check")
     settings = cosim.Settings(**record["settings"])
     body = loop.top_lines(corner, record["ref_delay"], record["release"], settings)
