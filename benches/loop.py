@@ -27,9 +27,10 @@ REF_EDGE = 30e-12
 EN_AT = 0.2e-9
 DIVIDER_RELEASE = 1.5e-9
 # The starve bias recovers from the ring's start over about 15 ns, so the ring is measured
-# from 16 ns on and the loop closes on the first reference edge after 17.7 ns.
+# from 16 to 18 ns and the loop closes on the first reference edge after 17.7 ns. The fb
+# edges that placing the reference needs past 18 ns are carried on from the start run.
 CLOSE_AFTER = 18e-9
-PRE_STOP = 20e-9
+PRE_STOP = 18e-9
 RING_SETTLED = 16e-9
 FIRST_REF = 1e-9
 MAX_STEP = 3e-12
