@@ -377,6 +377,7 @@ class ModelRun:
     agreement: agreement.Agreement
     shifted: np.ndarray
     limit: LimitCycle
+    after_flag: float
 
 
 def compare_model(corner, outcome, release, dco_gain, fit, gains):
@@ -402,6 +403,7 @@ def compare_model(corner, outcome, release, dco_gain, fit, gains):
         raise MeasurementError("the model did not lock within %d cycles" % compared)
     lock_cycle = int(locked[0])
     whole = np.asarray(response["error_s"], dtype=float)
+    after_flag = float(np.ptp(whole[lock_cycle:]))
     if np.any(np.asarray(response["lock"])[lock_cycle:] <= 0):
         limit = None
         ngspice.progress("model: the lock flag fell within %d cycles, so no limit cycle" % cycles)
@@ -419,7 +421,7 @@ def compare_model(corner, outcome, release, dco_gain, fit, gains):
                      % (lock_cycle, judged, result.error_pct, result.step * 1e12, result.worst_cycle))
     shifted = errors - result.model_mean + result.transistor_mean
     return ModelRun(errors, np.asarray(response["fine"])[:compared], lock_cycle, result, shifted,
-                    limit)
+                    limit, after_flag)
 
 
 def write_step(corner, outcome, release):
@@ -597,6 +599,9 @@ def main():
         ngspice.emit("dj_model_pp_ps", limit.peak_to_peak * 1e12)
         ngspice.emit("dj_model_period_cycles", limit.period)
         ngspice.emit("dj_model_cover_cycles", limit.cover)
+        # The pull-in goes on after the flag, so the model's whole record from its flag is
+        # printed too, which is what a held window right after the flag can meet.
+        ngspice.emit("dj_model_after_flag_pp_ps", model.after_flag * 1e12)
         if not np.isfinite(outcome.dj_pp):
             ngspice.progress("no deterministic jitter, since the held window gave no TIE")
         elif outcome.dj_cycles < needed:

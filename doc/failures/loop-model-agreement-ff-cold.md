@@ -17,6 +17,24 @@ The start runs measure from 4 to 8 ns, so at ff_cold they read about 2.3 MHz abo
 
 Giving the model of that run the fine gain that the deck's own start runs measured (0.656 MHz per LSB between fine 131 and 77, against 0.474 from the DCO bench) made the agreement worse (54.7 %), so the gain is not the cause.
 
-## Fix (not made)
+## Fix
 
-The start runs would have to measure the ring after it has settled, and the loop would have to close after that, which lengthens every start run and the loop run by about 10 ns. At ff_cold, at a 2 ps step, this costs about 5 minutes of CPU, which the bench's time does not allow yet. The row stays open with 37.1 %.
+The start runs now measure the ring from 16 ns, after the bias has settled, and the loop closes on the first reference edge after 17.7 ns, so the logic is released between 18.5 and 21.8 ns. fb edges that the placing of the reference needs beyond the end of a start run are carried on at the settled ring's fb period.
+
+To keep the CPU down, a second retune no longer makes a third start run. The fb edges of the last start run are scaled to the frequency that the gain between the two start runs predicts for the new code (fb counts ring edges from the divider's release, so each edge moves in proportion to its time since then), and the loop run measures its own preset frequency between 16 ns and the release, which gives `preset_error_mhz`.
+
+## Attempts at ff_cold
+
+Each attempt is a single-bench run (`signoff sim`, schematic, 2 ps step) on a machine shared with other runs, whose CPU times scatter by up to a fifth.
+
+| Attempt | Change | Start runs | Lock flag, transistors against model | `step_error_pct` | Bench CPU |
+|---|---|---|---|---|---|
+| 1 | ring measured from 16 to 20 ns, loop closed after 17.7 ns, no third start run | two of 20 ns | cycle 26 against 27 | 17.4 % (13.27 ps step, worst at cycle 11) | 43.5 min (loop run 30.8, to 209.9 ns) |
+
+In attempt 1 the bench retuned from fine 131 (4.8237 GHz in the deck) to 81 (4.7906 GHz) and then to 95, where the loop run measured 4.8004 GHz before the release. The transistor loop now locks one cycle before the model rather than seven after it. The start error came out at 9.07 ps against the 12.7 ps aimed at, because the scaled fb edges assume the predicted frequency, which the ring missed by 0.5 MHz. The model starts from the measured error, so this does not enter the comparison.
+
+At tt and ss_hot the same revision gave 11.5 % and 7.9 %, both locked at cycle 28 as the model.
+
+## CPU
+
+The start runs now cover 40 ns of deck instead of 24 ns (three runs of 8 ns), and the loop run 20 ns more before the release. At ff_cold the earlier lock ends the loop run at 209.9 ns instead of 226.6 ns, so the deck time of the bench is about the same as before (249 ns against 251 ns). At tt and ss_hot, which lock at cycle 28 as before, the bench covers about 30 and 38 ns more deck than before.
