@@ -133,12 +133,12 @@ def run_deck(corner, name, lines, tstop, save, step, commands=("run",)):
                 raise
 
 
-def held_span():
+def held_span(cycles=HELD_CYCLES):
     """Time that the run goes on after the lock flag: the held cycles and one to spare"""
-    return (HELD_CYCLES + 1) / REF_HZ
+    return (cycles + 1) / REF_HZ
 
 
-def lock_stop(release, tstop, level):
+def lock_stop(release, tstop, level, cycles=HELD_CYCLES):
     """Control lines that end the run a held span after the lock flag rises.
 
     The run pauses where the flag first passes level after release, and goes
@@ -147,7 +147,7 @@ def lock_stop(release, tstop, level):
     a flag it runs to tstop.
     """
     period = 1 / REF_HZ
-    whole = int(round(held_span() * REF_HZ))
+    whole = int(round(held_span(cycles) * REF_HZ))
     # Resume only a run that the flag paused, with the flag up at its last point alone,
     # since resume after an aborted run starts the analysis again from time 0.
     return [

@@ -154,3 +154,11 @@ def test_step_check_refuses_a_missing_or_unlocked_record(tmp_path):
     (tmp_path / loop.RUN_RECORD).write_text(json.dumps(record))
     with pytest.raises(SimulationError):
         loop_step.read_record(tmp_path)
+
+
+def test_step_check_refuses_a_log_without_its_figures(tmp_path):
+    print("step check of a first run whose log lacks the start error")
+    (tmp_path / "command.log").write_text("locked = 1\ndco_gain_mhz = 1.786\n")
+    with pytest.raises(SimulationError):
+        loop_step.read_figures(tmp_path, ("dco_gain_mhz", "start_error_ps"))
+    assert loop_step.read_figures(tmp_path, ("dco_gain_mhz",))["dco_gain_mhz"] == 1.786

@@ -1,0 +1,36 @@
+# Deterministic jitter of the locked loop
+
+Bench `loop` gives the deterministic jitter as `dj_pp_ps`, the peak-to-peak time interval error (TIE) of the lane sampler's input on phase 0 over every whole reference cycle that follows the lock flag in the transistor run. The ideal clock has exactly the reference period divided by 16, because the output's mean frequency in lock is the reference's times 16, so only its offset is fitted. A best-fit clock would also fit the frequency and so take out a drift of the phase across the window, which is part of the error. The row is judged at ss_hot.
+
+The held window counts only when it lasts at least one period of the model's locked limit cycle and at least the covering window, the shortest length of which every window reaches the whole excursion. The bench finds both from its own model run, the phase-step response that it already makes from its measured gains, TDC centre and first error, continued to 3300 cycles. Cycles 300 to 3300 are taken as locked and settled. The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| `dj_pp_ps` | TIE peak-to-peak of the transistor run over the held window |
+| `dj_window_cycles` | length of the held window in reference cycles |
+| `dj_model_pp_ps` | peak-to-peak phase error of the model over its 3000 settled cycles |
+| `dj_model_period_cycles` | period of the model's limit cycle, the shortest up to 30 cycles over which every error recurs within a quarter LSB; 0 if none |
+| `dj_model_cover_cycles` | covering window of the model's settled record |
+| `dj_model_after_flag_pp_ps` | peak-to-peak phase error of the model from its own lock flag to the end of the record |
+
+If the held window is shorter than the period or the covering window, or the TIE cannot be formed (an edge missing from the train), `dj_pp_ps` is not printed and the row fails.
+
+## Results
+
+Single-bench runs (`signoff sim`, schematic, with the model fitted to the bench's own runs), on the revision that measures the ring from 16 to 20 ns:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `dj_pp_ps` (schematic, 31 held cycles) | 5.35 ps | 8.15 ps | 4.54 ps |
+| `dj_model_pp_ps` (model) | 3.07 ps | 4.33 ps | 2.46 ps |
+| model limit-cycle period, covering window | 8, 7 cycles | 8, 7 cycles | 7, 6 cycles |
+| model, 31 cycles from its lock flag | 6.14 ps | 8.05 ps | 4.11 ps |
+| model, from its lock flag to cycle 400 | 7.17 ps | 11.15 ps | 4.93 ps |
+
+With the plant of a single band that sits exactly on 4.8 GHz at its preset code, the model's settled limit cycle is the dither's own eight cycles (seven at ff_cold), shorter than in the model bench's plant (`doc/failures/model-limit-cycle.md`).
+
+At ss_hot the row is not met. The held window starts at the lock flag, while the loop is still pulling its phase in: over the 31 held cycles the error at the TDC inputs ranges from -16.3 to -8.3 ps, and the TDC code sits at 6 or 7 until cycle 52, where it reaches 8. The model shows the same tail, 8.05 ps over its first 31 cycles after its flag, and only settles to its 4.33 ps limit cycle after about 200 cycles. Shorter windows of the same ss_hot run read 4.61 ps (the first 10 cycles), 6.12 ps (the last 16) and 5.11 ps (the last 10). A held window that sits past the pull-in would need about 200 more cycles of transistor run, about an hour of CPU at ss_hot, so the figure stays with the window after the flag.
+
+## Time step
+
+`make loop-step` reruns the loop deck of a 3 ps ss_hot run at a largest step of 1 ps, from its own reference delay, release and preset codes, up to 11 cycles after the 3 ps run's lock flag, and prints the TIE peak-to-peak over the 10 cycles from that flag in both runs (`dj10_pp_ps` and `dj10_pp_1ps_ps`). It makes the 3 ps run first when `build/signoff/loop_ss_hot` holds none. CI does not run it.
