@@ -9,7 +9,8 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from model import limitcycle, timedomain
-from model.harness import HarnessError
+from model.harness import HarnessError, LoopCosimPorts, run_job
+from model.parameters import Tdc
 from sievephase import agreement, cosim, dco, loopcheck, loopgain, netcount, ngspice, settling, tdc
 from sievephase import waveform as wf
 from sievephase.ngspice import ROOT, SimulationError
@@ -380,7 +381,24 @@ class ModelRun:
     after_flag: float
 
 
-def compare_model(corner, outcome, release, dco_gain, fit, gains):
+def model_step(dco_gain, fit, gains, start_error, preset_error, workdir, cycles):
+    """The model's per-cycle phase error and lock flag from the loop closing.
+
+    As the model's step response, but its DCO sits preset_error off 16 times
+    the reference at the preset code, as the deck's ring does.
+    """
+    settings = cosim.Settings(gains.kp_mant, gains.kp_shift, gains.ki_mant, gains.ki_shift,
+                              LOCK_WINDOW, timedomain.PRESET_BAND, timedomain.PRESET_FINE)
+    band = timedomain.single_band(DIVIDE * REF_HZ + preset_error, dco_gain)
+    converter = Tdc(lsb_s=fit["lsb"], span_s=15 * fit["lsb"], centre_s=fit["offset"])
+    description = {"bands": band.to_dict(), "bands_temperature": None, "tdc": asdict(converter),
+                   "switch_hits": None, "restart": None, "temperature": band.temperatures[0]}
+    job = {"cases": [timedomain.case(description, REF_HZ, settings, start_error, cycles)]}
+    result = run_job(job, workdir, LoopCosimPorts(settings))[0]
+    return {key: np.asarray(result[key]) for key in ("error_s", "fine", "lock")}
+
+
+def compare_model(corner, outcome, release, dco_gain, fit, gains, preset_error):
     """The model's response to this run's phase step, the agreement of the two, and its limit cycle.
 
     The cycles from closing to the transistor lock flag are judged. The
@@ -392,12 +410,10 @@ def compare_model(corner, outcome, release, dco_gain, fit, gains):
     judged = int(np.count_nonzero(outcome.times < release + outcome.lock_time))
     compared = outcome.errors.size + SPARE_CYCLES
     cycles = max(compared, MODEL_SETTLE + MODEL_RECORD)
-    ngspice.progress("model: %d cycles from a %.2f ps start with the shipped loop logic in Icarus"
-                     % (cycles, outcome.errors[0] * 1e12))
-    response = timedomain.step_response(dco_gain, fit["lsb"], fit["offset"], gains,
-                                        float(outcome.errors[0]), REF_HZ,
-                                        corner.workdir / "model_step", cycles=cycles,
-                                        lock_window=LOCK_WINDOW)
+    ngspice.progress("model: %d cycles from a %.2f ps start and a %.3f MHz preset error with the "
+                     "shipped loop logic in Icarus" % (cycles, outcome.errors[0] * 1e12, preset_error / 1e6))
+    response = model_step(dco_gain, fit, gains, float(outcome.errors[0]), preset_error,
+                          corner.workdir / "model_step", cycles)
     locked = np.nonzero(np.asarray(response["lock"])[:compared] > 0)[0]
     if locked.size == 0:
         raise MeasurementError("the model did not lock within %d cycles" % compared)
@@ -549,7 +565,8 @@ def main():
     (corner.workdir / RUN_RECORD).write_text(json.dumps(record, indent=1) + "\n")
 
     # run the model from this run's own gains and start
-    model = compare_model(corner, outcome, release, code.gain, fit, gains) if outcome.locked else None
+    model = (compare_model(corner, outcome, release, code.gain, fit, gains, preset - DIVIDE * REF_HZ)
+             if outcome.locked else None)
 
     write_step(corner, outcome, release)
     plot(corner, outcome, release, lsb, corner.workdir / "lock_transient.png", model)
