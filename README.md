@@ -41,17 +41,18 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI of 65b8b7f |
 | Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.19 ps (ss_hot), 7.18 ps (ff_cold), no lol | model, bench `model` CI of 65b8b7f |
 | Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, 30 or more cycles held, TDC code within 2 of its centre | schematic, bench `loop` single |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.6 % (tt), 9.3 % (ss_hot); not met at ff_cold, 31.2 and 37.1 % in two runs | schematic and model, bench `loop` single |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | TTPCT % (tt), 7.9 % (ss_hot), FFPCT % (ff_cold) | schematic and model, bench `loop` single |
+| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | not met, 8.15 ps over the 31 cycles after the lock flag; 4.33 ps in the model's settled limit cycle | schematic and model, bench `loop` single |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` single |
 | Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` single |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
 
-The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that ends the loop run 31 cycles after the lock flag. The jitter window of the locked ss_hot loop, with the dither on, is 5.5 ps peak-to-peak over 31 held cycles (`dj_window_pp_ps`). That window is shorter than a sure pass through the largest excursion, so it is not given as the deterministic jitter.
+The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that measures the ring from 16 ns and closes the loop after 17.7 ns. `doc/loop-jitter.md` gives the jitter figures at every corner and the 1 ps rerun.
 
 ## The transistor loop
 
-Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses.
+Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. The start runs hold the logic in reset and measure the ring from 16 to 18 ns, after the starve bias has recovered from the ring's start, and the loop closes on the first reference edge after 17.7 ns (`doc/failures/loop-model-agreement-ff-cold.md`). Where the first retune misses by over half an LSB, the gain between the two start runs sets a second, whose fb edges are scaled from the last start run rather than simulated again, and the loop run measures its own preset frequency before the release (`preset_error_mhz`). It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses. The same model run goes on to 3300 cycles and gives the period and peak-to-peak of the locked limit cycle. The bench prints the deterministic jitter `dj_pp_ps`, the TIE peak-to-peak of phase 0 at a lane sampler over the cycles after the lock flag against an ideal clock at 16 times the reference, only when that window is at least one period of the model's limit cycle and long enough to reach its whole excursion (`doc/loop-jitter.md`).
 
 The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8. The deck runs with a largest step of 3 ps, KLU and a relative tolerance of 3e-3. At ff_cold a 3 ps step stops at every TDC decision, where the samplers regenerate, so the bench falls back to 2 ps there.
 
@@ -80,7 +81,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the logic, runs the whole transistor loop at tt and leaves `doc/plots/lock_transient_tt.png` |
 | `make test` | installs the Python packages, builds the logic, runs the unit tests and the Icarus benches, then `signoff run signoff/sievephase.toml` |
 
-`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-behavioural` (the loop on behavioural stand-ins) and `make plots` (the DCO tuning curves).
+`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins) and `make plots` (the DCO tuning curves).
 
 ## Continuous integration
 

@@ -33,4 +33,8 @@ At ss_hot the row is not met. The held window starts at the lock flag, while the
 
 ## Time step
 
-`make loop-step` reruns the loop deck of a 3 ps ss_hot run at a largest step of 1 ps, from its own reference delay, release and preset codes, up to 11 cycles after the 3 ps run's lock flag, and prints the TIE peak-to-peak over the 10 cycles from that flag in both runs (`dj10_pp_ps` and `dj10_pp_1ps_ps`). It makes the 3 ps run first when `build/signoff/loop_ss_hot` holds none. CI does not run it.
+`make loop-step` reruns a 3 ps ss_hot loop run at a largest step of 1 ps and prints the TIE peak-to-peak over the 10 cycles that follow the lock flag in each run (`dj10_pp_ps` at 3 ps and `dj10_pp_1ps_ps` at 1 ps). It makes the 3 ps run first when `build/signoff/loop_ss_hot` holds none. CI does not run it.
+
+The ring runs about 0.11 % faster at 1 ps than at 3 ps (4.8051 against 4.7998 GHz at ss_hot, fine 84), so the first run's preset code and reference delay would start the 1 ps loop 22 ps further behind and three fine LSB off. The rerun therefore makes its own 18 ns start run at 1 ps, retunes the fine code with the first run's DCO gain, and places the reference for the first run's start error. Its loop run ends 11 cycles after its own lock flag, so the two windows are the same cycles after each run's flag, not the same instants.
+
+RESULTS

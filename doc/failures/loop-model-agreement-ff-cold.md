@@ -19,7 +19,7 @@ Giving the model of that run the fine gain that the deck's own start runs measur
 
 ## Fix
 
-The start runs now measure the ring from 16 ns, after the bias has settled, and the loop closes on the first reference edge after 17.7 ns, so the logic is released between 18.5 and 21.8 ns. fb edges that the placing of the reference needs beyond the end of a start run are carried on at the settled ring's fb period.
+The start runs now measure the ring from 16 to 18 ns, after the bias has settled, and the loop closes on the first reference edge after 17.7 ns, so the logic is released between 18.5 and 21.8 ns. fb edges that the placing of the reference needs beyond the end of a start run are carried on at the settled ring's fb period.
 
 To keep the CPU down, a second retune no longer makes a third start run. The fb edges of the last start run are scaled to the frequency that the gain between the two start runs predicts for the new code (fb counts ring edges from the divider's release, so each edge moves in proportion to its time since then), and the loop run measures its own preset frequency between 16 ns and the release, which gives `preset_error_mhz`.
 
@@ -30,11 +30,15 @@ Each attempt is a single-bench run (`signoff sim`, schematic, 2 ps step) on a ma
 | Attempt | Change | Start runs | Lock flag, transistors against model | `step_error_pct` | Bench CPU |
 |---|---|---|---|---|---|
 | 1 | ring measured from 16 to 20 ns, loop closed after 17.7 ns, no third start run | two of 20 ns | cycle 26 against 27 | 17.4 % (13.27 ps step, worst at cycle 11) | 43.5 min (loop run 30.8, to 209.9 ns) |
+| 2 | as 1, with the ring measured from 16 to 18 ns | two of 18 ns | cycle 27 against 27 | 18.9 % (13.48 ps step, worst at cycle 10) | 40.6 min (loop run 29.7, to 213.3 ns) |
+| 3 | as 2, with the model's DCO set off its target by the preset error that the loop run measures | two of 18 ns | TRY3LOCK | TRY3PCT | TRY3CPU |
 
 In attempt 1 the bench retuned from fine 131 (4.8237 GHz in the deck) to 81 (4.7906 GHz) and then to 95, where the loop run measured 4.8004 GHz before the release. The transistor loop now locks one cycle before the model rather than seven after it. The start error came out at 9.07 ps against the 12.7 ps aimed at, because the scaled fb edges assume the predicted frequency, which the ring missed by 0.5 MHz. The model starts from the measured error, so this does not enter the comparison.
 
-At tt and ss_hot the same revision gave 11.5 % and 7.9 %, both locked at cycle 28 as the model.
+In attempt 2 the ring read 4.8239 GHz at fine 131 and 4.7906 GHz at fine 81, the second retune chose fine 95 again, and the loop run measured 4.8005 GHz before the release. At tt (attempt 1's revision) and ss_hot (attempt 2's) the bench gave 11.5 % and 7.9 %, both locked at cycle 28 as the model.
+
+Both runs left the ring 0.4 to 0.5 MHz above 4.8 GHz at the preset code, about one fine LSB, while the model's DCO sat exactly on it. This drift of about 0.3 ps a cycle shows in the first ten cycles, where the worst difference lay. The model now takes the preset error that the loop run measures before its release, as it takes the DCO gain and the TDC centre. On the recorded step responses, with the bench's own model function and the same Icarus logic, this gives 7.6 % for attempt 1, 13.8 % for attempt 2, 9.7 % at tt and 6.6 % at ss_hot. Attempt 3 is the bench run with that change.
 
 ## CPU
 
-The start runs now cover 40 ns of deck instead of 24 ns (three runs of 8 ns), and the loop run 20 ns more before the release. At ff_cold the earlier lock ends the loop run at 209.9 ns instead of 226.6 ns, so the deck time of the bench is about the same as before (249 ns against 251 ns). At tt and ss_hot, which lock at cycle 28 as before, the bench covers about 30 and 38 ns more deck than before.
+The start runs now cover 36 ns of deck instead of 24 ns (three runs of 8 ns), and the loop run 13 ns more before the release. At ff_cold the earlier lock ends the loop run at 213.3 ns instead of 226.6 ns (attempt 2), so the bench covers about as much deck as before (249 ns against 251 ns), and its CPU at equal load is about the same as the 37.5 minutes of CI. The 40.6 minutes of attempt 2 came from a machine running eight simulations, where the loop run took 0.139 minutes a nanosecond against 0.125 before. At tt and ss_hot, which lock at cycle 28 as before, the bench covers 25 and 33 ns more deck than before, about 2.5 and 3 minutes of CPU.
