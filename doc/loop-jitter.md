@@ -37,4 +37,11 @@ At ss_hot the row is not met. The held window starts at the lock flag, while the
 
 The ring runs about 0.11 % faster at 1 ps than at 3 ps (4.8051 against 4.7998 GHz at ss_hot, fine 84), so the first run's preset code and reference delay would start the 1 ps loop 22 ps further behind and three fine LSB off. The rerun therefore makes its own 18 ns start run at 1 ps, retunes the fine code with the first run's DCO gain, and places the reference for the first run's start error. Its loop run ends 11 cycles after its own lock flag, so the two windows are the same cycles after each run's flag, not the same instants.
 
-RESULTS
+The check was run once, on the ss_hot run of the revision that measures the ring from 16 to 18 ns (`signoff sim`, schematic, 3 ps step, lock flag 92.53 ns after the release):
+
+| Run | Fine code | First error | Lock flag after the release | TIE peak-to-peak, 10 cycles from the flag |
+|---|---|---|---|---|
+| 3 ps (`dj10_pp_ps`) | 84 | 16.30 ps | 92.53 ns | 4.610 ps |
+| 1 ps (`dj10_pp_1ps_ps`) | 81 | 17.00 ps | 92.53 ns | 4.612 ps |
+
+The step moves the figure by 0.002 ps. The rerun took 40.6 minutes of CPU, 4.0 of them in its start run.
