@@ -48,7 +48,7 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
 
-The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that measures the ring from 16 ns and closes the loop after 17.7 ns. `doc/loop-jitter.md` gives the jitter figures at every corner and the 1 ps rerun.
+The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that measures the ring from 16 ns and closes the loop after 17.7 ns. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
 
 ## The transistor loop
 
@@ -89,7 +89,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | CPU a corner |
 |---|---|
-| `loop` | 26 minutes at tt (19 of them in the loop run), 24 at ss_hot (17), 37 at ff_cold (28, at a 2 ps step) |
+| `loop` | 32 minutes at tt (23 of them in the loop run), 30 at ss_hot (20), 41 at ff_cold (30, at a 2 ps step), on a machine running eight simulations; at ff_cold the bench covers as much deck as the 37.5-minute CI run |
 | `model` | 14.5 minutes at tt and 15.7 at ff_cold (the plan allows 15), after the divider restart became one run and the TDC's centre sweep two passes |
 | `logic` | about 9 minutes, run once |
 | `dco` | 12 to 15 minutes at each temperature end |
