@@ -31,13 +31,17 @@ Each attempt is a single-bench run (`signoff sim`, schematic, 2 ps step) on a ma
 |---|---|---|---|---|---|
 | 1 | ring measured from 16 to 20 ns, loop closed after 17.7 ns, no third start run | two of 20 ns | cycle 26 against 27 | 17.4 % (13.27 ps step, worst at cycle 11) | 43.5 min (loop run 30.8, to 209.9 ns) |
 | 2 | as 1, with the ring measured from 16 to 18 ns | two of 18 ns | cycle 27 against 27 | 18.9 % (13.48 ps step, worst at cycle 10) | 40.6 min (loop run 29.7, to 213.3 ns) |
-| 3 | as 2, with the model's DCO set off its target by the preset error that the loop run measures | two of 18 ns | TRY3LOCK | TRY3PCT | TRY3CPU |
+| 3 | as 2, with the model's DCO set off its target by the preset error that the loop run measures | two of 18 ns | cycle 27 against 26 | 13.8 % (13.48 ps step, worst at cycle 20) | 41.1 min (loop run 29.3, to 213.3 ns) |
 
 In attempt 1 the bench retuned from fine 131 (4.8237 GHz in the deck) to 81 (4.7906 GHz) and then to 95, where the loop run measured 4.8004 GHz before the release. The transistor loop now locks one cycle before the model rather than seven after it. The start error came out at 9.07 ps against the 12.7 ps aimed at, because the scaled fb edges assume the predicted frequency, which the ring missed by 0.5 MHz. The model starts from the measured error, so this does not enter the comparison.
 
 In attempt 2 the ring read 4.8239 GHz at fine 131 and 4.7906 GHz at fine 81, the second retune chose fine 95 again, and the loop run measured 4.8005 GHz before the release. At tt (attempt 1's revision) and ss_hot (attempt 2's) the bench gave 11.5 % and 7.9 %, both locked at cycle 28 as the model.
 
-Both runs left the ring 0.4 to 0.5 MHz above 4.8 GHz at the preset code, about one fine LSB, while the model's DCO sat exactly on it. This drift of about 0.3 ps a cycle shows in the first ten cycles, where the worst difference lay. The model now takes the preset error that the loop run measures before its release, as it takes the DCO gain and the TDC centre. On the recorded step responses, with the bench's own model function and the same Icarus logic, this gives 7.6 % for attempt 1, 13.8 % for attempt 2, 9.7 % at tt and 6.6 % at ss_hot. Attempt 3 is the bench run with that change.
+Both runs left the ring 0.4 to 0.5 MHz above 4.8 GHz at the preset code, about one fine LSB, while the model's DCO sat exactly on it. This drift of about 0.3 ps a cycle shows in the first ten cycles, where the worst difference lay. The model now takes the preset error that the loop run measures before its release, as it takes the DCO gain and the TDC centre. On the recorded step responses, with the bench's own model function and the same Icarus logic, this gives 7.6 % for attempt 1, 13.8 % for attempt 2, 9.7 % at tt and 6.6 % at ss_hot. Attempt 3 is the bench run with that change. Its transistor run is the same as attempt 2's, cycle for cycle, and it gave the 13.8 % found on the recorded response.
+
+## Result
+
+The row is met at ff_cold in all three attempts, best at 13.8 % (attempt 3). With the model's DCO off by the preset error, its settled limit cycle at ff_cold has a period of 8 cycles and 3.09 ps peak-to-peak, against 7 cycles and 2.46 ps with the DCO exactly on 4.8 GHz.
 
 ## CPU
 
