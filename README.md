@@ -41,14 +41,14 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI of 65b8b7f |
 | Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.19 ps (ss_hot), 7.18 ps (ff_cold), no lol | model, bench `model` CI of 65b8b7f |
 | Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, 30 or more cycles held, TDC code within 2 of its centre | schematic, bench `loop` single |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | TTPCT % (tt), 7.9 % (ss_hot), FFPCT % (ff_cold) | schematic and model, bench `loop` single |
-| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | not met, 8.15 ps over the 31 cycles after the lock flag; 4.33 ps in the model's settled limit cycle | schematic and model, bench `loop` single |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.5 % (tt), 6.6 % (ss_hot), 13.8 % (ff_cold) | schematic and model, bench `loop` single |
+| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | not met, 8.15 ps over the 31 cycles after the lock flag; the model's settled limit cycle has 5.41 ps and needs a 44-cycle window, so the bench prints no `dj_pp_ps` | schematic and model, bench `loop` single |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` single |
 | Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` single |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
 
-The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revision that measures the ring from 16 ns and closes the loop after 17.7 ns. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
+The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revisions that measure the ring from 16 to 18 ns and close the loop after 17.7 ns, at ss_hot and ff_cold with the model's DCO set off by the measured preset error. The tt run came before that last change, which gives 8.5 % on the same run's response. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
 
 ## The transistor loop
 

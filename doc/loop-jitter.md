@@ -27,9 +27,21 @@ Single-bench runs (`signoff sim`, schematic, with the model fitted to the bench'
 | model, 31 cycles from its lock flag | 6.14 ps | 8.05 ps | 4.11 ps |
 | model, from its lock flag to cycle 400 | 7.17 ps | 11.15 ps | 4.93 ps |
 
-With the plant of a single band that sits exactly on 4.8 GHz at its preset code, the model's settled limit cycle is the dither's own eight cycles (seven at ff_cold), shorter than in the model bench's plant (`doc/failures/model-limit-cycle.md`).
+The model's DCO then sat exactly on 4.8 GHz at its preset code. Since the model takes the preset error that the loop run measures, the same transistor runs give these model figures (ss_hot and ff_cold from bench runs with that change, tt from the earlier run's record):
 
-At ss_hot the row is not met. The held window starts at the lock flag, while the loop is still pulling its phase in: over the 31 held cycles the error at the TDC inputs ranges from -16.3 to -8.3 ps, and the TDC code sits at 6 or 7 until cycle 52, where it reaches 8. The model shows the same tail, 8.05 ps over its first 31 cycles after its flag, and only settles to its 4.33 ps limit cycle after about 200 cycles. Shorter windows of the same ss_hot run read 4.61 ps (the first 10 cycles), 6.12 ps (the last 16) and 5.11 ps (the last 10). A held window that sits past the pull-in would need about 200 more cycles of transistor run, about an hour of CPU at ss_hot, so the figure stays with the window after the flag.
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset error | -0.19 MHz | -0.20 MHz | +0.54 MHz |
+| `dj_pp_ps` (schematic, 31 held cycles) | 5.96 ps | 8.15 ps, not printed | 5.26 ps |
+| `dj_model_pp_ps` (model) | | 5.41 ps | 3.09 ps |
+| model limit-cycle period, covering window | | none within 30, 44 cycles | 8, 8 cycles |
+| `dj_model_after_flag_pp_ps` (model) | 7.17 ps | 9.68 ps | 7.55 ps |
+
+At ss_hot the model's limit cycle with the preset error does not repeat within 30 cycles and needs 44 cycles to reach its whole excursion of 5.41 ps, more than the 31 held cycles, so the bench prints no `dj_pp_ps` there and the row fails until the held window is longer.
+
+With a DCO that sits exactly on 4.8 GHz at its preset code, the model's settled limit cycle is the dither's own eight cycles (seven at ff_cold), shorter than in the model bench's plant (`doc/failures/model-limit-cycle.md`).
+
+At ss_hot the row is not met on either count. The held window starts at the lock flag, while the loop is still pulling its phase in: over the 31 held cycles the error at the TDC inputs ranges from -16.3 to -8.3 ps, and the TDC code sits at 6 or 7 until cycle 52, where it reaches 8. The model shows the same tail, 8.05 ps over its first 31 cycles after its flag, and only settles to its 4.33 ps limit cycle after about 200 cycles. Shorter windows of the same ss_hot run read 4.61 ps (the first 10 cycles), 6.12 ps (the last 16) and 5.11 ps (the last 10). A held window that sits past the pull-in would need about 200 more cycles of transistor run, about an hour of CPU at ss_hot, so the figure stays with the window after the flag.
 
 ## Time step
 
