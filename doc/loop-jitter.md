@@ -27,15 +27,15 @@ Single-bench runs (`signoff sim`, schematic, with the model fitted to the bench'
 | model, 31 cycles from its lock flag | 6.14 ps | 8.05 ps | 4.11 ps |
 | model, from its lock flag to cycle 400 | 7.17 ps | 11.15 ps | 4.93 ps |
 
-The model's DCO then sat exactly on 4.8 GHz at its preset code. Since the model takes the preset error that the loop run measures, the same transistor runs give these model figures (ss_hot and ff_cold from bench runs with that change, tt from the earlier run's record):
+The model's DCO then sat exactly on 4.8 GHz at its preset code. Since the model takes the preset error that the loop run measures, the same transistor runs give these model figures (bench runs with that change at ss_hot and ff_cold; tt was not run with it):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | preset error | -0.19 MHz | -0.20 MHz | +0.54 MHz |
 | `dj_pp_ps` (schematic, 31 held cycles) | 5.96 ps | 8.15 ps, not printed | 5.26 ps |
-| `dj_model_pp_ps` (model) | | 5.41 ps | 3.09 ps |
-| model limit-cycle period, covering window | | none within 30, 44 cycles | 8, 8 cycles |
-| `dj_model_after_flag_pp_ps` (model) | 7.17 ps | 9.68 ps | 7.55 ps |
+| `dj_model_pp_ps` (model) | not run | 5.41 ps | 3.09 ps |
+| model limit-cycle period, covering window | not run | none within 30, 44 cycles | 8, 8 cycles |
+| `dj_model_after_flag_pp_ps` (model) | not run | 9.68 ps | 7.55 ps |
 
 At ss_hot the model's limit cycle with the preset error does not repeat within 30 cycles and needs 44 cycles to reach its whole excursion of 5.41 ps, more than the 31 held cycles, so the bench prints no `dj_pp_ps` there and the row fails until the held window is longer.
 
