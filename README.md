@@ -74,6 +74,10 @@ The design is pre-layout, so each block is also run with every wire load doubled
 
 The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/tdc-lsb-doubled-wiring.md`). The divider chain counted errors at ss_hot with doubled wiring until its inputs were buffered and its converter widened (`doc/failures/divider-doubled-wiring.md`).
 
+## Corner crossings
+
+`make crossings` runs the shortest bench of each block outside CI at four crossings of the specification's ranges and writes [doc/crossings.md](doc/crossings.md), failures included. On revision 35e5850 (schematic, single-bench runs) 24 of its 28 runs met every row. At the ss process with resistors and capacitors at 0.85 the divider chain miscounts and the first DIV2 with doubled wiring reaches 5.24 GHz against 5.3 GHz, and at the ff process with resistors and capacitors at 1.15 benches `divider` and `tdc` find no operating point. These cases stand in `signoff/pending` with their causes, and their notes are in `doc/failures/`.
+
 ## The transistor loop
 
 Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, sets the filter gains for 8 MHz from them, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. The start runs hold the logic in reset and measure the ring from 16 to 18 ns, after the starve bias has recovered from the ring's start, and the loop closes on the first reference edge after 17.7 ns (`doc/failures/loop-model-agreement-ff-cold.md`). Where the first retune misses by over half an LSB, the gain between the two start runs sets a second, whose fb edges are scaled from the last start run rather than simulated again, and the loop run measures its own preset frequency before the release (`preset_error_mhz`). It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same measured gains, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses. The same model run goes on to 3300 cycles and gives the period and peak-to-peak of the locked limit cycle. The bench prints the deterministic jitter `dj_pp_ps`, the TIE peak-to-peak of phase 0 at a lane sampler over the cycles after the lock flag against an ideal clock at 16 times the reference, only when that window is at least one period of the model's limit cycle and long enough to reach its whole excursion (`doc/loop-jitter.md`).
