@@ -41,8 +41,8 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI of 65b8b7f |
 | Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.19 ps (ss_hot), 7.18 ps (ff_cold), no lol | model, bench `model` CI of 65b8b7f |
 | Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, 30 or more cycles held, TDC code within 2 of its centre | schematic, bench `loop` single |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.5 % (tt), 6.6 % (ss_hot), 13.8 % (ff_cold) | schematic and model, bench `loop` single |
-| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | not met, 8.15 ps over the 31 cycles after the lock flag; the model's settled limit cycle has 5.41 ps and needs a 44-cycle window, so the bench prints no `dj_pp_ps` | schematic and model, bench `loop` single |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.5 % (tt), 6.5 % (ss_hot); at ff_cold not met, 27.6 % (13.8 to 18.9 % in the three runs before the divider's input inverters) | schematic and model, bench `loop` single |
+| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 6.91 ps over the 31 cycles after the lock flag (model's settled limit cycle within that window); 4.61 ps against 4.61 ps over 10 cycles at a 3 and a 1 ps step | schematic and model, bench `loop` single, and `make loop-step` |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` single |
 | Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` single |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |

@@ -43,6 +43,18 @@ With a DCO that sits exactly on 4.8 GHz at its preset code, the model's settled 
 
 At ss_hot the row is not met on either count. The held window starts at the lock flag, while the loop is still pulling its phase in: over the 31 held cycles the error at the TDC inputs ranges from -16.3 to -8.3 ps, and the TDC code sits at 6 or 7 until cycle 52, where it reaches 8. The model shows the same tail, 8.05 ps over its first 31 cycles after its flag, and only settles to its 4.33 ps limit cycle after about 200 cycles. Shorter windows of the same ss_hot run read 4.61 ps (the first 10 cycles), 6.12 ps (the last 16) and 5.11 ps (the last 10). A held window that sits past the pull-in would need about 200 more cycles of transistor run, about an hour of CPU at ss_hot, so the figure stays with the window after the flag.
 
+## Attempts at ss_hot
+
+These are the attempts, each a single-bench schematic run of bench `loop` at ss_hot. The three before the divider's input inverters did not give a figure that stands:
+
+| Attempt | Held window | Figure | Why it does not stand |
+|---|---|---|---|
+| 1. TIE against a best-fit clock | 31 cycles after the lock flag | 5.5 ps (`dj_window_pp_ps`) | fitting the clock's frequency takes out the phase drift across the window, which is part of the error |
+| 2. TIE against an ideal clock at 16 times the reference, model exactly at 4.8 GHz | 31 cycles after the lock flag | 8.15 ps | the window holds the end of the pull-in, where the TDC code sits at 6 or 7 |
+| 3. As 2, with the model's DCO set off by the measured preset error | 31 cycles after the lock flag | 8.15 ps, not printed | the model's limit cycle then needs a 44-cycle window, longer than the held one |
+
+On the circuits with the divider's input inverters the same bench met the row: the preset error was -0.35 MHz, the model's limit cycle fitted within the 31 held cycles, and `dj_pp_ps` read 6.91 ps (single-bench run on revision b11ef96's circuits, 30.9 minutes of CPU). The figure still holds the end of the pull-in, so a settled window would read lower. The settled figures agree: the model's settled limit cycle at ss_hot spans 5.41 ps, and the last 16 held cycles of the transistor run read 6.12 ps. Such a window starts about 200 cycles after the flag, which costs about an hour of CPU at ss_hot on top of the bench's half hour, so it is not in the CI run.
+
 ## Time step
 
 `make loop-step` reruns a 3 ps ss_hot loop run at a largest step of 1 ps and prints the TIE peak-to-peak over the 10 cycles that follow the lock flag in each run (`dj10_pp_ps` at 3 ps and `dj10_pp_1ps_ps` at 1 ps). It makes the 3 ps run first when `build/signoff/loop_ss_hot` holds none. CI does not run it.
