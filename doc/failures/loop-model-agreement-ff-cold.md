@@ -41,7 +41,11 @@ Both runs left the ring 0.4 to 0.5 MHz above 4.8 GHz at the preset code, about o
 
 ## Result
 
-The row is met at ff_cold in all three attempts, best at 13.8 % (attempt 3). With the model's DCO off by the preset error, its settled limit cycle at ff_cold has a period of 8 cycles and 3.09 ps peak-to-peak, against 7 cycles and 2.46 ps with the DCO exactly on 4.8 GHz.
+The row was met at ff_cold in all three attempts, best at 13.8 % (attempt 3), on the circuits before the divider's input inverters. With the model's DCO off by the preset error, its settled limit cycle at ff_cold has a period of 8 cycles and 3.09 ps peak-to-peak, against 7 cycles and 2.46 ps with the DCO exactly on 4.8 GHz.
+
+## Run on the buffered divider
+
+After the divider's inputs were buffered against doubled wiring, the same bench at ff_cold (single-bench run on revision 9aa685d's circuits, schematic, 2 ps step, 43.5 minutes of CPU beside seven other runs) gave 27.6 %. The start runs read fine 131 at 4.7978 GHz and fine 86, the second retune chose fine 99, and the loop run measured a preset error of -0.25 MHz before the release, against +0.54 MHz in attempt 3. The start error was 12.39 ps, the transistor loop raised its lock flag at 89.2 ns after the release, and the model at cycle 28, with the worst difference at cycle 10. So the figure at ff_cold still moves with the start state by more than the model's preset error accounts for, and the row stands open at ff_cold with this run's 27.6 % and attempt 3's 13.8 % as the best.
 
 ## CPU
 
