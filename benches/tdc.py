@@ -22,6 +22,10 @@ BEYOND = (10e-12, 20e-12, 40e-12, 70e-12, 100e-12, 150e-12)
 SHUFFLE_SEED = 7
 WIDENINGS = 2
 
+# Every deck holds four line nodes at their rest values for its operating point,
+# which otherwise fails at ff -40 C with resistors and capacitors at 1.15.
+HOLD = True
+
 
 def widened(coarse, low_found, high_found):
     """Further coarse delays, one reach beyond each end of the sweep whose end code is missing"""
@@ -48,7 +52,7 @@ def main():
 
     # Locate the span, reaching further out on a side whose end code is missing
     coarse = np.arange(-COARSE_REACH, COARSE_REACH + COARSE_STEP / 2, COARSE_STEP)
-    deltas, codes, _, _ = tdc.sweep(corner, "tdc_coarse", coarse, SWEEP_PERIOD)
+    deltas, codes, _, _ = tdc.sweep(corner, "tdc_coarse", coarse, SWEEP_PERIOD, hold=HOLD)
     for extra in range(WIDENINGS + 1):
         found = tdc.transitions(deltas, codes)
         if 1 in found and tdc.STAGES in found:
@@ -59,7 +63,8 @@ def main():
         more = widened(coarse, 1 in found, tdc.STAGES in found)
         ngspice.progress("coarse sweep: an end code is missing, so %.0f to %.0f ps are added"
                          % (more.min() * 1e12, more.max() * 1e12))
-        more_deltas, more_codes, _, _ = tdc.sweep(corner, "tdc_coarse_%d" % (extra + 1), more, SWEEP_PERIOD)
+        more_deltas, more_codes, _, _ = tdc.sweep(
+            corner, "tdc_coarse_%d" % (extra + 1), more, SWEEP_PERIOD, hold=HOLD)
         order = np.argsort(np.concatenate([coarse, more]))
         coarse = np.concatenate([coarse, more])[order]
         deltas = np.concatenate([deltas, more_deltas])[order]
@@ -71,25 +76,25 @@ def main():
     # Sweep the span finely, in a shuffled order so that each pair follows an unrelated one
     fine = np.arange(first - path - FINE_MARGIN, last - path + FINE_MARGIN, FINE_STEP)
     np.random.default_rng(SHUFFLE_SEED).shuffle(fine)
-    fine_deltas, fine_codes, fine_settle, _ = tdc.sweep(corner, "tdc_fine", fine, SWEEP_PERIOD)
+    fine_deltas, fine_codes, fine_settle, _ = tdc.sweep(corner, "tdc_fine", fine, SWEEP_PERIOD, hold=HOLD)
     found = tdc.transitions(fine_deltas, fine_codes)
     ngspice.progress("fine sweep: %d pairs, %d transitions" % (fine.size, len(found)))
 
     # Cross code 8 at the reference period for the centre
     path = float(np.mean(fine_deltas - fine))
-    centre = tdc.measure_centre(corner, "tdc_centre", found, path)
+    centre = tdc.measure_centre(corner, "tdc_centre", found, path, hold=HOLD)
     ngspice.progress("centre sweep at the reference period: middle of code 8 at %+.2f ps" % (centre * 1e12))
 
     # Step beyond each end of the span
     ends = tdc.ordered_transitions(found)
     beyond = np.concatenate([ends[0] - path - np.array(BEYOND)[::-1], ends[-1] - path + np.array(BEYOND)])
-    far_deltas, far_codes, _, _ = tdc.sweep(corner, "tdc_beyond", beyond, BEYOND_PERIOD)
+    far_deltas, far_codes, _, _ = tdc.sweep(corner, "tdc_beyond", beyond, BEYOND_PERIOD, hold=HOLD)
     ngspice.progress("beyond the span: codes %s" % " ".join(str(c) for c in far_codes))
 
     # Hold the codes through a 300 MHz period and take the power
     held = np.array([ends[0] - path - 30e-12, ends[7] - path, 0.0 - path, ends[-1] - path + 30e-12, ends[11] - path])
     hold_deltas, hold_codes, hold_settle, raw = tdc.sweep(
-        corner, "tdc_hold", held, tdc.REFERENCE_PERIOD, at_fall=True)
+        corner, "tdc_hold", held, tdc.REFERENCE_PERIOD, at_fall=True, hold=HOLD)
     start = 0.5e-9 + tdc.REFERENCE_PERIOD - tdc.EDGE
     power = tdc.supply_power(raw, corner.vdd, start, start + (held.size - 1) * tdc.REFERENCE_PERIOD)
     ngspice.progress("300 MHz run: codes %s held to the next edges" % " ".join(str(c) for c in hold_codes))

@@ -174,14 +174,26 @@ FB_DRIVER = [
 FB_LEAD = 30e-12
 
 
-def deck(corner, delays, period, first=0.5e-9, step=2e-12):
+def rest_hold(vdd):
+    """Four line nodes held at their rest values while the operating point is found.
+
+    With ref and fb low the ref buffer's output and the offset chain's first
+    node sit at vdd and stage 8 of both lines at 0. Holding them keeps the
+    Newton iterates out of the lines' high-gain region, and the hold ends at
+    time 0 with every node at the solution it would have found.
+    """
+    return ".ic v(xtdc.rb1)=%g v(xtdc.o1)=%g v(xtdc.r8)=0 v(xtdc.f8)=0" % (vdd, vdd)
+
+
+def deck(corner, delays, period, first=0.5e-9, step=2e-12, hold=False):
     """Deck with the TDC driven and loaded as in the loop deck.
 
     ref comes from a 50 ohm source with 30 ps edges through rxbuf, and fb from
     the TSPC output path (FB_DRIVER); both nets carry their 2 fF wire and no
     other load, and each q only its local wire, since the logic's bridges
     load nothing. Each pair of edges is placed so that fb follows ref by
-    about the requested delay. Returns the deck body and the stop time.
+    about the requested delay. With hold, rest_hold sets the start of the
+    operating point. Returns the deck body and the stop time.
     """
     qs = " ".join("q%d" % i for i in range(STAGES))
     ref_edges = first + period * np.arange(len(delays))
@@ -210,6 +222,8 @@ def deck(corner, delays, period, first=0.5e-9, step=2e-12):
     for i in range(STAGES):
         lines.append("Cq%d q%d 0 {cwire*wire*cscale}" % (i, i))
     lines.append(".option method=trap")
+    if hold:
+        lines.append(rest_hold(corner.vdd))
     lines.append(".tran 0.5p %.12g 0 %g" % (tstop, step))
     return "\n".join(lines), tstop
 
@@ -262,16 +276,16 @@ def supply_power(raw, vdd, start, stop):
     return float(np.trapezoid(current, t[inside]) / (t[inside][-1] - t[inside][0]) * vdd)
 
 
-def sweep(corner, name, delays, period, step=2e-12, at_fall=False):
+def sweep(corner, name, delays, period, step=2e-12, at_fall=False, hold=False):
     """Run one transient with one pair of edges per period and read every pair.
 
     A corner with a seed runs with threshold mismatch drawn from that seed.
     The run leads with one pair that is not returned, because the samplers'
     inner nodes start fully charged at the operating point, which moves the
-    first decision by more than a picosecond.
+    first decision by more than a picosecond. hold is passed to deck.
     """
     delays = np.asarray(delays, dtype=float)
-    body, tstop = deck(corner, np.concatenate([delays[:1], delays]), period, step=step)
+    body, tstop = deck(corner, np.concatenate([delays[:1], delays]), period, step=step, hold=hold)
     save = ["v(ref)", "v(fb)", "i(vddt)"] + ["v(q%d)" % i for i in range(STAGES)]
     result = ngspice.run(corner, name, body, levels=("tdc",), save=save, tstop=tstop,
                          seed=corner.seed, mismatch=corner.seed is not None)
@@ -298,10 +312,10 @@ def centre_delays(found, shift, step=CENTRE_STEP, margin=CENTRE_MARGIN, seed=CEN
     return delays
 
 
-def measure_centre(corner, name, found, shift):
+def measure_centre(corner, name, found, shift, hold=False):
     """Middle of code 8 with the edge pairs one reference period apart, as in the loop"""
     delays = centre_delays(found, shift)
-    deltas, codes, _, _ = sweep(corner, name, delays, REFERENCE_PERIOD)
+    deltas, codes, _, _ = sweep(corner, name, delays, REFERENCE_PERIOD, hold=hold)
     return offset(transitions(deltas, codes))
 
 

@@ -269,6 +269,25 @@ def test_deck_drives_the_tdc_as_the_loop_deck_does():
     assert tstop == pytest.approx(0.5e-9 + 2 * 500e-12)
 
 
+def test_held_deck_sets_the_line_nodes_at_their_rest_levels():
+    print("deck text with hold: rb1 and o1 at vdd, r8 and f8 at 0, before the analysis")
+
+    class Corner:
+        vdd = VDD
+
+    body, _ = tdc.deck(Corner(), [0.0, 5e-12], 500e-12, hold=True)
+    lines = body.splitlines()
+    held = [line for line in lines if line.startswith(".ic")]
+    assert len(held) == 1
+    levels = dict(word.split("=") for word in held[0].split()[1:])
+    assert {key: float(value) for key, value in levels.items()} == {
+        "v(xtdc.rb1)": VDD, "v(xtdc.o1)": VDD, "v(xtdc.r8)": 0.0, "v(xtdc.f8)": 0.0}
+    assert lines.index(held[0]) < next(k for k, line in enumerate(lines) if line.startswith(".tran"))
+    assert not lines[-1].endswith("uic")
+    plain, _ = tdc.deck(Corner(), [0.0, 5e-12], 500e-12)
+    assert [line for line in lines if line not in held] == plain.splitlines()
+
+
 def test_window_delays_keep_the_grid_near_the_transitions_used():
     print("4 ps TDC centred at -2 ps, coarse transitions 1 ps off, grid from -40 to 36 ps")
     thresholds = ideal_thresholds(4e-12, -2e-12)

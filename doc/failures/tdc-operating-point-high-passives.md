@@ -1,17 +1,31 @@
 # TDC bench without an operating point at ff -40 C with resistors and capacitors at 1.15
 
-At the crossing of the ff process (0.735 V, -40 C) with every resistor and capacitor at 1.15 of nominal, bench tdc stopped at the operating point of its first deck (`tdc_coarse`), with ngspice naming `rin`, the receiver input behind the 50 ohm source, after gmin and source stepping failed. It printed no figure. This is the single-bench schematic run of `make crossings` on revision 35e5850 (crossing `ff_passives_high` in `doc/crossings.md`). The bench passes at ff_cold itself.
+At the crossing of the ff process (0.735 V, -40 C) with every resistor and capacitor at 1.15 of nominal, bench tdc stopped at the operating point of its first deck (`tdc_coarse`), with ngspice naming `rin`, the receiver input behind the 50 ohm source, after gmin and source stepping failed. It printed no figure. This is the single-bench schematic run of `make crossings` on revision 35e5850 (crossing `ff_passives_high` in `doc/crossings.md`), and the bench stopped the same way on revision d392c74. The bench passes at ff_cold itself.
 
 ## Cause
 
-The failure matches the note on the loop deck without an operating point at ff_cold, where Newton's iterates through the TDC's long inverter lines overflowed the device model. Scratch reruns of the failing deck alone, with a 20 ps transient and the crossing's own header, gave:
+The failure matches the note on the loop deck without an operating point at ff_cold, where Newton's iterates through the TDC's long inverter lines overflowed the device model. Every corner's deck needs dynamic gmin stepping, so the solve sits close to failing everywhere. Scratch reruns of the failing deck, with a 20 ps transient and each corner's own header, gave:
 
-| Change | Operating point |
-|---|---|
-| none | fails at `rin` |
-| `itl1=2000 itl2=2000`, as in the divider and div2 benches | converges |
-| `.ic` on the four TDC nodes that bench loop holds (`rb1` and `o1` at vdd, `r8` and `f8` at 0) | converges |
+| Change | Crossing | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| none | fails at `rin` | converges | converges | converges |
+| `itl1=2000 itl2=2000` | converges | converges | converges, after source stepping | fails |
+| `itl2=2000` | converges | converges | converges, after source stepping | fails |
+| `gminsteps=100`, `gminsteps=0` or `noopiter` | fails | | | fails |
+| `srcsteps=100` | fails | | | converges |
+| `.ic` on the four TDC nodes that bench loop holds | converges | converges | converges | converges |
 
-## Status
+The iteration limits that first looked like the cure move the failure to ff_cold, so they were not taken. The held nodes also converge with doubled wiring at tt, ss_hot and ff_cold.
 
-Not fixed in the bench. The deck is shared with benches model and loop through `sievephase/tdc.py`, so a change needs those benches rerun at the sign-off corners before it can go in. With `itl1=2000 itl2=2000` added to that deck in a scratch copy, bench tdc ran through at this crossing (schematic, single-bench run) with 0 missing codes, 0 saturation errors, an LSB of 3.26 ps and a centre of -3.3 ps.
+## Fix
+
+Every deck of bench tdc holds the four nodes that bench loop holds while the operating point is found (`rest_hold` in `sievephase/tdc.py`, taken by `deck` and `sweep` with `hold`):
+
+| Node | Held at | Cuts |
+|---|---|---|
+| `xtdc.rb1` | vdd | the ref line at the ref buffer |
+| `xtdc.o1` | vdd | the fb line at the offset chain |
+| `xtdc.r8` | 0 | the ref line in half |
+| `xtdc.f8` | 0 | the fb line in half |
+
+Both ref and fb are low at time 0 in every deck of the bench, so these are the levels of the solution itself, and the hold ends at time 0. Bench model shares the deck and does not hold the nodes, so its runs are unchanged.
