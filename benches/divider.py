@@ -97,20 +97,44 @@ def schedule(entries):
     return windows
 
 
-def run_chain(corner, name, windows):
+def run_chain(corner, name, windows, low_bias=False):
+    """Raw vectors of one chain run, and whether it and later runs start the bias low"""
     step = min(measure.LONGEST_STEP, min(w.period for w in windows) / measure.STEPS_PER_PERIOD)
     stop = float("%.6g" % windows[-1].stop)
     resets = [(w.start, w.release) for w in windows if w.restart]
     try:
-        return measure.run_chain(corner, name, windows, resets, step, stop, SAVE)
+        return measure.run_chain(corner, name, windows, resets, step, stop, SAVE, low_bias), low_bias
     except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if measure.no_operating_point(error) and not low_bias:
+            ngspice.progress("%s found no operating point, so it and the later runs start the "
+                             "bias near its low-current levels" % name)
+            return run_chain(corner, name + "_low", windows, True)
+        if measure.no_operating_point(error) or "timestep too small" not in str(error).lower():
             raise
 
         # rerun with a shorter largest step, which moves the time points off the one that stalled
         ngspice.progress("%s stopped (timestep too small), so it is repeated with a %.3g ps largest step"
                          % (name, RETRY_STEP * step * 1e12))
-        return measure.run_chain(corner, name + "_retry", windows, resets, RETRY_STEP * step, stop, SAVE)
+        raw = measure.run_chain(corner, name + "_retry", windows, resets, RETRY_STEP * step, stop,
+                                SAVE, low_bias)
+        return raw, low_bias
+
+
+def spread_at(corner, code, low_bias):
+    """Restart spread from the one-run deck, or from the two transients where that deck fails"""
+    try:
+        return measure.retimed_spread(corner, code, points=RESTART_POINTS, name="divider_restart",
+                                      low_bias=low_bias)
+    except ngspice.SimulationError as error:
+        if measure.no_operating_point(error) and not low_bias:
+            ngspice.progress("restart spread: the one-run deck found no operating point, so it is "
+                             "repeated with the bias started near its low-current levels")
+            return spread_at(corner, code, True)
+
+        # fall back to the two plain transients, whose deck holds no XSPICE bridge
+        ngspice.progress("restart spread: the one-run deck failed (%s), so the held run and "
+                         "the release run measure it" % str(error).splitlines()[0])
+        return measure.restart_spread(corner, points=RESTART_POINTS, code=code, low_bias=low_bias)
 
 
 def stage_delays(raw, window):
@@ -173,7 +197,7 @@ def main():
     # run the code ends first, then the codes that they point to
     ends = schedule([("lowest", (0, 0), GUESS_LOW, True),
                      ("highest", (dco.COARSE_MAX, dco.FINE_MAX), GUESS_HIGH, False)])
-    raw = run_chain(corner, "divider_ends", ends)
+    raw, low_bias = run_chain(corner, "divider_ends", ends)
     errors, periods, _, _, delays = judge(corner, ends, raw)
     entries = []
     for target in TARGETS_HZ:
@@ -181,7 +205,7 @@ def main():
         label = "%.1f GHz" % (target / 1e9)
         entries.append((label, code, period, label == POWER_WINDOW))
     targets = schedule(entries)
-    raw = run_chain(corner, "divider_targets", targets)
+    raw, low_bias = run_chain(corner, "divider_targets", targets, low_bias)
     more, measured, power, restart, more_delays = judge(corner, targets, raw)
     at = [w.label for w in targets].index(POWER_WINDOW)
     restart_code = (targets[at].coarse, targets[at].fine)
@@ -203,13 +227,7 @@ def main():
     # releases are timed from ph0 in one run, which needs no held run to find
     # the edges first and covers the period with the same 16 points.
     near = dco.NearestCode(restart_code[0], restart_code[1], 1.0 / restart_period, float("nan"))
-    try:
-        spread = measure.retimed_spread(corner, near, points=RESTART_POINTS, name="divider_restart")
-    except ngspice.SimulationError as error:
-        # fall back to the two plain transients, whose deck holds no XSPICE bridge
-        ngspice.progress("restart spread: the one-run deck failed (%s), so the held run and "
-                         "the release run measure it" % str(error).splitlines()[0])
-        spread = measure.restart_spread(corner, points=RESTART_POINTS, code=near)
+    spread = spread_at(corner, near, low_bias)
 
     ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)

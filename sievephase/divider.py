@@ -363,25 +363,35 @@ def reset_source(resets, vdd):
             "Xdrvr 0 vdd rstb rst INVx2_ASAP7_75t_R"]
 
 
-def bias_nodeset(vdd):
+def bias_nodeset(vdd, low_bias=False):
     """Start the operating point near the running bias.
 
     Without every core node set, the solver failed at ss -40 C or spent
     minutes in gmin and source stepping; a power-up run instead settles the
-    starving voltage only after tens of nanoseconds.
+    starving voltage only after tens of nanoseconds. With low_bias the
+    levels are those of the bias at about 14 uA of tail current (ff -40 C
+    with resistors at 1.15), where the usual levels failed with doubled
+    wiring and in the one-run restart deck.
     """
-    return (".nodeset v(istarve)=0.5 v(xbias.vn)=0.3 v(xbias.vp)=%g v(xbias.vm)=0.46 "
-            "v(xbias.xs)=0 v(xbias.src)=0.06" % (vdd - 0.4))
+    starve, mirror, drop = (0.44, 0.42, 0.385) if low_bias else (0.5, 0.46, 0.4)
+    return (".nodeset v(istarve)=%g v(xbias.vn)=0.3 v(xbias.vp)=%g v(xbias.vm)=%g "
+            "v(xbias.xs)=0 v(xbias.src)=0.06" % (starve, vdd - drop, mirror))
 
 
-def chain_deck(corner, codes, resets, step, stop, reset_lines=None, solver=None):
+def no_operating_point(error):
+    """Whether a run stopped before its first time point, in the operating point"""
+    return "transient op failed" in str(error).lower()
+
+
+def chain_deck(corner, codes, resets, step, stop, reset_lines=None, solver=None, low_bias=False):
     """Bias, DCO, phase buffers with lane loads, detector tap and divider.
 
     codes lists dco.Window entries; every run solves its operating point at
     code 0 and steps to the first of them at CODE_AT at the earliest, since
     the operating point of the whole deck failed at ff -40 C with other codes
     at time zero. reset_lines, when given, drive rstb in place of the source
-    that resets describes, and solver names a linear solver option (klu).
+    that resets describes, solver names a linear solver option (klu), and
+    low_bias picks the nodeset of bias_nodeset.
     """
     vdd = corner.vdd
     steps = [dco.Window(0, 0, 0.0, 0.0, 0.0)]
@@ -419,13 +429,13 @@ def chain_deck(corner, codes, resets, step, stop, reset_lines=None, solver=None)
               ".options method=trap itl1=2000 itl2=2000"]
     if solver is not None:
         lines.append(".options %s" % solver)
-    lines += [bias_nodeset(vdd),
+    lines += [bias_nodeset(vdd, low_bias),
               ".tran %.4g %.12g 0 %.4g" % (step, stop, step)]
     return "\n".join(lines)
 
 
-def run_chain(corner, name, codes, resets, step, stop, save):
-    text = chain_deck(corner, codes, resets, step, stop)
+def run_chain(corner, name, codes, resets, step, stop, save, low_bias=False):
+    text = chain_deck(corner, codes, resets, step, stop, low_bias=low_bias)
     result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
                          save=save, tstop=stop)
     return result.raw
@@ -451,7 +461,7 @@ def read_restarts(raw, vdd, points):
     return delays, phases, falls, rises
 
 
-def restart_spread(corner, points=16, name="divider_restart", code=None):
+def restart_spread(corner, points=16, name="divider_restart", code=None, low_bias=False):
     """Delay from a divider release to the first fb edge, over the DCO phase at release.
 
     The DCO runs at the code nearest 4.8 GHz in the divider bench's deck, as
@@ -462,7 +472,7 @@ def restart_spread(corner, points=16, name="divider_restart", code=None):
     DCO period, each after rst has been high for RESTART_HOLD, and raises it
     again once the first fb edge must have come; a first release before
     them is not measured. The delays run from each release (rst falling
-    through vdd/2) to the first fb rising edge.
+    through vdd/2) to the first fb rising edge. low_bias goes to chain_deck.
     """
     if points < 2:
         raise MeasurementError("need two or more release points")
@@ -482,7 +492,8 @@ def restart_spread(corner, points=16, name="divider_restart", code=None):
     busy = RESTART_HOLD + RESTART_EDGES * guess + RESTART_WAIT
     cycles = int(math.ceil(busy / guess)) + 1
     held = float("%.6g" % (RESTART_LEAD + ((points + 2) * cycles + 2) * guess * RESTART_PLAN))
-    raw = run_chain(corner, name + "_held", window, [(0.0, 2 * held)], step, held, ["v(p0)"])
+    raw = run_chain(corner, name + "_held", window, [(0.0, 2 * held)], step, held, ["v(p0)"],
+                    low_bias=low_bias)
     inputs = clean_rising(raw["time"], raw["v(p0)"], vdd / 2, 0.1 * vdd)
     settled = inputs[inputs >= RESTART_LEAD]
     if settled.size < 2:
@@ -503,7 +514,7 @@ def restart_spread(corner, points=16, name="divider_restart", code=None):
     if stop > held:
         raise MeasurementError("the held run ended at %.4g s, before %.4g s" % (held, stop))
     resets = [(0.0, warm)] + list(zip(raises[:-1], releases)) + [(raises[-1], 2 * stop)]
-    raw = run_chain(corner, name, window, resets, step, stop, RESTART_SAVE)
+    raw = run_chain(corner, name, window, resets, step, stop, RESTART_SAVE, low_bias=low_bias)
     delays, phases, _, _ = read_restarts(raw, vdd, points)
     mean, spread = spread_summary(delays)
     ngspice.progress("restart spread: %.3f GHz in the chain deck, %d releases %d periods "
@@ -629,7 +640,8 @@ def largest_phase_gap(phases):
     return float(np.max(np.diff(np.append(ordered, ordered[0] + 1))))
 
 
-def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_WAIT):
+def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_WAIT,
+                   low_bias=False):
     """Restart spread as restart_spread measures it, from one run with rst timed by ph0.
 
     The held run is not needed, because each raise of rst waits for a rising
@@ -640,6 +652,7 @@ def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_
     of RESTART_EDGES periods that follow each release, before the next
     hold. The run uses KLU, which took about a quarter less CPU on this deck
     than the default solver and gave the same delays to 0.01 ps at tt.
+    low_bias goes to chain_deck.
     """
     if points < 2:
         raise MeasurementError("need two or more release points")
@@ -657,7 +670,8 @@ def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_
     stop = float("%.6g" % (requests[-1] + (RETIME_PERIODS + 1) * guess + RESTART_TAIL))
     try:
         lines = retimed_reset(requests, offsets, RESTART_HOLD, guess, vdd)
-        text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu")
+        text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu",
+                          low_bias=low_bias)
         result = ngspice.run(corner, name, text, levels=("dco", "phases", "divider"),
                              save=RESTART_SAVE, tstop=stop)
     except ngspice.SimulationError as error:
@@ -667,7 +681,8 @@ def retimed_spread(corner, code, points=8, name="restart_retimed", wait=RESTART_
         ngspice.progress("restart spread: the run stopped (timestep too small), so it is "
                          "repeated with ngspice's trtol of 1 for A devices")
         lines = retimed_reset(requests, offsets, RESTART_HOLD, guess, vdd, keep_trtol=False)
-        text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu")
+        text = chain_deck(corner, window, [], step, stop, reset_lines=lines, solver="klu",
+                          low_bias=low_bias)
         result = ngspice.run(corner, name + "_trtol", text, levels=("dco", "phases", "divider"),
                              save=RESTART_SAVE, tstop=stop)
     delays, phases, falls, rises = read_restarts(result.raw, vdd, points)

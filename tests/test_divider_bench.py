@@ -53,3 +53,120 @@ def test_centred_rejects_garbled_edges():
     broken[2] = np.nan
     with pytest.raises(MeasurementError):
         centred(inputs, broken)
+
+
+# Operating point retries
+
+from benches import divider as bench
+from sievephase import ngspice
+
+OP_FAILED = "divider_ends: Error: Transient op failed, timestep too small"
+MID_RUN = "divider_ends: doAnalyses: TRAN:  Timestep too small; time = 3.2e-09: trouble with node \"xbias.vn\""
+
+
+def test_bias_nodeset_keeps_the_usual_levels_and_moves_the_low_ones():
+    print("nodeset text at 0.735 V, usual and low-current")
+    assert measure.bias_nodeset(0.735) == (
+        ".nodeset v(istarve)=0.5 v(xbias.vn)=0.3 v(xbias.vp)=0.335 v(xbias.vm)=0.46 "
+        "v(xbias.xs)=0 v(xbias.src)=0.06")
+    low = dict(word.split("=") for word in measure.bias_nodeset(0.735, low_bias=True).split()[1:])
+    assert float(low["v(istarve)"]) == pytest.approx(0.44)
+    assert float(low["v(xbias.vp)"]) == pytest.approx(0.35)
+    assert float(low["v(xbias.vm)"]) == pytest.approx(0.42)
+    assert float(low["v(xbias.vn)"]) == pytest.approx(0.3)
+
+
+def test_chain_deck_carries_the_chosen_nodeset():
+    print("chain deck text with and without low_bias")
+
+    class Corner:
+        vdd = 0.7
+
+    windows = [measure.dco.Window(0, 0, 0.0, 0.0, 1e-9)]
+    usual = measure.chain_deck(Corner(), windows, [(0.0, 0.5e-9)], 5e-12, 1e-9)
+    low = measure.chain_deck(Corner(), windows, [(0.0, 0.5e-9)], 5e-12, 1e-9, low_bias=True)
+    assert measure.bias_nodeset(0.7) in usual.splitlines()
+    assert measure.bias_nodeset(0.7, True) in low.splitlines()
+    assert measure.bias_nodeset(0.7) not in low.splitlines()
+
+
+def test_no_operating_point_tells_the_start_from_a_stall():
+    assert measure.no_operating_point(ngspice.SimulationError(OP_FAILED))
+    assert not measure.no_operating_point(ngspice.SimulationError(MID_RUN))
+    assert not measure.no_operating_point(ngspice.SimulationError(""))
+
+
+class Chain:
+    """Stand-in for measure.run_chain that fails as told"""
+
+    def __init__(self, failures):
+        self.failures = dict(failures)
+        self.calls = []
+
+    def __call__(self, corner, name, windows, resets, step, stop, save, low_bias=False):
+        self.calls.append((name, step, low_bias))
+        if name in self.failures:
+            raise ngspice.SimulationError(self.failures[name])
+        return {"name": name}
+
+
+WINDOWS = bench.schedule([("lowest", (0, 0), 0.6e-9, True)])
+
+
+def test_chain_without_an_operating_point_reruns_with_the_low_bias(monkeypatch):
+    print("divider_ends fails its operating point, then runs with the low nodeset")
+    chain = Chain({"divider_ends": OP_FAILED})
+    monkeypatch.setattr(measure, "run_chain", chain)
+    raw, low = bench.run_chain(None, "divider_ends", WINDOWS)
+    assert raw == {"name": "divider_ends_low"} and low is True
+    assert [(name, low) for name, _, low in chain.calls] == [("divider_ends", False),
+                                                             ("divider_ends_low", True)]
+    assert chain.calls[0][1] == chain.calls[1][1]
+
+
+def test_chain_stall_keeps_the_bias_and_shortens_the_step(monkeypatch):
+    print("divider_targets stalls mid-run, then reruns with 0.7 of its step")
+    chain = Chain({"divider_targets": MID_RUN})
+    monkeypatch.setattr(measure, "run_chain", chain)
+    raw, low = bench.run_chain(None, "divider_targets", WINDOWS, True)
+    assert raw == {"name": "divider_targets_retry"} and low is True
+    (_, first, _), (_, second, _) = chain.calls
+    assert second == pytest.approx(bench.RETRY_STEP * first)
+    assert [low for _, _, low in chain.calls] == [True, True]
+
+
+def test_chain_without_an_operating_point_at_the_low_bias_fails(monkeypatch):
+    chain = Chain({"divider_ends": OP_FAILED, "divider_ends_low": OP_FAILED})
+    monkeypatch.setattr(measure, "run_chain", chain)
+    with pytest.raises(ngspice.SimulationError):
+        bench.run_chain(None, "divider_ends", WINDOWS)
+    assert [name for name, _, _ in chain.calls] == ["divider_ends", "divider_ends_low"]
+
+
+def test_restart_spread_retries_the_one_run_deck_before_the_two_transients(monkeypatch):
+    print("one-run deck: no operating point at the usual bias, then other failures")
+    calls = []
+
+    def retimed(corner, code, points, name, low_bias):
+        calls.append(("retimed", low_bias))
+        if not low_bias:
+            raise ngspice.SimulationError(OP_FAILED)
+        return {"spread": 1.0}
+
+    def two_runs(corner, points, code, low_bias):
+        calls.append(("two runs", low_bias))
+        return {"spread": 2.0}
+
+    monkeypatch.setattr(measure, "retimed_spread", retimed)
+    monkeypatch.setattr(measure, "restart_spread", two_runs)
+    assert bench.spread_at(None, None, False) == {"spread": 1.0}
+    assert calls == [("retimed", False), ("retimed", True)]
+
+    def stalled(corner, code, points, name, low_bias):
+        calls.append(("retimed", low_bias))
+        raise ngspice.SimulationError(MID_RUN)
+
+    calls.clear()
+    monkeypatch.setattr(measure, "retimed_spread", stalled)
+    assert bench.spread_at(None, None, False) == {"spread": 2.0}
+    assert calls == [("retimed", False), ("two runs", False)]
