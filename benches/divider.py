@@ -120,16 +120,16 @@ def run_chain(corner, name, windows, low_bias=False):
         return raw, low_bias
 
 
-def spread_at(corner, code, low_bias):
+def spread_at(corner, code, low_bias, name="divider_restart"):
     """Restart spread from the one-run deck, or from the two transients where that deck fails"""
     try:
-        return measure.retimed_spread(corner, code, points=RESTART_POINTS, name="divider_restart",
+        return measure.retimed_spread(corner, code, points=RESTART_POINTS, name=name,
                                       low_bias=low_bias)
     except ngspice.SimulationError as error:
         if measure.no_operating_point(error) and not low_bias:
             ngspice.progress("restart spread: the one-run deck found no operating point, so it is "
                              "repeated with the bias started near its low-current levels")
-            return spread_at(corner, code, True)
+            return spread_at(corner, code, True, name + "_low")
 
         # fall back to the two plain transients, whose deck holds no XSPICE bridge
         ngspice.progress("restart spread: the one-run deck failed (%s), so the held run and "

@@ -148,7 +148,7 @@ def test_restart_spread_retries_the_one_run_deck_before_the_two_transients(monke
     calls = []
 
     def retimed(corner, code, points, name, low_bias):
-        calls.append(("retimed", low_bias))
+        calls.append((name, low_bias))
         if not low_bias:
             raise ngspice.SimulationError(OP_FAILED)
         return {"spread": 1.0}
@@ -160,7 +160,7 @@ def test_restart_spread_retries_the_one_run_deck_before_the_two_transients(monke
     monkeypatch.setattr(measure, "retimed_spread", retimed)
     monkeypatch.setattr(measure, "restart_spread", two_runs)
     assert bench.spread_at(None, None, False) == {"spread": 1.0}
-    assert calls == [("retimed", False), ("retimed", True)]
+    assert calls == [("divider_restart", False), ("divider_restart_low", True)]
 
     def stalled(corner, code, points, name, low_bias):
         calls.append(("retimed", low_bias))

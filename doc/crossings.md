@@ -39,8 +39,8 @@ Each block's shortest bench runs once at every crossing below, outside CI. A cro
 | tdc | ff_hot_low | tdc_saturation | at most 0 | 0 | ff_cold temp=125.0 vdd=0.665 | met |
 | tdc | ss_passives_low | tdc_codes | at most 0 | 0 | ss_hot cscale=0.85 rscale=0.85 temp=125.0 | met |
 | tdc | ss_passives_low | tdc_saturation | at most 0 | 0 | ss_hot cscale=0.85 rscale=0.85 temp=125.0 | met |
-| tdc | ff_passives_high | tdc_codes | at most 0 | - | - | failed run |
-| tdc | ff_passives_high | tdc_saturation | at most 0 | - | - | failed run |
+| tdc | ff_passives_high | tdc_codes | at most 0 | 0 | ff_cold cscale=1.15 rscale=1.15 temp=-40.0 | met |
+| tdc | ff_passives_high | tdc_saturation | at most 0 | 0 | ff_cold cscale=1.15 rscale=1.15 temp=-40.0 | met |
 | phases | ss_cold | phase_spacing | at most 4 ps | 2.30182 | ss_hot temp=-40.0 | met |
 | phases | ss_cold | phase_spacing_wire2x | at most 4 ps | 2.68228 | ss_hot temp=-40.0 wire=2 | met |
 | phases | ff_hot_low | phase_spacing | at most 4 ps | 2.16072 | ff_cold temp=125.0 vdd=0.665 | met |
@@ -86,4 +86,3 @@ A failed run counts against its rows, whatever figures it left.
 |---|---|---|
 | divider | ss_passives_low | values.csv holds no rows; signoff sim exited with 1; bench error: divider: output does not toggle once per rising clock edge |
 | divider | ff_passives_high | values.csv holds no rows; signoff sim exited with 1; bench error: divider: divider_ends: Error: Transient op failed, timestep too small |
-| tdc | ff_passives_high | values.csv holds no rows; signoff sim exited with 1; bench error: sievephase.ngspice.SimulationError: tdc_coarse: Error: Transient op failed, timestep too small |

@@ -2,16 +2,20 @@
 
 At the crossing of the ff process (0.735 V, -40 C) with every resistor and capacitor at 1.15 of nominal, bench divider stopped at the operating point of its first deck (`divider_ends`), with ngspice naming `xbias.vn` after gmin and source stepping failed. It printed no figure. This is the single-bench schematic run of `make crossings` on revision 35e5850 (crossing `ff_passives_high` in `doc/crossings.md`). The bench passes at ff_cold itself.
 
+On revision d392c74, with the divider's input inverters, the same crossing (single-bench run, schematic) found the operating point of both chain decks with single wiring and met row divider_chain. Two decks still failed at `xbias.vn`. The one-run restart deck failed, so the restart spread came from the two plain transients, and with doubled wiring the first deck failed again, so row divider_chain_wire2x got no figure.
+
 ## Cause
 
-The bench sets the bias core's nodes near their running values (`vn` 0.3 V, `vp` vdd - 0.4 V, `vm` 0.46 V), which were found at the sign-off corners. At this crossing the bias runs at 14.2 uA on itail1, against 19.0 uA at ff_cold, so its nodes sit further from that nodeset. Scratch reruns of the failing deck alone, with a 20 ps transient and the crossing's own header, gave:
+The bench sets the bias core's nodes near their running values (`istarve` 0.5 V, `vn` 0.3 V, `vp` vdd - 0.4 V, `vm` 0.46 V), which were found at the sign-off corners. At this crossing the bias runs at 14.2 uA on itail1, against 19.0 uA at ff_cold, so its nodes sit further from that nodeset. The solved operating point there has `istarve` at 0.443 V, `vn` at 0.296 V, `vp` at 0.348 V and `vm` at 0.424 V. Doubled wiring changes only the phase trunks' resistance in DC, yet it moves the solver from success to failure, so the solve is close to failing with the usual nodeset. Scratch reruns of the failing decks, with a 20 ps transient and the crossing's own header, gave:
 
-| Change | Operating point |
-|---|---|
-| none | fails at `xbias.vn` |
-| nodeset on `xbias.src` removed | fails at `xbias.vn` |
-| `gmin=1e-10 rshunt=1e9`, the options of the DCO bench's decks | converges |
+| Change | First deck, doubled wiring | One-run restart deck |
+|---|---|---|
+| none | fails at `xbias.vn` (108 s) | fails at `xbias.vn` |
+| `gmin=1e-10 rshunt=1e9`, the options of the DCO bench's decks | converges after gmin stepping fails (126 s) | |
+| nodeset of `istarve` 0.44 V, `vp` vdd - 0.385 V and `vm` 0.42 V | converges in dynamic gmin stepping (51 s) | converges in dynamic gmin stepping (51 s) |
 
-## Status
+The gmin and rshunt options also act on every time point, and the DCO bench needs them for its own decks, so they were not taken here.
 
-Not fixed in the bench. The options change every deck of the divider chain, which benches divider and model share, so it needs those benches rerun at the sign-off corners before it can go in. With those options added in a scratch copy, bench divider ran through at this crossing (schematic, single-bench run) and met row divider_chain: 0 wrong div8 and 0 wrong fb counts at code 0/0 (2.71 GHz), 63/255 (7.64 GHz), 31/128 (3.99 GHz) and 43/128 (4.81 GHz), a least t_CKQ margin of 77.1 % in the first DIV2, and a restart spread of 196 ps.
+## Fix
+
+A chain run of bench divider that finds no operating point ("Transient op failed") is repeated with the bias started near its low-current levels (`bias_nodeset` with `low_bias` in `sievephase/divider.py`), and the bench keeps those levels for its later runs, the restart decks included. The one-run restart deck is likewise repeated with them before the bench falls back to the two transients. At the sign-off corners the first operating point converges, so their decks are unchanged, and bench model keeps the usual nodeset.
