@@ -76,7 +76,7 @@ The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/td
 
 ## Corner crossings
 
-`make crossings` runs the shortest bench of each block outside CI at four crossings of the specification's ranges and writes [doc/crossings.md](doc/crossings.md), failures included. On revision 35e5850 (schematic, single-bench runs) 24 of its 28 runs met every row. At the ss process with resistors and capacitors at 0.85 the divider chain miscounts and the first DIV2 with doubled wiring reaches 5.24 GHz against 5.3 GHz, and at the ff process with resistors and capacitors at 1.15 benches `divider` and `tdc` find no operating point. These cases stand in `signoff/pending` with their causes, and their notes are in `doc/failures/`.
+`make crossings` runs the shortest bench of each block outside CI at four crossings of the specification's ranges and writes [doc/crossings.md](doc/crossings.md), failures included. On revision 35e5850 (schematic, single-bench runs) 24 of its 28 runs met every row. At the ss process with resistors and capacitors at 0.85 the divider chain miscounts and the first DIV2 with doubled wiring reaches 5.24 GHz against 5.3 GHz. These cases stand in `signoff/pending` with their causes, and their notes are in `doc/failures/`. At the ff process with resistors and capacitors at 1.15 benches `divider` and `tdc` found no operating point there, and after their fixes both meet their rows in later single-bench runs.
 
 ## The transistor loop
 

@@ -19,3 +19,18 @@ The gmin and rshunt options also act on every time point, and the DCO bench need
 ## Fix
 
 A chain run of bench divider that finds no operating point ("Transient op failed") is repeated with the bias started near its low-current levels (`bias_nodeset` with `low_bias` in `sievephase/divider.py`), and the bench keeps those levels for its later runs, the restart decks included. The one-run restart deck is likewise repeated with them before the bench falls back to the two transients. At the sign-off corners the first operating point converges, so their decks are unchanged, and bench model keeps the usual nodeset.
+
+## Result
+
+The crossing run on revision 06966a4 (`signoff sim signoff/sievephase.toml divider --corner ff_cold --at temp=-40 --at rscale=1.15 --at cscale=1.15`, schematic) met rows divider_chain and divider_chain_wire2x:
+
+| Wiring | Low-current start | Wrong counts | DCO in the four windows | Least t_CKQ margin | Power |
+|---|---|---|---|---|---|
+| x1 | restart deck only | 0 | 2.713, 7.641, 3.984, 4.812 GHz | 75.7 % | 0.165 mW |
+| x2 | every deck, from the first | 0 | 2.698, 7.388, 4.003, 4.825 GHz | 69.6 % | 0.167 mW |
+
+The chain figures with single wiring are those of the run on d392c74, because both chain decks converged there and are unchanged.
+
+## Open
+
+With its operating point found, the one-run restart deck gives release delays from 155 to 1843 ps with single wiring and from 206 to 1466 ps with doubled wiring, against a spread of 196 ps from the two plain transients on d392c74. The first fb edge after a release comes either about 170 ps or 1.1 to 1.8 ns after it, with no order in the release phase, and rst swings fully in every hold. Whether the start levels or the one-run deck itself causes this at the crossing was not run down. No limit applies to restart_spread_ps.
