@@ -29,3 +29,21 @@ Every deck of bench tdc holds the four nodes that bench loop holds while the ope
 | `xtdc.f8` | 0 | the fb line in half |
 
 Both ref and fb are low at time 0 in every deck of the bench, so these are the levels of the solution itself, and the hold ends at time 0. Bench model shares the deck and does not hold the nodes, so its runs are unchanged.
+
+## Result
+
+The crossing run on revision e6b1a8c (`signoff sim signoff/sievephase.toml tdc --corner ff_cold --at temp=-40 --at rscale=1.15 --at cscale=1.15`, schematic) met rows tdc_codes and tdc_saturation, with 0 missing codes, 0 saturation errors, an LSB of 3.263 ps, a centre of -3.32 ps, a largest DNL of 0.23 LSB and a span of 48.9 ps.
+
+The held nodes change the tt figures only beyond the digits that signoff prints. Bench tdc at tt on revision e6b1a8c (`signoff sim signoff/sievephase.toml tdc --corner tt`, schematic) and the CI run of d392c74 without the hold gave:
+
+| Figure | d392c74, no hold | e6b1a8c, held |
+|---|---|---|
+| missing_codes, saturation_errors | 0, 0 | 0, 0 |
+| lsb_ps | 3.93113 | 3.93113 |
+| centre_ps | -4.19715 | -4.19716 |
+| dnl_lsb_max | 0.222267 | 0.222265 |
+| span_ps | 58.967 | 58.967 |
+| settle_ps | 227.669 | 227.669 |
+| power_mw | 0.0108275 | 0.0108275 |
+
+The progress lines of the two runs, the transition ranges and the codes beyond the span and through the 300 MHz period included, are the same, and the two differences lie in the sixth digit.
