@@ -29,7 +29,7 @@ The crossing run on revision 06966a4 (`signoff sim signoff/sievephase.toml divid
 | x1 | restart deck only | 0 | 2.713, 7.641, 3.984, 4.812 GHz | 75.7 % | 0.165 mW |
 | x2 | every deck, from the first | 0 | 2.698, 7.388, 4.003, 4.825 GHz | 69.6 % | 0.167 mW |
 
-The chain figures with single wiring are those of the run on d392c74, because both chain decks converged there and are unchanged.
+The chain figures with single wiring are those of the run on d392c74, because both chain decks converged there and are unchanged. Bench divider at tt 25 C on revision b59fa23 (`signoff sim signoff/sievephase.toml divider --corner tt --at temp=25 --at wire=1`, schematic) found every operating point at the first attempt, so it ran the decks of d392c74, whose first deck matches that of the CI run of d392c74 at tt -40 C line for line but for its header. It counted 0 wrong periods at 2.526, 7.236, 4.012 and 4.850 GHz, with a least t_CKQ margin of 79.7 %, 0.214 mW and a restart spread of 191.2 ps from the one-run deck.
 
 ## Open
 
