@@ -33,4 +33,4 @@ The chain figures with single wiring are those of the run on d392c74, because bo
 
 ## Open
 
-With its operating point found, the one-run restart deck gives release delays from 155 to 1843 ps with single wiring and from 206 to 1466 ps with doubled wiring, against a spread of 196 ps from the two plain transients on d392c74. The first fb edge after a release comes either about 170 ps or 1.1 to 1.8 ns after it, with no order in the release phase, and rst swings fully in every hold. The start levels cause it, not the one-run deck. A scratch rerun of the same one-run deck at the crossing with single wiring, the usual nodeset and `gmin=1e-10 rshunt=1e9` found its operating point in dynamic gmin stepping and gave delays from 815.7 to 1011.0 ps at release phases 0.048 to 0.983, a spread of 195.3 ps. The low-current start therefore lands the deck in another DC solution, whose state the divider's reset does not clear, so the restart delay takes one of two values at random. Which node holds that state was not found. No limit applies to restart_spread_ps, but the figure of the low-current start is not the design's, and a retry with the DCO bench's options in place of the nodeset is the likely fix, not yet run through the bench.
+With its operating point found, the one-run restart deck gives release delays from 155 to 1843 ps with single wiring and from 206 to 1466 ps with doubled wiring, against a spread of 196 ps from the two plain transients on d392c74. The first fb edge after a release comes either about 170 ps or 1.1 to 1.8 ns after it, with no order in the release phase, and rst swings fully in every hold. The start levels most likely cause it, not the one-run deck. A scratch rerun of the same one-run deck at the crossing with single wiring, the usual nodeset and `gmin=1e-10 rshunt=1e9` found its operating point in dynamic gmin stepping and gave delays from 815.7 to 1011.0 ps at release phases 0.048 to 0.983, a spread of 195.3 ps. The low-current start therefore appears to land the deck in another DC solution, whose state the divider's reset does not clear. Which node holds that state was not found. No limit applies to restart_spread_ps, but the figure of the low-current start is not the design's, and a retry with the DCO bench's options in place of the nodeset is the likely fix, not yet run through the bench.
