@@ -10,6 +10,7 @@ RTL_LOOP = rtl/loop_filter.sv rtl/fine_modulator.sv rtl/lock_detect.sv
 RTL_CONTROL = rtl/band_search.sv rtl/self_test.sv rtl/regs.sv rtl/drift_track.sv rtl/gain_cal.sv \
   rtl/startup_seq.sv rtl/sievephase_ctrl.sv
 RTL_COSIM = $(RTL_LIBRARY) $(RTL_LOOP) rtl/loop_cosim.sv
+RTL_SELF_TEST = $(RTL_COSIM) rtl/regs.sv rtl/self_test.sv rtl/self_test_cosim.sv
 RTL_ALL = $(RTL_LIBRARY) $(RTL_LOOP) $(RTL_CONTROL) rtl/loop_cosim.sv
 RTL_BENCHES = $(wildcard tests/rtl/*_tb.sv)
 
@@ -21,6 +22,11 @@ rtl: build/rtl/loop_cosim.vvp
 build/rtl/loop_cosim.vvp: $(RTL_COSIM)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s loop_cosim -o $@ $(RTL_COSIM)
+
+# Icarus image of the locked loop with the register block and the self-test
+build/rtl/self_test_cosim.vvp: $(RTL_SELF_TEST)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s self_test_cosim -o $@ $(RTL_SELF_TEST)
 
 # Self-checking unit benches, each closing with its counts
 build/rtl/tests/%_tb.vvp: tests/rtl/%_tb.sv $(RTL_ALL)
@@ -133,3 +139,12 @@ $(CROSSINGS_DIR)/%.status: FORCE
 	  echo $$? > $@
 
 FORCE:
+
+# Self-test once on the locked transistor loop at tt, as built and with ph0 skewed to 45 %
+# at the detector input, side by side on one core each. Outside CI.
+SELF_TEST_DIR = build/self_test
+
+.PHONY: self-test
+
+self-test: setup rtl build/rtl/self_test_cosim.vvp
+	$(PYTHON) -m benches.self_test drive $(SELF_TEST_DIR)

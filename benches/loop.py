@@ -48,8 +48,8 @@ COARSE_NODES = ["c%d" % i for i in range(6)]
 FINE_NODES = ["f%d" % i for i in range(8)]
 
 
-def top_lines(corner, ref_delay, release, settings):
-    """The whole transistor deck with the logic in d_cosim"""
+def analog_lines(corner, ref_delay, release, top="sievephase"):
+    """The transistor part of the deck: reference, drivers, the IP and its lane loads, reset"""
     period = 1 / REF_HZ
     vdd = corner.vdd
     ports = ("refin en div_rst %s %s ref fb div8 %s dcd_flag %s vdd 0"
@@ -76,7 +76,7 @@ def top_lines(corner, ref_delay, release, settings):
         "Cdrl drl 0 {cwire*wire*cscale}",
 
         "* the IP and its lane loads",
-        "Xtop %s sievephase" % ports,
+        "Xtop %s %s" % (ports, top),
         "Xlanes %s vdd 0 lanes" % " ".join("p%d" % k for k in range(8)),
 
         "* logic reset",
@@ -88,9 +88,14 @@ def top_lines(corner, ref_delay, release, settings):
         "* middle stages are held at their rest values (ref and fb low) and released at time 0.",
         ".ic v(xtop.xtdc.rb1)=%g v(xtop.xtdc.o1)=%g v(xtop.xtdc.r8)=0 v(xtop.xtdc.f8)=0" % (vdd, vdd),
     ]
-    body = "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n"
+
+
+def top_lines(corner, ref_delay, release, settings):
+    """The whole transistor deck with the logic in d_cosim"""
+    body = analog_lines(corner, ref_delay, release)
     body += cosim.cosim_lines({"ref": "ref", "fb": "fb", "div8": "div8", "rst_n": "rst_n"},
-                              TDC_NODES, COARSE_NODES, FINE_NODES, "lock", settings, vdd,
+                              TDC_NODES, COARSE_NODES, FINE_NODES, "lock", settings, corner.vdd,
                               lol="lol")
     for node in ("lock", "lol", "rst_n"):
         body += "Cw%s %s 0 {cwire*wire*cscale}\n" % (node, node)
@@ -177,9 +182,9 @@ def cpu_minutes():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
 
-def start_run(corner, settings, name, step=MAX_STEP):
+def start_run(corner, settings, name, step=MAX_STEP, deck=top_lines):
     """The deck with the logic held in reset: ref and fb edges, the settled DCO frequency and the step"""
-    body = top_lines(corner, FIRST_REF, PRE_STOP * 2, settings)
+    body = deck(corner, FIRST_REF, PRE_STOP * 2, settings)
     ngspice.progress("%s: %.0f ns with the logic held in reset, band %d fine %d"
                      % (name, PRE_STOP * 1e9, settings.preset_coarse, settings.preset_fine))
     result, step = run_deck(corner, name, body, PRE_STOP, ["v(ref)", "v(fb)", "v(p0)"], step)
@@ -479,10 +484,27 @@ def plot(corner, outcome, release, lsb, path, model=None):
     plt.close(figure)
 
 
-def main():
-    corner = ngspice.Corner.from_env()
-    period = 1 / REF_HZ
+@dataclass
+class Preparation:
+    """Measured gains, loop settings and reference placement of a loop run"""
 
+    code: dco.NearestCode
+    fit: dict
+    loop: loopgain.Loop
+    gains: loopgain.Gains
+    settings: cosim.Settings
+    ref_delay: float
+    release: float
+    cycles: int
+    step: float
+
+    @property
+    def lsb(self):
+        return self.fit["lsb"]
+
+
+def prepare(corner, deck=top_lines):
+    """Gains, presets and reference placement from the corner's short runs and two start runs"""
     # measure the DCO and the TDC at this corner
     ngspice.progress("DCO code nearest %.2f GHz" % (DIVIDE * REF_HZ / 1e9))
     code = dco.nearest_code(corner, DIVIDE * REF_HZ)
@@ -503,7 +525,7 @@ def main():
 
     # retune the fine code in the whole deck, whose loads and time step differ from the DCO
     # bench's, since a saturating TDC cannot pull in a frequency error of many LSB
-    _, _, frequency, step = start_run(corner, settings, "loop_tune")
+    _, _, frequency, step = start_run(corner, settings, "loop_tune", deck=deck)
     fine = int(round(code.fine + (DIVIDE * REF_HZ - frequency) / code.gain))
     if not 0 <= fine <= dco.FINE_MAX:
         raise dco.DcoError("fine code %d for %.2f GHz is off the array" % (fine, DIVIDE * REF_HZ / 1e9))
@@ -511,7 +533,7 @@ def main():
 
     # place the reference, then run the whole deck
     tuned = frequency
-    ref_edges, fb_edges, frequency, step = start_run(corner, settings, "loop_start", step)
+    ref_edges, fb_edges, frequency, step = start_run(corner, settings, "loop_start", step, deck)
 
     # The DCO bench's gain comes from codes 8 apart and scatters, so where the first
     # retune missed by over half an LSB the gain between the two deck runs sets a second.
@@ -533,6 +555,15 @@ def main():
     start_error = fit["offset"] + START_LSB * lsb
     ref_delay, release = place_reference(ref_edges, fb_edges, start_error, frequency)
     cycles = loopcheck.predict_lock_cycles(loop, gains, START_LSB * lsb, lsb, LOCK_WINDOW)
+    return Preparation(code, fit, loop, gains, settings, ref_delay, release, cycles, step)
+
+
+def main():
+    corner = ngspice.Corner.from_env()
+    period = 1 / REF_HZ
+    prep = prepare(corner)
+    code, fit, lsb, gains, settings = prep.code, prep.fit, prep.lsb, prep.gains, prep.settings
+    ref_delay, release, cycles, step = prep.ref_delay, prep.release, prep.cycles, prep.step
     tstop = dco.whole_steps(release + (cycles + HELD_CYCLES + SPARE_CYCLES) * period, STOP_GRID)
     ngspice.progress("loop run: reference delay %.2f ps, release at %.2f ns, lock expected after "
                      "%d cycles, %.1f ns in all" % (ref_delay * 1e12, release * 1e9, cycles, tstop * 1e9))

@@ -86,12 +86,14 @@ def _nodes(name, nodes, count):
 
 
 def cosim_lines(signals, tdc, coarse, fine, lock, settings, vdd, lol=None,
-                timing=None, name="logic", vvp=None):
+                timing=None, name="logic", vvp=None, extra_in=(), extra_out=()):
     """Models and instances of the loop logic with its bridges.
 
     signals maps ref, fb, div8 and rst_n to analog nodes; tdc, coarse and fine
     list analog nodes by bit number (tdc[0] is q0). Register values come from
     digital pull-ups and pull-downs, so no analog source stands behind them.
+    extra_in and extra_out list analog nodes, most significant first, for the
+    ports that a larger top declares after din and dout.
     """
     timing = timing or Timing()
     if not isinstance(settings, Settings):
@@ -105,6 +107,8 @@ def cosim_lines(signals, tdc, coarse, fine, lock, settings, vdd, lol=None,
     coarse = _nodes("coarse", coarse, 6)
     fine = _nodes("fine", fine, 8)
     lock = _nodes("lock", [lock], 1)[0]
+    extra_in = _nodes("extra_in", extra_in, len(extra_in))
+    extra_out = _nodes("extra_out", extra_out, len(extra_out))
     path = vvp_path(vvp)
 
     # analog inputs, most significant first
@@ -122,6 +126,16 @@ def cosim_lines(signals, tdc, coarse, fine, lock, settings, vdd, lol=None,
         analog_out.insert(1, lol)
         bridged.insert(1, digital_out[1])
 
+    # ports after din and dout
+    extra_digital_in = ["%s_d_in%d" % (name, i) for i in range(len(extra_in))]
+    extra_digital_out = ["%s_d_out%d" % (name, i) for i in range(len(extra_out))]
+    analog_in += extra_in
+    digital_in_bridged = digital_in + extra_digital_in
+    core_in = digital_in + constants + extra_digital_in
+    analog_out += extra_out
+    bridged += extra_digital_out
+    digital_out += extra_digital_out
+
     half = vdd / 2
     lines = [
         "* loop logic in d_cosim",
@@ -135,9 +149,8 @@ def cosim_lines(signals, tdc, coarse, fine, lock, settings, vdd, lol=None,
         ".model %s_pulldown d_pulldown" % name,
         "a%s_one %s_one %s_pullup" % (name, name, name),
         "a%s_zero %s_zero %s_pulldown" % (name, name, name),
-        "a%s_in [%s] [%s] %s_adc" % (name, " ".join(analog_in), " ".join(digital_in), name),
-        "a%s_core [%s] [%s] %s_vlog" % (name, " ".join(digital_in + constants),
-                                        " ".join(digital_out), name),
+        "a%s_in [%s] [%s] %s_adc" % (name, " ".join(analog_in), " ".join(digital_in_bridged), name),
+        "a%s_core [%s] [%s] %s_vlog" % (name, " ".join(core_in), " ".join(digital_out), name),
         "a%s_out [%s] [%s] %s_dac" % (name, " ".join(bridged), " ".join(analog_out), name),
     ]
     return "\n".join(lines) + "\n"
