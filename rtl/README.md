@@ -24,6 +24,7 @@ After reset you get lock without any register write. The sequencer waits for the
 | `reset_sync` | any | reset asserted at once and released on the second edge of its clock |
 | `sync_bit` | any | two-flop synchroniser for a single bit, on either edge |
 | `loop_cosim` | ref, fb, div8 | the locked-loop top that ngspice runs in d_cosim |
+| `self_test_cosim` | ref, fb, div8 | `loop_cosim` with `regs` and `self_test`, for the self-test on transistors |
 
 `ref` and `inside` are SystemVerilog keywords, which is why the clocks carry a `_clk` suffix.
 
@@ -197,6 +198,24 @@ ivlng carries at most 32 bits in one Verilog port, so the 62-bit input vector en
 | 14 | lol |
 | 13:8 | coarse[5:0] |
 | 7:0 | fine[7:0] |
+
+`self_test_cosim` runs the same `loop_cosim` and adds the register block and the self-test, so that a transistor run can write TEST_WINDOW and CONTROL and read STATUS once the loop is locked. Its inputs `din_high` and `din_low` are those of `loop_cosim`, followed by `port_in[13:0]`, and its outputs are `dout` followed by `test_out[23:0]`. The deck holds the gains, the lock window and the presets as in `loop_cosim`, so the gain and start-up registers drive nothing. Without the sequencer, STATUS bits 5, 1 and 0 and the STATE register read zero.
+
+| `port_in` bits | Signal |
+|---|---|
+| 13 | dcd_flag |
+| 12 | reg_we |
+| 11:8 | reg_addr[3:0] |
+| 7:0 | reg_wdata[7:0] |
+
+| `test_out` bits | Signal |
+|---|---|
+| 23 | test_pass |
+| 22 | test_done |
+| 21 | self-test running |
+| 20 | count_error |
+| 19:8 | count[11:0], the falling div8 edges of the last window |
+| 7:0 | reg_rdata[7:0] |
 
 Analog inputs enter through adc_bridge with the threshold at half the supply, and the outputs leave through dac_bridge with 10 ps edges. The register bits come from d_pullup and d_pulldown nodes. The d_cosim delay of 20 ps stands for the output register's clock-to-output time. The transient needs a step of at most 1 ps wherever a bridge samples an edge.
 
