@@ -44,7 +44,9 @@ PORT_IN = (["dcd_flag", "reg_we"] + ["reg_a%d" % i for i in reversed(range(4))]
            + ["reg_d%d" % i for i in reversed(range(8))])
 COUNT_NODES = ["count%d" % i for i in range(12)]
 READ_NODES = ["rdata%d" % i for i in range(8)]
-TEST_OUT = (["test_pass", "test_done", "test_busy", "count_error"] + COUNT_NODES[::-1]
+# The count-error node is named count_miss, since ngspice prints node names in its log and the
+# word "error" there voids a run.
+TEST_OUT = (["test_pass", "test_done", "test_busy", "count_miss"] + COUNT_NODES[::-1]
             + READ_NODES[::-1])
 
 
@@ -239,7 +241,7 @@ def measure(raw, vdd, release, detector="v(p0)"):
     if test_done and (status_pass != test_pass or not (status >> STATUS_DONE) & 1
                       or (status >> STATUS_BUSY) & 1):
         reasons.append("STATUS reads 0x%02x against test_pass %d" % (status, test_pass))
-    count_error = level_at(t, waves["v(count_error)"], done_at, level) if test_done else 0
+    count_error = level_at(t, waves["v(count_miss)"], done_at, level) if test_done else 0
 
     # lock over the whole test
     locked = int(np.isfinite(lock_at) and not fell and not lol and test_done
@@ -352,7 +354,7 @@ def run_case(case):
     ngspice.emit("test_pass", outcome.test_pass)
     ngspice.emit("status_test_pass", outcome.status_pass)
     ngspice.emit("div8_count", outcome.count)
-    ngspice.emit("count_error", outcome.count_error)
+    ngspice.emit("count_miss", outcome.count_error)
     ngspice.emit("dcd_flag", outcome.dcd_flag)
     ngspice.emit("locked", outcome.locked)
     if np.isfinite(outcome.detector_duty):
@@ -370,6 +372,7 @@ def drive(out, poll=60.0):
     """Run both cases side by side through signoff, print their progress, then judge them"""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+    revision = git_revision()
     jobs = {}
     for case, bench in BENCHES.items():
         print("# start case %s (bench %s) at tt" % (case, bench), flush=True)
@@ -390,10 +393,19 @@ def drive(out, poll=60.0):
             break
         time.sleep(poll)
     codes = {case: job.returncode for case, job in jobs.items()}
-    return summarise(out, codes)
+    return summarise(out, codes, revision)
 
 
-def summarise(out, codes=None):
+def git_revision():
+    """Short revision of the work tree, marked when files differ from it"""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return (head or "unknown") + (" with local changes" if changed else "")
+
+
+def summarise(out, codes=None, revision=None):
     out = Path(out)
     records = {}
     failures = []
@@ -408,10 +420,8 @@ def summarise(out, codes=None):
             except json.JSONDecodeError as exc:
                 failures.append("%s: unreadable record (%s)" % (case, exc))
     failures += judge(records)
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True).stdout.strip()
     text = ("# Self-test on transistors at tt\n\nRevision %s, `make self-test`, schematic.\n\n"
-            % (revision or "unknown")) + summary_table(records)
+            % (revision or git_revision())) + summary_table(records)
     text += "\n" + ("\n".join("- %s" % f for f in failures) if failures else "Both cases as required.") + "\n"
     (out / "summary.md").write_text(text)
     print(text, flush=True)

@@ -38,7 +38,7 @@ def run_waves(count=32, status=0x98, flag=None, detector_duty=0.5, writes=None, 
            "v(test_done)": step_up(t, done_at),
            "v(test_pass)": test_pass * step_up(t, done_at),
            "v(test_busy)": step_up(t, writes[-1][0] + PERIOD) - step_up(t, done_at),
-           "v(count_error)": 0 * t,
+           "v(count_miss)": 0 * t,
            "v(dcd_flag)": 0 * t if flag is None else step_up(t, flag[0]) - step_up(t, flag[1]),
            "v(p0)": square(t, PERIOD / 16, detector_duty)}
     for i, wave in bus(t, count, 12, done_at).items():
