@@ -375,6 +375,8 @@ def drive(out, poll=60.0):
     revision = git_revision()
     jobs = {}
     for case, bench in BENCHES.items():
+        # drop the last run's log, which signoff empties only once it starts
+        (run_folder(out, case) / "command.log").unlink(missing_ok=True)
         print("# start case %s (bench %s) at tt" % (case, bench), flush=True)
         log = open(out / ("%s.log" % case), "w")
         jobs[case] = subprocess.Popen(["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1",
