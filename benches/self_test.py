@@ -56,10 +56,11 @@ def expected_count(window=WINDOW):
 
 
 def skewed_top(duty, dco_hz=loop.DIVIDE * loop.REF_HZ, text=None):
-    """The IP's top with ph0 reaching its duty-cycle detector at a lower duty.
+    """The IP's top with ph0 reaching its duty-cycle detector at a set duty.
 
-    A copy of ph0, delayed by a matched line, and ph0 itself meet in a minimum,
-    so the high time shrinks by the delay. A detector dummy keeps ph0's load.
+    The detector input rises with ph0 and falls when a copy of ph0, delayed by
+    duty periods on a matched line, rises, so its duty does not follow ph0's
+    own. A detector dummy keeps ph0's load.
     """
     if not 0.3 < duty < 0.5:
         raise SimulationError("skewed duty %r lies outside 0.3 to 0.5" % (duty,))
@@ -67,15 +68,15 @@ def skewed_top(duty, dco_hz=loop.DIVIDE * loop.REF_HZ, text=None):
     line = "Xdcd p0 dcd_flag vdd vss dcd"
     if text.count(".subckt sievephase ") != 1 or text.count(line) != 1:
         raise SimulationError("the top no longer holds one detector on ph0")
-    delay = (0.5 - duty) / dco_hz
+    delay = duty / dco_hz
     skew = "\n".join([
-        "* bench skew of ph0 at the detector input, %.1f ps late copy" % (delay * 1e12),
+        "* bench skew of ph0 at the detector input, %.2f ps late copy ends each pulse" % (delay * 1e12),
         "Xdcdload p0 vss tap_dcd",
         "Eskew skew_copy vss p0 vss 2",
         "Rskew_source skew_copy skew_line %d" % LINE_OHMS,
         "Tskew skew_line vss skew_late vss Z0=%d TD=%.6g" % (LINE_OHMS, delay),
         "Rskew_load skew_late vss %d" % LINE_OHMS,
-        "Bskew dcd_in vss V=min(v(p0), v(skew_late))",
+        "Bskew dcd_in vss V=min(v(p0), v(vdd) - v(skew_late))",
         "Xdcd dcd_in dcd_flag vdd vss dcd",
     ])
     text = text.replace(".subckt sievephase ", ".subckt sievephase_skewed ")

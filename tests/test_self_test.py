@@ -174,13 +174,13 @@ def test_judge_fails_a_missing_or_garbled_record():
 
 
 def test_skewed_top_feeds_the_detector_a_shorter_pulse():
-    print("derived top with a 10.4 ps line before the detector")
+    print("derived top with a 93.75 ps line before the detector")
     text = st.skewed_top(0.45)
     assert ".subckt sievephase_skewed " in text
     assert "Xdcd dcd_in dcd_flag vdd vss dcd" in text
     assert "Xdcd p0 " not in text
     delay = float(text.split("TD=")[1].split()[0])
-    assert delay == pytest.approx(0.05 / 4.8e9, rel=1e-4)
+    assert delay == pytest.approx(0.45 / 4.8e9, rel=1e-4)
 
 
 def test_skewed_top_needs_its_detector_line():

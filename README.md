@@ -92,6 +92,16 @@ The tuning curves of the DCO at tt are in `doc/plots/dco_tuning_tt.png`, made by
 
 The controller `sievephase_ctrl` in `rtl/` holds the start-up sequencer, the band search, the PI filter with its modulator, the lock detector, drift tracking, the self-test and the register block. It starts the DCO, finds its band by counting the divide-by-8 tap, interpolates the fine code from two counts, restarts the divider on a reference edge, closes the loop and pulls the phase in from the divider's restart delay, calibrates the loop gain in closed loop, learns the band step to each neighbour of the lock band, and raises `lock` only after the final relock. `rtl/README.md` gives its ports, registers, sequence and budget (837 cycles, 3.35 µs at 250 MHz on the nominal plant of its Icarus bench). In lock the filter adds a dither of ±2 TDC LSB over eight cycles to the captured error, so that the locked limit cycle is short enough for a transistor window to hold its largest excursion.
 
+## Self-test on transistors
+
+`make self-test` runs the divider self-test once on the locked transistor loop at tt, in two cases side by side with one ngspice thread each. Each case is a bench of its own (`self_test` and `self_test_skew`), which measures the gains, presets and reference placement as bench `loop` does and then runs the deck of bench `loop` with `self_test_cosim` in d_cosim. That top holds the loop logic of `loop_cosim` and the shipped `regs` and `self_test`. The whole `sievephase_ctrl` is not run, because its start-up sequence takes about 850 reference cycles before lock, several times the length of a transistor run.
+
+The run writes the registers through the register port as a user would. Four reference cycles after the logic's release it writes TEST_WINDOW = 4, so that the test counts falling div8 edges over 16 reference cycles (32 ± 1 to pass) rather than the 256 cycles of the reset value. It pauses where the lock flag rises, writes CONTROL = 0x07 (start, with drift tracking and calibration left on) over one reference edge, points the port at STATUS and ends three reference periods after `test_done` rises. The bench reads `test_pass`, the count and STATUS from the logic's outputs and `dcd_flag` from the IP's output over the test window.
+
+In the second case the duty-cycle detector sees ph0 at 45 % duty. The deck derives its top from `circuits/sievephase.sp` at run time and feeds the detector from a controlled source that rises with ph0 and falls when a copy of ph0, delayed by 93.75 ps (45 % of the 4.8 GHz period) on an ideal line, rises, so the detector input keeps 45 % whatever the duty of ph0 itself. A detector dummy (`tap_dcd`) keeps ph0's load, and the IP's cells are unchanged. The target prints both benches' progress, writes `build/self_test/summary.md` and fails when a case cannot run, when the first case does not pass with `dcd_flag` quiet, or when the second case is not failed with `dcd_flag` raised.
+
+RESULTS_PLACEHOLDER
+
 ## Phase-domain model
 
 The model in `model/` (NumPy, SciPy, and the shipped RTL in Icarus through cocotb) takes every parameter from transistor runs that bench `model` makes at the corner: the DCO's band table, fine gain and drift-switch hit, its frequency at five temperatures, the TDC's LSB, span and centre, the divider restart delays over a whole DCO period, and the ring's impulse sensitivity and device noise. `model/README.md` gives its equations. The jitter figures are estimates, since ngspice has no periodic noise analysis and its devices are silent in a transient. Phase noise by source at tt is in `doc/plots/phase_noise_tt.png`.
@@ -109,7 +119,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the logic, runs the whole transistor loop at tt and leaves `doc/plots/lock_transient_tt.png` |
 | `make test` | installs the Python packages, builds the logic, runs the unit tests and the Icarus benches, then `signoff run signoff/sievephase.toml` |
 
-`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins) and `make plots` (the DCO tuning curves). `make crossings` runs the shortest bench of each block (`dco`, `divider`, `tdc`, `phases`, `dcd`, `div2` and `bias`) outside CI at four crossings of the corners, slow and cold, fast and hot at low supply, and the passives against the transistors at each end, two runs at a time, and writes `doc/crossings.md`. It took about 150 minutes of CPU on revision 35e5850.
+`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins), `make self-test` (the self-test on the locked transistor loop at tt, outside CI) and `make plots` (the DCO tuning curves). `make crossings` runs the shortest bench of each block (`dco`, `divider`, `tdc`, `phases`, `dcd`, `div2` and `bias`) outside CI at four crossings of the corners, slow and cold, fast and hot at low supply, and the passives against the transistors at each end, two runs at a time, and writes `doc/crossings.md`. It took about 150 minutes of CPU on revision 35e5850.
 
 ## Continuous integration
 
@@ -131,7 +141,7 @@ The whole `.ci/run` of revision 65b8b7f took 4314 s (72 minutes) on 8 cores in a
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and the levels `dco.sp`, `divider.sp`, `tdc.sp`, `phases.sp` and `sievephase.sp`; `circuits/README.md` gives the netlist conventions |
-| `rtl/` | the controller `sievephase_ctrl` and its modules, and the co-simulation top `loop_cosim`; `rtl/README.md` |
+| `rtl/` | the controller `sievephase_ctrl` and its modules, and the co-simulation tops `loop_cosim` and `self_test_cosim`; `rtl/README.md` |
 | `benches/` | the command benches that `signoff` runs, and the lane load `lanes.inc` |
 | `sievephase/` | the bench library: ngspice runs, edge measurements, loop gains, co-simulation lines |
 | `model/` | the phase-domain model, its plant and the cocotb harness around the controller; `model/README.md` |
