@@ -100,7 +100,16 @@ The run writes the registers through the register port as a user would. Four ref
 
 In the second case the duty-cycle detector sees ph0 at 45 % duty. The deck derives its top from `circuits/sievephase.sp` at run time and feeds the detector from a controlled source that rises with ph0 and falls when a copy of ph0, delayed by 93.75 ps (45 % of the 4.8 GHz period) on an ideal line, rises, so the detector input keeps 45 % whatever the duty of ph0 itself. A detector dummy (`tap_dcd`) keeps ph0's load, and the IP's cells are unchanged. The target prints both benches' progress, writes `build/self_test/summary.md` and fails when a case cannot run, when the first case does not pass with `dcd_flag` quiet, or when the second case is not failed with `dcd_flag` raised.
 
-RESULTS_PLACEHOLDER
+The run below is `make self-test` on revision 7eb49c0 at tt (schematic, both cases side by side on the shared machine). Both cases placed the reference as bench `loop` does (band 46, fine code 149 and 148, gains kp 9/2^4 and ki 49/2^11) and locked 92.5 ns after the release. The start write covered the reference edge at 115.8 ns, and the verdict came 70 ns (21 reference cycles) later. STATUS read back the same `test_pass`, with bit 3 set and bit 2 clear.
+
+| Case | `test_pass` | div8 count (pass band) | `dcd_flag` in the window | Detector input duty | Locked through the test | CPU, self-test transient | CPU, whole bench |
+|---|---|---|---|---|---|---|---|
+| Detector on ph0 as built | 1 | 32 (31 to 33) | 0 | 51.18 % | yes | 21.2 min | 30.4 min |
+| ph0 at 45 % into the detector | 0 | 32 (31 to 33) | 1 | 45.01 % | yes | 31.1 min | 41.6 min |
+
+The target took 43 minutes from start to summary and passed. The skewed case fails on the flag alone, since its count is in the pass band. Its transient took about half again the CPU of the first case, from which it differs only in the skew elements. Two earlier runs are kept as notes. The first stopped in its start runs on a node name that voided the log (`doc/failures/self-test-node-name.md`). The second, on revision 8f20b11, gave the same verdicts with the detector input at 46.2 % rather than 45 % (`doc/failures/self-test-skew-duty.md`).
+
+The start strobe rises where the lock flag rises, about 30 ps after a reference edge, and falls one period later, as a register master that launches on reference edges would drive it. The bench checks that each strobe covers exactly one reference edge. The self-test has been run on transistors at tt only.
 
 ## Phase-domain model
 
