@@ -94,7 +94,7 @@ The controller `sievephase_ctrl` in `rtl/` holds the start-up sequencer, the ban
 
 ## Self-test on transistors
 
-`make self-test` runs the divider self-test once on the locked transistor loop at tt, in two cases side by side with one ngspice thread each. Each case is a bench of its own (`self_test` and `self_test_skew`), which measures the gains, presets and reference placement as bench `loop` does and then runs the deck of bench `loop` with `self_test_cosim` in d_cosim. That top holds the loop logic of `loop_cosim` and the shipped `regs` and `self_test`. The whole `sievephase_ctrl` is not run, because its start-up sequence takes about 850 reference cycles before lock, several times the length of a transistor run.
+`make self-test` runs the self-test once on the locked transistor loop at tt, in two cases side by side with one ngspice thread each. Each case is a bench of its own (`self_test` and `self_test_skew`), which measures the gains, presets and reference placement as bench `loop` does and then runs the deck of bench `loop` with `self_test_cosim` in d_cosim. That top holds the loop logic of `loop_cosim` and the shipped `regs` and `self_test`. The whole `sievephase_ctrl` is not run, because its start-up sequence takes about 850 reference cycles before lock, several times the length of a transistor run.
 
 The run writes the registers through the register port as a user would. Four reference cycles after the logic's release it writes TEST_WINDOW = 4, so that the test counts falling div8 edges over 16 reference cycles (32 ± 1 to pass) rather than the 256 cycles of the reset value. It pauses where the lock flag rises, writes CONTROL = 0x07 (start, with drift tracking and calibration left on) over one reference edge, points the port at STATUS and ends three reference periods after `test_done` rises. The bench reads `test_pass`, the count and STATUS from the logic's outputs and `dcd_flag` from the IP's output over the test window.
 
