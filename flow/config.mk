@@ -1,0 +1,33 @@
+# Sievephase controller through the stock flow, ASAP7
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
+
+export DESIGN_NAME = sievephase_ctrl
+export DESIGN_NICKNAME = sievephase_ctrl
+export PLATFORM = asap7
+
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/, sync_bit.sv reset_sync.sv word_handshake.sv \
+  serial_divide.sv edge_count.sv loop_filter.sv fine_modulator.sv lock_detect.sv band_search.sv \
+  self_test.sv regs.sv drift_track.sv gain_cal.sv startup_seq.sv sievephase_ctrl.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)constraints.sdc
+
+# The stock flow drops SDC_FILE after synthesis, so the repair after the tree reads it under this name.
+export SIEVEPHASE_SDC = $(FLOW_DIR)constraints.sdc
+export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
+
+# synthesise at the slow corner, repair and time at the slow and fast ones
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# Repair hold after the tree in POST_CTS_TCL, where the SDC is read again with propagated clocks.
+export SKIP_CTS_REPAIR_TIMING = 1
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 20

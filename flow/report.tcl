@@ -1,0 +1,61 @@
+# Sievephase controller timing and power report
+
+# Run through the stock flow's `make run`, which exports the corner lists and
+# result folders. Writes one "name value" line a figure to SIEVEPHASE_REPORT.
+
+set report [open $::env(SIEVEPHASE_REPORT) w]
+proc figure {name value} {
+  puts $::report [format "%s %.6g" $name $value]
+  puts [format "figure %s %.6g" $name $value]
+}
+
+# load the three corners
+define_corners slow fast typical
+foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
+foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
+foreach lib $::env(TC_NLDM_LIB_FILES) { read_liberty -corner typical $lib }
+
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_sdc $::env(RESULTS_DIR)/6_final.sdc
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS_DIR)/6_final.spef
+
+# worst slack at the flow's two corners, from seconds to ns
+foreach corner {slow fast} {
+  figure "setup_slack_ns.$corner" [expr {[sta::worst_slack_scene [sta::find_scene $corner] max] * 1e9}]
+  figure "hold_slack_ns.$corner" [expr {[sta::worst_slack_scene [sta::find_scene $corner] min] * 1e9}]
+}
+
+# Power at the typical corner with the SDC's clocks. Every input toggles in
+# 10 % of its clock's cycles, and the registers carry that activity inward.
+set_power_activity -input -activity 0.1
+set power [sta::design_power [sta::find_scene typical]]
+figure power_mw.typical [expr {[lindex $power 3] * 1e3}]
+
+# Measure the derate that the final timing applies: the data delay of the worst
+# path at each corner, over its delay with the derate removed.
+proc data_delay {path} {
+  set points [get_property $path points]
+  return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+}
+
+proc worst_path {corner kind} {
+  return [lindex [find_timing_paths -scenes $corner -path_delay $kind -sort_by_slack -group_path_count 1] 0]
+}
+
+set late_path [worst_path slow max]
+set early_path [worst_path fast min]
+set late_from [get_property $late_path startpoint]
+set late_to [get_property $late_path endpoint]
+set early_from [get_property $early_path startpoint]
+set early_to [get_property $early_path endpoint]
+set late [data_delay $late_path]
+set early [data_delay $early_path]
+
+unset_timing_derate
+set late_plain [data_delay [lindex [find_timing_paths -scenes slow -path_delay max -from $late_from -to $late_to] 0]]
+set early_plain [data_delay [lindex [find_timing_paths -scenes fast -path_delay min -from $early_from -to $early_to] 0]]
+figure derate_late [expr {$late / $late_plain}]
+figure derate_early [expr {$early / $early_plain}]
+
+close $report
