@@ -5,8 +5,8 @@
 
 set report [open $::env(SIEVEPHASE_REPORT) w]
 proc figure {name value} {
-  puts $::report [format "%s %.6g" $name $value]
-  puts [format "figure %s %.6g" $name $value]
+  puts $::report [format "%s %.9g" $name $value]
+  puts [format "figure %s %.9g" $name $value]
 }
 
 # load the three corners

@@ -48,10 +48,15 @@ def worst(figures, name):
 
 
 def derate_pct(late, early):
-    """Derate in percent that both measured ratios apply, the smaller of the two"""
+    """Derate in percent that both measured ratios apply, the smaller of the two.
+
+    Rounded to 0.01 %, since the ratio of two summed path delays carries
+    rounding in its last digits, while a derate left off the wires already
+    moves the second decimal.
+    """
     if late <= 0 or early <= 0:
         raise FlowReportError("derate ratios must be positive, not %g and %g" % (late, early))
-    return min(late - 1.0, 1.0 - early) * 100.0
+    return round(min(late - 1.0, 1.0 - early) * 100.0, 2)
 
 
 def route_violations(text):

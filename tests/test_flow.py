@@ -54,6 +54,11 @@ def test_derate_from_ratios():
     assert flowreport.derate_pct(1.02, 0.95) == pytest.approx(2.0)
 
 
+def test_derate_rounding():
+    assert flowreport.derate_pct(1.0499999987, 0.9500000021) == 5.0
+    assert flowreport.derate_pct(1.0485, 0.95) == pytest.approx(4.85)
+
+
 def test_derate_absent_or_swapped():
     figures = flowreport.read_report(read("report_fast_setup.txt"))
     assert flowreport.derate_pct(figures["derate_late"], figures["derate_early"]) == pytest.approx(0.0)
