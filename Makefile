@@ -133,3 +133,16 @@ $(CROSSINGS_DIR)/%.status: FORCE
 	  echo $$? > $@
 
 FORCE:
+
+# Controller through the stock OpenROAD flow (bench flow), and a picture of the routed block
+FLOW_OUT = build/signoff/flow
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: flow flow-plot
+
+flow: setup
+	signoff sim $(CONFIG) flow -j 1 --out $(FLOW_OUT)
+	$(MAKE) flow-plot
+
+flow-plot:
+	$(KLAYOUT_PYTHON) flow/plot_layout.py

@@ -8,7 +8,8 @@ set div8_period 1666.5
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 create_clock -name fb_clk -period $fb_period [get_ports fb_clk]
 create_clock -name div8_clk -period $div8_period [get_ports div8_clk]
-set_clock_uncertainty 50 [all_clocks]
+set_clock_uncertainty -setup 50 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
 set_clock_transition 20 [all_clocks]
 
 # fb is div8 halved in the same divider chain, so the two stay related and the

@@ -43,18 +43,19 @@ proc worst_path {corner kind} {
   return [lindex [find_timing_paths -scenes $corner -path_delay $kind -sort_by_slack -group_path_count 1] 0]
 }
 
-set late_path [worst_path slow max]
-set early_path [worst_path fast min]
-set late_from [get_property $late_path startpoint]
-set late_to [get_property $late_path endpoint]
-set early_from [get_property $early_path startpoint]
-set early_to [get_property $early_path endpoint]
-set late [data_delay $late_path]
-set early [data_delay $early_path]
+# A search frees the paths of the one before, so each path is read at once.
+set path [worst_path slow max]
+set late_ends [list [get_property $path startpoint] [get_property $path endpoint]]
+set late [data_delay $path]
+set path [worst_path fast min]
+set early_ends [list [get_property $path startpoint] [get_property $path endpoint]]
+set early [data_delay $path]
 
 unset_timing_derate
-set late_plain [data_delay [lindex [find_timing_paths -scenes slow -path_delay max -from $late_from -to $late_to] 0]]
-set early_plain [data_delay [lindex [find_timing_paths -scenes fast -path_delay min -from $early_from -to $early_to] 0]]
+set late_plain [data_delay [lindex [find_timing_paths -scenes slow -path_delay max \
+                                      -from [lindex $late_ends 0] -to [lindex $late_ends 1]] 0]]
+set early_plain [data_delay [lindex [find_timing_paths -scenes fast -path_delay min \
+                                       -from [lindex $early_ends 0] -to [lindex $early_ends 1]] 0]]
 figure derate_late [expr {$late / $late_plain}]
 figure derate_early [expr {$early / $early_plain}]
 
