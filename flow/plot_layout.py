@@ -28,7 +28,16 @@ def main(gds=FINAL, png=ROOT / "doc" / "plots" / "flow_layout.png", label=None):
     layer = layout.layer(*LABEL_LAYER)
     top.shapes(layer).insert(db.Text(text, db.Trans(box.left, int(box.bottom - 2.5 * size)), int(size), -1))
 
+    # show M1 to M5 solid, the rest hidden
     view.load_layer_props(str(LAYERS))
+    shown = (19, 20, 30, 40, 50)
+    layer_iter = view.begin_layers()
+    while not layer_iter.at_end():
+        properties = layer_iter.current().dup()
+        properties.visible = properties.source_layer in shown
+        properties.dither_pattern = 0
+        view.set_layer_properties(layer_iter, properties)
+        layer_iter.next()
     view.set_config("background-color", "#ffffff")
     view.set_config("text-visible", "true")
     view.set_config("apply-text-trans", "true")
