@@ -109,7 +109,7 @@ The run was `signoff sim signoff/sievephase.toml flow -j 1 --out build/signoff/f
 
 Setup is not met. The PI filter's output is combinational from the TDC code register on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and the path takes about 5 ns at the slow corner. The fix costs a reference cycle of loop delay and is described in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
-The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. Applied by hand to a copy of revision 3c369c7, bench `flow` measured a derate of 4.54 % (late 1.0499, early 0.9546), so row `flow_derate` fails on it. signoff's own fault check has not been run on it, since each run of the flow takes about 25 minutes.
+The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. Applied by hand to a copy of revision d39fd3e, bench `flow` measured a derate of 4.54 % (late 1.0499, early 0.9546), so row `flow_derate` fails on it. signoff's own fault check has not been run on it, since each run of the flow takes about 25 minutes.
 
 ![Routed controller](doc/plots/flow_layout.png)
 
