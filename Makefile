@@ -148,3 +148,16 @@ SELF_TEST_DIR = build/self_test
 
 self-test: setup rtl build/rtl/self_test_cosim.vvp
 	$(PYTHON) -m benches.self_test drive $(SELF_TEST_DIR)
+
+# Controller through the stock OpenROAD flow (bench flow), and a picture of the routed block
+FLOW_OUT = build/signoff/flow
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: flow flow-plot
+
+flow: setup
+	signoff sim $(CONFIG) flow -j 1 --out $(FLOW_OUT)
+	$(MAKE) flow-plot
+
+flow-plot:
+	$(KLAYOUT_PYTHON) flow/plot_layout.py
