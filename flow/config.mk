@@ -34,3 +34,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
+
+# Map adders through ABC at the div8 period. The kit's full-adder map builds ripple chains
+# that ABC cannot restructure, which put the filter path 3.85 ns over at the floorplan
+# against 1.66 ns with generic adders.
+export ADDER_MAP_FILE =
+export ABC_CLOCK_PERIOD_IN_PS = 1666
