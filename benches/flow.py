@@ -13,7 +13,7 @@ from sievephase.flowreport import FlowReportError
 from sievephase.ngspice import ROOT, SimulationError, emit, progress
 
 DESIGN = "sievephase_ctrl"
-CORES = 2
+CORES = 4
 AGREEMENT_NS = 0.005
 
 

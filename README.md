@@ -117,16 +117,16 @@ The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`
 
 | Figure | Limit | Routed logic |
 |---|---|---|
-| Worst setup slack, slow and fast corners | at least 0 ns | -3.865 ns (slow), -0.928 ns (fast), not met |
-| Worst hold slack, slow and fast corners | at least 0 ns | 0.046 ns (slow), 0.013 ns (fast) |
+| Worst setup slack, slow and fast corners | at least 0 ns | -1.610 ns, not met |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.010 ns |
 | Router violations | 0 | 0 |
-| Derate in the timing | at least 5 % | 5.00 % (late 1.0500, early 0.9500, measured) |
-| Power at the typical corner | at most 2 mW (stretch) | 7.98 mW |
-| Analog power plus logic power (goal) | at most 32 mW | 4.74 + 7.98 = 12.7 mW |
+| Derate in the timing | at least 5 % | 5.00 % (measured) |
+| Power at the typical corner | at most 2 mW (stretch) | 7.90 mW |
+| Analog power plus logic power (goal) | at most 32 mW | 4.74 + 7.90 = 12.6 mW |
 
-The run was `signoff sim signoff/sievephase.toml flow -j 1 --out build/signoff/flow` on 2 cores, on revision 98079ab. It took 24.1 minutes of wall time and 42.7 minutes of CPU. Detailed routing takes 16 of those minutes, because the block holds 15,170 cells (1,126 registers, 1,124 buffers from the repairs) on 3,773 µm² of core. The analog power is bench `loop`'s figure at tt.
+The figures are from `signoff sim signoff/sievephase.toml flow -j 1` on 2 cores, on revision 61b9dbd, which synthesises the adders through ABC. That run took 32.8 minutes of wall time and 60.8 minutes of CPU on the shared machine, most of it in detailed routing. An earlier run with the kit's full-adder map (revision 98079ab) gave -3.865 ns of setup slack (-0.928 ns at the fast corner), 0.046 ns of hold slack, 0 violations and 7.98 mW with 15,170 cells on 3,773 µm² of core, in 24.1 minutes. The bench now runs the flow on 4 cores. The analog power is bench `loop`'s figure at tt.
 
-Setup is not met. The PI filter's output is combinational from the TDC code register on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and the path takes about 5 ns at the slow corner. The fix costs a reference cycle of loop delay and is described in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
+Setup is not met. The PI filter's output is combinational from the TDC code register on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and the path takes about 3.3 ns at the slow corner (about 5 ns with the kit's full-adder map). The fix costs loop delay and is described, with both attempts, in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
 The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. Applied by hand to a copy of revision d39fd3e, bench `flow` measured a derate of 4.54 % (late 1.0499, early 0.9546), so row `flow_derate` fails on it. signoff's own fault check has not been run on it, since each run of the flow takes about 25 minutes.
 
