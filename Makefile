@@ -84,7 +84,7 @@ loop-step: setup rtl
 loop-behavioural: setup rtl
 	signoff sim $(CONFIG) loop_behavioural --corner tt
 
-# Tuning curves of the DCO at tt
+# Tuning curves of the DCO at tt, -40, 25 and 125 C
 plots: setup
 	$(PYTHON) -m benches.plot_tuning
 

@@ -1,4 +1,4 @@
-"""DCO tuning curves at tt"""
+"""DCO tuning curves at tt and three temperatures"""
 
 import os
 import re
@@ -13,6 +13,7 @@ from sievephase.ngspice import progress
 
 ROOT = ngspice.ROOT
 OUTPUT = ROOT / "doc" / "plots" / "dco_tuning_tt.png"
+TEMPERATURES = (-40.0, 25.0, 125.0)
 WORKDIR = ROOT / "build" / "plot_tuning"
 CELLS = ("dco_stage", "coarse_bank", "fine_array", "bank_driver", "phase_buffer", "sampler_input",
          "bias")
@@ -39,25 +40,37 @@ def kit_cell(pdk):
     return "\n".join(out) + "\n"
 
 
-def local_corner():
-    """The tt corner of the specification at 25 C, for runs outside signoff"""
+def local_corner(temp):
+    """The tt corner of the specification at one temperature, for runs outside signoff"""
     limits = tomllib.loads((ROOT / "signoff" / "sievephase.limits.toml").read_text())
     tt = next(c for c in limits["corner"] if c["name"] == "tt")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    WORKDIR.mkdir(parents=True, exist_ok=True)
-    (WORKDIR / ".spiceinit").write_text(
+    workdir = WORKDIR / ("t%+d" % temp)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
         "set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
-    header = WORKDIR / "header.spice"
-    lines = ["* tt temp=25", ".include %s/asap7/models/ngspice/7nm_TT.pm" % pdk,
-             ".temp 25", ".param vdd=%g" % tt["vdd"]]
+    header = workdir / "header.spice"
+    lines = ["* tt temp=%g" % temp, ".include %s/asap7/models/ngspice/7nm_TT.pm" % pdk,
+             ".temp %g" % temp, ".param vdd=%g" % tt["vdd"]]
     lines += [".param %s=%g" % item for item in tt["params"].items()]
     header.write_text("\n".join(lines) + "\n")
-    netlist = WORKDIR / "cells.spice"
+    netlist = workdir / "cells.spice"
     cells = ['.include "%s"' % (ROOT / "circuits" / (cell + ".sp")) for cell in CELLS]
     netlist.write_text("\n".join(cells) + "\n" + kit_cell(pdk))
-    return ngspice.Corner(name="tt", process="tt", vdd=tt["vdd"], temp=25.0,
-                          params=dict(tt["params"]), seed=None, workdir=WORKDIR,
+    return ngspice.Corner(name="tt", process="tt", vdd=tt["vdd"], temp=temp,
+                          params=dict(tt["params"]), seed=None, workdir=workdir,
                           header=header, netlist=netlist)
+
+
+def tuning(corner):
+    """Frequencies of every fourth band at five fine codes, one row a band"""
+    progress("tuning curves at %s, %g C, every fourth band" % (corner.name, corner.temp))
+    ends = dco.end_periods(corner, name="tuning_ends")
+    codes = [(band, fine) for band in BANDS for fine in FINE_CODES]
+    freqs = np.array(dco.frequencies(corner, codes, name="tuning", ends=ends)).reshape(len(BANDS), -1)
+    for band, row in zip(BANDS, freqs):
+        progress("band %2d: %s GHz" % (band, " ".join("%.4f" % (f / 1e9) for f in row)))
+    return freqs
 
 
 def main():
@@ -65,29 +78,30 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    corner = ngspice.Corner.from_env() if os.environ.get("SIGNOFF_HEADER") else local_corner()
-    progress("tuning curves at %s, %g C, every fourth band" % (corner.name, corner.temp))
+    # measure at each temperature
+    if os.environ.get("SIGNOFF_HEADER"):
+        corners = [ngspice.Corner.from_env()]
+    else:
+        corners = [local_corner(temp) for temp in TEMPERATURES]
+    results = [(corner, tuning(corner)) for corner in corners]
 
-    # measure every fourth band at five fine codes
-    ends = dco.end_periods(corner, name="tuning_ends")
-    codes = [(band, fine) for band in BANDS for fine in FINE_CODES]
-    freqs = np.array(dco.frequencies(corner, codes, name="tuning", ends=ends)).reshape(len(BANDS), -1)
-    for band, row in zip(BANDS, freqs):
-        progress("band %2d: %s GHz" % (band, " ".join("%.4f" % (f / 1e9) for f in row)))
-
-    # draw one curve per band
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    # draw one curve per band, a panel per temperature
+    figure, panels = plt.subplots(1, len(results), figsize=(4 * len(results), 4), dpi=80,
+                                  sharey=True, squeeze=False)
     colours = plt.cm.viridis(np.linspace(0, 1, len(BANDS)))
-    for band, row, colour in zip(BANDS, freqs, colours):
-        axes.plot(FINE_CODES, row / 1e9, color=colour, marker=".", linewidth=1)
-        axes.annotate(str(band), (FINE_CODES[-1], row[-1] / 1e9), fontsize=6,
-                      xytext=(3, 0), textcoords="offset points", va="center")
-    axes.axhspan(4.0, 4.8, color="0.9", zorder=0)
-    axes.set_xlabel("fine code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_xlim(0, 275)
-    axes.set_title("DCO tuning, every fourth band, tt 25 C (benches/plot_tuning.py)", fontsize=9)
-    axes.grid(alpha=0.3)
+    for axes, (corner, freqs) in zip(panels[0], results):
+        for band, row, colour in zip(BANDS, freqs, colours):
+            axes.plot(FINE_CODES, row / 1e9, color=colour, marker=".", linewidth=1)
+            axes.annotate(str(band), (FINE_CODES[-1], row[-1] / 1e9), fontsize=6,
+                          xytext=(3, 0), textcoords="offset points", va="center")
+        axes.axhspan(4.0, 4.8, color="0.9", zorder=0)
+        axes.set_xlabel("fine code")
+        axes.set_xlim(0, 275)
+        axes.set_title("%s %g C" % (corner.name, corner.temp), fontsize=9)
+        axes.grid(alpha=0.3)
+    panels[0][0].set_ylabel("frequency (GHz)")
+    figure.suptitle("DCO tuning, every fourth band, schematic (generated by benches/plot_tuning.py)",
+                    fontsize=9)
     figure.tight_layout()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(OUTPUT)
