@@ -86,7 +86,7 @@ The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, 
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The tuning curves of the DCO at tt are in `doc/plots/dco_tuning_tt.png`, made by `make plots`.
+The tuning curves of the DCO at tt, at -40, 25 and 125 °C, are in `doc/plots/dco_tuning_tt.png`, made by `make plots`.
 
 ## Controller
 
