@@ -19,7 +19,7 @@ The divide-by-16 is the part that sets the design apart: three folded MOS curren
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates. A figure names its run: "CI" is the whole `.ci/run` in a clean clone described under Continuous integration, and "single" is a single-bench run (`signoff sim`) of the same circuits. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no analog layout exists), from the routed controller, or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates. A figure names its run: "CI" is the whole `.ci/run` in a clean clone described under Continuous integration, and "single" is a single-bench run (`signoff sim`) of the same circuits. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Source, run |
 |---|---|---|---|
@@ -27,28 +27,36 @@ Every figure below comes from the schematic (no layout exists) or from the phase
 | DCO highest frequency | at least 4.8 GHz | 5.11 to 9.40 GHz | schematic, bench `dco` CI, every corner at -40 and 125 °C |
 | Overlap of adjacent bands | at least 50 % | 65.3 % or more | schematic, bench `dco` CI, every corner at -40 and 125 °C |
 | Drift-switch phase hit (band and fine step on one edge) | about 3 ps (plan) | 2.53 ps or less | schematic, bench `dco` CI, every corner at -40 and 125 °C |
-| First DIV2 range | 3.6 to 5.3 GHz | 1 to 15 GHz, the search's ends (10.3 GHz at 125 °C with doubled wiring) | schematic, bench `div2` CI, ss_hot at -40 and 125 °C |
+| First DIV2 range | 3.6 to 5.3 GHz | 1 GHz (the search floor) to 37.97 GHz at -40 °C and 36.85 GHz at 125 °C; 28.26 and 23.99 GHz with doubled wiring | schematic, bench `div2` CI, ss_hot at -40 and 125 °C |
 | Divider chain count errors | 0 | 0 | schematic, bench `divider` CI, every corner at -40 and 125 °C |
-| Least DIV2 t_CKQ margin to half the input period | (method) | 77.1 % or more | schematic, bench `divider` CI, every corner at -40 and 125 °C |
+| Least DIV2 t_CKQ margin to half the input period | (method) | 78.1 % or more (73.9 % with doubled wiring) | schematic, bench `divider` CI, every corner at -40 and 125 °C |
 | Phase spacing error, 30 seeds | at most 4 ps | 2.02 ps (tt), 2.41 ps (ss_hot), 2.11 ps (ff_cold); 2.10, 3.11 and 2.11 ps with doubled wiring | schematic, bench `phases` CI |
 | TDC missing codes and saturation errors | 0 | 0 | schematic, bench `tdc` CI, every corner |
 | TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.93 ps (tt), 4.87 ps (ss_hot), 3.06 ps (ff_cold) | schematic, bench `tdc` CI |
 | Bias start-up | started | started | schematic, bench `bias` CI, every corner at -40 and 125 °C |
 | Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner, 30 seeds | schematic, bench `dcd` CI |
-| Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` single |
-| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` single |
-| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` single |
-| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI of 65b8b7f |
-| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.19 ps (ss_hot), 7.18 ps (ff_cold), no lol | model, bench `model` CI of 65b8b7f |
-| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, 30 or more cycles held, TDC code within 2 of its centre | schematic, bench `loop` single |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 10.5 % (tt), 6.5 % (ss_hot); at ff_cold not met, 27.6 % (13.8 to 18.9 % in the three runs before the divider's input inverters) | schematic and model, bench `loop` single |
-| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 6.91 ps over the 31 cycles after the lock flag (model's settled limit cycle within that window); 4.61 ps against 4.61 ps over 10 cycles at a 3 and a 1 ps step | schematic and model, bench `loop` single, and `make loop-step` |
-| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.74 mW (tt), 3.80 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` single |
-| Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` single |
-| cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` single |
-| Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` single |
+| Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` CI |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` CI |
+| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` CI |
+| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.54 ps (ss_hot), 7.07 ps (ff_cold), no lol | model, bench `model` CI |
+| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, lock flag 92.5, 92.5 and 89.2 ns after closing, 31 cycles held, TDC code within 1 of its centre | schematic, bench `loop` CI |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.2 % (tt), 6.5 % (ss_hot); at ff_cold not met, 27.6 % (13.8 to 18.9 % in the three runs before the divider's input inverters) | schematic and model, bench `loop` CI |
+| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 6.91 ps over the 31 cycles after the lock flag, within which the model's limit cycle (24 cycles) repeats; 5.58 ps at ff_cold; 4.61 ps against 4.61 ps over 10 cycles at a 3 and a 1 ps step | schematic and model, bench `loop` CI, and `make loop-step` single |
+| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` CI |
+| Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` CI |
+| cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` CI |
+| Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` CI |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup -1.610 ns, not met; hold 0.010 ns | routed logic, bench `flow` CI |
+| Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` CI |
+| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 7.90 mW | routed logic, bench `flow` CI |
+| Analog and controller power (goal) | at most 32 mW | 12.6 mW | schematic and routed logic, CI |
 
-The single-bench runs were made on 2026-12-22 with `signoff sim` on the revision that CI ran. The cold-lock, ramp and logic-bench figures come from single runs of a later controller, which resets BAND_STEP to 85 and pulls the phase in after a divider restart, on the same circuits. The loop runs were made on the revisions that measure the ring from 16 to 18 ns and close the loop after 17.7 ns, at ss_hot and ff_cold with the model's DCO set off by the measured preset error. The tt run came before that last change, which gives 8.5 % on the same run's response. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
+"CI" here is the whole `.ci/run` of revision 556a67c in a clean clone (see Continuous integration), and `make loop-step` a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
+
+## Release
+
+`doc/datasheet.md` is the user guide, with pins, registers, start-up, the results over the three corners and the unmet rows. The release run, `signoff run signoff/sievephase.toml --release`, has not been made. It cannot pass while the binding rows `flow_setup` and `model_agreement` stand open, and a release run takes as long as CI with the model's planted fault added.
 
 ## Wiring margins
 
@@ -124,11 +132,11 @@ The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`
 | Power at the typical corner | at most 2 mW (stretch) | 7.90 mW |
 | Analog power plus logic power (goal) | at most 32 mW | 4.74 + 7.90 = 12.6 mW |
 
-The figures are from `signoff sim signoff/sievephase.toml flow -j 1` on 2 cores, on revision 61b9dbd, which synthesises the adders through ABC. That run took 32.8 minutes of wall time and 60.8 minutes of CPU on the shared machine, most of it in detailed routing. An earlier run with the kit's full-adder map (revision 98079ab) gave -3.865 ns of setup slack (-0.928 ns at the fast corner), 0.046 ns of hold slack, 0 violations and 7.98 mW with 15,170 cells on 3,773 µm² of core, in 24.1 minutes. The bench now runs the flow on 4 cores. The analog power is bench `loop`'s figure at tt.
+The figures are from `signoff sim signoff/sievephase.toml flow -j 1` on 2 cores, on revision 61b9dbd, which synthesises the adders through ABC. That run took 32.8 minutes of wall time and 60.8 minutes of CPU on the shared machine, most of it in detailed routing. An earlier run with the kit's full-adder map (revision 98079ab) gave -3.865 ns of setup slack (-0.928 ns at the fast corner), 0.046 ns of hold slack, 0 violations and 7.98 mW with 15,170 cells on 3,773 µm² of core, in 24.1 minutes. The bench now runs the flow on 4 cores, and in the CI run of revision 556a67c it gave the same figures to every printed digit in 22.2 minutes of wall time and 51.1 minutes of CPU. The analog power is bench `loop`'s figure at tt.
 
 Setup is not met. The PI filter's output is combinational from the TDC code register on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and the path takes about 3.3 ns at the slow corner (about 5 ns with the kit's full-adder map). The fix costs loop delay and is described, with both attempts, in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
-The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. Applied by hand to a copy of revision d39fd3e, bench `flow` measured a derate of 4.54 % (late 1.0499, early 0.9546), so row `flow_derate` fails on it. signoff's own fault check has not been run on it, since each run of the flow takes about 25 minutes.
+The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. Applied by hand to a copy of revision d39fd3e, bench `flow` measured a derate of 4.54 % (late 1.0499, early 0.9546), so row `flow_derate` fails on it. In the CI run of revision 556a67c signoff's own fault check caught it.
 
 ![Routed controller](doc/plots/flow_layout.png)
 
@@ -155,18 +163,21 @@ Two commands do all the set-up on a fresh machine:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each, longest first. Their CPU time a corner, from the single-bench runs of this revision, is:
+`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each (bench `flow` runs the stock flow on 4), in the order of the rows. Their CPU time, from the CI run of revision 556a67c, is:
 
-| Bench | CPU a corner |
+| Bench | CPU |
 |---|---|
-| `loop` | 32 minutes at tt (23 of them in the loop run), 30 at ss_hot (20), 41 at ff_cold (30, at a 2 ps step), on a machine running eight simulations; at ff_cold the bench covers as much deck as the 37.5-minute CI run |
-| `model` | 14.3 minutes at tt, 14.7 at ss_hot and 15.4 at ff_cold in single-bench runs beside seven other simulations (the plan allows 15); the TDC's sweeps take about 3 of them, the ISF kicks about 2 and the temperature ramp about 1.1 |
-| `logic` | about 5 minutes, run once |
-| `dco` | 12 to 15 minutes at each temperature end |
-| `divider` | about 12 minutes at each temperature end |
-| `tdc` | 8 to 9 minutes |
+| `loop` | 28.0 minutes at tt (19.8 of them in the loop run), 27.2 at ss_hot (17.9), 36.4 at ff_cold (26.1, at a 2 ps step) |
+| `model` | 13.7 minutes at tt, 12.7 at ss_hot and 16.6 at ff_cold, against the plan's 15 a corner |
+| `logic` | 4.5 minutes, run once |
+| `flow` | 51.1 minutes on 4 cores, 22.2 minutes of wall time, run once |
+| `dco` | 12 to 15 minutes at each temperature end (single-bench runs) |
+| `divider` | about 12 minutes at each temperature end (single-bench runs) |
+| `tdc` | 8 to 9 minutes (single-bench runs) |
 
-The whole `.ci/run` of revision 65b8b7f took 4314 s (72 minutes) on 8 cores in a clean clone on this machine, where it passed with `signoff run` OPEN on the rows of `signoff/pending`: 3957 s for the spec and 331 s for the planted logic fault. signoff started the short benches first, so the loop runs began about 23 minutes in, and the ff_cold loop (37.5 minutes of CPU at a 2 ps step) set the end of the spec. In that run bench `model` took 13.9 (tt), 13.0 (ss_hot) and 15.0 (ff_cold) minutes of CPU and bench `loop` 25.8, 23.9 and 37.5. This is within CI's 120 minutes but above the 45 minutes aimed at. The earlier run of revision 96eca65 took 5812 s, and a later run of the same design did not finish within 7200 s.
+The whole `.ci/run` of revision 556a67c took 5451 s (91 minutes) on 8 cores in a clean clone on this machine, alone on it: 3980 s for the spec and 1439 s for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`, whose run repeats the whole flow). It ended in SIGNOFF FAIL on one item: the pending row of the TDC's doubled-wiring LSB had nothing under it, because that row was judged with single wiring. Revision d5eedcf gives the row its doubled wiring, so that bench `tdc` runs with `wire = 2` and stops at ss_hot as the pending row says. Every other failure of that run was on the pending list. The 91 minutes are within CI's 120 but twice the 45 aimed at. The fault runs take a quarter of them, and the ff_cold loop, which starts about 27 minutes in, sets the end of the spec.
+
+The CI run of revision d392c74 before it shared the machine with up to six other jobs and stopped bench `divider` at ff_cold -40 °C on its 30-minute time-out, so the bench now has 40 minutes. The run of revision 65b8b7f took 4314 s (72 minutes) and passed with `signoff run` OPEN.
 
 ## Layout
 
@@ -180,4 +191,4 @@ The whole `.ci/run` of revision 65b8b7f took 4314 s (72 minutes) on 8 cores in a
 | `model/` | the phase-domain model, its plant and the cocotb harness around the controller; `model/README.md` |
 | `tests/` | unit tests of every measurement, the Icarus benches in `tests/rtl/`, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the open rows |
-| `doc/` | the design review table, design notes, notes on failures met, plots |
+| `doc/` | the datasheet, the design review table, design notes, notes on failures met, plots |
