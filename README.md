@@ -159,7 +159,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the logic, runs the whole transistor loop at tt and leaves `doc/plots/lock_transient_tt.png` |
 | `make test` | installs the Python packages, builds the logic, runs the unit tests and the Icarus benches, then `signoff run signoff/sievephase.toml` |
 
-`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins), `make self-test` (the self-test on the locked transistor loop at tt, outside CI) and `make plots` (the DCO tuning curves). `make crossings` runs the shortest bench of each block (`dco`, `divider`, `tdc`, `phases`, `dcd`, `div2` and `bias`) outside CI at four crossings of the corners, slow and cold, fast and hot at low supply, and the passives against the transistors at each end, two runs at a time, and writes `doc/crossings.md`. It took about 150 minutes of CPU on revision 35e5850.
+`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins), `make self-test` (the self-test on the locked transistor loop at tt, outside CI) and `make plots` (the DCO tuning curves at -40, 25 and 125 °C), `make flow` (bench `flow` and the picture of the routed controller) and `make self-test` (the self-test on the locked transistor loop at tt, outside CI). `make crossings` runs the shortest bench of each block (`dco`, `divider`, `tdc`, `phases`, `dcd`, `div2` and `bias`) outside CI at four crossings of the corners, slow and cold, fast and hot at low supply, and the passives against the transistors at each end, two runs at a time, and writes `doc/crossings.md`. It took about 150 minutes of CPU on revision 35e5850.
 
 ## Continuous integration
 
