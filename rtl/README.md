@@ -246,4 +246,4 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
 - A skipped neighbour keeps BAND_STEP, so the first switch towards it misses by the difference between 85 and the true step, at most 3 codes on the DCO as measured (about 5.6 MHz at the largest fine LSB of 1.88 MHz), within the 7 MHz that a switch tolerates. On a plant whose step is 92 codes the miss of 7 codes gave 21.3 ps in `sievephase_ctrl_tb`.
 - The self-test runs on request only, not at the end of the start-up.
-- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's combinational path from the TDC code register to the modulator's output register misses setup at the slow corner by nanoseconds. A register on `level` fixes it at the cost of a reference cycle of loop delay (see `doc/failures/flow-filter-path.md`).
+- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's combinational path from the TDC code register to the modulator's output register misses setup at the slow corner by 1.6 ns. A register on `level` fixes it at the cost of loop delay, so the gains must be set again with it (see `doc/failures/flow-filter-path.md`).
