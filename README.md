@@ -175,7 +175,7 @@ Two commands do all the set-up on a fresh machine:
 | `divider` | about 12 minutes at each temperature end (single-bench runs) |
 | `tdc` | 8 to 9 minutes (single-bench runs) |
 
-The whole `.ci/run` of revision 556a67c took 5451 s (91 minutes) on 8 cores in a clean clone on this machine, alone on it: 3980 s for the spec and 1439 s for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`, whose run repeats the whole flow). It ended in SIGNOFF FAIL on one item: the pending row of the TDC's doubled-wiring LSB had nothing under it, because that row was judged with single wiring. Revision d5eedcf gives the row its doubled wiring, so that bench `tdc` runs with `wire = 2` and stops at ss_hot as the pending row says. Every other failure of that run was on the pending list. The 91 minutes are within CI's 120 but twice the 45 aimed at. The fault runs take a quarter of them, and the ff_cold loop, which starts about 27 minutes in, sets the end of the spec.
+The whole `.ci/run` of revision 556a67c took 5451 s (91 minutes) on 8 cores in a clean clone on this machine, alone on it: 3980 s for the spec and 1439 s for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`, whose run repeats the whole flow). It ended in SIGNOFF FAIL on one item: the pending row of the TDC's doubled-wiring LSB had nothing under it, because that row was judged with single wiring. Revision d5eedcf gives the row its doubled wiring, so that bench `tdc` runs with `wire = 2`. A single-bench run of d5eedcf at ss_hot with `wire = 2` stops as the pending row says (`q14` between logic levels), and no whole CI run of d5eedcf or later has been seen yet. Every other failure of that run was on the pending list. The 91 minutes are within CI's 120 but twice the 45 aimed at. The fault runs take a quarter of them, and the ff_cold loop, which starts about 27 minutes in, sets the end of the spec.
 
 The CI run of revision d392c74 before it shared the machine with up to six other jobs and stopped bench `divider` at ff_cold -40 °C on its 30-minute time-out, so the bench now has 40 minutes. The run of revision 65b8b7f took 4314 s (72 minutes) and passed with `signoff run` OPEN.
 
