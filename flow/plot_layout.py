@@ -53,7 +53,7 @@ def main(gds=FINAL, png=ROOT / "doc" / "plots" / "flow_layout.png", label=None):
                           box.right * layout.dbu, box.top * layout.dbu))
 
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 900, 900)
+    view.save_image(str(png), 640, 640)
     print("# wrote %s" % png, flush=True)
     return 0
 
