@@ -123,15 +123,11 @@ def run_chain(corner, name, windows, low_bias=False):
 def spread_at(corner, code, low_bias, name="divider_restart"):
     """Restart spread from the one-run deck, or from the two transients where that deck fails"""
     try:
-        return measure.retimed_spread(corner, code, points=RESTART_POINTS, name=name,
-                                      low_bias=low_bias)
+        return measure.retimed_spread(corner, code, points=RESTART_POINTS, name=name)
     except ngspice.SimulationError as error:
-        if measure.no_operating_point(error) and not low_bias:
-            ngspice.progress("restart spread: the one-run deck found no operating point, so it is "
-                             "repeated with the bias started near its low-current levels")
-            return spread_at(corner, code, True, name + "_low")
-
-        # fall back to the two plain transients, whose deck holds no XSPICE bridge
+        # Fall back to the two plain transients, whose deck holds no XSPICE bridge. The one-run
+        # deck is not retried from the low bias levels, because there its restart delays scattered
+        # over 1.7 ns at ff -40 C with high passives against 0.2 ns from the two transients.
         ngspice.progress("restart spread: the one-run deck failed (%s), so the held run and "
                          "the release run measure it" % str(error).splitlines()[0])
         return measure.restart_spread(corner, points=RESTART_POINTS, code=code, low_bias=low_bias)

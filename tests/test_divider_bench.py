@@ -143,30 +143,32 @@ def test_chain_without_an_operating_point_at_the_low_bias_fails(monkeypatch):
     assert [name for name, _, _ in chain.calls] == ["divider_ends", "divider_ends_low"]
 
 
-def test_restart_spread_retries_the_one_run_deck_before_the_two_transients(monkeypatch):
-    print("one-run deck: no operating point at the usual bias, then other failures")
+def test_restart_spread_falls_back_to_the_two_transients(monkeypatch):
+    print("one-run deck at the usual bias, two transients at the chain's bias where it fails")
     calls = []
 
-    def retimed(corner, code, points, name, low_bias):
+    def retimed(corner, code, points, name, low_bias=False):
         calls.append((name, low_bias))
-        if not low_bias:
-            raise ngspice.SimulationError(OP_FAILED)
         return {"spread": 1.0}
+
+    def failed(corner, code, points, name, low_bias=False):
+        calls.append((name, low_bias))
+        raise ngspice.SimulationError(OP_FAILED)
 
     def two_runs(corner, points, code, low_bias):
         calls.append(("two runs", low_bias))
         return {"spread": 2.0}
 
-    monkeypatch.setattr(measure, "retimed_spread", retimed)
     monkeypatch.setattr(measure, "restart_spread", two_runs)
-    assert bench.spread_at(None, None, False) == {"spread": 1.0}
-    assert calls == [("divider_restart", False), ("divider_restart_low", True)]
-
-    def stalled(corner, code, points, name, low_bias):
-        calls.append(("retimed", low_bias))
-        raise ngspice.SimulationError(MID_RUN)
+    monkeypatch.setattr(measure, "retimed_spread", retimed)
+    assert bench.spread_at(None, None, True) == {"spread": 1.0}
+    assert calls == [("divider_restart", False)]
 
     calls.clear()
-    monkeypatch.setattr(measure, "retimed_spread", stalled)
+    monkeypatch.setattr(measure, "retimed_spread", failed)
     assert bench.spread_at(None, None, False) == {"spread": 2.0}
-    assert calls == [("retimed", False), ("two runs", False)]
+    assert calls == [("divider_restart", False), ("two runs", False)]
+
+    calls.clear()
+    assert bench.spread_at(None, None, True) == {"spread": 2.0}
+    assert calls == [("divider_restart", False), ("two runs", True)]

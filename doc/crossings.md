@@ -23,7 +23,7 @@ Benches divider and tdc found no operating point at ff_passives_high on revision
 | divider, wire x1 | 0 wrong div8 and fb counts at 2.713, 7.641, 3.984 and 4.812 GHz, least t_CKQ margin 75.7 %, power 0.165 mW |
 | divider, wire x2 | 0 wrong div8 and fb counts at 2.698, 7.388, 4.003 and 4.825 GHz, least t_CKQ margin 69.6 %, power 0.167 mW |
 
-With the operating point found, the one-run restart deck of bench divider gives release delays that scatter from 155 to 1843 ps (wire x1) and from 206 to 1466 ps (wire x2), so restart_spread_ps reads 1688 and 1261 ps there. On revision d392c74 the same crossing measured 196 ps with the two plain transients, because the one-run deck found no operating point, and a scratch run of the one-run deck with the DCO bench's gmin and rshunt options gave 195.3 ps. The low-current start appears to land in another DC solution that the reset does not clear (`doc/failures/divider-operating-point-high-passives.md`). No limit applies to this figure.
+With the operating point found, the one-run restart deck of bench divider gives release delays that scatter from 155 to 1843 ps (wire x1) and from 206 to 1466 ps (wire x2), so restart_spread_ps reads 1688 and 1261 ps there. On revision d392c74 the same crossing measured 196 ps with the two plain transients, because the one-run deck found no operating point, and a scratch run of the one-run deck with the DCO bench's gmin and rshunt options gave 195.3 ps. The low-current start appears to land in another DC solution that the reset does not clear (`doc/failures/divider-operating-point-high-passives.md`). No limit applies to this figure. Bench divider has since stopped retrying that deck from the low bias levels and falls back to the two transients instead, which gave 196 ps before. That path has not been rerun at this crossing.
 
 | Bench | Crossing | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|---|
