@@ -18,7 +18,7 @@ The gmin and rshunt options also act on every time point, and the DCO bench need
 
 ## Fix
 
-A chain run of bench divider that finds no operating point ("Transient op failed") is repeated with the bias started near its low-current levels (`bias_nodeset` with `low_bias` in `sievephase/divider.py`), and the bench keeps those levels for its later runs, the restart decks included. The one-run restart deck is likewise repeated with them before the bench falls back to the two transients. At the sign-off corners the first operating point converges, so their decks are unchanged, and bench model keeps the usual nodeset.
+A chain run of bench divider that finds no operating point ("Transient op failed") is repeated with the bias started near its low-current levels (`bias_nodeset` with `low_bias` in `sievephase/divider.py`), and the bench keeps those levels for its later runs, the restart decks included. The one-run restart deck is not repeated with them, because of the scatter below. Where it fails, the bench falls back to the two plain transients, which take the chain's levels. At the sign-off corners the first operating point converges, so their decks are unchanged, and bench model keeps the usual nodeset.
 
 ## Result
 
