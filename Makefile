@@ -63,11 +63,32 @@ test: setup rtl rtl-test pytest
 	$(MAKE) wire-margins
 
 # Each divider, phase and TDC figure with wire x1 and x2, from the last signoff run
+# and the last runs of the extras targets, where there are any
 SIGNOFF_RUN = build/signoff/sievephase
 
 .PHONY: wire-margins
 wire-margins:
-	$(PYTHON) -m benches.wire_margins $(SIGNOFF_RUN)
+	$(PYTHON) -m benches.wire_margins $(SIGNOFF_RUN) \
+	  --extras $(EXTRAS_DIR)/div2 $(EXTRAS_DIR)/divider $(EXTRAS_DIR)/phases $(EXTRAS_DIR)/tdc
+
+# Figures that no row judges, outside CI: one target a bench, each writing doc/extras/BENCH.md,
+# failed runs included
+EXTRAS_DIR = build/signoff/extras
+EXTRAS_JOBS ?= 2
+EXTRAS_REVISION ?= $(shell git rev-parse --short HEAD)
+EXTRAS = dco divider tdc phases div2 dcd bias
+
+.PHONY: $(EXTRAS:%=%-extras)
+
+# Keep the exit code beside the runs, and write the table whatever it is
+$(EXTRAS:%=%-extras): %-extras: setup
+	@mkdir -p $(EXTRAS_DIR)
+	@rm -f $(EXTRAS_DIR)/$*.status
+	@echo "# extras of bench $*"
+	-@arguments=$$($(PYTHON) -m sievephase.extras args $*) && \
+	  signoff sim $(CONFIG) $*_extras $$arguments -j $(EXTRAS_JOBS) --out $(EXTRAS_DIR)/$* > $(EXTRAS_DIR)/$*.log 2>&1; \
+	  echo $$? > $(EXTRAS_DIR)/$*.status
+	$(PYTHON) -m sievephase.extras table $* $(EXTRAS_DIR) doc/extras/$*.md --revision $(EXTRAS_REVISION)
 
 # Lock the transistor loop at tt and keep its lock transient
 loop: setup rtl

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from sievephase import ngspice
+from sievephase.extras import extras_mode
 from sievephase.phases import settle_time
 
 RAMPS = (1e-9, 100e-9, 10e-6)
@@ -78,9 +79,10 @@ def ramp_run(corner, ramp):
     return raw["time"], waves
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
-    ngspice.progress("bias at %s, %g V, %g C" % (corner.name, corner.vdd, corner.temp))
+    ngspice.progress("bias%s at %s, %g V, %g C"
+                     % (" extras" if extras else "", corner.name, corner.vdd, corner.temp))
 
     # find the running operating point
     steady = operating_point(corner)
@@ -88,6 +90,14 @@ def main():
         raise ngspice.SimulationError("operating point found with a dead output: %s" % steady)
     ngspice.progress("operating point istarve %.4f V, itail1 %.2f uA, ils1 %.2f uA"
                      % (steady["istarve"], steady["itail1"] * 1e6, steady["ils1"] * 1e6))
+
+    # report the operating point as extras, without the ramps
+    if extras:
+        for name in OUTPUTS:
+            ngspice.emit(name + "_ua", steady[name] * 1e6)
+        ngspice.emit("istarve_v", steady["istarve"])
+        ngspice.emit("supply_ua", steady["supply"] * 1e6)
+        return 0
 
     # ramp the supply from zero
     started = 1
@@ -111,16 +121,12 @@ def main():
             started = 0
 
     ngspice.emit("started", started)
-    for name in OUTPUTS:
-        ngspice.emit(name + "_ua", steady[name] * 1e6)
-    ngspice.emit("istarve_v", steady["istarve"])
-    ngspice.emit("supply_ua", steady["supply"] * 1e6)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(extras_mode(sys.argv[1:])))
     except Exception as exc:
         print("bias bench failed: %s" % exc, file=sys.stderr)
         sys.exit(1)

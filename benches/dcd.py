@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from sievephase import ngspice
+from sievephase.extras import extras_mode
 from sievephase.phases import calibrate_duty, measured_duty
 from sievephase.waveform import MeasurementError
 
@@ -78,20 +79,22 @@ def clocked_run(corner, seed, setting, name, length=RUN):
     return duty, state
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
-    ngspice.progress("dcd at %s, %g V, %g C, seeds %d to %d"
-                     % (corner.name, corner.vdd, corner.temp, SEEDS[0], SEEDS[-1]))
+    ngspice.progress("dcd%s at %s, %g V, %g C, seeds %d to %d"
+                     % (" extras" if extras else "", corner.name, corner.vdd, corner.temp,
+                        SEEDS[0], SEEDS[-1]))
     flag_45 = 1
     flag_48 = 0
     trip_margin = quiet_margin = np.inf
     duty_error = 0.0
 
     for seed in SEEDS:
-        # find the trip points of this seed
-        low, high = trip_points(corner, seed)
-        trip_margin = min(trip_margin, low - 0.45, 0.55 - high)
-        quiet_margin = min(quiet_margin, 0.48 - low, high - 0.52)
+        # find the trip points of this seed, for the extras only
+        if extras:
+            low, high = trip_points(corner, seed)
+            trip_margin = min(trip_margin, low - 0.45, 0.55 - high)
+            quiet_margin = min(quiet_margin, 0.48 - low, high - 0.52)
 
         # measure the buffer's duty shift once at 50 percent
         shift, _ = clocked_run(corner, seed, 0.5, "dcd_cal_%d" % seed, CALIBRATION_RUN)
@@ -115,12 +118,14 @@ def main():
                 flag_45 = 0
             if kind == "quiet" and state != 0:
                 flag_48 = 1
-        ngspice.progress("seed %d: trips at %.2f and %.2f percent, flags %s"
-                         % (seed, 100 * low, 100 * high,
-                            " ".join("%g:%s" % (100 * t, states[t]) for _, t in CASES)))
+        trips = "trips at %.2f and %.2f percent, " % (100 * low, 100 * high) if extras else ""
+        ngspice.progress("seed %d: %sflags %s"
+                         % (seed, trips, " ".join("%g:%s" % (100 * t, states[t]) for _, t in CASES)))
 
-    ngspice.emit("flag_45", flag_45)
-    ngspice.emit("flag_48", flag_48)
+    if not extras:
+        ngspice.emit("flag_45", flag_45)
+        ngspice.emit("flag_48", flag_48)
+        return 0
     ngspice.emit("trip_margin_pct", 100 * trip_margin)
     ngspice.emit("quiet_margin_pct", 100 * quiet_margin)
     ngspice.emit("duty_error_pct", 100 * duty_error)
@@ -129,7 +134,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(extras_mode(sys.argv[1:])))
     except Exception as exc:
         print("dcd bench failed: %s" % exc, file=sys.stderr)
         sys.exit(1)

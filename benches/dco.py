@@ -3,6 +3,7 @@
 import sys
 
 from sievephase import dco, ngspice
+from sievephase.extras import extras_mode
 from sievephase.ngspice import progress
 
 TARGET = 4.8e9
@@ -11,10 +12,10 @@ SWITCH_UP_FROM = 225
 SWITCH_DOWN_FROM = 31
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
-    progress("dco bench at %s, %g C, vdd %g V, schematic with bias, buffers and lanes"
-             % (corner.name, corner.temp, corner.vdd))
+    progress("dco %s at %s, %g C, vdd %g V, schematic with bias, buffers and lanes"
+             % ("extras" if extras else "bench", corner.name, corner.temp, corner.vdd))
 
     # find the code ends
     period_low, period_high = dco.end_periods(corner)
@@ -30,6 +31,13 @@ def main():
     worst = int(overlaps.argmin())
     progress("least overlap between bands %d and %d, largest step between bands %d and %d"
              % (worst, worst + 1, int(steps.argmax()), int(steps.argmax()) + 1))
+
+    # stop here in CI, since no row judges the figures below
+    if not extras:
+        ngspice.emit("fmin_ghz", table[0, 0] / 1e9)
+        ngspice.emit("fmax_ghz", table[-1, 1] / 1e9)
+        ngspice.emit("overlap_pct", 100 * overlaps.min())
+        return
 
     # measure at the code nearest 4.8 GHz
     coarse, fine = dco.closest_code(table, TARGET)
@@ -75,9 +83,6 @@ def main():
                  % (band, fine, after[0], after[1], step, hit * 1e12))
         hits.append(hit)
 
-    ngspice.emit("fmin_ghz", table[0, 0] / 1e9)
-    ngspice.emit("fmax_ghz", table[-1, 1] / 1e9)
-    ngspice.emit("overlap_pct", 100 * overlaps.min())
     ngspice.emit("fine_lsb_mhz", lsb / 1e6)
     ngspice.emit("band_step_max_pct", 100 * steps.max())
     ngspice.emit("supply_mhz_per_pct", (raised - lowered) / 2 / 1e6)
@@ -88,7 +93,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(extras_mode(sys.argv[1:]))
     except (ngspice.SimulationError, dco.DcoError, ValueError) as error:
         print("dco bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

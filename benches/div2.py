@@ -6,6 +6,7 @@ import numpy as np
 
 from sievephase import divider as measure
 from sievephase import ngspice
+from sievephase.extras import extras_mode
 from sievephase.waveform import MeasurementError
 
 LOW_GHZ = 1.0
@@ -27,7 +28,6 @@ CML_STAGES = 3
 # Case IV of the folded MCML divider paper (Table IV), 28 nm FDSOI
 PAPER_FMAX_GHZ = 14.9
 PAPER_POWER_UW = 110.2
-CHAIN_CORNERS = ("tt",)
 
 
 def split_level(text, cell=CML_CELL, stages=CML_STAGES):
@@ -222,8 +222,10 @@ def highest(passes, start):
     return measure.search_highest(passes, low, high, RESOLUTION_GHZ, STEPS)
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
+    if extras:
+        return chain_extras(corner)
     ngspice.progress("div2 range at %s, %.3f V, %g C, wire x%g"
                      % (corner.name, corner.vdd, corner.temp, corner.params["wire"]))
     probe = Probe(corner)
@@ -233,14 +235,16 @@ def main():
     if fmin <= LOW_GHZ:
         ngspice.progress("divides at the bottom of the search range, %.2f GHz" % LOW_GHZ)
 
+    ngspice.progress("%d runs" % probe.runs)
     ngspice.emit("fmax_ghz", fmax)
     ngspice.emit("fmin_ghz", fmin)
 
-    # divide-by-8 range and power beside case IV of the paper, at tt only to keep CI short
-    if corner.name not in CHAIN_CORNERS:
-        ngspice.progress("%d runs; the divide-by-8 search runs at %s only"
-                         % (probe.runs, ", ".join(CHAIN_CORNERS)))
-        return
+
+def chain_extras(corner):
+    """Divide-by-8 range and power beside case IV of the paper, outside CI"""
+    ngspice.progress("divide-by-8 range at %s, %.3f V, %g C, wire x%g"
+                     % (corner.name, corner.vdd, corner.temp, corner.params["wire"]))
+    probe = Probe(corner)
     if not probe.chain_passes(NOMINAL_GHZ):
         raise MeasurementError("the divide-by-8 does not divide at %.2f GHz" % NOMINAL_GHZ)
     chain_fmax = highest(probe.chain_passes, NOMINAL_GHZ)
@@ -255,7 +259,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(extras_mode(sys.argv[1:]))
     except (ngspice.SimulationError, MeasurementError) as exc:
         print("div2: %s" % exc, file=sys.stderr)
         sys.exit(1)

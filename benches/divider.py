@@ -8,6 +8,7 @@ from sievephase import dco
 from sievephase import divider as measure
 from sievephase import ngspice
 from sievephase import waveform as wf
+from sievephase.extras import extras_mode
 from sievephase.waveform import MeasurementError
 
 TARGETS_HZ = (4.0e9, 4.8e9)
@@ -148,8 +149,8 @@ def stage_delays(raw, window):
     return rows
 
 
-def judge(corner, windows, raw):
-    """Wrong counts, measured periods, and the power and restart count of the 4.8 GHz window"""
+def judge(corner, windows, raw, extras=False):
+    """Wrong counts, measured periods, and with extras the power and restart count of the 4.8 GHz window"""
     vdd = corner.vdd
     t = raw["time"]
     inputs = measure.clean_rising(t, raw["v(p0)"], vdd / 2, 0.1 * vdd)
@@ -169,6 +170,8 @@ def judge(corner, windows, raw):
         errors += wrong8 + wrong16
         ngspice.progress("%s: code %d/%d, %.3f GHz, %d wrong div8 and %d wrong fb counts"
                          % (window.label, window.coarse, window.fine, freq / 1e9, wrong8, wrong16))
+        if not extras:
+            continue
         if window.label in (POWER_WINDOW, FASTEST_WINDOW):
             delays[window.label] = stage_delays(raw, window)
         if window.label == POWER_WINDOW:
@@ -185,16 +188,17 @@ def judge(corner, windows, raw):
     return errors, periods, power, restart, delays
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
-    ngspice.progress("divider chain at %s, %.3f V, %g C, wire x%g"
-                     % (corner.name, corner.vdd, corner.temp, corner.params["wire"]))
+    ngspice.progress("divider chain%s at %s, %.3f V, %g C, wire x%g"
+                     % (" extras" if extras else "", corner.name, corner.vdd, corner.temp,
+                        corner.params["wire"]))
 
     # run the code ends first, then the codes that they point to
     ends = schedule([("lowest", (0, 0), GUESS_LOW, True),
                      ("highest", (dco.COARSE_MAX, dco.FINE_MAX), GUESS_HIGH, False)])
     raw, low_bias = run_chain(corner, "divider_ends", ends)
-    errors, periods, _, _, delays = judge(corner, ends, raw)
+    errors, periods, _, _, delays = judge(corner, ends, raw, extras)
     entries = []
     for target in TARGETS_HZ:
         code, period = near_code(periods[0], periods[1], target)
@@ -202,11 +206,16 @@ def main():
         entries.append((label, code, period, label == POWER_WINDOW))
     targets = schedule(entries)
     raw, low_bias = run_chain(corner, "divider_targets", targets, low_bias)
-    more, measured, power, restart, more_delays = judge(corner, targets, raw)
+    more, measured, power, restart, more_delays = judge(corner, targets, raw, extras)
+    errors += more
+
+    # stop here in CI, since no row judges the figures below
+    if not extras:
+        ngspice.emit("count_errors", errors)
+        return
     at = [w.label for w in targets].index(POWER_WINDOW)
     restart_code = (targets[at].coarse, targets[at].fine)
     restart_period = measured[at]
-    errors += more
     delays.update(more_delays)
     if power is None or set(delays) != {POWER_WINDOW, FASTEST_WINDOW}:
         raise MeasurementError("no %s or %s window was run" % (POWER_WINDOW, FASTEST_WINDOW))
@@ -225,7 +234,6 @@ def main():
     near = dco.NearestCode(restart_code[0], restart_code[1], 1.0 / restart_period, float("nan"))
     spread = spread_at(corner, near, low_bias)
 
-    ngspice.emit("count_errors", errors)
     ngspice.emit("power_mw", power)
     ngspice.emit("restart_edges", restart)
     for stage, (delay, _, _) in enumerate(delays[POWER_WINDOW], 1):
@@ -237,7 +245,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(extras_mode(sys.argv[1:]))
     except (ngspice.SimulationError, MeasurementError, dco.DcoError) as exc:
         print("divider: %s" % exc, file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ import numpy as np
 
 from sievephase import ngspice
 from sievephase import tdc
+from sievephase.extras import extras_mode
 
 # Sweeps repeat an edge pair every 500 ps, since a code depends only on its own
 # pair and the line has settled well before the next one. Pairs beyond the span
@@ -43,10 +44,11 @@ def widened(coarse, low_found, high_found):
     return np.concatenate(parts)
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
-    ngspice.progress("tdc at %s, %.3f V, %g C, wire x%g"
-                     % (corner.name, corner.vdd, corner.temp, corner.params["wire"]))
+    ngspice.progress("tdc%s at %s, %.3f V, %g C, wire x%g"
+                     % (" extras" if extras else "", corner.name, corner.vdd, corner.temp,
+                        corner.params["wire"]))
     if corner.seed is not None:
         ngspice.progress("threshold mismatch from seed %d" % corner.seed)
 
@@ -80,10 +82,12 @@ def main():
     found = tdc.transitions(fine_deltas, fine_codes)
     ngspice.progress("fine sweep: %d pairs, %d transitions" % (fine.size, len(found)))
 
-    # Cross code 8 at the reference period for the centre
+    # Cross code 8 at the reference period for the centre, which only the extras report
     path = float(np.mean(fine_deltas - fine))
-    centre = tdc.measure_centre(corner, "tdc_centre", found, path, hold=HOLD)
-    ngspice.progress("centre sweep at the reference period: middle of code 8 at %+.2f ps" % (centre * 1e12))
+    if extras:
+        centre = tdc.measure_centre(corner, "tdc_centre", found, path, hold=HOLD)
+        ngspice.progress("centre sweep at the reference period: middle of code 8 at %+.2f ps"
+                         % (centre * 1e12))
 
     # Step beyond each end of the span
     ends = tdc.ordered_transitions(found)
@@ -95,8 +99,6 @@ def main():
     held = np.array([ends[0] - path - 30e-12, ends[7] - path, 0.0 - path, ends[-1] - path + 30e-12, ends[11] - path])
     hold_deltas, hold_codes, hold_settle, raw = tdc.sweep(
         corner, "tdc_hold", held, tdc.REFERENCE_PERIOD, at_fall=True, hold=HOLD)
-    start = 0.5e-9 + tdc.REFERENCE_PERIOD - tdc.EDGE
-    power = tdc.supply_power(raw, corner.vdd, start, start + (held.size - 1) * tdc.REFERENCE_PERIOD)
     ngspice.progress("300 MHz run: codes %s held to the next edges" % " ".join(str(c) for c in hold_codes))
 
     # Check for a falling code inside the span, and count wrong end codes beyond it
@@ -111,10 +113,14 @@ def main():
     all_codes = all_codes[swept | ~inside]
     settle = max(fine_settle.max(), hold_settle.max())
 
-    # Report, with the centre taken as the middle of code 8 at the reference period
-    ngspice.emit("missing_codes", len(tdc.missing_codes(all_codes)))
-    ngspice.emit("saturation_errors", tdc.saturation_errors(all_deltas, all_codes, found))
-    ngspice.emit("lsb_ps", tdc.lsb(found) * 1e12)
+    # Report the judged figures, or else the rest with the centre as the middle of code 8
+    if not extras:
+        ngspice.emit("missing_codes", len(tdc.missing_codes(all_codes)))
+        ngspice.emit("saturation_errors", tdc.saturation_errors(all_deltas, all_codes, found))
+        ngspice.emit("lsb_ps", tdc.lsb(found) * 1e12)
+        return 0
+    start = 0.5e-9 + tdc.REFERENCE_PERIOD - tdc.EDGE
+    power = tdc.supply_power(raw, corner.vdd, start, start + (held.size - 1) * tdc.REFERENCE_PERIOD)
     ngspice.emit("centre_ps", centre * 1e12)
     ngspice.emit("dnl_lsb_max", float(np.max(np.abs(tdc.dnl(found)))))
     ngspice.emit("span_ps", tdc.span(found) * 1e12)
@@ -124,4 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(extras_mode(sys.argv[1:])))

@@ -125,6 +125,13 @@ def collect(folders, corners, benches=BENCHES):
     return runs
 
 
+def extras_benches(folder):
+    """Extras bench of an extras folder such as build/signoff/extras/divider"""
+    if folder.name not in BENCHES:
+        raise MarginError("%s is not the extras folder of %s" % (folder, ", ".join(BENCHES)))
+    return (folder.name + "_extras",)
+
+
 def rows(runs, limits, single=1.0, doubled=2.0):
     """One row a figure of each bench and condition that ran with both wire factors"""
     table = []
@@ -208,16 +215,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="signoff output folders, such as "
                         "build/signoff/sievephase; a later folder's run replaces an earlier one's")
+    parser.add_argument("--extras", nargs="*", default=[], help="folders of make BENCH-extras, "
+                        "such as build/signoff/extras/divider, read where they exist")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--markdown", action="store_true")
     args = parser.parse_args(argv)
     try:
         corners, limits = load_config(args.config)
         runs = collect(args.folders, corners)
+        absent = []
+        for folder in args.extras:
+            if not (Path(folder) / "spec").is_dir():
+                absent.append(folder)
+                continue
+            runs.update(collect([folder], corners, extras_benches(Path(folder))))
         table = rows(runs, limits)
     except (MarginError, OSError, tomllib.TOMLDecodeError) as error:
         print("wire margins: %s" % error, file=sys.stderr)
         return 1
+    for folder in absent:
+        print("# no extras run in %s; make %s-extras makes one" % (folder, Path(folder).name))
     print("# figures with wire x1 and x2, change x2 - x1, margin to the specification's limit")
     print(render(table, args.markdown))
     for (bench, corner, temp), wires in unpaired(runs):

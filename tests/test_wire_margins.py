@@ -99,3 +99,28 @@ def test_main_prints_the_table_and_fails_on_a_bad_folder(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "spacing_error_ps" in out and "shrinks by over half" in out
     assert wm.main(["--config", str(CONFIG), str(tmp_path)]) == 1
+
+
+def test_extras_folders_add_their_rows_and_an_absent_one_is_named(tmp_path, capsys):
+    print("divider extras with t_CKQ margin 80 then 70 %, beside the CI cases")
+    extras = tmp_path / "extras" / "divider"
+    for name, value in (("tt_temp_-40.0_wire_1.0", 80), ("tt_temp_-40.0_wire_2.0", 70)):
+        run = extras / "spec" / "divider_extras" / name
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("# divider chain extras\ntckq_margin_pct = %g\n" % value)
+    absent = tmp_path / "extras" / "tdc"
+    assert wm.main(["--config", str(CONFIG), str(CASES / "run"), "--extras", str(extras), str(absent)]) == 0
+    out = capsys.readouterr().out
+    assert "no extras run in %s; make tdc-extras makes one" % absent in out
+    line = next(line for line in out.splitlines() if line.startswith("divider_extras"))
+    assert line.split()[:7] == ["divider_extras", "tt", "-40", "C", "tckq_margin_pct", "80", "70"]
+    assert "spacing_error_ps" in out
+
+
+def test_an_extras_folder_of_another_bench_or_without_runs_fails(tmp_path):
+    wrong = tmp_path / "dco"
+    (wrong / "spec").mkdir(parents=True)
+    assert wm.main(["--config", str(CONFIG), str(CASES / "run"), "--extras", str(wrong)]) == 1
+    empty = tmp_path / "divider"
+    (empty / "spec").mkdir(parents=True)
+    assert wm.main(["--config", str(CONFIG), str(CASES / "run"), "--extras", str(empty)]) == 1
