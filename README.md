@@ -26,10 +26,10 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | DCO lowest frequency | at most 4.0 GHz | 1.58 to 3.84 GHz | schematic, bench `dco` CI, every corner at -40 and 125 °C |
 | DCO highest frequency | at least 4.8 GHz | 5.11 to 9.40 GHz | schematic, bench `dco` CI, every corner at -40 and 125 °C |
 | Overlap of adjacent bands | at least 50 % | 65.3 % or more | schematic, bench `dco` CI, every corner at -40 and 125 °C |
-| Drift-switch phase hit (band and fine step on one edge) | about 3 ps (plan) | 2.53 ps or less | schematic, bench `dco` CI, every corner at -40 and 125 °C |
+| Drift-switch phase hit (band and fine step on one edge) | about 3 ps (plan) | 2.53 ps or less | schematic, bench `dco` CI of 556a67c, every corner at -40 and 125 °C; now measured by `make dco-extras` |
 | First DIV2 range | 3.6 to 5.3 GHz | 1 GHz (the search floor) to 37.97 GHz at -40 °C and 36.85 GHz at 125 °C; 28.26 and 23.99 GHz with doubled wiring | schematic, bench `div2` CI, ss_hot at -40 and 125 °C |
 | Divider chain count errors | 0 | 0 | schematic, bench `divider` CI, every corner at -40 and 125 °C |
-| Least DIV2 t_CKQ margin to half the input period | (method) | 78.1 % or more (73.9 % with doubled wiring) | schematic, bench `divider` CI, every corner at -40 and 125 °C |
+| Least DIV2 t_CKQ margin to half the input period | (method) | 78.1 % or more (73.9 % with doubled wiring) | schematic, bench `divider` CI of 556a67c and single-bench runs, every corner at -40 and 125 °C; now measured by `make divider-extras` |
 | Phase spacing error, 30 seeds | at most 4 ps | 2.02 ps (tt), 2.41 ps (ss_hot), 2.11 ps (ff_cold); 2.10, 3.11 and 2.11 ps with doubled wiring | schematic, bench `phases` CI |
 | TDC missing codes and saturation errors | 0 | 0 | schematic, bench `tdc` CI, every corner |
 | TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.93 ps (tt), 4.87 ps (ss_hot), 3.06 ps (ff_cold) | schematic, bench `tdc` CI |
@@ -60,25 +60,25 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 
 ## Wiring margins
 
-The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit, from the last sign-off run, and `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic; `div2` and `divider` from single-bench runs of the circuits with the divider's input inverters, `phases` and the single-wiring `tdc` figures from CI of 65b8b7f, whose phase and TDC circuits are the present ones, and the doubled-wiring `tdc` figures from single-bench runs).
+The design is pre-layout, so each block is also run with every wire load doubled (corner parameter `wire = 2`). `make wire-margins` prints every figure of benches `div2`, `divider`, `phases` and `tdc` with wire x1 and x2, the change and the margin left to the limit. The judged figures come from the last sign-off run. The figures that no row judges, such as the t_CKQ margins and the phase buffer power, are no longer measured in CI, and come from the last runs of `make divider-extras`, `make phases-extras` and `make tdc-extras`, which it prints as benches `divider_extras`, `phases_extras` and `tdc_extras` where those runs exist. `doc/wire-margins.md` gives the whole table with each figure's run. The main figures are below (schematic; `div2` and `divider` from single-bench runs of the circuits with the divider's input inverters, `phases` and the single-wiring `tdc` figures from CI of 65b8b7f, whose phase and TDC circuits are the present ones, and the doubled-wiring `tdc` figures from single-bench runs).
 
-| Figure | Limit | Corner | wire x1 | wire x2 | Change | Margin x1, x2 |
-|---|---|---|---|---|---|---|
-| First DIV2 highest frequency | at least 5.3 GHz | ss_hot -40 °C | 37.97 GHz | 28.26 GHz | -9.71 GHz | 32.67, 22.96 GHz |
-| First DIV2 highest frequency | at least 5.3 GHz | ss_hot 125 °C | 36.85 GHz | 23.99 GHz | -12.85 GHz | 31.55, 18.69 GHz |
-| First DIV2 lowest frequency | at most 3.6 GHz | ss_hot -40 and 125 °C | 1 GHz (search floor) | 1 GHz | 0 | at least 2.6 GHz |
-| Divider chain count errors | 0 | ff_cold and ss_hot at -40 °C | 0 | 0 | 0 | 0, 0 |
-| Divider chain count errors | 0 | tt at -40 and 125 °C, ss_hot and ff_cold at 125 °C | not rerun | 0 | - | -, 0 |
-| Least DIV2 t_CKQ margin | none | ff_cold -40 °C | 78.1 % | 73.9 % | -4.2 points | - |
-| Least DIV2 t_CKQ margin | none | ss_hot -40 °C | 81.4 % | 77.1 % | -4.4 points | - |
-| Phase spacing error | at most 4 ps | tt | 2.02 ps | 2.10 ps | +0.08 ps | 1.98, 1.90 ps |
-| Phase spacing error | at most 4 ps | ss_hot | 2.41 ps | 3.11 ps | +0.70 ps | 1.59, 0.89 ps |
-| Phase spacing error | at most 4 ps | ff_cold | 2.11 ps | 2.11 ps | 0.00 ps | 1.89, 1.89 ps |
-| Phase buffer power | none | tt | 2.25 mW | 3.85 mW | +1.60 mW | - |
-| TDC LSB | at most 5.5 ps (plan) | tt | 3.93 ps | 5.13 ps | +1.20 ps | 1.57, 0.37 ps |
-| TDC LSB | at most 5.5 ps (plan) | ss_hot | 4.87 ps | 6.61 ps (bench stopped, read from its fine sweep) | +1.74 ps | 0.63, -1.11 ps (missed) |
-| TDC LSB | at most 5.5 ps (plan) | ff_cold | 3.06 ps | 3.93 ps | +0.87 ps | 2.44, 1.57 ps |
-| TDC missing codes, saturation errors | 0 | tt and ff_cold | 0 | 0 | 0 | 0, 0 |
+| Figure | Limit | Corner | wire x1 | wire x2 | Change | Margin x1, x2 | Measured by |
+|---|---|---|---|---|---|---|---|
+| First DIV2 highest frequency | at least 5.3 GHz | ss_hot -40 °C | 37.97 GHz | 28.26 GHz | -9.71 GHz | 32.67, 22.96 GHz | bench `div2` (CI) |
+| First DIV2 highest frequency | at least 5.3 GHz | ss_hot 125 °C | 36.85 GHz | 23.99 GHz | -12.85 GHz | 31.55, 18.69 GHz | bench `div2` (CI) |
+| First DIV2 lowest frequency | at most 3.6 GHz | ss_hot -40 and 125 °C | 1 GHz (search floor) | 1 GHz | 0 | at least 2.6 GHz | bench `div2` (CI) |
+| Divider chain count errors | 0 | ff_cold and ss_hot at -40 °C | 0 | 0 | 0 | 0, 0 | bench `divider` (CI) |
+| Divider chain count errors | 0 | tt at -40 and 125 °C, ss_hot and ff_cold at 125 °C | not rerun | 0 | - | -, 0 | bench `divider` (CI) |
+| Least DIV2 t_CKQ margin | none | ff_cold -40 °C | 78.1 % | 73.9 % | -4.2 points | - | `make divider-extras` |
+| Least DIV2 t_CKQ margin | none | ss_hot -40 °C | 81.4 % | 77.1 % | -4.4 points | - | `make divider-extras` |
+| Phase spacing error | at most 4 ps | tt | 2.02 ps | 2.10 ps | +0.08 ps | 1.98, 1.90 ps | bench `phases` (CI) |
+| Phase spacing error | at most 4 ps | ss_hot | 2.41 ps | 3.11 ps | +0.70 ps | 1.59, 0.89 ps | bench `phases` (CI) |
+| Phase spacing error | at most 4 ps | ff_cold | 2.11 ps | 2.11 ps | 0.00 ps | 1.89, 1.89 ps | bench `phases` (CI) |
+| Phase buffer power | none | tt | 2.25 mW | 3.85 mW | +1.60 mW | - | `make phases-extras` |
+| TDC LSB | at most 5.5 ps (plan) | tt | 3.93 ps | 5.13 ps | +1.20 ps | 1.57, 0.37 ps | bench `tdc` (CI) |
+| TDC LSB | at most 5.5 ps (plan) | ss_hot | 4.87 ps | 6.61 ps (bench stopped, read from its fine sweep) | +1.74 ps | 0.63, -1.11 ps (missed) | bench `tdc` (CI) |
+| TDC LSB | at most 5.5 ps (plan) | ff_cold | 3.06 ps | 3.93 ps | +0.87 ps | 2.44, 1.57 ps | bench `tdc` (CI) |
+| TDC missing codes, saturation errors | 0 | tt and ff_cold | 0 | 0 | 0 | 0, 0 | bench `tdc` (CI) |
 
 The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/tdc-lsb-doubled-wiring.md`). The divider chain counted errors at ss_hot with doubled wiring until its inputs were buffered and its converter widened (`doc/failures/divider-doubled-wiring.md`).
 

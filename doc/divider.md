@@ -37,7 +37,7 @@ The bias, however, is a constant-gm core whose outputs all move together, from 1
 | 2 | 20 uA | 8 uA | 0.125 | 0.4 | 1 | 12.5 kohm | 2.4 GHz |
 | 3 | 20 uA | 4 uA | 0.043 | 0.2 | 1 | 12.5 kohm | 1.2 GHz |
 
-The divider bench measures each stage's t_CKQ on the transistor chain at its own input frequency, from the zero crossing of the stage's differential clock to the output crossing that the edge causes, and takes the largest over the counting window. The margin that the recurrence sizes for is what is left of half the input period, (T_in/2 - t_CKQ)/(T_in/2). The table gives the figures in the bench's 4.8 GHz window and with the DCO at its highest code, each from the bench divider run at that corner and temperature (schematic). The least margin over the three stages and both windows is tckq_margin_pct.
+The divider extras (`make divider-extras`) measure each stage's t_CKQ on the transistor chain at its own input frequency, from the zero crossing of the stage's differential clock to the output crossing that the edge causes, and takes the largest over the counting window. The margin that the recurrence sizes for is what is left of half the input period, (T_in/2 - t_CKQ)/(T_in/2). The table gives the figures in the bench's 4.8 GHz window and with the DCO at its highest code, each from the bench divider run at that corner and temperature (schematic). The least margin over the three stages and both windows is tckq_margin_pct.
 
 | Run (bench divider, schematic) | Window | DCO | t_CKQ 1, 2, 3 | Margin 1, 2, 3 |
 |---|---|---|---|---|
@@ -84,13 +84,13 @@ A high `rst` pulls the master output of each DIV2 low through one `nmos_lvt` of 
 
 The first DIV2 needs at least one clock-high phase while rst is high, or a clock held high. With the DCO stopped and ph0 held low the first cell's slave keeps its old state.
 
-The divider bench counts the rising ph0 edges from the release up to the first fb edge (restart_edges). The fourth edge causes it, but the count also holds every edge that arrives during the chain delay from ph0 to fb, which is about 230 ps at ff_cold -40 C and about 0.7 ns at ss_hot -40 C, where the small CML swing slows the converter. The count is therefore 4 where that delay is shorter than the ph0 period and grows by one for each further period of delay, up to 7 at ss -40 C.
+The divider extras count the rising ph0 edges from the release up to the first fb edge (restart_edges). The fourth edge causes it, but the count also holds every edge that arrives during the chain delay from ph0 to fb, which is about 230 ps at ff_cold -40 C and about 0.7 ns at ss_hot -40 C, where the small CML swing slows the converter. The count is therefore 4 where that delay is shorter than the ph0 period and grows by one for each further period of delay, up to 7 at ss -40 C.
 
-The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider bench measures it with the DCO at the code of its 4.8 GHz window, in one transient through `retimed_spread(corner, code, points=16)`, which is described below. `restart_spread` in sievephase/divider.py measures the same delays in two transients. Its first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
+The sequencer releases rst on a ref edge while the DCO runs free, so the first fb edge after the release falls anywhere in a window set by the DCO phase at the release. The divider extras measure it with the DCO at the code of the 4.8 GHz window, in one transient through `retimed_spread(corner, code, points=16)`, which is described below. `restart_spread` in sievephase/divider.py measures the same delays in two transients. Its first transient holds rst high and records every ph0 edge. A second one, the same deck up to its first release, releases rst 16 times, each 1/16 of a DCO period later in the cycle than the one before, after 2 ns of reset each time, and raises rst again once fb must have risen. One release ahead of the 16 only warms the chain up, since after the long reset from power-up the delay came about 50 ps later at ss -40 C. The delay runs from rst falling through vdd/2 to the first fb rising edge. restart_mean_ps is the mean of the 16 delays and restart_spread_ps their largest minus their smallest.
 
 The delay from the last ph0 edge before the release to fb is the same for every release, within 0.6 ps at tt 25 C, 2.3 ps at ff_cold -40 C and 4.3 ps at ss_hot -40 C, where it drifts slowly over the run, so the window is one DCO period wide and the divider adds no spread of its own. The 16 points cover about 15/16 of the period, which is what restart_spread_ps reports. `restart_spread(corner, points=16)` picks the DCO code with `dco.nearest_code` unless it is given one, and returns the delays in seconds with their mean and spread. The bench passes its own 4.8 GHz code, because the DCO's code search still stops at ff_cold -40 C.
 
-The divider bench (16 points) and the phase-domain model (8 points) use `retimed_spread`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The bridge drives rstb through 1 kΩ with 4 fF on rstb, which rounds the end of its 10 ps ramp by about 4 ps. The end of a bridge's ramp is no breakpoint, so trap rang through it, and at ff_cold the run stopped with "timestep too small" at the bias core as a release began. A run that still stops that way is repeated with trtol at 1, which ran there at twice the CPU. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 783.3 to 964.9 ps at release phases 0.090 to 0.965, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.2 instead of 5.0 minutes of CPU, and at ff_cold -40 C 870.5 to 1052.9 ps at 0.064 to 0.936 against 872.1 to 1055.0 ps at 0.045 to 0.922, in 1.6 instead of 5.1 minutes (schematic, bench `model` single). The phases scatter by up to 0.02 of a period about their steps, because the bridge sees an edge up to one 5 ps step late. With 16 points at tt -40 C it took the divider bench from 718 to 484 s of CPU, and gave a mean of 1123.4 ps and a spread of 190.0 ps against 1127.3 and 198.5 ps from the two transients, with release phases from 0.067 to 0.987 of the period (schematic, bench `divider` single, both on the circuits before the input inverters).
+The divider extras (16 points) and the phase-domain model (8 points) use `retimed_spread`, which measures the same delays in one transient. In its deck a window of three periods after each requested raise passes ph0 to an XSPICE bridge, flops raise rst on the second rising edge in the window plus the release's own share of the period, and a 2 ns buffer releases it, so the phases step evenly whatever the ring's frequency. Two details matter. ngspice lowers trtol from 7 to 1 when a deck holds A devices, which shortened every step and moved the ring by 0.2 %, so the deck sets `xtrtol` back to 7. The bridge drives rstb through 1 kΩ with 4 fF on rstb, which rounds the end of its 10 ps ramp by about 4 ps. The end of a bridge's ramp is no breakpoint, so trap rang through it, and at ff_cold the run stopped with "timestep too small" at the bias core as a release began. A run that still stops that way is repeated with trtol at 1, which ran there at twice the CPU. The run uses KLU, which took about a quarter less CPU on this deck with the same delays to 0.01 ps. At tt 25 C it gave delays from 783.3 to 964.9 ps at release phases 0.090 to 0.965, against 791.5 to 974.0 ps at 0.046 to 0.925 from the two transients, in 1.2 instead of 5.0 minutes of CPU, and at ff_cold -40 C 870.5 to 1052.9 ps at 0.064 to 0.936 against 872.1 to 1055.0 ps at 0.045 to 0.922, in 1.6 instead of 5.1 minutes (schematic, bench `model` single). The phases scatter by up to 0.02 of a period about their steps, because the bridge sees an edge up to one 5 ps step late. With 16 points at tt -40 C it took the divider bench from 718 to 484 s of CPU, and gave a mean of 1123.4 ps and a spread of 190.0 ps against 1127.3 and 198.5 ps from the two transients, with release phases from 0.067 to 0.987 of the period (schematic, bench `divider` single, both on the circuits before the input inverters).
 
 ## Results
 
@@ -124,7 +124,7 @@ The divider bench (16 points) and the phase-domain model (8 points) use `retimed
 
 All figures are schematic, with the shifter currents of the stage table, and come from `signoff sim signoff/sievephase.toml BENCH --corner CORNER --at temp=T`. The div2 rows are runs of the circuits as described here. The divider rows and the stage delay table are runs of the circuits before the input inverters and the 16-fin converter pair, and doc/wire-margins.md gives the divider runs on the present circuits, with single and doubled wiring. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 48-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The search for the highest frequency starts at 15 GHz and, while the cell still divides there, raises the top by half, at most five times, so that fmax_ghz is where the cell stops dividing rather than where the search stopped. The searches then bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval. The lowest frequency is searched down to 1 GHz only, where every run still divides. At tt the bench also searches the highest input frequency at which the third DIV2's output divides by exactly 8 (div8_fmax_ghz), the divider paper's criterion for its divide-by-8, and prints the power of the three DIV2 cells there (div8_power_uw), which draw from their own supply in the bench's copy of the level.
 
-The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. The stage delays are read in the highest and the 4.8 GHz windows, and one more transient gives the restart spread. Before counting, the bench moves every div8 and fb edge by one constant so that the edges fall midway between ph0 edges, because at ss -40 C the chain delay came within a picosecond of a whole number of periods, and the counts then read 7 and 9 in turn while the division was exact. A run that stops with a time step too small is repeated with 0.7 of its largest step, which ff_cold -40 C needs, and where the one-run restart deck fails the bench falls back to the two transients. A run takes 6 to 8 minutes of CPU, and up to 14 where a fallback runs.
+The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. In CI the bench stops there and prints count_errors alone. Its extras (`make divider-extras`, bench `divider_extras`) run the same two transients and then read the stage delays in the highest and the 4.8 GHz windows, the divider's power and restart count in the 4.8 GHz window, and one more transient for the restart spread. Before counting, the bench moves every div8 and fb edge by one constant so that the edges fall midway between ph0 edges, because at ss -40 C the chain delay came within a picosecond of a whole number of periods, and the counts then read 7 and 9 in turn while the division was exact. A run that stops with a time step too small is repeated with 0.7 of its largest step, which ff_cold -40 C needs, and where the one-run restart deck fails the bench falls back to the two transients. A run takes 6 to 8 minutes of CPU, and up to 14 where a fallback runs.
 
 ## Devices
 

@@ -20,13 +20,16 @@ Every bench runs at one wire setting, so `benches/wire_margins.py` pairs the run
 
 | Command | What it prints |
 |---|---|
-| `make wire-margins` | the table from the last `signoff run` (build/signoff/sievephase); `make test` runs it after the sign-off |
+| `make wire-margins` | the table from the last `signoff run` (build/signoff/sievephase) and from the last runs of `make divider-extras`, `make phases-extras` and `make tdc-extras` (build/signoff/extras) where they exist; `make test` runs it after the sign-off |
+| `python3 -m benches.wire_margins FOLDER... --extras EXTRAS...` | the same with the extras folders named, each such as build/signoff/extras/divider; an absent one is named and skipped |
 | `python3 -m benches.wire_margins FOLDER...` | the table from single-bench folders, such as those of `signoff sim ... --out FOLDER`; a later folder's run replaces an earlier one's |
 | `python3 -m benches.wire_margins --markdown FOLDER...` | the same as a markdown table |
 
 It costs no simulation, so CI pays only for the wire = 2 runs that the rows ask for.
 
 ## Results
+
+CI measures only the figures that a row judges. The others, the divider's power, restart figures and t_CKQ, the phase buffer power and frequencies, and the TDC's centre, DNL, span, settling and power, come from the extras targets, and `make wire-margins` prints them as benches `divider_extras`, `phases_extras` and `tdc_extras`. The values below are from the runs named in the last column, made when the CI benches still measured them.
 
 Every figure below is schematic. The divider and div2 runs are single-bench runs (`signoff sim`) of the present circuits, with the divider's input inverters and its 16-fin converter pair. The phases and TDC runs marked CI come from the CI run of 65b8b7f, whose phase and TDC circuits are the present ones, and the TDC's doubled-wiring runs are single-bench runs. Margins are in the figure's unit, and "kept" is the share of the single-wiring margin left with doubled wiring.
 
