@@ -98,13 +98,23 @@ def schedule(entries):
     return windows
 
 
-def run_chain(corner, name, windows, low_bias=False):
-    """Raw vectors of one chain run, and whether it and later runs start the bias low"""
+def run_chain(corner, name, windows, low_bias=False, shorter=False):
+    """Raw vectors of one chain run, and whether it and later runs start the bias low and
+    take the shorter largest step"""
     step = min(measure.LONGEST_STEP, min(w.period for w in windows) / measure.STEPS_PER_PERIOD)
     stop = float("%.6g" % windows[-1].stop)
     resets = [(w.start, w.release) for w in windows if w.restart]
+
+    # Start a run at the shorter step where an earlier run of the corner stalled at the
+    # longer one, since at ff -40 C both chain runs stall there and the full-step try
+    # only adds CPU.
+    if shorter:
+        raw = measure.run_chain(corner, name + "_retry", windows, resets, RETRY_STEP * step, stop,
+                                SAVE, low_bias)
+        return raw, low_bias, True
     try:
-        return measure.run_chain(corner, name, windows, resets, step, stop, SAVE, low_bias), low_bias
+        raw = measure.run_chain(corner, name, windows, resets, step, stop, SAVE, low_bias)
+        return raw, low_bias, False
     except ngspice.SimulationError as error:
         if measure.no_operating_point(error) and not low_bias:
             ngspice.progress("%s found no operating point, so it and the later runs start the "
@@ -114,11 +124,11 @@ def run_chain(corner, name, windows, low_bias=False):
             raise
 
         # rerun with a shorter largest step, which moves the time points off the one that stalled
-        ngspice.progress("%s stopped (timestep too small), so it is repeated with a %.3g ps largest step"
-                         % (name, RETRY_STEP * step * 1e12))
+        ngspice.progress("%s stopped (timestep too small), so it and the later runs take a %.3g ps "
+                         "largest step" % (name, RETRY_STEP * step * 1e12))
         raw = measure.run_chain(corner, name + "_retry", windows, resets, RETRY_STEP * step, stop,
                                 SAVE, low_bias)
-        return raw, low_bias
+        return raw, low_bias, True
 
 
 def spread_at(corner, code, low_bias, name="divider_restart"):
@@ -197,7 +207,7 @@ def main(extras=False):
     # run the code ends first, then the codes that they point to
     ends = schedule([("lowest", (0, 0), GUESS_LOW, True),
                      ("highest", (dco.COARSE_MAX, dco.FINE_MAX), GUESS_HIGH, False)])
-    raw, low_bias = run_chain(corner, "divider_ends", ends)
+    raw, low_bias, shorter = run_chain(corner, "divider_ends", ends)
     errors, periods, _, _, delays = judge(corner, ends, raw, extras)
     entries = []
     for target in TARGETS_HZ:
@@ -205,7 +215,7 @@ def main(extras=False):
         label = "%.1f GHz" % (target / 1e9)
         entries.append((label, code, period, label == POWER_WINDOW))
     targets = schedule(entries)
-    raw, low_bias = run_chain(corner, "divider_targets", targets, low_bias)
+    raw, low_bias, shorter = run_chain(corner, "divider_targets", targets, low_bias, shorter)
     more, measured, power, restart, more_delays = judge(corner, targets, raw, extras)
     errors += more
 

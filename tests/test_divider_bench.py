@@ -117,8 +117,8 @@ def test_chain_without_an_operating_point_reruns_with_the_low_bias(monkeypatch):
     print("divider_ends fails its operating point, then runs with the low nodeset")
     chain = Chain({"divider_ends": OP_FAILED})
     monkeypatch.setattr(measure, "run_chain", chain)
-    raw, low = bench.run_chain(None, "divider_ends", WINDOWS)
-    assert raw == {"name": "divider_ends_low"} and low is True
+    raw, low, shorter = bench.run_chain(None, "divider_ends", WINDOWS)
+    assert raw == {"name": "divider_ends_low"} and low is True and shorter is False
     assert [(name, low) for name, _, low in chain.calls] == [("divider_ends", False),
                                                              ("divider_ends_low", True)]
     assert chain.calls[0][1] == chain.calls[1][1]
@@ -128,11 +128,35 @@ def test_chain_stall_keeps_the_bias_and_shortens_the_step(monkeypatch):
     print("divider_targets stalls mid-run, then reruns with 0.7 of its step")
     chain = Chain({"divider_targets": MID_RUN})
     monkeypatch.setattr(measure, "run_chain", chain)
-    raw, low = bench.run_chain(None, "divider_targets", WINDOWS, True)
-    assert raw == {"name": "divider_targets_retry"} and low is True
+    raw, low, shorter = bench.run_chain(None, "divider_targets", WINDOWS, True)
+    assert raw == {"name": "divider_targets_retry"} and low is True and shorter is True
     (_, first, _), (_, second, _) = chain.calls
     assert second == pytest.approx(bench.RETRY_STEP * first)
     assert [low for _, _, low in chain.calls] == [True, True]
+
+
+def test_a_stall_carries_the_shorter_step_to_the_next_run(monkeypatch):
+    print("divider_ends stalls, so divider_targets starts at 0.7 of the step, once")
+    chain = Chain({"divider_ends": MID_RUN})
+    monkeypatch.setattr(measure, "run_chain", chain)
+    _, low, shorter = bench.run_chain(None, "divider_ends", WINDOWS)
+    assert shorter is True and low is False
+    _, _, still = bench.run_chain(None, "divider_targets", WINDOWS, low, shorter)
+    assert still is True
+    assert [name for name, _, _ in chain.calls] == ["divider_ends", "divider_ends_retry",
+                                                    "divider_targets_retry"]
+    assert chain.calls[2][1] == pytest.approx(chain.calls[1][1])
+    assert chain.calls[1][1] == pytest.approx(bench.RETRY_STEP * chain.calls[0][1])
+
+
+def test_a_clean_run_keeps_the_full_step_and_a_stall_at_the_shorter_one_fails(monkeypatch):
+    chain = Chain({})
+    monkeypatch.setattr(measure, "run_chain", chain)
+    assert bench.run_chain(None, "divider_ends", WINDOWS)[2] is False
+    chain = Chain({"divider_targets_retry": MID_RUN})
+    monkeypatch.setattr(measure, "run_chain", chain)
+    with pytest.raises(ngspice.SimulationError):
+        bench.run_chain(None, "divider_targets", WINDOWS, False, True)
 
 
 def test_chain_without_an_operating_point_at_the_low_bias_fails(monkeypatch):

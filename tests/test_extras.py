@@ -145,7 +145,8 @@ def test_divider_in_ci_prints_only_the_count_errors(monkeypatch):
     printed = Printed(monkeypatch, divider_bench)
     monkeypatch.setattr(divider_bench.ngspice.Corner, "from_env", lambda: type(
         "Corner", (), {"name": "tt", "temp": 25.0, "vdd": 0.7, "params": {"wire": 1.0}})())
-    monkeypatch.setattr(divider_bench, "run_chain", lambda corner, name, windows, low=False: ({}, False))
+    monkeypatch.setattr(divider_bench, "run_chain",
+                        lambda corner, name, windows, low=False, shorter=False: ({}, False, False))
     counts = iter([0, 1])
 
     def judge(corner, windows, raw, extras_wanted=False):
