@@ -176,3 +176,69 @@ def test_bias_extras_skip_the_ramps_and_ci_prints_only_started(monkeypatch):
     monkeypatch.setattr(bias_bench, "ramp_run", lambda corner, ramp: (time, waves))
     bias_bench.main()
     assert printed.figures == {"started": 1}
+
+
+@pytest.mark.parametrize("skipped, missing", [(None, 0), (5, 1)])
+def test_tdc_in_ci_skips_the_centre_and_prints_the_judged_figures(monkeypatch, skipped, missing):
+    print("ideal 4 ps TDC from -26 to 34 ps, code %s skipped, no centre sweep in CI" % skipped)
+    from benches import tdc as tdc_bench
+    printed = Printed(monkeypatch, tdc_bench)
+    monkeypatch.setattr(tdc_bench.ngspice.Corner, "from_env", lambda: type(
+        "Corner", (), {"name": "tt", "temp": 25.0, "vdd": 0.7, "params": {"wire": 1.0},
+                       "seed": None})())
+
+    def sweep(corner, name, delays, period, at_fall=False, hold=False):
+        deltas = np.asarray(delays, dtype=float)
+        codes = np.clip(np.floor((deltas + 30e-12) / 4e-12 + 1e-9), 0, 16).astype(int)
+        codes[codes == skipped] += 1
+        return deltas, codes, np.zeros(deltas.size), {}
+    monkeypatch.setattr(tdc_bench.tdc, "sweep", sweep)
+    monkeypatch.setattr(tdc_bench.tdc, "measure_centre", never)
+    monkeypatch.setattr(tdc_bench.tdc, "supply_power", never)
+    assert tdc_bench.main() == 0
+    assert set(printed.figures) == {"missing_codes", "saturation_errors", "lsb_ps"}
+    assert printed.figures["lsb_ps"] == pytest.approx(4.0, abs=0.1)
+    assert printed.figures["missing_codes"] == missing and printed.figures["saturation_errors"] == 0
+
+
+@pytest.mark.parametrize("trip, flags", [(0.465, (1, 0)), (0.485, (1, 1)), (0.44, (0, 0))])
+def test_dcd_in_ci_skips_the_trip_sweep_and_prints_both_flags(monkeypatch, trip, flags):
+    print("detector tripping below %.3f and above %.3f, buffer shifting the duty by +1 %%"
+          % (trip, 1 - trip))
+    from benches import dcd as dcd_bench
+    printed = Printed(monkeypatch, dcd_bench)
+    monkeypatch.setattr(dcd_bench.ngspice.Corner, "from_env", lambda: type(
+        "Corner", (), {"name": "tt", "temp": 25.0, "vdd": 0.7})())
+    monkeypatch.setattr(dcd_bench, "SEEDS", range(1, 3))
+    monkeypatch.setattr(dcd_bench, "trip_points", never)
+
+    def clocked(corner, seed, setting, name, length=dcd_bench.RUN):
+        duty = setting + 0.01
+        return duty, int(duty < trip or duty > 1 - trip)
+    monkeypatch.setattr(dcd_bench, "clocked_run", clocked)
+    assert dcd_bench.main() == 0
+    assert (printed.figures["flag_45"], printed.figures["flag_48"]) == flags
+    assert set(printed.figures) == {"flag_45", "flag_48"}
+
+
+def test_phases_in_ci_prints_only_the_worst_spacing_of_either_sign(monkeypatch):
+    from benches import phases as phases_bench
+    printed = Printed(monkeypatch, phases_bench)
+    monkeypatch.setattr(phases_bench.ngspice.Corner, "from_env", lambda: type(
+        "Corner", (), {"name": "tt", "temp": 25.0, "vdd": 0.7, "params": {"wire": 1.0}})())
+    monkeypatch.setattr(phases_bench, "SEEDS", range(1, 4))
+    monkeypatch.setattr(phases_bench.dco, "nearest_code",
+                        lambda corner, target: phases_bench.dco.NearestCode(20, 128, 4.8e9, 1e6))
+    errors = {1: 1.0e-12, 2: -2.5e-12, 3: 2.0e-12}
+    monkeypatch.setattr(phases_bench, "seed_run",
+                        lambda corner, coarse, fine, period, seed: (errors[seed], 4.8e9, 2e-3))
+    assert phases_bench.main() == 0
+    assert printed.figures == pytest.approx({"spacing_error_ps": 2.5})
+    printed.figures.clear()
+    errors[2], errors[3] = 2.0e-12, -2.5e-12
+    assert phases_bench.main() == 0
+    assert printed.figures == pytest.approx({"spacing_error_ps": 2.5})
+    printed.figures.clear()
+    assert phases_bench.main(extras=True) == 0
+    assert set(printed.figures) == set(extras.FIGURES["phases"])
+    assert printed.figures["power_mw"] == pytest.approx(2.0)
