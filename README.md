@@ -84,7 +84,7 @@ The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/td
 
 ## Corner crossings
 
-`make crossings` runs the shortest bench of each block outside CI at four crossings of the specification's ranges and writes [doc/crossings.md](doc/crossings.md), failures included. On revision 35e5850 (schematic, single-bench runs) 24 of its 28 runs met every row. At the ss process with resistors and capacitors at 0.85 the divider chain miscounts and the first DIV2 with doubled wiring reaches 5.24 GHz against 5.3 GHz. These cases stand in `signoff/pending` with their causes, and their notes are in `doc/failures/`. At the ff process with resistors and capacitors at 1.15 benches `divider` and `tdc` found no operating point there, and after their fixes both meet their rows in later single-bench runs.
+`make dco-extras` and the other extras targets measure the figures that no row judges (see Figures outside CI). `make crossings` runs the shortest bench of each block outside CI at four crossings of the specification's ranges and writes [doc/crossings.md](doc/crossings.md), failures included. On revision 35e5850 (schematic, single-bench runs) 24 of its 28 runs met every row. At the ss process with resistors and capacitors at 0.85 the divider chain miscounts and the first DIV2 with doubled wiring reaches 5.24 GHz against 5.3 GHz. These cases stand in `signoff/pending` with their causes, and their notes are in `doc/failures/`. At the ff process with resistors and capacitors at 1.15 benches `divider` and `tdc` found no operating point there, and after their fixes both meet their rows in later single-bench runs.
 
 ## The transistor loop
 
@@ -178,6 +178,22 @@ Two commands do all the set-up on a fresh machine:
 The whole `.ci/run` of revision 556a67c took 5451 s (91 minutes) on 8 cores in a clean clone on this machine, alone on it: 3980 s for the spec and 1439 s for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`, whose run repeats the whole flow). It ended in SIGNOFF FAIL on one item: the pending row of the TDC's doubled-wiring LSB had nothing under it, because that row was judged with single wiring. Revision d5eedcf gives the row its doubled wiring, so that bench `tdc` runs with `wire = 2`. A single-bench run of d5eedcf at ss_hot with `wire = 2` stops as the pending row says (`q14` between logic levels), and no whole CI run of d5eedcf or later has been seen yet. Every other failure of that run was on the pending list. The 91 minutes are within CI's 120 but twice the 45 aimed at. The fault runs take a quarter of them, and the ff_cold loop, which starts about 27 minutes in, sets the end of the spec.
 
 The CI run of revision d392c74 before it shared the machine with up to six other jobs and stopped bench `divider` at ff_cold -40 °C on its 30-minute time-out, so the bench now has 40 minutes. The run of revision 65b8b7f took 4314 s (72 minutes) and passed with `signoff run` OPEN.
+
+### Figures outside CI
+
+CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures.
+
+| Target | Figures | Corners |
+|---|---|---|
+| `make dco-extras` | fine LSB, largest band step, supply sensitivity, power at the code nearest 4.8 GHz, start from rest and from the latch (`started`), drift-switch hit | every corner at -40 and 125 °C |
+| `make divider-extras` | divider power, restart count, t_CKQ of each DIV2 and the least t_CKQ margin, restart spread and mean | every corner at -40 and 125 °C, wire x1 and x2 |
+| `make tdc-extras` | centre of code 8 at the reference period, DNL, span, settling, power | every corner, wire x1 and x2 |
+| `make phases-extras` | phase buffer power, lowest and highest seed frequency | tt, wire x1 and x2 |
+| `make div2-extras` | divide-by-8 highest frequency and its DIV2 power | tt |
+| `make dcd-extras` | trip and quiet margins of the DC trip points, duty error of the calibrated clock | every corner |
+| `make bias-extras` | output currents, istarve and supply current at the operating point | every corner at -40 and 125 °C |
+
+Bench `model` runs its own drift switches on the ring at each corner for the switch hit that its temperature ramp uses. No bench in CI measures the DCO's supply sensitivity any longer, and `make dco-extras` gives it.
 
 ## Layout
 
