@@ -81,6 +81,10 @@ def test_main_writes_the_table_and_fails_on_a_failed_run(tmp_path):
     out = tmp_path / "doc" / "bias.md"
     assert extras.main(["table", "bias", str(tmp_path), str(out), "--revision", "abc1234"]) == 0
     assert "1 of 1 runs printed every figure. signoff sim exited with 0." in out.read_text()
+    assert "made by `make bias-extras`" in out.read_text()
+    assert extras.main(["table", "bias", str(tmp_path), str(out), "--revision", "abc1234",
+                        "--made-by", "one run at tt"]) == 0
+    assert "made by one run at tt." in out.read_text()
     (tmp_path / "bias.status").write_text("1\n")
     assert extras.main(["table", "bias", str(tmp_path), str(out), "--revision", "abc1234"]) == 1
     write_run(tmp_path, "bias", "tt_temp_125.0", "# bias extras\n")
