@@ -163,7 +163,7 @@ Two commands do all the set-up on a fresh machine:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each (bench `flow` runs the stock flow on 4), in the order of the rows. Their CPU time, from the CI run of revision 556a67c, is:
+`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each (bench `flow` runs the stock flow on 4), in the order of the rows. Their CPU time, from the CI run of revision 556a67c for the first four, is:
 
 | Bench | CPU |
 |---|---|
@@ -171,9 +171,15 @@ Two commands do all the set-up on a fresh machine:
 | `model` | 13.7 minutes at tt, 12.7 at ss_hot and 16.6 at ff_cold, against the plan's 15 a corner |
 | `logic` | 4.5 minutes, run once |
 | `flow` | 51.1 minutes on 4 cores, 22.2 minutes of wall time, run once |
-| `dco` | 12 to 15 minutes at each temperature end (single-bench runs) |
-| `divider` | about 12 minutes at each temperature end (single-bench runs) |
-| `tdc` | 8 to 9 minutes (single-bench runs) |
+| `dco` | 3.0 minutes at ff_cold -40 °C, 9.8 before its extras moved out |
+| `divider` | 5.6 minutes at ff_cold -40 °C, 14.3 before |
+| `tdc` | 5.1 minutes at ss_hot, 7.1 before; with `wire = 2` at ss_hot it stops in its fine sweep after 4.9 minutes, before and after |
+| `phases` | PHASES |
+| `div2` | DIV2 |
+| `dcd` | 3.8 minutes at ss_hot, 4.0 before |
+| `bias` | BIAS |
+
+The block benches' figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run so that the machine was loaded, and they give the CPU of one corner and temperature end. Each bench's `minutes` is about three times that, and at least 15.
 
 The whole `.ci/run` of revision 556a67c took 5451 s (91 minutes) on 8 cores in a clean clone on this machine, alone on it: 3980 s for the spec and 1439 s for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`, whose run repeats the whole flow). It ended in SIGNOFF FAIL on one item: the pending row of the TDC's doubled-wiring LSB had nothing under it, because that row was judged with single wiring. Revision d5eedcf gives the row its doubled wiring, so that bench `tdc` runs with `wire = 2`. A single-bench run of d5eedcf at ss_hot with `wire = 2` stops as the pending row says (`q14` between logic levels), and no whole CI run of d5eedcf or later has been seen yet. Every other failure of that run was on the pending list. The 91 minutes are within CI's 120 but twice the 45 aimed at. The fault runs take a quarter of them, and the ff_cold loop, which starts about 27 minutes in, sets the end of the spec.
 

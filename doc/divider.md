@@ -124,7 +124,7 @@ The divider extras (16 points) and the phase-domain model (8 points) use `retime
 
 All figures are schematic, with the shifter currents of the stage table, and come from `signoff sim signoff/sievephase.toml BENCH --corner CORNER --at temp=T`. The div2 rows are runs of the circuits as described here. The divider rows and the stage delay table are runs of the circuits before the input inverters and the 16-fin converter pair, and doc/wire-margins.md gives the divider runs on the present circuits, with single and doubled wiring. The div2 bench drives the whole divider level through kit inverters and judges the first DIV2, which is loaded by the second. A frequency passes when every output period in a 48-cycle window spans exactly two input periods and every period's differential swing is at least 80 % of the swing at 4.8 GHz. The search for the highest frequency starts at 15 GHz and, while the cell still divides there, raises the top by half, at most five times, so that fmax_ghz is where the cell stops dividing rather than where the search stopped. The searches then bisect to 50 MHz within 12 probes and assume that the passing frequencies form one interval. The lowest frequency is searched down to 1 GHz only, where every run still divides. At tt the bench also searches the highest input frequency at which the third DIV2's output divides by exactly 8 (div8_fmax_ghz), the divider paper's criterion for its divide-by-8, and prints the power of the three DIV2 cells there (div8_power_uw), which draw from their own supply in the bench's copy of the level.
 
-The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. In CI the bench stops there and prints count_errors alone. Its extras (`make divider-extras`, bench `divider_extras`) run the same two transients and then read the stage delays in the highest and the 4.8 GHz windows, the divider's power and restart count in the 4.8 GHz window, and one more transient for the restart spread. Before counting, the bench moves every div8 and fb edge by one constant so that the edges fall midway between ph0 edges, because at ss -40 C the chain delay came within a picosecond of a whole number of periods, and the counts then read 7 and 9 in turn while the division was exact. A run that stops with a time step too small is repeated with 0.7 of its largest step, which ff_cold -40 C needs, and the second run then starts at that step, because at ff_cold -40 C both runs stalled at the longer one, and where the one-run restart deck fails the bench falls back to the two transients. A run takes 6 to 8 minutes of CPU, and up to 14 where a fallback runs.
+The divider bench runs the bias, the DCO, the phase buffers with their lane loads and a detector tap, and the divider, in two transients. The first holds the DCO at its lowest and then its highest code. The second holds the bands nearest 4.0 and 4.8 GHz at mid fine code, picked from the end frequencies of the first run with the DCO's planning model, in which the period is linear in the switched capacitance. In each window the bench counts rising ph0 edges between div8 edges and between fb edges, and a missed period counts as an error. Each run starts from reset, the divider is restarted at the 4.8 GHz code, and the divider's own supply current is read there. In CI the bench stops there and prints count_errors alone. Its extras (`make divider-extras`, bench `divider_extras`) run the same two transients and then read the stage delays in the highest and the 4.8 GHz windows, the divider's power and restart count in the 4.8 GHz window, and one more transient for the restart spread. Before counting, the bench moves every div8 and fb edge by one constant so that the edges fall midway between ph0 edges, because at ss -40 C the chain delay came within a picosecond of a whole number of periods, and the counts then read 7 and 9 in turn while the division was exact. A run that stops with a time step too small is repeated with 0.7 of its largest step, which ff_cold -40 C needs, and the second run then starts at that step, because at ff_cold -40 C both runs stalled at the longer one, and where the one-run restart deck fails the bench falls back to the two transients. At ff_cold -40 °C the CI bench took 5.6 minutes of CPU, against 14.3 before the extras moved out, and the extras took 6.1 minutes at tt (single-bench runs of revisions be4706a and 230507c, each beside another run, schematic).
 
 ## Devices
 
