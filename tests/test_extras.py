@@ -246,3 +246,27 @@ def test_phases_in_ci_prints_only_the_worst_spacing_of_either_sign(monkeypatch):
     assert phases_bench.main(extras=True) == 0
     assert set(printed.figures) == set(extras.FIGURES["phases"])
     assert printed.figures["power_mw"] == pytest.approx(2.0)
+
+
+def test_div2_searches_the_divide_by_8_only_as_extras(monkeypatch):
+    print("first DIV2 good to 40 GHz, divide-by-8 to 60 GHz, at tt")
+    from benches import div2 as div2_bench
+    printed = Printed(monkeypatch, div2_bench)
+    monkeypatch.setattr(div2_bench.ngspice.Corner, "from_env", lambda: type(
+        "Corner", (), {"name": "tt", "temp": 25.0, "vdd": 0.7, "params": {"wire": 1.0}})())
+    probed = []
+
+    def measure(self, freq_ghz):
+        probed.append(freq_ghz)
+        self.chain[round(freq_ghz, 6)] = (freq_ghz <= 60.0, 1e-4)
+        return freq_ghz <= 40.0, 0.5, 0.5
+    monkeypatch.setattr(div2_bench.Probe, "measure", measure)
+    div2_bench.main()
+    assert set(printed.figures) == {"fmax_ghz", "fmin_ghz"}
+    assert 39.9 <= printed.figures["fmax_ghz"] <= 40.0 and printed.figures["fmin_ghz"] == 1.0
+    assert max(probed) < 60.0
+    printed.figures.clear()
+    div2_bench.main(extras=True)
+    assert set(printed.figures) == set(extras.FIGURES["div2"])
+    assert 59.9 <= printed.figures["div8_fmax_ghz"] <= 60.0
+    assert printed.figures["div8_power_uw"] == pytest.approx(100.0)
