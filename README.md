@@ -174,7 +174,7 @@ Two commands do all the set-up on a fresh machine:
 | `dco` | 3.0 minutes at ff_cold -40 °C, 9.8 before its extras moved out |
 | `divider` | 5.6 minutes at ff_cold -40 °C, 14.3 before |
 | `tdc` | 5.1 minutes at ss_hot, 7.1 before; with `wire = 2` at ss_hot it stops in its fine sweep after 4.9 minutes, before and after |
-| `phases` | PHASES |
+| `phases` | 6.8 minutes at ff_cold with `wire = 2`, 6.4 before; the decks are the same, and only the unjudged figures are no longer printed |
 | `div2` | DIV2 |
 | `dcd` | 3.8 minutes at ss_hot, 4.0 before |
 | `bias` | BIAS |
@@ -187,17 +187,17 @@ The CI run of revision d392c74 before it shared the machine with up to six other
 
 ### Figures outside CI
 
-CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures.
+CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures. The tables in `doc/extras/` now hold one run of each target's bench at tt (single-bench runs of revision 230507c, schematic), made to show that each moved measurement runs, and `make BENCH-extras` replaces them with every corner.
 
-| Target | Figures | Corners |
-|---|---|---|
-| `make dco-extras` | fine LSB, largest band step, supply sensitivity, power at the code nearest 4.8 GHz, start from rest and from the latch (`started`), drift-switch hit | every corner at -40 and 125 °C |
-| `make divider-extras` | divider power, restart count, t_CKQ of each DIV2 and the least t_CKQ margin, restart spread and mean | every corner at -40 and 125 °C, wire x1 and x2 |
-| `make tdc-extras` | centre of code 8 at the reference period, DNL, span, settling, power | every corner, wire x1 and x2 |
-| `make phases-extras` | phase buffer power, lowest and highest seed frequency | tt, wire x1 and x2 |
-| `make div2-extras` | divide-by-8 highest frequency and its DIV2 power | tt |
-| `make dcd-extras` | trip and quiet margins of the DC trip points, duty error of the calibrated clock | every corner |
-| `make bias-extras` | output currents, istarve and supply current at the operating point | every corner at -40 and 125 °C |
+| Target | Figures | Corners | CPU of one run at tt |
+|---|---|---|---|
+| `make dco-extras` | fine LSB, largest band step, supply sensitivity, power at the code nearest 4.8 GHz, start from rest and from the latch (`started`), drift-switch hit | every corner at -40 and 125 °C | 7.5 minutes |
+| `make divider-extras` | divider power, restart count, t_CKQ of each DIV2 and the least t_CKQ margin, restart spread and mean | every corner at -40 and 125 °C, wire x1 and x2 | 6.1 minutes |
+| `make tdc-extras` | centre of code 8 at the reference period, DNL, span, settling, power | every corner, wire x1 and x2 | 6.4 minutes |
+| `make phases-extras` | phase buffer power, lowest and highest seed frequency | tt, wire x1 and x2 | 4.3 minutes |
+| `make div2-extras` | divide-by-8 highest frequency and its DIV2 power | tt | 4.0 minutes |
+| `make dcd-extras` | trip and quiet margins of the DC trip points, duty error of the calibrated clock | every corner | 3.7 minutes |
+| `make bias-extras` | output currents, istarve and supply current at the operating point | every corner at -40 and 125 °C | under 0.1 minute |
 
 Bench `model` runs its own drift switches on the ring at each corner for the switch hit that its temperature ramp uses. No bench in CI measures the DCO's supply sensitivity any longer, and `make dco-extras` gives it.
 
