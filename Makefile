@@ -69,7 +69,7 @@ SIGNOFF_RUN = build/signoff/sievephase
 .PHONY: wire-margins
 wire-margins:
 	$(PYTHON) -m benches.wire_margins $(SIGNOFF_RUN) \
-	  --extras $(EXTRAS_DIR)/div2 $(EXTRAS_DIR)/divider $(EXTRAS_DIR)/phases $(EXTRAS_DIR)/tdc
+	  --extras $(EXTRAS_DIR)/divider $(EXTRAS_DIR)/phases $(EXTRAS_DIR)/tdc
 
 # Figures that no row judges, outside CI: one target a bench, each writing doc/extras/BENCH.md,
 # failed runs included

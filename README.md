@@ -187,7 +187,7 @@ The CI run of revision d392c74 before it shared the machine with up to six other
 
 ### Figures outside CI
 
-CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures. The tables in `doc/extras/` now hold one run of each target's bench at tt (single-bench runs of revision 230507c, schematic), made to show that each moved measurement runs, and `make BENCH-extras` replaces them with every corner.
+CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures. The tables in `doc/extras/` now hold one run of each target's bench at tt (single-bench runs of revision 230507c, schematic), made to show that each moved measurement runs, and `make BENCH-extras` replaces them with every corner. `doc/extras/bias.md` is already the whole target, which took under a minute on revision 1cf0c06.
 
 | Target | Figures | Corners | CPU of one run at tt |
 |---|---|---|---|
