@@ -159,7 +159,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the logic, runs the whole transistor loop at tt and leaves `doc/plots/lock_transient_tt.png` |
 | `make test` | installs the Python packages, builds the logic, runs the unit tests and the Icarus benches, then `signoff run signoff/sievephase.toml` |
 
-`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins), `make self-test` (the self-test on the locked transistor loop at tt, outside CI) and `make plots` (the DCO tuning curves at -40, 25 and 125 °C), `make flow` (bench `flow` and the picture of the routed controller) and `make self-test` (the self-test on the locked transistor loop at tt, outside CI). `make crossings` runs the shortest bench of each block (`dco`, `divider`, `tdc`, `phases`, `dcd`, `div2` and `bias`) outside CI at four crossings of the corners, slow and cold, fast and hot at low supply, and the passives against the transistors at each end, two runs at a time, and writes `doc/crossings.md`. It took about 150 minutes of CPU on revision 35e5850.
+`.ci/run` calls `make test` and prints `signoff/pending`. Other targets are `make rtl`, `make rtl-test`, `make pytest`, `make model` (bench `model` at tt), `make model-plots` (the phase-noise plot), `make loop-step` (the locked ss_hot loop rerun at a 1 ps step, outside CI), `make loop-behavioural` (the loop on behavioural stand-ins), `make self-test` (the self-test on the locked transistor loop at tt, outside CI), `make plots` (the DCO tuning curves at -40, 25 and 125 °C) and `make flow` (bench `flow` and the picture of the routed controller). `make crossings` runs the shortest bench of each block (`dco`, `divider`, `tdc`, `phases`, `dcd`, `div2` and `bias`) outside CI at four crossings of the corners, slow and cold, fast and hot at low supply, and the passives against the transistors at each end, two runs at a time, and writes `doc/crossings.md`. It took about 150 minutes of CPU on revision 35e5850.
 
 ## Continuous integration
 
@@ -172,12 +172,12 @@ Two commands do all the set-up on a fresh machine:
 | `logic` | 4.5 minutes, run once |
 | `flow` | 51.1 minutes on 4 cores, 22.2 minutes of wall time, run once |
 | `dco` | 3.0 minutes at ff_cold -40 °C, 9.8 before its extras moved out |
-| `divider` | 5.6 minutes at ff_cold -40 °C, 14.3 before |
-| `tdc` | 5.1 minutes at ss_hot, 7.1 before; with `wire = 2` at ss_hot it stops in its fine sweep after 4.9 minutes, before and after |
+| `divider` | 5.6 minutes at ff_cold -40 °C, 14.3 before, without the restart spread and with its second chain run started at the shorter step once the first stalls |
+| `tdc` | 5.1 minutes at ss_hot, 7.1 before, without the centre sweep; with `wire = 2` at ss_hot the bench of be4706a stopped in its fine sweep after 4.9 minutes, and the trimmed bench runs the same sweeps up to there |
 | `phases` | 6.8 minutes at ff_cold with `wire = 2`, 6.4 before; the decks are the same, and only the unjudged figures are no longer printed |
-| `div2` | DIV2 |
+| `div2` | 4.6 minutes at ss_hot 125 °C, 4.9 before; the decks are the same, since the divide-by-8 search outside CI ran only at tt already |
 | `dcd` | 3.8 minutes at ss_hot, 4.0 before |
-| `bias` | BIAS |
+| `bias` | 1.0 minute at ss_hot -40 °C, 1.1 before; the runs are the same, and only the operating-point figures are no longer printed |
 
 The block benches' figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run so that the machine was loaded, and they give the CPU of one corner and temperature end. Each bench's `minutes` is about three times that, and at least 15.
 
