@@ -13,8 +13,9 @@ from sievephase.flowreport import FlowReportError
 from sievephase.ngspice import ROOT, SimulationError, emit, progress
 
 DESIGN = "sievephase_ctrl"
-CORES = 4
+CORES = int(os.environ.get("SIEVEPHASE_FLOW_CORES", "4"))
 AGREEMENT_NS = 0.005
+TDC_ACTIVITY = 0.125
 
 
 def children_cpu():
@@ -53,7 +54,9 @@ def main(work=None):
 
     # slack at both corners, derate and typical power on the final database
     report = work / "sievephase_report.txt"
-    env = dict(os.environ, SIEVEPHASE_REPORT=str(report))
+    power_report = work / "sievephase_power.json"
+    env = dict(os.environ, SIEVEPHASE_REPORT=str(report), SIEVEPHASE_POWER=str(power_report),
+               SIEVEPHASE_TDC_ACTIVITY=repr(TDC_ACTIVITY))
     flow_make(work, "run", "RUN_SCRIPT=%s" % (ROOT / "flow" / "report.tcl"), env=env,
               log=work / "report.log")
     figures = flowreport.read_report(report.read_text())
@@ -71,6 +74,19 @@ def main(work=None):
 
     violations = flowreport.route_violations((logs / "5_2_route.json").read_text())
 
+    # power by group, which must add up to the total that the report gives
+    if figures["tdc_activity"] != TDC_ACTIVITY:
+        raise FlowReportError("the report ran with a TDC activity of %g, not %g"
+                              % (figures["tdc_activity"], TDC_ACTIVITY))
+    power = flowreport.power_groups(power_report.read_text())
+    if abs(power["total"] - figures["power_mw.typical"]) > flowreport.POWER_AGREEMENT * figures["power_mw.typical"]:
+        raise FlowReportError("the power report's total is %.4f mW, the design's power %.4f mW"
+                              % (power["total"], figures["power_mw.typical"]))
+    progress("power at the typical corner with the clocks at their SDC rates, rst_n, dcd_flag and the "
+             "register port still, and each tdc bit toggling %.3f times an fb cycle" % TDC_ACTIVITY)
+    progress("%d standard cells; %d fillers and decaps and %d taps left out"
+             % (figures["cells.standard"], figures["cells.filler"], figures["cells.tap"]))
+
     for corner in flowreport.CORNERS:
         progress("%s corner: setup %.4f ns, hold %.4f ns" % (
             corner, figures["setup_slack_ns." + corner], figures["hold_slack_ns." + corner]))
@@ -80,6 +96,12 @@ def main(work=None):
     emit("derate_pct", flowreport.derate_pct(figures["derate_late"], figures["derate_early"]))
     emit("route_violations", violations)
     emit("power_mw", figures["power_mw.typical"])
+    emit("power_clock_mw", power["clock"])
+    emit("power_sequential_mw", power["sequential"])
+    emit("power_combinational_mw", power["combinational"])
+    emit("power_macro_pad_mw", power["macro"] + power["pad"])
+    emit("tdc_activity", TDC_ACTIVITY)
+    emit("cells", int(figures["cells.standard"]))
     emit("wall_min", wall_min)
     emit("cpu_min", cpu_min)
     return 0

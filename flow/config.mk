@@ -40,3 +40,9 @@ export SETUP_SLACK_MARGIN = 20
 # against 1.66 ns with generic adders.
 export ADDER_MAP_FILE =
 export ABC_CLOCK_PERIOD_IN_PS = 1666
+
+# Run time
+# Skip the metric reports of every stage but the final one, whose worst slacks
+# bench flow checks against its own timing. The stock flow runs each stage as
+# a make of its own, so the goal names the stage.
+export SKIP_REPORT_METRICS = $(if $(filter do-6_report,$(MAKECMDGOALS)),0,1)

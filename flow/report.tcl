@@ -26,11 +26,41 @@ foreach corner {slow fast} {
   figure "hold_slack_ns.$corner" [expr {[sta::worst_slack_scene [sta::find_scene $corner] min] * 1e9}]
 }
 
-# Power at the typical corner with the SDC's clocks. Every input toggles in
-# 10 % of its clock's cycles, and the registers carry that activity inward.
-set_power_activity -input -activity 0.1
+# Power at the typical corner in lock. The clocks switch at their SDC rates
+# and the static inputs (rst_n, the register port and dcd_flag) hold still.
+# Each TDC bit toggles once in eight fb cycles, as when two of the sixteen
+# thermometer bits move each cycle around the locked code.
+set clock_ports {ref_clk fb_clk div8_clk}
+set static_ports {}
+foreach port [all_inputs] {
+  set name [get_full_name $port]
+  if {[lsearch -exact $clock_ports $name] < 0 && ![string match {tdc\[*} $name]} {
+    lappend static_ports $port
+  }
+}
+puts "static inputs at zero activity: [llength $static_ports]"
+set_power_activity -input_ports $static_ports -activity 0
+set_power_activity -input_ports [get_ports {tdc[*]}] -activity $::env(SIEVEPHASE_TDC_ACTIVITY) -clock fb_clk
+figure tdc_activity $::env(SIEVEPHASE_TDC_ACTIVITY)
 set power [sta::design_power [sta::find_scene typical]]
 figure power_mw.typical [expr {[lindex $power 3] * 1e3}]
+report_power -scene typical -format json -digits 6 > $::env(SIEVEPHASE_POWER)
+report_power -scene typical
+
+# Count the placed cells by kind. Fillers and decaps are spacers, taps are well taps.
+set standard 0
+set spacers 0
+set taps 0
+foreach inst [[ord::get_db_block] getInsts] {
+  switch -- [[$inst getMaster] getType] {
+    CORE_SPACER { incr spacers }
+    CORE_WELLTAP { incr taps }
+    default { incr standard }
+  }
+}
+figure cells.standard $standard
+figure cells.filler $spacers
+figure cells.tap $taps
 
 # Measure the derate that the final timing applies: the data delay of the worst
 # path at each corner, over its delay with the derate removed.

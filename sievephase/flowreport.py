@@ -7,7 +7,11 @@ import re
 CORNERS = ("slow", "fast")
 REPORTED = tuple("%s.%s" % (name, corner)
                  for name in ("setup_slack_ns", "hold_slack_ns") for corner in CORNERS) + (
-    "power_mw.typical", "derate_late", "derate_early")
+    "power_mw.typical", "derate_late", "derate_early", "tdc_activity",
+    "cells.standard", "cells.filler", "cells.tap")
+COUNTS = ("cells.standard", "cells.filler", "cells.tap")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_AGREEMENT = 2e-3
 
 LINE = re.compile(r"^([a-z_]+(?:\.[a-z]+)?) (\S+)$")
 VIOLATIONS = "detailedroute__route__drc_errors"
@@ -35,6 +39,8 @@ def read_report(text):
             raise FlowReportError("line %d of the timing report has no number: %r" % (number, line)) from None
         if not math.isfinite(figures[name]):
             raise FlowReportError("the timing report gives %s as %s" % (name, value))
+        if name in COUNTS and (figures[name] < 0 or figures[name] != int(figures[name])):
+            raise FlowReportError("the timing report gives %s as %s, not a count" % (name, value))
     missing = [name for name in REPORTED if name not in figures]
     if missing:
         raise FlowReportError("the timing report lacks %s" % ", ".join(missing))
@@ -84,3 +90,29 @@ def flow_slacks(text):
             raise FlowReportError("the final metrics give no %s" % key)
         slacks.append(value / 1000.0)
     return tuple(slacks)
+
+
+def power_groups(text):
+    """Power by group in mW from the JSON of report_power, with its total.
+
+    Each group must give a finite total of at least zero, and the groups must
+    add up to the total within the report's rounding.
+    """
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowReportError("the power report is not JSON: %s" % error) from None
+    if not isinstance(report, dict):
+        raise FlowReportError("the power report is not a table of groups")
+    groups = {}
+    for group in POWER_GROUPS + ("Total",):
+        entry = report.get(group)
+        value = entry.get("total") if isinstance(entry, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise FlowReportError("the power report gives no total for %s" % group)
+        groups[group.lower()] = value * 1e3
+    summed = sum(groups[group.lower()] for group in POWER_GROUPS)
+    if abs(summed - groups["total"]) > POWER_AGREEMENT * max(groups["total"], 1e-6):
+        raise FlowReportError("the power groups add up to %.6g mW, the report's total is %.6g mW"
+                              % (summed, groups["total"]))
+    return groups

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -31,7 +32,15 @@ def test_worst_setup_at_fast_and_hold_at_slow():
     assert flowreport.worst(figures, "hold_slack_ns") == (pytest.approx(-0.0215), "slow")
 
 
-@pytest.mark.parametrize("name", ["report_missing_power.txt", "report_garbled.txt", "report_nan.txt"])
+def test_cell_counts():
+    figures = flowreport.read_report(read("report_slow_setup.txt"))
+    assert (figures["cells.standard"], figures["cells.filler"], figures["cells.tap"]) == (9412, 3318, 236)
+    assert figures["tdc_activity"] == pytest.approx(0.125)
+
+
+@pytest.mark.parametrize("name", ["report_missing_power.txt", "report_garbled.txt", "report_nan.txt",
+                                  "report_missing_cells.txt", "report_cells_fraction.txt",
+                                  "report_cells_negative.txt"])
 def test_bad_report_fails(name):
     with pytest.raises(FlowReportError):
         flowreport.read_report(read(name))
@@ -82,3 +91,32 @@ def test_flow_slacks_in_ns():
 def test_flow_slacks_missing_fails():
     with pytest.raises(FlowReportError):
         flowreport.flow_slacks(read("route_three.json"))
+
+
+def test_power_groups_in_mw():
+    power = flowreport.power_groups(read("power_typical.json"))
+    assert power["sequential"] == pytest.approx(0.488213)
+    assert power["combinational"] == pytest.approx(4.87570)
+    assert power["clock"] == pytest.approx(0.355978)
+    assert power["macro"] == 0 and power["pad"] == 0
+    assert power["total"] == pytest.approx(5.71989)
+
+
+@pytest.mark.parametrize("name", ["power_no_clock.json", "power_cut.json", "power_unbalanced.json",
+                                  "power_text_value.json"])
+def test_bad_power_report_fails(name):
+    with pytest.raises(FlowReportError):
+        flowreport.power_groups(read(name))
+
+
+def test_power_groups_swapped_keep_their_names():
+    report = json.loads(read("power_typical.json"))
+    report["Clock"], report["Sequential"] = report["Sequential"], report["Clock"]
+    power = flowreport.power_groups(json.dumps(report))
+    assert power["clock"] == pytest.approx(0.488213)
+    assert power["sequential"] == pytest.approx(0.355978)
+
+
+def test_empty_power_report_fails():
+    with pytest.raises(FlowReportError):
+        flowreport.power_groups("")
