@@ -39,6 +39,8 @@ export SETUP_SLACK_MARGIN = 20
 # that ABC cannot restructure, which put the filter path 3.85 ns over at the floorplan
 # against 1.66 ns with generic adders.
 export ADDER_MAP_FILE =
+# The stock flow gives ABC one delay target for all three clocks, so ref and fb
+# are mapped at div8's period too.
 export ABC_CLOCK_PERIOD_IN_PS = 1666
 
 # Run time

@@ -121,22 +121,56 @@ The start strobe rises where the lock flag rises, about 30 ps after a reference 
 
 ## Flow
 
-The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`make flow`). The figures are those of the routed logic, timed with parasitics that OpenRCX extracted from the routed wires. They say nothing about the analog blocks, which are not extracted. `flow/config.mk` synthesises at the slow corner and repairs and times at the slow and fast Liberty corners, `flow/constraints.sdc` holds the clocks (ref and fb at 300 MHz, div8 at 600 MHz), the port budgets, the crossings and a 5 % derate on early and late paths, and `flow/post_cts.tcl` repairs after the clock tree. `flow/report.tcl` then times the final database at both corners, measures the derate that the timing applies, and gives power at the typical corner with every input toggling in 10 % of its clock's cycles.
+The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`make flow`). The figures are those of the routed logic, timed with parasitics that OpenRCX extracted from the routed wires. They say nothing about the analog blocks, which are not extracted. `flow/config.mk` synthesises at the slow corner and repairs and times at the slow and fast Liberty corners, `flow/constraints.sdc` holds the clocks (ref and fb at 300 MHz, div8 at 600 MHz), the port budgets, the crossings and a 5 % derate on early and late paths, and `flow/post_cts.tcl` repairs after the clock tree. `flow/report.tcl` then times the final database at both corners, measures the derate that the timing applies, counts the cells and gives power at the typical corner by group.
 
-| Figure | Limit | Routed logic |
+| Figure | Bench figure | Limit | Routed logic |
+|---|---|---|---|
+| Worst setup slack, slow and fast corners | `flow.setup_slack_ns` | at least 0 ns | -1.610 ns, not met |
+| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.010 ns |
+| Router violations | `flow.route_violations` | 0 | 0 |
+| Derate in the timing | `flow.derate_pct` | at least 5 % | 5.00 % (measured) |
+| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 15,995 (besides 22,044 fillers and decaps and 731 taps) |
+| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 7.34 mW |
+| of it in the clock tree | `flow.power_clock_mw` | none | 0.53 mW |
+| of it in the registers | `flow.power_sequential_mw` | none | 0.50 mW |
+| of it in the gates between them | `flow.power_combinational_mw` | none | 6.31 mW |
+| of it in macros and pads | `flow.power_macro_pad_mw` | none | 0 mW (the block has none) |
+| Analog power plus logic power (goal) | | at most 32 mW | 4.74 + 7.34 = 12.1 mW |
+
+The figures come from a single-bench run, `signoff sim signoff/sievephase.toml flow -j 1`, of revision 4231546 with the flow on 2 threads (`SIEVEPHASE_FLOW_CORES=2`) on the shared machine. Its slacks, violations and derate are those of the CI run of revision 556a67c to every printed digit. The analog power is bench `loop`'s figure at tt.
+
+### Power
+
+Power is worked out by OpenSTA at the typical corner from stated activities, not from a simulation of the locked loop. The clocks switch at their SDC rates, and every static input (`rst_n`, the register port `reg_addr`, `reg_wdata` and `reg_we`, and `dcd_flag`) holds still. Each bit of the `tdc` bus toggles 0.125 times an fb cycle, as when two of its sixteen thermometer bits move each cycle around the locked code. The bench prints this activity as `flow.tdc_activity`. OpenSTA carries the activity through the gates and registers itself, and on the final database of that run it gives the 1,126 register outputs 1.04 × 10⁸ transitions a second on average, about one in three reference cycles. In lock most of the sequencer, the band search and the calibration hold still, so the figure is likely high. Before this change every input, `rst_n` and the register port included, toggled in 10 % of its clock's cycles, and the CI run of revision 556a67c gave 7.90 mW.
+
+`flow.cells` counts every placed instance that is neither a spacer (fillers and decaps) nor a well tap, so tie cells, clock buffers and the buffers of the repairs are in it.
+
+### Synthesis at each clock's period
+
+The stock flow gives ABC one delay target for the whole design: it reads one period and passes it to a single `abc -D` call, so ref and fb cannot be mapped at 3.33 ns and div8 at 1.67 ns in one run. `ABC_CLOCK_PERIOD_IN_PS` holds div8's period, 1666 ps, which is also the budget of the filter path from fb's falling edge to the next div8 edge, so the ref and fb logic is mapped tighter than it needs. The 5 % derate on early and late paths is unchanged.
+
+### Run time
+
+| Stage | Wall time | CPU time |
 |---|---|---|
-| Worst setup slack, slow and fast corners | at least 0 ns | -1.610 ns, not met |
-| Worst hold slack, slow and fast corners | at least 0 ns | 0.010 ns |
-| Router violations | 0 | 0 |
-| Derate in the timing | at least 5 % | 5.00 % (measured) |
-| Power at the typical corner | at most 2 mW (stretch) | 7.90 mW |
-| Analog power plus logic power (goal) | at most 32 mW | 4.74 + 7.90 = 12.6 mW |
+| Synthesis (Yosys and ABC) | 1.0 min | 1.1 min |
+| Floorplan, taps and power grid | 0.6 min | 0.9 min |
+| Placement and its repair | 1.2 min | 1.7 min |
+| Clock tree and the repair after it | 1.7 min | 3.9 min |
+| Global routing, 1.7 minutes of it in pin access | 2.0 min | 3.9 min |
+| Detailed routing | 20.9 min | 41.0 min |
+| Fill, GDS and the flow's final report | 1.1 min | 1.3 min |
+| Whole flow, as bench `flow` measured it | 28.7 min | 54.1 min |
 
-The figures are from `signoff sim signoff/sievephase.toml flow -j 1` on 2 cores, on revision 61b9dbd, which synthesises the adders through ABC. That run took 32.8 minutes of wall time and 60.8 minutes of CPU on the shared machine, most of it in detailed routing. An earlier run with the kit's full-adder map (revision 98079ab) gave -3.865 ns of setup slack (-0.928 ns at the fast corner), 0.046 ns of hold slack, 0 violations and 7.98 mW with 15,170 cells on 3,773 µm² of core, in 24.1 minutes. The bench now runs the flow on 4 cores, and in the CI run of revision 556a67c it gave the same figures to every printed digit in 22.2 minutes of wall time and 51.1 minutes of CPU. The analog power is bench `loop`'s figure at tt.
+Detailed routing takes three quarters of the time. After 1.7 minutes of pin access its passes took 6.4, 7.4, 3.6 and 1.3 minutes and ended at 0 violations in the fifth, so a lower cap on the passes would save nothing. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing. With them revision 61b9dbd, whose slacks are the same, took 32.8 minutes of wall time on 2 threads, about 4 minutes more, on a machine under a different load. No setting of the repair, the placement, the router or the constraints changed, so every row is judged as before. Placement density and fill were left as they were: fill is already off in the stock flow, and a denser or sparser placement would move the slack that the rows judge. Detailed routing repeats the pin access of global routing, another 1.7 minutes. The router's `-no_pin_access` option, given through `DETAILED_ROUTE_ARGS`, may save it, but it has not been tried. Bench `flow` takes its thread count from `SIEVEPHASE_FLOW_CORES` and uses 4 when it is not set, as CI does.
+
+### Setup
 
 Setup is not met. The PI filter's output is combinational from the TDC code register on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and the path takes about 3.3 ns at the slow corner (about 5 ns with the kit's full-adder map). The fix costs loop delay and is described, with both attempts, in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
-The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. Applied by hand to a copy of revision d39fd3e, bench `flow` measured a derate of 4.54 % (late 1.0499, early 0.9546), so row `flow_derate` fails on it. In the CI run of revision 556a67c signoff's own fault check caught it.
+### Planted fault
+
+The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives the derate on cell delays only. With it applied to a scratch copy of revision 4231546, a single-bench run of bench `flow` measured a derate of 4.95 % (late 1.0497, early 0.9505), so row `flow_derate` fails on it. That run took 28.1 minutes of wall time and 52.8 minutes of CPU on 2 threads. In the CI run of revision 556a67c signoff's own fault check caught it.
 
 ![Routed controller](doc/plots/flow_layout.png)
 
