@@ -121,6 +121,10 @@ def run_deck(corner, name, lines, tstop, save, step, commands=("run",)):
     # end on a whole step of every step size, since trap stops short of a stop between steps
     tstop = dco.whole_steps(tstop, STOP_GRID)
     check = tstop if tuple(commands) == ("run",) else None
+    # Keep only the written vectors in memory. Without the list ngspice holds every node
+    # of the 890 devices at each point, about 1.5 GB by the end of a loop run.
+    if save:
+        lines = lines.rstrip("\n") + "\n.save %s\n" % " ".join(save)
     tries = [step] + [finer for finer in FALLBACK_STEPS if finer < step]
     for count, size in enumerate(tries):
         # At ff_cold a 3 ps step stops on a step too small at every TDC decision, where the

@@ -169,3 +169,20 @@ def test_aborted_run_is_not_resumed(tmp_path):
     with pytest.raises(SimulationError, match="too small"):
         ngspice.check_log("stop", log, 0)
     assert ngspice.read_raw(raw)["time"][-1] == pytest.approx(50e-9, rel=1e-6)
+
+
+def test_deck_keeps_only_the_written_vectors(monkeypatch):
+    print("loop deck with a save list")
+    bodies = []
+
+    def fake_run(corner, name, body, levels=(), save=None, tstop=None, commands=("run",)):
+        bodies.append(body)
+        return "ran"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    loop.run_deck(None, "loop", "* deck\n", 8e-9, ["v(ref)", "i(vdd)"], loop.MAX_STEP)
+    lines = bodies[0].splitlines()
+    assert ".save v(ref) i(vdd)" in lines
+    assert lines.index(".save v(ref) i(vdd)") < len(lines) - 1
+    loop.run_deck(None, "loop", "* deck\n", 8e-9, [], loop.MAX_STEP)
+    assert not any(line.startswith(".save") for line in bodies[1].splitlines())
