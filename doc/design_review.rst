@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a worked case, and the plan was fixed before design work. A second reading of the plan, also without simulation, added three cases (R1 to R3), and a third, before the controller and the model were built, added findings 9 to 13. The table keeps the project's answer to each: the fix that was built, and the bench or run that covers it, or "pending" with the reason.
+The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a worked case, and the plan was fixed before design work. A second reading of the plan, also without simulation, added three cases (R1 to R3), and a third, before the controller and the model were built, added findings 9 to 13. A reading of the built design added findings 14 to 26, of which this table so far answers those on the controller and the CI time. The table keeps the project's answer to each: the fix that was built, and the bench or run that covers it, or "pending" with the reason.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Band switches break the 20 ps drift limit: a 4 MHz step error gives 17 to 23 ps, and coarse and fine change on different clocks.
      - serious
      - Band step at most 3/8 of the fine range, steps learned to 1 LSB, and one output register for coarse and fine.
-     - Bench ``dco`` (band step, overlap, switch_hit_ps); the single output register is in ``fine_modulator``; bench ``logic`` drift and end-band cases; bench ``model`` (rows drift_phase_error and drift_no_lol).
+     - Bench ``dco`` (overlap) and ``make dco-extras`` (band step, switch_hit_ps); the single output register is in ``fine_modulator``; bench ``logic`` drift and end-band cases; bench ``model`` (rows drift_phase_error and drift_no_lol).
    * - 6
      - The sequencer and counters run on fb, which exists only once the DCO runs, so cold start hangs.
      - serious
@@ -91,4 +91,24 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The band-switch hit was measured on a coarse step alone, while a drift switch also moves the fine code by about 70 LSB, which opens fine plates through their 1 ns bleed resistors.
      - serious
      - The switch that drift tracking makes (band and fine step on one edge, from fine codes near 1/8 and 7/8, at the band nearest 4.8 GHz and at a carry band) is measured. It reached 120 ps, and the cause was not the plates but the bank-bit drivers: one kit inverter drove every bit whatever its switch load, so a carry left the ring several bands off for hundreds of ps. Each bit now has a ``bank_driver`` sized to its load, and the hit is at most 2.5 ps (``doc/failures/dco-plate-recovery.md``). A plate pull-up was tried and not adopted.
-     - Bench ``dco`` figure switch_hit_ps at every corner and both temperature ends; bench ``model`` adds the hit at every band switch of its temperature ramp (row drift_phase_error).
+     - ``make dco-extras`` figure switch_hit_ps at every corner and both temperature ends (moved out of CI, since no row judges it); bench ``model`` measures the hit itself and adds the hit at every band switch of its temperature ramp (row drift_phase_error).
+   * - 17
+     - After calibration the controller's gains give 14 to 15 MHz and about 55.5 deg on every plant of its own bench, since the calibration normalises the loop gain to reset gains chosen for another target, while the model's bandwidth and margin rows use design gains that the controller never sets.
+     - serious
+     - Pending. Branch ``ctrl`` (dc4c400) holds an operating gain pair for about 7.7 MHz at 275 MHz beside the acquisition pair, both calibrated and read back through a second register page, and a logic case that fails outside 6.4 to 9.6 MHz or under 55 deg. It gave 6.81 to 8.57 MHz and 60.1 to 60.6 deg over the logic bench's plants (single run), but bench ``model`` and bench ``loop`` have not been run on it at every corner, so it is not on main.
+     - ``signoff/pending`` (rtl_calibrated_gains). Rows loop_bandwidth and phase_margin still come from design gains.
+   * - 18
+     - The filter path from the TDC code register to the modulator register is about 165 gate levels against half a reference period.
+     - serious
+     - Pending. Branch ``ctrl`` counts and selects before the capture, stores the gains as words and sums with the modulator's residue, which an unplaced slow-corner timing put at 1.76 to 1.85 ns against 1.63 ns, so it still misses.
+     - Row flow_setup (pending).
+   * - 21
+     - About 70 % of the controller serves start-up only and runs for the life of the part, and its power assumed 10 % activity on reset and the register port.
+     - moderate
+     - Bench ``flow`` now prints ``flow.cells`` and the power by group, with the static inputs still and the clocks at their rates. The shared start-up arithmetic and clock gating are not built.
+     - Bench ``flow`` (row logic_power, a stretch row, printed); ``signoff/pending`` (controller_size).
+   * - 24
+     - The CI aims did not add up: the block runs, the flow, the model and the loop came to at least 90 minutes on 8 cores, and the loop deck seemed to cost twice its recorded CPU per ns.
+     - serious
+     - Every block bench measures only the figures that a row judges, and the rest moved to ``make BENCH-extras`` targets with recorded tables. The loop deck keeps only its written vectors. Its cost of about 6 s of CPU per ns at tt did not double in runs here (bench ``loop`` at tt took 30.6 minutes in all on revision 27bbd77), so the doubled figure was not reproduced and no cause was found.
+     - The README's budget table and the measured CI time.
