@@ -49,10 +49,10 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` CI |
 | Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup -1.610 ns, not met; hold 0.010 ns | routed logic, bench `flow` CI |
 | Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` CI |
-| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 7.90 mW | routed logic, bench `flow` CI |
-| Analog and controller power (goal) | at most 32 mW | 12.6 mW | schematic and routed logic, CI |
+| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 7.34 mW, with the static inputs still (7.90 mW with every input at 10 % activity) | routed logic, bench `flow` CI |
+| Analog and controller power (goal) | at most 32 mW | 12.1 mW | schematic and routed logic, CI |
 
-"CI" here is the whole `.ci/run` of revision 556a67c in a clean clone (see Continuous integration), and `make loop-step` a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
+"CI" here is the whole `.ci/run` of revision 0c80b98 in a clean clone (see Continuous integration), which gave every figure of the CI run of revision 556a67c again to the printed digit except the controller power, now from still static inputs, and `make loop-step` a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
 
 ## Release
 
@@ -197,27 +197,29 @@ Two commands do all the set-up on a fresh machine:
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each (bench `flow` runs the stock flow on 4), in the order of the rows. Their CPU time, from the CI run of revision 556a67c for the first four, is:
+`.ci/run` installs the Python packages, runs `make test` (unit tests, Icarus benches and the whole `signoff run`) and prints `signoff/pending`. The benches run side by side on the machine's 8 cores, one ngspice thread each (bench `flow` runs the stock flow on 4), in the order of the rows, so the loop, logic, flow and model benches start first. The budget below is in thread-minutes as CI runs the bench, every core busy, all its corners and temperature ends together. Its sum, 499 thread-minutes, is 62 minutes of the 8 cores, and the layout fault repeats the flow after that.
 
-| Bench | CPU |
-|---|---|
-| `loop` | 28.0 minutes at tt (19.8 of them in the loop run), 27.2 at ss_hot (17.9), 36.4 at ff_cold (26.1, at a 2 ps step) |
-| `model` | 13.7 minutes at tt, 12.7 at ss_hot and 16.6 at ff_cold, against the plan's 15 a corner |
-| `logic` | 4.5 minutes, run once |
-| `flow` | 51.1 minutes on 4 cores, 22.2 minutes of wall time, run once |
-| `dco` | 3.0 minutes at ff_cold -40 °C, 9.8 before its extras moved out |
-| `divider` | 5.6 minutes at ff_cold -40 °C, 14.3 before, without the restart spread and with its second chain run started at the shorter step once the first stalls |
-| `tdc` | 5.1 minutes at ss_hot, 7.1 before, without the centre sweep; with `wire = 2` at ss_hot the bench of be4706a stopped in its fine sweep after 4.9 minutes, and the trimmed bench runs the same sweeps up to there |
-| `phases` | 6.8 minutes at ff_cold with `wire = 2`, 6.4 before; the decks are the same, and only the unjudged figures are no longer printed |
-| `div2` | 4.6 minutes at ss_hot 125 °C, 4.9 before; the decks are the same, since the divide-by-8 search outside CI ran only at tt already |
-| `dcd` | 3.8 minutes at ss_hot, 4.0 before |
-| `bias` | 1.0 minute at ss_hot -40 °C, 1.1 before; the runs are the same, and only the operating-point figures are no longer printed |
+| Bench | Runs | Budget | Measured |
+|---|---|---|---|
+| `loop` | 3 | 105 | 128.6 (39.4 at tt, 37.2 at ss_hot, 52.0 at ff_cold at a 2 ps step; 28.0, 24.7 and 38.1 of them in the loop runs) |
+| `model` | 3 | 60 | 57.3 (18.0 at tt, 17.0 at ss_hot, 22.3 at ff_cold) |
+| `flow` | 1 on 4 threads | 100 | 69.3, in 32.2 minutes of wall time |
+| `logic` | 1 | 8 | 6.4 |
+| `dco` | 6 | 24 | 3.0 at ff_cold -40 °C (single, loaded), 9.8 before its extras moved out |
+| `divider` | 12 | 72 | 5.6 at ff_cold -40 °C (single, loaded), 14.3 before, without the restart spread and with its second chain run started at the shorter step once the first stalls |
+| `tdc` | 6 | 36 | 5.1 at ss_hot (single, loaded), 7.1 before, without the centre sweep |
+| `phases` | 6 | 42 | 6.8 at ff_cold with `wire = 2` (single, loaded), 6.4 before with the same decks |
+| `div2` | 4 | 28 | 4.6 at ss_hot 125 °C (single, loaded), 4.9 before with the same decks |
+| `dcd` | 3 | 18 | 3.8 at ss_hot (single, loaded), 4.0 before |
+| `bias` | 6 | 6 | 1.0 at ss_hot -40 °C (single, loaded), 1.1 before with the same runs |
 
-The block benches' figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run so that the machine was loaded, and they give the CPU of one corner and temperature end. Each bench's `minutes` is about three times that, and at least 15.
+The loop, model, flow and logic figures are those that the benches printed in the CI run of revision 0c80b98 described below. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15.
 
-The whole `.ci/run` of revision 556a67c took 5451 s (91 minutes) on 8 cores in a clean clone on this machine, alone on it: 3980 s for the spec and 1439 s for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`, whose run repeats the whole flow). It ended in SIGNOFF FAIL on one item: the pending row of the TDC's doubled-wiring LSB had nothing under it, because that row was judged with single wiring. Revision d5eedcf gives the row its doubled wiring, so that bench `tdc` runs with `wire = 2`. A single-bench run of d5eedcf at ss_hot with `wire = 2` stops as the pending row says (`q14` between logic levels), and no whole CI run of d5eedcf or later has been seen yet. Every other failure of that run was on the pending list. The 91 minutes are within CI's 120 but twice the 45 aimed at. The fault runs take a quarter of them, and the ff_cold loop, which starts about 27 minutes in, sets the end of the spec.
+The whole `.ci/run` of revision 0c80b98 took 4972 s (83 minutes) in a clean clone on this machine: 3722 s (62 minutes) for the spec, which ended OPEN with 33 of 36 items met and the three others on the pending list, and 1208 s (20 minutes) for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`). It ended in SIGNOFF OPEN. The machine ran nothing else after the first 16 minutes, in which one other single-thread run shared it. The bench `loop` run at ff_cold, which starts at once and ends about 60 minutes in, sets the end of the spec, and the layout fault's second flow sets the end of the run. The run is within CI's 120 minutes but not within the 60 aimed at. Two costs remain above their budgets. The ff_cold loop deck runs at a 2 ps step, since a 3 ps step stops at the TDC's decisions there. The flow places and routes about 16,000 cells, about 70 % of them start-up logic that a slimmer controller would not need, and it runs twice.
 
-The CI run of revision d392c74 before it shared the machine with up to six other jobs and stopped bench `divider` at ff_cold -40 °C on its 30-minute time-out, so the bench now has 40 minutes. The run of revision 65b8b7f took 4314 s (72 minutes) and passed with `signoff run` OPEN.
+The loop deck's cost per ns of simulated time, which a review run had found doubled to about 12 s, was measured again on revision 27bbd77 at tt. A 120 ns piece of the loop run took 5.7 s of CPU per ns (3 ps steps, 3.8 Newton iterations a step, 90 % of it in device evaluation), and the whole bench took 30.6 minutes beside three other runs, as in the CI run of 556a67c. The doubling was not seen here and its cause was not found. ngspice also held every node of the 890 devices in memory, 810 MB for 120 ns, so the loop decks now keep only the vectors that they write (39 MB), which saved 4 % of the CPU.
+
+Earlier runs: revision 556a67c took 5451 s (91 minutes) alone on the machine, 3980 s of it for the spec and 1439 s for the faults, and revision 65b8b7f took 4314 s (72 minutes).
 
 ### Figures outside CI
 

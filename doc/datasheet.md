@@ -104,7 +104,7 @@ The self-test has been run once end to end on the locked transistor loop at tt (
 
 ## Results
 
-Every figure below comes from the schematic (no layout of the analog blocks exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates, because ngspice has no periodic noise analysis and its devices are silent in a transient. "CI" names the whole `.ci/run` of revision 556a67c in a clean clone, whose benches ran the circuits and logic described here. The controller's timing and power are those of the routed logic, not of an extracted layout.
+Every figure below comes from the schematic (no layout of the analog blocks exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates, because ngspice has no periodic noise analysis and its devices are silent in a transient. "CI" names the whole `.ci/run` of revision 0c80b98 in a clean clone, whose benches ran the circuits and logic described here and gave the figures of the earlier CI run of revision 556a67c again, except the controller power, which is now worked out with the static inputs still. The controller's timing and power are those of the routed logic, not of an extracted layout.
 
 | Parameter | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -129,8 +129,8 @@ Every figure below comes from the schematic (no layout of the analog blocks exis
 | Controller setup slack, slow and fast corners, 5 % derate | at least 0 ns | -1.610 ns (slow), 0.091 ns (fast), not met | | | routed logic, bench `flow`, CI |
 | Controller hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.050 ns (slow), 0.010 ns (fast) | | | routed logic, bench `flow`, CI |
 | Controller router violations | 0 | 0 | | | routed logic, bench `flow`, CI |
-| Controller power at 300 MHz | at most 2 mW (stretch) | 7.90 mW | | | routed logic, bench `flow`, CI |
-| Total power, analog and controller | at most 32 mW | 4.75 + 7.90 = 12.6 mW | | | schematic and routed logic, CI |
+| Controller power at 300 MHz | at most 2 mW (stretch) | 7.34 mW | | | routed logic, bench `flow`, CI |
+| Total power, analog and controller | at most 32 mW | 4.75 + 7.34 = 12.1 mW | | | schematic and routed logic, CI |
 | Controller bench failures, cases | 0, at least 6 | 0 of 24 | | | Icarus around the model's plants, bench `logic`, CI |
 | Unknown output bits after reset | 0 | 0 | | | Icarus, bench `logic`, CI |
 
@@ -144,7 +144,7 @@ These rows are not met and stand as open in the project's sign-off. The release 
 | Controller setup slack at the slow corner | at least 0 ns | -1.610 ns in CI (-3.865 ns with the kit's full-adder map) | the filter path from the TDC code register to the modulator has half a reference period and needs about 3.3 ns; a register stage with retuned gains is the fix (`doc/failures/flow-filter-path.md`) |
 | TDC LSB with every wire load doubled, ss_hot | at most 5.5 ps (plan) | 6.61 ps, read from the fine sweep where the bench stops | the one-fin driver of the slow reference line is sensitive to its wire load (`doc/failures/tdc-lsb-doubled-wiring.md`) |
 
-Of the stretch rows, random jitter (3.5 ps) and power (16 mW) are met, while model agreement within 10 % is met at ss_hot only and the controller's power is 7.90 mW against 2 mW. Outside the specification's corners, the divider chain miscounts at the ss process, 0.665 V and 125 °C with resistors and capacitors at 0.85 (`doc/crossings.md`).
+Of the stretch rows, random jitter (3.5 ps) and power (16 mW) are met, while model agreement within 10 % is met at ss_hot only and the controller's power is 7.34 mW against 2 mW. Outside the specification's corners, the divider chain miscounts at the ss process, 0.665 V and 125 °C with resistors and capacitors at 0.85 (`doc/crossings.md`).
 
 ## Tuning curves
 
