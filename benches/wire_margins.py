@@ -6,12 +6,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from sievephase import extras
 from sievephase.ngspice import ROOT
 
 BENCHES = ("div2", "divider", "phases", "tdc")
 CONFIG = ROOT / "signoff" / "sievephase.toml"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$")
-FIGURE_LIKE = re.compile(r"^[A-Za-z_][A-Za-z0-9_]* = \S+$")
 CONDITION = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)(?:_temp_(?P<temp>-?[0-9.]+))?"
                        r"(?:_wire_(?P<wire>[0-9.]+))?$")
 SHRINK = 0.5
@@ -26,17 +25,11 @@ def read_figures(text):
 
     Progress lines start with '#', and a line of the form 'name = value' must be a figure.
     """
-    figures = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-        elif FIGURE_LIKE.match(line):
-            raise MarginError("unreadable figure in a bench log: %r" % line)
-    if figures and not all(line.strip() == "" or line.lstrip().startswith("#") or FIGURE.match(line.strip())
+    try:
+        figures = extras.read_figures(text)
+    except extras.ExtrasError as exc:
+        raise MarginError("unreadable figure in a bench log: %s" % exc) from exc
+    if figures and not all(line.strip() == "" or line.lstrip().startswith("#") or extras.FIGURE.match(line.strip())
                            for line in text.splitlines()):
         raise MarginError("a bench log mixes figures with other lines")
     return figures
