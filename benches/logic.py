@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from model import controller
-from model.controller import REGISTERS, column, mark_cycle
+from model.controller import CALIBRATION_FIELDS, REGISTERS, ControllerPlant, column, mark_cycle
 from model.harness import HarnessError
 from model.parameters import ParameterError
 from model.plant import DIVIDE, Plant
+from sievephase.loopgain import GainError, Loop, response
 from sievephase.ngspice import ROOT, emit, progress
 
 PLANTS = ROOT / "tests" / "cases" / "controller_plants.json"
@@ -30,6 +31,12 @@ DRIFT_UP_CODES = 140
 DRIFT_DOWN_CODES = 200
 OFF_FINE = 164
 OFF_DOWN_CODES = 150
+BANDWIDTH_LOW_HZ = 6.4e6
+BANDWIDTH_HIGH_HZ = 9.6e6
+MARGIN_LOW_DEG = 55.0
+CARRY_FINE = 138
+CARRIES = [[64, 4, 1.5], [128, 4, 3.0], [192, 4, 1.5]]
+CALIBRATION_READS = list(CALIBRATION_FIELDS.values()) + ["RATIO_LOW", "RATIO_HIGH"]
 
 
 def cpu():
@@ -40,6 +47,74 @@ def cpu():
 def cold(after=HELD):
     return [{"op": "reset", "cycles": 4},
             {"op": "run", "cycles": START_CYCLES, "until": "lock", "after": after, "name": "locked"}]
+
+
+def cold_read(after=HELD):
+    """A cold start, then reads of the calibrated gains, the ratio and the learned steps"""
+    return cold(after) + [{"op": "read", "name": name, "address": REGISTERS[name]}
+                          for name in CALIBRATION_READS]
+
+
+def true_gain(description, ref_hz, band, fine, temperature):
+    """Fine gain in Hz a code of the plant at a band and fine code, over four codes"""
+    plant = ControllerPlant.from_description(description, ref_hz, band, int(round(fine)))
+    low, high = max(fine - 2.0, 0.0), min(fine + 2.0, 255.0)
+    return ((plant.dco_frequency(band, high, temperature) - plant.dco_frequency(band, low, temperature))
+            / (high - low))
+
+
+def operating_loop(record):
+    """Calibrated operating loop on the plant's true gain at the lock code: figures and verdict"""
+    loop = record["loop"]
+    reads = record["reads"]
+    values = controller.calibration_values({name: reads[name][-1] for name in CALIBRATION_READS
+                                            if reads.get(name)})
+    first = int(np.argmax(column(record, "lock") == 1))
+    band = int(column(record, "coarse")[-1])
+    fine = float(np.mean(column(record, "fine")[first:]))
+    gain_hz = true_gain(loop["plant"], loop["ref_hz"], band, fine, loop["temperature"])
+    plant = Loop(dco_gain_hz=gain_hz, tdc_lsb_s=loop["tdc_lsb_s"], ref_hz=loop["ref_hz"])
+    try:
+        result = response(plant, values["kp"], values["ki"])
+    except GainError as error:
+        return False, "operating loop kp %d/2^%d ki %d/2^%d has no response: %s" % (
+            values["kp_mant"], values["kp_shift"], values["ki_mant"], values["ki_shift"], error)
+    measured = controller.RESET_LOOP_GAIN / 256 / values["ratio"] if values["ratio"] > 0 else float("nan")
+    error = measured / plant.plant_gain - 1
+    ok = (BANDWIDTH_LOW_HZ <= result.bandwidth_hz <= BANDWIDTH_HIGH_HZ
+          and result.margin_deg >= MARGIN_LOW_DEG)
+    return ok, ("operating kp %d/2^%d ki %d/2^%d, acquisition kp %d/2^%d ki %d/2^%d, ratio %.4f, "
+                "loop gain measured %.4f against %.4f at fine %.1f (error %+.1f %%), operating loop "
+                "%.2f MHz and %.1f deg (limits %.1f to %.1f MHz, %.0f deg)"
+                % (values["kp_mant"], values["kp_shift"], values["ki_mant"], values["ki_shift"],
+                   values["acquire_kp_mant"], values["acquire_kp_shift"], values["acquire_ki_mant"],
+                   values["acquire_ki_shift"], values["ratio"], measured, plant.plant_gain, fine,
+                   error * 100, result.bandwidth_hz / 1e6, result.margin_deg, BANDWIDTH_LOW_HZ / 1e6,
+                   BANDWIDTH_HIGH_HZ / 1e6, MARGIN_LOW_DEG))
+
+
+def carry_temperature(parameters, description, ref_hz, fine):
+    """Band and temperature, nearest 25 C, at which the reference sits at a fine code"""
+    plant = ControllerPlant.from_description(description, ref_hz, 32, 128)
+    target = ref_hz * DIVIDE
+    best = None
+    for band in parameters.bands.bands:
+        def miss(t):
+            return plant.dco_frequency(band, fine, t) - target
+        low, high = -40.0, 125.0
+        if np.sign(miss(low)) == np.sign(miss(high)):
+            continue
+        for _ in range(50):
+            middle = (low + high) / 2
+            if np.sign(miss(middle)) == np.sign(miss(low)):
+                low = middle
+            else:
+                high = middle
+        if best is None or abs(low - DRIFT_START) < abs(best[1] - DRIFT_START):
+            best = (band, low)
+    if best is None:
+        raise ParameterError("no band holds %.4g Hz at fine %d between -40 and 125 C" % (target, fine))
+    return best
 
 
 def draws(number, count=8):
@@ -80,6 +155,12 @@ def quiet(record, name, start=0, stop=None):
 
 
 def judge_cold(record):
+    ok, figures = judge_lock(record)
+    calibrated, loop_figures = operating_loop(record)
+    return ok and calibrated, figures + "; " + loop_figures
+
+
+def judge_lock(record):
     took = controller.lock_time(record)
     ordered = controller.lock_order(record)
     first = int(np.argmax(column(record, "lock") == 1)) if took is not None else None
@@ -265,24 +346,42 @@ def build_cases(plants):
             raise ParameterError("plant %s lacks bands %s" % (name, filled))
     cases = []
 
-    def add(name, plant, ref_hz, steps, judge, about, temperature=None, extra=None, restarts=None):
+    def add(name, plant, ref_hz, steps, judge, about, temperature=None, extra=None, restarts=None,
+            description=None):
         number = len(cases)
-        cases.append((controller.case(name, descriptions[plant], ref_hz, steps,
+        description = descriptions[plant] if description is None else description
+        extra = dict(extra or {})
+        if judge is judge_cold:
+            extra["loop"] = {"plant": description, "ref_hz": ref_hz, "tdc_lsb_s": plants[plant].tdc.lsb_s,
+                             "temperature": (plants[plant].temperature if temperature is None
+                                             else temperature)}
+        cases.append((controller.case(name, description, ref_hz, steps,
                                       draws(number) if restarts is None else restarts,
-                                      temperature), judge, about, extra or {}))
+                                      temperature), judge, about, extra))
 
     # start cold at each plant and reference, then again with every restart at the latest delay
     for plant in ("tt", "slow", "fast"):
         for ref in (250e6, 300e6):
-            add("cold_%s_%.0f" % (plant, ref / 1e6), plant, ref, cold(), judge_cold,
+            add("cold_%s_%.0f" % (plant, ref / 1e6), plant, ref, cold_read(), judge_cold,
                 "cold start of the %s plant at %.0f MHz" % (plant, ref / 1e6))
     for plant in ("tt", "slow", "fast"):
         delays = plants[plant].restart.delays_s
         latest = int(np.argmax(delays))
         for ref in (250e6, 300e6):
-            add("cold_%s_%.0f_late" % (plant, ref / 1e6), plant, ref, cold(), judge_cold,
+            add("cold_%s_%.0f_late" % (plant, ref / 1e6), plant, ref, cold_read(), judge_cold,
                 "cold start of the %s plant at %.0f MHz, every restart %.0f ps after its ref edge"
                 % (plant, ref / 1e6, delays[latest] * 1e12), restarts=[latest])
+
+    # Lock 10 codes above the major carry at 128 of a tt plant whose fine gain dips at each
+    # carry, so that triangles around the lock code would cross the dip.
+    dipped = dict(descriptions["tt"], carries=CARRIES)
+    for ref in (250e6, 300e6):
+        band, degrees = carry_temperature(tt, dipped, ref, CARRY_FINE)
+        add("cold_carry_%.0f" % (ref / 1e6), "tt", ref, cold_read(), judge_cold,
+            "cold start of the tt plant with gain dips at the carries (%s codes lost over 4 codes), "
+            "%.0f MHz at %.1f C, fine %d of band %d"
+            % ("/".join("%.1f" % c[2] for c in CARRIES), ref / 1e6, degrees, CARRY_FINE, band),
+            temperature=degrees, description=dipped)
 
     # aim the reference above band 63 at fine 255
     top = slow.bands.frequency(63, 255, slow.temperature)
@@ -371,7 +470,9 @@ def build_cases(plants):
     refused = [(REGISTERS["BAND"], 5), (REGISTERS["REFUSALS"], 0), (REGISTERS["STATUS"], 0xff),
                (REGISTERS["STATE"], 1), (REGISTERS["KP_MANT"], 0), (REGISTERS["BAND_STEP"], 100),
                (REGISTERS["LOCK_WINDOW"], 7), (REGISTERS["FINE_PER_COUNT"], 15),
-               (REGISTERS["CONTROL"], 0x20), (REGISTERS["TEST_WINDOW"], 0)]
+               (REGISTERS["CONTROL"], 0x20), (REGISTERS["TEST_WINDOW"], 0),
+               (REGISTERS["CAL_KP_MANT"], 1), (REGISTERS["RATIO_HIGH"], 0),
+               (REGISTERS["OP_KI_SHIFT"], 16), (REGISTERS["OP_KP_MANT"], 64)]
     writes = [{"op": "write", "address": a, "value": v} for a, v in refused]
     add("register_refusal", "tt", 300e6,
         cold(20) + reads + writes + reads

@@ -15,16 +15,30 @@ from .plant import Plant
 RESET_BAND = 32
 RESET_FINE = 128
 RESET_BAND_STEP = 85
+RESET_LOOP_GAIN = 85
 STATE_OPERATE = 14
 STATE_CALIBRATE = 8
 STATE_LEARN_MOVE = 10
 STATE_RETURN = 12
 STATE_FINAL = 13
+STATE_PLACE = 15
 
 REGISTERS = {"CONTROL": 0x0, "KP_MANT": 0x1, "KP_SHIFT": 0x2, "KI_MANT": 0x3, "KI_SHIFT": 0x4,
              "LOCK_WINDOW": 0x5, "FINE_PER_COUNT": 0x6, "BAND_STEP": 0x7, "LOOP_GAIN": 0x8,
              "SLIP_STEP": 0x9, "TEST_WINDOW": 0xa, "BIAS_WAIT": 0xb, "STATUS": 0xc, "BAND": 0xd,
-             "STATE": 0xe, "REFUSALS": 0xf}
+             "STATE": 0xe, "REFUSALS": 0xf, "OP_KP_MANT": 0x10, "OP_KP_SHIFT": 0x11,
+             "OP_KI_MANT": 0x12, "OP_KI_SHIFT": 0x13, "CAL_KP_MANT": 0x14, "CAL_KP_SHIFT": 0x15,
+             "CAL_KI_MANT": 0x16, "CAL_KI_SHIFT": 0x17, "ACQ_KP_MANT": 0x18, "ACQ_KP_SHIFT": 0x19,
+             "ACQ_KI_MANT": 0x1a, "ACQ_KI_SHIFT": 0x1b, "RATIO_LOW": 0x1c, "RATIO_HIGH": 0x1d,
+             "STEP_UP": 0x1e, "STEP_DOWN": 0x1f}
+
+# Calibration results by the key calibration_values gives them, and their registers
+CALIBRATION_FIELDS = {"kp_mant": "CAL_KP_MANT", "kp_shift": "CAL_KP_SHIFT",
+                      "ki_mant": "CAL_KI_MANT", "ki_shift": "CAL_KI_SHIFT",
+                      "acquire_kp_mant": "ACQ_KP_MANT", "acquire_kp_shift": "ACQ_KP_SHIFT",
+                      "acquire_ki_mant": "ACQ_KI_MANT", "acquire_ki_shift": "ACQ_KI_SHIFT",
+                      "step_up": "STEP_UP", "step_down": "STEP_DOWN"}
+RATIO_FRACTION_BITS = 10
 
 # Columns of the per-cycle trace, sampled LOGIC_DELAY_S after each ref edge
 TRACE = ("ref_s", "rst_n", "div_rst", "dco_en", "coarse", "fine", "lock", "lol", "cal_fail",
@@ -82,12 +96,32 @@ class ControllerPorts:
 class ControllerPlant(Plant):
     """Plant whose divider runs only while the DCO is on and the divider released"""
 
-    def __init__(self, *args, **options):
+    def __init__(self, *args, carries=None, **options):
         self.corner_cache = {}
         self.nearest_cache = {}
+        self.carries = [tuple(float(x) for x in carry) for carry in (carries or [])]
+        for code, width, loss in self.carries:
+            if width <= 0 or not 0 <= loss < width:
+                raise ParameterError("a carry needs a positive width and a loss below it")
         super().__init__(*args, **options)
 
+    @classmethod
+    def from_description(cls, data, ref_hz, coarse, fine, **options):
+        return super().from_description(data, ref_hz, coarse, fine, carries=data.get("carries"),
+                                        **options)
+
+    def effective_code(self, fine):
+        """Fine code less the codes that each carry's dip loses below it.
+
+        A carry's dip spreads its loss evenly over width codes centred on
+        the carry, so the fine gain there falls to 1 - loss / width.
+        """
+        return fine - sum(loss * min(max((fine - (code - width / 2)) / width, 0.0), 1.0)
+                          for code, width, loss in self.carries)
+
     def dco_frequency(self, coarse, fine, temperature):
+        if self.carries:
+            fine = self.effective_code(fine)
         """The plant's f(b, c, T), with the corner figures kept and the interpolation in plain Python.
 
         The ramps ask for a frequency at every div8 edge, and NumPy's call
@@ -546,6 +580,26 @@ def run_cases(cases, workdir, runner=None):
 
 # Measurements on a record
 
+def calibration_values(reads):
+    """Calibrated gain pairs, ratio and learned steps from register reads (name -> byte)"""
+    needed = list(CALIBRATION_FIELDS.values()) + ["RATIO_LOW", "RATIO_HIGH"]
+    missing = [name for name in needed if name not in reads]
+    if missing:
+        raise HarnessError("the calibration reads lack %s" % ", ".join(missing))
+    values = {}
+    for name in needed:
+        byte = reads[name]
+        if not isinstance(byte, (int, np.integer)) or not 0 <= int(byte) <= 0xff:
+            raise HarnessError("register %s read %r, not a byte" % (name, byte))
+    for key, name in CALIBRATION_FIELDS.items():
+        values[key] = int(reads[name])
+    raw = int(reads["RATIO_LOW"]) | (int(reads["RATIO_HIGH"]) & 0x1f) << 8
+    values["ratio"] = raw / 2 ** RATIO_FRACTION_BITS
+    values["kp"] = values["kp_mant"] / 2 ** values["kp_shift"]
+    values["ki"] = values["ki_mant"] / 2 ** values["ki_shift"]
+    return values
+
+
 def column(record, name):
     return np.asarray(record["trace"][name])
 
@@ -582,7 +636,11 @@ def states(record, start=0, stop=None):
 
 
 def lock_order(record, start=0, stop=None):
-    """True when lock is high only in OPERATE, and calibration, learning and the return came first"""
+    """True when lock is high only in OPERATE, and calibration, learning and the return came first.
+
+    The calibration may run in a neighbour band during the learning, so it
+    needs only to come before the return.
+    """
     lock = column(record, "lock")[start:stop]
     state = states(record, start, stop)
     if not np.any(lock == 1):
@@ -592,7 +650,9 @@ def lock_order(record, start=0, stop=None):
     needed = (STATE_CALIBRATE, STATE_LEARN_MOVE, STATE_RETURN, STATE_FINAL)
     if any(s not in seen for s in needed):
         return False
-    positions = [seen.index(s) for s in needed]
+    positions = [seen.index(s) for s in needed[1:]]
+    if seen.index(STATE_CALIBRATE) > positions[1]:
+        return False
     known = (state >= 0) & (lock == 1)
     return positions == sorted(positions) and bool(np.all(state[known] == STATE_OPERATE))
 

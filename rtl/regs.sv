@@ -4,7 +4,7 @@
 module regs (
     input  logic       ref_clk,
     input  logic       rst_n,
-    input  logic [3:0] reg_addr,
+    input  logic [4:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     output logic [7:0] reg_rdata,
@@ -17,6 +17,10 @@ module regs (
     output logic [3:0] kp_shift,
     output logic [5:0] ki_mant,
     output logic [3:0] ki_shift,
+    output logic [5:0] op_kp_mant,
+    output logic [3:0] op_kp_shift,
+    output logic [5:0] op_ki_mant,
+    output logic [3:0] op_ki_shift,
     output logic [7:0] lock_window,
     output logic [7:0] fine_per_count,
     output logic [6:0] band_step,
@@ -26,25 +30,46 @@ module regs (
     output logic [7:0] bias_wait,
     input  logic [7:0] status,
     input  logic [5:0] band,
-    input  logic [4:0] state
+    input  logic [4:0] state,
+    input  logic [19:0] operate_gains,
+    input  logic [19:0] acquire_gains,
+    input  logic [12:0] ratio,
+    input  logic [7:0] step_up,
+    input  logic [7:0] step_down
 );
 
-  localparam logic [3:0] CONTROL = 4'h0;
-  localparam logic [3:0] KP_MANT = 4'h1;
-  localparam logic [3:0] KP_SHIFT = 4'h2;
-  localparam logic [3:0] KI_MANT = 4'h3;
-  localparam logic [3:0] KI_SHIFT = 4'h4;
-  localparam logic [3:0] LOCK_WINDOW = 4'h5;
-  localparam logic [3:0] FINE_PER_COUNT = 4'h6;
-  localparam logic [3:0] BAND_STEP = 4'h7;
-  localparam logic [3:0] LOOP_GAIN = 4'h8;
-  localparam logic [3:0] SLIP_STEP = 4'h9;
-  localparam logic [3:0] TEST_WINDOW = 4'ha;
-  localparam logic [3:0] BIAS_WAIT = 4'hb;
-  localparam logic [3:0] STATUS = 4'hc;
-  localparam logic [3:0] BAND = 4'hd;
-  localparam logic [3:0] STATE = 4'he;
-  localparam logic [3:0] REFUSALS = 4'hf;
+  localparam logic [4:0] CONTROL = 5'h00;
+  localparam logic [4:0] KP_MANT = 5'h01;
+  localparam logic [4:0] KP_SHIFT = 5'h02;
+  localparam logic [4:0] KI_MANT = 5'h03;
+  localparam logic [4:0] KI_SHIFT = 5'h04;
+  localparam logic [4:0] LOCK_WINDOW = 5'h05;
+  localparam logic [4:0] FINE_PER_COUNT = 5'h06;
+  localparam logic [4:0] BAND_STEP = 5'h07;
+  localparam logic [4:0] LOOP_GAIN = 5'h08;
+  localparam logic [4:0] SLIP_STEP = 5'h09;
+  localparam logic [4:0] TEST_WINDOW = 5'h0a;
+  localparam logic [4:0] BIAS_WAIT = 5'h0b;
+  localparam logic [4:0] STATUS = 5'h0c;
+  localparam logic [4:0] BAND = 5'h0d;
+  localparam logic [4:0] STATE = 5'h0e;
+  localparam logic [4:0] REFUSALS = 5'h0f;
+  localparam logic [4:0] OP_KP_MANT = 5'h10;
+  localparam logic [4:0] OP_KP_SHIFT = 5'h11;
+  localparam logic [4:0] OP_KI_MANT = 5'h12;
+  localparam logic [4:0] OP_KI_SHIFT = 5'h13;
+  localparam logic [4:0] CAL_KP_MANT = 5'h14;
+  localparam logic [4:0] CAL_KP_SHIFT = 5'h15;
+  localparam logic [4:0] CAL_KI_MANT = 5'h16;
+  localparam logic [4:0] CAL_KI_SHIFT = 5'h17;
+  localparam logic [4:0] ACQ_KP_MANT = 5'h18;
+  localparam logic [4:0] ACQ_KP_SHIFT = 5'h19;
+  localparam logic [4:0] ACQ_KI_MANT = 5'h1a;
+  localparam logic [4:0] ACQ_KI_SHIFT = 5'h1b;
+  localparam logic [4:0] RATIO_LOW = 5'h1c;
+  localparam logic [4:0] RATIO_HIGH = 5'h1d;
+  localparam logic [4:0] STEP_UP = 5'h1e;
+  localparam logic [4:0] STEP_DOWN = 5'h1f;
 
   logic rst_ref_n;
   logic legal;
@@ -69,6 +94,10 @@ module regs (
       SLIP_STEP:      legal = reg_wdata <= 8'd63;
       TEST_WINDOW:    legal = reg_wdata >= 8'd1;
       BIAS_WAIT:      legal = reg_wdata >= 8'd4;
+      OP_KP_MANT:     legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
+      OP_KP_SHIFT:    legal = reg_wdata <= 8'd15;
+      OP_KI_MANT:     legal = reg_wdata >= 8'd1 && reg_wdata <= 8'd63;
+      OP_KI_SHIFT:    legal = reg_wdata <= 8'd15;
       default:        legal = 1'b0;
     endcase
 
@@ -84,6 +113,10 @@ module regs (
       kp_shift <= 4'd6;
       ki_mant <= 6'd37;
       ki_shift <= 4'd10;
+      op_kp_mant <= 6'd41;
+      op_kp_shift <= 4'd7;
+      op_ki_mant <= 6'd55;
+      op_ki_shift <= 4'd12;
       lock_window <= 8'd32;
       fine_per_count <= 8'd125;
       band_step <= 7'd85;
@@ -117,6 +150,10 @@ module regs (
           SLIP_STEP:      slip_step <= reg_wdata[5:0];
           TEST_WINDOW:    test_window <= reg_wdata;
           BIAS_WAIT:      bias_wait <= reg_wdata;
+          OP_KP_MANT:     op_kp_mant <= reg_wdata[5:0];
+          OP_KP_SHIFT:    op_kp_shift <= reg_wdata[3:0];
+          OP_KI_MANT:     op_ki_mant <= reg_wdata[5:0];
+          OP_KI_SHIFT:    op_ki_shift <= reg_wdata[3:0];
           default:        ;
         endcase
       end
@@ -142,7 +179,23 @@ module regs (
         STATUS:         reg_rdata <= status;
         BAND:           reg_rdata <= {2'd0, band};
         STATE:          reg_rdata <= {3'd0, state};
-        default:        reg_rdata <= refusals;
+        REFUSALS:       reg_rdata <= refusals;
+        OP_KP_MANT:     reg_rdata <= {2'd0, op_kp_mant};
+        OP_KP_SHIFT:    reg_rdata <= {4'd0, op_kp_shift};
+        OP_KI_MANT:     reg_rdata <= {2'd0, op_ki_mant};
+        OP_KI_SHIFT:    reg_rdata <= {4'd0, op_ki_shift};
+        CAL_KP_MANT:    reg_rdata <= {2'd0, operate_gains[19:14]};
+        CAL_KP_SHIFT:   reg_rdata <= {4'd0, operate_gains[13:10]};
+        CAL_KI_MANT:    reg_rdata <= {2'd0, operate_gains[9:4]};
+        CAL_KI_SHIFT:   reg_rdata <= {4'd0, operate_gains[3:0]};
+        ACQ_KP_MANT:    reg_rdata <= {2'd0, acquire_gains[19:14]};
+        ACQ_KP_SHIFT:   reg_rdata <= {4'd0, acquire_gains[13:10]};
+        ACQ_KI_MANT:    reg_rdata <= {2'd0, acquire_gains[9:4]};
+        ACQ_KI_SHIFT:   reg_rdata <= {4'd0, acquire_gains[3:0]};
+        RATIO_LOW:      reg_rdata <= ratio[7:0];
+        RATIO_HIGH:     reg_rdata <= {3'd0, ratio[12:8]};
+        STEP_UP:        reg_rdata <= step_up;
+        default:        reg_rdata <= step_down;
       endcase
 
 endmodule

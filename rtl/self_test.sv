@@ -21,6 +21,7 @@ module self_test (
   logic running;
   logic count_done;
   logic [7:0] quarter;
+  logic [7:0] held_quarter;
   logic [11:0] expected;
   logic count_ok;
 
@@ -34,7 +35,7 @@ module self_test (
 
   // read the window in units of 4 ref cycles, and 0 as the default of 64
   assign quarter = (window == 8'd0) ? 8'd64 : window;
-  assign expected = {1'b0, quarter, 3'b000};
+  assign expected = {1'b0, held_quarter, 3'b000};
 
   // Count the falling edges. In lock the rising edges of div8 sit on the ref
   // edges that open and close the window, so their count gains or loses one
@@ -55,9 +56,12 @@ module self_test (
       test_done <= 1'b0;
       test_pass <= 1'b0;
       count_error <= 1'b0;
+      held_quarter <= 8'd64;
     end else if (!running) begin
       count_error <= 1'b0;
+      // keep the window of the test that runs, whatever is written meanwhile
       if (start) begin
+        held_quarter <= quarter;
         running <= 1'b1;
         flagged <= dcd;
       end

@@ -33,15 +33,17 @@ module self_test_cosim (
 
   // The deck holds the loop settings, so the gain and start-up registers
   // drive nothing here. Without a sequencer, the calibration, end-band and
-  // operation bits of STATUS and the STATE register read zero.
+  // operation bits of STATUS and the STATE register read zero. The deck's
+  // port reaches addresses 0x0 to 0xf only.
   assign status = {lock, lol, 1'b0, test_pass, test_done, test_busy, 1'b0, 1'b0};
 
   regs registers (
-      .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .test_start,
-      .clear_lol(), .track_enable(), .calibrate_enable(), .dither_off(), .kp_mant(),
-      .kp_shift(), .ki_mant(), .ki_shift(), .lock_window(), .fine_per_count(), .band_step(),
-      .loop_gain(), .slip_step(), .test_window, .bias_wait(), .status,
-      .band(dout[13:8]), .state(5'd0)
+      .ref_clk, .rst_n, .reg_addr({1'b0, reg_addr}), .reg_wdata, .reg_we, .reg_rdata,
+      .test_start, .clear_lol(), .track_enable(), .calibrate_enable(), .dither_off(), .kp_mant(),
+      .kp_shift(), .ki_mant(), .ki_shift(), .op_kp_mant(), .op_kp_shift(), .op_ki_mant(),
+      .op_ki_shift(), .lock_window(), .fine_per_count(), .band_step(), .loop_gain(),
+      .slip_step(), .test_window, .bias_wait(), .status, .band(dout[13:8]), .state(5'd0),
+      .operate_gains('0), .acquire_gains('0), .ratio('0), .step_up('0), .step_down('0)
   );
 
   self_test test (

@@ -16,7 +16,7 @@ module sievephase_ctrl (
     output logic        lol,
     output logic        cal_fail,
     output logic        test_pass,
-    input  logic [3:0]  reg_addr,
+    input  logic [4:0]  reg_addr,
     input  logic [7:0]  reg_wdata,
     input  logic        reg_we,
     output logic [7:0]  reg_rdata
@@ -35,6 +35,11 @@ module sievephase_ctrl (
   logic test_start, clear_lol, track_enable, calibrate_enable, dither_off, dither_off_fb;
   logic [5:0] kp_mant, ki_mant, slip_step;
   logic [3:0] kp_shift, ki_shift;
+  logic [5:0] op_kp_mant, op_ki_mant;
+  logic [3:0] op_kp_shift, op_ki_shift;
+  logic [19:0] operate_gains, acquire_gains;
+  logic [12:0] ratio;
+  logic [7:0] step_up_codes, step_down_codes;
   logic [7:0] lock_window, fine_per_count, loop_gain, test_window, bias_wait;
   logic [6:0] band_step;
   logic [7:0] status;
@@ -83,17 +88,21 @@ module sievephase_ctrl (
 
   regs registers (
       .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .test_start, .clear_lol,
-      .track_enable, .calibrate_enable, .dither_off, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
-      .fine_per_count, .band_step, .loop_gain, .slip_step, .test_window, .bias_wait, .status,
-      .band(lock_band), .state(state_code)
+      .track_enable, .calibrate_enable, .dither_off, .kp_mant, .kp_shift, .ki_mant, .ki_shift,
+      .op_kp_mant, .op_kp_shift, .op_ki_mant, .op_ki_shift, .lock_window, .fine_per_count,
+      .band_step, .loop_gain, .slip_step, .test_window, .bias_wait, .status, .band(lock_band),
+      .state(state_code), .operate_gains, .acquire_gains, .ratio, .step_up(step_up_codes),
+      .step_down(step_down_codes)
   );
 
   startup_seq #(.FINE_GUARD(FINE_GUARD)) sequencer (
-      .ref_clk, .div8_clk, .rst_n, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .lock_window,
+      .ref_clk, .div8_clk, .rst_n, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .op_kp_mant,
+      .op_kp_shift, .op_ki_mant, .op_ki_shift, .lock_window,
       .fine_per_count, .band_step, .loop_gain, .slip_step, .bias_wait, .track_enable,
       .calibrate_enable, .clear_lol, .count_error, .send, .request, .done, .reply, .detect_lock,
       .detect_lol, .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst,
-      .lock, .lol, .cal_fail, .operating, .lock_band, .state_code
+      .lock, .lol, .cal_fail, .operating, .lock_band, .state_code, .operate_gains, .acquire_gains,
+      .ratio_held(ratio), .step_up_codes, .step_down_codes
   );
 
   word_handshake #(.REQUEST(70), .REPLY(32)) crossing (

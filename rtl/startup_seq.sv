@@ -9,7 +9,8 @@ module startup_seq #(
     parameter int CAL_TRIANGLES = 4,
     parameter logic [5:0] RESET_BAND = 6'd32,
     parameter logic [7:0] RESET_FINE = 8'd128,
-    parameter logic [7:0] FINE_GUARD = 8'd8
+    parameter logic [7:0] FINE_GUARD = 8'd8,
+    parameter logic [7:0] CARRY_ROOM = 8'd16
 ) (
     input  logic        ref_clk,
     input  logic        div8_clk,
@@ -18,6 +19,10 @@ module startup_seq #(
     input  logic [3:0]  kp_shift,
     input  logic [5:0]  ki_mant,
     input  logic [3:0]  ki_shift,
+    input  logic [5:0]  op_kp_mant,
+    input  logic [3:0]  op_kp_shift,
+    input  logic [5:0]  op_ki_mant,
+    input  logic [3:0]  op_ki_shift,
     input  logic [7:0]  lock_window,
     input  logic [7:0]  fine_per_count,
     input  logic [6:0]  band_step,
@@ -45,7 +50,12 @@ module startup_seq #(
     output logic        cal_fail,
     output logic        operating,
     output logic [5:0]  lock_band,
-    output logic [4:0]  state_code
+    output logic [4:0]  state_code,
+    output logic [19:0] operate_gains,
+    output logic [19:0] acquire_gains,
+    output logic [12:0] ratio_held,
+    output logic [7:0]  step_up_codes,
+    output logic [7:0]  step_down_codes
 );
 
   localparam logic [2:0] OP_LOAD = 3'd1;
@@ -63,8 +73,13 @@ module startup_seq #(
 
   typedef enum logic [4:0] {
     BIAS, ENABLE, SEARCH, FAILED, HALTED, RESTART, CLOSE, ACQUIRE, CALIBRATE, RESCALE,
-    LEARN_MOVE, LEARN_WAIT, RETURN, FINAL, OPERATE
+    LEARN_MOVE, LEARN_WAIT, RETURN, FINAL, OPERATE, PLACE
   } state_t;
+
+  typedef enum logic [1:0] {AFTER_ACQUIRE, AFTER_NEIGHBOUR, AFTER_RETURN} resume_t;
+
+  localparam logic [19:0] ACQUIRE_RESET = {6'd36, 4'd6, 6'd37, 4'd10};
+  localparam logic [19:0] OPERATE_RESET = {6'd41, 4'd7, 6'd55, 4'd12};
 
   logic rst_ref_n;
   state_t state;
@@ -79,7 +94,25 @@ module startup_seq #(
   logic upward;
   logic [2:0] mode_now;
   logic [2:0] mode_wanted;
-  logic [19:0] gains;
+  logic [19:0] acquire;
+  logic [19:0] operate;
+  logic [6:0] step_held;
+  logic [7:0] per_count_held;
+  logic cal_pending;
+  logic cal_upper;
+  resume_t resume;
+  state_t resume_state;
+  logic resume_second;
+  logic more_neighbours;
+  logic scaling;
+  logic [1:0] scale_index;
+  logic [9:0] scale_in;
+  logic [9:0] scale_out;
+  logic [7:0] here_code;
+  logic [8:0] up_code;
+  logic [8:0] down_code;
+  logic up_ok;
+  logic down_ok;
   logic [69:0] own_request;
   logic own_send;
   logic [7:0] lock_fine;
@@ -93,7 +126,6 @@ module startup_seq #(
   logic [7:0] search_fine, code_fine;
   logic divide_start, divide_done;
   logic [12:0] ratio;
-  logic [9:0] kp_scaled, ki_scaled;
   logic signed [11:0] measured;
   logic [15:0] weight;
 
@@ -102,7 +134,8 @@ module startup_seq #(
   );
 
   band_search search (
-      .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count, .band_step,
+      .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count(per_count_held),
+      .band_step(step_held),
       .code_send(search_send), .code_band, .code_fine, .code_done(state == SEARCH && done),
       .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine)
   );
@@ -137,6 +170,11 @@ module startup_seq #(
     return {rounded[5:0], shift[3:0]};
   endfunction
 
+  // distance of a fine code from the nearest major carry or array end
+  function automatic logic [7:0] carry_room(input logic [8:0] code);
+    return code[5] ? 8'(7'd64 - {1'b0, code[5:0]}) : 8'(code[5:0]);
+  endfunction
+
   // check that the lower neighbour's shifted code keeps FINE_GUARD from the top
   function automatic logic lower_fits(input logic [15:0] from, input logic [15:0] by);
     logic [16:0] total;
@@ -149,16 +187,54 @@ module startup_seq #(
   function automatic logic [69:0] word(input logic [2:0] op, input logic [5:0] band,
                                        input logic [15:0] value, input logic [15:0] extra,
                                        input logic [2:0] mode);
-    return {op, band, value, extra, gains, slip_step, mode};
+    return {op, band, value, extra, (state == FINAL || state == OPERATE) ? operate : acquire, slip_step, mode};
   endfunction
 
-  assign nominal = {1'b0, band_step, 8'd0};
+  assign nominal = {1'b0, step_held, 8'd0};
   assign measured = $signed(reply[27:16]);
   assign refused = reply[16];
   assign weight = reply[15:0];
-  // rescale the nominal gains, which the gains register holds until then
-  assign kp_scaled = normalise(19'(gains[19:14]) * 19'(ratio), 5'(gains[13:10]) + 5'd10);
-  assign ki_scaled = normalise(19'(gains[9:4]) * 19'(ratio), 5'(gains[3:0]) + 5'd10);
+  // Rescale the four gains one a cycle: acquisition kp and ki, then
+  // operation kp and ki.
+  always_comb
+    case (scale_index)
+      2'd0:    scale_in = acquire[19:10];
+      2'd1:    scale_in = acquire[9:0];
+      2'd2:    scale_in = operate[19:10];
+      default: scale_in = operate[9:0];
+    endcase
+  assign scale_out = normalise(19'(scale_in[9:4]) * 19'(ratio), 5'(scale_in[3:0]) + 5'd10);
+
+  // Place the calibration away from a major carry. The triangles span about
+  // 15 codes either side of the lock code, so a lock code within CARRY_ROOM
+  // of 64, 128 or 192 is measured in the neighbour band whose shifted code
+  // lies farther from a carry, where the learning relocks anyway.
+  assign here_code = reply[15:8];
+  assign up_code = {1'b0, here_code} - {2'b0, step_held};
+  assign down_code = {1'b0, here_code} + {2'b0, step_held};
+  assign up_ok = lock_band != 6'd63 && !up_code[8] && up_code[7:0] >= FINE_GUARD;
+  assign down_ok = lock_band != 6'd0 && down_code <= 9'(8'd255 - FINE_GUARD);
+
+  // go on from where the calibration was placed
+  assign more_neighbours = !second && lock_band != 6'd63 && lock_band != 6'd0
+                           && lower_fits(anchor, nominal);
+  always_comb begin
+    resume_second = 1'b0;
+    case (resume)
+      AFTER_ACQUIRE: resume_state = LEARN_MOVE;
+      AFTER_NEIGHBOUR: begin
+        if (more_neighbours) resume_state = LEARN_MOVE;
+        else resume_state = RETURN;
+        resume_second = more_neighbours;
+      end
+      default: resume_state = FINAL;
+    endcase
+  end
+
+  assign operate_gains = operate;
+  assign acquire_gains = acquire;
+  assign step_up_codes = step_up[15:8];
+  assign step_down_codes = step_down[15:8];
   assign learned = upward ? {1'b0, anchor} - {1'b0, reply[15:0]}
                           : {1'b0, reply[15:0]} - {1'b0, anchor};
   assign mode_wanted = track_enable ? CLOSED | TRACK : CLOSED;
@@ -202,7 +278,16 @@ module startup_seq #(
       steps_sent <= 1'b0;
       upward <= 1'b1;
       mode_now <= OPEN;
-      gains <= '0;
+      acquire <= ACQUIRE_RESET;
+      operate <= OPERATE_RESET;
+      step_held <= 7'd85;
+      per_count_held <= 8'd125;
+      cal_pending <= 1'b0;
+      cal_upper <= 1'b0;
+      resume <= AFTER_ACQUIRE;
+      scaling <= 1'b0;
+      scale_index <= '0;
+      ratio_held <= '0;
       lock_fine <= RESET_FINE;
       anchor <= '0;
       step_up <= '0;
@@ -226,7 +311,10 @@ module startup_seq #(
         BIAS:
           if (timer >= 10'(bias_wait) - 10'd1) begin
             dco_en <= 1'b1;
-            gains <= {kp_mant, kp_shift, ki_mant, ki_shift};
+            acquire <= {kp_mant, kp_shift, ki_mant, ki_shift};
+            operate <= {op_kp_mant, op_kp_shift, op_ki_mant, op_ki_shift};
+            step_held <= band_step;
+            per_count_held <= fine_per_count;
             timer <= '0;
             state <= ENABLE;
           end
@@ -289,7 +377,7 @@ module startup_seq #(
         ACQUIRE:
           if (detect_lock) begin
             if (recovering) state <= FINAL;
-            else if (calibrate_enable) state <= CALIBRATE;
+            else if (calibrate_enable) state <= PLACE;
             else state <= LEARN_MOVE;
           end else if (timer == 10'(ACQUIRE_DEADLINE)) begin
             cal_fail <= 1'b1;
@@ -298,7 +386,25 @@ module startup_seq #(
             state <= FINAL;
           end
 
-        // measure the loop gain on fb, then rescale both gains
+        // read the lock code, and calibrate here unless it sits near a carry
+        PLACE:
+          if (!issued) begin
+            own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
+            own_send <= 1'b1;
+            issued <= 1'b1;
+          end else if (done) begin
+            issued <= 1'b0;
+            resume <= AFTER_ACQUIRE;
+            if (carry_room({1'b0, here_code}) >= CARRY_ROOM || !(up_ok || down_ok)) begin
+              state <= CALIBRATE;
+            end else begin
+              cal_pending <= 1'b1;
+              cal_upper <= up_ok && (!down_ok || carry_room(up_code) >= carry_room(down_code));
+              state <= LEARN_MOVE;
+            end
+          end
+
+        // measure the loop gain on fb, then rescale both gain pairs
         CALIBRATE:
           if (!issued) begin
             own_request <= word(OP_CAL, 6'd0, 16'd0, 16'(CAL_TRIANGLES), CLOSED);
@@ -309,17 +415,37 @@ module startup_seq #(
             size <= reply[31:28];
             if (measured <= 0 || $signed(weight) <= 0) begin
               cal_fail <= 1'b1;
-              state <= LEARN_MOVE;
+              state <= resume_state;
+              if (resume_second) second <= 1'b1;
             end else begin
               divide_start <= 1'b1;
               state <= RESCALE;
             end
           end
         RESCALE:
-          if (divide_done) begin
-            if (ratio < 13'd256 || ratio > 13'd4096) cal_fail <= 1'b1;
-            else gains <= {kp_scaled, ki_scaled};
-            state <= LEARN_MOVE;
+          if (scaling) begin
+            case (scale_index)
+              2'd0:    acquire[19:10] <= scale_out;
+              2'd1:    acquire[9:0] <= scale_out;
+              2'd2:    operate[19:10] <= scale_out;
+              default: operate[9:0] <= scale_out;
+            endcase
+            scale_index <= scale_index + 2'd1;
+            if (scale_index == 2'd3) begin
+              scaling <= 1'b0;
+              state <= resume_state;
+              if (resume_second) second <= 1'b1;
+            end
+          end else if (divide_done) begin
+            ratio_held <= ratio;
+            scale_index <= '0;
+            if (ratio < 13'd256 || ratio > 13'd4096) begin
+              cal_fail <= 1'b1;
+              state <= resume_state;
+              if (resume_second) second <= 1'b1;
+            end else begin
+              scaling <= 1'b1;
+            end
           end
 
         // Relock in each neighbour band from the nominal step, with the raised
@@ -365,7 +491,11 @@ module startup_seq #(
         LEARN_WAIT:
           if (detect_lock || timer == 10'(LEARN_DEADLINE)) begin
             settled <= detect_lock;
-            if (!second && lock_band != 6'd63 && lock_band != 6'd0 && lower_fits(anchor, nominal)) begin
+            if (cal_pending && detect_lock && upward == cal_upper) begin
+              cal_pending <= 1'b0;
+              resume <= AFTER_NEIGHBOUR;
+              state <= CALIBRATE;
+            end else if (more_neighbours) begin
               second <= 1'b1;
               state <= LEARN_MOVE;
             end else begin
@@ -377,7 +507,13 @@ module startup_seq #(
         RETURN:
           if (!away) begin
             steps_sent <= 1'b0;
-            state <= FINAL;
+            if (cal_pending) begin
+              cal_pending <= 1'b0;
+              resume <= AFTER_RETURN;
+              state <= CALIBRATE;
+            end else begin
+              state <= FINAL;
+            end
           end else if (!issued) begin
             own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
@@ -392,24 +528,32 @@ module startup_seq #(
               cal_fail <= 1'b1;
             end
             steps_sent <= 1'b0;
-            state <= FINAL;
+            if (cal_pending) begin
+              cal_pending <= 1'b0;
+              resume <= AFTER_RETURN;
+              state <= CALIBRATE;
+            end else begin
+              state <= FINAL;
+            end
           end
 
-        // store the steps while the lock window runs, then declare lock
+        // Load the operating gains with the steps, or alone after a recovery,
+        // so that the lock window runs on the operating loop, then declare lock.
         FINAL: begin
-          if (!issued && !steps_sent && !recovering) begin
-            own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
+          if (!issued && !steps_sent) begin
+            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
+            else own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (issued && done) begin
             issued <= 1'b0;
             steps_sent <= 1'b1;
           end
-          if (detect_lock && !issued && (steps_sent || recovering)) state <= OPERATE;
+          if (detect_lock && !issued && steps_sent) state <= OPERATE;
         end
 
         // follow drift, and reacquire after a loss of lock
-        default: begin
+        OPERATE: begin
           if (!issued && mode_now != mode_wanted) begin
             own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, mode_wanted);
             own_send <= 1'b1;
@@ -418,6 +562,7 @@ module startup_seq #(
             issued <= 1'b0;
           end
           if (detect_lol && !issued) begin
+            steps_sent <= 1'b0;
             lol <= 1'b1;
             detect_clear <= 1'b1;
             recovering <= 1'b1;
@@ -426,6 +571,8 @@ module startup_seq #(
             state <= RESTART;
           end
         end
+
+        default: ;
       endcase
     end
 

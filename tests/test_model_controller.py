@@ -6,6 +6,7 @@ import pytest
 from benches import logic
 from model import coldstart, controller, drift
 from model.controller import REGISTERS, TRACE, ControllerPlant, ControllerPorts
+from sievephase import loopgain
 from model.harness import HarnessError
 from model.parameters import BandTable, ParameterError, Restart
 from model.plant import Plant
@@ -173,9 +174,46 @@ def test_lock_order_needs_calibration_learning_and_return_first():
     assert not controller.lock_order(record([0] * 8 + [1] * 4, sequence))
     # no calibration
     assert not controller.lock_order(record(lock, [0, 2, 7, 7, 9, 10, 11, 12, 13, 14, 14, 14]))
-    # learning ahead of calibration
-    assert not controller.lock_order(record(lock, [0, 2, 7, 10, 11, 8, 9, 12, 13, 14, 14, 14]))
+    # calibration in a neighbour band during the learning
+    assert controller.lock_order(record(lock, [0, 7, 15, 10, 11, 8, 9, 12, 13, 14, 14, 14]))
+    # calibration after the return
+    assert not controller.lock_order(record(lock, [0, 2, 7, 10, 11, 12, 8, 9, 13, 14, 14, 14]))
     assert not controller.lock_order(record([0] * 12, sequence))
+
+
+def calibration_reads(**changes):
+    reads = {"CAL_KP_MANT": 44, "CAL_KP_SHIFT": 7, "CAL_KI_MANT": 59, "CAL_KI_SHIFT": 12,
+             "ACQ_KP_MANT": 39, "ACQ_KP_SHIFT": 6, "ACQ_KI_MANT": 40, "ACQ_KI_SHIFT": 10,
+             "RATIO_LOW": 0x4d, "RATIO_HIGH": 0x04, "STEP_UP": 84, "STEP_DOWN": 86}
+    reads.update(changes)
+    return reads
+
+
+def test_calibration_values_read_both_pairs_ratio_and_steps():
+    print("decoding a synthetic set of calibration reads")
+    values = controller.calibration_values(calibration_reads())
+    assert (values["kp_mant"], values["kp_shift"], values["ki_mant"], values["ki_shift"]) == (44, 7, 59, 12)
+    assert (values["acquire_kp_mant"], values["acquire_kp_shift"], values["acquire_ki_mant"],
+            values["acquire_ki_shift"]) == (39, 6, 40, 10)
+    assert values["kp"] == pytest.approx(44 / 128) and values["ki"] == pytest.approx(59 / 4096)
+    # 0x44d is 1101, ratio 1.0752; low and high bytes swapped would give 77.0
+    assert values["ratio"] == pytest.approx(1101 / 1024)
+    assert (values["step_up"], values["step_down"]) == (84, 86)
+    swapped = controller.calibration_values(calibration_reads(STEP_UP=86, STEP_DOWN=84))
+    assert (swapped["step_up"], swapped["step_down"]) == (86, 84)
+    assert controller.calibration_values(calibration_reads(RATIO_LOW=0, RATIO_HIGH=0))["ratio"] == 0.0
+
+
+def test_calibration_values_refuse_a_missing_or_garbled_read():
+    for name in ("CAL_KI_SHIFT", "RATIO_HIGH", "STEP_DOWN"):
+        reads = calibration_reads()
+        del reads[name]
+        with pytest.raises(HarnessError):
+            controller.calibration_values(reads)
+    with pytest.raises(HarnessError):
+        controller.calibration_values(calibration_reads(CAL_KP_MANT=256))
+    with pytest.raises(HarnessError):
+        controller.calibration_values(calibration_reads(RATIO_LOW="x"))
 
 
 def test_states_move_one_cycle_earlier_and_skip_other_addresses():
@@ -277,6 +315,61 @@ def test_codes_per_degree_of_the_tt_plant():
     assert logic.codes_per_degree(tt) == pytest.approx(2.0, rel=0.01)
 
 
+def test_carry_dip_lowers_the_fine_gain_only_around_the_carry():
+    print("fine gain of the tt plant with a dip of 3 codes over 4 at the carry of 128")
+    parameters = controller.load_plants(PLANTS)["tt"]
+    description, _ = controller.plant_description(parameters)
+    band, temperature = parameters.point(4.8e9).coarse, parameters.temperature
+    plain = logic.true_gain(description, 300e6, band, 100.0, temperature)
+    assert plain == pytest.approx(parameters.bands.fine_gain(band, 100, temperature), rel=0.01)
+    dipped = dict(description, carries=[[128, 4, 3.0]])
+    assert logic.true_gain(dipped, 300e6, band, 100.0, temperature) == pytest.approx(plain, rel=1e-9)
+    plain_carry = logic.true_gain(description, 300e6, band, 128.0, temperature)
+    assert logic.true_gain(dipped, 300e6, band, 128.0, temperature) == pytest.approx(0.25 * plain_carry,
+                                                                                    rel=0.01)
+    plant = ControllerPlant.from_description(dipped, 300e6, band, 128)
+    assert plant.effective_code(126.0) == 126.0 and plant.effective_code(131.0) == 128.0
+    with pytest.raises(ParameterError):
+        ControllerPlant.from_description(dict(description, carries=[[128, 4, 4.0]]), 300e6, band, 128)
+
+
+def operating_record(parameters, ref_hz, scale, fine=150.0, drop=None):
+    """A locked record whose reads hold the operating pair scaled by scale over an exact calibration"""
+    description, _ = controller.plant_description(parameters)
+    band = parameters.point(4.8e9).coarse
+    gain_hz = logic.true_gain(description, ref_hz, band, fine, parameters.temperature)
+    exact = (controller.RESET_LOOP_GAIN / 256) / (gain_hz / (16 * ref_hz ** 2 * parameters.tdc.lsb_s))
+    kp, ki = loopgain.quantise(41 / 2 ** 7 * exact * scale), loopgain.quantise(55 / 2 ** 12 * exact * scale)
+    raw = round(exact * 1024)
+    bytes_ = {"CAL_KP_MANT": kp[0], "CAL_KP_SHIFT": kp[1], "CAL_KI_MANT": ki[0], "CAL_KI_SHIFT": ki[1],
+              "ACQ_KP_MANT": 36, "ACQ_KP_SHIFT": 6, "ACQ_KI_MANT": 37, "ACQ_KI_SHIFT": 10,
+              "RATIO_LOW": raw & 0xff, "RATIO_HIGH": raw >> 8, "STEP_UP": 85, "STEP_DOWN": 85}
+    if drop:
+        del bytes_[drop]
+    rec = record([0, 0, 1, 1], coarse=[band] * 4)
+    rec["trace"]["fine"] = [128, 128, int(fine), int(fine)]
+    rec["reads"] = {name: [value] for name, value in bytes_.items()}
+    rec["loop"] = {"plant": description, "ref_hz": ref_hz, "tdc_lsb_s": parameters.tdc.lsb_s,
+                   "temperature": parameters.temperature}
+    return rec
+
+
+def test_operating_loop_judges_the_calibrated_pair_on_the_true_gain():
+    print("operating loops of the tt plant at an exact calibration, and at half and double the gains")
+    parameters = controller.load_plants(PLANTS)["tt"]
+    for ref_hz, low, high in ((250e6, 6.8e6, 7.2e6), (300e6, 8.2e6, 8.6e6)):
+        ok, figures = logic.operating_loop(operating_record(parameters, ref_hz, 1.0))
+        assert ok, figures
+        bandwidth = float(figures.split("operating loop ")[1].split(" MHz")[0]) * 1e6
+        assert low <= bandwidth <= high
+        assert "error +0.0 %" in figures or "error -0.0 %" in figures
+        assert not logic.operating_loop(operating_record(parameters, ref_hz, 0.5))[0]
+        assert not logic.operating_loop(operating_record(parameters, ref_hz, 2.0))[0]
+    for name in ("CAL_KI_MANT", "RATIO_LOW"):
+        with pytest.raises(HarnessError):
+            logic.operating_loop(operating_record(parameters, 300e6, 1.0, drop=name))
+
+
 def test_reset_unknowns_from_the_log():
     assert logic.reset_unknowns("reset_tb: x\nreset_unknowns = 0\n", 0) == 0
     assert logic.reset_unknowns("reset_unknowns = 3\n", 1) == 3
@@ -303,7 +396,8 @@ def test_cold_start_of_the_shipped_controller(tmp_path):
                                   tmp_path)[0]
     # the reads in lock show up as other addresses, never as states
     assert result["reads"]["status"] == [0x81] and result["reads"]["band"] == [parameters.points[1].coarse]
-    assert max(controller.states(result)) == controller.STATE_OPERATE
+    seen = controller.states(result)
+    assert seen[seen >= 0][-1] == controller.STATE_OPERATE and max(seen) <= controller.STATE_PLACE
     took = controller.lock_time(result)
     assert took is not None and took < 4e-6
     assert controller.lock_order(result)

@@ -19,7 +19,7 @@ module reset_tb;
   logic [5:0] coarse;
   logic [7:0] fine;
   logic lock, lol, cal_fail, test_pass;
-  logic [3:0] reg_addr = 4'hc;
+  logic [4:0] reg_addr = 5'h0c;
   logic [7:0] reg_wdata = 8'h00;
   logic reg_we = 1'b0;
   logic [7:0] reg_rdata;

@@ -15,6 +15,7 @@ module sievephase_ctrl_tb;
   localparam int RETURN = 12;
   localparam int FINAL = 13;
   localparam int OPERATE = 14;
+  localparam int PLACE = 15;
 
   logic ref_clk = 1'b0;
   logic fb_clk = 1'b0;
@@ -28,7 +29,7 @@ module sievephase_ctrl_tb;
   logic [5:0] coarse;
   logic [7:0] fine;
   logic lock, lol, cal_fail, test_pass;
-  logic [3:0] reg_addr = 4'h0;
+  logic [4:0] reg_addr = 5'h00;
   logic [7:0] reg_wdata = 8'h00;
   logic reg_we = 1'b0;
   logic [7:0] reg_rdata;
@@ -133,7 +134,7 @@ module sievephase_ctrl_tb;
   // register port
   task automatic write(input int addr, input int value);
     @(negedge ref_clk);
-    reg_addr = 4'(addr);
+    reg_addr = 5'(addr);
     reg_wdata = 8'(value);
     reg_we = 1'b1;
     @(negedge ref_clk);
@@ -142,7 +143,7 @@ module sievephase_ctrl_tb;
 
   task automatic read(input int addr, output int value);
     @(negedge ref_clk);
-    reg_addr = 4'(addr);
+    reg_addr = 5'(addr);
     @(negedge ref_clk);
     value = reg_rdata;
   endtask
@@ -218,14 +219,13 @@ module sievephase_ctrl_tb;
     check(!cal_fail && !lol, {name, ": cal_fail or lol raised"});
     check(lock_before_final == 0, {name, ": lock raised before the final window"});
     check(entered[FINAL] > entered[RETURN] && entered[RETURN] > entered[LEARN_MOVE]
-          && entered[LEARN_MOVE] > entered[CALIBRATE] && entered[CALIBRATE] > 0,
+          && entered[RETURN] > entered[CALIBRATE] && entered[CALIBRATE] > 0,
           {name, ": lock window before calibration and learning ended"});
-    $display("sievephase_ctrl_tb: %s: ref cycles: reset and bias %0d, enable %0d, search %0d, restart and close %0d, acquisition %0d, calibration %0d, learning %0d, final window %0d, total %0d",
+    $display("sievephase_ctrl_tb: %s: ref cycles: reset and bias %0d, enable %0d, search %0d, restart and close %0d, acquisition %0d, calibration and learning %0d, final window %0d, total %0d",
              name, entered[ENABLE] - released, entered[SEARCH] - entered[ENABLE],
              entered[RESTART] - entered[SEARCH], entered[ACQUIRE] - entered[RESTART],
-             entered[CALIBRATE] - entered[ACQUIRE], entered[LEARN_MOVE] - entered[CALIBRATE],
-             entered[FINAL] - entered[LEARN_MOVE], entered[OPERATE] - entered[FINAL],
-             entered[OPERATE] - released);
+             entered[PLACE] - entered[ACQUIRE], entered[FINAL] - entered[PLACE],
+             entered[OPERATE] - entered[FINAL], entered[OPERATE] - released);
     g = loop_gain_at(coarse);
     expected = 16.0 * cal_sum / cal_weight;
     $display("sievephase_ctrl_tb: %s: calibration sums %0d over %0.2f at height %0d give G %0.3f, plant %0.3f",
@@ -234,8 +234,8 @@ module sievephase_ctrl_tb;
     $display("sievephase_ctrl_tb: %s: calibrated kp %0d/2^%0d, ki %0d/2^%0d; steps up %0.2f, down %0.2f",
              name, dut.kp_mant_fb, dut.kp_shift_fb, dut.ki_mant_fb, dut.ki_shift_fb,
              dut.drift.step_up / 256.0, dut.drift.step_down / 256.0);
-    check(((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (36.0 / 64.0 * 85.0 / 256.0) > 0.9
-          && ((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (36.0 / 64.0 * 85.0 / 256.0) < 1.1,
+    check(((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (41.0 / 128.0 * 85.0 / 256.0) > 0.9
+          && ((dut.kp_mant_fb * 2.0 ** (-real'(dut.kp_shift_fb))) * g) / (41.0 / 128.0 * 85.0 / 256.0) < 1.1,
           {name, ": calibrated kp times loop gain off by 10 % or more"});
     hold_window(200, worst);
     $display("sievephase_ctrl_tb: %s: largest phase error %0.1f ps over 200 locked cycles", name, worst);
@@ -458,7 +458,7 @@ module sievephase_ctrl_tb;
              dut.kp_mant_fb, dut.kp_shift_fb, dut.ki_mant_fb, dut.ki_shift_fb);
     check(took > 0.0 && took < 4.0 && !cal_fail && entered[CALIBRATE] < 0,
           "no lock, or a calibration ran, with the calibration off");
-    check(dut.kp_mant_fb == 36 && dut.kp_shift_fb == 6 && dut.ki_mant_fb == 37 && dut.ki_shift_fb == 10,
+    check(dut.kp_mant_fb == 41 && dut.kp_shift_fb == 7 && dut.ki_mant_fb == 55 && dut.ki_shift_fb == 12,
           "gains moved with the calibration off");
     write(0, 8'h06);
 

@@ -2,7 +2,9 @@
 
 `sievephase_ctrl` is the whole control of the PLL. On ref it sequences the start-up, searches the band, detects lock, runs the self-test and holds the registers, so that it works before the DCO does. On fb it runs the PI filter, the gain calibration and drift tracking, and on div8 the modulator dithers the fine code. The band and the dithered fine code leave one div8 register together, so both reach the DCO on the same edge.
 
-After reset you get lock without any register write. The sequencer waits for the bias, enables the DCO at the reset band, finds the band and fine code by counting the divide-by-8 tap, restarts the divider on a ref edge and closes the loop. It then calibrates the loop gain, learns the band step to each neighbour of the lock band, returns and raises `lock` once the TDC code has stayed within ±2 of its centre for the lock window. In lock, drift tracking moves the band before the fine code runs out of range.
+After reset you get lock without any register write. The sequencer waits for the bias, enables the DCO at the reset band, finds the band and fine code by counting the divide-by-8 tap, restarts the divider on a ref edge and closes the loop. It then calibrates the loop gain, learns the band step to each neighbour of the lock band, returns, loads the operating gains and raises `lock` once the TDC code has stayed within ±2 of its centre for the lock window.
+
+The loop runs on two gain pairs, both scaled by the same calibration. The acquisition pair (KP_MANT to KI_SHIFT, 36/2^6 and 37/2^10 at reset) closes the loop, serves the learning relocks and the recovery after a loss of lock, and gives about 14.5 to 17.4 MHz with 55.6°. The operating pair (OP_KP_MANT to OP_KI_SHIFT, 41/2^7 and 55/2^12 at reset) is loaded for the final lock window and stays in force in operation. With an exact calibration it gives 7.0, 7.7 and 8.4 MHz with 60.5° at 250, 275 and 300 MHz (`sievephase.loopgain.response` on the nominal loop gain of 85/256). In lock, drift tracking moves the band before the fine code runs out of range.
 
 ## Modules
 
@@ -46,7 +48,7 @@ After reset you get lock without any register write. The sequencer waits for the
 | `lol` | out | 1 | loss of lock, latched until reset or a write of CONTROL bit 3 |
 | `cal_fail` | out | 1 | a search, calibration or relock that failed, latched until reset |
 | `test_pass` | out | 1 | verdict of the last self-test |
-| `reg_addr` | in | 4 | register address, on ref |
+| `reg_addr` | in | 5 | register address, on ref |
 | `reg_wdata` | in | 8 | write data |
 | `reg_we` | in | 1 | write strobe, one ref cycle a write |
 | `reg_rdata` | out | 8 | read data of the address one ref cycle earlier |
@@ -64,10 +66,11 @@ The sequencer runs on ref and steps through the states below. The STATE register
 | 5 | RESTART | divider held for two cycles and released on a ref edge |
 | 6 | CLOSE | searched codes loaded, loop closed with the raised gain |
 | 7 | ACQUIRE | ends after 8 cycles within ±2 LSB |
-| 8, 9 | CALIBRATE, RESCALE | loop gain measured on fb, both gains rescaled on ref |
+| 15 | PLACE | lock code read back, calibration placed in this band or a neighbour |
+| 8, 9 | CALIBRATE, RESCALE | loop gain measured on fb, both gain pairs rescaled on ref |
 | 10, 11 | LEARN_MOVE, LEARN_WAIT | relock in each neighbour band, judged on a 16-cycle window |
 | 12 | RETURN | back to the lock band |
-| 13 | FINAL | learned steps stored while the lock window runs |
+| 13 | FINAL | learned steps and operating gains loaded, then the lock window |
 | 14 | OPERATE | `lock` follows the detector, drift tracking on |
 
 The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 over 32 ref cycles, so one count is 4 f_ref / 32 (31 MHz at 250 MHz, 37.5 MHz at 300 MHz), and keeps the bit while the count is below the target of 128. The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT (at least 24 codes), counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz). A fine code more than half of BAND_STEP from 128 moves to the neighbour band with the code shifted by BAND_STEP, so that drift and learning have room on both sides.
@@ -76,7 +79,7 @@ Each count starts one cycle after the returned acknowledge of its code change, s
 
 The loop closes with raised gains while the TDC code sits at a span end: the proportional gain doubled and the integral gain quadrupled. The search leaves a frequency residual of up to about 15 fine LSB (about 30 at ff_cold, where the fine LSB is smallest). On a plant at a third of the nominal loop gain the nominal integrator slews too slowly to take up that residual before the phase crosses the span, so the phase overshot to the other span end and rang for more than 160 cycles. The quadrupled integral gain takes up the residual while the code is saturated, and inside the span the loop runs on its linear gains.
 
-The divider's first fb edge comes 0.79 to 0.97 ns after the releasing ref edge at tt, 0.81 to 0.99 ns at ss_hot and 0.87 to 1.06 ns at ff_cold (schematic, bench `model`), far outside the TDC span of about 60 ps. The closing command therefore starts a pull-in. While the code stays at the span end it started at, the integral gain is raised eightfold, and the integrator ramps until the phase arrives. When the code first leaves that end, the integrator returns to its value at the closing, so the phase stops near the span rather than running on with the frequency that the ramp built up. A pull-in that starts inside the span ends at once. In the model's cold starts at tt the phase then swung to at most 150 ps early, against 1.5 ns without the return, and the acquisition took 40 to 85 cycles instead of running past its deadline. Once the code has stayed within ±2 LSB for 8 cycles, the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration). The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
+The divider's first fb edge comes 0.79 to 0.97 ns after the releasing ref edge at tt, 0.81 to 0.99 ns at ss_hot and 0.87 to 1.06 ns at ff_cold (schematic, bench `model`), far outside the TDC span of about 60 ps. The closing command therefore starts a pull-in. While the code stays at the span end it started at, the integral gain is raised eightfold, and the integrator ramps until the phase arrives. When the code first leaves that end, the integrator returns to its value at the closing, so the phase stops near the span rather than running on with the frequency that the ramp built up. A pull-in that starts inside the span ends at once. In the model's cold starts at tt the phase then swung to at most 150 ps early, against 1.5 ns without the return, and the acquisition took 40 to 85 cycles instead of running past its deadline. Once the code has stayed within ±2 LSB for 8 cycles, the sequencer reads the lock code back and the calibration runs a sizing triangle and four measuring triangles of fine-code offset in closed loop (see Gain calibration), in the lock band or, near a major carry, in a neighbour band during the learning. The learning loads the neighbour band with the fine code shifted by BAND_STEP, waits for a 16-cycle window and reads the settled integrator from the answer of the next load. An end band (0 or 63) learns its one neighbour only.
 
 A neighbour whose shifted code would fall below 8 or above 247 is skipped in the same way as the missing neighbour of an end band. It keeps BAND_STEP as its step, `cal_fail` stays low, and drift tracking uses that step for a switch towards it. The learning reaches the first neighbour with a MOVE, which fb refuses in that case (the answer's bit 16 is set, and band and integrator stay as they were), and the sequencer checks the second neighbour's code before it sends the load. The guard of 8 codes covers the spread of the true step around BAND_STEP, so that a relock never starts for a neighbour whose code the array cannot hold. With bands 82 to 88 codes apart, the three bands need more than the 256 codes of the array when the lock code sits near either end of its window of about ±45 codes around 128, so one neighbour can lie off the array. Seven of the 35 cold starts of `sievephase_ctrl_tb` skip one neighbour, and so does the tt start of the model at 300 MHz (lock code 167).
 
@@ -91,12 +94,11 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 | Band search, compare and fine step | 528 | 2.112 |
 | Divider restart and loop closing | 8 | 0.032 |
 | Acquisition | 22 | 0.088 |
-| Gain calibration | 110 | 0.440 |
-| Learning of both neighbours | 106 | 0.424 |
-| Final lock window of 32 cycles and flag delay | 32 | 0.128 |
-| Total (budget 868 cycles, 3.47 µs) | 837 | 3.348 |
+| Lock code read-back, gain calibration and learning of both neighbours | 226 | 0.904 |
+| Final lock window of 32 cycles and flag delay | 34 | 0.136 |
+| Total (budget 868 cycles, 3.47 µs) | 849 | 3.396 |
 
-Of the search's 528 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 851 cycles (2.83 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the acquisition took 10 to 70 cycles, the learning 50 to 108 cycles (the short ones skip a neighbour) and the sequence 781 to 857 cycles, and every start locked within 3.42 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 872 cycles (3.49 µs) at 250 MHz and 867 cycles at 300 MHz, 70 and 68 of them in the acquisition, so such a start can miss the 868-cycle budget while it meets 4 µs. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 528 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 858 cycles (2.86 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the sequence took 789 to 908 cycles, and every start locked within 3.58 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 896 cycles (3.58 µs) at 250 MHz and 875 cycles at 300 MHz, 70 and 68 of them in the acquisition, so such a start can miss the 868-cycle budget while it meets 4 µs. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gains act only while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
@@ -104,7 +106,11 @@ The first draft of this table (845 cycles) changed on each fault that its review
 
 The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first, and its sum S1 sets the largest D with (S1 + 1) D <= 48, so that the peak of 4 G D stays within 6 TDC LSB. A cycle whose code sits at a span end leaves both sums.
 
-The sequencer then scales KP and KI by LOOP_GAIN / 256 over the measured G and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`. `sievephase_ctrl_tb` measured G within 7 % of its plant at each of its 35 cold starts.
+The sequencer then divides LOOP_GAIN / 256 by the measured G (RATIO, 10 fractional bits), scales the four gains of both pairs by it, one a cycle, and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`.
+
+The triangles span about 15 codes either side of the lock code, and the fine gain of the array can dip at its major carries (codes 64, 128 and 192), so a measurement across a carry would not give the gain at the lock code. The sequencer therefore reads the lock code back (a MODE command answers with the integrator) before it calibrates. A lock code within 16 codes of a carry or an array end is measured in the neighbour band whose shifted code (the lock code ∓ BAND_STEP) lies farther from a carry, after that band's learning relock has settled. A neighbour that cannot be reached leaves the measurement to the lock band after the return. The neighbour band holds the same frequency, so its fine gain differs from that of the lock band only by the band's own spread of about 2 %.
+
+Bench `logic` reads the calibrated pairs and RATIO after each cold start and computes the operating loop with `sievephase.loopgain.response` on the plant's fine gain at the lock code. Its figures are in the bench's log.
 
 ## Drift tracking
 
@@ -130,7 +136,7 @@ While `rst_n` is low, the codes are band 32 and fine code 128 without any clock,
 
 ## Registers
 
-The register port runs on ref. A write to a read-only address, or a value outside the legal range, is refused and leaves every register as it was, and REFUSALS counts it. The sequencer takes the gains when the bias wait ends, so later writes to them act from the next reset.
+The register port runs on ref. A write to a read-only address, or a value outside the legal range, is refused and leaves every register as it was, and REFUSALS counts it. The sequencer takes both gain pairs, BAND_STEP and FINE_PER_COUNT when the bias wait ends, and the self-test takes TEST_WINDOW when a test starts, so later writes act from the next reset or test.
 
 | Address | Name | Bits | Reset | Legal range | Access |
 |---|---|---|---|---|---|
@@ -150,6 +156,16 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 | 0xd | BAND | 5:0 lock band | 32 | none | read only |
 | 0xe | STATE | 4:0 sequencer state | 0 | none | read only |
 | 0xf | REFUSALS | 7:0 refused writes, saturating | 0 | none | read only |
+| 0x10 | OP_KP_MANT | 5:0 operating proportional mantissa before calibration | 41 | 1 to 63 | read/write |
+| 0x11 | OP_KP_SHIFT | 3:0 operating proportional shift | 7 | 0 to 15 | read/write |
+| 0x12 | OP_KI_MANT | 5:0 operating integral mantissa before calibration | 55 | 1 to 63 | read/write |
+| 0x13 | OP_KI_SHIFT | 3:0 operating integral shift | 12 | 0 to 15 | read/write |
+| 0x14 to 0x17 | CAL_KP_MANT, CAL_KP_SHIFT, CAL_KI_MANT, CAL_KI_SHIFT | operating pair after calibration, the gains in force in operation | OP_KP_MANT to OP_KI_SHIFT | none | read only |
+| 0x18 to 0x1b | ACQ_KP_MANT, ACQ_KP_SHIFT, ACQ_KI_MANT, ACQ_KI_SHIFT | acquisition pair after calibration | KP_MANT to KI_SHIFT | none | read only |
+| 0x1c | RATIO_LOW | 7:0 of LOOP_GAIN / 256 over the measured G, 10 fractional bits | 0 | none | read only |
+| 0x1d | RATIO_HIGH | 4:0 upper bits of the ratio, 0 until a calibration has run | 0 | none | read only |
+| 0x1e | STEP_UP | 7:0 learned band step up, whole fine codes | 0 | none | read only |
+| 0x1f | STEP_DOWN | 7:0 learned band step down, whole fine codes | 0 | none | read only |
 
 A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 125 is 250 MHz and 1 MHz a fine LSB. The interpolation removes an error of this register, but a value within 2x of the truth keeps the first step useful.
 
@@ -167,7 +183,7 @@ Single bits cross through `sync_bit`, among them the dither switch, which fb tak
 | CAL | 4 | number of triangles | height, phase sum, code sum |
 | MODE | 5 | pull-in (extra bit 0) | none |
 
-The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
+The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The gains are the acquisition pair up to the final lock window and the operating pair from then on. The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
 
 The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
 
@@ -227,20 +243,19 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 |---|---|---|
 | `band_search_tb` | a both-edge count of 4 GHz over 32 cycles, band, centred fine code and residual under 10 MHz at 250 to 300 MHz with fine gains from 0.4 to 1.8 times the nominal, bands 63 and 0 in reach, `cal_fail` above band 63 and below band 0 | 63, 0 |
 | `self_test_tb` | 512 and 513 pass, 514 and 510 fail, a divide by 15, a duty-cycle flag in the window, a 16-cycle window, the count-error pulse | 30, 0 |
-| `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the refusal count, control pulses, the dither switch | 171, 0 |
+| `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the read-only calibration results read through, the refusal count, control pulses, the dither switch | 299, 0 |
 | `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the raised gains for 32 cycles after a switch, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 25, 0 |
 | `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional and quadrupled integral gain at a span end only, cycle-slip steps both ways, a band-step shift, the dither's four cycles up and four down with the integrator back after a period, the pull-in's eightfold ramp and its return on leaving the span end, a later run without a return, a pull-in that starts inside the span | 77, 0 |
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
-| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 343, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, the operating kp times the plant's loop gain within 10 % of 41/2^7 x 85/256, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 343, 0 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
 
 The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 85 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.35 µs at 250 MHz and 2.83 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 6.3 ps, after a 1.5 ns phase jump `lock` returns 0.10 µs after `lol` rises, and the 200 locked cycles of each start stay within 3.4 to 6.0 ps with the dither on. The two starts with a neighbour off the array use bands 88 codes apart and lock at fine code 90 and 168 of band 31. Their switches towards the skipped neighbour, 92 codes away with the carry pattern, peak at 21.3 ps (upward) and 14.7 ps (downward).
 
 ## Open items
 
-- The reset gains have not been checked for 8 MHz and 55° in this run. The loop model computes both from the calibrated gains.
 - The acquisition and the learning relocks depend on the plant. The plants of `sievephase_ctrl_tb` and of bench `logic` put the first fb edge after a restart at most about one DCO period late, while the schematic divider gives 0.79 to 1.06 ns, so only two starts of `sievephase_ctrl_tb` and the model's cold starts exercise the pull-in from that far. With 0.8 ns the nominal start of `sievephase_ctrl_tb` takes 872 cycles at 250 MHz, over the 868-cycle budget, and in the model at ff_cold the slowest start locks 3.85 µs after the release.
 - With the dither the locked limit cycle reaches its whole excursion within 12 cycles, but the TDC code sequence does not repeat exactly over 3000 cycles, so the model still prints `limit_cycle_repeats` = 0. The model has not been run at ss_hot with the dither.
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
