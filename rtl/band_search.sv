@@ -3,6 +3,8 @@
 
 module band_search #(
     parameter int SEARCH_CYCLES = 32,
+    parameter int HIGH_CYCLES = 16,
+    parameter int HIGH_BITS = 3,
     parameter int FIRST_CYCLES = 64,
     parameter int SECOND_CYCLES = 128,
     parameter int SETTLE = 1,
@@ -21,7 +23,15 @@ module band_search #(
     output logic       done,
     output logic       fail,
     output logic [5:0] band,
-    output logic [7:0] fine
+    output logic [7:0] fine,
+    output logic        divide_start,
+    output logic [21:0] divide_numerator,
+    output logic [13:0] divide_denominator,
+    input  logic        divide_done,
+    input  logic [12:0] quotient,
+    output logic [13:0] product_a,
+    output logic [7:0]  product_b,
+    input  logic [21:0] product
 );
 
   typedef enum logic [3:0] {
@@ -52,10 +62,9 @@ module band_search #(
   logic signed [8:0] first_step;
   logic [7:0] second_fine;
   logic signed [13:0] spread;
-  logic divide_start, divide_done;
-  logic [21:0] divide_numerator;
-  logic [13:0] divide_denominator;
-  logic [8:0] quotient;
+  logic [11:0] step_target;
+  logic usable;
+  logic signed [13:0] step_error;
   logic [8:0] offset;
   logic negative;
   logic unchanged;
@@ -78,32 +87,31 @@ module band_search #(
       .both_edges(1'b1), .busy(), .done(count_done), .count
   );
 
-  serial_divide #(.WIDTH(22), .DIVISOR(14), .QUOTIENT(9)) divider (
-      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
-      .numerator(divide_numerator), .denominator(divide_denominator),
-      .busy(), .done(divide_done), .quotient
-  );
-
-  // scale a count error to fine codes with the register (4.4 fixed point)
-  function automatic logic signed [8:0] nominal_step(input logic signed [13:0] error,
-                                                     input logic [7:0] gain);
-    logic signed [23:0] product;
-    product = 24'(error) * $signed({16'b0, gain}) + 24'sd8;
-    product = product >>> 4;
-    if (product > 24'sd127) return 9'sd127;
-    if (product < -24'sd127) return -9'sd127;
-    return 9'(product);
+  // Scale a count error to fine codes with the register (4.4 fixed point).
+  // The magnitude product comes from the sequencer's shared multiplier.
+  function automatic logic signed [8:0] nominal_step(input logic negative,
+                                                     input logic [21:0] magnitude);
+    logic signed [23:0] scaled;
+    scaled = (negative ? -$signed({2'b0, magnitude}) : $signed({2'b0, magnitude})) + 24'sd8;
+    scaled = scaled >>> 4;
+    if (scaled > 24'sd127) return 9'sd127;
+    if (scaled < -24'sd127) return -9'sd127;
+    return 9'(scaled);
   endfunction
 
   // Step at least MIN_STEP codes towards the target, so that the two counts
   // lie far enough apart for the interpolation.
   function automatic logic signed [8:0] lever(input logic signed [13:0] error,
-                                              input logic [7:0] gain);
+                                              input logic [21:0] magnitude);
     logic signed [8:0] step;
-    step = nominal_step(error, gain);
+    step = nominal_step(error < 0, magnitude);
     if (error > 0 && step < 9'(MIN_STEP)) return 9'(MIN_STEP);
     if (error < 0 && step > -9'(MIN_STEP)) return -9'(MIN_STEP);
     return step;
+  endfunction
+
+  function automatic logic [13:0] size_of(input logic signed [13:0] value);
+    return value < 0 ? 14'(-value) : 14'(value);
   endfunction
 
   function automatic logic [7:0] fine_clamp(input logic signed [11:0] value);
@@ -131,7 +139,19 @@ module band_search #(
   assign error_size = first_error < 0 ? 14'(-first_error) : 14'(first_error);
   assign step_size = first_step < 0 ? 8'(-first_step) : 8'(first_step);
   assign spread_size = spread < 0 ? 14'(-spread) : 14'(spread);
-  assign offset = quotient[8] ? 9'd255 : quotient;
+  assign offset = (quotient > 13'd255) ? 9'd255 : 9'(quotient);
+
+  // The high bits count over a shorter window against their own target. A
+  // wrong bit needs the band within one count of its threshold, and the
+  // compare and the fine step then take up that count.
+  assign step_target = {window, 2'b00};
+
+  // One product a state: the first step's error in FIRST, the interpolation
+  // or the fallback step in DIVIDE.
+  assign usable = (first_step > 0 && spread > 14'sd1) || (first_step < 0 && spread < -14'sd1);
+  assign step_error = (state == DIVIDE) ? SECOND_GOAL - count_signed : SECOND_GOAL - SCALE * count_signed;
+  assign product_a = (state == DIVIDE && usable) ? error_size : size_of(step_error);
+  assign product_b = (state == DIVIDE && usable) ? step_size : fine_per_count;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -145,7 +165,7 @@ module band_search #(
       kept <= 6'd32;
       kept_count <= '0;
       settle_count <= '0;
-      window <= 10'(SEARCH_CYCLES);
+      window <= (HIGH_BITS > 0) ? 10'(HIGH_CYCLES) : 10'(SEARCH_CYCLES);
       code_band <= 6'd32;
       code_fine <= 8'd128;
       first_step <= '0;
@@ -173,7 +193,7 @@ module band_search #(
             fail <= 1'b0;
             code_band <= 6'd32;
             code_fine <= 8'd128;
-            window <= 10'(SEARCH_CYCLES);
+            window <= (HIGH_BITS > 0) ? 10'(HIGH_CYCLES) : 10'(SEARCH_CYCLES);
             state <= APPLY;
           end
 
@@ -207,10 +227,12 @@ module band_search #(
               // keep the bit while the band is still too slow
               SEARCH: begin
                 if (bit_index != 3'd0) begin
-                  if (count < SEARCH_TARGET) result <= trial;
+                  if (count < step_target) result <= trial;
                   bit_index <= bit_index - 3'd1;
-                  code_band <= (count < SEARCH_TARGET) ? trial | (6'd1 << (bit_index - 3'd1))
-                                                       : result | (6'd1 << (bit_index - 3'd1));
+                  code_band <= (count < step_target) ? trial | (6'd1 << (bit_index - 3'd1))
+                                                     : result | (6'd1 << (bit_index - 3'd1));
+                  window <= (32'(bit_index) - 1 >= 6 - HIGH_BITS) ? 10'(HIGH_CYCLES)
+                                                                   : 10'(SEARCH_CYCLES);
                   state <= APPLY;
                 end else if (count < SEARCH_TARGET) begin
                   low_band <= trial;
@@ -275,9 +297,8 @@ module band_search #(
               // step the fine code by the register's gain
               FIRST: begin
                 kept_count <= count;
-                code_fine <= fine_clamp(12'sd128 + 12'(lever(
-                    SECOND_GOAL - SCALE * count_signed, fine_per_count)));
-                first_step <= lever(SECOND_GOAL - SCALE * count_signed, fine_per_count);
+                code_fine <= fine_clamp(12'sd128 + 12'(lever(step_error, product)));
+                first_step <= lever(step_error, product);
                 window <= 10'(SECOND_CYCLES);
                 stage <= SECOND;
                 state <= APPLY;
@@ -292,16 +313,16 @@ module band_search #(
 
         // interpolate between the two points of the kept band
         DIVIDE: begin
-          if ((first_step > 0 && spread > 14'sd1) || (first_step < 0 && spread < -14'sd1)) begin
+          if (usable) begin
             negative <= first_error < 0;
-            divide_numerator <= 22'(error_size) * 22'(step_size) * 22'd2 + 22'(spread_size);
+            divide_numerator <= {product[20:0], 1'b0} + 22'(spread_size);
             divide_denominator <= {spread_size[12:0], 1'b0};
             divide_start <= 1'b1;
             state <= WAIT_DIVIDE;
           end else begin
             // Without a usable spread, step again from the longer count.
             found <= fine_clamp($signed({4'b0, second_fine})
-                                + 12'(nominal_step(SECOND_GOAL - count_signed, fine_per_count)));
+                                + 12'(nominal_step(step_error < 0, product)));
             state <= CENTRE;
           end
         end

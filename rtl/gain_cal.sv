@@ -50,12 +50,16 @@ module gain_cal #(
   // the largest height D with (S1 + 1) D <= 48 keeps the peak 4 G D within
   // 6 TDC LSB.
   function automatic logic [3:0] sized(input logic signed [11:0] sizing_sum);
-    logic [3:0] best;
-    best = 4'd15;
-    if (sizing_sum > 12'sd1)
-      for (int d = 15; d >= 2; d--)
-        if (32'(d) * 32'(sizing_sum + 12'sd1) > 32'd48) best = 4'(d - 1);
-    return best;
+    if (sizing_sum <= 12'sd2) return 4'd15;
+    if (sizing_sum <= 12'sd3) return 4'd12;
+    if (sizing_sum <= 12'sd4) return 4'd9;
+    if (sizing_sum <= 12'sd5) return 4'd8;
+    if (sizing_sum <= 12'sd7) return 4'd6;
+    if (sizing_sum <= 12'sd8) return 4'd5;
+    if (sizing_sum <= 12'sd11) return 4'd4;
+    if (sizing_sum <= 12'sd15) return 4'd3;
+    if (sizing_sum <= 12'sd23) return 4'd2;
+    return 4'd1;
   endfunction
 
   // The loop stays closed, so the code that reached the DCO is the filter

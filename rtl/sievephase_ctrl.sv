@@ -48,7 +48,7 @@ module sievephase_ctrl (
 
   // sequencer and crossing
   logic send, done, valid, respond;
-  logic [69:0] request, command;
+  logic [50:0] request, command;
   logic operating;
   logic [31:0] reply, answer;
   logic detect_hold, detect_watch, detect_clear;
@@ -105,7 +105,7 @@ module sievephase_ctrl (
       .ratio_held(ratio), .step_up_codes, .step_down_codes
   );
 
-  word_handshake #(.REQUEST(70), .REPLY(32)) crossing (
+  word_handshake #(.REQUEST(51), .REPLY(32)) crossing (
       .ref_clk, .fb_clk, .rst_n, .send, .request, .busy(), .done, .reply, .valid, .command,
       .respond, .answer
   );
@@ -115,9 +115,10 @@ module sievephase_ctrl (
       .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
   );
 
-  assign op = valid ? command[69:67] : 3'd0;
+  assign op = valid ? command[50:48] : 3'd0;
 
-  // take the gains, slip step and mode that every command carries
+  // Take the gain pair that every command names, with its slip step and
+  // mode. The sequencer changes a pair only while no command is out.
   always_ff @(negedge fb_clk or negedge rst_fb_n)
     if (!rst_fb_n) begin
       closed <= 1'b0;
@@ -129,7 +130,8 @@ module sievephase_ctrl (
       ki_shift_fb <= 4'd10;
       slip_fb <= 6'd0;
     end else if (valid) begin
-      {kp_mant_fb, kp_shift_fb, ki_mant_fb, ki_shift_fb} <= command[28:9];
+      {kp_mant_fb, kp_shift_fb, ki_mant_fb, ki_shift_fb} <= command[9] ? operate_gains
+                                                                          : acquire_gains;
       slip_fb <= command[8:3];
       {track, boost, closed} <= command[2:0];
     end
@@ -141,20 +143,20 @@ module sievephase_ctrl (
 
   // A load sets band and integrator, a move shifts both from where they are.
   assign moving = op == OP_MOVE;
-  assign move_value = command[60:45];
+  assign move_value = command[41:26];
   assign move_sum = {1'b0, integral} + 25'($signed(move_value)) * 25'sd256;
   assign load_value = !moving ? {move_value, 8'd0}
                     : !move_sum[24] ? move_sum[23:0]
                     : move_value[15] ? 24'd0 : 24'hffffff;
-  assign load_band = moving ? band + command[66:61] : command[66:61];
+  assign load_band = moving ? band + command[47:42] : command[47:42];
 
   // Refuse a move that would leave the fine code within FINE_GUARD of an
   // end, so that learning skips a neighbour band that the array cannot reach.
   assign refused = moving && (move_sum[24] || move_sum[23:16] < FINE_GUARD
                               || move_sum[23:16] > 8'd255 - FINE_GUARD);
 
-  // close after a restart on a load or mode change with bit 29 set
-  assign pull_in = (op == OP_LOAD || op == OP_MODE) && command[29];
+  // close after a restart on a load or mode change with bit 10 set
+  assign pull_in = (op == OP_LOAD || op == OP_MODE) && command[10];
 
   // Answer at once, except a calibration, which answers when it ends.
   assign respond = (valid && op != OP_CAL) || cal_done;
@@ -169,15 +171,15 @@ module sievephase_ctrl (
   );
 
   gain_cal #(.FRAC(16)) calibration (
-      .fb_clk, .rst_n, .start(op == OP_CAL), .triangles(command[31:29]), .error, .level,
+      .fb_clk, .rst_n, .start(op == OP_CAL), .triangles(command[12:10]), .error, .level,
       .active(calibrating), .offset, .done(cal_done), .size(cal_size), .sum(cal_sum),
       .weight(cal_weight)
   );
 
   drift_track #(.FRAC(16), .RESET_BAND(RESET_BAND)) drift (
       .fb_clk, .rst_n, .track(track && closed && !calibrating), .load(op == OP_LOAD || (moving && !refused)),
-      .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[60:45]),
-      .step_down_in(command[44:29]), .integral, .band, .shift, .at_limit(at_limit_fb), .settling,
+      .load_band, .steps_load(op == OP_STEPS), .step_up_in(command[41:26]),
+      .step_down_in(command[25:10]), .integral, .band, .shift, .at_limit(at_limit_fb), .settling,
       .step_up(), .step_down()
   );
 

@@ -34,7 +34,7 @@ module startup_seq #(
     input  logic        clear_lol,
     input  logic        count_error,
     output logic        send,
-    output logic [69:0] request,
+    output logic [50:0] request,
     input  logic        done,
     input  logic [31:0] reply,
     input  logic        detect_lock,
@@ -113,7 +113,7 @@ module startup_seq #(
   logic [8:0] down_code;
   logic up_ok;
   logic down_ok;
-  logic [69:0] own_request;
+  logic [50:0] own_request;
   logic own_send;
   logic [7:0] lock_fine;
   logic [15:0] anchor;
@@ -125,6 +125,14 @@ module startup_seq #(
   logic [5:0] search_band, code_band;
   logic [7:0] search_fine, code_fine;
   logic divide_start, divide_done;
+  logic search_divide_start;
+  logic [21:0] search_numerator;
+  logic [13:0] search_denominator;
+  logic [13:0] search_product_a;
+  logic [7:0] search_product_b;
+  logic [15:0] product_a;
+  logic [7:0] product_b;
+  logic [23:0] product;
   logic [12:0] ratio;
   logic signed [11:0] measured;
   logic [15:0] weight;
@@ -137,37 +145,58 @@ module startup_seq #(
       .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count(per_count_held),
       .band_step(step_held),
       .code_send(search_send), .code_band, .code_fine, .code_done(state == SEARCH && done),
-      .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine)
+      .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine),
+      .divide_start(search_divide_start), .divide_numerator(search_numerator),
+      .divide_denominator(search_denominator), .divide_done, .quotient(ratio),
+      .product_a(search_product_a), .product_b(search_product_b), .product(product[21:0])
   );
 
-  // Nominal over measured loop gain, with 10 fractional bits. The measured
-  // gain is the phase sum over the level sum (16ths of a code), and the
-  // nominal gain is the register in units of 1/256.
+  // One multiplier serves the start-up: the search's steps, the nominal gain
+  // times the calibration's code sum, and the gains times the ratio.
+  always_comb
+    if (state == SEARCH) begin
+      product_a = {2'b0, search_product_a};
+      product_b = search_product_b;
+    end else if (scaling) begin
+      product_a = {3'b0, ratio};
+      product_b = {2'b0, scale_in[9:4]};
+    end else begin
+      product_a = weight;
+      product_b = loop_gain;
+    end
+  assign product = product_a * product_b;
+
+  // One serial divider serves the search's interpolation and the
+  // calibration: nominal over measured loop gain, with 10 fractional bits.
+  // The measured gain is the phase sum over the level sum (16ths of a code),
+  // and the nominal gain is the register in units of 1/256.
   serial_divide #(.WIDTH(24), .DIVISOR(14), .QUOTIENT(13)) divider (
-      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
-      .numerator(24'(loop_gain) * 24'(weight)), .denominator({measured, 2'b00}),
+      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start || search_divide_start),
+      .numerator((state == SEARCH) ? {2'b0, search_numerator} : product),
+      .denominator((state == SEARCH) ? search_denominator : {measured, 2'b00}),
       .busy(), .done(divide_done), .quotient(ratio)
   );
 
-  // round mantissa times 2^-exponent to a 6-bit mantissa and a 4-bit shift
-  function automatic logic [9:0] normalise(input logic [18:0] product, input logic [4:0] exponent);
+  // Round a product times 2^-exponent to a 6-bit mantissa and a 4-bit shift.
+  // The leading one sets the drop, which keeps the shift within 15, so one
+  // shifter and one rounding serve every gain.
+  function automatic logic [9:0] normalise(input logic [18:0] value, input logic [4:0] exponent);
+    logic [4:0] lead;
     logic [4:0] drop;
     logic [19:0] rounded;
     logic signed [6:0] shift;
-    drop = '0;
-    for (int i = 0; i < 14; i++) if ((product >> drop) > 19'd63) drop = drop + 5'd1;
-    rounded = (drop == 0) ? 20'(product) : (20'(product) + (20'd1 << (drop - 5'd1))) >> drop;
+    lead = '0;
+    for (int i = 1; i < 19; i++) if (value[i]) lead = 5'(i);
+    drop = (lead > 5'd5) ? lead - 5'd5 : 5'd0;
+    if (exponent > 5'd15 && exponent - 5'd15 > drop) drop = exponent - 5'd15;
+    rounded = (drop == 0) ? 20'(value) : (20'(value) + (20'd1 << (drop - 5'd1))) >> drop;
     if (rounded == 20'd64) begin
       rounded = 20'd32;
       drop = drop + 5'd1;
     end
     shift = $signed({2'b0, exponent}) - $signed({2'b0, drop});
     if (shift < 0) return {6'd63, 4'd0};
-    if (shift > 7'sd15) begin
-      rounded = rounded >> (shift - 7'sd15);
-      return {(rounded == 0) ? 6'd1 : rounded[5:0], 4'd15};
-    end
-    return {rounded[5:0], shift[3:0]};
+    return {(rounded == 0) ? 6'd1 : rounded[5:0], shift[3:0]};
   endfunction
 
   // distance of a fine code from the nearest major carry or array end
@@ -182,12 +211,14 @@ module startup_seq #(
     return !total[16] && total[15:8] <= 8'd255 - FINE_GUARD;
   endfunction
 
-  // Every command carries the gains, the slip step and the loop mode, so
-  // that fb takes them with the command that needs them.
-  function automatic logic [69:0] word(input logic [2:0] op, input logic [5:0] band,
+  // Every command carries the choice of gain pair, the slip step and the
+  // loop mode, so that fb takes them with the command that needs them. The
+  // pairs change only while no command is out, so fb reads the chosen one
+  // from here as it reads the word.
+  function automatic logic [50:0] word(input logic [2:0] op, input logic [5:0] band,
                                        input logic [15:0] value, input logic [15:0] extra,
                                        input logic [2:0] mode);
-    return {op, band, value, extra, (state == FINAL || state == OPERATE) ? operate : acquire, slip_step, mode};
+    return {op, band, value, extra, state == FINAL || state == OPERATE, slip_step, mode};
   endfunction
 
   assign nominal = {1'b0, step_held, 8'd0};
@@ -203,7 +234,7 @@ module startup_seq #(
       2'd2:    scale_in = operate[19:10];
       default: scale_in = operate[9:0];
     endcase
-  assign scale_out = normalise(19'(scale_in[9:4]) * 19'(ratio), 5'(scale_in[3:0]) + 5'd10);
+  assign scale_out = normalise(product[18:0], 5'(scale_in[3:0]) + 5'd10);
 
   // Place the calibration away from a major carry. The triangles span about
   // 15 codes either side of the lock code, so a lock code within CARRY_ROOM

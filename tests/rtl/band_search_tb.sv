@@ -28,7 +28,22 @@ module band_search_tb;
   int started_at;
   int cycles;
 
+  logic divide_start, divide_done;
+  logic [21:0] divide_numerator;
+  logic [13:0] divide_denominator;
+  logic [12:0] quotient;
+  logic [13:0] product_a;
+  logic [7:0] product_b;
+  logic [21:0] product;
+
   band_search dut (.*);
+
+  // the sequencer's shared divider and multiplier
+  serial_divide #(.WIDTH(24), .DIVISOR(14), .QUOTIENT(13)) divider (
+      .clock(ref_clk), .rst_n, .start(divide_start), .numerator({2'b0, divide_numerator}),
+      .denominator(divide_denominator), .busy(), .done(divide_done), .quotient
+  );
+  assign product = product_a * product_b;
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;

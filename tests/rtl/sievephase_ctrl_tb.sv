@@ -74,11 +74,11 @@ module sievephase_ctrl_tb;
     return band_hz(b) * (1.0 + fine_relative * (c - 128)) + drift_hz;
   endfunction
 
-  // loop gain in TDC LSB a cycle per fine LSB at a band
-  function automatic real loop_gain_at(input int b);
+  // loop gain in TDC LSB a cycle per fine LSB at a band and fine code
+  function automatic real loop_gain_at(input int b, input int c);
     real f;
-    f = band_hz(b);
-    return 16.0 * f * fine_relative / (f * f) / (LSB * 1.0e-12);
+    f = dco_hz(b, c);
+    return 16.0 * band_hz(b) * fine_relative / (f * f) / (LSB * 1.0e-12);
   endfunction
 
   always #(ref_period / 2) ref_clk = ~ref_clk;
@@ -226,7 +226,7 @@ module sievephase_ctrl_tb;
              entered[RESTART] - entered[SEARCH], entered[ACQUIRE] - entered[RESTART],
              entered[PLACE] - entered[ACQUIRE], entered[FINAL] - entered[PLACE],
              entered[OPERATE] - entered[FINAL], entered[OPERATE] - released);
-    g = loop_gain_at(coarse);
+    g = loop_gain_at(coarse, fine);
     expected = 16.0 * cal_sum / cal_weight;
     $display("sievephase_ctrl_tb: %s: calibration sums %0d over %0.2f at height %0d give G %0.3f, plant %0.3f",
              name, cal_sum, cal_weight / 16.0, cal_height, expected, g);

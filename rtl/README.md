@@ -11,8 +11,8 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | Module | Clock | Function |
 |---|---|---|
 | `sievephase_ctrl` | ref, fb, div8 | the top, with the command decode on fb |
-| `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock |
-| `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts |
+| `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock, the start-up's one multiplier and one divider |
+| `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts, with the sequencer's multiplier and divider |
 | `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
@@ -73,7 +73,7 @@ The sequencer runs on ref and steps through the states below. The STATE register
 | 13 | FINAL | learned steps and operating gains loaded, then the lock window |
 | 14 | OPERATE | `lock` follows the detector, drift tracking on |
 
-The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 over 32 ref cycles, so one count is 4 f_ref / 32 (31 MHz at 250 MHz, 37.5 MHz at 300 MHz), and keeps the bit while the count is below the target of 128. The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT (at least 24 codes), counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz). A fine code more than half of BAND_STEP from 128 moves to the neighbour band with the code shifted by BAND_STEP, so that drift and learning have room on both sides.
+The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 and keeps the bit while the count is below its target of four counts a cycle. Bits 5 to 3 count over 16 ref cycles (one count is 4 f_ref / 16, 62.5 MHz at 250 MHz and 75 MHz at 300 MHz) and bits 2 to 0 over 32 cycles (31 MHz and 37.5 MHz). A high bit can come out wrong only when the reference lies within one count of that bit's threshold band, and the compare and the fine step then take up that count, which is less than half the fine range (81 MHz at the smallest fine LSB of 0.64 MHz). The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT (at least 24 codes), counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz). A fine code more than half of BAND_STEP from 128 moves to the neighbour band with the code shifted by BAND_STEP, so that drift and learning have room on both sides.
 
 Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
 
@@ -91,14 +91,14 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 |---|---|---|
 | Reset synchroniser and bias wait | 27 | 0.108 |
 | DCO enable and divider release | 4 | 0.016 |
-| Band search, compare and fine step | 528 | 2.112 |
+| Band search, compare and fine step | 480 | 1.920 |
 | Divider restart and loop closing | 8 | 0.032 |
-| Acquisition | 22 | 0.088 |
-| Lock code read-back, gain calibration and learning of both neighbours | 226 | 0.904 |
-| Final lock window of 32 cycles and flag delay | 34 | 0.136 |
-| Total (budget 868 cycles, 3.47 µs) | 849 | 3.396 |
+| Acquisition | 28 | 0.112 |
+| Lock code read-back, gain calibration and learning of both neighbours | 232 | 0.928 |
+| Final lock window of 32 cycles and flag delay | 32 | 0.128 |
+| Total (budget 868 cycles, 3.47 µs) | 811 | 3.244 |
 
-Of the search's 528 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 858 cycles (2.86 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the sequence took 789 to 908 cycles, and every start locked within 3.58 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 896 cycles (3.58 µs) at 250 MHz and 875 cycles at 300 MHz, 70 and 68 of them in the acquisition, so such a start can miss the 868-cycle budget while it meets 4 µs. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 480 cycles, 368 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 811 cycles (2.70 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the sequence took 746 to 854 cycles, and every start locked within 3.42 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 854 cycles (3.42 µs) at 250 MHz and 828 cycles at 300 MHz, 72 and 68 of them in the acquisition. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gains act only while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
@@ -106,7 +106,7 @@ The first draft of this table (845 cycles) changed on each fault that its review
 
 The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first, and its sum S1 sets the largest D with (S1 + 1) D <= 48, so that the peak of 4 G D stays within 6 TDC LSB. A cycle whose code sits at a span end leaves both sums.
 
-The sequencer then divides LOOP_GAIN / 256 by the measured G (RATIO, 10 fractional bits), scales the four gains of both pairs by it, one a cycle, and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`.
+The sequencer then divides LOOP_GAIN / 256 by the measured G (RATIO, 10 fractional bits), scales the four gains of both pairs by it, one a cycle, and rounds each to a 6-bit mantissa and a 4-bit shift. A leading-one detector sets the bits to drop, so one shifter and one rounding serve every gain, and the shift never exceeds 15. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`.
 
 The triangles span about 15 codes either side of the lock code, and the fine gain of the array can dip at its major carries (codes 64, 128 and 192), so a measurement across a carry would not give the gain at the lock code. The sequencer therefore reads the lock code back (a MODE command answers with the integrator) before it calibrates. A lock code within 16 codes of a carry or an array end is measured in the neighbour band whose shifted code (the lock code ∓ BAND_STEP) lies farther from a carry, after that band's learning relock has settled. A neighbour that cannot be reached leaves the measurement to the lock band after the return. The neighbour band holds the same frequency, so its fine gain differs from that of the lock band only by the band's own spread of about 2 %.
 
@@ -181,9 +181,9 @@ Single bits cross through `sync_bit`, among them the dither switch, which fb tak
 | MOVE | 2 | band change, signed integrator shift (8.8) | integrator that it replaced, bit 16 set and nothing moved when the shifted code would fall below 8 or above 247 |
 | STEPS | 3 | learned upward and downward steps (8.8) | none |
 | CAL | 4 | number of triangles | height, phase sum, code sum |
-| MODE | 5 | pull-in (extra bit 0) | none |
+| MODE | 5 | pull-in (extra bit 0) | integrator, which PLACE reads as the lock code |
 
-The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The gains are the acquisition pair up to the final lock window and the operating pair from then on. The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
+The command word is op [50:48], band [47:42], value [41:26], extra [25:10], gain pair [9] (0 acquisition, 1 operating), slip step [8:3] and mode [2:0] (track, boost, closed). The pair is the acquisition pair up to the final lock window and the operating pair from then on. fb takes the named pair from the sequencer's registers as it takes the word, which is safe because the sequencer changes a pair only while no command is out. The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
 
 The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
 
@@ -249,8 +249,10 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
-| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, the operating kp times the plant's loop gain within 10 % of 41/2^7 x 85/256, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 343, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 % of the plant's gain at the lock code, the operating kp times the plant's loop gain within 10 % of 41/2^7 x 85/256, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 341, 2 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
+
+The two misses of `sievephase_ctrl_tb` are one start. With the lower neighbour off the array, it locked in band 32 at fine code 76 rather than in band 31 at 168, so that neighbour was not skipped. The reference sits within one count of band 32 at the 16-cycle window of bit 5, and the search's fine step left the code about 50 codes from 128, past the centring threshold of 42 that a residual of up to 15 codes allows.
 
 The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 85 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.35 µs at 250 MHz and 2.83 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 6.3 ps, after a 1.5 ns phase jump `lock` returns 0.10 µs after `lol` rises, and the 200 locked cycles of each start stay within 3.4 to 6.0 ps with the dither on. The two starts with a neighbour off the array use bands 88 codes apart and lock at fine code 90 and 168 of band 31. Their switches towards the skipped neighbour, 92 codes away with the carry pattern, peak at 21.3 ps (upward) and 14.7 ps (downward).
 
