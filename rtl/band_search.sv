@@ -29,6 +29,10 @@ module band_search #(
     output logic [13:0] divide_denominator,
     input  logic        divide_done,
     input  logic [12:0] quotient,
+    output logic        count_start,
+    output logic [9:0]  count_cycles,
+    input  logic        count_done,
+    input  logic [11:0] count,
     output logic [13:0] product_a,
     output logic [7:0]  product_b,
     input  logic [21:0] product
@@ -56,8 +60,6 @@ module band_search #(
   logic [11:0] kept_count;
   logic [2:0] settle_count;
   logic [9:0] window;
-  logic count_start, count_done;
-  logic [11:0] count;
   logic signed [13:0] first_error;
   logic signed [8:0] first_step;
   logic [7:0] second_fine;
@@ -82,10 +84,8 @@ module band_search #(
       .clock(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n)
   );
 
-  edge_count counter (
-      .ref_clk, .div8_clk, .rst_n, .start(count_start), .cycles(window),
-      .both_edges(1'b1), .busy(), .done(count_done), .count
-  );
+  // both div8 edges over the window, on the counter that the self-test shares
+  assign count_cycles = window;
 
   // Scale a count error to fine codes with the register (4.4 fixed point).
   // The magnitude product comes from the sequencer's shared multiplier.

@@ -3,8 +3,7 @@
 
 module edge_count #(
     parameter int WIDTH = 12,
-    parameter int TIMEOUT = 15,
-    parameter bit FALLING = 1'b0
+    parameter int TIMEOUT = 15
 ) (
     input  logic             ref_clk,
     input  logic             div8_clk,
@@ -12,6 +11,7 @@ module edge_count #(
     input  logic             start,
     input  logic [9:0]       cycles,
     input  logic             both_edges,
+    input  logic             falling,
     output logic             busy,
     output logic             done,
     output logic [WIDTH-1:0] count
@@ -89,8 +89,8 @@ module edge_count #(
   );
   assign ack = ack_rise | ack_fall;
 
-  // one edge's count is the rising one unless FALLING is set
-  assign total = both_edges ? {1'b0, rises} + {1'b0, falls} : FALLING ? {1'b0, falls} : {1'b0, rises};
+  // one edge's count is the rising one unless falling is set
+  assign total = both_edges ? {1'b0, rises} + {1'b0, falls} : falling ? {1'b0, falls} : {1'b0, rises};
 
   // Give the count in the cycle that sees the window closed, and hold it.
   // A div8 that never answered, or stopped with its gate open, reads as zero.

@@ -6,20 +6,25 @@ module self_test (
     input  logic        div8_clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        allowed,
     input  logic [7:0]  window,
     input  logic        dcd_flag,
     output logic        busy,
     output logic        test_done,
     output logic        test_pass,
     output logic        count_error,
-    output logic [11:0] count
+    output logic [11:0] count,
+    output logic        count_start,
+    output logic [9:0]  count_cycles,
+    input  logic        count_done,
+    input  logic [11:0] counted
 );
 
   logic rst_ref_n;
   logic dcd;
   logic flagged;
   logic running;
-  logic count_done;
+  logic waiting;
   logic [7:0] quarter;
   logic [7:0] held_quarter;
   logic [11:0] expected;
@@ -37,14 +42,13 @@ module self_test (
   assign quarter = (window == 8'd0) ? 8'd64 : window;
   assign expected = {1'b0, held_quarter, 3'b000};
 
-  // Count the falling edges. In lock the rising edges of div8 sit on the ref
-  // edges that open and close the window, so their count gains or loses one
-  // with the sign of the phase error, and a divider two edges off could pass.
-  edge_count #(.FALLING(1'b1)) counter (
-      .ref_clk, .div8_clk, .rst_n, .start(start && !running),
-      .cycles({quarter, 2'b00}), .both_edges(1'b0),
-      .busy(), .done(count_done), .count
-  );
+  // Count the falling edges on the shared counter, once the search has
+  // left it. In lock the rising edges of div8 sit on the ref edges that
+  // open and close the window, so their count gains or loses one with the
+  // sign of the phase error, and a divider two edges off could pass.
+  assign count_start = waiting && allowed && !running;
+  assign count_cycles = {held_quarter, 2'b00};
+  assign count = counted;
 
   assign count_ok = count + 12'd1 >= expected && count <= expected + 12'd1;
 
@@ -57,11 +61,16 @@ module self_test (
       test_pass <= 1'b0;
       count_error <= 1'b0;
       held_quarter <= 8'd64;
+      waiting <= 1'b0;
     end else if (!running) begin
       count_error <= 1'b0;
       // keep the window of the test that runs, whatever is written meanwhile
-      if (start) begin
+      if (start && !waiting) begin
         held_quarter <= quarter;
+        waiting <= 1'b1;
+      end
+      if (count_start) begin
+        waiting <= 1'b0;
         running <= 1'b1;
         flagged <= dcd;
       end
@@ -75,6 +84,6 @@ module self_test (
       end
     end
 
-  assign busy = running;
+  assign busy = running || waiting;
 
 endmodule

@@ -17,6 +17,9 @@ module self_test_cosim (
   logic test_start, test_busy, test_done, test_pass, count_error;
   logic [7:0] test_window;
   logic [11:0] count;
+  logic count_start, count_done;
+  logic [9:0] count_cycles;
+  logic [11:0] counted;
   logic [7:0] status;
 
   assign ref_clk = din_high[30];
@@ -47,8 +50,14 @@ module self_test_cosim (
   );
 
   self_test test (
-      .ref_clk, .div8_clk, .rst_n, .start(test_start), .window(test_window), .dcd_flag,
-      .busy(test_busy), .test_done, .test_pass, .count_error, .count
+      .ref_clk, .div8_clk, .rst_n, .start(test_start), .allowed(1'b1), .window(test_window),
+      .dcd_flag, .busy(test_busy), .test_done, .test_pass, .count_error, .count, .count_start,
+      .count_cycles, .count_done, .counted
+  );
+
+  edge_count counter (
+      .ref_clk, .div8_clk, .rst_n, .start(count_start), .cycles(count_cycles), .both_edges(1'b0),
+      .falling(1'b1), .busy(), .done(count_done), .count(counted)
   );
 
   assign test_out = {test_pass, test_done, test_busy, count_error, count, reg_rdata};

@@ -78,8 +78,11 @@ module sievephase_ctrl (
   logic at_limit_fb, at_limit;
   logic settling;
 
-  // self-test
+  // self-test and the shared edge counter
   logic test_busy, test_done, count_error;
+  logic searching, search_count_start, test_count_start, count_done;
+  logic [9:0] search_count_cycles, test_count_cycles;
+  logic [11:0] count;
   logic rst_ref_n;
 
   reset_sync reset_ref (
@@ -102,7 +105,8 @@ module sievephase_ctrl (
       .calibrate_enable, .clear_lol, .count_error, .send, .request, .done, .reply, .detect_lock,
       .detect_lol, .detect_hold, .detect_watch, .detect_clear, .detect_window, .dco_en, .div_rst,
       .lock, .lol, .cal_fail, .operating, .lock_band, .state_code, .operate_gains, .acquire_gains,
-      .ratio_held(ratio), .step_up_codes, .step_down_codes
+      .ratio_held(ratio), .step_up_codes, .step_down_codes, .searching,
+      .count_start(search_count_start), .count_cycles(search_count_cycles), .count_done, .count
   );
 
   word_handshake #(.REQUEST(51), .REPLY(32)) crossing (
@@ -197,8 +201,18 @@ module sievephase_ctrl (
   );
 
   self_test test (
-      .ref_clk, .div8_clk, .rst_n, .start(test_start), .window(test_window), .dcd_flag,
-      .busy(test_busy), .test_done, .test_pass, .count_error, .count()
+      .ref_clk, .div8_clk, .rst_n, .start(test_start), .allowed(!searching), .window(test_window),
+      .dcd_flag, .busy(test_busy), .test_done, .test_pass, .count_error, .count(),
+      .count_start(test_count_start), .count_cycles(test_count_cycles), .count_done,
+      .counted(count)
+  );
+
+  // The band search counts both div8 edges, and the self-test, which runs
+  // once the search has ended, counts the falling ones.
+  edge_count counter (
+      .ref_clk, .div8_clk, .rst_n, .start(searching ? search_count_start : test_count_start),
+      .cycles(searching ? search_count_cycles : test_count_cycles), .both_edges(searching),
+      .falling(!searching), .busy(), .done(count_done), .count
   );
 
   // read back the status

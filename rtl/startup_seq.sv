@@ -55,7 +55,12 @@ module startup_seq #(
     output logic [19:0] acquire_gains,
     output logic [12:0] ratio_held,
     output logic [7:0]  step_up_codes,
-    output logic [7:0]  step_down_codes
+    output logic [7:0]  step_down_codes,
+    output logic        searching,
+    output logic        count_start,
+    output logic [9:0]  count_cycles,
+    input  logic        count_done,
+    input  logic [11:0] count
 );
 
   localparam logic [2:0] OP_LOAD = 3'd1;
@@ -113,7 +118,8 @@ module startup_seq #(
   logic [8:0] down_code;
   logic up_ok;
   logic down_ok;
-  logic [50:0] own_request;
+  logic [50:0] own_word;
+  logic [2:0] mode_sent;
   logic own_send;
   logic [7:0] lock_fine;
   logic [15:0] anchor;
@@ -148,8 +154,12 @@ module startup_seq #(
       .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine),
       .divide_start(search_divide_start), .divide_numerator(search_numerator),
       .divide_denominator(search_denominator), .divide_done, .quotient(ratio),
-      .product_a(search_product_a), .product_b(search_product_b), .product(product[21:0])
+      .product_a(search_product_a), .product_b(search_product_b), .product(product[21:0]),
+      .count_start, .count_cycles, .count_done, .count
   );
+
+  // The search has the edge counter until it ends, the self-test from then on.
+  assign searching = state == BIAS || state == ENABLE || state == SEARCH;
 
   // One multiplier serves the start-up: the search's steps, the nominal gain
   // times the calibration's code sum, and the gains times the ratio.
@@ -273,7 +283,28 @@ module startup_seq #(
   // pass the search's codes straight to fb
   assign send = own_send || (state == SEARCH && search_send);
   assign request = (state == SEARCH) ? word(OP_LOAD, code_band, {code_fine, 8'd0}, 16'd0, OPEN)
-                                     : own_request;
+                                     : own_word;
+
+  // Make each state's command from registers that hold still until its
+  // answer returns, so that the word needs no register of its own.
+  always_comb
+    case (state)
+      FAILED:     own_word = word(OP_LOAD, RESET_BAND, {RESET_FINE, 8'd0}, 16'd0, OPEN);
+      CLOSE:      own_word = recovering ? word(OP_MODE, 6'd0, 16'd0, PULL_IN, CLOSED | BOOST)
+                                        : word(OP_LOAD, lock_band, {lock_fine, 8'd0}, PULL_IN,
+                                               CLOSED | BOOST);
+      CALIBRATE:  own_word = word(OP_CAL, 6'd0, 16'd0, 16'(CAL_TRIANGLES), CLOSED);
+      LEARN_MOVE: own_word = !second ? word(OP_MOVE, (lock_band == 6'd63) ? 6'h3f : 6'h01,
+                                            (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
+                                            CLOSED | BOOST)
+                                     : word(OP_LOAD, lock_band - 6'd1, anchor + nominal, 16'd0,
+                                            CLOSED | BOOST);
+      RETURN:     own_word = word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
+      FINAL:      own_word = recovering ? word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST)
+                                        : word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
+      OPERATE:    own_word = word(OP_MODE, 6'd0, 16'd0, 16'd0, mode_wanted);
+      default:    own_word = word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
+    endcase
 
   // set the detector for each state
   always_comb begin
@@ -296,7 +327,7 @@ module startup_seq #(
       issued <= 1'b0;
       timer <= '0;
       own_send <= 1'b0;
-      own_request <= '0;
+      mode_sent <= OPEN;
       dco_en <= 1'b0;
       div_rst <= 1'b1;
       search_start <= 1'b0;
@@ -335,7 +366,8 @@ module startup_seq #(
       timer <= timer + 10'd1;
       if (clear_lol) lol <= 1'b0;
       else if (count_error && state == OPERATE) lol <= 1'b1;
-      if (done) mode_now <= request[2:0];
+      if (send) mode_sent <= request[2:0];
+      if (done) mode_now <= mode_sent;
 
       case (state)
         // wait for the bias with the DCO off and the divider held
@@ -376,7 +408,6 @@ module startup_seq #(
         // leave a reference out of reach at the reset band
         FAILED:
           if (!issued) begin
-            own_request <= word(OP_LOAD, RESET_BAND, {RESET_FINE, 8'd0}, 16'd0, OPEN);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -394,8 +425,6 @@ module startup_seq #(
           end
         CLOSE:
           if (!issued) begin
-            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, PULL_IN, CLOSED | BOOST);
-            else own_request <= word(OP_LOAD, lock_band, {lock_fine, 8'd0}, PULL_IN, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -420,7 +449,6 @@ module startup_seq #(
         // read the lock code, and calibrate here unless it sits near a carry
         PLACE:
           if (!issued) begin
-            own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -438,7 +466,6 @@ module startup_seq #(
         // measure the loop gain on fb, then rescale both gain pairs
         CALIBRATE:
           if (!issued) begin
-            own_request <= word(OP_CAL, 6'd0, 16'd0, 16'(CAL_TRIANGLES), CLOSED);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -487,13 +514,6 @@ module startup_seq #(
         // move, and the second load is not sent.
         LEARN_MOVE:
           if (!issued) begin
-            if (!second)
-              own_request <= word(OP_MOVE, (lock_band == 6'd63) ? 6'h3f : 6'h01,
-                                  (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
-                                  CLOSED | BOOST);
-            else
-              own_request <= word(OP_LOAD, lock_band - 6'd1, anchor + nominal, 16'd0,
-                                  CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -546,7 +566,6 @@ module startup_seq #(
               state <= FINAL;
             end
           end else if (!issued) begin
-            own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -572,8 +591,6 @@ module startup_seq #(
         // so that the lock window runs on the operating loop, then declare lock.
         FINAL: begin
           if (!issued && !steps_sent) begin
-            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
-            else own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (issued && done) begin
@@ -585,8 +602,7 @@ module startup_seq #(
 
         // follow drift, and reacquire after a loss of lock
         OPERATE: begin
-          if (!issued && mode_now != mode_wanted) begin
-            own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, mode_wanted);
+          if (!issued && mode_now != mode_wanted && !detect_lol) begin
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (issued && done) begin

@@ -35,6 +35,9 @@ module band_search_tb;
   logic [13:0] product_a;
   logic [7:0] product_b;
   logic [21:0] product;
+  logic count_start, count_done;
+  logic [9:0] count_cycles;
+  logic [11:0] count;
 
   band_search dut (.*);
 
@@ -44,6 +47,12 @@ module band_search_tb;
       .denominator(divide_denominator), .busy(), .done(divide_done), .quotient
   );
   assign product = product_a * product_b;
+
+  // the shared edge counter
+  edge_count counter (
+      .ref_clk, .div8_clk, .rst_n, .start(count_start), .cycles(count_cycles), .both_edges(1'b1),
+      .falling(1'b0), .busy(), .done(count_done), .count
+  );
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -77,8 +86,8 @@ module band_search_tb;
       code_done <= 1'b0;
     end
 
-  int count_cycles = 0;
-  always @(posedge ref_clk) count_cycles++;
+  int ref_cycles = 0;
+  always @(posedge ref_clk) ref_cycles++;
 
   // search for a reference and compare the result with the plant
   task automatic search(input real ref_hz, input bit expect_fail, input string name);
@@ -88,11 +97,11 @@ module band_search_tb;
     target = 16.0 * ref_hz;
     @(posedge ref_clk);
     start <= 1'b1;
-    started_at = count_cycles;
+    started_at = ref_cycles;
     @(posedge ref_clk);
     start <= 1'b0;
     @(posedge done);
-    cycles = count_cycles - started_at;
+    cycles = ref_cycles - started_at;
     #1;
     if (expect_fail) begin
       $display("band_search_tb: %s: fail %0d, band %0d, fine %0d after %0d cycles",

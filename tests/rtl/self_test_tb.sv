@@ -19,7 +19,18 @@ module self_test_tb;
   int failed = 0;
   real div8_half = REF_PERIOD / 4.0;
 
+  logic allowed = 1'b1;
+  logic count_start, count_done;
+  logic [9:0] count_cycles;
+  logic [11:0] counted;
+
   self_test dut (.*);
+
+  // the edge counter that the controller shares with the band search
+  edge_count counter (
+      .ref_clk, .div8_clk, .rst_n, .start(count_start), .cycles(count_cycles), .both_edges(1'b0),
+      .falling(1'b1), .busy(), .done(count_done), .count(counted)
+  );
 
   always @(posedge ref_clk) if (count_error) count_errors++;
 

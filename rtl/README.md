@@ -13,7 +13,7 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | `sievephase_ctrl` | ref, fb, div8 | the top, with the command decode on fb |
 | `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock, the start-up's one multiplier and one divider |
 | `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts, with the sequencer's multiplier and divider |
-| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both |
+| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both, one counter for the band search and the self-test |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
 | `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, pull-in after a restart, cycle-slip step, hold, load, shift and calibration offset |
@@ -21,7 +21,7 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | `drift_track` | fb, falling edge | band register, band switch with the learned step, raised gains after a switch, refresh of the step |
 | `fine_modulator` | div8, rising edge | first-order modulator of the fraction, one output register for band and fine code |
 | `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB, loss of lock after 8 cycles at a span end |
-| `self_test` | ref, counts on div8 | div8 count over a window and the duty-cycle flag |
+| `self_test` | ref, counts on div8 | div8 count over a window on the shared counter, and the duty-cycle flag |
 | `regs` | ref | register file with range checks |
 | `reset_sync` | any | reset asserted at once and released on the second edge of its clock |
 | `sync_bit` | any | two-flop synchroniser for a single bit, on either edge |
@@ -124,7 +124,7 @@ The filter adds a square offset of +2 TDC LSB for four fb cycles and -2 LSB for 
 
 ## Self-test
 
-A write of CONTROL bit 0 starts the self-test. It counts falling div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. The rising edges would sit on the ref edges that open and close the window in lock, so their count would move by one with the sign of the phase error. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
+A write of CONTROL bit 0 starts the self-test. It shares the edge counter with the band search, so a test asked for before the search has ended waits for it (STATUS bit 2 is high meanwhile), and otherwise starts on the next ref cycle. It counts falling div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. The rising edges would sit on the ref edges that open and close the window in lock, so their count would move by one with the sign of the phase error. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
 
 ## Loss of lock, failure and reset
 
@@ -170,6 +170,10 @@ The register port runs on ref. A write to a read-only address, or a value outsid
 A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains give KP x G = 0.19 and KI x G = 0.012 at the nominal G of 0.332, which is a fine LSB of 2 MHz at 4.8 GHz with a 4.2 ps TDC LSB. FINE_PER_COUNT is f_ref / (2 K) for a fine gain K, so 125 is 250 MHz and 1 MHz a fine LSB. The interpolation removes an error of this register, but a value within 2x of the truth keeps the first step useful.
 
 BAND_STEP resets to 85 codes, the middle of the DCO's band steps. Bench `dco` gives a largest step of 34.4 to 34.7 % of the fine range over its corners (88 codes), and the band table of bench `model` at tt steps 82 to 84 codes (schematic). The reset value is thus within 3 codes of every measured step, which is the error that a learning relock starts from and that a skipped neighbour's switch carries. The search's threshold of half the step (42 codes) leaves the lock code within about 45 codes of 128 on that DCO.
+
+## Size
+
+The start-up arithmetic shares one 16 x 8 multiplier, one serial divider and one edge counter. The multiplier's and the divider's inputs hold still in operation, and the counter runs there only for a self-test. Each command word is made from registers that hold still until its answer returns, so only the crossing holds it. Yosys (`read_slang` of the controller's files, generic `synth -top sievephase_ctrl`, `stat`) counts 12,095 cells with 1,126 flip-flops on revision 603442c and 9,537 cells with 1,022 flip-flops after these changes, of which the PI filter holds about 2,000, drift tracking 650 and the register block 640. The start-up blocks run on ref and div8 for the life of the part, because no clock gating is built.
 
 ## Crossings and timing
 
