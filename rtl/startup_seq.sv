@@ -112,6 +112,7 @@ module startup_seq #(
   logic scaling;
   logic [1:0] scale_index;
   logic [9:0] scale_in;
+  logic [5:0] scale_mant;
   logic [9:0] scale_out;
   logic [7:0] here_code;
   logic [8:0] up_code;
@@ -169,7 +170,7 @@ module startup_seq #(
       product_b = search_product_b;
     end else if (scaling) begin
       product_a = {3'b0, ratio};
-      product_b = {2'b0, scale_in[9:4]};
+      product_b = {2'b0, scale_mant};
     end else begin
       product_a = weight;
       product_b = loop_gain;
@@ -237,13 +238,10 @@ module startup_seq #(
   assign weight = reply[15:0];
   // Rescale the four gains one a cycle: acquisition kp and ki, then
   // operation kp and ki.
-  always_comb
-    case (scale_index)
-      2'd0:    scale_in = acquire[19:10];
-      2'd1:    scale_in = acquire[9:0];
-      2'd2:    scale_in = operate[19:10];
-      default: scale_in = operate[9:0];
-    endcase
+  assign scale_in = (scale_index == 2'd0) ? acquire[19:10]
+                  : (scale_index == 2'd1) ? acquire[9:0]
+                  : (scale_index == 2'd2) ? operate[19:10] : operate[9:0];
+  assign scale_mant = scale_in[9:4];
   assign scale_out = normalise(product[18:0], 5'(scale_in[3:0]) + 5'd10);
 
   // Place the calibration away from a major carry. The triangles span about
