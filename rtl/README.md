@@ -173,7 +173,7 @@ BAND_STEP resets to 85 codes, the middle of the DCO's band steps. Bench `dco` gi
 
 ## Size
 
-The start-up arithmetic shares one 16 x 8 multiplier, one serial divider and one edge counter. The multiplier's and the divider's inputs hold still in operation, and the counter runs there only for a self-test. Each command word is made from registers that hold still until its answer returns, so only the crossing holds it. Yosys (`read_slang` of the controller's files, generic `synth -top sievephase_ctrl`, `stat`) counts 12,095 cells with 1,126 flip-flops on revision 603442c and 9,537 cells with 1,022 flip-flops on revision fc5f32a, of which the PI filter holds about 2,000, drift tracking 650 and the register block 640. The start-up blocks run on ref and div8 for the life of the part, because no clock gating is built.
+The start-up arithmetic shares one 16 x 8 multiplier, one serial divider and one edge counter. The multiplier's and the divider's inputs hold still in operation, and the counter runs there only for a self-test. Each command word is made from registers that hold still until its answer returns, so only the crossing holds it. Yosys (`read_slang` of the controller's files, generic `synth -top sievephase_ctrl`, `stat`) counts 12,095 cells with 1,126 flip-flops on revision 603442c and 9,494 cells with 1,022 flip-flops on revision 4eb46da, of which the PI filter holds about 2,000, drift tracking 650 and the register block 640. The start-up blocks run on ref and div8 for the life of the part, because no clock gating is built.
 
 ## Crossings and timing
 
@@ -269,4 +269,4 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - The self-test runs on request only, not at the end of the start-up.
 - The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's combinational path from the TDC code register to the modulator's output register misses setup at the slow corner by 1.6 ns. A register on `level` fixes it at the cost of loop delay, so the gains must be set again with it (see `doc/failures/flow-filter-path.md`). `gain_cal` pairs each phase change with the level sampled two fb edges earlier, which holds only while the level reaches the DCO on the next div8 edge, so such a register also moves that pairing by one edge.
 - The calibration measured the loop gain within -5.7 % to +3.8 % at the 14 cold starts of bench `logic` and within -7.8 % to +8.7 % at the 37 starts of `sievephase_ctrl_tb`, against an aim of ±4 % (see `doc/failures/logic-calibration-spread.md`). Every cold start of bench `logic` still gave an operating loop of 6.7 to 8.9 MHz with 60.0° to 61.1°.
-- No clock gating is built, so the start-up blocks stay clocked in operation. The controller is 9,537 generic cells, and the PI filter, drift tracking, the register block, the lock detector and the modulator alone are about 3,600, so the routed controller stays well above 4,000 cells.
+- No clock gating is built, so the start-up blocks stay clocked in operation. The controller is 9,494 generic cells (revision 4eb46da), and the PI filter, drift tracking, the register block, the lock detector and the modulator alone are about 3,600, so the routed controller stays well above 4,000 cells.
