@@ -11,9 +11,9 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | Module | Clock | Function |
 |---|---|---|
 | `sievephase_ctrl` | ref, fb, div8 | the top, with the command decode on fb |
-| `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock |
-| `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts |
-| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both |
+| `startup_seq` | ref | sequence from reset to operation, gain rescaling, band-step learning, recovery after a loss of lock, the start-up's one multiplier and one divider |
+| `band_search` | ref, counts on div8 | six-step band search, nearer-band compare, end-band check, fine step interpolated between two counts, with the sequencer's multiplier and divider |
+| `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both, one counter for the band search and the self-test |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
 | `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, pull-in after a restart, cycle-slip step, hold, load, shift and calibration offset |
@@ -21,7 +21,7 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | `drift_track` | fb, falling edge | band register, band switch with the learned step, raised gains after a switch, refresh of the step |
 | `fine_modulator` | div8, rising edge | first-order modulator of the fraction, one output register for band and fine code |
 | `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB, loss of lock after 8 cycles at a span end |
-| `self_test` | ref, counts on div8 | div8 count over a window and the duty-cycle flag |
+| `self_test` | ref, counts on div8 | div8 count over a window on the shared counter, and the duty-cycle flag |
 | `regs` | ref | register file with range checks |
 | `reset_sync` | any | reset asserted at once and released on the second edge of its clock |
 | `sync_bit` | any | two-flop synchroniser for a single bit, on either edge |
@@ -73,7 +73,7 @@ The sequencer runs on ref and steps through the states below. The STATE register
 | 13 | FINAL | learned steps and operating gains loaded, then the lock window |
 | 14 | OPERATE | `lock` follows the detector, drift tracking on |
 
-The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 over 32 ref cycles, so one count is 4 f_ref / 32 (31 MHz at 250 MHz, 37.5 MHz at 300 MHz), and keeps the bit while the count is below the target of 128. The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT (at least 24 codes), counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz). A fine code more than half of BAND_STEP from 128 moves to the neighbour band with the code shifted by BAND_STEP, so that drift and learning have room on both sides.
+The band search is a successive approximation from bit 5 down. Each step counts both edges of div8 and keeps the bit while the count is below its target of four counts a cycle. Bits 5 to 3 count over 16 ref cycles (one count is 4 f_ref / 16, 62.5 MHz at 250 MHz and 75 MHz at 300 MHz) and bits 2 to 0 over 32 cycles (31 MHz and 37.5 MHz). A high bit can come out wrong only when the reference lies within one count of that bit's threshold band, and the compare and the fine step then take up that count, which is less than half the fine range (81 MHz at the smallest fine LSB of 0.64 MHz). The search leaves two bracketing bands. The other one of the two is counted as well, and the band whose count is nearer the target is kept. The fine step then counts the kept band at fine code 128 over 64 cycles, steps the fine code by the count error times FINE_PER_COUNT (at least 24 codes), counts again over 128 cycles and interpolates between the two counts. The result does not depend on the register's fine gain, and one count of the second window is 7.8 MHz at 250 MHz (9.4 MHz at 300 MHz). A fine code more than half of BAND_STEP from 128 moves to the neighbour band with the code shifted by BAND_STEP, so that drift and learning have room on both sides.
 
 Each count starts one cycle after the returned acknowledge of its code change, so the codes have been at the DCO for about four ref cycles when the window opens.
 
@@ -91,14 +91,14 @@ The cycles are those of the Icarus bench `sievephase_ctrl_tb` at 250 MHz on its 
 |---|---|---|
 | Reset synchroniser and bias wait | 27 | 0.108 |
 | DCO enable and divider release | 4 | 0.016 |
-| Band search, compare and fine step | 528 | 2.112 |
+| Band search, compare and fine step | 480 | 1.920 |
 | Divider restart and loop closing | 8 | 0.032 |
-| Acquisition | 22 | 0.088 |
-| Lock code read-back, gain calibration and learning of both neighbours | 226 | 0.904 |
-| Final lock window of 32 cycles and flag delay | 34 | 0.136 |
-| Total (budget 868 cycles, 3.47 µs) | 849 | 3.396 |
+| Acquisition | 28 | 0.112 |
+| Lock code read-back, gain calibration and learning of both neighbours | 232 | 0.928 |
+| Final lock window of 32 cycles and flag delay | 32 | 0.128 |
+| Total (budget 868 cycles, 3.47 µs) | 811 | 3.244 |
 
-Of the search's 528 cycles, 416 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 858 cycles (2.86 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the sequence took 789 to 908 cycles, and every start locked within 3.58 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 896 cycles (3.58 µs) at 250 MHz and 875 cycles at 300 MHz, 70 and 68 of them in the acquisition, so such a start can miss the 868-cycle budget while it meets 4 µs. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
+Of the search's 480 cycles, 368 are count windows, and the rest goes to the code changes, the count read-backs and the interpolation. The same sequence took 811 cycles (2.70 µs) at 300 MHz. The acquisition and the learning relocks depend on the plant. At the bench's eight plant corners (fine LSB of 0.64 and 1.88 MHz at 4 GHz, TDC LSB of 3.07 and 4.8 ps, at 250 and 300 MHz, loop gains of 0.33x to 1.9x the nominal) and 24 plants between them, the sequence took 746 to 854 cycles, and every start locked within 3.42 µs. The bench's divider puts its first fb edge at most one DCO period late. With the first edge 0.8 ns later, as the schematic divider gives, the nominal plant took 854 cycles (3.42 µs) at 250 MHz and 828 cycles at 300 MHz, 72 and 68 of them in the acquisition. The acquisition has a deadline of 256 cycles, which leaves room for the slowest pull-in at ff_cold, and each learning relock one of 96 cycles. A sequence that reaches a deadline raises `cal_fail`, goes on with the nominal step and can miss the budget.
 
 The first draft of this table (845 cycles) changed on each fault that its review showed. Counts now start on the returned acknowledge, all six search steps and the compare count both div8 edges over 32 cycles, and the fine step interpolates between two counts. The raised gains act only while the code is saturated, the calibration sizes its triangles first, and every learning relock has a deadline that raises `cal_fail`. `cal_fail` at an end band is judged at the end fine code, `lol` is latched and not watched while learning, and the lock flag's synchroniser delay is counted.
 
@@ -106,7 +106,7 @@ The first draft of this table (845 cycles) changed on each fault that its review
 
 The loop gain G is the phase change in TDC LSB a reference cycle for one fine LSB. While the loop stays closed, `gain_cal` adds +D, -D and +D to the fine code for 4, 8 and 4 fb cycles, so that the phase returns to its start after each triangle. It sums the phase changes and the fine codes that caused them, each signed by the part of the triangle, and G is the ratio of the two sums. The codes are the filter output, so the loop's own answer to the triangle is part of the measurement, and a slowly settling integrator does no harm. A sizing triangle of height 2 comes first, and its sum S1 sets the largest D with (S1 + 1) D <= 48, so that the peak of 4 G D stays within 6 TDC LSB. A cycle whose code sits at a span end leaves both sums.
 
-The sequencer then divides LOOP_GAIN / 256 by the measured G (RATIO, 10 fractional bits), scales the four gains of both pairs by it, one a cycle, and rounds each to a 6-bit mantissa and a 4-bit shift. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`.
+The sequencer then divides LOOP_GAIN / 256 by the measured G (RATIO, 10 fractional bits), scales the four gains of both pairs by it, one a cycle, and rounds each to a 6-bit mantissa and a 4-bit shift. A leading-one detector sets the bits to drop, so one shifter and one rounding serve every gain, and the shift never exceeds 15. A measurement outside a quarter to four times the nominal gain keeps the register gains and raises `cal_fail`.
 
 The triangles span about 15 codes either side of the lock code, and the fine gain of the array can dip at its major carries (codes 64, 128 and 192), so a measurement across a carry would not give the gain at the lock code. The sequencer therefore reads the lock code back (a MODE command answers with the integrator) before it calibrates. A lock code within 16 codes of a carry or an array end is measured in the neighbour band whose shifted code (the lock code ∓ BAND_STEP) lies farther from a carry, after that band's learning relock has settled. A neighbour that cannot be reached leaves the measurement to the lock band after the return. The neighbour band holds the same frequency, so its fine gain differs from that of the lock band only by the band's own spread of about 2 %.
 
@@ -124,7 +124,7 @@ The filter adds a square offset of +2 TDC LSB for four fb cycles and -2 LSB for 
 
 ## Self-test
 
-A write of CONTROL bit 0 starts the self-test. It counts falling div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. The rising edges would sit on the ref edges that open and close the window in lock, so their count would move by one with the sign of the phase error. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
+A write of CONTROL bit 0 starts the self-test. It shares the edge counter with the band search, so a test asked for before the search has ended waits for it (STATUS bit 2 is high meanwhile), and otherwise starts on the next ref cycle. It counts falling div8 edges over 4 x TEST_WINDOW ref cycles and passes on 8 x TEST_WINDOW ± 1 (512 ± 1 over 256 cycles at the reset value) with `dcd_flag` low for the whole window. The rising edges would sit on the ref edges that open and close the window in lock, so their count would move by one with the sign of the phase error. `test_pass` shows the last verdict, and STATUS bits 3 and 2 show that a result exists and that a test is running. A count outside the tolerance in operation also raises `lol`. For a short transistor run you can set TEST_WINDOW to 4, which counts over 16 cycles.
 
 ## Loss of lock, failure and reset
 
@@ -171,6 +171,10 @@ A KP or KI gain is mantissa x 2^-shift in fine LSB per TDC LSB. The reset gains 
 
 BAND_STEP resets to 85 codes, the middle of the DCO's band steps. Bench `dco` gives a largest step of 34.4 to 34.7 % of the fine range over its corners (88 codes), and the band table of bench `model` at tt steps 82 to 84 codes (schematic). The reset value is thus within 3 codes of every measured step, which is the error that a learning relock starts from and that a skipped neighbour's switch carries. The search's threshold of half the step (42 codes) leaves the lock code within about 45 codes of 128 on that DCO.
 
+## Size
+
+The start-up arithmetic shares one 16 x 8 multiplier, one serial divider and one edge counter. The multiplier's and the divider's inputs hold still in operation, and the counter runs there only for a self-test. Each command word is made from registers that hold still until its answer returns, so only the crossing holds it. Yosys (`read_slang` of the controller's files, generic `synth -top sievephase_ctrl`, `stat`) counts 12,095 cells with 1,126 flip-flops on revision 603442c and 9,494 cells with 1,022 flip-flops on revision 4eb46da, of which the PI filter holds about 2,000, drift tracking 650 and the register block 640. The start-up blocks run on ref and div8 for the life of the part, because no clock gating is built.
+
 ## Crossings and timing
 
 Single bits cross through `sync_bit`, among them the dither switch, which fb takes on its falling edge. Words go from ref to fb through `word_handshake`, which holds the word from before the request toggles until the answer returns, and fb acts on it on the falling edge after the synchronised request changes. Every command carries the gains, the slip step and the loop mode, so that fb takes them with the command that needs them.
@@ -181,9 +185,9 @@ Single bits cross through `sync_bit`, among them the dither switch, which fb tak
 | MOVE | 2 | band change, signed integrator shift (8.8) | integrator that it replaced, bit 16 set and nothing moved when the shifted code would fall below 8 or above 247 |
 | STEPS | 3 | learned upward and downward steps (8.8) | none |
 | CAL | 4 | number of triangles | height, phase sum, code sum |
-| MODE | 5 | pull-in (extra bit 0) | none |
+| MODE | 5 | pull-in (extra bit 0) | integrator, which PLACE reads as the lock code |
 
-The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The gains are the acquisition pair up to the final lock window and the operating pair from then on. The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
+The command word is op [50:48], band [47:42], value [41:26], extra [25:10], gain pair [9] (0 acquisition, 1 operating), slip step [8:3] and mode [2:0] (track, boost, closed). The pair is the acquisition pair up to the final lock window and the operating pair from then on. fb takes the named pair from the sequencer's registers as it takes the word, which is safe because the sequencer changes a pair only while no command is out. The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
 
 The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
 
@@ -249,8 +253,10 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
-| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 %, the operating kp times the plant's loop gain within 10 % of 41/2^7 x 85/256, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 343, 0 |
+| `sievephase_ctrl_tb` | cold start at 250 and 300 MHz within 4 µs and the 868-cycle budget, and at eight plant corners and 24 plants between them within 4 µs, no `lock` before the final window, calibration within 10 % of the plant's gain at the lock code, the operating kp times the plant's loop gain within 10 % of 41/2^7 x 85/256, 200 locked cycles within 2.5 LSB, self-test pass and fail, loss of lock and relock, a drift switch within 8 LSB, reset in operation, lock in band 63 with one learned neighbour, the hold and a downward switch at band 63, lock near either end of the fine range with the neighbour off the array skipped and a switch towards it on the nominal step, two starts with the first fb edge 0.8 ns late, a start with the calibration off, references above band 63 and below band 0 | 341, 2 |
 | `reset_tb` | every output bit known from the fall of `rst_n` through 3 µs after its release with the clocks running, printed as `reset_unknowns` | 1, 0 (`reset_unknowns = 0`) |
+
+The two misses of `sievephase_ctrl_tb` are one start. With the lower neighbour off the array, it locked in band 32 at fine code 76 rather than in band 31 at 168, so that neighbour was not skipped. The search kept band 31 correctly, but its two fine counts (254 over 64 cycles at code 128, 510 over 128 cycles at code 159) lay only 2 counts apart for a step of 31 codes, so the interpolation put the code at 190. The centring then moved to band 32. The start sits 2 codes below the centring threshold of 170, so a fine-step error of a few codes decides the band, and the shorter search changed the count phases that this start saw.
 
 The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a code and bands 85 codes apart from 2.9 GHz with a small carry pattern, a divide-by-8 and a divide-by-16 whose first edge after a restart comes within one DCO period, and a TDC of 4.2 ps LSB and 16 codes. Its cold starts lock in 3.35 µs at 250 MHz and 2.83 µs at 300 MHz, the drift switch at 5 MHz/µs peaks at 6.3 ps, after a 1.5 ns phase jump `lock` returns 0.10 µs after `lol` rises, and the 200 locked cycles of each start stay within 3.4 to 6.0 ps with the dither on. The two starts with a neighbour off the array use bands 88 codes apart and lock at fine code 90 and 168 of band 31. Their switches towards the skipped neighbour, 92 codes away with the carry pattern, peak at 21.3 ps (upward) and 14.7 ps (downward).
 
@@ -261,4 +267,6 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
 - A skipped neighbour keeps BAND_STEP, so the first switch towards it misses by the difference between 85 and the true step, at most 3 codes on the DCO as measured (about 5.6 MHz at the largest fine LSB of 1.88 MHz), within the 7 MHz that a switch tolerates. On a plant whose step is 92 codes the miss of 7 codes gave 21.3 ps in `sievephase_ctrl_tb`.
 - The self-test runs on request only, not at the end of the start-up.
-- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's combinational path from the TDC code register to the modulator's output register misses setup at the slow corner by 1.6 ns. A register on `level` fixes it at the cost of loop delay, so the gains must be set again with it (see `doc/failures/flow-filter-path.md`).
+- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's combinational path from the TDC code register to the modulator's output register misses setup at the slow corner by 1.6 ns. A register on `level` fixes it at the cost of loop delay, so the gains must be set again with it (see `doc/failures/flow-filter-path.md`). `gain_cal` pairs each phase change with the level sampled two fb edges earlier, which holds only while the level reaches the DCO on the next div8 edge, so such a register also moves that pairing by one edge.
+- The calibration measured the loop gain within -5.7 % to +3.8 % at the 14 cold starts of bench `logic` and within -7.8 % to +8.7 % at the 37 starts of `sievephase_ctrl_tb`, against an aim of ±4 % (see `doc/failures/logic-calibration-spread.md`). Every cold start of bench `logic` still gave an operating loop of 6.7 to 8.9 MHz with 60.0° to 61.1°.
+- No clock gating is built, so the start-up blocks stay clocked in operation. The controller is 9,494 generic cells (revision 4eb46da), and the PI filter, drift tracking, the register block, the lock detector and the modulator alone are about 3,600, so the routed controller stays well above 4,000 cells.
