@@ -54,10 +54,6 @@ module drift_track #(
     else if (move_down) shift = $signed({1'b0, step_down, {(FRAC - 8){1'b0}}});
     else shift = '0;
 
-  // Ask for the raised gains over the first cycles after a switch, so that
-  // the loop takes up the error of the step before the phase leaves the span.
-  assign settling = quiet > 8'(SETTLE - RAISED);
-
   // measure the integrator's settled change since the last switch
   assign change = went_up ? $signed({1'b0, previous}) - $signed({1'b0, integral})
                           : $signed({1'b0, integral}) - $signed({1'b0, previous});
@@ -66,6 +62,7 @@ module drift_track #(
     if (!rst_fb_n) begin
       band <= RESET_BAND;
       quiet <= '0;
+      settling <= 1'b0;
       went_up <= 1'b0;
       previous <= '0;
       at_limit <= 1'b0;
@@ -79,16 +76,23 @@ module drift_track #(
         step_down <= step_down_in;
       end
 
+      // Ask for the raised gains over the first cycles after a switch, so
+      // that the loop takes up the error of the step before the phase leaves
+      // the span. The flag is a register because it selects the filter's gain
+      // word on the path to the modulator.
       if (load) begin
         band <= load_band;
         quiet <= '0;
+        settling <= 1'b0;
       end else if (move_up || move_down) begin
         band <= move_up ? band + 6'd1 : band - 6'd1;
         went_up <= move_up;
         previous <= integral;
         quiet <= 8'(SETTLE);
+        settling <= 1'b1;
       end else if (quiet != '0) begin
         quiet <= quiet - 8'd1;
+        settling <= quiet > 8'(SETTLE - RAISED + 1);
         // Refresh both steps from the settled change, and keep the old ones
         // if it is not a plausible band step. The change is the step between
         // the two bands just joined, exact for the way back and the nearest

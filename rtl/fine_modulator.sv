@@ -17,6 +17,7 @@ module fine_modulator #(
   logic rst_div8_n;
   logic running;
   logic [FRAC-1:0] residue;
+  logic [FRAC-1:0] fraction;
   logic [FRAC:0] sum;
   logic [7:0] whole;
   logic [7:0] dithered;
@@ -26,8 +27,10 @@ module fine_modulator #(
       .clock(div8_clk), .rst_n(rst_n), .rst_sync_n(rst_div8_n)
   );
 
-  // add the fraction to the residue and carry into the fine code
-  assign sum = {1'b0, level[FRAC-1:0]} + {1'b0, residue};
+  // Add the fraction taken on the previous edge to the residue, and carry
+  // into the fine code. The carry then leaves registers only, so the div8
+  // register does not wait for a 16-bit add after the filter's sum.
+  assign sum = {1'b0, fraction} + {1'b0, residue};
   assign whole = level[7+FRAC:FRAC];
   assign dithered = (sum[FRAC] && whole != 8'hff) ? whole + 8'd1 : whole;
 
@@ -36,8 +39,13 @@ module fine_modulator #(
     else running <= 1'b1;
 
   always_ff @(posedge div8_clk or negedge rst_div8_n)
-    if (!rst_div8_n) residue <= '0;
-    else if (running) residue <= sum[FRAC-1:0];
+    if (!rst_div8_n) begin
+      residue <= '0;
+      fraction <= '0;
+    end else if (running) begin
+      residue <= sum[FRAC-1:0];
+      fraction <= level[FRAC-1:0];
+    end
 
   // keep band and fine code in one register so both move on the same edge
   always_ff @(posedge div8_clk)

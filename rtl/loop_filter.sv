@@ -3,7 +3,7 @@
 
 module loop_filter #(
     parameter int FRAC = 16,
-    parameter logic [127:0] DITHER_TABLE = {{2{{4{8'sd32}}, {4{-8'sd32}}}}}
+    parameter logic [15:0] DITHER_UP = 16'hf0f0
 ) (
     input  logic                   fb_clk,
     input  logic                   rst_n,
@@ -30,20 +30,43 @@ module loop_filter #(
 
   localparam int WIDTH = 8 + FRAC;
   localparam int WIDE = WIDTH + 6;
+  localparam int WORD = FRAC + 10;
   localparam logic [WIDTH-1:0] TOP = '1;
 
+  // An error from -8 to 8 as a multiple of a gain word, given by its sign
+  // and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
+  typedef struct packed {
+    logic       negative;
+    logic       major_on;
+    logic [1:0] major_shift;
+    logic       minor_on;
+    logic       minor_subtract;
+    logic       minor_double;
+  } multiple_t;
+
   logic rst_fb_n;
-  logic [15:0] code;
   logic primed;
-  logic signed [5:0] last_error;
+  logic [4:0] count, count_next;
   logic [3:0] dither_index;
-  logic signed [9:0] dithered;
-  logic saturated;
+  logic dither_up, dither_up_next;
+  multiple_t multiple;
+  logic full, empty;
+  logic saturated, saturated_next;
+  logic left_end, left_end_next;
+  logic slip_up, slip_down, slip_up_next, slip_down_next;
   logic raised;
-  logic signed [WIDE-1:0] slip;
-  logic signed [WIDE-1:0] integral_step;
-  logic signed [WIDE-1:0] proportional;
+  logic pulling;
+  logic [FRAC+5:0] kp_word, ki_word;
+  logic [FRAC+6:0] sum_normal;
+  logic [FRAC+8:0] sum_raised;
+  logic [FRAC+9:0] sum_pull, sum_raised_pull;
+  logic [FRAC+9:0] level_word;
+  logic [WIDE-1:0] ki_raised;
+  logic [WIDE-1:0] slip;
+  logic [WIDE-1:0] integral_sum;
   logic [WIDTH-1:0] integral_next;
+  logic [WIDTH-1:0] base;
+  logic [WIDE-1:0] level_sum;
   logic [WIDTH-1:0] filtered;
   logic armed;
   logic started;
@@ -54,24 +77,68 @@ module loop_filter #(
       .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
   );
 
-  // count the ones of the thermometer code
+  // count the ones of the thermometer code in a tree
   function automatic logic [4:0] ones(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++) total = total + 5'(bits[i]);
-    return total;
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] octets [2];
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+    return 5'(octets[0]) + 5'(octets[1]);
   endfunction
 
-  // scale an error in 16ths of an LSB by mantissa times 2^-shift
-  function automatic logic signed [WIDE-1:0] scaled(input logic signed [9:0] e,
-                                                     input logic [5:0] mant,
-                                                     input logic [3:0] shift_by,
-                                                     input logic [1:0] raise_by);
-    logic signed [16:0] product;
-    logic signed [WIDE+3:0] wide;
-    product = 17'(e) * $signed({11'b0, mant});
-    wide = ((WIDE + 4)'(product) <<< (5'(FRAC) - 5'(shift_by))) <<< raise_by;
-    return WIDE'(wide >>> 4);
+  // encode an error as a multiple of a gain word
+  function automatic multiple_t encoded(input int value);
+    multiple_t m;
+    int size;
+    size = value < 0 ? -value : value;
+    m = '0;
+    m.negative = value < 0;
+    m.major_on = size != 0;
+    m.major_shift = size <= 2 ? 2'(size - 1) : size <= 6 ? 2'd2 : 2'd3;
+    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7;
+    m.minor_subtract = size == 3 || size == 7;
+    m.minor_double = size == 6;
+    return m;
+  endfunction
+
+  // encode a ones count as a table of constants
+  function automatic multiple_t count_multiple(input logic [4:0] ones_count);
+    multiple_t m;
+    m = '0;
+    for (int c = 0; c <= 16; c++) if (ones_count == 5'(c)) m = encoded(c - 8);
+    return m;
+  endfunction
+
+  // Give the two copies of a word that make up its multiple, each inverted
+  // when negative. The sums add the matching carry-in bits, so that every
+  // term of a sum is one operand of a single carry-save tree.
+  function automatic logic [WIDE-1:0] major_copy(input multiple_t m, input logic [WIDE-1:0] word);
+    return (m.major_on ? word << m.major_shift : '0) ^ {WIDE{m.negative}};
+  endfunction
+
+  function automatic logic major_negate(input multiple_t m);
+    return m.negative;
+  endfunction
+
+  function automatic logic [WIDE-1:0] minor_copy(input multiple_t m, input logic [WIDE-1:0] word);
+    return (m.minor_on ? word << m.minor_double : '0) ^ {WIDE{minor_negate(m)}};
+  endfunction
+
+  function automatic logic minor_negate(input multiple_t m);
+    return m.minor_on && (m.negative ^ m.minor_subtract);
+  endfunction
+
+  // the dither's offset of 2 TDC LSB times a word
+  function automatic logic [WIDE-1:0] dither_copy(input logic on, input logic up,
+                                                  input logic [WIDE-1:0] word);
+    return on ? (word << 1) ^ {WIDE{!up}} : '0;
+  endfunction
+
+  // a gain of mantissa times 2^-shift in fine LSB per TDC LSB, in 2^-FRAC
+  function automatic logic [FRAC+5:0] gain_word(input logic [5:0] mant, input logic [3:0] shift_by);
+    return {mant, {FRAC{1'b0}}} >> shift_by;
   endfunction
 
   // hold a sum inside the fine code range
@@ -81,12 +148,67 @@ module loop_filter #(
     return value[WIDTH-1:0];
   endfunction
 
-  // capture the code on the falling edge, half a period after the TDC samples
-  always_ff @(negedge fb_clk or negedge rst_fb_n)
-    if (!rst_fb_n) code <= 16'h00ff;
-    else code <= tdc;
+  // Count the TDC code's ones and flag its span ends in the half period
+  // between fb's rising edge, where the TDC samples, and the falling edge
+  // that captures it, so that the filter sum starts from registers.
+  assign count_next = ones(tdc);
+  assign full = &tdc;
+  assign empty = ~|tdc;
+  assign saturated_next = full || empty;
+  assign slip_up_next = error == 6'sd8 && empty;
+  assign slip_down_next = error == -6'sd8 && full;
+  assign dither_up_next = DITHER_UP[4'(dither_index + 4'd1)];
 
-  assign error = $signed({1'b0, ones(code)}) - 6'sd8;
+  // While the pull-in is armed and started, the last code sat at a span end,
+  // so a change of the code is a move off that end.
+  assign left_end_next = (error == 6'sd8 && !full) || (error == -6'sd8 && !empty);
+
+  // capture on the falling edge, half a period after the TDC samples
+  always_ff @(negedge fb_clk or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      count <= 5'd8;
+      saturated <= 1'b0;
+      left_end <= 1'b0;
+      slip_up <= 1'b0;
+      slip_down <= 1'b0;
+      dither_index <= '0;
+      dither_up <= 1'b0;
+    end else begin
+      count <= count_next;
+      saturated <= saturated_next;
+      left_end <= left_end_next;
+      slip_up <= slip_up_next;
+      slip_down <= slip_down_next;
+      dither_index <= dither_index + 4'd1;
+      dither_up <= dither_up_next;
+    end
+
+  assign error = $signed({1'b0, count}) - 6'sd8;
+  assign multiple = count_multiple(count);
+
+  // Hold each gain as a word, and the sum of the proportional and integral
+  // words for every raised setting, so that the filter sum needs neither a
+  // multiplier nor a variable shifter. The words follow the gain inputs one
+  // edge later.
+  always_ff @(negedge fb_clk or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      kp_word <= '0;
+      ki_word <= '0;
+      sum_normal <= '0;
+      sum_raised <= '0;
+      sum_pull <= '0;
+      sum_raised_pull <= '0;
+    end else begin
+      kp_word <= gain_word(kp_mant, kp_shift);
+      ki_word <= gain_word(ki_mant, ki_shift);
+      sum_normal <= (FRAC + 7)'(gain_word(kp_mant, kp_shift)) + (FRAC + 7)'(gain_word(ki_mant, ki_shift));
+      sum_raised <= ((FRAC + 9)'(gain_word(kp_mant, kp_shift)) << 1)
+                    + ((FRAC + 9)'(gain_word(ki_mant, ki_shift)) << 2);
+      sum_pull <= (FRAC + 10)'(gain_word(kp_mant, kp_shift))
+                  + ((FRAC + 10)'(gain_word(ki_mant, ki_shift)) << 3);
+      sum_raised_pull <= ((FRAC + 10)'(gain_word(kp_mant, kp_shift)) << 1)
+                         + ((FRAC + 10)'(gain_word(ki_mant, ki_shift)) << 3);
+    end
 
   // Raise the gains only while the code sits at a span end, the proportional
   // one by 2 and the integral one by 4. The loop gain is not yet calibrated
@@ -95,28 +217,11 @@ module loop_filter #(
   // frequency residual before the phase crosses the span. Inside the span the
   // loop is back on its linear gains, except while gear is high after a band
   // switch.
-  assign saturated = error == 6'sd8 || error == -6'sd8;
   assign raised = (boost && saturated) || gear;
+  assign pulling = armed && saturated;
 
   // step the integrator when the code jumps from one span end to the other
-  always_comb
-    if (last_error == 6'sd8 && error == -6'sd8) slip = WIDE'({slip_step, {FRAC{1'b0}}});
-    else if (last_error == -6'sd8 && error == 6'sd8) slip = -WIDE'({slip_step, {FRAC{1'b0}}});
-    else slip = '0;
-
-  // Add a periodic offset in 16ths of an LSB to the captured error. It
-  // moves the phase across a code edge every period, so that the code
-  // changes in lock and a short window holds the limit cycle's excursion.
-  always_ff @(negedge fb_clk or negedge rst_fb_n)
-    if (!rst_fb_n) dither_index <= '0;
-    else dither_index <= dither_index + 4'd1;
-
-  assign dithered = {error, 4'b0} + (dither ? 10'($signed(DITHER_TABLE[8*dither_index +: 8])) : 10'sd0);
-
-  assign integral_step = hold ? '0
-                       : scaled(dithered, ki_mant, ki_shift, (armed && saturated) ? 2'd3 : raised ? 2'd2 : 2'd0)
-                         + slip;
-  assign proportional = hold ? '0 : scaled(dithered, kp_mant, kp_shift, {1'b0, raised});
+  assign slip = (slip_up || slip_down) ? WIDE'({slip_step, {FRAC{1'b0}}}) ^ {WIDE{slip_down}} : '0;
 
   // A divider restart leaves fb up to about 1 ns late, far past the span.
   // While the code sits at that span end, the integral gain is raised
@@ -124,19 +229,39 @@ module loop_filter #(
   // than the frequency needs. Once the code first leaves that end, the
   // integrator returns to its value at the closing, so that the phase stops
   // near the span instead of overshooting by hundreds of picoseconds.
-  assign arrive = armed && started && error != last_error;
-  assign integral_next = arrive ? resume : clamp($signed({6'b0, integral}) + integral_step);
-  assign filtered = clamp($signed({6'b0, integral_next}) + proportional + WIDE'(offset));
+  assign arrive = armed && started && left_end;
+
+  // integrate, for the integrator register on the next edge
+  assign ki_raised = hold ? '0 : WIDE'(ki_word) << (pulling ? 2'd3 : raised ? 2'd2 : 2'd0);
+  assign integral_sum = WIDE'(integral) + major_copy(multiple, ki_raised) + minor_copy(multiple, ki_raised)
+                        + dither_copy(dither, dither_up, ki_raised) + (hold ? '0 : slip)
+                        + WIDE'(major_negate(multiple)) + WIDE'(minor_negate(multiple))
+                        + WIDE'(dither && !dither_up) + WIDE'(slip_down && !hold);
+  assign integral_next = arrive ? resume : clamp($signed(integral_sum));
+
+  // Form the level from the integrator register and one word for both
+  // gains, so that it waits for a single sum after the capture. The level
+  // differs from the clamped integrator sum plus the proportional term only
+  // where that integrator sum leaves the fine range and a slip step or an
+  // offset acts against it.
+  always_comb
+    if (hold) level_word = '0;
+    else if (arrive) level_word = raised ? (FRAC + 10)'(kp_word) << 1 : (FRAC + 10)'(kp_word);
+    else if (pulling) level_word = raised ? sum_raised_pull : sum_pull;
+    else level_word = raised ? (FRAC + 10)'(sum_raised) : (FRAC + 10)'(sum_normal);
+
+  assign base = arrive ? resume : integral;
+  assign level_sum = WIDE'(base) + major_copy(multiple, WIDE'(level_word))
+                     + minor_copy(multiple, WIDE'(level_word)) + dither_copy(dither, dither_up, WIDE'(level_word))
+                     + ((hold || arrive) ? '0 : slip) + WIDE'(offset)
+                     + WIDE'(major_negate(multiple)) + WIDE'(minor_negate(multiple))
+                     + WIDE'(dither && !dither_up) + WIDE'(slip_down && !hold && !arrive);
+  assign filtered = clamp($signed(level_sum));
 
   // load the preset on the first edge after reset, then integrate
   always_ff @(negedge fb_clk or negedge rst_fb_n)
-    if (!rst_fb_n) begin
-      primed <= 1'b0;
-      last_error <= '0;
-    end else begin
-      primed <= 1'b1;
-      last_error <= error;
-    end
+    if (!rst_fb_n) primed <= 1'b0;
+    else primed <= 1'b1;
 
   // arm the pull-in, and drop it if the code starts inside the span
   always_ff @(negedge fb_clk or negedge rst_fb_n)

@@ -73,7 +73,9 @@ module fine_modulator_tb;
     @(posedge div8_clk);
     mean_over(64, raised, other);
     check(raised == 16 && other == 0, $sformatf("0.25 gave %0d of 64 raised, %0d other", raised, other));
+    // the carry follows the fraction taken on the previous edge
     level = {8'd100, 16'hc000};
+    @(posedge div8_clk);
     mean_over(64, raised, other);
     check(raised == 48 && other == 0, $sformatf("0.75 gave %0d of 64 raised, %0d other", raised, other));
     level = {8'd100, 16'h0000};
