@@ -27,11 +27,9 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
-# Repair after the tree in POST_CTS_TCL, where the SDC is read again with propagated clocks.
-# The stock repair after global routing is skipped, because it would spend hours on the
-# filter path that no repair can close.
+# Repair after the tree in POST_CTS_TCL, where the SDC is read again with propagated clocks,
+# and again after global routing with the routed wire loads.
 export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 

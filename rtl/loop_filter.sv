@@ -30,11 +30,10 @@ module loop_filter #(
 
   localparam int WIDTH = 8 + FRAC;
   localparam int WIDE = WIDTH + 6;
-  localparam int WORD = FRAC + 10;
   localparam logic [WIDTH-1:0] TOP = '1;
 
-  // An error from -8 to 8 as a multiple of a gain word, given by its sign
-  // and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
+  // A dithered error from -10 to 10 as a multiple of a gain word, given by
+  // its sign and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
   typedef struct packed {
     logic       negative;
     logic       major_on;
@@ -66,6 +65,9 @@ module loop_filter #(
   logic [WIDE-1:0] integral_sum;
   logic [WIDTH-1:0] integral_next;
   logic [WIDTH-1:0] base;
+  logic [WIDE-1:0] level_slip;
+  logic [WIDE-1:0] early_sum, early_carry;
+  logic [WIDE-1:0] mixed_sum, mixed_carry, final_sum, final_carry;
   logic [WIDE-1:0] level_sum;
   logic [WIDTH-1:0] filtered;
   logic armed;
@@ -97,17 +99,19 @@ module loop_filter #(
     m.negative = value < 0;
     m.major_on = size != 0;
     m.major_shift = size <= 2 ? 2'(size - 1) : size <= 6 ? 2'd2 : 2'd3;
-    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7;
+    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7 || size == 9 || size == 10;
     m.minor_subtract = size == 3 || size == 7;
-    m.minor_double = size == 6;
+    m.minor_double = size == 6 || size == 10;
     return m;
   endfunction
 
-  // encode a ones count as a table of constants
-  function automatic multiple_t count_multiple(input logic [4:0] ones_count);
+  // Encode a ones count and the dither's offset of 0 or +-2 TDC LSB as a
+  // table of constants.
+  function automatic multiple_t count_multiple(input logic [4:0] ones_count, input logic on, input logic up);
     multiple_t m;
     m = '0;
-    for (int c = 0; c <= 16; c++) if (ones_count == 5'(c)) m = encoded(c - 8);
+    for (int c = 0; c <= 16; c++)
+      if (ones_count == 5'(c)) m = encoded(c - 8 + (!on ? 0 : up ? 2 : -2));
     return m;
   endfunction
 
@@ -130,15 +134,31 @@ module loop_filter #(
     return m.minor_on && (m.negative ^ m.minor_subtract);
   endfunction
 
-  // the dither's offset of 2 TDC LSB times a word
-  function automatic logic [WIDE-1:0] dither_copy(input logic on, input logic up,
-                                                  input logic [WIDE-1:0] word);
-    return on ? (word << 1) ^ {WIDE{!up}} : '0;
-  endfunction
-
   // a gain of mantissa times 2^-shift in fine LSB per TDC LSB, in 2^-FRAC
   function automatic logic [FRAC+5:0] gain_word(input logic [5:0] mant, input logic [3:0] shift_by);
     return {mant, {FRAC{1'b0}}} >> shift_by;
+  endfunction
+
+  // Add three words into a sum word and a carry word. The carry word's
+  // lowest bit is free and takes a carry-in.
+  function automatic logic [2*WIDE-1:0] carry_save(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b,
+                                                   input logic [WIDE-1:0] c, input logic carry_in);
+    logic [WIDE-1:0] majority;
+    majority = (a & b) | (a & c) | (b & c);
+    return {a ^ b ^ c, majority[WIDE-2:0], carry_in};
+  endfunction
+
+  // add two words with a parallel-prefix carry
+  function automatic logic [WIDE-1:0] prefix_add(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b);
+    logic [WIDE-1:0] generated, propagated;
+    generated = a & b;
+    propagated = a ^ b;
+    for (int span = 1; span < WIDE; span = 2 * span)
+      for (int i = WIDE - 1; i >= span; i--) begin
+        generated[i] = generated[i] | (propagated[i] & generated[i-span]);
+        propagated[i] = propagated[i] & propagated[i-span];
+      end
+    return a ^ b ^ {generated[WIDE-2:0], 1'b0};
   endfunction
 
   // hold a sum inside the fine code range
@@ -184,7 +204,10 @@ module loop_filter #(
     end
 
   assign error = $signed({1'b0, count}) - 6'sd8;
-  assign multiple = count_multiple(count);
+  // Add a periodic offset of 2 TDC LSB to the captured error. It moves the
+  // phase across a code edge every period, so that the code changes in lock
+  // and a short window holds the limit cycle's excursion.
+  assign multiple = count_multiple(count, dither, dither_up);
 
   // Hold each gain as a word, and the sum of the proportional and integral
   // words for every raised setting, so that the filter sum needs neither a
@@ -234,9 +257,8 @@ module loop_filter #(
   // integrate, for the integrator register on the next edge
   assign ki_raised = hold ? '0 : WIDE'(ki_word) << (pulling ? 2'd3 : raised ? 2'd2 : 2'd0);
   assign integral_sum = WIDE'(integral) + major_copy(multiple, ki_raised) + minor_copy(multiple, ki_raised)
-                        + dither_copy(dither, dither_up, ki_raised) + (hold ? '0 : slip)
-                        + WIDE'(major_negate(multiple)) + WIDE'(minor_negate(multiple))
-                        + WIDE'(dither && !dither_up) + WIDE'(slip_down && !hold);
+                        + (hold ? '0 : slip) + WIDE'(major_negate(multiple)) + WIDE'(minor_negate(multiple))
+                        + WIDE'(slip_down && !hold);
   assign integral_next = arrive ? resume : clamp($signed(integral_sum));
 
   // Form the level from the integrator register and one word for both
@@ -251,11 +273,18 @@ module loop_filter #(
     else level_word = raised ? (FRAC + 10)'(sum_raised) : (FRAC + 10)'(sum_normal);
 
   assign base = arrive ? resume : integral;
-  assign level_sum = WIDE'(base) + major_copy(multiple, WIDE'(level_word))
-                     + minor_copy(multiple, WIDE'(level_word)) + dither_copy(dither, dither_up, WIDE'(level_word))
-                     + ((hold || arrive) ? '0 : slip) + WIDE'(offset)
-                     + WIDE'(major_negate(multiple)) + WIDE'(minor_negate(multiple))
-                     + WIDE'(dither && !dither_up) + WIDE'(slip_down && !hold && !arrive);
+  assign level_slip = (hold || arrive) ? '0 : slip;
+
+  // Sum the terms that leave registers first, then the gain word's copies,
+  // in a carry-save tree with a single carry-propagate add at its end. The
+  // carry-in bits complete the inverted copies.
+  assign {early_sum, early_carry} = carry_save(WIDE'(base), level_slip, WIDE'(offset),
+                                               slip_down && !hold && !arrive);
+  assign {mixed_sum, mixed_carry} = carry_save(major_copy(multiple, WIDE'(level_word)),
+                                               minor_copy(multiple, WIDE'(level_word)), early_sum,
+                                               major_negate(multiple));
+  assign {final_sum, final_carry} = carry_save(mixed_sum, mixed_carry, early_carry, minor_negate(multiple));
+  assign level_sum = prefix_add(final_sum, final_carry);
   assign filtered = clamp($signed(level_sum));
 
   // load the preset on the first edge after reset, then integrate
