@@ -166,7 +166,7 @@ Detailed routing takes three quarters of the time. After 1.7 minutes of pin acce
 
 ### Setup
 
-Setup is not met. The PI filter's output is combinational from the TDC code register on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and the path takes about 3.3 ns at the slow corner (about 5 ns with the kit's full-adder map). The fix costs loop delay and is described, with both attempts, in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
+Setup is not met. The PI filter's output is combinational from its capture registers on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later. The filter now counts the TDC code before the capture and sums the level from precomputed gain words, and a single run of bench `flow` on revision 6dac441 missed by 0.119 ns at the slow corner (-1.610 ns before). The design, its attempts and the next steps are in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
 ### Planted fault
 

@@ -17,7 +17,7 @@ After reset you get lock without any register write. The sequencer waits for the
 | `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, pull-in after a restart, cycle-slip step, hold, load, shift and calibration offset |
 | `gain_cal` | fb, falling edge | closed-loop measurement of the loop gain with triangles of fine-code offset |
 | `drift_track` | fb, falling edge | band register, band switch with the learned step, raised gains after a switch, refresh of the step |
-| `fine_modulator` | div8, rising edge | first-order modulator of the fraction, one output register for band and fine code |
+| `fine_modulator` | div8, rising edge | first-order modulator of the fraction, carried from the previous edge's fraction, one output register for band and fine code |
 | `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB, loss of lock after 8 cycles at a span end |
 | `self_test` | ref, counts on div8 | div8 count over a window and the duty-cycle flag |
 | `regs` | ref | register file with range checks |
@@ -169,7 +169,7 @@ Single bits cross through `sync_bit`, among them the dither switch, which fb tak
 
 The command word is op [69:67], band [66:61], value [60:45], extra [44:29], gains [28:9] (kp mantissa and shift, ki mantissa and shift), slip step [8:3] and mode [2:0] (track, boost, closed). The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
 
-The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
+The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. To fit the filter into that half period, the ones count, the span-end and slip flags and the dither's sign are formed before the capture register, in the half period after fb's rising edge. The gains are held as words (mantissa shifted by 16 - shift) with the sums of the proportional and integral words for each raised setting, loaded on every fb falling edge, so a new gain acts one fb edge after the command that carries it. The level is the integrator register plus the dithered error times one of these words, in a single carry-save sum, and the modulator takes its carry from the fraction of the previous div8 edge. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
 
 ## Co-simulation vectors
 
@@ -246,4 +246,4 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
 - A skipped neighbour keeps BAND_STEP, so the first switch towards it misses by the difference between 85 and the true step, at most 3 codes on the DCO as measured (about 5.6 MHz at the largest fine LSB of 1.88 MHz), within the 7 MHz that a switch tolerates. On a plant whose step is 92 codes the miss of 7 codes gave 21.3 ps in `sievephase_ctrl_tb`.
 - The self-test runs on request only, not at the end of the start-up.
-- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's combinational path from the TDC code register to the modulator's output register misses setup at the slow corner by 1.6 ns. A register on `level` fixes it at the cost of loop delay, so the gains must be set again with it (see `doc/failures/flow-filter-path.md`).
+- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's path from its capture registers to the modulator's output register misses setup at the slow corner by 0.12 ns (single run on revision 6dac441). The filter no longer multiplies or shifts on that path, and the remaining steps are listed in `doc/failures/flow-filter-path.md`.
