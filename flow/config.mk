@@ -24,8 +24,8 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.50
 
 # Repair after the tree in POST_CTS_TCL, where the SDC is read again with propagated clocks,
 # and again after global routing with the routed wire loads.

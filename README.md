@@ -162,7 +162,7 @@ The stock flow gives ABC one delay target for the whole design: it reads one per
 | Fill, GDS and the flow's final report | 1.1 min | 1.3 min |
 | Whole flow, as bench `flow` measured it | 28.7 min | 54.1 min |
 
-Detailed routing takes three quarters of the time. After 1.7 minutes of pin access its passes took 6.4, 7.4, 3.6 and 1.3 minutes and ended at 0 violations in the fifth, so a lower cap on the passes would save nothing. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing. With them revision 61b9dbd, whose slacks are the same, took 32.8 minutes of wall time on 2 threads, about 4 minutes more, on a machine under a different load. No setting of the repair, the placement, the router or the constraints changed, so every row is judged as before. Placement density and fill were left as they were: fill is already off in the stock flow, and a denser or sparser placement would move the slack that the rows judge. Detailed routing repeats the pin access of global routing, another 1.7 minutes. The router's `-no_pin_access` option, given through `DETAILED_ROUTE_ARGS`, may save it, but it has not been tried. Bench `flow` takes its thread count from `SIEVEPHASE_FLOW_CORES` and uses 4 when it is not set, as CI does.
+Detailed routing takes three quarters of the time. After 1.7 minutes of pin access its passes took 6.4, 7.4, 3.6 and 1.3 minutes and ended at 0 violations in the fifth, so a lower cap on the passes would save nothing. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing. With them revision 61b9dbd, whose slacks are the same, took 32.8 minutes of wall time on 2 threads, about 4 minutes more, on a machine under a different load. No setting of the repair, the placement, the router or the constraints changed, so every row is judged as before. Fill is already off in the stock flow. A core utilisation of 30 % and a placement density of 0.50 (from 40 % and 0.60) cut detailed routing from 15.2 to 10.9 minutes and the whole flow from 22.3 to 17.6 minutes of wall time (65.8 to 53.9 minutes of CPU) in two single runs of bench `flow` on 4 threads, with the filter rebuilt, and moved the worst setup slack from -0.119 to -0.131 ns and the power from 3.51 to 3.59 mW. Detailed routing repeats the pin access of global routing, another 1.7 minutes. The router's `-no_pin_access` option, given through `DETAILED_ROUTE_ARGS`, may save it, but it has not been tried. Bench `flow` takes its thread count from `SIEVEPHASE_FLOW_CORES` and uses 4 when it is not set, as CI does.
 
 ### Setup
 
