@@ -26,6 +26,7 @@ The level equals the old filter's output except where the integrator sum alone l
 | 1 | first filter, the kit's full-adder map (ripple chains of FAx1 and HAxp5) | -3.865 ns routed (-3.85 ns at the floorplan) | bench `flow` single, revision 98079ab |
 | 2 | first filter, generic adders mapped by ABC (`ADDER_MAP_FILE` empty) | -1.610 ns routed (-1.66 ns at the floorplan), hold 0.010 ns | bench `flow` single |
 | 3 | count before the capture, gain words, one carry-save sum, carry from the previous fraction | -0.119 ns routed (-0.112 ns at the floorplan), hold 0.018 ns, 0 violations | bench `flow` single, revision 6dac441 |
+| 3, sparser placement | the same at 30 % utilisation and 0.50 density | -0.131 ns routed, hold 0.020 ns, 0 violations | bench `flow` single, revision 6dac441 with the placement of 6e54655 |
 
 The floorplan figures come from the stock flow run only through floorplan. Two further variants of attempt 3 were run only that far. Multiplying the word by the count bit by bit, without the decode, gave -0.102 ns on the level path but left the count itself at -0.130 ns before its capture. Decoding the count before the capture, which fits only if the TDC input delay is cut from 1000 to 700 ps, gave -0.089 ns.
 
