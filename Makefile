@@ -76,7 +76,7 @@ wire-margins:
 EXTRAS_DIR = build/signoff/extras
 EXTRAS_JOBS ?= 2
 EXTRAS_REVISION ?= $(shell git rev-parse --short HEAD)
-EXTRAS = dco divider tdc phases div2 dcd bias
+EXTRAS = dco divider tdc phases div2 dcd bias model
 
 .PHONY: $(EXTRAS:%=%-extras)
 

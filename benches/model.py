@@ -6,12 +6,13 @@ from contextlib import contextmanager
 
 import numpy as np
 
-from model import isf, limitcycle, loop, noise, timedomain
+from model import coldstart, controller, drift, isf, limitcycle, loop, noise, timedomain
 from model.harness import HarnessError, LoopCosimPorts, run_job
 from model.parameters import (FINE_MAX, BandTable, DeviceNoise, OperatingPoint, ParameterError,
                               Parameters, Restart, Tdc)
 from model.plant import DIVIDE, Plant
 from sievephase import cosim, dco, divider, loopgain, ngspice, ringnoise, tdc
+from sievephase.extras import extras_mode
 from sievephase.ngspice import emit, progress
 
 TARGETS = ((4.0e9, 250e6), (4.8e9, 300e6))
@@ -44,6 +45,11 @@ MOST_CANDIDATES = 60
 LOCK_WINDOW = 16
 BANDWIDTH_ROW = (6.4e6, 9.6e6)
 MARGIN_ROW = 55.0
+
+# Register page after calibration: operating and acquisition pairs, gain ratio, learned steps
+PAGE = ("CAL_KP_MANT", "CAL_KP_SHIFT", "CAL_KI_MANT", "CAL_KI_SHIFT",
+        "ACQ_KP_MANT", "ACQ_KP_SHIFT", "ACQ_KI_MANT", "ACQ_KI_SHIFT",
+        "RATIO_LOW", "RATIO_HIGH", "STEP_UP", "STEP_DOWN")
 
 
 class MissingPart(RuntimeError):
@@ -210,25 +216,88 @@ def measure(corner, missing):
                       restart=restart, source="benches/model.py at %s" % corner.name)
 
 
-def report_loop(parameters):
-    cases = loop.cases(parameters)
+def read_pairs(missing):
+    """(name, address) of the register page that the cold starts read, or None where the map lacks it"""
+    absent = [name for name in PAGE if name not in controller.REGISTERS]
+    if not hasattr(controller, "calibration_values"):
+        absent.append("calibration_values")
+    if absent:
+        missing.append("model.controller has no %s, so the calibrated gains are not read and the "
+                       "loop rows and the jitter estimate are not printed" % ", ".join(absent))
+        return None
+    return [(name, controller.REGISTERS[name]) for name in PAGE]
+
+
+def shipped_cases(parameters, starts, missing):
+    """Loop cases of the operating pair that each locked cold start read, and those at its lock code.
+
+    Both come as dicts by reference frequency.
+    """
+    table, _ = controller.complete_bands(parameters.bands)
+    found, at_lock = {}, {}
+    for start in starts:
+        cases, locks = [], []
+        for delay, took, ordered, codes, reads in zip(start.delays_s, start.lock_s, start.ordered,
+                                                      start.codes, start.registers):
+            if took is None or not ordered or codes is None:
+                continue
+            values = controller.calibration_values(reads)
+            label = "%.0f MHz, restart %.1f ps" % (start.ref_hz / 1e6, delay * 1e12)
+            progress("%s: operating pair kp %d/2^%d ki %d/2^%d, acquisition kp %d/2^%d ki %d/2^%d, "
+                     "ratio %.4f, steps up %d down %d, lock at band %d fine %d"
+                     % (label, values["kp_mant"], values["kp_shift"], values["ki_mant"],
+                        values["ki_shift"], values["acquire_kp_mant"], values["acquire_kp_shift"],
+                        values["acquire_ki_mant"], values["acquire_ki_shift"], values["ratio"],
+                        values["step_up"], values["step_down"], codes[0], codes[1]))
+            low, lock, high = loop.shipped_cases(label, values, table, codes[0], codes[1],
+                                                 parameters.tdc.lsb_s, start.ref_hz,
+                                                 parameters.temperature)
+            cases += [low, lock, high]
+            locks.append(lock)
+        if not cases:
+            missing.append("no cold start at %.0f MHz locked after its calibration, so its gains "
+                           "were not read" % (start.ref_hz / 1e6))
+        found[start.ref_hz] = cases
+        at_lock[start.ref_hz] = locks
+    return found, at_lock
+
+
+def report_loop(found):
+    cases = [case for ref in sorted(found) for case in found[ref]]
     for case in cases:
         progress("loop %s: %.3f MHz per LSB, kp %d/2^%d ki %d/2^%d, bandwidth %.2f MHz, margin %.1f deg"
                  % (case.label, case.fine_gain_hz / 1e6, case.gains.kp_mant, case.gains.kp_shift,
                     case.gains.ki_mant, case.gains.ki_shift, case.bandwidth_hz / 1e6, case.margin_deg))
+    low, high = loop.bandwidth_ends(cases)
+    progress("loop bandwidth from %.2f MHz (%s) to %.2f MHz (%s)"
+             % (low.bandwidth_hz / 1e6, low.label, high.bandwidth_hz / 1e6, high.label))
+    worst = loop.worst_margin(cases)
+    progress("least margin %.1f deg (%s)" % (worst.margin_deg, worst.label))
     emit("bandwidth_mhz", loop.worst_bandwidth(cases).bandwidth_hz / 1e6)
-    emit("phase_margin_deg", loop.worst_margin(cases).margin_deg)
+    emit("phase_margin_deg", worst.margin_deg)
 
 
-def report_noise(corner, parameters):
+def report_noise(corner, parameters, cases):
+    """Jitter at 4.8 GHz, worst over the operating pairs read at 300 MHz, each at its lock code.
+
+    The loop sees the plant's fine gain, on which the pair was calibrated,
+    and the fine modulator's steps take the gain measured at the 4.8 GHz code.
+    """
     point = parameters.point(TARGETS[1][0])
-    gains = loop.calibrated(point, parameters.tdc.lsb_s)
-    closed = loop.closed_loop(point.fine_gain_hz, parameters.tdc.lsb_s, point.ref_hz, gains)
     white = noise.dco_white(parameters.isf, parameters.device_noise)
     flicker = noise.dco_flicker(parameters.isf, parameters.device_noise)
     f = noise.grid()
-    budget = noise.budget(closed, f, parameters.tdc.lsb_s, point.ref_hz, DIVIDE * point.ref_hz,
-                          point.fine_gain_hz, white, flicker)
+    budgets = {}
+    for case in cases:
+        pair = (case.gains.kp_mant, case.gains.kp_shift, case.gains.ki_mant, case.gains.ki_shift)
+        if pair in budgets:
+            continue
+        closed = loop.closed_loop(case.fine_gain_hz, parameters.tdc.lsb_s, point.ref_hz, case.gains)
+        budgets[pair] = noise.budget(closed, f, parameters.tdc.lsb_s, point.ref_hz,
+                                     DIVIDE * point.ref_hz, point.fine_gain_hz, white, flicker)
+        progress("estimate: %.3f ps with kp %d/2^%d ki %d/2^%d (%s)"
+                 % ((budgets[pair].total * 1e12,) + pair + (case.label,)))
+    budget = max(budgets.values(), key=lambda b: b.total)
     for offset in (1e5, 1e6, 1e7):
         progress("estimate: free-running DCO %.1f dBc/Hz at %.0e Hz offset"
                  % (noise.jitter_to_dbc(noise.dco_density(offset, white, flicker), 4.8e9), offset))
@@ -381,48 +450,57 @@ def report_limit_cycle(corner, parameters):
 
 # Controller around the plant
 
-def report_controller(corner, parameters):
-    """Cold start over the restart spread at both references, and the temperature ramp at 300 MHz"""
-    from model import coldstart, drift
-
+def report_cold_start(parameters, workdir, reads):
+    """Cold start over the restart spread at both references, each start reading the register page"""
     starts = []
     for _, ref in TARGETS:
         with stage("cold starts at %.0f MHz" % (ref / 1e6)):
-            starts.append(coldstart.cold_start(parameters, ref, corner.workdir))
+            starts.append(coldstart.cold_start(parameters, ref, workdir, reads=reads or ()))
     for start in starts:
         if not start.locked:
             progress("cold start at %.0f MHz: a start did not lock, or locked before calibration and "
                      "learning ended; lock_time_us is the run's length where it did not lock"
                      % (start.ref_hz / 1e6))
     emit("lock_time_us", max(start.worst_s for start in starts) * 1e6)
+    return starts
+
+
+def report_ramp(parameters, workdir):
+    """Temperature ramp at 300 MHz"""
     with stage("temperature ramp"):
-        ramp = drift.temperature_ramp(parameters, corner.workdir, ref_hz=TARGETS[1][1])
+        ramp = drift.temperature_ramp(parameters, workdir, ref_hz=TARGETS[1][1])
     emit("drift_error_ps", ramp.peak_error_s * 1e12)
     emit("drift_lol_flags", ramp.lol_flags)
 
 
-def main():
+def main(extras=False):
     corner = ngspice.Corner.from_env()
-    progress("model at %s, %g C, vdd %g V: parameters from schematic runs of the DCO, TDC and ring "
-             "stage at this corner" % (corner.name, corner.temp, corner.vdd))
+    progress("model %s at %s, %g C, vdd %g V: parameters from schematic runs of the DCO, TDC and "
+             "ring stage at this corner" % ("extras" if extras else "bench", corner.name, corner.temp,
+                                           corner.vdd))
     started = cpu()
     missing = []
     parameters = measure(corner, missing)
     parameters.save(corner.workdir / "parameters.json")
     progress("parameters measured in %.1f minutes of CPU" % ((cpu() - started) / 60))
 
-    with stage("loop response"):
-        report_loop(parameters)
-    with stage("noise estimate"):
-        report_noise(corner, parameters)
-    with stage("limit cycle"):
-        report_limit_cycle(corner, parameters)
-
-    # controller runs, which need the restart spread and the drift-switch hits
-    if parameters.missing():
-        missing.append("the cold start and the temperature ramp need %s" % ", ".join(parameters.missing()))
+    if extras:
+        with stage("limit cycle"):
+            report_limit_cycle(corner, parameters)
+    elif parameters.missing():
+        # the controller runs need the restart spread and the drift-switch hits
+        missing.append("the cold start, the loop rows, the jitter estimate and the temperature ramp "
+                       "need %s" % ", ".join(parameters.missing()))
     else:
-        report_controller(corner, parameters)
+        reads = read_pairs(missing)
+        starts = report_cold_start(parameters, corner.workdir, reads)
+        if reads is not None:
+            with stage("loop response and noise estimate"):
+                found, at_lock = shipped_cases(parameters, starts, missing)
+                if all(found.values()):
+                    report_loop(found)
+                    report_noise(corner, parameters, at_lock[TARGETS[1][1]])
+        report_ramp(parameters, corner.workdir)
     emit("cpu_min", (cpu() - started) / 60)
     if missing:
         raise MissingPart("; ".join(missing))
@@ -431,7 +509,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(extras_mode(sys.argv[1:])))
     except MissingPart as error:
         print("model bench incomplete: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -24,6 +24,8 @@ class ColdStart:
     lock_s: list = field(default_factory=list)
     ordered: list = field(default_factory=list)
     run_s: float = 0.0
+    codes: list = field(default_factory=list)
+    registers: list = field(default_factory=list)
 
     @property
     def locked(self):
@@ -52,12 +54,34 @@ def spread_indices(delays):
     return [int(i) for i in np.argsort(delays, kind="stable")]
 
 
-def cold_start(parameters, ref_hz, workdir):
+def lock_codes(record):
+    """Band and fine code on the first ref cycle after the last release that reads lock high"""
+    _, cycle = controller.last_release(record)
+    lock = controller.column(record, "lock")[cycle:]
+    if lock.size == 0 or not np.any(lock == 1):
+        return None
+    first = cycle + int(np.argmax(lock == 1))
+    return (int(controller.column(record, "coarse")[first]),
+            int(controller.column(record, "fine")[first]))
+
+
+def register_reads(record, names):
+    """The last value read from each named register, or ParameterError for one not read"""
+    reads = record.get("reads") or {}
+    missing = [name for name in names if not reads.get(name)]
+    if missing:
+        raise ParameterError("the run read no %s" % ", ".join(missing))
+    return {name: int(reads[name][-1]) for name in names}
+
+
+def cold_start(parameters, ref_hz, workdir, reads=()):
     """Run the controller from reset at ref_hz once for each delay of the restart spread.
 
-    Every divider restart of a run takes the same delay. Returns a ColdStart
-    whose worst_s is the worst time from the release of rst_n to the rise of
-    lock.
+    Every divider restart of a run takes the same delay. reads lists
+    (name, address) pairs of registers that each run reads once its lock has
+    held. Returns a ColdStart whose worst_s is the worst time from the
+    release of rst_n to the rise of lock, with the codes at lock and the
+    register reads of each run.
     """
     description, filled = controller.plant_description(parameters)
     if filled:
@@ -69,6 +93,7 @@ def cold_start(parameters, ref_hz, workdir):
     for index in spread_indices(delays):
         steps = [{"op": "reset", "cycles": RESET_CYCLES},
                  {"op": "run", "cycles": START_CYCLES, "until": "lock", "after": HELD_CYCLES}]
+        steps += [{"op": "read", "name": name, "address": int(address)} for name, address in reads]
         cases.append(controller.case("restart_%02d" % index, description, ref_hz, steps, [index]))
     records = controller.run_cases(cases, Path(workdir) / ("cold_start_%.0f" % (ref_hz / 1e6)))
 
@@ -80,6 +105,8 @@ def cold_start(parameters, ref_hz, workdir):
         result.delays_s.append(float(delays[index]))
         result.lock_s.append(took)
         result.ordered.append(ordered)
+        result.codes.append(lock_codes(record))
+        result.registers.append(register_reads(record, [name for name, _ in reads]))
         progress("cold start at %.0f MHz, restart delay %.1f ps: %s, band %d fine %d%s"
                  % (ref_hz / 1e6, delays[index] * 1e12,
                     "lock %.3f us after release" % (took * 1e6) if took is not None

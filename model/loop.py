@@ -67,6 +67,50 @@ def cases(parameters):
     return out
 
 
+def register_gains(values):
+    """loopgain.Gains of the operating pair in a decoded register page.
+
+    The page gives each gain both as mantissa and shift and as a value, and
+    the two must agree, so that a slip in either is refused.
+    """
+    try:
+        gains = loopgain.Gains(int(values["kp_mant"]), int(values["kp_shift"]),
+                               int(values["ki_mant"]), int(values["ki_shift"]), None)
+        kp, ki = float(values["kp"]), float(values["ki"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParameterError("the register page lacks a gain: %s" % error) from error
+    if not (math.isclose(kp, gains.kp, rel_tol=1e-9) and math.isclose(ki, gains.ki, rel_tol=1e-9)):
+        raise ParameterError("kp %r and ki %r differ from %d/2^%d and %d/2^%d"
+                             % (kp, ki, gains.kp_mant, gains.kp_shift, gains.ki_mant, gains.ki_shift))
+    if gains.kp <= 0 or gains.ki < 0:
+        raise ParameterError("the operating pair kp %d/2^%d ki %d/2^%d is not a loop"
+                             % (gains.kp_mant, gains.kp_shift, gains.ki_mant, gains.ki_shift))
+    return gains
+
+
+def shipped_cases(label, values, table, band, fine, tdc_lsb_s, ref_hz, temperature):
+    """The operating pair read back after a calibration, at fine codes 1/8, lock and 7/8 of the lock band.
+
+    The fine gain is the band table's slope, which is the plant that the
+    controller calibrated against.
+    """
+    gains = register_gains(values)
+    out = []
+    for code in (ROAM_LOW, fine, ROAM_HIGH):
+        gain = table.fine_gain(band, code, temperature)
+        result = loopgain.response(plant(gain, tdc_lsb_s, ref_hz), gains.kp, gains.ki)
+        out.append(Case("%s, band %d fine %d" % (label, band, code), gain, tdc_lsb_s, ref_hz,
+                        gains, result.bandwidth_hz, result.margin_deg))
+    return out
+
+
+def bandwidth_ends(cases):
+    """The cases with the lowest and the highest bandwidth"""
+    if not cases:
+        raise ParameterError("no loop cases")
+    return (min(cases, key=lambda c: c.bandwidth_hz), max(cases, key=lambda c: c.bandwidth_hz))
+
+
 def worst_bandwidth(cases):
     """The case whose bandwidth lies farthest from 8 MHz, as a ratio either way"""
     if not cases:

@@ -19,6 +19,7 @@ GROUPS = {
     "div2": (("tt",), ()),
     "dcd": (("tt", "ss_hot", "ff_cold"), ()),
     "bias": (("tt", "ss_hot", "ff_cold"), (("temp", "-40,125"),)),
+    "model": (("tt", "ss_hot", "ff_cold"), ()),
 }
 
 # Figures that each group prints, none of them judged by a row
@@ -33,6 +34,10 @@ FIGURES = {
     "dcd": ("trip_margin_pct", "quiet_margin_pct", "duty_error_pct"),
     "bias": ("itail1_ua", "itail2_ua", "itail3_ua", "ils1_ua", "ils2_ua", "ils3_ua",
              "istarve_v", "supply_ua"),
+    "model": ("limit_cycle_cycles", "limit_cycle_repeats", "limit_cycle_pp_ps",
+              "limit_cycle_cover_cycles", "limit_cycle_kp_mant", "limit_cycle_kp_shift",
+              "limit_cycle_ki_mant", "limit_cycle_ki_shift", "limit_cycle_bandwidth_mhz",
+              "limit_cycle_margin_deg"),
 }
 
 
