@@ -45,7 +45,11 @@ and a code change reaches the DCO one reference period after the sampling edge (
 
     L(z) = C(z) K_d z^-1 (1 - z^-1)^-1
 
-and the closed loop from ref to fb is H = L / (1 + L). `sievephase/loopgain.py` computes both, the -3 dB bandwidth of H and the phase margin of L. The controller's gains (6-bit mantissa and shift) are designed for 8 MHz from the fine gain measured at each operating point, as the gain calibration sets them. Drift tracking then lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each point is also evaluated at fine codes 31 and 224 with the gain scaled along the band table. `bandwidth_mhz` is the case farthest from 8 MHz, and `phase_margin_deg` the smallest margin, over 4.0 GHz (250 MHz reference) and 4.8 GHz (300 MHz reference).
+and the closed loop from ref to fb is H = L / (1 + L). `sievephase/loopgain.py` computes both, the -3 dB bandwidth of H and the phase margin of L.
+
+The gains are the ones that the shipped controller sets. In each cold start the gain calibration measures the loop gain against the plant and scales the operating pair (OP_KP_MANT to OP_KI_SHIFT) by LOOP_GAIN over the measured gain. Once a start has held lock for 20 cycles, the bench reads the register page from CAL_KP_MANT to STEP_DOWN (0x14 to 0x1f) through the register port and decodes it with `model.controller.calibration_values`. The operating pair it holds (CAL_KP_MANT to CAL_KI_SHIFT) is evaluated on the plant's fine gain, the slope of the band table that the calibration measured, in the band where the start locked. Drift tracking lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each start is evaluated at fine codes 31 and 224 as well as at its lock code. `bandwidth_mhz` is the case farthest from 8 MHz, and `phase_margin_deg` the smallest margin, over every start at 250 and 300 MHz that locked after its calibration. The bench prints the page of each start and both ends of the bandwidth.
+
+The register map states what an exact calibration gives: a plant gain of 85/256 TDC LSB per cycle per fine LSB, on which the operating pair gives 7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz, both with 60.5° of margin.
 
 ## Noise estimate
 
@@ -64,6 +68,8 @@ The DCO terms follow Hajimiri and Lee (A General Theory of Phase Noise in Electr
     F = 8 Σ_d <h(x) √K_d(x)>² / (2π)²
 
 where < > is the mean over the cycle and K_d is device d's flicker coefficient (S = K_d / f). Each device's flicker is coherent over the cycle, so only the mean of its effective sensitivity turns it into close-in noise. The correlation between the two outputs of a stage through their shared foot, the bias's own noise and the switches of the capacitor banks are left out.
+
+The loop in the noise estimate is the operating pair read at 300 MHz on the plant's fine gain at its lock code. Where the starts read different pairs, the largest `rj_ps` of them is printed.
 
 `rj_ps` is the root sum of squares of `rj_tdc_ps`, `rj_dco_ps`, `rj_fine_ps` and `rj_ref_ps`. The plot `phase_noise.png` shows L(f) = (2π f_0)² S_τ / 2 of each source in the closed loop.
 
@@ -95,7 +101,7 @@ A ports class adapts the harness to a top level. It gives `toplevel` and `source
 
 ### Limit cycle
 
-At 4.8 GHz the loop is started in lock at the plant's code for 16 f_ref and run for 300 cycles to settle and 3000 to record. The candidates are the calibrated gains scaled on a grid (kp by 0.75 to 1.3, ki by 0.2 to 2.8) and gains on coarse lattices (kp with a shift of at most 5, ki of at most 7) in the same ranges, and only those that keep the bandwidth between 6.4 and 9.6 MHz and the margin at least 55° at fine codes 31, lock and 224 are run. All run in one Icarus session.
+No row judges the limit cycle, so it runs only in bench `model_extras` (`make model-extras`, which writes `doc/extras/model.md`), after the same parameter runs. At 4.8 GHz the loop is started in lock at the plant's code for 16 f_ref and run for 300 cycles to settle and 3000 to record. The candidates are the gains that `sievephase.loopgain.design` gives for 8 MHz scaled on a grid (kp by 0.75 to 1.3, ki by 0.2 to 2.8) and gains on coarse lattices (kp with a shift of at most 5, ki of at most 7) in the same ranges, and only those that keep the bandwidth between 6.4 and 9.6 MHz and the margin at least 55° at fine codes 31, lock and 224 are run. All run in one Icarus session.
 
 `model.limitcycle.find` takes the shortest period P of at most 30 cycles for which the TDC code repeats exactly, every error recurs P cycles later within a quarter LSB, and every window of P cycles reaches the record's whole peak-to-peak within a quarter LSB. The last condition keeps a slow drift through a TDC bin from passing as a period of one. A record whose TDC code never changes holds no correction at all, so its cycle is counted as longer than the record. When no P qualifies, the P with the smallest shortfall is printed with `limit_cycle_repeats` = 0. `limit_cycle_cover_cycles` is the shortest window that reaches the whole excursion wherever it starts, which is how long a transistor run in lock must be to pass through the largest error.
 
@@ -128,7 +134,7 @@ The model bench calls two functions once its parameters are measured, and only w
 
 | Function | Returns | Bench figures |
 |---|---|---|
-| `model.coldstart.cold_start(parameters, ref_hz, workdir)` | `ColdStart`, with the lock time of a cold start at each delay of the restart spread, all restarts of a run at the same delay, and `worst_s` | `lock_time_us`, the worst of 250 and 300 MHz |
+| `model.coldstart.cold_start(parameters, ref_hz, workdir, reads=())` | `ColdStart`, with the lock time of a cold start at each delay of the restart spread, all restarts of a run at the same delay, and `worst_s`, and for each start the band and fine code at lock and the registers named in `reads` (name and address), read once lock has held | `lock_time_us`, the worst of 250 and 300 MHz, and from the register page `bandwidth_mhz` and `phase_margin_deg` |
 | `model.drift.temperature_ramp(parameters, workdir, ref_hz=300e6)` | `Ramp`, with the peak phase error and the lol rises from the first lock on, the band moves and the fine-code range | `drift_error_ps`, `drift_lol_flags` |
 
 The ramp locks at 4.8 GHz (300 MHz) and -40 °C, ramps the plant to 125 °C in 1 ms with drift tracking on, and runs 200 cycles more. The plant takes each band's frequency at the corner and scales it by the nearest band of the temperature table, and adds the measured drift-switch hit to the edges after each band switch. A start that never locks gives the run's length (6.4 µs at 250 MHz) as its lock time, which fails the row.
@@ -180,16 +186,14 @@ The fault `tests/faults/logic_slip.patch` turns drift tracking the wrong way. On
 
 | Figure | Meaning |
 |---|---|
-| `bandwidth_mhz` | closed-loop bandwidth farthest from 8 MHz over 4.0 and 4.8 GHz and the roaming fine codes |
+| `bandwidth_mhz` | closed-loop bandwidth of the calibrated operating pair farthest from 8 MHz over the 250 and 300 MHz cold starts and the roaming fine codes |
 | `phase_margin_deg` | smallest phase margin over the same cases |
+| `lock_time_us` | worst lock time of the cold starts over the restart spread at 250 and 300 MHz |
+| `drift_error_ps`, `drift_lol_flags` | peak phase error and lol rises of the temperature ramp at 300 MHz |
 | `rj_ps`, `rj_tdc_ps`, `rj_dco_ps`, `rj_fine_ps`, `rj_ref_ps` | random jitter estimate, 10 kHz to 100 MHz at 4.8 GHz, total and by source |
-| `limit_cycle_cycles`, `limit_cycle_repeats` | period of the locked limit cycle, or the best of at most 30 cycles, and whether it repeats |
-| `limit_cycle_pp_ps` | peak-to-peak of fb against ref over the recorded 3000 locked cycles |
-| `limit_cycle_cover_cycles` | shortest window that always holds the whole excursion |
-| `limit_cycle_kp_mant` ... `limit_cycle_ki_shift`, `limit_cycle_bandwidth_mhz`, `limit_cycle_margin_deg` | the chosen gains and their loop at the 4.8 GHz lock code |
 | `cpu_min` | CPU time of the bench, ngspice included |
 
-`lock_time_us`, `drift_error_ps` and `drift_lol_flags` are not printed, since the cold start and the temperature ramp are not built.
+Bench `model_extras` prints `limit_cycle_cycles` and `limit_cycle_repeats` (period of the locked limit cycle, or the best of at most 30 cycles, and whether it repeats), `limit_cycle_pp_ps` (peak-to-peak of fb against ref over the recorded 3000 locked cycles), `limit_cycle_cover_cycles` (shortest window that always holds the whole excursion), and the chosen gains with their loop at the 4.8 GHz lock code (`limit_cycle_kp_mant` to `limit_cycle_ki_shift`, `limit_cycle_bandwidth_mhz`, `limit_cycle_margin_deg`).
 
 ## Results
 
