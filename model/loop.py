@@ -112,10 +112,14 @@ def bandwidth_ends(cases):
 
 
 def worst_bandwidth(cases):
-    """The case whose bandwidth lies farthest from 8 MHz, as a ratio either way"""
+    """The case whose bandwidth lies farthest from 8 MHz either way, in hertz.
+
+    The row's window is 8 MHz +- 1.6 MHz, so a distance in hertz picks the
+    case nearest to leaving it. A ratio would pick 6.5 MHz over 9.7 MHz.
+    """
     if not cases:
         raise ParameterError("no loop cases")
-    return max(cases, key=lambda c: abs(math.log(c.bandwidth_hz / TARGET_BANDWIDTH_HZ)))
+    return max(cases, key=lambda c: abs(c.bandwidth_hz - TARGET_BANDWIDTH_HZ))
 
 
 def worst_margin(cases):

@@ -24,12 +24,16 @@ def test_known_loop_bandwidth_and_margin():
 
 def test_worst_bandwidth_either_side_and_order():
     low, high = fake(6.9e6, 60), fake(8.9e6, 60)
-    # 8/6.9 = 1.159 lies farther than 8.9/8 = 1.1125
+    # 6.9 MHz lies 1.1 MHz from 8 MHz, 8.9 MHz only 0.9 MHz
     assert loop.worst_bandwidth([low, high]) is low
     assert loop.worst_bandwidth([high, low]) is low
     higher = fake(9.5e6, 60)
     assert loop.worst_bandwidth([low, higher]) is higher
     assert loop.worst_bandwidth([higher, low]) is higher
+    # 9.7 MHz leaves the 6.4 to 9.6 MHz window and 6.5 MHz does not, though 8/6.5 > 9.7/8
+    inside, outside = fake(6.5e6, 60), fake(9.7e6, 60)
+    assert loop.worst_bandwidth([inside, outside]) is outside
+    assert loop.worst_bandwidth([outside, inside]) is outside
 
 
 def test_worst_margin_both_orders():

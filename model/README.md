@@ -47,7 +47,7 @@ and a code change reaches the DCO one reference period after the sampling edge (
 
 and the closed loop from ref to fb is H = L / (1 + L). `sievephase/loopgain.py` computes both, the -3 dB bandwidth of H and the phase margin of L.
 
-The gains are the ones that the shipped controller sets. In each cold start the gain calibration measures the loop gain against the plant and scales the operating pair (OP_KP_MANT to OP_KI_SHIFT) by LOOP_GAIN over the measured gain. Once a start has held lock for 20 cycles, the bench reads the register page from CAL_KP_MANT to STEP_DOWN (0x14 to 0x1f) through the register port and decodes it with `model.controller.calibration_values`. The operating pair it holds (CAL_KP_MANT to CAL_KI_SHIFT) is evaluated on the plant's fine gain, the slope of the band table that the calibration measured, in the band where the start locked. Drift tracking lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each start is evaluated at fine codes 31 and 224 as well as at its lock code. `bandwidth_mhz` is the case farthest from 8 MHz, and `phase_margin_deg` the smallest margin, over every start at 250 and 300 MHz that locked after its calibration. The bench prints the page of each start and both ends of the bandwidth.
+The gains are the ones that the shipped controller sets. In each cold start the gain calibration measures the loop gain against the plant and scales the operating pair (OP_KP_MANT to OP_KI_SHIFT) by LOOP_GAIN over the measured gain. Once a start has held lock for 20 cycles, the bench reads the register page from CAL_KP_MANT to STEP_DOWN (0x14 to 0x1f) through the register port and decodes it with `model.controller.calibration_values`. The operating pair it holds (CAL_KP_MANT to CAL_KI_SHIFT) is evaluated on the plant's fine gain, the slope of the band table that the calibration measured, in the band where the start locked. Drift tracking lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each start is evaluated at fine codes 31 and 224 as well as at its lock code. `bandwidth_mhz` is the case farthest from 8 MHz in hertz, since the row allows 1.6 MHz either way, and `phase_margin_deg` the smallest margin, over every start at 250 and 300 MHz that locked after its calibration. The bench prints the page of each start and both ends of the bandwidth.
 
 The register map states what an exact calibration gives: a plant gain of 85/256 TDC LSB per cycle per fine LSB, on which the operating pair gives 7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz, both with 60.5° of margin.
 
