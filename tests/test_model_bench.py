@@ -194,3 +194,12 @@ def test_extras_run_the_limit_cycle_and_no_controller(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.drift, "temperature_ramp", never)
     assert bench.main(extras=True) == 0
     assert set(emitted.figures) == set(extras.FIGURES["model"]) | {"cpu_min"}
+
+
+def test_lock_codes_come_from_the_first_locked_cycle_after_the_last_release():
+    from model import coldstart
+    trace = {"lock": [1, 0, 0, 1, 1], "coarse": [30, 31, 32, 33, 34], "fine": [10, 11, 12, 13, 14]}
+    record = {"trace": trace, "releases": [[0.0, 0], [1e-9, 1]]}
+    assert coldstart.lock_codes(record) == (33, 13)
+    trace["lock"] = [1, 0, 0, 0, 0]
+    assert coldstart.lock_codes(record) is None
