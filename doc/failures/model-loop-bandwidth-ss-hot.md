@@ -8,9 +8,9 @@ Three shares add up.
 
 - The operating pair is calibrated to a fixed loop gain per reference cycle, so its bandwidth follows the reference. An exact calibration gives 7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz, which leaves 9 % below and 14 % above for everything else.
 - Drift tracking lets the fine code roam from 31 to 224, and the fine gain changes along a band with the square of the frequency. At ss_hot band 56 gives 1.196, 1.286 and 1.354 MHz per LSB at codes 31, 146 (lock) and 224, and band 63 gives 1.745, 1.831 and 2.025 MHz per LSB at codes 31, 95 (lock) and 224, so the gain moves by -7 % to +11 % about the lock code.
-- The calibration scatters with the restart delay. At 300 MHz RATIO came out 1.256 to 1.346 over the eight starts, and the start with the earliest delay (810 ps) set kp to 55/2^7 where the others set 51 to 53. Its loop gave 8.77 MHz at the lock code, against 8.30 MHz for the start with the latest delay.
+- The calibration scatters with the restart delay. At 300 MHz RATIO came out 1.256 to 1.346 over the eight starts. The three earliest delays (810 to 866 ps) set kp to 55/2^7, the later ones 51 to 53, and the loop of the earliest gave 8.77 MHz at the lock code, against 8.30 MHz for the latest delay.
 
-The 300 MHz start with the high ratio, at fine code 224, gives the 9.73 MHz.
+The earliest 300 MHz start at fine code 224 gives the 9.73 MHz.
 
 ## Fix
 
