@@ -223,7 +223,7 @@ Earlier runs: revision 556a67c took 5451 s (91 minutes) alone on the machine, 39
 
 ### Figures outside CI
 
-CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures. The tables in `doc/extras/` now hold one run of each target's bench at tt (single-bench runs of revision 230507c, schematic), made to show that each moved measurement runs, and `make BENCH-extras` replaces them with every corner. `doc/extras/bias.md` is already the whole target, which took under a minute on revision 1cf0c06.
+CI measures only the figures that a row judges, each exactly as before (same codes, seeds, temperatures, windows, search ends, loads and wiring). Each block bench takes the argument `extras` to measure its other figures instead, as bench `BENCH_extras` in `signoff/sievephase.toml`, and `make BENCH-extras` runs it at the corners below, two runs at a time, and writes `doc/extras/BENCH.md` with every run, failed runs included. No row judges these figures. The tables in `doc/extras/` now hold one run of each target's bench at tt (single-bench runs of revision 230507c, schematic), made to show that each moved measurement runs, and `make BENCH-extras` replaces them with every corner. `doc/extras/bias.md` is already the whole target, which took under a minute on revision 1cf0c06, and `doc/extras/model.md` holds one run at tt of revision e3198e0.
 
 | Target | Figures | Corners | CPU of one run at tt |
 |---|---|---|---|
@@ -234,6 +234,7 @@ CI measures only the figures that a row judges, each exactly as before (same cod
 | `make div2-extras` | divide-by-8 highest frequency and its DIV2 power | tt | 4.0 minutes |
 | `make dcd-extras` | trip and quiet margins of the DC trip points, duty error of the calibrated clock | every corner | 3.7 minutes |
 | `make bias-extras` | output currents, istarve and supply current at the operating point | every corner at -40 and 125 °C | under 0.1 minute |
+| `make model-extras` | locked limit cycle of the model at 4.8 GHz over its candidate gains: period, whether it repeats, peak-to-peak, covering window, chosen gains and their loop | every corner | 11.8 minutes (the model's parameter runs included) |
 
 Bench `model` runs its own drift switches on the ring at each corner for the switch hit that its temperature ramp uses. No bench in CI measures the DCO's supply sensitivity any longer, and `make dco-extras` gives it.
 
