@@ -197,22 +197,20 @@ Bench `model_extras` prints `limit_cycle_cycles` and `limit_cycle_repeats` (peri
 
 ## Results
 
-The figures of the present revision are in the top README's results table, each with its run. The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C` on the schematic, with the controller of the present revision in Icarus. Every figure below is from the model, and the jitter figures are estimates.
+The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1` on revision 3b673be, two runs at a time, with the controller of that revision in Icarus. Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| `bandwidth_mhz` | 7.47 | 8.81 | 7.72 | 6.4 to 9.6 |
-| `phase_margin_deg` | 59.2 | 59.2 | 59.5 | at least 55 |
-| `rj_ps` (estimate) | 0.69 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
-| `limit_cycle_cycles`, `limit_cycle_repeats` | 24, 0 | 16, 0 | 24, 0 | repeats within 30 cycles (plan) |
-| `limit_cycle_pp_ps` | 4.14 | 5.01 | 3.38 | |
-| `limit_cycle_cover_cycles` | 20 | 8 | 8 | |
-| `lock_time_us` | 3.435 | 3.379 | 3.879 | at most 4.0 |
-| `drift_error_ps` | 8.98 | 14.91 | 7.21 | at most 20 |
+| `bandwidth_mhz` | 6.65 | 9.73 | 6.70 | 6.4 to 9.6 |
+| bandwidth, lowest and highest | 6.65, 9.05 | 6.38, 9.73 | 6.70, 9.06 | |
+| `phase_margin_deg` | 59.3 | 59.3 | 60.0 | at least 55 |
+| `rj_ps` (estimate) | 0.68 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
+| `lock_time_us` | 3.467 | 3.439 | 4.043 | at most 4.0 |
+| `drift_error_ps` | 10.93 | 17.96 | 6.77 | at most 20 |
 | `drift_lol_flags` | 0 | 0 | 0 | 0 |
-| `cpu_min` | 14.3 | 14.7 | 15.4 | under 15 (plan) |
+| `cpu_min` | 14.9 | 11.4 | 14.6 | under 15 (plan) |
 
-Every cold start locked after calibration and learning with no `cal_fail`. Each ramp moved four bands up (five at ff_cold), and its peak error came at a band switch. The runs shared the machine with seven other simulations, and the CPU of one deck varied by up to a third between such runs (the TDC at ss_hot took 3.6 and 4.3 minutes in two of them). At tt the largest stages are the TDC's sweeps (3.2 minutes), the codes near 4.0 and 4.8 GHz (1.7), the ISF kicks (1.7), the divider restart (1.4) and the temperature ramp (1.1). The limit cycle's errors recur within a quarter LSB after the printed period at every corner, but its codes do not repeat through the record (`doc/failures/model-limit-cycle.md`), and the CPU stays above the plan's 15 minutes at ff_cold on a loaded machine (`doc/failures/model-cpu.md`).
+Every cold start locked after calibration and learning with no `cal_fail`. At ss_hot the operating pair leaves the bandwidth row at both ends (`doc/failures/model-loop-bandwidth-ss-hot.md`), and at ff_cold the start at 250 MHz with the latest restart delay (1016.5 ps) locked 4.043 µs after the release, the other fifteen within 3.66 µs. The calibration's RATIO scattered by up to 7 % over the eight restart delays of one reference. The limit cycle of the model is in `doc/extras/model.md`. It still runs on candidate gains around those that `sievephase.loopgain.design` gives for 8 MHz, not on the calibrated operating pair. The CPU by stage is in `doc/failures/model-cpu.md`.
 
 ## Tests
 

@@ -1,6 +1,6 @@
 # Bench model above its CPU budget on a loaded machine
 
-The plan gives bench `model` 15 minutes of CPU a corner. In the clean-clone CI run of 65b8b7f it took 13.9 (tt), 13.0 (ss_hot) and 15.0 (ff_cold) minutes, so ff_cold had no margin under CI's load.
+The plan gives bench `model` 15 minutes of CPU a corner. In the clean-clone CI run of 65b8b7f it took 13.9 (tt), 13.0 (ss_hot) and 15.0 (ff_cold) minutes, so ff_cold had no margin under CI's load, and in that of 0c80b98 18.0, 17.0 and 22.3 minutes.
 
 ## Cause
 
@@ -32,3 +32,22 @@ Runs of this revision, each beside seven other simulations on the machine:
 | `cpu_min` | 14.3 | 14.7 | 15.4 |
 
 The bench stays above the plan's 15 minutes at ff_cold on a loaded machine and is not near the 13 minutes aimed at. Fewer ISF kicks were not taken. Taking every other of the 24 kicks of the tt and ff_cold runs, the random jitter came out 1 to 4 % lower, because the coarser ISF misses its peaks, and a cut that lowers a jitter estimate is not safe.
+
+## Limit cycle moved out of CI
+
+No row judges the locked limit cycle. Only the model's README and `doc/failures/model-limit-cycle.md` use its figures, so it runs in bench `model_extras` (`make model-extras`, table in `doc/extras/model.md`) and no longer in bench `model`. That removes its run of up to 60 candidate gains, about 0.8 minutes at ff_cold. The loop rows take the gains that the controller reads back after its calibration, so the bench designs no gains of its own, and the register reads after lock add nothing measurable to the cold starts (0.04 minutes at each reference).
+
+Single-bench runs of revision 3b673be, two at a time:
+
+| Stage | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| codes near 4.0 and 4.8 GHz | 1.40 | 1.02 | 1.25 |
+| band tables, corner and five temperatures | 3.39 | 1.34 | 2.27 |
+| TDC | 3.15 | 3.29 | 2.93 |
+| drift switches, up and down | 2.19 | 1.87 | 1.95 |
+| divider restart | 1.44 | 1.25 | 3.09 |
+| ISF kicks | 1.95 | 1.61 | 1.94 |
+| cold starts and ramp | 1.40 | 1.00 | 1.15 |
+| `cpu_min` | 14.93 | 11.42 | 14.60 |
+
+At ff_cold the divider restart deck stops at 0.22 ns with ngspice's trtol of 7 ("timestep too small" at the bias node `xbias.vn`), and its fallback with trtol 1 takes 3.1 minutes, against 1.3 at ss_hot. Gear integration and the default sparse solver in place of KLU were tried on the same deck and also stopped, at 2.2 ns without KLU and at 5.3 ns with gear. A restart deck that runs at trtol 7 at ff_cold would save about 1.8 minutes there. CI runs eight simulations at once, which raised the bench's CPU by a quarter to a half over such runs, so the bench is not yet known to meet 15 minutes in CI.
