@@ -34,7 +34,7 @@ module startup_seq #(
     input  logic        clear_lol,
     input  logic        count_error,
     output logic        send,
-    output logic [69:0] request,
+    output logic [50:0] request,
     input  logic        done,
     input  logic [31:0] reply,
     input  logic        detect_lock,
@@ -55,7 +55,12 @@ module startup_seq #(
     output logic [19:0] acquire_gains,
     output logic [12:0] ratio_held,
     output logic [7:0]  step_up_codes,
-    output logic [7:0]  step_down_codes
+    output logic [7:0]  step_down_codes,
+    output logic        searching,
+    output logic        count_start,
+    output logic [9:0]  count_cycles,
+    input  logic        count_done,
+    input  logic [11:0] count
 );
 
   localparam logic [2:0] OP_LOAD = 3'd1;
@@ -107,13 +112,15 @@ module startup_seq #(
   logic scaling;
   logic [1:0] scale_index;
   logic [9:0] scale_in;
+  logic [5:0] scale_mant;
   logic [9:0] scale_out;
   logic [7:0] here_code;
   logic [8:0] up_code;
   logic [8:0] down_code;
   logic up_ok;
   logic down_ok;
-  logic [69:0] own_request;
+  logic [50:0] own_word;
+  logic [2:0] mode_sent;
   logic own_send;
   logic [7:0] lock_fine;
   logic [15:0] anchor;
@@ -125,6 +132,14 @@ module startup_seq #(
   logic [5:0] search_band, code_band;
   logic [7:0] search_fine, code_fine;
   logic divide_start, divide_done;
+  logic search_divide_start;
+  logic [21:0] search_numerator;
+  logic [13:0] search_denominator;
+  logic [13:0] search_product_a;
+  logic [7:0] search_product_b;
+  logic [15:0] product_a;
+  logic [7:0] product_b;
+  logic [23:0] product;
   logic [12:0] ratio;
   logic signed [11:0] measured;
   logic [15:0] weight;
@@ -137,37 +152,62 @@ module startup_seq #(
       .ref_clk, .div8_clk, .rst_n, .start(search_start), .fine_per_count(per_count_held),
       .band_step(step_held),
       .code_send(search_send), .code_band, .code_fine, .code_done(state == SEARCH && done),
-      .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine)
+      .done(search_done), .fail(search_fail), .band(search_band), .fine(search_fine),
+      .divide_start(search_divide_start), .divide_numerator(search_numerator),
+      .divide_denominator(search_denominator), .divide_done, .quotient(ratio),
+      .product_a(search_product_a), .product_b(search_product_b), .product(product[21:0]),
+      .count_start, .count_cycles, .count_done, .count
   );
 
-  // Nominal over measured loop gain, with 10 fractional bits. The measured
-  // gain is the phase sum over the level sum (16ths of a code), and the
-  // nominal gain is the register in units of 1/256.
+  // The search has the edge counter until it ends, the self-test from then on.
+  assign searching = state == BIAS || state == ENABLE || state == SEARCH;
+
+  // One multiplier serves the start-up: the search's steps, the nominal gain
+  // times the calibration's code sum, and the gains times the ratio.
+  always_comb
+    if (state == SEARCH) begin
+      product_a = {2'b0, search_product_a};
+      product_b = search_product_b;
+    end else if (scaling) begin
+      product_a = {3'b0, ratio};
+      product_b = {2'b0, scale_mant};
+    end else begin
+      product_a = weight;
+      product_b = loop_gain;
+    end
+  assign product = product_a * product_b;
+
+  // One serial divider serves the search's interpolation and the
+  // calibration: nominal over measured loop gain, with 10 fractional bits.
+  // The measured gain is the phase sum over the level sum (16ths of a code),
+  // and the nominal gain is the register in units of 1/256.
   serial_divide #(.WIDTH(24), .DIVISOR(14), .QUOTIENT(13)) divider (
-      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start),
-      .numerator(24'(loop_gain) * 24'(weight)), .denominator({measured, 2'b00}),
+      .clock(ref_clk), .rst_n(rst_ref_n), .start(divide_start || search_divide_start),
+      .numerator((state == SEARCH) ? {2'b0, search_numerator} : product),
+      .denominator((state == SEARCH) ? search_denominator : {measured, 2'b00}),
       .busy(), .done(divide_done), .quotient(ratio)
   );
 
-  // round mantissa times 2^-exponent to a 6-bit mantissa and a 4-bit shift
-  function automatic logic [9:0] normalise(input logic [18:0] product, input logic [4:0] exponent);
+  // Round a product times 2^-exponent to a 6-bit mantissa and a 4-bit shift.
+  // The leading one sets the drop, which keeps the shift within 15, so one
+  // shifter and one rounding serve every gain.
+  function automatic logic [9:0] normalise(input logic [18:0] value, input logic [4:0] exponent);
+    logic [4:0] lead;
     logic [4:0] drop;
     logic [19:0] rounded;
     logic signed [6:0] shift;
-    drop = '0;
-    for (int i = 0; i < 14; i++) if ((product >> drop) > 19'd63) drop = drop + 5'd1;
-    rounded = (drop == 0) ? 20'(product) : (20'(product) + (20'd1 << (drop - 5'd1))) >> drop;
+    lead = '0;
+    for (int i = 1; i < 19; i++) if (value[i]) lead = 5'(i);
+    drop = (lead > 5'd5) ? lead - 5'd5 : 5'd0;
+    if (exponent > 5'd15 && exponent - 5'd15 > drop) drop = exponent - 5'd15;
+    rounded = (drop == 0) ? 20'(value) : (20'(value) + (20'd1 << (drop - 5'd1))) >> drop;
     if (rounded == 20'd64) begin
       rounded = 20'd32;
       drop = drop + 5'd1;
     end
     shift = $signed({2'b0, exponent}) - $signed({2'b0, drop});
     if (shift < 0) return {6'd63, 4'd0};
-    if (shift > 7'sd15) begin
-      rounded = rounded >> (shift - 7'sd15);
-      return {(rounded == 0) ? 6'd1 : rounded[5:0], 4'd15};
-    end
-    return {rounded[5:0], shift[3:0]};
+    return {(rounded == 0) ? 6'd1 : rounded[5:0], shift[3:0]};
   endfunction
 
   // distance of a fine code from the nearest major carry or array end
@@ -182,12 +222,14 @@ module startup_seq #(
     return !total[16] && total[15:8] <= 8'd255 - FINE_GUARD;
   endfunction
 
-  // Every command carries the gains, the slip step and the loop mode, so
-  // that fb takes them with the command that needs them.
-  function automatic logic [69:0] word(input logic [2:0] op, input logic [5:0] band,
+  // Every command carries the choice of gain pair, the slip step and the
+  // loop mode, so that fb takes them with the command that needs them. The
+  // pairs change only while no command is out, so fb reads the chosen one
+  // from here as it reads the word.
+  function automatic logic [50:0] word(input logic [2:0] op, input logic [5:0] band,
                                        input logic [15:0] value, input logic [15:0] extra,
                                        input logic [2:0] mode);
-    return {op, band, value, extra, (state == FINAL || state == OPERATE) ? operate : acquire, slip_step, mode};
+    return {op, band, value, extra, state == FINAL || state == OPERATE, slip_step, mode};
   endfunction
 
   assign nominal = {1'b0, step_held, 8'd0};
@@ -196,14 +238,11 @@ module startup_seq #(
   assign weight = reply[15:0];
   // Rescale the four gains one a cycle: acquisition kp and ki, then
   // operation kp and ki.
-  always_comb
-    case (scale_index)
-      2'd0:    scale_in = acquire[19:10];
-      2'd1:    scale_in = acquire[9:0];
-      2'd2:    scale_in = operate[19:10];
-      default: scale_in = operate[9:0];
-    endcase
-  assign scale_out = normalise(19'(scale_in[9:4]) * 19'(ratio), 5'(scale_in[3:0]) + 5'd10);
+  assign scale_in = (scale_index == 2'd0) ? acquire[19:10]
+                  : (scale_index == 2'd1) ? acquire[9:0]
+                  : (scale_index == 2'd2) ? operate[19:10] : operate[9:0];
+  assign scale_mant = scale_in[9:4];
+  assign scale_out = normalise(product[18:0], 5'(scale_in[3:0]) + 5'd10);
 
   // Place the calibration away from a major carry. The triangles span about
   // 15 codes either side of the lock code, so a lock code within CARRY_ROOM
@@ -242,7 +281,28 @@ module startup_seq #(
   // pass the search's codes straight to fb
   assign send = own_send || (state == SEARCH && search_send);
   assign request = (state == SEARCH) ? word(OP_LOAD, code_band, {code_fine, 8'd0}, 16'd0, OPEN)
-                                     : own_request;
+                                     : own_word;
+
+  // Make each state's command from registers that hold still until its
+  // answer returns, so that the word needs no register of its own.
+  always_comb
+    case (state)
+      FAILED:     own_word = word(OP_LOAD, RESET_BAND, {RESET_FINE, 8'd0}, 16'd0, OPEN);
+      CLOSE:      own_word = recovering ? word(OP_MODE, 6'd0, 16'd0, PULL_IN, CLOSED | BOOST)
+                                        : word(OP_LOAD, lock_band, {lock_fine, 8'd0}, PULL_IN,
+                                               CLOSED | BOOST);
+      CALIBRATE:  own_word = word(OP_CAL, 6'd0, 16'd0, 16'(CAL_TRIANGLES), CLOSED);
+      LEARN_MOVE: own_word = !second ? word(OP_MOVE, (lock_band == 6'd63) ? 6'h3f : 6'h01,
+                                            (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
+                                            CLOSED | BOOST)
+                                     : word(OP_LOAD, lock_band - 6'd1, anchor + nominal, 16'd0,
+                                            CLOSED | BOOST);
+      RETURN:     own_word = word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
+      FINAL:      own_word = recovering ? word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST)
+                                        : word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
+      OPERATE:    own_word = word(OP_MODE, 6'd0, 16'd0, 16'd0, mode_wanted);
+      default:    own_word = word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
+    endcase
 
   // set the detector for each state
   always_comb begin
@@ -265,7 +325,7 @@ module startup_seq #(
       issued <= 1'b0;
       timer <= '0;
       own_send <= 1'b0;
-      own_request <= '0;
+      mode_sent <= OPEN;
       dco_en <= 1'b0;
       div_rst <= 1'b1;
       search_start <= 1'b0;
@@ -304,7 +364,8 @@ module startup_seq #(
       timer <= timer + 10'd1;
       if (clear_lol) lol <= 1'b0;
       else if (count_error && state == OPERATE) lol <= 1'b1;
-      if (done) mode_now <= request[2:0];
+      if (send) mode_sent <= request[2:0];
+      if (done) mode_now <= mode_sent;
 
       case (state)
         // wait for the bias with the DCO off and the divider held
@@ -345,7 +406,6 @@ module startup_seq #(
         // leave a reference out of reach at the reset band
         FAILED:
           if (!issued) begin
-            own_request <= word(OP_LOAD, RESET_BAND, {RESET_FINE, 8'd0}, 16'd0, OPEN);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -363,8 +423,6 @@ module startup_seq #(
           end
         CLOSE:
           if (!issued) begin
-            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, PULL_IN, CLOSED | BOOST);
-            else own_request <= word(OP_LOAD, lock_band, {lock_fine, 8'd0}, PULL_IN, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -389,7 +447,6 @@ module startup_seq #(
         // read the lock code, and calibrate here unless it sits near a carry
         PLACE:
           if (!issued) begin
-            own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -407,7 +464,6 @@ module startup_seq #(
         // measure the loop gain on fb, then rescale both gain pairs
         CALIBRATE:
           if (!issued) begin
-            own_request <= word(OP_CAL, 6'd0, 16'd0, 16'(CAL_TRIANGLES), CLOSED);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -456,13 +512,6 @@ module startup_seq #(
         // move, and the second load is not sent.
         LEARN_MOVE:
           if (!issued) begin
-            if (!second)
-              own_request <= word(OP_MOVE, (lock_band == 6'd63) ? 6'h3f : 6'h01,
-                                  (lock_band == 6'd63) ? nominal : -nominal, 16'd0,
-                                  CLOSED | BOOST);
-            else
-              own_request <= word(OP_LOAD, lock_band - 6'd1, anchor + nominal, 16'd0,
-                                  CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -515,7 +564,6 @@ module startup_seq #(
               state <= FINAL;
             end
           end else if (!issued) begin
-            own_request <= word(OP_LOAD, lock_band, anchor, 16'd0, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (done) begin
@@ -541,8 +589,6 @@ module startup_seq #(
         // so that the lock window runs on the operating loop, then declare lock.
         FINAL: begin
           if (!issued && !steps_sent) begin
-            if (recovering) own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, CLOSED | BOOST);
-            else own_request <= word(OP_STEPS, 6'd0, step_up, step_down, CLOSED | BOOST);
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (issued && done) begin
@@ -554,8 +600,7 @@ module startup_seq #(
 
         // follow drift, and reacquire after a loss of lock
         OPERATE: begin
-          if (!issued && mode_now != mode_wanted) begin
-            own_request <= word(OP_MODE, 6'd0, 16'd0, 16'd0, mode_wanted);
+          if (!issued && mode_now != mode_wanted && !detect_lol) begin
             own_send <= 1'b1;
             issued <= 1'b1;
           end else if (issued && done) begin
