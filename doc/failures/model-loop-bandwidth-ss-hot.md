@@ -14,4 +14,4 @@ The earliest 300 MHz start at fine code 224 gives the 9.73 MHz.
 
 ## Fix
 
-Not built. A bandwidth that does not follow the reference (the operating pair scaled by the reference as well as by the measured gain) would put both references near 7.7 MHz and leave about ±20 % for the roaming and the calibration. A calibration that averages more triangles would narrow its scatter.
+Not built. A bandwidth that does not follow the reference (the operating pair scaled by the reference as well as by the measured gain) would put both references near 7.7 MHz and leave about ±20 % for the roaming and the calibration. The calibration's own spread and the attempts to narrow it are in `doc/failures/logic-calibration-spread.md`.
