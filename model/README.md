@@ -197,20 +197,20 @@ Bench `model_extras` prints `limit_cycle_cycles` and `limit_cycle_repeats` (peri
 
 ## Results
 
-The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1` on revision 3b673be, two runs at a time, with the controller of that revision in Icarus. Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
+The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1`, two runs at a time, with the controller of the same revision in Icarus: ss_hot and ff_cold on revision 9e2605a, tt on revision 3b673be (before the shared start-up arithmetic and the shorter search counts). Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
 | `bandwidth_mhz` | 6.65 | 9.73 | 6.70 | 6.4 to 9.6 |
 | bandwidth, lowest and highest | 6.65, 9.05 | 6.38, 9.73 | 6.70, 9.06 | |
 | `phase_margin_deg` | 59.3 | 59.3 | 60.0 | at least 55 |
-| `rj_ps` (estimate) | 0.68 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
-| `lock_time_us` | 3.467 | 3.439 | 4.043 | at most 4.0 |
-| `drift_error_ps` | 10.93 | 17.96 | 6.77 | at most 20 |
+| `rj_ps` (estimate) | 0.68 | 0.82 | 0.48 | at most 5 (stretch 3.5) |
+| `lock_time_us` | 3.467 | 3.275 | 3.847 | at most 4.0 |
+| `drift_error_ps` | 10.93 | 17.99 | 6.17 | at most 20 |
 | `drift_lol_flags` | 0 | 0 | 0 | 0 |
-| `cpu_min` | 14.9 | 11.4 | 14.6 | under 15 (plan) |
+| `cpu_min` | 14.9 | 11.9 | 14.7 | under 15 (plan) |
 
-Every cold start locked after calibration and learning with no `cal_fail`. At ss_hot the operating pair leaves the bandwidth row at both ends (`doc/failures/model-loop-bandwidth-ss-hot.md`), and at ff_cold the start at 250 MHz with the latest restart delay (1016.5 ps) locked 4.043 µs after the release, the other fifteen within 3.66 µs. The calibration's RATIO scattered by up to 7 % over the eight restart delays of one reference. The limit cycle of the model is in `doc/extras/model.md`. It still runs on candidate gains around those that `sievephase.loopgain.design` gives for 8 MHz, not on the calibrated operating pair. The CPU by stage is in `doc/failures/model-cpu.md`.
+Every cold start locked after calibration and learning with no `cal_fail`. At ss_hot the operating pair leaves the bandwidth row at both ends (`doc/failures/model-loop-bandwidth-ss-hot.md`). On revision 3b673be the ff_cold start at 250 MHz with the latest restart delay locked 4.043 µs after the release, and on 9e2605a 3.847 µs. The calibration's RATIO scattered by up to 7 % over the eight restart delays of one reference. The limit cycle of the model is in `doc/extras/model.md`. It still runs on candidate gains around those that `sievephase.loopgain.design` gives for 8 MHz, not on the calibrated operating pair. The CPU by stage is in `doc/failures/model-cpu.md`.
 
 ## Tests
 

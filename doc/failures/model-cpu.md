@@ -37,17 +37,17 @@ The bench stays above the plan's 15 minutes at ff_cold on a loaded machine and i
 
 No row judges the locked limit cycle. Only the model's README and `doc/failures/model-limit-cycle.md` use its figures, so it runs in bench `model_extras` (`make model-extras`, table in `doc/extras/model.md`) and no longer in bench `model`. That removes its run of up to 60 candidate gains, about 0.8 minutes at ff_cold. The loop rows take the gains that the controller reads back after its calibration, so the bench designs no gains of its own, and the register reads after lock add nothing measurable to the cold starts (0.04 minutes at each reference).
 
-Single-bench runs of revision 3b673be, two at a time:
+Single-bench runs, two at a time, of revision 3b673be at tt and 9e2605a at ss_hot and ff_cold:
 
 | Stage | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| codes near 4.0 and 4.8 GHz | 1.40 | 1.02 | 1.25 |
-| band tables, corner and five temperatures | 3.39 | 1.34 | 2.27 |
-| TDC | 3.15 | 3.29 | 2.93 |
-| drift switches, up and down | 2.19 | 1.87 | 1.95 |
-| divider restart | 1.44 | 1.25 | 3.09 |
-| ISF kicks | 1.95 | 1.61 | 1.94 |
-| cold starts and ramp | 1.40 | 1.00 | 1.15 |
-| `cpu_min` | 14.93 | 11.42 | 14.60 |
+| codes near 4.0 and 4.8 GHz | 1.40 | 1.29 | 1.46 |
+| band tables, corner and five temperatures | 3.39 | 1.43 | 2.54 |
+| TDC | 3.15 | 3.59 | 2.85 |
+| drift switches, up and down | 2.19 | 1.70 | 1.93 |
+| divider restart | 1.44 | 1.22 | 2.97 |
+| ISF kicks | 1.95 | 1.63 | 1.88 |
+| cold starts and ramp | 1.40 | 1.00 | 1.00 |
+| `cpu_min` | 14.93 | 11.87 | 14.66 |
 
-At ff_cold the divider restart deck stops at 0.22 ns with ngspice's trtol of 7 ("timestep too small" at the bias node `xbias.vn`), and its fallback with trtol 1 takes 3.1 minutes, against 1.3 at ss_hot. Gear integration and the default sparse solver in place of KLU were tried on the same deck and also stopped, at 2.2 ns without KLU and at 5.3 ns with gear. A restart deck that runs at trtol 7 at ff_cold would save about 1.8 minutes there. CI runs eight simulations at once, which raised the bench's CPU by a quarter to a half over such runs, so the bench is not yet known to meet 15 minutes in CI.
+At ff_cold the divider restart deck stops at 0.22 ns with ngspice's trtol of 7 ("timestep too small" at the bias node `xbias.vn`), and its fallback with trtol 1 takes 3.0 minutes, against 1.2 at ss_hot. Gear integration and the default sparse solver in place of KLU were tried on the same deck and also stopped, at 2.2 ns without KLU and at 5.3 ns with gear. A restart deck that runs at trtol 7 at ff_cold would save about 1.8 minutes there. CI runs eight simulations at once, which raised the bench's CPU by a quarter to a half over such runs, so the bench is not yet known to meet 15 minutes in CI.
