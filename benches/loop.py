@@ -8,6 +8,7 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
+from benches import loop_calibration
 from model import limitcycle, timedomain
 from model.harness import HarnessError, LoopCosimPorts, run_job
 from model.parameters import Tdc
@@ -519,20 +520,27 @@ def prepare(corner, deck=top_lines):
     ngspice.progress("TDC LSB %.3f ps, centre %.2f ps, %.1f minutes of CPU so far"
                      % (lsb * 1e12, fit["offset"] * 1e12, cpu_minutes()))
 
-    # set the filter for 8 MHz from the measured gains
+    # The logic is held in reset through the start runs, so their gains never act.
     loop = loopgain.Loop(code.gain, lsb, REF_HZ, DIVIDE)
-    gains = loopgain.design(loop)
-    ngspice.progress("gains kp %d/2^%d ki %d/2^%d, bandwidth %.2f MHz, margin %.1f deg"
-                     % (gains.kp_mant, gains.kp_shift, gains.ki_mant, gains.ki_shift,
-                        gains.response.bandwidth_hz / 1e6, gains.response.margin_deg))
-    settings = cosim.Settings.from_gains(gains, LOCK_WINDOW, code.coarse, code.fine)
+    idle = cosim.Settings(0, 0, 0, 0, LOCK_WINDOW, code.coarse, code.fine)
 
     # retune the fine code in the whole deck, whose loads and time step differ from the DCO
     # bench's, since a saturating TDC cannot pull in a frequency error of many LSB
-    _, _, frequency, step = start_run(corner, settings, "loop_tune", deck=deck)
+    _, tune_fb, frequency, step = start_run(corner, idle, "loop_tune", deck=deck)
     fine = int(round(code.fine + (DIVIDE * REF_HZ - frequency) / code.gain))
     if not 0 <= fine <= dco.FINE_MAX:
         raise dco.DcoError("fine code %d for %.2f GHz is off the array" % (fine, DIVIDE * REF_HZ / 1e9))
+
+    # run the shipped controller around this bench's plant and take the gains that it sets
+    if tune_fb.size == 0:
+        raise MeasurementError("no fb edge after the divider's release in the tune run")
+    gains = loop_calibration.controller_gains(code, fit, float(tune_fb[0]) - DIVIDER_RELEASE,
+                                              corner.temp, loop, corner.workdir / "controller")
+    ngspice.progress("gains kp %d/2^%d ki %d/2^%d, bandwidth %.2f MHz, margin %.1f deg on the "
+                     "measured %.3f MHz per LSB and %.3f ps LSB"
+                     % (gains.kp_mant, gains.kp_shift, gains.ki_mant, gains.ki_shift,
+                        gains.response.bandwidth_hz / 1e6, gains.response.margin_deg,
+                        code.gain / 1e6, lsb * 1e12))
     settings = cosim.Settings.from_gains(gains, LOCK_WINDOW, code.coarse, fine)
 
     # place the reference, then run the whole deck
@@ -615,7 +623,12 @@ def main():
     ngspice.emit("start_error_ps", outcome.errors[0] * 1e12)
     ngspice.emit("tdc_lsb_ps", lsb * 1e12)
     ngspice.emit("dco_gain_mhz", code.gain / 1e6)
-    ngspice.emit("bandwidth_design_mhz", gains.response.bandwidth_hz / 1e6)
+    ngspice.emit("kp_mant", gains.kp_mant)
+    ngspice.emit("kp_shift", gains.kp_shift)
+    ngspice.emit("ki_mant", gains.ki_mant)
+    ngspice.emit("ki_shift", gains.ki_shift)
+    ngspice.emit("gains_bandwidth_mhz", gains.response.bandwidth_hz / 1e6)
+    ngspice.emit("gains_margin_deg", gains.response.margin_deg)
     ngspice.emit("devices", devices)
     ngspice.emit("loop_cpu_min", cpu)
     if outcome.locked:
@@ -669,6 +682,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SimulationError, MeasurementError, loopgain.GainError, dco.DcoError,
-            HarnessError) as exc:
+            HarnessError, loop_calibration.CalibrationError) as exc:
         print("loop: %s" % exc, file=sys.stderr)
         sys.exit(1)

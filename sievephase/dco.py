@@ -70,6 +70,9 @@ class NearestCode:
     frequency: float
     gain: float
     step: int = 0
+    bands: list | None = None
+    table: np.ndarray | None = None
+    span: tuple | None = None
 
 
 # Deck text
@@ -459,7 +462,7 @@ def nearest_code(corner, target, span=None):
     which the gain is taken and the fine code refined. A fourth run measures
     the refined code when it differs.
     """
-    f = code_span(corner) if span is None else span
+    f = f_span = code_span(corner) if span is None else span
     per_band = (1 / f[1] - 1 / f[0]) / COARSE_MAX
     per_fine = (1 / f[2] - 1 / f[0]) / FINE_MAX
     ends = (1 / f[1] + per_fine * FINE_MAX, 1 / f[0])
@@ -483,7 +486,7 @@ def nearest_code(corner, target, span=None):
     up = index + 1 < len(bands)
     step = drift_step(table, index, better, up)
     return NearestCode(coarse=coarse, fine=better, frequency=float(frequency), gain=float(gain),
-                       step=step)
+                       step=step, bands=bands, table=table, span=tuple(float(x) for x in f_span))
 
 
 def retune(code, coarse, fine, frequency, target):
