@@ -51,3 +51,17 @@ Each attempt ran the loop deck at ff_cold with the logic held in reset (band 21,
 | trap, 2.5 ps | runs through the 8 ns start runs (3739 points, 3261 with the looser tolerances), but the loop run stopped on a step too small at 35.9 ns |
 
 No option let the 3 ps step run through the TDC decisions at a lower cost than 2 ps, so ff_cold runs at 2 ps. The bench falls back to 2 ps from the first start run, and a 2.5 ps step is not tried, since it failed in the loop run after the start runs had passed.
+
+## Breakpoints through the TDC's decisions
+
+At ff_cold the 3 ps step stops where the samplers regenerate, about 80 ps after a rising fb edge and about 150 ps after a falling one, as the fb edge runs down the TDC's line. A 2 ps step passes, and the time step then sits at its largest nearly everywhere (9088 points in 18 ns). A 3 ps step with forced time points only around the decisions was tried on the tune deck of revision 603442c at ff_cold (logic held in reset, band 21, fine 131, 18 ns, a piecewise-linear source on an otherwise unused node giving the points, single runs beside other simulations):
+
+| Forced points at 3 ps | Result | CPU |
+|---|---|---|
+| one, 60 ps after each rising fb edge | passes the first decision, step too small at 4.248 ns, 151 ps after the first falling edge | 38 s to the stop |
+| every 2 ps from 40 to 300 ps after each rising fb edge | step too small at 4.248 ns | 52 s to the stop |
+| every 30 ps from 40 to 300 ps after each fb edge, rising and falling | step too small at 2.579 ns | 29 s to the stop |
+| every 2 ps from 40 to 300 ps after each fb edge, rising and falling | runs through 18 ns | 182 s |
+| none, 2 ps step (as the bench) | runs through 18 ns | 162 s |
+
+ngspice cuts the step to a tenth and the integration order to one at every forced point, so the windows cost more than the 2 ps step that they were meant to replace. The loop deck at ff_cold stays at 2 ps.
