@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import controller
+from model.harness import HarnessError
 from model.parameters import FINE_MAX, BandTable, ParameterError, Restart, Tdc
 from sievephase import loopgain, ngspice
 
@@ -19,10 +20,6 @@ PAGE = ("CAL_KP_MANT", "CAL_KP_SHIFT", "CAL_KI_MANT", "CAL_KI_SHIFT",
         "ACQ_KP_MANT", "ACQ_KP_SHIFT", "ACQ_KI_MANT", "ACQ_KI_SHIFT",
         "RATIO_LOW", "RATIO_HIGH", "STEP_UP", "STEP_DOWN")
 GAIN_KEYS = ("kp_mant", "kp_shift", "ki_mant", "ki_shift")
-
-# Gains in force in a controller without the page, at its fb-side command decode
-IN_FORCE = {"kp_mant": "kp_mant_fb", "kp_shift": "kp_shift_fb", "ki_mant": "ki_mant_fb",
-            "ki_shift": "ki_shift_fb"}
 
 
 class CalibrationError(RuntimeError):
@@ -91,47 +88,41 @@ def plant(code, fit, restart_s, temperature, ref_hz):
     return description, filled
 
 
-def has_page(registers=None):
+def page(registers=None):
+    """Addresses of the page, or CalibrationError where the controller lacks a register of it"""
     registers = controller.REGISTERS if registers is None else registers
-    return all(name in registers for name in PAGE)
+    missing = [name for name in PAGE if name not in registers]
+    if missing:
+        raise CalibrationError("the controller has no register %s" % ", ".join(missing))
+    return {name: registers[name] for name in PAGE}
 
 
 def steps(registers=None):
-    """Reset, run to operation, then read the page, or probe the gains in force without one"""
-    registers = controller.REGISTERS if registers is None else registers
+    """Reset, run to operation, then read every register of the page"""
     out = [{"op": "reset", "cycles": RESET_CYCLES},
            {"op": "run", "cycles": START_CYCLES, "until": "lock", "after": HELD_CYCLES,
             "name": "operating"}]
-    if has_page(registers):
-        out += [{"op": "read", "name": name, "address": registers[name]} for name in PAGE]
-    else:
-        out += [{"op": "probe", "name": key, "path": path} for key, path in IN_FORCE.items()]
-    return out
+    return out + [{"op": "read", "name": name, "address": address}
+                  for name, address in page(registers).items()]
 
 
-def read_gains(record, registers=None):
-    """Operating gains of a run's record, and where they were read.
+def read_gains(record):
+    """Operating gains of a run's record, from the last read of every page register.
 
-    With the page the values come from controller.calibration_values on the
-    last read of every page register; a register that was not read fails.
+    controller.calibration_values turns the reads into gains; a register
+    that was not read fails.
     """
-    if has_page(registers):
-        reads = {}
-        for name in PAGE:
-            values = record.get("reads", {}).get(name)
-            if not values:
-                raise CalibrationError("register %s was not read" % name)
-            reads[name] = int(values[-1])
-        values = controller.calibration_values(reads)
-        return {key: int(values[key]) for key in GAIN_KEYS}, "registers CAL_KP_MANT to CAL_KI_SHIFT"
-    gains = {}
-    for key, path in IN_FORCE.items():
-        values = record.get("probes", {}).get(key)
+    reads = {}
+    for name in PAGE:
+        values = record.get("reads", {}).get(name)
         if not values:
-            raise CalibrationError("the gain in force %s was not probed" % path)
-        gains[key] = int(values[-1])
-    return gains, "the gains in force (%s), since this controller has no register page for them" \
-        % ", ".join(IN_FORCE.values())
+            raise CalibrationError("register %s was not read" % name)
+        reads[name] = int(values[-1])
+    try:
+        values = controller.calibration_values(reads)
+    except (KeyError, ValueError, HarnessError) as error:
+        raise CalibrationError("the register page does not read back: %s" % error) from error
+    return {key: int(values[key]) for key in GAIN_KEYS}, values
 
 
 def check_operation(record):
@@ -164,11 +155,17 @@ def controller_gains(code, fit, restart_s, temperature, loop, workdir):
     case = controller.case("loop_plant", description, loop.ref_hz, steps(), [0], temperature)
     record = controller.run_cases([case], Path(workdir))[0]
     check_operation(record)
-    values, source = read_gains(record)
+    values, page_values = read_gains(record)
     took = controller.lock_time(record)
-    ngspice.progress("controller: lock %.3f us after release, band %d fine %d; gains from %s"
+    ngspice.progress("controller: lock %.3f us after release, band %d fine %d; register page: "
+                     "operating pair kp %d/2^%d ki %d/2^%d, acquisition pair kp %d/2^%d ki %d/2^%d, "
+                     "ratio %.4f, band steps %d up and %d down"
                      % (took * 1e6, controller.column(record, "coarse")[-1],
-                        controller.column(record, "fine")[-1], source))
+                        controller.column(record, "fine")[-1], values["kp_mant"],
+                        values["kp_shift"], values["ki_mant"], values["ki_shift"],
+                        page_values["acquire_kp_mant"], page_values["acquire_kp_shift"],
+                        page_values["acquire_ki_mant"], page_values["acquire_ki_shift"],
+                        page_values["ratio"], page_values["step_up"], page_values["step_down"]))
     return gains(loop, values)
 
 

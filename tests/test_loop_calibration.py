@@ -35,19 +35,6 @@ def plant_code(target=4.8e9):
     return code, fit
 
 
-def standin_values(reads):
-    """The register page read as its table gives it, for tests without the controller's reader"""
-    missing = [name for name in calibration.PAGE if name not in reads]
-    if missing:
-        raise KeyError(", ".join(missing))
-    out = {"kp_mant": reads["CAL_KP_MANT"], "kp_shift": reads["CAL_KP_SHIFT"],
-           "ki_mant": reads["CAL_KI_MANT"], "ki_shift": reads["CAL_KI_SHIFT"],
-           "ratio": (reads["RATIO_HIGH"] * 256 + reads["RATIO_LOW"]) / 1024}
-    out["kp"] = out["kp_mant"] / 2 ** out["kp_shift"]
-    out["ki"] = out["ki_mant"] / 2 ** out["ki_shift"]
-    return out
-
-
 def test_lock_band_meets_the_measured_code_and_gain():
     low, high = calibration.lock_band_ends(4.8e9, 0.474e6, 99)
     band = BandTable([21], [-40.0], [[low]], [[high]])
@@ -83,42 +70,37 @@ def test_plant_bands_need_the_band_table():
         calibration.plant_bands(code, 25.0)
 
 
-def test_steps_read_the_page_where_the_controller_has_it():
-    registers = dict(controller.REGISTERS, **PAGE_ADDRESSES)
-    reads = [s for s in calibration.steps(registers) if s["op"] == "read"]
+def test_steps_read_every_register_of_the_page():
+    reads = [s for s in calibration.steps() if s["op"] == "read"]
     assert [(s["name"], s["address"]) for s in reads] == list(PAGE_ADDRESSES.items())
-    assert not [s for s in calibration.steps(registers) if s["op"] == "probe"]
 
 
-def test_steps_probe_the_gains_in_force_without_the_page():
-    registers = {k: v for k, v in controller.REGISTERS.items() if k not in PAGE_ADDRESSES}
-    probes = [s for s in calibration.steps(registers) if s["op"] == "probe"]
-    assert [s["path"] for s in probes] == list(calibration.IN_FORCE.values())
+def test_steps_refuse_a_controller_without_the_page():
+    registers = {k: v for k, v in controller.REGISTERS.items() if k != "CAL_KI_MANT"}
+    with pytest.raises(calibration.CalibrationError, match="CAL_KI_MANT"):
+        calibration.steps(registers)
 
 
-def test_read_gains_from_the_page(monkeypatch):
-    registers = dict(controller.REGISTERS, **PAGE_ADDRESSES)
-    monkeypatch.setattr(controller, "calibration_values", standin_values, raising=False)
+def test_read_gains_from_the_page():
     values = dict(zip(calibration.PAGE, (44, 7, 58, 12, 36, 6, 37, 10, 0x2d, 0x04, 85, 84)))
     record = {"reads": {name: [0, value] for name, value in values.items()}}
-    gains, source = calibration.read_gains(record, registers)
+    gains, page = calibration.read_gains(record)
     assert gains == {"kp_mant": 44, "kp_shift": 7, "ki_mant": 58, "ki_shift": 12}
-    assert "CAL_KP_MANT" in source
+    assert page["ratio"] == pytest.approx(0x42d / 1024)
+    assert (page["acquire_kp_mant"], page["step_up"], page["step_down"]) == (36, 85, 84)
 
 
-def test_read_gains_fails_on_a_register_not_read(monkeypatch):
-    registers = dict(controller.REGISTERS, **PAGE_ADDRESSES)
-    monkeypatch.setattr(controller, "calibration_values", standin_values, raising=False)
+def test_read_gains_fails_on_a_register_not_read():
     record = {"reads": {name: [1] for name in calibration.PAGE if name != "CAL_KI_SHIFT"}}
     with pytest.raises(calibration.CalibrationError, match="CAL_KI_SHIFT"):
-        calibration.read_gains(record, registers)
+        calibration.read_gains(record)
 
 
-def test_read_gains_fails_on_a_gain_not_probed():
-    registers = {k: v for k, v in controller.REGISTERS.items() if k not in PAGE_ADDRESSES}
-    record = {"probes": {"kp_mant": [36], "kp_shift": [6], "ki_mant": [37]}}
-    with pytest.raises(calibration.CalibrationError, match="ki_shift_fb"):
-        calibration.read_gains(record, registers)
+def test_read_gains_fails_on_a_garbled_read():
+    record = {"reads": {name: [1] for name in calibration.PAGE}}
+    record["reads"]["RATIO_LOW"] = [256]
+    with pytest.raises(calibration.CalibrationError, match="RATIO_LOW"):
+        calibration.read_gains(record)
 
 
 def test_gains_give_the_response_of_the_design_gains():
@@ -140,8 +122,9 @@ def test_controller_sets_gains_for_the_plant(tmp_path):
     print("gains kp %d/2^%d ki %d/2^%d, %.2f MHz, %.1f deg"
           % (gains.kp_mant, gains.kp_shift, gains.ki_mant, gains.ki_shift,
              gains.response.bandwidth_hz / 1e6, gains.response.margin_deg))
-    assert 5e6 < gains.response.bandwidth_hz < 20e6
-    assert gains.response.margin_deg > 50
+    # the operating pair, not the acquisition pair of about twice the bandwidth
+    assert 6.4e6 < gains.response.bandwidth_hz < 9.6e6
+    assert gains.response.margin_deg > 55
 
 
 def test_controller_that_cannot_lock_fails(tmp_path):
