@@ -65,3 +65,14 @@ At ff_cold the 3 ps step stops where the samplers regenerate, about 80 ps after 
 | none, 2 ps step (as the bench) | runs through 18 ns | 162 s |
 
 ngspice cuts the step to a tenth and the integration order to one at every forced point, so the windows cost more than the 2 ps step that they were meant to replace. The loop deck at ff_cold stays at 2 ps.
+
+## CPU on the controller's gains
+
+Single-bench runs (`signoff sim ... -j 1`, schematic) on a machine with two to four other simulations:
+
+| Revision, gains | Whole bench | Loop run | Run ends at | Lock flag after the release |
+|---|---|---|---|---|
+| 603442c, design gains (7.97 MHz) | 38.4 min | 27.5 min | 213.3 ns | 89.2 ns |
+| f9ccd67, controller's operating pair | 40.9 min | 31.2 min | 216.6 ns | 92.5 ns |
+
+The Icarus run of the controller adds a few seconds. The bench in CI took 52.0 minutes at ff_cold because every core was busy. The run covers the ring's 20 ns of settling, the pull-in to the lock flag and the 31 held cycles that the lock verdict needs, so no part of it can be left out at ff_cold without easing a row.

@@ -50,3 +50,7 @@ After the divider's inputs were buffered against doubled wiring, the same bench 
 ## CPU
 
 The start runs now cover 36 ns of deck instead of 24 ns (three runs of 8 ns), and the loop run 13 ns more before the release. At ff_cold the earlier lock ends the loop run at 213.3 ns instead of 226.6 ns (attempt 2), so the bench covers about as much deck as before (249 ns against 251 ns), and its CPU at equal load is about the same as the 37.5 minutes of CI. The 40.6 minutes of attempt 2 came from a machine running eight simulations, where the loop run took 0.139 minutes a nanosecond against 0.125 before. At tt and ss_hot, which lock at cycle 28 as before, the bench covers 25 and 33 ns more deck than before, about 2.5 and 3 minutes of CPU.
+
+## Run on the controller's operating pair
+
+Bench loop now loads the gains that the shipped controller sets for the bench's own plant (kp 48/2^6, ki 32/2^10 at ff_cold) instead of its own design gains (kp 15/2^4, ki 5/2^7). The single-bench run of revision f9ccd67 at ff_cold (schematic, 2 ps step) had the same start state as the 27.6 % run above: band 21, fine 99 after the second retune, a preset error of -0.247 MHz and a start error of 12.39 ps. The transistor loop raised its lock flag at cycle 28 (92.5 ns after the release) and the model at cycle 29, and the largest difference was 8.6 % of the 18.10 ps step, at cycle 9. The model's locked limit cycle has no period within 30 cycles, and every 120-cycle window reaches its 3.16 ps peak-to-peak.
