@@ -88,7 +88,7 @@ The TDC misses the plan's 5.5 ps at ss_hot with doubled wiring (`doc/failures/td
 
 ## The transistor loop
 
-Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. The start runs hold the logic in reset and measure the ring from 16 to 18 ns, after the starve bias has recovered from the ring's start, and the loop closes on the first reference edge after 17.7 ns (`doc/failures/loop-model-agreement-ff-cold.md`). Where the first retune misses by over half an LSB, the gain between the two start runs sets a second, whose fb edges are scaled from the last start run rather than simulated again, and the loop run measures its own preset frequency before the release (`preset_error_mhz`). The filter gains are those that the shipped controller sets for this plant. The bench runs `rtl/sievephase_ctrl.sv` in Icarus (through `model/controller.py`) from reset around a plant made of its own measurements: the lock band through the measured code and fine gain, the other bands of the code search and band 63 at their measured fine ends, the other bands from a straight line of period over band, the measured TDC, and the first fb edge of the tune run after the divider's release as the restart delay, with no band-switch hit. Once the controller has calibrated, learned its band steps and locked, the bench reads the calibrated operating pair from the register page and prints it with the bandwidth and margin that it gives on the measured gain (`kp_mant` to `ki_shift`, `gains_bandwidth_mhz`, `gains_margin_deg`). A controller without the register page holds its calibrated gains only at its fb-side command decode, and there the bench reads them through Icarus. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same gains, measured DCO gain, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses. The same model run goes on to 3300 cycles and gives the period and peak-to-peak of the locked limit cycle. The bench prints the deterministic jitter `dj_pp_ps`, the TIE peak-to-peak of phase 0 at a lane sampler over the cycles after the lock flag against an ideal clock at 16 times the reference, only when that window is at least one period of the model's limit cycle and long enough to reach its whole excursion (`doc/loop-jitter.md`).
+Bench `loop` measures the DCO gain and the TDC's LSB and centre at the corner with its own short runs, retunes the preset fine code in the whole deck, and places the reference so that fb lags the measured TDC centre by 5 LSB when the loop closes. The start runs hold the logic in reset and measure the ring from 16 to 18 ns, after the starve bias has recovered from the ring's start, and the loop closes on the first reference edge after 17.7 ns (`doc/failures/loop-model-agreement-ff-cold.md`). Where the first retune misses by over half an LSB, the gain between the two start runs sets a second, whose fb edges are scaled from the last start run rather than simulated again, and the loop run measures its own preset frequency before the release (`preset_error_mhz`). The filter gains are those that the shipped controller sets for this plant. The bench runs `rtl/sievephase_ctrl.sv` in Icarus (through `model/controller.py`) from reset around a plant made of its own measurements: the lock band through the measured code and fine gain, the other bands of the code search and band 63 at their measured fine ends, the other bands from a straight line of period over band, the measured TDC, and the first fb edge of the tune run after the divider's release as the restart delay, with no band-switch hit. Once the controller has calibrated, learned its band steps and locked, the bench reads the calibrated operating pair from the register page and prints it with the bandwidth and margin that it gives on the measured gain (`kp_mant` to `ki_shift`, `gains_bandwidth_mhz`, `gains_margin_deg`). A controller without every register of the page fails the bench. It then runs the whole transistor deck, with the loop logic in Icarus through d_cosim. The run pauses where the lock flag rises and ends 31 reference periods later, so that at least 30 cycles follow the flag, and a loop that locks late still has 30 spare cycles beyond the predicted lock before the planned stop. It reports `locked` = 1 only when the lock flag has risen and stayed high with no loss-of-lock flag, the TDC code of every cycle after the flag lies within ±2 of its centre, the edge error at the TDC inputs stays within 2 LSB of its locked value, and fb has exactly one edge per reference period. The bench then runs the model from the same gains, measured DCO gain, centre and first error, and prints `step_error_pct`: each response less its own settled mean, the cycles from closing to the transistor lock flag compared, and the largest difference divided by the transistor step. Its lock-transient plot draws both responses. The same model run goes on to 3300 cycles and gives the period and peak-to-peak of the locked limit cycle. The bench prints the deterministic jitter `dj_pp_ps`, the TIE peak-to-peak of phase 0 at a lane sampler over the cycles after the lock flag against an ideal clock at 16 times the reference, only when that window is at least one period of the model's limit cycle and long enough to reach its whole excursion (`doc/loop-jitter.md`).
 
 The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, whose samplers now hold their outputs in a set/reset latch through precharge. The deck's operating point needs a 1 GΩ shunt on every node and four TDC nodes held at their rest values while it is found, because Newton's iterates through the TDC's two long inverter lines overflow the device model at ff_cold (`doc/failures/loop-operating-point-ff-cold.md`). Bench `tdc` drives and loads the TDC as the deck does, so that its centre predicts where the loop holds code 8. The deck runs with a largest step of 3 ps, KLU and a relative tolerance of 3e-3. At ff_cold a 3 ps step stops at every TDC decision, where the samplers regenerate, so the bench falls back to 2 ps there.
 
