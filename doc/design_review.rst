@@ -95,18 +95,28 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - 17
      - After calibration the controller's gains give 14 to 15 MHz and about 55.5 deg on every plant of its own bench, since the calibration normalises the loop gain to reset gains chosen for another target, while the model's bandwidth and margin rows use design gains that the controller never sets.
      - serious
-     - Pending. Branch ``ctrl`` (dc4c400) holds an operating gain pair for about 7.7 MHz at 275 MHz beside the acquisition pair, both calibrated and read back through a second register page, and a logic case that fails outside 6.4 to 9.6 MHz or under 55 deg. It gave 6.81 to 8.57 MHz and 60.1 to 60.6 deg over the logic bench's plants (single run), but bench ``model`` and bench ``loop`` have not been run on it at every corner, so it is not on main.
-     - ``signoff/pending`` (rtl_calibrated_gains). Rows loop_bandwidth and phase_margin still come from design gains.
+     - An operating gain pair (reset 41/2^7 and 55/2^12, 7.0 to 8.4 MHz and 60.5 deg over 250 to 300 MHz with an exact calibration) sits beside the acquisition pair. The calibration scales both, the operating pair is loaded for the final lock window and stays in operation, and both are read back through the second register page. The measurement moves to a neighbour band when the lock code lies within 16 codes of a major carry. Bench ``model`` judges its loop rows on the pair that each cold start reads back, over the fine codes 31 to 224 of the lock band, and bench ``loop`` runs the transistor loop on the pair that the controller sets around the bench's own plant in Icarus. The calibration still scatters by up to about 7 %, against an aim of 4 %.
+     - Bench ``logic`` (every cold case checks the calibrated operating loop within 6.4 to 9.6 MHz and at least 55 deg, and two starts use a plant whose fine gain dips at the carries); rows loop_bandwidth and phase_margin at every corner. Row loop_bandwidth is pending at ss_hot, where the read-back pairs give 6.38 to 9.73 MHz (single run of bench ``model``), because the reference, the fine gain over the roaming codes and the calibration scatter together span more than the row.
    * - 18
      - The filter path from the TDC code register to the modulator register is about 165 gate levels against half a reference period.
      - serious
-     - Pending. Branch ``ctrl`` counts and selects before the capture, stores the gains as words and sums with the modulator's residue, which an unplaced slow-corner timing put at 1.76 to 1.85 ns against 1.63 ns, so it still misses.
-     - Row flow_setup (pending).
+     - The ones count, the span-end and slip flags and the dither's encoding are formed before the capture. The gains are held as words, with one precomputed KP+KI word for each raised setting, so the level is the integrator plus the error times one word in a carry-save sum, with no multiplier or variable shifter on the path and no added loop delay. The modulator takes its carry from the previous fraction. A single run of bench ``flow`` on the rebuilt filter gave -0.119 ns at the slow corner, from -1.610 ns.
+     - Row flow_setup (pending, with the figure of the CI run).
    * - 21
      - About 70 % of the controller serves start-up only and runs for the life of the part, and its power assumed 10 % activity on reset and the register port.
      - moderate
-     - Bench ``flow`` now prints ``flow.cells`` and the power by group, with the static inputs still and the clocks at their rates. The shared start-up arithmetic and clock gating are not built.
+     - Bench ``flow`` prints ``flow.cells`` and the power by group, with the static inputs still and the clocks at their rates. The start-up shares one multiplier, one serial divider and one edge counter, a leading-one detector replaces the normalisation, and the command word is 51 bits and names the gain pair rather than carrying it, which took Yosys's count from 12,095 to 9,494 generic cells. Clock gating is not built, and the filter, drift tracking, registers, lock detector and modulator alone hold about 3,600 generic cells, so the routed controller stays above the aim of 4,000 cells.
      - Bench ``flow`` (row logic_power, a stretch row, printed); ``signoff/pending`` (controller_size).
+   * - 22
+     - Reset gains for 8 MHz at 275 MHz give 9.73 MHz at 300 MHz with a +10 % calibration error alone, and a spread of fine gain over the codes the loop roams widens it further.
+     - serious
+     - The operating pair is centred at 7.7 MHz at 275 MHz, and the calibration avoids the major carries. The bandwidth in hertz still follows the reference, since nothing in the controller knows the reference's absolute frequency.
+     - Rows loop_bandwidth and phase_margin (bench ``model``); loop_bandwidth pending at ss_hot as in finding 17.
+   * - 23
+     - Gains for 8 MHz slow every relock about 1.8 times, so cold lock would fail if the acquisition ran on them.
+     - serious
+     - The acquisition pair, not scaled down, serves closing, the learning relocks and recovery, and the operating pair only the final window and operation. The band search counts its three high bits over 16 cycles, and the second fine window stays at 128 cycles.
+     - Row cold_lock at every corner (bench ``model``: 3.847 us at ff_cold in a single run, against 3.879 us in the CI run of 0c80b98).
    * - 24
      - The CI aims did not add up: the block runs, the flow, the model and the loop came to at least 90 minutes on 8 cores, and the loop deck seemed to cost twice its recorded CPU per ns.
      - serious
