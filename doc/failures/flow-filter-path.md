@@ -33,3 +33,5 @@ The floorplan figures come from the stock flow run only through floorplan. Two f
 ## Open
 
 Attempt 3 misses by 0.12 ns at the slow corner. The repair after the clock tree stops near -0.12 ns, and the repair after global routing does not close it either. Two points limit the mapping. ABC maps the whole design with one script that reads no delay target (the speed script has no `{D}`, and runs at 1300 and 1666 ps gave the same netlist), so it recovers area on every path shorter than the design's longest, this path among them. It also sees no input delay, so the count before the capture gets the same treatment. The remaining choices are to feed the modulator's carry into the filter sum (a port on both modules, about 0.1 ns), to synthesise the filter as a module of its own so that ABC maps it for delay, or to cut the TDC input delay, which bench `tdc_extras` supports (its settling time is 325 ps at ss_hot on the schematic, single run on revision 6dac441).
+
+With the slimmer start-up merged beside attempt 3 (revision 8a0a669), a single run of bench `flow` gave -0.746 ns at the slow corner on the same path, from `filter.count` to `modulator.codes`. The filter's RTL was unchanged, and the routed netlist carries the level's sum as chains of majority gates, so the carry-save tree and the prefix adder did not survive the mapping. The mapping for area, not the filter's logic depth, sets this figure, and the next attempt is to map the filter for delay on its own.
