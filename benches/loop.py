@@ -39,6 +39,7 @@ MAX_STEP = 3e-12
 FALLBACK_STEPS = (2e-12,)
 STOP_GRID = 6e-12
 TOLERANCES = "reltol=3e-3 vntol=1e-4 abstol=1e-10"
+FINE_STEP_TOLERANCES = "reltol=2e-3 vntol=1e-4 abstol=1e-10"
 SAMPLER = "xlanes.s0_0"
 MODEL_SETTLE = 300
 MODEL_RECORD = 3000
@@ -103,16 +104,16 @@ def top_lines(corner, ref_delay, release, settings):
     return body
 
 
-def tran(tstop, step=MAX_STEP):
+def tran(tstop, step=MAX_STEP, tolerances=TOLERANCES):
     # A tenfold gmin and more iterations let the operating point converge at ff_cold, and
     # a 1 Gohm shunt on every node lets it converge at all, as in the DCO bench's decks.
     # XSPICE cuts trtol to 1, so at the default tolerances a tenth of the steps were
     # rejected. The looser ones below leave the TDC's transitions within 3 fs.
-    return (".options klu method=trap gmin=1e-10 itl1=500 rshunt=1e9 %s\n" % TOLERANCES
+    return (".options klu method=trap gmin=1e-10 itl1=500 rshunt=1e9 %s\n" % tolerances
             + cosim.tran_line(tstop, step) + "\n")
 
 
-def run_deck(corner, name, lines, tstop, save, step, commands=("run",)):
+def run_deck(corner, name, lines, tstop, save, step, commands=("run",), tolerances=TOLERANCES):
     """Run the deck at step, and again at each finer step of FALLBACK_STEPS while one fails.
 
     Returns the result and the step that ran through. The stop time is checked
@@ -136,7 +137,7 @@ def run_deck(corner, name, lines, tstop, save, step, commands=("run",)):
                              % (name, tries[count - 1] * 1e12, size * 1e12))
         try:
             result = ngspice.run(corner, name if count == 0 else "%s_%dfs" % (name, round(size * 1e15)),
-                                 lines + tran(tstop, size), levels=LEVELS, save=save, tstop=check,
+                                 lines + tran(tstop, size, tolerances), levels=LEVELS, save=save, tstop=check,
                                  commands=commands)
             return result, size
         except SimulationError as error:
@@ -586,8 +587,12 @@ def main():
     before = cpu_minutes()
     # The spare cycles allow for a late lock, and the run ends a held span after the flag.
     level = corner.vdd / 2
+    # A loop run at the finer step tightens reltol as well. At ff_cold the 2 ps step with
+    # reltol 3e-3 stopped on a step too small 112 ns into the loop run, at a TDC decision,
+    # and reltol 2e-3 ran through at the same cost.
+    tolerances = FINE_STEP_TOLERANCES if step < MAX_STEP else TOLERANCES
     result, step = run_deck(corner, "loop", body, tstop, SAVE, step,
-                            commands=lock_stop(release, tstop, level))
+                            commands=lock_stop(release, tstop, level), tolerances=tolerances)
     cpu = cpu_minutes() - before
     t = result.raw["time"]
     if not loopcheck.record_complete(t, result.raw["v(lock)"], level, release, tstop, held_span()):

@@ -186,3 +186,18 @@ def test_deck_keeps_only_the_written_vectors(monkeypatch):
     assert lines.index(".save v(ref) i(vdd)") < len(lines) - 1
     loop.run_deck(None, "loop", "* deck\n", 8e-9, [], loop.MAX_STEP)
     assert not any(line.startswith(".save") for line in bodies[1].splitlines())
+
+
+def test_tolerances_reach_the_deck(monkeypatch):
+    print("deck run with the tighter tolerances of the finer step")
+    bodies = []
+
+    def fake_run(corner, name, body, levels=(), save=None, tstop=None, commands=("run",)):
+        bodies.append(body)
+        return "ran"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    loop.run_deck(None, "loop", "* deck\n", 8e-9, [], 2e-12, tolerances=loop.FINE_STEP_TOLERANCES)
+    loop.run_deck(None, "loop", "* deck\n", 8e-9, [], 2e-12)
+    assert "reltol=2e-3 " in bodies[0] and "reltol=3e-3" not in bodies[0]
+    assert "reltol=3e-3 " in bodies[1] and "reltol=2e-3" not in bodies[1]
