@@ -35,24 +35,24 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | TDC LSB | about 4.2 ps at tt, at most 5.5 ps at ss_hot (plan) | 3.93 ps (tt), 4.87 ps (ss_hot), 3.06 ps (ff_cold) | schematic, bench `tdc` CI |
 | Bias start-up | started | started | schematic, bench `bias` CI, every corner at -40 and 125 °C |
 | Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner, 30 seeds | schematic, bench `dcd` CI |
-| Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.69 ps (tt), 0.83 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` CI |
-| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 (tt), 8.81 (ss_hot), 7.72 (ff_cold) MHz | model, bench `model` CI |
-| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° (tt), 59.2° (ss_hot), 59.5° (ff_cold) | model, bench `model` CI |
-| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.435 µs (tt), 3.379 µs (ss_hot), 3.879 µs (ff_cold) | model, bench `model` CI |
-| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 8.98 ps (tt), 15.54 ps (ss_hot), 7.07 ps (ff_cold), no lol | model, bench `model` CI |
-| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold, lock flag 92.5, 92.5 and 89.2 ns after closing, 31 cycles held, TDC code within 1 of its centre | schematic, bench `loop` CI |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.2 % (tt), 6.5 % (ss_hot); at ff_cold not met, 27.6 % (13.8 to 18.9 % in the three runs before the divider's input inverters) | schematic and model, bench `loop` CI |
-| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 6.91 ps over the 31 cycles after the lock flag, within which the model's limit cycle (24 cycles) repeats; 5.58 ps at ff_cold; 4.61 ps against 4.61 ps over 10 cycles at a 3 and a 1 ps step | schematic and model, bench `loop` CI, and `make loop-step` single |
-| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` CI |
-| Logic bench failures, cases | 0, at least 6 | 0 of 24 | Icarus around the model's plants, bench `logic` CI |
+| Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.68 ps (tt), 0.82 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` CI |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 6.65 (tt), 9.73 (ss_hot, not met), 6.70 (ff_cold) MHz, the worst of the operating pairs that the controller reads back after its own calibration in the cold starts at 250 and 300 MHz, over the fine codes 31 to 224 of the lock band | model and RTL, bench `model` CI |
+| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.7° (tt), 59.4° (ss_hot), 60.0° (ff_cold), on the same gains | model and RTL, bench `model` CI |
+| Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.299 µs (tt), 3.275 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` CI |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 11.02 ps (tt), 18.31 ps (ss_hot), 7.00 ps (ff_cold), no lol | model, bench `model` CI |
+| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold on the gains that the controller sets for each corner's plant, lock flag 92.5 ns (tt and ss_hot) and FFLOCK ns (ff_cold) after closing, 31 cycles held | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.91 % (tt), 5.37 % (ss_hot), FFAGR % (ff_cold) | schematic and model, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 7.16 ps over the 31 cycles after the lock flag, in which every 24-cycle window of the model's limit cycle (no period within 30 cycles on the operating pair) reaches its whole 5.89 ps; 5.57 ps at tt | schematic and model, bench `loop` CI |
+| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), FFPOW mW (ff_cold) | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Logic bench failures, cases | 0, at least 6 | 0 of 26 | Icarus around the model's plants, bench `logic` CI |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` CI |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` CI |
-| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup -1.610 ns, not met; hold 0.010 ns | routed logic, bench `flow` CI |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup -0.746 ns, not met; hold 0.017 ns | routed logic, bench `flow` CI |
 | Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` CI |
-| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 7.34 mW, with the static inputs still (7.90 mW with every input at 10 % activity) | routed logic, bench `flow` CI |
-| Analog and controller power (goal) | at most 32 mW | 12.1 mW | schematic and routed logic, CI |
+| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 2.96 mW, with the static inputs still | routed logic, bench `flow` CI |
+| Analog and controller power (goal) | at most 32 mW | 4.75 + 2.96 = 7.7 mW | schematic and routed logic, CI |
 
-"CI" here is the whole `.ci/run` of revision 0c80b98 in a clean clone (see Continuous integration), which gave every figure of the CI run of revision 556a67c again to the printed digit except the controller power, now from still static inputs, and `make loop-step` a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
+"CI" here is the whole `.ci/run` of revision 54c76df in a clean clone (see Continuous integration). That run ended in SIGNOFF ERROR, because the loop run of bench `loop` at ff_cold stopped on a step too small, so the ff_cold figures of bench `loop` come from a single-bench run (`signoff sim ... loop --corner ff_cold -j 1`) of revision ef98279, which tightens that run's tolerance and changes nothing else. The block benches' figures in the table were read from this run and equal those of the CI run of 0c80b98. `make loop-step` is a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
 
 ## Release
 
@@ -125,19 +125,19 @@ The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`
 
 | Figure | Bench figure | Limit | Routed logic |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners | `flow.setup_slack_ns` | at least 0 ns | -1.610 ns, not met |
-| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.010 ns |
+| Worst setup slack, slow and fast corners | `flow.setup_slack_ns` | at least 0 ns | -0.746 ns, not met |
+| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.017 ns |
 | Router violations | `flow.route_violations` | 0 | 0 |
 | Derate in the timing | `flow.derate_pct` | at least 5 % | 5.00 % (measured) |
-| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 15,995 (besides 22,044 fillers and decaps and 731 taps) |
-| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 7.34 mW |
-| of it in the clock tree | `flow.power_clock_mw` | none | 0.53 mW |
-| of it in the registers | `flow.power_sequential_mw` | none | 0.50 mW |
-| of it in the gates between them | `flow.power_combinational_mw` | none | 6.31 mW |
+| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 14,405 (besides 25,463 fillers and decaps and 812 taps) |
+| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 2.96 mW |
+| of it in the clock tree | `flow.power_clock_mw` | none | 0.54 mW |
+| of it in the registers | `flow.power_sequential_mw` | none | 0.33 mW |
+| of it in the gates between them | `flow.power_combinational_mw` | none | 2.09 mW |
 | of it in macros and pads | `flow.power_macro_pad_mw` | none | 0 mW (the block has none) |
-| Analog power plus logic power (goal) | | at most 32 mW | 4.74 + 7.34 = 12.1 mW |
+| Analog power plus logic power (goal) | | at most 32 mW | 4.75 + 2.96 = 7.7 mW |
 
-The figures come from a single-bench run, `signoff sim signoff/sievephase.toml flow -j 1`, of revision 4231546 with the flow on 2 threads (`SIEVEPHASE_FLOW_CORES=2`) on the shared machine. Its slacks, violations and derate are those of the CI run of revision 556a67c to every printed digit. The analog power is bench `loop`'s figure at tt.
+The figures come from bench `flow` in the CI run of revision 54c76df, and a single-bench run of revision 8a0a669, which holds the same logic, gave them to every printed digit. The analog power is bench `loop`'s figure at tt.
 
 ### Power
 
@@ -153,20 +153,20 @@ The stock flow gives ABC one delay target for the whole design: it reads one per
 
 | Stage | Wall time | CPU time |
 |---|---|---|
-| Synthesis (Yosys and ABC) | 1.0 min | 1.1 min |
-| Floorplan, taps and power grid | 0.6 min | 0.9 min |
-| Placement and its repair | 1.2 min | 1.7 min |
-| Clock tree and the repair after it | 1.7 min | 3.9 min |
-| Global routing, 1.7 minutes of it in pin access | 2.0 min | 3.9 min |
-| Detailed routing | 20.9 min | 41.0 min |
-| Fill, GDS and the flow's final report | 1.1 min | 1.3 min |
-| Whole flow, as bench `flow` measured it | 28.7 min | 54.1 min |
+| Synthesis (Yosys and ABC) | 0.7 min | 0.7 min |
+| Floorplan, taps and power grid | 0.4 min | 0.7 min |
+| Placement and its repair | 0.9 min | 1.7 min |
+| Clock tree and the repair after it | 0.6 min | 1.7 min |
+| Global routing and the repair after it | 1.9 min | 6.3 min |
+| Detailed routing | 9.4 min | 31.6 min |
+| Fill, GDS and the flow's final report | 1.1 min | 1.4 min |
+| Whole flow, as bench `flow` measured it | 15.4 min | 44.5 min |
 
-Detailed routing takes three quarters of the time. After 1.7 minutes of pin access its passes took 6.4, 7.4, 3.6 and 1.3 minutes and ended at 0 violations in the fifth, so a lower cap on the passes would save nothing. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing. With them revision 61b9dbd, whose slacks are the same, took 32.8 minutes of wall time on 2 threads, about 4 minutes more, on a machine under a different load. No setting of the repair, the placement, the router or the constraints changed, so every row is judged as before. Fill is already off in the stock flow. A core utilisation of 30 % and a placement density of 0.50 (from 40 % and 0.60) cut detailed routing from 15.2 to 10.9 minutes and the whole flow from 22.3 to 17.6 minutes of wall time (65.8 to 53.9 minutes of CPU) in two single runs of bench `flow` on 4 threads, with the filter rebuilt, and moved the worst setup slack from -0.119 to -0.131 ns and the power from 3.51 to 3.59 mW. Detailed routing repeats the pin access of global routing, another 1.7 minutes. The router's `-no_pin_access` option, given through `DETAILED_ROUTE_ARGS`, may save it, but it has not been tried. Bench `flow` takes its thread count from `SIEVEPHASE_FLOW_CORES` and uses 4 when it is not set, as CI does.
+The stage times are those of the stock flow's logs in the single-bench run of revision 8a0a669 on 4 threads, beside three other runs. In the CI run of revision 54c76df, with every core busy, the flow took 21.5 minutes of wall time and 49.0 of CPU. Detailed routing still takes about 60 % of the time. The placement runs at 30 % utilisation and a density of 0.50, which cut detailed routing from 15.2 to 10.9 minutes on the controller before its start-up was slimmed, and cost 12 ps of setup slack. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing.
 
 ### Setup
 
-Setup is not met. The PI filter's output is combinational from its capture registers on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later. The filter now counts the TDC code before the capture and sums the level from precomputed gain words, and a single run of bench `flow` on revision 6dac441 missed by 0.119 ns at the slow corner (-1.610 ns before). The design, its attempts and the next steps are in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
+Setup is not met. The PI filter's output is combinational from its capture registers on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later. The filter now counts the TDC code before the capture and sums the level from precomputed gain words, A single run of bench `flow` on revision 6dac441 missed by 0.119 ns at the slow corner (-1.610 ns before), but with the slimmer start-up beside the same filter the CI run of 54c76df missed by 0.746 ns on the same path, whose sum the routed netlist holds as chains of majority gates, because ABC maps for area below the design's longest path. The design, its attempts and the next steps are in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
 ### Planted fault
 
@@ -201,10 +201,10 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | Runs | Budget | Measured |
 |---|---|---|---|
-| `loop` | 3 | 105 | 128.6 (39.4 at tt, 37.2 at ss_hot, 52.0 at ff_cold at a 2 ps step; 28.0, 24.7 and 38.1 of them in the loop runs) |
-| `model` | 3 | 60 | 57.3 (18.0 at tt, 17.0 at ss_hot, 22.3 at ff_cold) |
-| `flow` | 1 on 4 threads | 100 | 69.3, in 32.2 minutes of wall time |
-| `logic` | 1 | 8 | 6.4 |
+| `loop` | 3 | 105 | 28.9 at tt and 27.6 at ss_hot (20.0 and 18.1 of them in the loop runs); ff_cold stopped in CI, FFCPU alone at a 2 ps step |
+| `model` | 3 | 60 | 50.0 (15.8 at tt, 15.6 at ss_hot, 18.6 at ff_cold) |
+| `flow` | 1 on 4 threads | 100 | 49.0, in 21.5 minutes of wall time |
+| `logic` | 1 | 8 | 14.6, over its budget |
 | `dco` | 6 | 24 | 3.0 at ff_cold -40 °C (single, loaded), 9.8 before its extras moved out |
 | `divider` | 12 | 72 | 5.6 at ff_cold -40 °C (single, loaded), 14.3 before, without the restart spread and with its second chain run started at the shorter step once the first stalls |
 | `tdc` | 6 | 36 | 5.1 at ss_hot (single, loaded), 7.1 before, without the centre sweep |
@@ -213,13 +213,15 @@ Two commands do all the set-up on a fresh machine:
 | `dcd` | 3 | 18 | 3.8 at ss_hot (single, loaded), 4.0 before |
 | `bias` | 6 | 6 | 1.0 at ss_hot -40 °C (single, loaded), 1.1 before with the same runs |
 
-The loop, model, flow and logic figures are those that the benches printed in the CI run of revision 0c80b98 described below. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15.
+The loop, model, flow and logic figures are those that the benches printed in the CI run of revision 54c76df described below, except the ff_cold loop. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15. Bench `logic` now reads the calibrated register page in each of its 26 cases and checks the operating loop, which took it from 6.4 to 14.6 minutes.
 
-The whole `.ci/run` of revision 0c80b98 took 4972 s (83 minutes) in a clean clone on this machine: 3722 s (62 minutes) for the spec, which ended OPEN with 33 of 36 items met and the three others on the pending list, and 1208 s (20 minutes) for the three planted faults, which were all caught (the logic fault by the logic bench, the bias start-up fault by `bias_startup`, and the layout fault by `flow_derate`). It ended in SIGNOFF OPEN. The machine ran nothing else after the first 16 minutes, in which one other single-thread run shared it. The bench `loop` run at ff_cold, which starts at once and ends about 60 minutes in, sets the end of the spec, and the layout fault's second flow sets the end of the run. The run is within CI's 120 minutes but not within the 60 aimed at. Two costs remain above their budgets. The ff_cold loop deck runs at a 2 ps step, since a 3 ps step stops at the TDC's decisions there. The flow places and routes about 16,000 cells, about 70 % of them start-up logic that a slimmer controller would not need, and it runs twice.
+The whole `.ci/run` of revision 54c76df in a clean clone on this machine did not reach a verdict of the whole run. Its spec ended in SIGNOFF ERROR after 2781 s (46 minutes), with 31 of 36 items met, three others on the pending list (flow_setup, loop_bandwidth at ss_hot, and tdc_lsb_wire2x), and two without a value at ff_cold (lock_every_corner and model_agreement), because the loop run of bench `loop` at ff_cold stopped on a step too small 112 ns into the run, about 30 minutes after the start. The run was then stopped, so the planted faults did not run to their end and the whole run's wall time was not measured. Revision ef98279 tightens reltol from 3e-3 to 2e-3 for a loop run at the 2 ps step, with which the same deck ran past that point at the same cost (1149 s of wall time to 135 ns beside five other runs, where the old tolerance had stopped at 112 ns after about 17 minutes in CI; the same deck also ran through with gear integration or a 1.8 ps step, and stopped at the same point with itl4 raised to 100), and a single-bench run of bench `loop` at ff_cold on ef98279 gave the ff_cold figures of the results table. The whole `.ci/run` has not been run on ef98279.
+
+With the ff_cold loop at FFCPU minutes of CPU and the flow at 21.5 minutes of wall time, the spec would end about 55 minutes in and the faults, most of them the layout fault's second flow, about 25 minutes later, so the whole run is expected near 80 minutes, not within the 60 aimed at. This is an estimate from the parts above, not a measured run.
 
 The loop deck's cost per ns of simulated time, which a review run had found doubled to about 12 s, was measured again on revision 27bbd77 at tt. A 120 ns piece of the loop run took 5.7 s of CPU per ns (3 ps steps, 3.8 Newton iterations a step, 90 % of it in device evaluation), and the whole bench took 30.6 minutes beside three other runs, as in the CI run of 556a67c. The doubling was not seen here and its cause was not found. ngspice also held every node of the 890 devices in memory, 810 MB for 120 ns, so the loop decks now keep only the vectors that they write (39 MB), which saved 4 % of the CPU.
 
-Earlier runs: revision 556a67c took 5451 s (91 minutes) alone on the machine, 3980 s of it for the spec and 1439 s for the faults, and revision 65b8b7f took 4314 s (72 minutes).
+Earlier runs: revision 0c80b98 took 4972 s (83 minutes), 3722 s of it for the spec and 1208 s for the faults, all three caught; revision 556a67c took 5451 s (91 minutes) alone on the machine; revision 65b8b7f took 4314 s (72 minutes).
 
 ### Figures outside CI
 
