@@ -120,5 +120,5 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - 24
      - The CI aims did not add up: the block runs, the flow, the model and the loop came to at least 90 minutes on 8 cores, and the loop deck seemed to cost twice its recorded CPU per ns.
      - serious
-     - Every block bench measures only the figures that a row judges, and the rest moved to ``make BENCH-extras`` targets with recorded tables. The loop deck keeps only its written vectors. Its cost of about 6 s of CPU per ns at tt did not double in runs here (bench ``loop`` at tt took 30.6 minutes in all on revision 27bbd77), so the doubled figure was not reproduced and no cause was found.
-     - The README's budget table and the measured CI time.
+     - Every block bench measures only the figures that a row judges, and the rest moved to ``make BENCH-extras`` targets with recorded tables. The loop deck keeps only its written vectors. Its cost of about 6 s of CPU per ns at tt did not double in runs here (bench ``loop`` at tt took 30.6 minutes in all on revision 27bbd77), so the doubled figure was not reproduced and no cause was found. The slimmer controller routes in 15.4 minutes of wall time alone (21.5 in CI, 32.2 before), bench ``model`` runs no limit cycle in CI, and a loop run at the 2 ps step of ff_cold tightens reltol to 2e-3, since the CI run of 54c76df stopped there on a step too small.
+     - The README's budget table. The CI run of 54c76df gave every bench's figure but the ff_cold loop, which a single run of ef98279 gives; no whole run of the present revision is timed, and from its parts it is expected near 80 minutes (``signoff/pending``, ci_wall_time).
