@@ -40,10 +40,10 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.7° (tt), 59.4° (ss_hot), 60.0° (ff_cold), on the same gains | model and RTL, bench `model` CI |
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.299 µs (tt), 3.275 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` CI |
 | Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 11.02 ps (tt), 18.31 ps (ss_hot), 7.00 ps (ff_cold), no lol | model, bench `model` CI |
-| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold on the gains that the controller sets for each corner's plant, lock flag 92.5 ns (tt and ss_hot) and FFLOCK ns (ff_cold) after closing, 31 cycles held | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.91 % (tt), 5.37 % (ss_hot), FFAGR % (ff_cold) | schematic and model, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold on the gains that the controller sets for each corner's plant, lock flag 92.5 ns (tt and ss_hot) and 119.2 ns (ff_cold) after closing, 31 cycles held | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.91 % (tt), 5.37 % (ss_hot), 19.02 % (ff_cold) | schematic and model, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
 | Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 7.16 ps over the 31 cycles after the lock flag, in which every 24-cycle window of the model's limit cycle (no period within 30 cycles on the operating pair) reaches its whole 5.89 ps; 5.57 ps at tt | schematic and model, bench `loop` CI |
-| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), FFPOW mW (ff_cold) | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
 | Logic bench failures, cases | 0, at least 6 | 0 of 26 | Icarus around the model's plants, bench `logic` CI |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` CI |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` CI |
@@ -201,7 +201,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | Runs | Budget | Measured |
 |---|---|---|---|
-| `loop` | 3 | 105 | 28.9 at tt and 27.6 at ss_hot (20.0 and 18.1 of them in the loop runs); ff_cold stopped in CI, FFCPU alone at a 2 ps step |
+| `loop` | 3 | 105 | 28.9 at tt and 27.6 at ss_hot (20.0 and 18.1 of them in the loop runs); ff_cold stopped in CI, 44.9 alone at a 2 ps step |
 | `model` | 3 | 60 | 50.0 (15.8 at tt, 15.6 at ss_hot, 18.6 at ff_cold) |
 | `flow` | 1 on 4 threads | 100 | 49.0, in 21.5 minutes of wall time |
 | `logic` | 1 | 8 | 14.6, over its budget |
@@ -215,9 +215,9 @@ Two commands do all the set-up on a fresh machine:
 
 The loop, model, flow and logic figures are those that the benches printed in the CI run of revision 54c76df described below, except the ff_cold loop. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15. Bench `logic` now reads the calibrated register page in each of its 26 cases and checks the operating loop, which took it from 6.4 to 14.6 minutes.
 
-The whole `.ci/run` of revision 54c76df in a clean clone on this machine did not reach a verdict of the whole run. Its spec ended in SIGNOFF ERROR after 2781 s (46 minutes), with 31 of 36 items met, three others on the pending list (flow_setup, loop_bandwidth at ss_hot, and tdc_lsb_wire2x), and two without a value at ff_cold (lock_every_corner and model_agreement), because the loop run of bench `loop` at ff_cold stopped on a step too small 112 ns into the run, about 30 minutes after the start. The run was then stopped, so the planted faults did not run to their end and the whole run's wall time was not measured. Revision ef98279 tightens reltol from 3e-3 to 2e-3 for a loop run at the 2 ps step, with which the same deck ran past that point at the same cost (1149 s of wall time to 135 ns beside five other runs, where the old tolerance had stopped at 112 ns after about 17 minutes in CI; the same deck also ran through with gear integration or a 1.8 ps step, and stopped at the same point with itl4 raised to 100), and a single-bench run of bench `loop` at ff_cold on ef98279 gave the ff_cold figures of the results table. The whole `.ci/run` has not been run on ef98279.
+The whole `.ci/run` of revision 54c76df in a clean clone on this machine did not reach a verdict of the whole run. Its spec ended in SIGNOFF ERROR after 2781 s (46 minutes), with 31 of 36 items met, three others on the pending list (flow_setup, loop_bandwidth at ss_hot, and tdc_lsb_wire2x), and two without a value at ff_cold (lock_every_corner and model_agreement), because the loop run of bench `loop` at ff_cold stopped on a step too small 112 ns into the run, about 30 minutes after the start. The run was then stopped, so the planted faults did not run to their end and the whole run's wall time was not measured. Revision ef98279 tightens reltol from 3e-3 to 2e-3 for a loop run at the 2 ps step, with which the same deck ran past that point at the same cost (1149 s of wall time to 135 ns beside five other runs, where the old tolerance had stopped at 112 ns after about 17 minutes in CI; the same deck also ran through with gear integration or a 1.8 ps step, and stopped at the same point with itl4 raised to 100), and a single-bench run of bench `loop` at ff_cold on ef98279 ran through and gave the ff_cold figures of the results table. Its model agreement of 19.02 % at ff_cold lies close to the row's 20 %, against 8.59 % in a single run of f9ccd67 on other gains, and is not yet understood. The whole `.ci/run` has not been run on ef98279.
 
-With the ff_cold loop at FFCPU minutes of CPU and the flow at 21.5 minutes of wall time, the spec would end about 55 minutes in and the faults, most of them the layout fault's second flow, about 25 minutes later, so the whole run is expected near 80 minutes, not within the 60 aimed at. This is an estimate from the parts above, not a measured run.
+With the ff_cold loop at 44.9 minutes of CPU and the flow at 21.5 minutes of wall time, the spec would end about 55 minutes in and the faults, most of them the layout fault's second flow, about 25 minutes later, so the whole run is expected near 80 minutes, not within the 60 aimed at. This is an estimate from the parts above, not a measured run.
 
 The loop deck's cost per ns of simulated time, which a review run had found doubled to about 12 s, was measured again on revision 27bbd77 at tt. A 120 ns piece of the loop run took 5.7 s of CPU per ns (3 ps steps, 3.8 Newton iterations a step, 90 % of it in device evaluation), and the whole bench took 30.6 minutes beside three other runs, as in the CI run of 556a67c. The doubling was not seen here and its cause was not found. ngspice also held every node of the 890 devices in memory, 810 MB for 120 ns, so the loop decks now keep only the vectors that they write (39 MB), which saved 4 % of the CPU.
 
