@@ -76,3 +76,7 @@ Single-bench runs (`signoff sim ... -j 1`, schematic) on a machine with two to f
 | f9ccd67, controller's operating pair | 40.9 min | 31.2 min | 216.6 ns | 92.5 ns |
 
 The Icarus run of the controller adds a few seconds. The bench in CI took 52.0 minutes at ff_cold because every core was busy. The run covers the ring's 20 ns of settling, the pull-in to the lock flag and the 31 held cycles that the lock verdict needs, so no part of it can be left out at ff_cold without easing a row.
+
+## Loop run stopped at ff_cold on the controller's gains
+
+In the CI run of revision 54c76df the loop run at ff_cold, already at the 2 ps step, stopped on a step too small 112 ns into the run, so rows lock_every_corner and model_agreement got no value there. The deck of that run, rerun by hand, stopped at the same point with itl4 raised to 100 and ran past it with reltol 2e-3, with gear integration and at a 1.8 ps step. A loop run at the finer step now uses reltol 2e-3, which costs no more than 3e-3 did, and a single run of bench `loop` at ff_cold on revision ef98279 locked (44.9 minutes of CPU, 33.4 in the loop run).
