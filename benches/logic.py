@@ -49,10 +49,12 @@ def cold(after=HELD):
             {"op": "run", "cycles": START_CYCLES, "until": "lock", "after": after, "name": "locked"}]
 
 
-def cold_read(after=HELD):
-    """A cold start, then reads of the calibrated gains, the ratio and the learned steps"""
-    return cold(after) + [{"op": "read", "name": name, "address": REGISTERS[name]}
-                          for name in CALIBRATION_READS]
+def cold_read(ref_hz, after=HELD):
+    """A cold start with the operating pair for the reference written after the reset,
+    then reads of the calibrated gains, the ratio and the learned steps"""
+    start = cold(after)
+    return (start[:1] + controller.operating_writes(ref_hz) + start[1:]
+            + [{"op": "read", "name": name, "address": REGISTERS[name]} for name in CALIBRATION_READS])
 
 
 def true_gain(description, ref_hz, band, fine, temperature):
@@ -362,13 +364,13 @@ def build_cases(plants):
     # start cold at each plant and reference, then again with every restart at the latest delay
     for plant in ("tt", "slow", "fast"):
         for ref in (250e6, 300e6):
-            add("cold_%s_%.0f" % (plant, ref / 1e6), plant, ref, cold_read(), judge_cold,
+            add("cold_%s_%.0f" % (plant, ref / 1e6), plant, ref, cold_read(ref), judge_cold,
                 "cold start of the %s plant at %.0f MHz" % (plant, ref / 1e6))
     for plant in ("tt", "slow", "fast"):
         delays = plants[plant].restart.delays_s
         latest = int(np.argmax(delays))
         for ref in (250e6, 300e6):
-            add("cold_%s_%.0f_late" % (plant, ref / 1e6), plant, ref, cold_read(), judge_cold,
+            add("cold_%s_%.0f_late" % (plant, ref / 1e6), plant, ref, cold_read(ref), judge_cold,
                 "cold start of the %s plant at %.0f MHz, every restart %.0f ps after its ref edge"
                 % (plant, ref / 1e6, delays[latest] * 1e12), restarts=[latest])
 
@@ -377,7 +379,7 @@ def build_cases(plants):
     dipped = dict(descriptions["tt"], carries=CARRIES)
     for ref in (250e6, 300e6):
         band, degrees = carry_temperature(tt, dipped, ref, CARRY_FINE)
-        add("cold_carry_%.0f" % (ref / 1e6), "tt", ref, cold_read(), judge_cold,
+        add("cold_carry_%.0f" % (ref / 1e6), "tt", ref, cold_read(ref), judge_cold,
             "cold start of the tt plant with gain dips at the carries (%s codes lost over 4 codes), "
             "%.0f MHz at %.1f C, fine %d of band %d"
             % ("/".join("%.1f" % c[2] for c in CARRIES), ref / 1e6, degrees, CARRY_FINE, band),

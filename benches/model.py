@@ -451,11 +451,18 @@ def report_limit_cycle(corner, parameters):
 # Controller around the plant
 
 def report_cold_start(parameters, workdir, reads):
-    """Cold start over the restart spread at both references, each start reading the register page"""
+    """Cold start over the restart spread at both references, each start reading the register page.
+
+    Each start writes the operating pair for its reference, as the datasheet asks.
+    """
     starts = []
     for _, ref in TARGETS:
         with stage("cold starts at %.0f MHz" % (ref / 1e6)):
-            starts.append(coldstart.cold_start(parameters, ref, workdir, reads=reads or ()))
+            writes = controller.operating_writes(ref)
+            progress("cold starts at %.0f MHz: operating pair %s written after reset"
+                     % (ref / 1e6, ", ".join("%d" % w["value"] for w in writes)))
+            starts.append(coldstart.cold_start(parameters, ref, workdir, reads=reads or (),
+                                               writes=writes))
     for start in starts:
         if not start.locked:
             progress("cold start at %.0f MHz: a start did not lock, or locked before calibration and "

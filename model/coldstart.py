@@ -74,12 +74,12 @@ def register_reads(record, names):
     return {name: int(reads[name][-1]) for name in names}
 
 
-def cold_start(parameters, ref_hz, workdir, reads=()):
+def cold_start(parameters, ref_hz, workdir, reads=(), writes=()):
     """Run the controller from reset at ref_hz once for each delay of the restart spread.
 
     Every divider restart of a run takes the same delay. reads lists
     (name, address) pairs of registers that each run reads once its lock has
-    held. Returns a ColdStart whose worst_s is the worst time from the
+    held. writes are write steps made after the reset, during the bias wait. Returns a ColdStart whose worst_s is the worst time from the
     release of rst_n to the rise of lock, with the codes at lock and the
     register reads of each run.
     """
@@ -91,8 +91,8 @@ def cold_start(parameters, ref_hz, workdir, reads=()):
     delays = parameters.restart.delays_s
     cases = []
     for index in spread_indices(delays):
-        steps = [{"op": "reset", "cycles": RESET_CYCLES},
-                 {"op": "run", "cycles": START_CYCLES, "until": "lock", "after": HELD_CYCLES}]
+        steps = [{"op": "reset", "cycles": RESET_CYCLES}] + list(writes)
+        steps += [{"op": "run", "cycles": START_CYCLES, "until": "lock", "after": HELD_CYCLES}]
         steps += [{"op": "read", "name": name, "address": int(address)} for name, address in reads]
         cases.append(controller.case("restart_%02d" % index, description, ref_hz, steps, [index]))
     records = controller.run_cases(cases, Path(workdir) / ("cold_start_%.0f" % (ref_hz / 1e6)))

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sievephase.loopgain import operating_pair
+
 from .harness import LOGIC_DELAY_S, PS, ROOT, HarnessError, build, deposit, port_value
 from .parameters import FINE_MAX, BandTable, ParameterError, Parameters
 from .plant import Plant
@@ -576,6 +578,14 @@ def run_cases(cases, workdir, runner=None):
     if "<failure" in text or "<error" in text or not text:
         raise HarnessError("the controller run failed; see %s" % (workdir / "test.log"))
     return read_results(result_path, [c["name"] for c in cases])
+
+
+def operating_writes(ref_hz):
+    """Register writes of the operating pair for a reference, made before the calibration"""
+    values = operating_pair(ref_hz)
+    names = ("OP_KP_MANT", "OP_KP_SHIFT", "OP_KI_MANT", "OP_KI_SHIFT")
+    return [{"op": "write", "address": REGISTERS[name], "value": int(value)}
+            for name, value in zip(names, values)]
 
 
 # Measurements on a record

@@ -56,7 +56,7 @@ def measure(record):
 def temperature_ramp(parameters, workdir, ref_hz=REF_HZ):
     """Lock at 16 x ref_hz and -40 C, then ramp the plant to 125 C in 1 ms with drift tracking on.
 
-    The plant interpolates the band table at its measured temperatures and
+    The operating pair for the reference is written after the reset. The plant interpolates the band table at its measured temperatures and
     adds the measured drift-switch hit at each band switch. Returns a Ramp.
     """
     if parameters.bands_temperature is None:
@@ -67,8 +67,8 @@ def temperature_ramp(parameters, workdir, ref_hz=REF_HZ):
                              % (temperatures[0], temperatures[-1], COLD, HOT))
     description, _ = controller.plant_description(parameters)
     cycles = int(round(RAMP_S * ref_hz)) + TAIL_CYCLES
-    steps = [{"op": "reset", "cycles": RESET_CYCLES},
-             {"op": "run", "cycles": START_CYCLES, "until": "lock", "after": SETTLED_CYCLES},
+    steps = [{"op": "reset", "cycles": RESET_CYCLES}] + controller.operating_writes(ref_hz)
+    steps += [{"op": "run", "cycles": START_CYCLES, "until": "lock", "after": SETTLED_CYCLES},
              {"op": "ramp", "points": [[0.0, COLD], [RAMP_S, HOT]]},
              {"op": "run", "cycles": cycles}]
     progress("temperature ramp: lock at %.2f GHz and %.0f C, then %.0f to %.0f C in %.1f ms "

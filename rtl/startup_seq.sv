@@ -434,6 +434,8 @@ module startup_seq #(
         // end the acquisition after a short window inside +-2 LSB
         ACQUIRE:
           if (detect_lock) begin
+            // Take the operating pair again here, so that a write during the search still acts.
+            if (!recovering) operate <= {op_kp_mant, op_kp_shift, op_ki_mant, op_ki_shift};
             if (recovering) state <= FINAL;
             else if (calibrate_enable) state <= PLACE;
             else state <= LEARN_MOVE;

@@ -159,6 +159,31 @@ def quantise(value):
     return best[1], best[2]
 
 
+# Operating pair at reset, set for a loop of about 7.7 MHz at the centre of the reference range
+OPERATING_PAIR = (41, 7, 55, 12)
+OPERATING_REF_HZ = 275e6
+REF_LOW_HZ = 250e6
+REF_HIGH_HZ = 300e6
+
+
+def operating_pair(ref_hz):
+    """Operating pair to write before calibration for a reference, as mantissas and shifts.
+
+    The calibration holds the loop gain per reference cycle, so the bandwidth
+    follows the reference. Scaling kp by 275 MHz over the reference and ki by
+    its square holds the bandwidth and the margin over the range.
+    """
+    if not (isinstance(ref_hz, (int, float)) and math.isfinite(ref_hz)):
+        raise GainError("reference must be a finite number, not %r" % (ref_hz,))
+    if not REF_LOW_HZ <= ref_hz <= REF_HIGH_HZ:
+        raise GainError("reference %.4g Hz is outside %.0f to %.0f MHz"
+                        % (ref_hz, REF_LOW_HZ / 1e6, REF_HIGH_HZ / 1e6))
+    kp_mant, kp_shift, ki_mant, ki_shift = OPERATING_PAIR
+    scale = OPERATING_REF_HZ / ref_hz
+    return (quantise(kp_mant * 2.0 ** -kp_shift * scale)
+            + quantise(ki_mant * 2.0 ** -ki_shift * scale ** 2))
+
+
 def design(loop, bandwidth_hz=8e6, margin_deg=55.0, target_margin_deg=60.0):
     """Register gains for the bandwidth, with the margin aimed at target_margin_deg.
 

@@ -91,3 +91,34 @@ def test_command_line(capsys):
     assert loopgain.main(["--dco-gain=-2e6", "--tdc-lsb", "4.2e-12"]) == 1
     with pytest.raises(SystemExit):
         loopgain.main(["--dco-gain", "fast", "--tdc-lsb", "4.2e-12"])
+
+
+def test_operating_pair_at_the_centre_is_the_reset_pair():
+    assert loopgain.operating_pair(275e6) == loopgain.OPERATING_PAIR
+
+
+def test_operating_pair_scales_kp_and_ki_by_hand():
+    # 41/2^7 * 275/250 = 0.35234 -> 45/2^7, 55/2^12 * 1.21 = 0.016248 -> 33/2^11
+    assert loopgain.operating_pair(250e6) == (45, 7, 33, 11)
+    # 41/2^7 * 275/300 = 0.29362 -> 19/2^6, 55/2^12 * 0.84028 = 0.011283 -> 23/2^11
+    assert loopgain.operating_pair(300e6) == (19, 6, 23, 11)
+
+
+def test_operating_pair_holds_the_bandwidth_over_the_reference():
+    def bandwidth(ref, pair):
+        # a plant of 85/256 TDC LSB per cycle per fine LSB at this reference
+        loop = Loop(85 / 256 * 16 * ref ** 2 * LSB, LSB, ref_hz=ref)
+        kp_mant, kp_shift, ki_mant, ki_shift = pair
+        return loopgain.response(loop, kp_mant / 2 ** kp_shift, ki_mant / 2 ** ki_shift).bandwidth_hz
+
+    fixed = [bandwidth(ref, loopgain.OPERATING_PAIR) for ref in (250e6, 300e6)]
+    scaled = [bandwidth(ref, loopgain.operating_pair(ref)) for ref in (250e6, 300e6)]
+    assert fixed[1] / fixed[0] == pytest.approx(1.2, rel=0.03)
+    assert scaled[1] / scaled[0] == pytest.approx(0.97, abs=0.04)
+    assert 7.2e6 < min(scaled) and max(scaled) < 8.2e6
+
+
+def test_operating_pair_outside_the_reference_range_fails():
+    for ref in (249e6, 301e6, float("nan"), "300e6", None):
+        with pytest.raises(GainError):
+            loopgain.operating_pair(ref)

@@ -162,8 +162,11 @@ def test_ci_runs_no_limit_cycle_and_prints_every_row(monkeypatch, page_map, tmp_
     monkeypatch.setattr(bench, "report_limit_cycle", never)
     asked = []
 
-    def cold_start(parameters, ref, workdir, reads=()):
+    written = {}
+
+    def cold_start(parameters, ref, workdir, reads=(), writes=()):
         asked.append([name for name, _ in reads])
+        written[ref] = [(w["address"], w["value"]) for w in writes]
         return started(ref, low if ref == 250e6 else high, [page()])
 
     monkeypatch.setattr(bench.coldstart, "cold_start", cold_start)
@@ -171,6 +174,8 @@ def test_ci_runs_no_limit_cycle_and_prints_every_row(monkeypatch, page_map, tmp_
     monkeypatch.setattr(bench.drift, "temperature_ramp", lambda *a, **k: ramp)
     assert bench.main() == 0
     assert asked == [list(bench.PAGE)] * 2
+    assert written == {250e6: [(0x10, 45), (0x11, 7), (0x12, 33), (0x13, 11)],
+                       300e6: [(0x10, 19), (0x11, 6), (0x12, 23), (0x13, 11)]}
     assert {"bandwidth_mhz", "phase_margin_deg", "rj_ps", "lock_time_us", "drift_error_ps",
             "drift_lol_flags"} <= set(emitted.figures)
     assert not any(name.startswith("limit_cycle") for name in emitted.figures)

@@ -412,3 +412,18 @@ def test_cold_start_of_the_shipped_controller(tmp_path):
     enable = next(k for k, v in enumerate(result["trace"]["div_rst"]) if v == 0 and k > release_cycle)
     assert min(result["edges"]["cycle"]) >= enable
     assert result["trace"]["coarse"][-1] == parameters.points[1].coarse
+
+
+def test_operating_writes_go_to_the_operating_pair_in_order():
+    writes = controller.operating_writes(250e6)
+    assert [w["op"] for w in writes] == ["write"] * 4
+    assert [w["address"] for w in writes] == [0x10, 0x11, 0x12, 0x13]
+    assert tuple(w["value"] for w in writes) == loopgain.operating_pair(250e6)
+    assert writes != controller.operating_writes(300e6)
+
+
+def test_cold_read_writes_the_pair_between_reset_and_run():
+    steps = logic.cold_read(300e6)
+    assert steps[0]["op"] == "reset"
+    assert steps[1:5] == controller.operating_writes(300e6)
+    assert steps[5]["op"] == "run"

@@ -478,6 +478,25 @@ module sievephase_ctrl_tb;
           "gains moved with the calibration off");
     write(0, 8'h06);
 
+    $display("sievephase_ctrl_tb: operating pair written during the search, calibration off");
+    reset_and_release();
+    repeat (3) @(posedge ref_clk);
+    write(0, 8'h02);
+    repeat (200) @(posedge ref_clk);
+    check(state_now == SEARCH, "the search had ended before the operating pair was written");
+    write(16, 45);
+    write(17, 7);
+    write(18, 33);
+    write(19, 11);
+    wait_lock(1500, took);
+    repeat (2) @(posedge ref_clk);
+    $display("sievephase_ctrl_tb: lock after %0.3f us with kp %0d/2^%0d, ki %0d/2^%0d", took,
+             dut.kp_mant_fb, dut.kp_shift_fb, dut.ki_mant_fb, dut.ki_shift_fb);
+    check(took > 0.0 && took < 4.0 && dut.kp_mant_fb == 45 && dut.kp_shift_fb == 7
+          && dut.ki_mant_fb == 33 && dut.ki_shift_fb == 11,
+          "operating pair written during the search not in force in operation");
+    write(0, 8'h06);
+
     $display("sievephase_ctrl_tb: lock band 63");
     ref_period = 4000.0;
     low_hz = 1.045e9;

@@ -2,7 +2,7 @@
 
 Sievephase is an all-digital PLL for a quad-lane serial receiver. It multiplies a 250 to 300 MHz reference by 16 and delivers eight phases, 45° apart, at 4.0 to 4.8 GHz to the samplers of four lanes. A four-stage ring DCO is tuned by a coarse capacitor bank and a fine switched-capacitor array, a 16-stage Vernier TDC compares the reference with the divided clock, and a synthesisable controller closes the loop, searches the band at start-up, calibrates its own gain and tracks the die's temperature drift. The design is pre-layout on the ASAP7 predictive FinFET kit, for 0.7 V ±5 % and -40 to 125 °C.
 
-The IP has no analog trim and needs no register write to lock. You release reset with a running reference, and `lock` rises about 3.4 µs later (3.9 µs at the fast corner).
+The IP has no analog trim and needs no register write to lock. Four writes of the operating gain pair set the loop bandwidth for your reference (see Loop bandwidth). You release reset with a running reference, and `lock` rises about 3.4 µs later (3.9 µs at the fast corner).
 
 ## Block diagram
 
@@ -37,7 +37,7 @@ The analog top is the subcircuit `sievephase` in `circuits/sievephase.sp` and th
 | `lol` | logic | out | 1 | loss of lock, latched until reset or a write of CONTROL bit 3 |
 | `cal_fail` | logic | out | 1 | a search, calibration or relock failed, latched until reset |
 | `test_pass` | logic | out | 1 | verdict of the last self-test |
-| `reg_addr`, `reg_wdata`, `reg_we` | logic | in | 4, 8, 1 | register write port, on the reference clock |
+| `reg_addr`, `reg_wdata`, `reg_we` | logic | in | 5, 8, 1 | register write port, on the reference clock |
 | `reg_rdata` | logic | out | 8 | read data of the address one reference cycle earlier |
 
 ## Operating conditions
@@ -73,7 +73,7 @@ In lock, drift tracking moves the band by one when the fine code passes 7/8 or 1
 
 ## Registers
 
-The register port runs on the reference clock. A write to a read-only address, or a value outside the legal range, is refused, leaves every register as it was and counts in REFUSALS. The gains are taken when the bias wait ends, so a write to them acts from the next reset.
+The register port runs on the reference clock. A write to a read-only address, or a value outside the legal range, is refused, leaves every register as it was and counts in REFUSALS. The acquisition pair, BAND_STEP and FINE_PER_COUNT are taken when the bias wait ends, and the operating pair when the first acquisition ends, so later writes act from the next reset.
 
 | Address | Name | Bits | Reset | Legal range |
 |---|---|---|---|---|
@@ -93,6 +93,26 @@ The register port runs on the reference clock. A write to a read-only address, o
 | 0xd | BAND | lock band | 32 | read only |
 | 0xe | STATE | sequencer state | 0 | read only |
 | 0xf | REFUSALS | refused writes, saturating | 0 | read only |
+| 0x10 | OP_KP_MANT | operating proportional mantissa before calibration | 41 | 1 to 63 |
+| 0x11 | OP_KP_SHIFT | operating proportional shift | 7 | 0 to 15 |
+| 0x12 | OP_KI_MANT | operating integral mantissa before calibration | 55 | 1 to 63 |
+| 0x13 | OP_KI_SHIFT | operating integral shift | 12 | 0 to 15 |
+| 0x14 to 0x17 | CAL_KP_MANT to CAL_KI_SHIFT | operating pair after calibration, in force in operation | OP_KP_MANT to OP_KI_SHIFT | read only |
+| 0x18 to 0x1b | ACQ_KP_MANT to ACQ_KI_SHIFT | acquisition pair after calibration | KP_MANT to KI_SHIFT | read only |
+| 0x1c, 0x1d | RATIO_LOW, RATIO_HIGH | LOOP_GAIN / 256 over the measured loop gain, 13 bits with 10 fractional | 0 | read only |
+| 0x1e, 0x1f | STEP_UP, STEP_DOWN | learned band steps, whole fine codes | 0 | read only |
+
+### Loop bandwidth
+
+The calibration holds the loop gain per reference cycle, so with the reset operating pair the bandwidth follows the reference (7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz with an exact calibration). To hold it near 7.7 MHz, write the operating pair for your reference within about 500 reference cycles of releasing `rst_n`, with kp scaled by 275 MHz over the reference and ki by the square of that ratio, rounded to a 6-bit mantissa.
+
+| Reference | OP_KP_MANT, OP_KP_SHIFT | OP_KI_MANT, OP_KI_SHIFT | Bandwidth and margin, exact calibration |
+|---|---|---|---|
+| 250 MHz | 45, 7 | 33, 11 | 7.86 MHz, 59.7° |
+| 275 MHz | 41, 7 (reset) | 55, 12 (reset) | 7.71 MHz, 60.5° |
+| 300 MHz | 19, 6 | 23, 11 | 7.63 MHz, 61.6° |
+
+The model's cold starts and the logic bench's cold starts write these pairs. Bench `loop` runs the transistor loop at 300 MHz on the reset pair, as after a reset without writes.
 
 `rtl/README.md` gives the state codes, the command words between the clock domains and the gain arithmetic.
 

@@ -4,7 +4,15 @@
 
 After reset you get lock without any register write. The sequencer waits for the bias, enables the DCO at the reset band, finds the band and fine code by counting the divide-by-8 tap, restarts the divider on a ref edge and closes the loop. It then calibrates the loop gain, learns the band step to each neighbour of the lock band, returns, loads the operating gains and raises `lock` once the TDC code has stayed within ±2 of its centre for the lock window.
 
-The loop runs on two gain pairs, both scaled by the same calibration. The acquisition pair (KP_MANT to KI_SHIFT, 36/2^6 and 37/2^10 at reset) closes the loop, serves the learning relocks and the recovery after a loss of lock, and gives about 14.5 to 17.4 MHz with 55.6°. The operating pair (OP_KP_MANT to OP_KI_SHIFT, 41/2^7 and 55/2^12 at reset) is loaded for the final lock window and stays in force in operation. With an exact calibration it gives 7.0, 7.7 and 8.4 MHz with 60.5° at 250, 275 and 300 MHz (`sievephase.loopgain.response` on the nominal loop gain of 85/256). In lock, drift tracking moves the band before the fine code runs out of range.
+The loop runs on two gain pairs, both scaled by the same calibration. The acquisition pair (KP_MANT to KI_SHIFT, 36/2^6 and 37/2^10 at reset) closes the loop, serves the learning relocks and the recovery after a loss of lock, and gives about 14.5 to 17.4 MHz with 55.6°. The operating pair (OP_KP_MANT to OP_KI_SHIFT, 41/2^7 and 55/2^12 at reset) is loaded for the final lock window and stays in force in operation. With an exact calibration it gives 7.0, 7.7 and 8.4 MHz with 60.5° at 250, 275 and 300 MHz (`sievephase.loopgain.response` on the nominal loop gain of 85/256), because the calibration holds the loop gain per reference cycle and the bandwidth then follows the reference. To hold the bandwidth over the reference range, write the operating pair for your reference, with kp scaled by 275 MHz over the reference and ki by the square of that ratio (`sievephase.loopgain.operating_pair`):
+
+| Reference | OP_KP_MANT, OP_KP_SHIFT | OP_KI_MANT, OP_KI_SHIFT | Bandwidth and margin, exact calibration |
+|---|---|---|---|
+| 250 MHz | 45, 7 | 33, 11 | 7.86 MHz, 59.7° |
+| 275 MHz | 41, 7 (reset) | 55, 12 (reset) | 7.7 MHz, 60.5° |
+| 300 MHz | 19, 6 | 23, 11 | 7.63 MHz, 61.6° |
+
+The sequencer takes the acquisition pair when the bias wait ends and the operating pair when the first acquisition ends, so the operating pair can be written up to about 500 reference cycles after the release of `rst_n`. In lock, drift tracking moves the band before the fine code runs out of range.
 
 ## Modules
 
@@ -136,7 +144,7 @@ While `rst_n` is low, the codes are band 32 and fine code 128 without any clock,
 
 ## Registers
 
-The register port runs on ref. A write to a read-only address, or a value outside the legal range, is refused and leaves every register as it was, and REFUSALS counts it. The sequencer takes both gain pairs, BAND_STEP and FINE_PER_COUNT when the bias wait ends, and the self-test takes TEST_WINDOW when a test starts, so later writes act from the next reset or test.
+The register port runs on ref. A write to a read-only address, or a value outside the legal range, is refused and leaves every register as it was, and REFUSALS counts it. The sequencer takes the acquisition pair, BAND_STEP and FINE_PER_COUNT when the bias wait ends and the operating pair when the first acquisition ends, and the self-test takes TEST_WINDOW when a test starts, so later writes act from the next reset or test.
 
 | Address | Name | Bits | Reset | Legal range | Access |
 |---|---|---|---|---|---|
