@@ -460,7 +460,7 @@ def report_cold_start(parameters, workdir, reads):
         with stage("cold starts at %.0f MHz" % (ref / 1e6)):
             writes = controller.operating_writes(ref)
             progress("cold starts at %.0f MHz: operating pair %s written after reset"
-                     % (ref / 1e6, ", ".join("%d" % w["value"] for w in writes)))
+                     % (ref / 1e6, ", ".join("%d" % w["value"] for w in writes if w["op"] == "write")))
             starts.append(coldstart.cold_start(parameters, ref, workdir, reads=reads or (),
                                                writes=writes))
     for start in starts:

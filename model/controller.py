@@ -41,6 +41,7 @@ CALIBRATION_FIELDS = {"kp_mant": "CAL_KP_MANT", "kp_shift": "CAL_KP_SHIFT",
                       "acquire_ki_mant": "ACQ_KI_MANT", "acquire_ki_shift": "ACQ_KI_SHIFT",
                       "step_up": "STEP_UP", "step_down": "STEP_DOWN"}
 RATIO_FRACTION_BITS = 10
+WRITE_AFTER_RELEASE = 4
 
 # Columns of the per-cycle trace, sampled LOGIC_DELAY_S after each ref edge
 TRACE = ("ref_s", "rst_n", "div_rst", "dco_en", "coarse", "fine", "lock", "lol", "cal_fail",
@@ -581,11 +582,16 @@ def run_cases(cases, workdir, runner=None):
 
 
 def operating_writes(ref_hz):
-    """Register writes of the operating pair for a reference, made before the calibration"""
+    """Steps that write the operating pair for a reference after a reset, before the calibration.
+
+    The register port is held in reset until the second ref edge after the
+    release, so the writes wait WRITE_AFTER_RELEASE cycles.
+    """
     values = operating_pair(ref_hz)
     names = ("OP_KP_MANT", "OP_KP_SHIFT", "OP_KI_MANT", "OP_KI_SHIFT")
-    return [{"op": "write", "address": REGISTERS[name], "value": int(value)}
-            for name, value in zip(names, values)]
+    return [{"op": "run", "cycles": WRITE_AFTER_RELEASE}] + [
+        {"op": "write", "address": REGISTERS[name], "value": int(value)}
+        for name, value in zip(names, values)]
 
 
 # Measurements on a record

@@ -166,7 +166,7 @@ def test_ci_runs_no_limit_cycle_and_prints_every_row(monkeypatch, page_map, tmp_
 
     def cold_start(parameters, ref, workdir, reads=(), writes=()):
         asked.append([name for name, _ in reads])
-        written[ref] = [(w["address"], w["value"]) for w in writes]
+        written[ref] = [(w["address"], w["value"]) for w in writes if w["op"] == "write"]
         return started(ref, low if ref == 250e6 else high, [page()])
 
     monkeypatch.setattr(bench.coldstart, "cold_start", cold_start)

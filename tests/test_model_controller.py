@@ -415,7 +415,10 @@ def test_cold_start_of_the_shipped_controller(tmp_path):
 
 
 def test_operating_writes_go_to_the_operating_pair_in_order():
-    writes = controller.operating_writes(250e6)
+    steps = controller.operating_writes(250e6)
+    assert steps[0] == {"op": "run", "cycles": controller.WRITE_AFTER_RELEASE}
+    assert controller.WRITE_AFTER_RELEASE >= 3
+    writes = steps[1:]
     assert [w["op"] for w in writes] == ["write"] * 4
     assert [w["address"] for w in writes] == [0x10, 0x11, 0x12, 0x13]
     assert tuple(w["value"] for w in writes) == loopgain.operating_pair(250e6)
@@ -425,5 +428,5 @@ def test_operating_writes_go_to_the_operating_pair_in_order():
 def test_cold_read_writes_the_pair_between_reset_and_run():
     steps = logic.cold_read(300e6)
     assert steps[0]["op"] == "reset"
-    assert steps[1:5] == controller.operating_writes(300e6)
-    assert steps[5]["op"] == "run"
+    assert steps[1:6] == controller.operating_writes(300e6)
+    assert steps[6]["op"] == "run" and steps[6]["until"] == "lock"

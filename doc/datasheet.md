@@ -104,7 +104,7 @@ The register port runs on the reference clock. A write to a read-only address, o
 
 ### Loop bandwidth
 
-The calibration holds the loop gain per reference cycle, so with the reset operating pair the bandwidth follows the reference (7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz with an exact calibration). To hold it near 7.7 MHz, write the operating pair for your reference within about 500 reference cycles of releasing `rst_n`, with kp scaled by 275 MHz over the reference and ki by the square of that ratio, rounded to a 6-bit mantissa.
+The calibration holds the loop gain per reference cycle, so with the reset operating pair the bandwidth follows the reference (7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz with an exact calibration). To hold it near 7.7 MHz, write the operating pair for your reference between the third and about the 500th reference cycle after releasing `rst_n` (the register port leaves reset on the second reference edge), with kp scaled by 275 MHz over the reference and ki by the square of that ratio, rounded to a 6-bit mantissa.
 
 | Reference | OP_KP_MANT, OP_KP_SHIFT | OP_KI_MANT, OP_KI_SHIFT | Bandwidth and margin, exact calibration |
 |---|---|---|---|

@@ -12,7 +12,7 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | 275 MHz | 41, 7 (reset) | 55, 12 (reset) | 7.7 MHz, 60.5° |
 | 300 MHz | 19, 6 | 23, 11 | 7.63 MHz, 61.6° |
 
-The sequencer takes the acquisition pair when the bias wait ends and the operating pair when the first acquisition ends, so the operating pair can be written up to about 500 reference cycles after the release of `rst_n`. In lock, drift tracking moves the band before the fine code runs out of range.
+The sequencer takes the acquisition pair when the bias wait ends and the operating pair when the first acquisition ends, so the operating pair can be written from the third to about the 500th reference cycle after the release of `rst_n` (the register port leaves reset on the second edge). In lock, drift tracking moves the band before the fine code runs out of range.
 
 ## Modules
 
