@@ -96,7 +96,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - After calibration the controller's gains give 14 to 15 MHz and about 55.5 deg on every plant of its own bench, since the calibration normalises the loop gain to reset gains chosen for another target, while the model's bandwidth and margin rows use design gains that the controller never sets.
      - serious
      - An operating gain pair (reset 41/2^7 and 55/2^12, 7.0 to 8.4 MHz and 60.5 deg over 250 to 300 MHz with an exact calibration) sits beside the acquisition pair. The calibration scales both, the operating pair is loaded for the final lock window and stays in operation, and both are read back through the second register page. The measurement moves to a neighbour band when the lock code lies within 16 codes of a major carry. Bench ``model`` judges its loop rows on the pair that each cold start reads back, over the fine codes 31 to 224 of the lock band, and bench ``loop`` runs the transistor loop on the pair that the controller sets around the bench's own plant in Icarus. The calibration still scatters by up to about 7 %, against an aim of 4 %.
-     - Bench ``logic`` (every cold case checks the calibrated operating loop within 6.4 to 9.6 MHz and at least 55 deg, and two starts use a plant whose fine gain dips at the carries); rows loop_bandwidth and phase_margin at every corner. Row loop_bandwidth is pending at ss_hot, where the read-back pairs give 6.38 to 9.73 MHz (single run of bench ``model``), because the reference, the fine gain over the roaming codes and the calibration scatter together span more than the row.
+     - Bench ``logic`` (every cold case checks the calibrated operating loop within 6.4 to 9.6 MHz and at least 55 deg, and two starts use a plant whose fine gain dips at the carries); rows loop_bandwidth and phase_margin at every corner. With the operating pair written for the reference (finding 22), single runs of bench ``model`` on revision 6c8aa07 gave 7.13 to 8.50 MHz at tt, 6.78 to 8.79 MHz at ss_hot and 7.22 to 8.40 MHz at ff_cold, with at least 59.0 deg, and bench ``logic`` 7.57 to 8.43 MHz.
    * - 18
      - The filter path from the TDC code register to the modulator register is about 165 gate levels against half a reference period.
      - serious
@@ -110,8 +110,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - 22
      - Reset gains for 8 MHz at 275 MHz give 9.73 MHz at 300 MHz with a +10 % calibration error alone, and a spread of fine gain over the codes the loop roams widens it further.
      - serious
-     - The operating pair is centred at 7.7 MHz at 275 MHz, and the calibration avoids the major carries. The bandwidth in hertz still follows the reference, since nothing in the controller knows the reference's absolute frequency.
-     - Rows loop_bandwidth and phase_margin (bench ``model``); loop_bandwidth pending at ss_hot as in finding 17.
+     - The operating pair is centred at 7.7 MHz at 275 MHz, and the calibration avoids the major carries. Nothing in the controller knows the reference's absolute frequency, so the operating pair is written for the reference (kp scaled by 275 MHz over the reference, ki by its square; a table in the datasheet), and the sequencer takes it at the end of the first acquisition.
+     - Rows loop_bandwidth and phase_margin (bench ``model``, every corner, single runs of 6c8aa07 as in finding 17); ``tests/test_loopgain.py`` (the pair at both references holds the bandwidth within 4 %) and ``sievephase_ctrl_tb`` (a pair written during the search is in force in operation).
    * - 23
      - Gains for 8 MHz slow every relock about 1.8 times, so cold lock would fail if the acquisition ran on them.
      - serious

@@ -36,10 +36,10 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | Bias start-up | started | started | schematic, bench `bias` CI, every corner at -40 and 125 °C |
 | Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner, 30 seeds | schematic, bench `dcd` CI |
 | Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.68 ps (tt), 0.82 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` CI |
-| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 6.65 (tt), 9.73 (ss_hot, not met), 6.70 (ff_cold) MHz, the worst of the operating pairs that the controller reads back after its own calibration in the cold starts at 250 and 300 MHz, over the fine codes 31 to 224 of the lock band | model and RTL, bench `model` CI |
-| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.7° (tt), 59.4° (ss_hot), 60.0° (ff_cold), on the same gains | model and RTL, bench `model` CI |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.13 (tt), 6.78 (ss_hot), 7.22 (ff_cold) MHz, the worst of the operating pairs that the controller reads back after its own calibration in the cold starts at 250 and 300 MHz, each start with the operating pair for its reference written, over the fine codes 31 to 224 of the lock band | model and RTL, bench `model` single runs of 6c8aa07 |
+| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.3° (tt), 59.0° (ss_hot), 59.6° (ff_cold), on the same gains | model and RTL, bench `model` single runs of 6c8aa07 |
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.299 µs (tt), 3.275 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` CI |
-| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 11.02 ps (tt), 18.31 ps (ss_hot), 7.00 ps (ff_cold), no lol | model, bench `model` CI |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 10.89 ps (tt), 18.53 ps (ss_hot), 7.21 ps (ff_cold), no lol, with the operating pair for 300 MHz written | model, bench `model` single runs of 6c8aa07 |
 | Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold on the gains that the controller sets for each corner's plant, lock flag 92.5 ns (tt and ss_hot) and 119.2 ns (ff_cold) after closing, 31 cycles held | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
 | Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.91 % (tt), 5.37 % (ss_hot), 19.02 % (ff_cold) | schematic and model, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
 | Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 7.16 ps over the 31 cycles after the lock flag, in which every 24-cycle window of the model's limit cycle (no period within 30 cycles on the operating pair) reaches its whole 5.89 ps; 5.57 ps at tt | schematic and model, bench `loop` CI |

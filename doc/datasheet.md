@@ -142,7 +142,7 @@ Every figure below comes from the schematic (no layout of the analog blocks exis
 | Deterministic jitter, TIE peak-to-peak in lock | at most 8 ps at ss_hot | not judged (model window 76 cycles) | 6.91 ps over 31 cycles | 5.58 ps over 31 cycles | schematic, bench `loop`, CI |
 | Model against transistors on a phase step | at most 20 % | 8.2 % | 6.5 % | 27.6 % | schematic and model, bench `loop`, CI |
 | Random jitter, 10 kHz to 100 MHz at 4.8 GHz (estimate) | at most 5 ps rms | 0.69 ps | 0.83 ps | 0.48 ps | model, bench `model`, CI |
-| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.47 MHz | 8.81 MHz | 7.72 MHz | model, bench `model`, CI |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz, operating pair written for the reference | 6.4 to 9.6 MHz | 7.13 MHz (7.13 to 8.50) | 6.78 MHz (6.78 to 8.79) | 7.22 MHz (7.22 to 8.40) | model and RTL, bench `model`, single runs of 6c8aa07 |
 | Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° | 59.2° | 59.5° | model, bench `model`, CI |
 | Cold lock at 250 and 300 MHz, whole restart spread | at most 4.0 µs | 3.435 µs | 3.379 µs | 3.879 µs | model, bench `model`, CI |
 | Peak phase error, -40 to 125 °C in 1 ms, no loss of lock | at most 20 ps | 8.98 ps, no flag | 15.54 ps, no flag | 7.07 ps, no flag | model, bench `model`, CI |

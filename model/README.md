@@ -47,7 +47,7 @@ and a code change reaches the DCO one reference period after the sampling edge (
 
 and the closed loop from ref to fb is H = L / (1 + L). `sievephase/loopgain.py` computes both, the -3 dB bandwidth of H and the phase margin of L.
 
-The gains are the ones that the shipped controller sets. In each cold start the gain calibration measures the loop gain against the plant and scales the operating pair (OP_KP_MANT to OP_KI_SHIFT) by LOOP_GAIN over the measured gain. Once a start has held lock for 20 cycles, the bench reads the register page from CAL_KP_MANT to STEP_DOWN (0x14 to 0x1f) through the register port and decodes it with `model.controller.calibration_values`. The operating pair it holds (CAL_KP_MANT to CAL_KI_SHIFT) is evaluated on the plant's fine gain, the slope of the band table that the calibration measured, in the band where the start locked. Drift tracking lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each start is evaluated at fine codes 31 and 224 as well as at its lock code. `bandwidth_mhz` is the case farthest from 8 MHz in hertz, since the row allows 1.6 MHz either way, and `phase_margin_deg` the smallest margin, over every start at 250 and 300 MHz that locked after its calibration. The bench prints the page of each start and both ends of the bandwidth.
+The gains are the ones that the shipped controller sets. Each cold start writes the operating pair for its reference (OP_KP_MANT to OP_KI_SHIFT, `sievephase.loopgain.operating_pair`), as the datasheet asks, and the gain calibration measures the loop gain against the plant and scales that pair by LOOP_GAIN over the measured gain. Once a start has held lock for 20 cycles, the bench reads the register page from CAL_KP_MANT to STEP_DOWN (0x14 to 0x1f) through the register port and decodes it with `model.controller.calibration_values`. The operating pair it holds (CAL_KP_MANT to CAL_KI_SHIFT) is evaluated on the plant's fine gain, the slope of the band table that the calibration measured, in the band where the start locked. Drift tracking lets the fine code roam from 1/8 to 7/8 of its range, where the fine gain differs, so each start is evaluated at fine codes 31 and 224 as well as at its lock code. `bandwidth_mhz` is the case farthest from 8 MHz in hertz, since the row allows 1.6 MHz either way, and `phase_margin_deg` the smallest margin, over every start at 250 and 300 MHz that locked after its calibration. The bench prints the page of each start and both ends of the bandwidth.
 
 The register map states what an exact calibration gives: a plant gain of 85/256 TDC LSB per cycle per fine LSB, on which the operating pair gives 7.0 MHz at 250 MHz and 8.4 MHz at 300 MHz, both with 60.5° of margin.
 
@@ -134,7 +134,7 @@ The model bench calls two functions once its parameters are measured, and only w
 
 | Function | Returns | Bench figures |
 |---|---|---|
-| `model.coldstart.cold_start(parameters, ref_hz, workdir, reads=())` | `ColdStart`, with the lock time of a cold start at each delay of the restart spread, all restarts of a run at the same delay, and `worst_s`, and for each start the band and fine code at lock and the registers named in `reads` (name and address), read once lock has held | `lock_time_us`, the worst of 250 and 300 MHz, and from the register page `bandwidth_mhz` and `phase_margin_deg` |
+| `model.coldstart.cold_start(parameters, ref_hz, workdir, reads=(), writes=())` | `ColdStart`, with the lock time of a cold start at each delay of the restart spread, all restarts of a run at the same delay, and `worst_s`, and for each start the band and fine code at lock and the registers named in `reads` (name and address), read once lock has held, after the steps in `writes` (`model.controller.operating_writes` for the reference) | `lock_time_us`, the worst of 250 and 300 MHz, and from the register page `bandwidth_mhz` and `phase_margin_deg` |
 | `model.drift.temperature_ramp(parameters, workdir, ref_hz=300e6)` | `Ramp`, with the peak phase error and the lol rises from the first lock on, the band moves and the fine-code range | `drift_error_ps`, `drift_lol_flags` |
 
 The ramp locks at 4.8 GHz (300 MHz) and -40 °C, ramps the plant to 125 °C in 1 ms with drift tracking on, and runs 200 cycles more. The plant takes each band's frequency at the corner and scales it by the nearest band of the temperature table, and adds the measured drift-switch hit to the edges after each band switch. A start that never locks gives the run's length (6.4 µs at 250 MHz) as its lock time, which fails the row.
@@ -197,20 +197,20 @@ Bench `model_extras` prints `limit_cycle_cycles` and `limit_cycle_repeats` (peri
 
 ## Results
 
-The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1`, two runs at a time, with the controller of the same revision in Icarus: ss_hot and ff_cold on revision 9e2605a, tt on revision 3b673be (before the shared start-up arithmetic and the shorter search counts). Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
+The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1`, three runs and the logic bench at a time beside a flow run, with the controller of the same revision in Icarus, on revision 6c8aa07. Each cold start and the temperature ramp write the operating pair for their reference after the reset. Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| `bandwidth_mhz` | 6.65 | 9.73 | 6.70 | 6.4 to 9.6 |
-| bandwidth, lowest and highest | 6.65, 9.05 | 6.38, 9.73 | 6.70, 9.06 | |
-| `phase_margin_deg` | 59.3 | 59.3 | 60.0 | at least 55 |
-| `rj_ps` (estimate) | 0.68 | 0.82 | 0.48 | at most 5 (stretch 3.5) |
-| `lock_time_us` | 3.467 | 3.275 | 3.847 | at most 4.0 |
-| `drift_error_ps` | 10.93 | 17.99 | 6.17 | at most 20 |
+| `bandwidth_mhz` | 7.13 | 6.78 | 7.22 | 6.4 to 9.6 |
+| bandwidth, lowest and highest | 7.13, 8.50 | 6.78, 8.79 | 7.22, 8.40 | |
+| `phase_margin_deg` | 59.3 | 59.0 | 59.6 | at least 55 |
+| `rj_ps` (estimate) | 0.68 | 0.83 | 0.48 | at most 5 (stretch 3.5) |
+| `lock_time_us` | 3.299 | 3.275 | 3.847 | at most 4.0 |
+| `drift_error_ps` | 10.89 | 18.53 | 7.21 | at most 20 |
 | `drift_lol_flags` | 0 | 0 | 0 | 0 |
-| `cpu_min` | 14.9 | 11.9 | 14.7 | under 15 (plan) |
+| `cpu_min` | 14.8 | 14.2 | 17.1 | under 15 (plan) |
 
-Every cold start locked after calibration and learning with no `cal_fail`. At ss_hot the operating pair leaves the bandwidth row at both ends (`doc/failures/model-loop-bandwidth-ss-hot.md`). On revision 3b673be the ff_cold start at 250 MHz with the latest restart delay locked 4.043 µs after the release, and on 9e2605a 3.847 µs. The calibration's RATIO scattered by up to 7 % over the eight restart delays of one reference. The limit cycle of the model is in `doc/extras/model.md`. It still runs on candidate gains around those that `sievephase.loopgain.design` gives for 8 MHz, not on the calibrated operating pair. The CPU by stage is in `doc/failures/model-cpu.md`.
+Every cold start locked after calibration and learning with no `cal_fail`. With the reset operating pair at both references, revision 9e2605a left the bandwidth row at ss_hot at both ends, 6.38 to 9.73 MHz (`doc/failures/model-loop-bandwidth-ss-hot.md`). The calibration's RATIO scattered by up to 7 % over the eight restart delays of one reference. The limit cycle of the model is in `doc/extras/model.md`. It still runs on candidate gains around those that `sievephase.loopgain.design` gives for 8 MHz, not on the calibrated operating pair. The CPU by stage is in `doc/failures/model-cpu.md`.
 
 ## Tests
 

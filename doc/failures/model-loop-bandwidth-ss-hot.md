@@ -14,4 +14,16 @@ The earliest 300 MHz start at fine code 224 gives the 9.73 MHz.
 
 ## Fix
 
-Not built. A bandwidth that does not follow the reference (the operating pair scaled by the reference as well as by the measured gain) would put both references near 7.7 MHz and leave about ±20 % for the roaming and the calibration. The calibration's own spread and the attempts to narrow it are in `doc/failures/logic-calibration-spread.md`.
+No signal inside the IP gives the reference's absolute frequency, so the first share is removed by configuration. The operating pair is written for the reference after the reset, with kp scaled by 275 MHz over the reference and ki by the square of that ratio (`sievephase.loopgain.operating_pair`: 45/2^7 and 33/2^11 at 250 MHz, 19/2^6 and 23/2^11 at 300 MHz). With an exact calibration the loop then gives 7.86 MHz at 250 MHz and 7.63 MHz at 300 MHz on the nominal loop gain. The sequencer takes the operating pair again at the end of the first acquisition, so the writes can come up to about 500 reference cycles after the release of `rst_n`. The model's cold starts, its temperature ramp and the logic bench's cold starts write the pair, and the datasheet gives the table.
+
+A first run lost the first of the four writes, because the model wrote on the first reference edge after the release, while the register port was still in reset. The writes now wait four cycles, and `sievephase_ctrl_tb` checks that a pair written during the search is in force in operation.
+
+Single-bench runs of bench `model` on revision 6c8aa07 (schematic parameters, model) gave these bandwidths over both references, every restart delay and fine codes 31, lock and 224, with the least phase margin:
+
+| Corner | Bandwidth | Least margin | Drift error |
+|---|---|---|---|
+| tt | 7.13 to 8.50 MHz | 59.3° | 10.89 ps |
+| ss_hot | 6.78 to 8.79 MHz | 59.0° | 18.53 ps |
+| ff_cold | 7.22 to 8.40 MHz | 59.6° | 7.21 ps |
+
+Bench `logic` on the same revision gave 7.57 to 8.43 MHz and at least 59.7° in its 14 cold cases, with the calibration's measured loop gain -8.9 % to +1.7 % from the plant's at the lock code. The calibration's scatter itself is unchanged (`doc/failures/logic-calibration-spread.md`).
