@@ -248,6 +248,7 @@ Bench `model` runs its own drift switches on the ring at each corner for the swi
 | `rtl/` | the controller `sievephase_ctrl` and its modules, and the co-simulation tops `loop_cosim` and `self_test_cosim`; `rtl/README.md` |
 | `benches/` | the command benches that `signoff` runs, and the lane load `lanes.inc` |
 | `flow/` | the controller's stock-flow configuration, constraints, repair after the tree, final report and layout picture |
+| `tools/` | `apply_junction_rule.py`, which writes the junction rule of `circuits/README.md` onto every transistor of `circuits/` |
 | `sievephase/` | the bench library: ngspice runs, edge measurements, loop gains, co-simulation lines |
 | `model/` | the phase-domain model, its plant and the cocotb harness around the controller; `model/README.md` |
 | `tests/` | unit tests of every measurement, the Icarus benches in `tests/rtl/`, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
