@@ -34,7 +34,7 @@ Every figure below is from the schematic. The figures after come from single-ben
 
 (a) Bench `dco` stopped at ss_hot 125 °C in its first run, because its window of 1.3 guessed periods of 0.6 ns held only two intervals once the lowest code ran at 1.51 GHz. The figures come from a rerun of that temperature with the guess raised to 0.8 ns in a copy of the bench, which is not committed. The tt run used the same copy.
 
-(b) Bench `tdc` stopped at its check for a falling code, because its coarse and fine sweeps both placed a pair at 1.439 ps and read codes 10 and 9 there, so the transition from 9 to 10 lies within a femtosecond of that pair. The LSB is read from the fine sweep's raw file with the bench's own functions, and the coarse sweep gives 5.87 ps (transitions from -50.6 to 37.4 ps, against -40.4 to 31.6 ps before). Every code appears in the sweeps, and the twelve pairs beyond the span give the end codes.
+(b) Bench `tdc` stopped at its check for a falling code, because its coarse and fine sweeps both placed a pair at 1.439 ps and read codes 10 and 9 there, so the transition from 9 to 10 lies within a femtosecond of that pair. The LSB is read from the fine sweep's raw file with the bench's own functions, which give the bench's 4.867 ps from the fine sweep of a run on 6c8aa07 made beside it, and the coarse sweep gives 5.87 ps (transitions from -50.6 to 37.4 ps, against -40.4 to 31.6 ps before). Every code appears in the sweeps, and the twelve pairs beyond the span give the end codes.
 
 (c) With every wire load doubled bench `tdc` stopped in its fine sweep, as it does before the rule at ss_hot, but now q13 or q14 is still between logic levels at the end of the 500 ps slot in 37 of the sweep's 131 pairs, against one pair before, and the codes that remain are not monotonic.
 
