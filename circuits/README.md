@@ -16,7 +16,7 @@ The divisor is the square root of the device's own fin count. A deck sets `.para
 
 The kit's cards leave the junction section of BSIM-CMG empty, so a transistor carries junction capacitance on its drain and source only when it is given `asej`, `adej`, `psej` and `pdej`, and then with the model's defaults (CJS 0.5 fF/µm², CJSWS 0.5 fF/µm with grading 0.33, PBS 1.0 V and no gate-side sidewall term). Without them a drain carries only its overlap capacitance, about 0.011 fF a fin. BSIM-CMG takes the four as totals for the device, with no factor of fins or fingers.
 
-The areas and perimeters follow from the kit's design rules. A fin pitch of 27 nm makes a device of nfin fins nfin × 27 nm wide (the W of the kit's cell netlists), and a gate pitch of 54 nm less the 20 nm gate of the kit's cells leaves a source or drain 34 nm long between two gates. The drawn `l` of a device does not change that length. The perimeter leaves out the edge along the gate. A net inside a subcircuit that joins the source or drain of exactly two transistors, and nothing else but its wire load, is the diffusion shared by a series stack, and each of the two devices takes half of its own area and one end.
+The areas and perimeters follow from the kit's design rules. A fin pitch of 27 nm makes a device of nfin fins nfin × 27 nm wide (the W of the kit's cell netlists), and a gate pitch of 54 nm less the 20 nm gate of the kit's cells leaves a source or drain 34 nm long between two gates. The drawn `l` of a device does not change that length. The perimeter leaves out the edge along the gate. A net inside a subcircuit that joins the source or drain of exactly two transistors of one type, and nothing else but its wire load, is the diffusion shared by a series stack, and each of the two devices takes half of its own area and one end.
 
 | Diffusion | Area | Perimeter | Function in `junction.inc` |
 |---|---|---|---|
