@@ -56,7 +56,7 @@ Not fixed yet, and the circuits on the main line do not carry the rule. A re-cen
 - a smaller fixed capacitor `Cfix` in `coarse_bank` (16.5 fF a node), which can give back the ring's 8 fF of junction directly,
 - narrower forcing devices and dummies (280 of the 644 fins on each node), as far as they still win against a fully on main device at the ring's closure, and narrower keepers,
 - fewer coarse switch fins per unit (8 now, for an Ron·C of 1.5 ps), with the bank values recomputed, because they take the switch's drain capacitance into account,
-- in the TDC, stage loads recut so that the LSB at ss_hot returns below 5.5 ps, since the junctions slow the one-fin ref-line driver more than the fb line,
+- in the TDC, stage loads recut so that the LSB at ss_hot returns below 5.5 ps (which of its nodes gains most was not measured),
 - a longer period guess in the first run of bench `dco`, so that it measures a lowest frequency below about 1.55 GHz.
 
 Whichever is chosen moves the DCO's tables at every corner, so it needs benches `dco`, `divider`, `phases`, `model` and `loop` at every corner. To repeat the application, run `python3 tools/apply_junction_rule.py` from the project's root, which rewrites every transistor line of `circuits/*.sp` and is idempotent.
