@@ -32,23 +32,11 @@ module loop_filter #(
   localparam int WIDE = WIDTH + 6;
   localparam logic [WIDTH-1:0] TOP = '1;
 
-  // A dithered error from -10 to 10 as a multiple of a gain word, given by
-  // its sign and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
-  typedef struct packed {
-    logic       negative;
-    logic       major_on;
-    logic [1:0] major_shift;
-    logic       minor_on;
-    logic       minor_subtract;
-    logic       minor_double;
-  } multiple_t;
-
   logic rst_fb_n;
   logic primed;
   logic [4:0] count, count_next;
   logic [3:0] dither_index;
   logic dither_up, dither_up_next;
-  multiple_t multiple;
   logic full, empty;
   logic saturated, saturated_next;
   logic left_end, left_end_next;
@@ -62,13 +50,10 @@ module loop_filter #(
   logic [FRAC+9:0] level_word;
   logic [WIDE-1:0] ki_raised;
   logic [WIDE-1:0] slip;
-  logic [WIDE-1:0] integral_sum;
+  logic [WIDTH-1:0] integral_clamped;
   logic [WIDTH-1:0] integral_next;
   logic [WIDTH-1:0] base;
   logic [WIDE-1:0] level_slip;
-  logic [WIDE-1:0] early_sum, early_carry;
-  logic [WIDE-1:0] mixed_sum, mixed_carry, final_sum, final_carry;
-  logic [WIDE-1:0] level_sum;
   logic [WIDTH-1:0] filtered;
   logic armed;
   logic started;
@@ -90,75 +75,9 @@ module loop_filter #(
     return 5'(octets[0]) + 5'(octets[1]);
   endfunction
 
-  // encode an error as a multiple of a gain word
-  function automatic multiple_t encoded(input int value);
-    multiple_t m;
-    int size;
-    size = value < 0 ? -value : value;
-    m = '0;
-    m.negative = value < 0;
-    m.major_on = size != 0;
-    m.major_shift = size <= 2 ? 2'(size - 1) : size <= 6 ? 2'd2 : 2'd3;
-    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7 || size == 9 || size == 10;
-    m.minor_subtract = size == 3 || size == 7;
-    m.minor_double = size == 6 || size == 10;
-    return m;
-  endfunction
-
-  // Encode a ones count and the dither's offset of 0 or +-2 TDC LSB as a
-  // table of constants.
-  function automatic multiple_t count_multiple(input logic [4:0] ones_count, input logic on, input logic up);
-    multiple_t m;
-    m = '0;
-    for (int c = 0; c <= 16; c++)
-      if (ones_count == 5'(c)) m = encoded(c - 8 + (!on ? 0 : up ? 2 : -2));
-    return m;
-  endfunction
-
-  // Give the two copies of a word that make up its multiple, each inverted
-  // when negative. The sums add the matching carry-in bits, so that every
-  // term of a sum is one operand of a single carry-save tree.
-  function automatic logic [WIDE-1:0] major_copy(input multiple_t m, input logic [WIDE-1:0] word);
-    return (m.major_on ? word << m.major_shift : '0) ^ {WIDE{m.negative}};
-  endfunction
-
-  function automatic logic major_negate(input multiple_t m);
-    return m.negative;
-  endfunction
-
-  function automatic logic [WIDE-1:0] minor_copy(input multiple_t m, input logic [WIDE-1:0] word);
-    return (m.minor_on ? word << m.minor_double : '0) ^ {WIDE{minor_negate(m)}};
-  endfunction
-
-  function automatic logic minor_negate(input multiple_t m);
-    return m.minor_on && (m.negative ^ m.minor_subtract);
-  endfunction
-
   // a gain of mantissa times 2^-shift in fine LSB per TDC LSB, in 2^-FRAC
   function automatic logic [FRAC+5:0] gain_word(input logic [5:0] mant, input logic [3:0] shift_by);
     return {mant, {FRAC{1'b0}}} >> shift_by;
-  endfunction
-
-  // Add three words into a sum word and a carry word. The carry word's
-  // lowest bit is free and takes a carry-in.
-  function automatic logic [2*WIDE-1:0] carry_save(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b,
-                                                   input logic [WIDE-1:0] c, input logic carry_in);
-    logic [WIDE-1:0] majority;
-    majority = (a & b) | (a & c) | (b & c);
-    return {a ^ b ^ c, majority[WIDE-2:0], carry_in};
-  endfunction
-
-  // add two words with a parallel-prefix carry
-  function automatic logic [WIDE-1:0] prefix_add(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b);
-    logic [WIDE-1:0] generated, propagated;
-    generated = a & b;
-    propagated = a ^ b;
-    for (int span = 1; span < WIDE; span = 2 * span)
-      for (int i = WIDE - 1; i >= span; i--) begin
-        generated[i] = generated[i] | (propagated[i] & generated[i-span]);
-        propagated[i] = propagated[i] & propagated[i-span];
-      end
-    return a ^ b ^ {generated[WIDE-2:0], 1'b0};
   endfunction
 
   // hold a sum inside the fine code range
@@ -204,10 +123,6 @@ module loop_filter #(
     end
 
   assign error = $signed({1'b0, count}) - 6'sd8;
-  // Add a periodic offset of 2 TDC LSB to the captured error. It moves the
-  // phase across a code edge every period, so that the code changes in lock
-  // and a short window holds the limit cycle's excursion.
-  assign multiple = count_multiple(count, dither, dither_up);
 
   // Hold each gain as a word, and the sum of the proportional and integral
   // words for every raised setting, so that the filter sum needs neither a
@@ -256,10 +171,12 @@ module loop_filter #(
 
   // integrate, for the integrator register on the next edge
   assign ki_raised = hold ? '0 : WIDE'(ki_word) << (pulling ? 2'd3 : raised ? 2'd2 : 2'd0);
-  assign integral_sum = WIDE'(integral) + major_copy(multiple, ki_raised) + minor_copy(multiple, ki_raised)
-                        + (hold ? '0 : slip) + WIDE'(major_negate(multiple)) + WIDE'(minor_negate(multiple))
-                        + WIDE'(slip_down && !hold);
-  assign integral_next = arrive ? resume : clamp($signed(integral_sum));
+
+  filter_sum #(.WIDTH(WIDTH), .WIDE(WIDE)) integrator_sum (
+      .count, .dither, .dither_up, .word(ki_raised), .base(WIDE'(integral)), .step(hold ? '0 : slip),
+      .extra('0), .step_carry(slip_down && !hold), .sum(integral_clamped)
+  );
+  assign integral_next = arrive ? resume : integral_clamped;
 
   // Form the level from the integrator register and one word for both
   // gains, so that it waits for a single sum after the capture. The level
@@ -275,17 +192,11 @@ module loop_filter #(
   assign base = arrive ? resume : integral;
   assign level_slip = (hold || arrive) ? '0 : slip;
 
-  // Sum the terms that leave registers first, then the gain word's copies,
-  // in a carry-save tree with a single carry-propagate add at its end. The
-  // carry-in bits complete the inverted copies.
-  assign {early_sum, early_carry} = carry_save(WIDE'(base), level_slip, WIDE'(offset),
-                                               slip_down && !hold && !arrive);
-  assign {mixed_sum, mixed_carry} = carry_save(major_copy(multiple, WIDE'(level_word)),
-                                               minor_copy(multiple, WIDE'(level_word)), early_sum,
-                                               major_negate(multiple));
-  assign {final_sum, final_carry} = carry_save(mixed_sum, mixed_carry, early_carry, minor_negate(multiple));
-  assign level_sum = prefix_add(final_sum, final_carry);
-  assign filtered = clamp($signed(level_sum));
+  // sum and clamp the level
+  filter_sum #(.WIDTH(WIDTH), .WIDE(WIDE)) level_adder (
+      .count, .dither, .dither_up, .word(WIDE'(level_word)), .base(WIDE'(base)), .step(level_slip),
+      .extra(WIDE'(offset)), .step_carry(slip_down && !hold && !arrive), .sum(filtered)
+  );
 
   // load the preset on the first edge after reset, then integrate
   always_ff @(negedge fb_clk or negedge rst_fb_n)
@@ -316,5 +227,132 @@ module loop_filter #(
   // Pass the preset through until the integrator holds it, so that the level
   // is defined before fb runs.
   assign level = primed ? filtered : {preset_fine, {FRAC{1'b0}}};
+
+endmodule
+
+// Sum of a gain word's multiple
+
+// The flow synthesises this module on its own (SYNTH_KEEP_MODULES), so that
+// ABC maps the level's sum for delay. Flattened into the controller, the sum
+// was mapped as ripple chains of majority gates, because ABC recovers area on
+// every path shorter than the design's longest.
+module filter_sum #(
+    parameter int WIDTH = 24,
+    parameter int WIDE = 30
+) (
+    input  logic [4:0]       count,
+    input  logic             dither,
+    input  logic             dither_up,
+    input  logic [WIDE-1:0]  word,
+    input  logic [WIDE-1:0]  base,
+    input  logic [WIDE-1:0]  step,
+    input  logic [WIDE-1:0]  extra,
+    input  logic             step_carry,
+    output logic [WIDTH-1:0] sum
+);
+
+  localparam logic [WIDTH-1:0] TOP = '1;
+
+  // A dithered error from -10 to 10 as a multiple of a gain word, given by
+  // its sign and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
+  typedef struct packed {
+    logic       negative;
+    logic       major_on;
+    logic [1:0] major_shift;
+    logic       minor_on;
+    logic       minor_subtract;
+    logic       minor_double;
+  } multiple_t;
+
+  multiple_t multiple;
+  logic [WIDE-1:0] early_sum, early_carry;
+  logic [WIDE-1:0] mixed_sum, mixed_carry, final_sum, final_carry;
+
+  // encode an error as a multiple of a gain word
+  function automatic multiple_t encoded(input int value);
+    multiple_t m;
+    int size;
+    size = value < 0 ? -value : value;
+    m = '0;
+    m.negative = value < 0;
+    m.major_on = size != 0;
+    m.major_shift = size <= 2 ? 2'(size - 1) : size <= 6 ? 2'd2 : 2'd3;
+    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7 || size == 9 || size == 10;
+    m.minor_subtract = size == 3 || size == 7;
+    m.minor_double = size == 6 || size == 10;
+    return m;
+  endfunction
+
+  // Encode a ones count and the dither's offset of 0 or +-2 TDC LSB as a
+  // table of constants.
+  function automatic multiple_t count_multiple(input logic [4:0] ones_count, input logic on, input logic up);
+    multiple_t m;
+    m = '0;
+    for (int c = 0; c <= 16; c++)
+      if (ones_count == 5'(c)) m = encoded(c - 8 + (!on ? 0 : up ? 2 : -2));
+    return m;
+  endfunction
+
+  // Give the two copies of a word that make up its multiple, each inverted
+  // when negative. The sums add the matching carry-in bits, so that every
+  // term of a sum is one operand of a single carry-save tree.
+  function automatic logic [WIDE-1:0] major_copy(input multiple_t m, input logic [WIDE-1:0] word);
+    return (m.major_on ? word << m.major_shift : '0) ^ {WIDE{m.negative}};
+  endfunction
+
+  function automatic logic major_negate(input multiple_t m);
+    return m.negative;
+  endfunction
+
+  function automatic logic [WIDE-1:0] minor_copy(input multiple_t m, input logic [WIDE-1:0] word);
+    return (m.minor_on ? word << m.minor_double : '0) ^ {WIDE{minor_negate(m)}};
+  endfunction
+
+  function automatic logic minor_negate(input multiple_t m);
+    return m.minor_on && (m.negative ^ m.minor_subtract);
+  endfunction
+
+  // Add three words into a sum word and a carry word. The carry word's
+  // lowest bit is free and takes a carry-in.
+  function automatic logic [2*WIDE-1:0] carry_save(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b,
+                                                   input logic [WIDE-1:0] c, input logic carry_in);
+    logic [WIDE-1:0] majority;
+    majority = (a & b) | (a & c) | (b & c);
+    return {a ^ b ^ c, majority[WIDE-2:0], carry_in};
+  endfunction
+
+  // add two words with a parallel-prefix carry
+  function automatic logic [WIDE-1:0] prefix_add(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b);
+    logic [WIDE-1:0] generated, propagated;
+    generated = a & b;
+    propagated = a ^ b;
+    for (int span = 1; span < WIDE; span = 2 * span)
+      for (int i = WIDE - 1; i >= span; i--) begin
+        generated[i] = generated[i] | (propagated[i] & generated[i-span]);
+        propagated[i] = propagated[i] & propagated[i-span];
+      end
+    return a ^ b ^ {generated[WIDE-2:0], 1'b0};
+  endfunction
+
+  // hold a sum inside the fine code range
+  function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDE-1:0] value);
+    if (value < 0) return '0;
+    if (value > $signed({{(WIDE - WIDTH){1'b0}}, TOP})) return TOP;
+    return value[WIDTH-1:0];
+  endfunction
+
+  // Add a periodic offset of 2 TDC LSB to the captured error. It moves the
+  // phase across a code edge every period, so that the code changes in lock
+  // and a short window holds the limit cycle's excursion.
+  assign multiple = count_multiple(count, dither, dither_up);
+
+  // Sum the terms that leave registers first, then the gain word's copies,
+  // in a carry-save tree with a single carry-propagate add at its end. The
+  // carry-in bits complete the inverted copies.
+  assign {early_sum, early_carry} = carry_save(base, step, extra, step_carry);
+  assign {mixed_sum, mixed_carry} = carry_save(major_copy(multiple, word), minor_copy(multiple, word), early_sum,
+                                               major_negate(multiple));
+  assign {final_sum, final_carry} = carry_save(mixed_sum, mixed_carry, early_carry, minor_negate(multiple));
+  assign sum = clamp($signed(prefix_add(final_sum, final_carry)));
 
 endmodule
