@@ -32,7 +32,7 @@ module fine_modulator #(
   // register does not wait for a 16-bit add after the filter's sum.
   assign sum = {1'b0, fraction} + {1'b0, residue};
   assign whole = level[7+FRAC:FRAC];
-  assign dithered = (sum[FRAC] && whole != 8'hff) ? whole + 8'd1 : whole;
+  fine_step step (.whole, .carry(sum[FRAC]), .dithered);
 
   always_ff @(posedge div8_clk or negedge rst_div8_n)
     if (!rst_div8_n) running <= 1'b0;
@@ -56,5 +56,19 @@ module fine_modulator #(
   // before div8 runs. The register already holds the presets when the bypass
   // ends, so the hand-over cannot glitch.
   assign {coarse, fine} = running ? codes : {preset_coarse, preset_fine};
+
+endmodule
+
+// Fine code carry
+
+// The flow synthesises this module on its own (SYNTH_KEEP_MODULES), so that
+// ABC maps the carry for delay at the end of the filter's path.
+module fine_step (
+    input  logic [7:0] whole,
+    input  logic       carry,
+    output logic [7:0] dithered
+);
+
+  assign dithered = (carry && whole != 8'hff) ? whole + 8'd1 : whole;
 
 endmodule

@@ -37,7 +37,6 @@ module loop_filter #(
   logic [4:0] count, count_next;
   logic [3:0] dither_index;
   logic dither_up, dither_up_next;
-  logic full, empty;
   logic saturated, saturated_next;
   logic left_end, left_end_next;
   logic slip_up, slip_down, slip_up_next, slip_down_next;
@@ -47,14 +46,10 @@ module loop_filter #(
   logic [FRAC+6:0] sum_normal;
   logic [FRAC+8:0] sum_raised;
   logic [FRAC+9:0] sum_pull, sum_raised_pull;
-  logic [FRAC+9:0] level_word;
   logic [WIDE-1:0] ki_raised;
   logic [WIDE-1:0] slip;
   logic [WIDTH-1:0] integral_clamped;
   logic [WIDTH-1:0] integral_next;
-  logic [WIDTH-1:0] base;
-  logic [WIDE-1:0] level_slip;
-  logic [WIDTH-1:0] filtered;
   logic armed;
   logic started;
   logic arrive;
@@ -63,17 +58,6 @@ module loop_filter #(
   reset_sync #(.FALLING(1'b1)) reset_fb (
       .clock(fb_clk), .rst_n(rst_n), .rst_sync_n(rst_fb_n)
   );
-
-  // count the ones of the thermometer code in a tree
-  function automatic logic [4:0] ones(input logic [15:0] bits);
-    logic [1:0] pairs [8];
-    logic [2:0] quads [4];
-    logic [3:0] octets [2];
-    for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
-    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
-    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
-    return 5'(octets[0]) + 5'(octets[1]);
-  endfunction
 
   // a gain of mantissa times 2^-shift in fine LSB per TDC LSB, in 2^-FRAC
   function automatic logic [FRAC+5:0] gain_word(input logic [5:0] mant, input logic [3:0] shift_by);
@@ -90,17 +74,12 @@ module loop_filter #(
   // Count the TDC code's ones and flag its span ends in the half period
   // between fb's rising edge, where the TDC samples, and the falling edge
   // that captures it, so that the filter sum starts from registers.
-  assign count_next = ones(tdc);
-  assign full = &tdc;
-  assign empty = ~|tdc;
-  assign saturated_next = full || empty;
-  assign slip_up_next = error == 6'sd8 && empty;
-  assign slip_down_next = error == -6'sd8 && full;
-  assign dither_up_next = DITHER_UP[4'(dither_index + 4'd1)];
+  code_count ones_count (
+      .tdc, .error, .count(count_next), .saturated(saturated_next), .slip_up(slip_up_next),
+      .slip_down(slip_down_next), .left_end(left_end_next)
+  );
 
-  // While the pull-in is armed and started, the last code sat at a span end,
-  // so a change of the code is a move off that end.
-  assign left_end_next = (error == 6'sd8 && !full) || (error == -6'sd8 && !empty);
+  assign dither_up_next = DITHER_UP[4'(dither_index + 4'd1)];
 
   // capture on the falling edge, half a period after the TDC samples
   always_ff @(negedge fb_clk or negedge rst_fb_n)
@@ -178,24 +157,11 @@ module loop_filter #(
   );
   assign integral_next = arrive ? resume : integral_clamped;
 
-  // Form the level from the integrator register and one word for both
-  // gains, so that it waits for a single sum after the capture. The level
-  // differs from the clamped integrator sum plus the proportional term only
-  // where that integrator sum leaves the fine range and a slip step or an
-  // offset acts against it.
-  always_comb
-    if (hold) level_word = '0;
-    else if (arrive) level_word = raised ? (FRAC + 10)'(kp_word) << 1 : (FRAC + 10)'(kp_word);
-    else if (pulling) level_word = raised ? sum_raised_pull : sum_pull;
-    else level_word = raised ? (FRAC + 10)'(sum_raised) : (FRAC + 10)'(sum_normal);
-
-  assign base = arrive ? resume : integral;
-  assign level_slip = (hold || arrive) ? '0 : slip;
-
-  // sum and clamp the level
-  filter_sum #(.WIDTH(WIDTH), .WIDE(WIDE)) level_adder (
-      .count, .dither, .dither_up, .word(WIDE'(level_word)), .base(WIDE'(base)), .step(level_slip),
-      .extra(WIDE'(offset)), .step_carry(slip_down && !hold && !arrive), .sum(filtered)
+  // sum the level
+  level_sum #(.FRAC(FRAC)) level_adder (
+      .count, .dither, .dither_up, .hold, .arrive, .pulling, .raised, .kp_word, .sum_normal, .sum_raised,
+      .sum_pull, .sum_raised_pull, .integral, .resume, .slip, .slip_down, .offset, .primed, .preset_fine,
+      .level
   );
 
   // load the preset on the first edge after reset, then integrate
@@ -224,6 +190,106 @@ module loop_filter #(
     else if (load) integral <= load_value;
     else integral <= clamp($signed({6'b0, integral_next}) + WIDE'(shift));
 
+endmodule
+
+// TDC code count
+
+// The flow synthesises this module on its own (SYNTH_KEEP_MODULES), so that
+// ABC maps it for delay between the TDC's sample and its capture.
+module code_count (
+    input  logic [15:0]       tdc,
+    input  logic signed [5:0] error,
+    output logic [4:0]        count,
+    output logic              saturated,
+    output logic              slip_up,
+    output logic              slip_down,
+    output logic              left_end
+);
+
+  logic full, empty;
+
+  // count the ones of the thermometer code in a tree
+  function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] octets [2];
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+    return 5'(octets[0]) + 5'(octets[1]);
+  endfunction
+
+  assign count = ones(tdc);
+  assign full = &tdc;
+  assign empty = ~|tdc;
+  assign saturated = full || empty;
+  assign slip_up = error == 6'sd8 && empty;
+  assign slip_down = error == -6'sd8 && full;
+
+  // While the pull-in is armed and started, the last code sat at a span end,
+  // so a change of the code is a move off that end.
+  assign left_end = (error == 6'sd8 && !full) || (error == -6'sd8 && !empty);
+
+endmodule
+
+// Filter level
+
+// The flow synthesises this module on its own (SYNTH_KEEP_MODULES), so that
+// ABC maps the level's sum for delay. Flattened into the controller, the sum
+// was mapped as ripple chains of majority gates, because ABC recovers area on
+// every path shorter than the design's longest.
+module level_sum #(
+    parameter int FRAC = 16
+) (
+    input  logic [4:0]             count,
+    input  logic                   dither,
+    input  logic                   dither_up,
+    input  logic                   hold,
+    input  logic                   arrive,
+    input  logic                   pulling,
+    input  logic                   raised,
+    input  logic [FRAC+5:0]        kp_word,
+    input  logic [FRAC+6:0]        sum_normal,
+    input  logic [FRAC+8:0]        sum_raised,
+    input  logic [FRAC+9:0]        sum_pull,
+    input  logic [FRAC+9:0]        sum_raised_pull,
+    input  logic [7+FRAC:0]        integral,
+    input  logic [7+FRAC:0]        resume,
+    input  logic [FRAC+13:0]       slip,
+    input  logic                   slip_down,
+    input  logic signed [8+FRAC:0] offset,
+    input  logic                   primed,
+    input  logic [7:0]             preset_fine,
+    output logic [7+FRAC:0]        level
+);
+
+  localparam int WIDTH = 8 + FRAC;
+  localparam int WIDE = WIDTH + 6;
+
+  logic [FRAC+9:0] level_word;
+  logic [WIDTH-1:0] base;
+  logic [WIDE-1:0] level_slip;
+  logic [WIDTH-1:0] filtered;
+
+  // Form the level from the integrator register and one word for both
+  // gains, so that it waits for a single sum after the capture. The level
+  // differs from the clamped integrator sum plus the proportional term only
+  // where that integrator sum leaves the fine range and a slip step or an
+  // offset acts against it.
+  always_comb
+    if (hold) level_word = '0;
+    else if (arrive) level_word = raised ? (FRAC + 10)'(kp_word) << 1 : (FRAC + 10)'(kp_word);
+    else if (pulling) level_word = raised ? sum_raised_pull : sum_pull;
+    else level_word = raised ? (FRAC + 10)'(sum_raised) : (FRAC + 10)'(sum_normal);
+
+  assign base = arrive ? resume : integral;
+  assign level_slip = (hold || arrive) ? '0 : slip;
+
+  filter_sum #(.WIDTH(WIDTH), .WIDE(WIDE)) adder (
+      .count, .dither, .dither_up, .word(WIDE'(level_word)), .base(WIDE'(base)), .step(level_slip),
+      .extra(WIDE'(offset)), .step_carry(slip_down && !hold && !arrive), .sum(filtered)
+  );
+
   // Pass the preset through until the integrator holds it, so that the level
   // is defined before fb runs.
   assign level = primed ? filtered : {preset_fine, {FRAC{1'b0}}};
@@ -231,11 +297,6 @@ module loop_filter #(
 endmodule
 
 // Sum of a gain word's multiple
-
-// The flow synthesises this module on its own (SYNTH_KEEP_MODULES), so that
-// ABC maps the level's sum for delay. Flattened into the controller, the sum
-// was mapped as ripple chains of majority gates, because ABC recovers area on
-// every path shorter than the design's longest.
 module filter_sum #(
     parameter int WIDTH = 24,
     parameter int WIDE = 30
