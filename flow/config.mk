@@ -41,6 +41,14 @@ export ADDER_MAP_FILE =
 # are mapped at div8's period too.
 export ABC_CLOCK_PERIOD_IN_PS = 1666
 
+# ABC maps with one script that recovers area on every path shorter than the
+# design's longest, and the filter's path to the modulator is far from the longest.
+# The count before the capture, the level's sum and the fine code's carry are kept
+# as modules of their own, so that ABC maps each for delay. Slang names a module
+# after its instance.
+export SYNTH_KEEP_MODULES = code_count$$sievephase_ctrl.filter.ones_count \
+  level_sum$$sievephase_ctrl.filter.level_adder fine_step$$sievephase_ctrl.modulator.step
+
 # Run time
 # Skip the metric reports of every stage but the final one, whose worst slacks
 # bench flow checks against its own timing. The stock flow runs each stage as

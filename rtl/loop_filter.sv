@@ -127,26 +127,8 @@ module loop_filter #(
                          + ((FRAC + 10)'(gain_word(ki_mant, ki_shift)) << 3);
     end
 
-  // Raise the gains only while the code sits at a span end, the proportional
-  // one by 2 and the integral one by 4. The loop gain is not yet calibrated
-  // when the raised gains are in use, and a plant at a third of the nominal
-  // gain needs the faster slew of the integrator to take up the search's
-  // frequency residual before the phase crosses the span. Inside the span the
-  // loop is back on its linear gains, except while gear is high after a band
-  // switch.
-  assign raised = (boost && saturated) || gear;
-  assign pulling = armed && saturated;
-
   // step the integrator when the code jumps from one span end to the other
   assign slip = (slip_up || slip_down) ? WIDE'({slip_step, {FRAC{1'b0}}}) ^ {WIDE{slip_down}} : '0;
-
-  // A divider restart leaves fb up to about 1 ns late, far past the span.
-  // While the code sits at that span end, the integral gain is raised
-  // eightfold to slew the phase back, and the integrator then holds far more
-  // than the frequency needs. Once the code first leaves that end, the
-  // integrator returns to its value at the closing, so that the phase stops
-  // near the span instead of overshooting by hundreds of picoseconds.
-  assign arrive = armed && started && left_end;
 
   // integrate, for the integrator register on the next edge
   assign ki_raised = hold ? '0 : WIDE'(ki_word) << (pulling ? 2'd3 : raised ? 2'd2 : 2'd0);
@@ -157,11 +139,11 @@ module loop_filter #(
   );
   assign integral_next = arrive ? resume : integral_clamped;
 
-  // sum the level
+  // sum the level, and form the gain settings that the integrator shares
   level_sum #(.FRAC(FRAC)) level_adder (
-      .count, .dither, .dither_up, .hold, .arrive, .pulling, .raised, .kp_word, .sum_normal, .sum_raised,
-      .sum_pull, .sum_raised_pull, .integral, .resume, .slip, .slip_down, .offset, .primed, .preset_fine,
-      .level
+      .count, .dither, .dither_up, .hold, .boost, .gear, .saturated, .armed, .started, .left_end, .kp_word,
+      .sum_normal, .sum_raised, .sum_pull, .sum_raised_pull, .integral, .resume, .slip, .slip_down, .offset,
+      .primed, .preset_fine, .raised, .pulling, .arrive, .level
   );
 
   // load the preset on the first edge after reset, then integrate
@@ -245,9 +227,12 @@ module level_sum #(
     input  logic                   dither,
     input  logic                   dither_up,
     input  logic                   hold,
-    input  logic                   arrive,
-    input  logic                   pulling,
-    input  logic                   raised,
+    input  logic                   boost,
+    input  logic                   gear,
+    input  logic                   saturated,
+    input  logic                   armed,
+    input  logic                   started,
+    input  logic                   left_end,
     input  logic [FRAC+5:0]        kp_word,
     input  logic [FRAC+6:0]        sum_normal,
     input  logic [FRAC+8:0]        sum_raised,
@@ -260,6 +245,9 @@ module level_sum #(
     input  logic signed [8+FRAC:0] offset,
     input  logic                   primed,
     input  logic [7:0]             preset_fine,
+    output logic                   raised,
+    output logic                   pulling,
+    output logic                   arrive,
     output logic [7+FRAC:0]        level
 );
 
@@ -270,6 +258,24 @@ module level_sum #(
   logic [WIDTH-1:0] base;
   logic [WIDE-1:0] level_slip;
   logic [WIDTH-1:0] filtered;
+
+  // Raise the gains only while the code sits at a span end, the proportional
+  // one by 2 and the integral one by 4. The loop gain is not yet calibrated
+  // when the raised gains are in use, and a plant at a third of the nominal
+  // gain needs the faster slew of the integrator to take up the search's
+  // frequency residual before the phase crosses the span. Inside the span the
+  // loop is back on its linear gains, except while gear is high after a band
+  // switch.
+  assign raised = (boost && saturated) || gear;
+  assign pulling = armed && saturated;
+
+  // A divider restart leaves fb up to about 1 ns late, far past the span.
+  // While the code sits at that span end, the integral gain is raised
+  // eightfold to slew the phase back, and the integrator then holds far more
+  // than the frequency needs. Once the code first leaves that end, the
+  // integrator returns to its value at the closing, so that the phase stops
+  // near the span instead of overshooting by hundreds of picoseconds.
+  assign arrive = armed && started && left_end;
 
   // Form the level from the integrator register and one word for both
   // gains, so that it waits for a single sum after the capture. The level
