@@ -43,11 +43,11 @@ export ABC_CLOCK_PERIOD_IN_PS = 1666
 
 # ABC maps with one script that recovers area on every path shorter than the
 # design's longest, and the filter's path to the modulator is far from the longest.
-# The count before the capture, the level's sum and the fine code's carry are kept
-# as modules of their own, so that ABC maps each for delay. Slang names a module
+# The count before the capture and the level's sum, with the fine code's carry, are
+# kept as modules of their own, so that ABC maps each for delay. Slang names a module
 # after its instance.
 export SYNTH_KEEP_MODULES = code_count$$sievephase_ctrl.filter.ones_count \
-  level_sum$$sievephase_ctrl.filter.level_adder fine_step$$sievephase_ctrl.modulator.step
+  level_sum$$sievephase_ctrl.filter.level_adder
 
 # Run time
 # Skip the metric reports of every stage but the final one, whose worst slacks

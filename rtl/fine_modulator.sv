@@ -7,11 +7,13 @@ module fine_modulator #(
     input  logic            div8_clk,
     input  logic            rst_n,
     input  logic [7+FRAC:0] level,
+    input  logic [7:0]      stepped,
     input  logic [5:0]      band,
     input  logic [5:0]      preset_coarse,
     input  logic [7:0]      preset_fine,
     output logic [5:0]      coarse,
-    output logic [7:0]      fine
+    output logic [7:0]      fine,
+    output logic            carry
 );
 
   logic rst_div8_n;
@@ -19,8 +21,6 @@ module fine_modulator #(
   logic [FRAC-1:0] residue;
   logic [FRAC-1:0] fraction;
   logic [FRAC:0] sum;
-  logic [7:0] whole;
-  logic [7:0] dithered;
   logic [13:0] codes;
 
   reset_sync reset_div8 (
@@ -29,10 +29,11 @@ module fine_modulator #(
 
   // Add the fraction taken on the previous edge to the residue, and carry
   // into the fine code. The carry then leaves registers only, so the div8
-  // register does not wait for a 16-bit add after the filter's sum.
+  // register does not wait for a 16-bit add after the filter's sum. The
+  // filter adds the carry to the level's whole part beside its clamp and
+  // returns the stepped code.
   assign sum = {1'b0, fraction} + {1'b0, residue};
-  assign whole = level[7+FRAC:FRAC];
-  fine_step step (.whole, .carry(sum[FRAC]), .dithered);
+  assign carry = sum[FRAC];
 
   always_ff @(posedge div8_clk or negedge rst_div8_n)
     if (!rst_div8_n) running <= 1'b0;
@@ -50,7 +51,7 @@ module fine_modulator #(
   // keep band and fine code in one register so both move on the same edge
   always_ff @(posedge div8_clk)
     if (!running) codes <= {preset_coarse, preset_fine};
-    else codes <= {band, dithered};
+    else codes <= {band, stepped};
 
   // The presets bypass the register while in reset, so the codes are defined
   // before div8 runs. The register already holds the presets when the bypass
@@ -59,16 +60,3 @@ module fine_modulator #(
 
 endmodule
 
-// Fine code carry
-
-// The flow synthesises this module on its own (SYNTH_KEEP_MODULES), so that
-// ABC maps the carry for delay at the end of the filter's path.
-module fine_step (
-    input  logic [7:0] whole,
-    input  logic       carry,
-    output logic [7:0] dithered
-);
-
-  assign dithered = (carry && whole != 8'hff) ? whole + 8'd1 : whole;
-
-endmodule

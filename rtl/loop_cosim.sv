@@ -24,6 +24,8 @@ module loop_cosim (
           window, preset_coarse, preset_fine} = din;
 
   logic [23:0] level;
+  logic [7:0] stepped;
+  logic carry;
   logic signed [5:0] error;
   logic [5:0] coarse;
   logic [7:0] fine;
@@ -33,12 +35,12 @@ module loop_cosim (
   loop_filter #(.FRAC(16)) filter (
       .fb_clk, .rst_n, .tdc, .kp_mant, .kp_shift, .ki_mant, .ki_shift, .preset_fine,
       .hold(1'b0), .boost(1'b0), .gear(1'b0), .dither(1'b1), .slip_step(6'd0), .offset(25'sd0), .load(1'b0), .pull_in(1'b0),
-      .load_value(24'd0), .shift(25'sd0), .level, .integral(), .error
+      .load_value(24'd0), .shift(25'sd0), .carry, .level, .stepped, .integral(), .error
   );
 
   fine_modulator #(.FRAC(16)) modulator (
-      .div8_clk, .rst_n, .level, .band(preset_coarse), .preset_coarse, .preset_fine,
-      .coarse, .fine
+      .div8_clk, .rst_n, .level, .stepped, .band(preset_coarse), .preset_coarse, .preset_fine,
+      .coarse, .fine, .carry
   );
 
   lock_detect detector (

@@ -23,7 +23,9 @@ module loop_filter #(
     input  logic                   pull_in,
     input  logic [7+FRAC:0]        load_value,
     input  logic signed [8+FRAC:0] shift,
+    input  logic                   carry,
     output logic [7+FRAC:0]        level,
+    output logic [7:0]             stepped,
     output logic [7+FRAC:0]        integral,
     output logic signed [5:0]      error
 );
@@ -48,7 +50,7 @@ module loop_filter #(
   logic [FRAC+9:0] sum_pull, sum_raised_pull;
   logic [WIDE-1:0] ki_raised;
   logic [WIDE-1:0] slip;
-  logic [WIDTH-1:0] integral_clamped;
+  logic [WIDE-1:0] integral_sum;
   logic [WIDTH-1:0] integral_next;
   logic armed;
   logic started;
@@ -133,17 +135,17 @@ module loop_filter #(
   // integrate, for the integrator register on the next edge
   assign ki_raised = hold ? '0 : WIDE'(ki_word) << (pulling ? 2'd3 : raised ? 2'd2 : 2'd0);
 
-  filter_sum #(.WIDTH(WIDTH), .WIDE(WIDE)) integrator_sum (
+  filter_sum #(.WIDE(WIDE)) integrator_sum (
       .count, .dither, .dither_up, .word(ki_raised), .base(WIDE'(integral)), .step(hold ? '0 : slip),
-      .extra('0), .step_carry(slip_down && !hold), .sum(integral_clamped)
+      .extra('0), .step_carry(slip_down && !hold), .sum(integral_sum)
   );
-  assign integral_next = arrive ? resume : integral_clamped;
+  assign integral_next = arrive ? resume : clamp($signed(integral_sum));
 
   // sum the level, and form the gain settings that the integrator shares
   level_sum #(.FRAC(FRAC)) level_adder (
       .count, .dither, .dither_up, .hold, .boost, .gear, .saturated, .armed, .started, .left_end, .kp_word,
       .sum_normal, .sum_raised, .sum_pull, .sum_raised_pull, .integral, .resume, .slip, .slip_down, .offset,
-      .primed, .preset_fine, .raised, .pulling, .arrive, .level
+      .primed, .preset_fine, .carry, .raised, .pulling, .arrive, .level, .stepped
   );
 
   // load the preset on the first edge after reset, then integrate
@@ -245,10 +247,12 @@ module level_sum #(
     input  logic signed [8+FRAC:0] offset,
     input  logic                   primed,
     input  logic [7:0]             preset_fine,
+    input  logic                   carry,
     output logic                   raised,
     output logic                   pulling,
     output logic                   arrive,
-    output logic [7+FRAC:0]        level
+    output logic [7+FRAC:0]        level,
+    output logic [7:0]             stepped
 );
 
   localparam int WIDTH = 8 + FRAC;
@@ -257,7 +261,9 @@ module level_sum #(
   logic [FRAC+9:0] level_word;
   logic [WIDTH-1:0] base;
   logic [WIDE-1:0] level_slip;
-  logic [WIDTH-1:0] filtered;
+  logic [WIDE-1:0] sum;
+  logic below, above;
+  logic [7:0] whole;
 
   // Raise the gains only while the code sits at a span end, the proportional
   // one by 2 and the integral one by 4. The loop gain is not yet calibrated
@@ -291,20 +297,31 @@ module level_sum #(
   assign base = arrive ? resume : integral;
   assign level_slip = (hold || arrive) ? '0 : slip;
 
-  filter_sum #(.WIDTH(WIDTH), .WIDE(WIDE)) adder (
+  filter_sum #(.WIDE(WIDE)) adder (
       .count, .dither, .dither_up, .word(WIDE'(level_word)), .base(WIDE'(base)), .step(level_slip),
-      .extra(WIDE'(offset)), .step_carry(slip_down && !hold && !arrive), .sum(filtered)
+      .extra(WIDE'(offset)), .step_carry(slip_down && !hold && !arrive), .sum
   );
 
-  // Pass the preset through until the integrator holds it, so that the level
-  // is defined before fb runs.
-  assign level = primed ? filtered : {preset_fine, {FRAC{1'b0}}};
+  // Clamp the sum to the fine code range. The preset passes through until
+  // the integrator holds it, so that the level is defined before fb runs.
+  assign below = sum[WIDE-1];
+  assign above = !below && |sum[WIDE-2:WIDTH];
+  assign whole = sum[WIDTH-1:FRAC];
+  assign level = !primed ? {preset_fine, {FRAC{1'b0}}} : below ? '0 : above ? '1 : sum[WIDTH-1:0];
+
+  // Add the modulator's carry to the level's whole part, saturating at the
+  // top code. It is taken from the sum beside the clamp, not from the
+  // clamped level, so that the increment does not wait for the clamp.
+  always_comb
+    if (!primed) stepped = (carry && preset_fine != 8'hff) ? preset_fine + 8'd1 : preset_fine;
+    else if (below) stepped = {7'd0, carry};
+    else if (above || (carry && whole == 8'hff)) stepped = 8'hff;
+    else stepped = whole + 8'(carry);
 
 endmodule
 
 // Sum of a gain word's multiple
 module filter_sum #(
-    parameter int WIDTH = 24,
     parameter int WIDE = 30
 ) (
     input  logic [4:0]       count,
@@ -315,10 +332,8 @@ module filter_sum #(
     input  logic [WIDE-1:0]  step,
     input  logic [WIDE-1:0]  extra,
     input  logic             step_carry,
-    output logic [WIDTH-1:0] sum
+    output logic [WIDE-1:0]  sum
 );
-
-  localparam logic [WIDTH-1:0] TOP = '1;
 
   // A dithered error from -10 to 10 as a multiple of a gain word, given by
   // its sign and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
@@ -401,13 +416,6 @@ module filter_sum #(
     return a ^ b ^ {generated[WIDE-2:0], 1'b0};
   endfunction
 
-  // hold a sum inside the fine code range
-  function automatic logic [WIDTH-1:0] clamp(input logic signed [WIDE-1:0] value);
-    if (value < 0) return '0;
-    if (value > $signed({{(WIDE - WIDTH){1'b0}}, TOP})) return TOP;
-    return value[WIDTH-1:0];
-  endfunction
-
   // Add a periodic offset of 2 TDC LSB to the captured error. It moves the
   // phase across a code edge every period, so that the code changes in lock
   // and a short window holds the limit cycle's excursion.
@@ -420,6 +428,6 @@ module filter_sum #(
   assign {mixed_sum, mixed_carry} = carry_save(major_copy(multiple, word), minor_copy(multiple, word), early_sum,
                                                major_negate(multiple));
   assign {final_sum, final_carry} = carry_save(mixed_sum, mixed_carry, early_carry, minor_negate(multiple));
-  assign sum = clamp($signed(prefix_add(final_sum, final_carry)));
+  assign sum = prefix_add(final_sum, final_carry);
 
 endmodule

@@ -63,6 +63,8 @@ module sievephase_ctrl (
   logic [5:0] kp_mant_fb, ki_mant_fb, slip_fb;
   logic [3:0] kp_shift_fb, ki_shift_fb;
   logic [23:0] level, integral;
+  logic [7:0] fine_stepped;
+  logic fine_carry;
   logic signed [5:0] error;
   logic signed [24:0] shift, offset;
   logic calibrating, cal_done;
@@ -171,7 +173,7 @@ module sievephase_ctrl (
       .ki_shift(ki_shift_fb), .preset_fine(RESET_FINE), .hold(!closed),
       .boost, .gear(settling), .dither(!dither_off_fb && !settling), .slip_step(slip_fb), .offset,
       .load(op == OP_LOAD || (moving && !refused)), .pull_in, .load_value,
-      .shift, .level, .integral, .error
+      .shift, .carry(fine_carry), .level, .stepped(fine_stepped), .integral, .error
   );
 
   gain_cal #(.FRAC(16)) calibration (
@@ -188,8 +190,8 @@ module sievephase_ctrl (
   );
 
   fine_modulator #(.FRAC(16)) modulator (
-      .div8_clk, .rst_n, .level, .band, .preset_coarse(RESET_BAND), .preset_fine(RESET_FINE),
-      .coarse, .fine
+      .div8_clk, .rst_n, .level, .stepped(fine_stepped), .band, .preset_coarse(RESET_BAND),
+      .preset_fine(RESET_FINE), .coarse, .fine, .carry(fine_carry)
   );
 
   // The sequencer restarts the detector after a latched loss of lock.

@@ -18,6 +18,8 @@ module drift_track_tb;
   logic level_load = 1'b0;
   logic [23:0] load_value = 24'h0;
   logic [23:0] level, integral;
+  logic [7:0] stepped;
+  logic carry;
   logic signed [5:0] error;
   logic [5:0] band;
   logic signed [24:0] shift;
@@ -38,7 +40,8 @@ module drift_track_tb;
   loop_filter filter (
       .fb_clk, .rst_n, .tdc(16'h00ff), .kp_mant(6'd40), .kp_shift(4'd6), .ki_mant(6'd3),
       .ki_shift(4'd5), .preset_fine(8'd128), .hold(1'b1), .boost(1'b0), .gear(1'b0), .dither(1'b0), .slip_step(6'd0),
-      .offset(25'sd0), .load(level_load), .pull_in(1'b0), .load_value, .shift, .level, .integral, .error
+      .offset(25'sd0), .load(level_load), .pull_in(1'b0), .load_value, .shift, .carry, .level, .stepped,
+      .integral, .error
   );
 
   drift_track #(.SETTLE(SETTLE)) dut (
@@ -47,8 +50,8 @@ module drift_track_tb;
   );
 
   fine_modulator modulator (
-      .div8_clk, .rst_n, .level, .band, .preset_coarse(6'd32), .preset_fine(8'd128),
-      .coarse, .fine
+      .div8_clk, .rst_n, .level, .stepped, .band, .preset_coarse(6'd32), .preset_fine(8'd128),
+      .coarse, .fine, .carry
   );
 
   always #(DIV8_PERIOD / 2) div8_clk = ~div8_clk;

@@ -14,12 +14,17 @@ module fine_modulator_tb;
   logic [7:0] preset_fine = 8'd90;
   logic [5:0] coarse;
   logic [7:0] fine;
+  logic carry;
+  logic [7:0] stepped;
   int passed = 0;
   int failed = 0;
   time last_edge = 0;
   int stray = 0;
 
   fine_modulator dut (.*);
+
+  // the loop filter's step of the whole part by the carry
+  assign stepped = (carry && level[23:16] != 8'hff) ? level[23:16] + 8'd1 : level[23:16];
 
   always #(PERIOD / 2) if (running) div8_clk = ~div8_clk;
 

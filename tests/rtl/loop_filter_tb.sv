@@ -26,6 +26,8 @@ module loop_filter_tb;
   logic pull_in = 1'b0;
   logic [23:0] load_value = 24'd0;
   logic signed [24:0] shift = 25'sd0;
+  logic carry = 1'b0;
+  logic [7:0] stepped;
   logic [23:0] integral;
   logic [23:0] level;
   logic signed [5:0] error;
@@ -56,6 +58,21 @@ module loop_filter_tb;
   function automatic logic [15:0] thermometer(input int count);
     return 16'((32'd1 << count) - 1);
   endfunction
+
+  // The stepped code must be the level's whole part plus the modulator's
+  // carry, held at 255.
+  task automatic check_stepped(input string where);
+    logic [7:0] whole;
+    whole = level[23:16];
+    carry = 1'b0;
+    #1;
+    check(stepped == whole, $sformatf("%s: stepped %0d without a carry, whole part %0d", where, stepped, whole));
+    carry = 1'b1;
+    #1;
+    check(stepped == (whole == 8'hff ? whole : whole + 8'd1),
+          $sformatf("%s: stepped %0d with a carry, whole part %0d", where, stepped, whole));
+    carry = 1'b0;
+  endtask
 
   // Apply one code after the rising edge, then compare the level after the
   // falling edge with a real-valued model of the PI filter.
@@ -90,6 +107,7 @@ module loop_filter_tb;
     check((^{level, error}) !== 1'bx, "outputs unknown in reset");
     check(level == {preset_fine, 16'h0}, "level is not the preset in reset");
     check(error == 0, "error is not zero in reset");
+    check_stepped("preset");
 
     $display("loop_filter_tb: release and load the preset");
     running = 1'b1;
@@ -109,6 +127,7 @@ module loop_filter_tb;
     step(thermometer(16));
     step(thermometer(0));
     repeat (5) step(thermometer(9));
+    check_stepped("inside the range");
 
     // change gains only after a zero error, which leaves nothing pending
     step(thermometer(8));
@@ -126,10 +145,12 @@ module loop_filter_tb;
     check(level == 24'hffffff, "level does not hold at the top");
     step(thermometer(16));
     check(level == 24'hffffff, "level wrapped past the top");
+    check_stepped("above the top");
     repeat (3) step(thermometer(0));
     check(level == 24'h0, "level does not hold at zero");
     step(thermometer(0));
     check(level == 24'h0, "level wrapped below zero");
+    check_stepped("below zero");
 
     $display("loop_filter_tb: load, hold and offset");
     kp_mant = 6'd40;
