@@ -1,6 +1,17 @@
 // PI loop filter
 `timescale 1ps/1ps
 
+// A dithered error from -10 to 10 as a multiple of a gain word, given by
+// its sign and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
+typedef struct packed {
+  logic       negative;
+  logic       major_on;
+  logic [1:0] major_shift;
+  logic       minor_on;
+  logic       minor_subtract;
+  logic       minor_double;
+} multiple_t;
+
 module loop_filter #(
     parameter int FRAC = 16,
     parameter logic [15:0] DITHER_UP = 16'hf0f0
@@ -38,7 +49,8 @@ module loop_filter #(
   logic primed;
   logic [4:0] count, count_next;
   logic [3:0] dither_index;
-  logic dither_up, dither_up_next;
+  logic dither_up;
+  multiple_t plain_multiple, dither_multiple, plain_next, dither_next;
   logic saturated, saturated_next;
   logic left_end, left_end_next;
   logic slip_up, slip_down, slip_up_next, slip_down_next;
@@ -73,34 +85,41 @@ module loop_filter #(
     return value[WIDTH-1:0];
   endfunction
 
+  // Add a periodic offset of 2 TDC LSB to the captured error. It moves the
+  // phase across a code edge every period, so that the code changes in lock
+  // and a short window holds the limit cycle's excursion. Both multiples are
+  // taken, and the dither switch picks one after the capture.
+  assign dither_up = DITHER_UP[4'(dither_index + 4'd1)];
+
   // Count the TDC code's ones and flag its span ends in the half period
   // between fb's rising edge, where the TDC samples, and the falling edge
   // that captures it, so that the filter sum starts from registers.
   code_count ones_count (
-      .tdc, .error, .count(count_next), .saturated(saturated_next), .slip_up(slip_up_next),
+      .tdc, .error, .dither_up, .count(count_next), .plain(plain_next),
+      .dithered(dither_next), .saturated(saturated_next), .slip_up(slip_up_next),
       .slip_down(slip_down_next), .left_end(left_end_next)
   );
-
-  assign dither_up_next = DITHER_UP[4'(dither_index + 4'd1)];
 
   // capture on the falling edge, half a period after the TDC samples
   always_ff @(negedge fb_clk or negedge rst_fb_n)
     if (!rst_fb_n) begin
       count <= 5'd8;
+      plain_multiple <= '0;
+      dither_multiple <= '0;
       saturated <= 1'b0;
       left_end <= 1'b0;
       slip_up <= 1'b0;
       slip_down <= 1'b0;
       dither_index <= '0;
-      dither_up <= 1'b0;
     end else begin
       count <= count_next;
+      plain_multiple <= plain_next;
+      dither_multiple <= dither_next;
       saturated <= saturated_next;
       left_end <= left_end_next;
       slip_up <= slip_up_next;
       slip_down <= slip_down_next;
       dither_index <= dither_index + 4'd1;
-      dither_up <= dither_up_next;
     end
 
   assign error = $signed({1'b0, count}) - 6'sd8;
@@ -136,14 +155,14 @@ module loop_filter #(
   assign ki_raised = hold ? '0 : WIDE'(ki_word) << (pulling ? 2'd3 : raised ? 2'd2 : 2'd0);
 
   filter_sum #(.WIDE(WIDE)) integrator_sum (
-      .count, .dither, .dither_up, .word(ki_raised), .base(WIDE'(integral)), .step(hold ? '0 : slip),
-      .extra('0), .step_carry(slip_down && !hold), .sum(integral_sum)
+      .plain(plain_multiple), .dithered(dither_multiple), .dither, .word(ki_raised), .base(WIDE'(integral)),
+      .step(hold ? '0 : slip), .extra('0), .step_carry(slip_down && !hold), .sum(integral_sum)
   );
   assign integral_next = arrive ? resume : clamp($signed(integral_sum));
 
   // sum the level, and form the gain settings that the integrator shares
   level_sum #(.FRAC(FRAC)) level_adder (
-      .count, .dither, .dither_up, .hold, .boost, .gear, .saturated, .armed, .started, .left_end, .kp_word,
+      .plain(plain_multiple), .dithered(dither_multiple), .dither, .hold, .boost, .gear, .saturated, .armed, .started, .left_end, .kp_word,
       .sum_normal, .sum_raised, .sum_pull, .sum_raised_pull, .integral, .resume, .slip, .slip_down, .offset,
       .primed, .preset_fine, .carry, .raised, .pulling, .arrive, .level, .stepped
   );
@@ -183,7 +202,10 @@ endmodule
 module code_count (
     input  logic [15:0]       tdc,
     input  logic signed [5:0] error,
+    input  logic              dither_up,
     output logic [4:0]        count,
+    output multiple_t         plain,
+    output multiple_t         dithered,
     output logic              saturated,
     output logic              slip_up,
     output logic              slip_down,
@@ -191,6 +213,31 @@ module code_count (
 );
 
   logic full, empty;
+
+  // encode an error as a multiple of a gain word
+  function automatic multiple_t encoded(input int value);
+    multiple_t m;
+    int size;
+    size = value < 0 ? -value : value;
+    m = '0;
+    m.negative = value < 0;
+    m.major_on = size != 0;
+    m.major_shift = size <= 2 ? 2'(size - 1) : size <= 6 ? 2'd2 : 2'd3;
+    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7 || size == 9 || size == 10;
+    m.minor_subtract = size == 3 || size == 7;
+    m.minor_double = size == 6 || size == 10;
+    return m;
+  endfunction
+
+  // Encode a ones count and the dither's offset of 0 or +-2 TDC LSB as a
+  // table of constants.
+  function automatic multiple_t count_multiple(input logic [4:0] ones_count, input logic on, input logic up);
+    multiple_t m;
+    m = '0;
+    for (int c = 0; c <= 16; c++)
+      if (ones_count == 5'(c)) m = encoded(c - 8 + (!on ? 0 : up ? 2 : -2));
+    return m;
+  endfunction
 
   // count the ones of the thermometer code in a tree
   function automatic logic [4:0] ones(input logic [15:0] bits);
@@ -204,6 +251,8 @@ module code_count (
   endfunction
 
   assign count = ones(tdc);
+  assign plain = count_multiple(count, 1'b0, dither_up);
+  assign dithered = count_multiple(count, 1'b1, dither_up);
   assign full = &tdc;
   assign empty = ~|tdc;
   assign saturated = full || empty;
@@ -225,9 +274,9 @@ endmodule
 module level_sum #(
     parameter int FRAC = 16
 ) (
-    input  logic [4:0]             count,
+    input  multiple_t              plain,
+    input  multiple_t              dithered,
     input  logic                   dither,
-    input  logic                   dither_up,
     input  logic                   hold,
     input  logic                   boost,
     input  logic                   gear,
@@ -298,7 +347,7 @@ module level_sum #(
   assign level_slip = (hold || arrive) ? '0 : slip;
 
   filter_sum #(.WIDE(WIDE)) adder (
-      .count, .dither, .dither_up, .word(WIDE'(level_word)), .base(WIDE'(base)), .step(level_slip),
+      .plain, .dithered, .dither, .word(WIDE'(level_word)), .base(WIDE'(base)), .step(level_slip),
       .extra(WIDE'(offset)), .step_carry(slip_down && !hold && !arrive), .sum
   );
 
@@ -324,9 +373,9 @@ endmodule
 module filter_sum #(
     parameter int WIDE = 30
 ) (
-    input  logic [4:0]       count,
+    input  multiple_t        plain,
+    input  multiple_t        dithered,
     input  logic             dither,
-    input  logic             dither_up,
     input  logic [WIDE-1:0]  word,
     input  logic [WIDE-1:0]  base,
     input  logic [WIDE-1:0]  step,
@@ -335,45 +384,10 @@ module filter_sum #(
     output logic [WIDE-1:0]  sum
 );
 
-  // A dithered error from -10 to 10 as a multiple of a gain word, given by
-  // its sign and two shifted copies of the word (7 is 8 - 1, 6 is 4 + 2).
-  typedef struct packed {
-    logic       negative;
-    logic       major_on;
-    logic [1:0] major_shift;
-    logic       minor_on;
-    logic       minor_subtract;
-    logic       minor_double;
-  } multiple_t;
 
   multiple_t multiple;
   logic [WIDE-1:0] early_sum, early_carry;
   logic [WIDE-1:0] mixed_sum, mixed_carry, final_sum, final_carry;
-
-  // encode an error as a multiple of a gain word
-  function automatic multiple_t encoded(input int value);
-    multiple_t m;
-    int size;
-    size = value < 0 ? -value : value;
-    m = '0;
-    m.negative = value < 0;
-    m.major_on = size != 0;
-    m.major_shift = size <= 2 ? 2'(size - 1) : size <= 6 ? 2'd2 : 2'd3;
-    m.minor_on = size == 3 || size == 5 || size == 6 || size == 7 || size == 9 || size == 10;
-    m.minor_subtract = size == 3 || size == 7;
-    m.minor_double = size == 6 || size == 10;
-    return m;
-  endfunction
-
-  // Encode a ones count and the dither's offset of 0 or +-2 TDC LSB as a
-  // table of constants.
-  function automatic multiple_t count_multiple(input logic [4:0] ones_count, input logic on, input logic up);
-    multiple_t m;
-    m = '0;
-    for (int c = 0; c <= 16; c++)
-      if (ones_count == 5'(c)) m = encoded(c - 8 + (!on ? 0 : up ? 2 : -2));
-    return m;
-  endfunction
 
   // Give the two copies of a word that make up its multiple, each inverted
   // when negative. The sums add the matching carry-in bits, so that every
@@ -416,10 +430,7 @@ module filter_sum #(
     return a ^ b ^ {generated[WIDE-2:0], 1'b0};
   endfunction
 
-  // Add a periodic offset of 2 TDC LSB to the captured error. It moves the
-  // phase across a code edge every period, so that the code changes in lock
-  // and a short window holds the limit cycle's excursion.
-  assign multiple = count_multiple(count, dither, dither_up);
+  assign multiple = dither ? dithered : plain;
 
   // Sum the terms that leave registers first, then the gain word's copies,
   // in a carry-save tree with a single carry-propagate add at its end. The
