@@ -162,9 +162,9 @@ module loop_filter #(
 
   // sum the level, and form the gain settings that the integrator shares
   level_sum #(.FRAC(FRAC)) level_adder (
-      .plain(plain_multiple), .dithered(dither_multiple), .dither, .hold, .boost, .gear, .saturated, .armed, .started, .left_end, .kp_word,
-      .sum_normal, .sum_raised, .sum_pull, .sum_raised_pull, .integral, .resume, .slip, .slip_down, .offset,
-      .primed, .preset_fine, .carry, .raised, .pulling, .arrive, .level, .stepped
+      .plain(plain_multiple), .dithered(dither_multiple), .dither, .hold, .boost, .gear, .saturated, .armed,
+      .started, .left_end, .kp_word, .sum_normal, .sum_raised, .sum_pull, .sum_raised_pull, .integral, .resume,
+      .slip, .slip_down, .offset, .primed, .preset_fine, .carry, .raised, .pulling, .arrive, .level, .stepped
   );
 
   // load the preset on the first edge after reset, then integrate
@@ -383,7 +383,6 @@ module filter_sum #(
     input  logic             step_carry,
     output logic [WIDE-1:0]  sum
 );
-
 
   multiple_t multiple;
   logic [WIDE-1:0] early_sum, early_carry;
