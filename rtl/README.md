@@ -16,10 +16,11 @@ The loop runs on two gain pairs, both scaled by the same calibration. The acquis
 | `edge_count` | ref, div8 | div8 edges over a window of ref cycles, rising, falling or both, one counter for the band search and the self-test |
 | `serial_divide` | ref | unsigned division, one quotient bit a cycle |
 | `word_handshake` | ref, fb falling edge | command word from ref to fb and its answer back |
-| `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, pull-in after a restart, cycle-slip step, hold, load, shift and calibration offset |
+| `loop_filter` | fb, falling edge | code capture, dither of the error, PI filter, raised gains while saturated, pull-in after a restart, cycle-slip step, hold, load, shift and calibration offset, the fine code stepped by the modulator's carry |
+| `code_count`, `level_sum`, `filter_sum` | none (in `loop_filter`) | ones count and error encoding before the capture, the level's gain word, sum, clamp and stepped code, and the carry-save sum that the level and the integrator share |
 | `gain_cal` | fb, falling edge | closed-loop measurement of the loop gain with triangles of fine-code offset |
 | `drift_track` | fb, falling edge | band register, band switch with the learned step, raised gains after a switch, refresh of the step |
-| `fine_modulator` | div8, rising edge | first-order modulator of the fraction, carried from the previous edge's fraction, one output register for band and fine code |
+| `fine_modulator` | div8, rising edge | first-order modulator of the fraction, carried from the previous edge's fraction and added to the fine code by the filter, one output register for band and fine code |
 | `lock_detect` | ref (flags made on fb's falling edge) | lock after a window of cycles within ±2 LSB, loss of lock after 8 cycles at a span end |
 | `self_test` | ref, counts on div8 | div8 count over a window on the shared counter, and the duty-cycle flag |
 | `regs` | ref | register file with range checks |
@@ -189,7 +190,7 @@ Single bits cross through `sync_bit`, among them the dither switch, which fb tak
 
 The command word is op [50:48], band [47:42], value [41:26], extra [25:10], gain pair [9] (0 acquisition, 1 operating), slip step [8:3] and mode [2:0] (track, boost, closed). The pair is the acquisition pair up to the final lock window and the operating pair from then on. fb takes the named pair from the sequencer's registers as it takes the word, which is safe because the sequencer changes a pair only while no command is out. The counts of `edge_count` are read on ref once the synchronised open flags of both div8 edges have fallen. These word paths and the command word need a maximum-delay constraint rather than a single-cycle check in the flow.
 
-The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. To fit the filter into that half period, the ones count, the span-end and slip flags and the dither's sign are formed before the capture register, in the half period after fb's rising edge. The gains are held as words (mantissa shifted by 16 - shift) with the sums of the proportional and integral words for each raised setting, loaded on every fb falling edge, so a new gain acts one fb edge after the command that carries it. The level is the integrator register plus the dithered error times one of these words, in a single carry-save sum, and the modulator takes its carry from the fraction of the previous div8 edge. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
+The filter output is launched on fb's falling edge and captured on the next rising edge of div8. Because fb is div8 divided by two, this path has one div8 period less the divider's clock-to-output delay. The code change reaches the DCO one reference period after the sampling edge, which `sievephase/loopgain.py` includes in its bandwidth and margin. To fit the filter into that half period, the ones count, its encoding as a multiple of a gain word (for the plain and the dithered error, of which the dither switch picks one) and the span-end and slip flags are formed before the capture register, in the half period after fb's rising edge. The gains are held as words (mantissa shifted by 16 - shift) with the sums of the proportional and integral words for each raised setting, loaded on every fb falling edge, so a new gain acts one fb edge after the command that carries it. The level is the integrator register plus the dithered error times one of these words, in a single carry-save sum. The modulator takes its carry from the fraction of the previous div8 edge and hands it to the filter, which adds it to the sum's whole part beside the clamp, saturating at 255, and returns the stepped code (`stepped`) for the modulator's register. The count before the capture (`code_count`) and the level's sum (`level_sum`) are modules of their own, which the flow keeps apart so that ABC maps them for delay. `gain_cal` samples the filter output on the fb falling edge and pairs each phase change with the code set three edges earlier.
 
 ## Co-simulation vectors
 
@@ -249,7 +250,7 @@ Analog inputs enter through adc_bridge with the threshold at half the supply, an
 | `self_test_tb` | 512 and 513 pass, 514 and 510 fail, a divide by 15, a duty-cycle flag in the window, a 16-cycle window, the count-error pulse | 30, 0 |
 | `regs_tb` | reset values, both ends of each range, every refused value and read-only write leaving all registers, the read-only calibration results read through, the refusal count, control pulses, the dither switch | 299, 0 |
 | `drift_track_tb` | no switch at 224, a switch above 224 and below 32 with the stored step, band and fine code on one div8 edge, the raised gains for 32 cycles after a switch, the quiet time, the refreshed steps, holds at bands 63 and 0, tracking off | 25, 0 |
-| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional and quadrupled integral gain at a span end only, cycle-slip steps both ways, a band-step shift, the dither's four cycles up and four down with the integrator back after a period, the pull-in's eightfold ramp and its return on leaving the span end, a later run without a return, a pull-in that starts inside the span | 77, 0 |
+| `loop_filter_tb` | preset without a clock, both paths against a real-valued model, a code with a bubble, saturation, load, hold with offset, the doubled proportional and quadrupled integral gain at a span end only, cycle-slip steps both ways, a band-step shift, the dither's four cycles up and four down with the integrator back after a period, the pull-in's eightfold ramp and its return on leaving the span end, a later run without a return, a pull-in that starts inside the span, the stepped code with and without a carry at the preset, inside the range and past both ends | 85, 0 |
 | `fine_modulator_tb` | presets without a clock, dither of 0, 0.25 and 0.75, band and fine code on one edge, no wrap at 255 | 11, 0 |
 | `lock_detect_tb` | 15 cycles of a 16-cycle window, an error of 3, the default window, loss of lock after 8 saturated cycles and not after 7, a hold that keeps `lol`, no loss of lock while not watched | 14, 0 |
 | `loop_cosim_tb` | no unknown output from reset on, lock from a 25 ps phase error, recovery from a -30 ps phase step | 11, 0 |
@@ -267,6 +268,6 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
 - A skipped neighbour keeps BAND_STEP, so the first switch towards it misses by the difference between 85 and the true step, at most 3 codes on the DCO as measured (about 5.6 MHz at the largest fine LSB of 1.88 MHz), within the 7 MHz that a switch tolerates. On a plant whose step is 92 codes the miss of 7 codes gave 21.3 ps in `sievephase_ctrl_tb`.
 - The self-test runs on request only, not at the end of the start-up.
-- The controller goes through the stock OpenROAD flow (bench `flow`), but the PI filter's path from its capture registers to the modulator's output register misses setup at the slow corner by 0.12 ns in a single run of revision 6dac441, and by 0.746 ns in the CI run of 54c76df, which adds the slimmer start-up beside the same filter. The filter no longer multiplies or shifts on that path, and the remaining steps are listed in `doc/failures/flow-filter-path.md`.
+- The controller meets setup through the stock OpenROAD flow (bench `flow`) by 0.053 ns at the slow corner in a single run of revision 3216c34, with the PI filter's path from its capture registers to the modulator's output register at 0.065 ns. It has not been run in CI yet (`doc/failures/flow-filter-path.md`).
 - The calibration measured the loop gain within -5.7 % to +3.8 % at the 14 cold starts of bench `logic` and within -7.8 % to +8.7 % at the 37 starts of `sievephase_ctrl_tb`, against an aim of ±4 % (see `doc/failures/logic-calibration-spread.md`). Every cold start of bench `logic` still gave an operating loop of 6.7 to 8.9 MHz with 60.0° to 61.1°.
 - No clock gating is built, so the start-up blocks stay clocked in operation. The controller is 9,494 generic cells (revision 4eb46da), and the PI filter, drift tracking, the register block, the lock detector and the modulator alone are about 3,600, so the routed controller stays well above 4,000 cells.
