@@ -416,28 +416,17 @@ module filter_sum #(
     return {a ^ b ^ c, majority[WIDE-2:0], carry_in};
   endfunction
 
-  // add two words with a parallel-prefix carry
-  function automatic logic [WIDE-1:0] prefix_add(input logic [WIDE-1:0] a, input logic [WIDE-1:0] b);
-    logic [WIDE-1:0] generated, propagated;
-    generated = a & b;
-    propagated = a ^ b;
-    for (int span = 1; span < WIDE; span = 2 * span)
-      for (int i = WIDE - 1; i >= span; i--) begin
-        generated[i] = generated[i] | (propagated[i] & generated[i-span]);
-        propagated[i] = propagated[i] & propagated[i-span];
-      end
-    return a ^ b ^ {generated[WIDE-2:0], 1'b0};
-  endfunction
-
   assign multiple = dither ? dithered : plain;
 
   // Sum the terms that leave registers first, then the gain word's copies,
   // in a carry-save tree with a single carry-propagate add at its end. The
-  // carry-in bits complete the inverted copies.
+  // carry-in bits complete the inverted copies. The stock flow maps the add
+  // as a Kogge-Stone prefix adder, which an explicit prefix network here
+  // would only repeat at several times the simulation time.
   assign {early_sum, early_carry} = carry_save(base, step, extra, step_carry);
   assign {mixed_sum, mixed_carry} = carry_save(major_copy(multiple, word), minor_copy(multiple, word), early_sum,
                                                major_negate(multiple));
   assign {final_sum, final_carry} = carry_save(mixed_sum, mixed_carry, early_carry, minor_negate(multiple));
-  assign sum = prefix_add(final_sum, final_carry);
+  assign sum = final_sum + final_carry;
 
 endmodule
