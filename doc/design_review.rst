@@ -100,8 +100,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - 18
      - The filter path from the TDC code register to the modulator register is about 165 gate levels against half a reference period.
      - serious
-     - The ones count, its encoding as a multiple of the gain word for the plain and the dithered error, and the span-end and slip flags are formed before the capture. The gains are held as words, with one precomputed KP+KI word for each raised setting, so the level is the integrator plus the error times one word in a carry-save sum, with no multiplier or variable shifter on the path and no added loop delay. The modulator takes its carry from the previous fraction, and the filter adds it to the sum's whole part beside the clamp. The flow keeps the count and the level's sum as modules of their own, which ABC maps for delay, where the flattened mapping had left the sum as ripple chains (-0.746 ns in CI of 54c76df). A single run of bench ``flow`` on revision 3216c34 gave 0.053 ns at the slow corner (``doc/failures/flow-filter-path.md``).
-     - Row flow_setup (met in a single run of bench ``flow`` on revision 3216c34, not yet in CI).
+     - The ones count, its encoding as a multiple of the gain word for the plain and the dithered error, and the span-end and slip flags are formed before the capture. The gains are held as words, with one precomputed KP+KI word for each raised setting, so the level is the integrator plus the error times one word in a carry-save sum, with no multiplier or variable shifter on the path and no added loop delay. The modulator takes its carry from the previous fraction, and the filter adds it to the sum's whole part beside the clamp. The flow keeps the count and the level's sum as modules of their own, which ABC maps for delay, where the flattened mapping had left the sum as ripple chains (-0.746 ns in CI of 54c76df). A single run of bench ``flow`` on revision c799367 gave 0.078 ns at the slow corner (``doc/failures/flow-filter-path.md``).
+     - Row flow_setup (met in a single run of bench ``flow`` on revision c799367, not yet in CI).
    * - 21
      - About 70 % of the controller serves start-up only and runs for the life of the part, and its power assumed 10 % activity on reset and the register port.
      - moderate

@@ -47,10 +47,10 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | Logic bench failures, cases | 0, at least 6 | 0 of 26 | Icarus around the model's plants, bench `logic` CI |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` CI |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` CI |
-| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 0.053 ns, hold 0.019 ns | routed logic, bench `flow` single of 3216c34 |
-| Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` single of 3216c34 |
-| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 2.53 mW, with the static inputs still | routed logic, bench `flow` single of 3216c34 |
-| Analog and controller power (goal) | at most 32 mW | 4.75 + 2.53 = 7.3 mW | schematic and routed logic, CI and single of 3216c34 |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 0.078 ns, hold 0.020 ns | routed logic, bench `flow` single of c799367 |
+| Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` single of c799367 |
+| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 2.65 mW, with the static inputs still | routed logic, bench `flow` single of c799367 |
+| Analog and controller power (goal) | at most 32 mW | 4.75 + 2.65 = 7.4 mW | schematic and routed logic, CI and single of c799367 |
 
 "CI" here is the whole `.ci/run` of revision 54c76df in a clean clone (see Continuous integration). That run ended in SIGNOFF ERROR, because the loop run of bench `loop` at ff_cold stopped on a step too small, so the ff_cold figures of bench `loop` come from a single-bench run (`signoff sim ... loop --corner ff_cold -j 1`) of revision ef98279, which tightens that run's tolerance and changes nothing else. The block benches' figures in the table were read from this run and equal those of the CI run of 0c80b98. `make loop-step` is a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
 
@@ -125,19 +125,19 @@ The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`
 
 | Figure | Bench figure | Limit | Routed logic |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners | `flow.setup_slack_ns` | at least 0 ns | 0.053 ns (slow), 0.364 ns (fast) |
-| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.052 ns (slow), 0.019 ns (fast) |
+| Worst setup slack, slow and fast corners | `flow.setup_slack_ns` | at least 0 ns | 0.078 ns (slow), 0.383 ns (fast) |
+| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.053 ns (slow), 0.020 ns (fast) |
 | Router violations | `flow.route_violations` | 0 | 0 |
 | Derate in the timing | `flow.derate_pct` | at least 5 % | 5.00 % (measured) |
-| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 15,020 (besides 27,095 fillers and decaps and 976 taps) |
-| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 2.53 mW |
-| of it in the clock tree | `flow.power_clock_mw` | none | 0.58 mW |
-| of it in the registers | `flow.power_sequential_mw` | none | 0.35 mW |
-| of it in the gates between them | `flow.power_combinational_mw` | none | 1.60 mW |
+| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 14,817 (besides 26,556 fillers and decaps and 972 taps) |
+| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 2.65 mW |
+| of it in the clock tree | `flow.power_clock_mw` | none | 0.57 mW |
+| of it in the registers | `flow.power_sequential_mw` | none | 0.36 mW |
+| of it in the gates between them | `flow.power_combinational_mw` | none | 1.72 mW |
 | of it in macros and pads | `flow.power_macro_pad_mw` | none | 0 mW (the block has none) |
-| Analog power plus logic power (goal) | | at most 32 mW | 4.75 + 2.53 = 7.3 mW |
+| Analog power plus logic power (goal) | | at most 32 mW | 4.75 + 2.65 = 7.4 mW |
 
-The figures come from a single run of bench `flow` on revision 3216c34 (15.4 minutes of wall time and 48.6 of CPU on 4 threads). Revision bed5fc3, which only rewraps a port list of `rtl/loop_filter.sv`, synthesises to the same netlist. The analog power is bench `loop`'s figure at tt in CI.
+The figures come from a single run of bench `flow` on revision c799367 (14.7 minutes of wall time and 43.8 of CPU on 4 threads). The analog power is bench `loop`'s figure at tt in CI.
 
 ### Power
 
@@ -154,19 +154,19 @@ The stock flow gives ABC one delay target for the whole design: it reads one per
 | Stage | Wall time | CPU time |
 |---|---|---|
 | Synthesis (Yosys and ABC) | 0.7 min | 0.7 min |
-| Floorplan, taps and power grid | 0.3 min | 0.4 min |
-| Placement and its repair | 1.1 min | 2.0 min |
-| Clock tree and the repair after it | 0.4 min | 0.9 min |
-| Global routing and the repair after it | 1.6 min | 5.2 min |
-| Detailed routing | 10.0 min | 37.8 min |
-| Fill, GDS and the flow's final report | 1.0 min | 1.4 min |
-| Whole flow, as bench `flow` measured it | 15.4 min | 48.6 min |
+| Floorplan, taps and power grid | 0.3 min | 0.3 min |
+| Placement and its repair | 1.2 min | 2.0 min |
+| Clock tree and the repair after it | 0.3 min | 0.5 min |
+| Global routing and the repair after it | 1.2 min | 3.4 min |
+| Detailed routing | 9.6 min | 35.0 min |
+| Fill, GDS and the flow's final report | 1.1 min | 1.5 min |
+| Whole flow, as bench `flow` measured it | 14.7 min | 43.8 min |
 
-The stage times are those of the stock flow's logs in the single-bench run of revision 3216c34 on 4 threads, with other benches running on the machine. In the CI run of revision 54c76df, with every core busy, the flow took 21.5 minutes of wall time and 49.0 of CPU. Detailed routing takes about 65 % of the time. The placement runs at 30 % utilisation and a density of 0.50, which cut detailed routing from 15.2 to 10.9 minutes on the controller before its start-up was slimmed, and cost 12 ps of setup slack. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing.
+The stage times are those of the stock flow's logs in the single-bench run of revision c799367 on 4 threads, with other benches running on the machine. In the CI run of revision 54c76df, with every core busy, the flow took 21.5 minutes of wall time and 49.0 of CPU. Detailed routing takes about 65 % of the time. The placement runs at 30 % utilisation and a density of 0.50, which cut detailed routing from 15.2 to 10.9 minutes on the controller before its start-up was slimmed, and cost 12 ps of setup slack. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing.
 
 ### Setup
 
-Setup is met, by 0.053 ns at the slow corner. The PI filter's output is combinational from its capture registers on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and that path has 0.065 ns left. The worst path now ends at the filter's capture, where the TDC code's count and its encoding as a multiple of the gain word are formed in the half period after fb's rising edge. The filter adds the modulator's carry to its sum beside the clamp and hands the modulator the stepped fine code. `flow/config.mk` keeps the count before the capture and the level's sum as modules of their own (`SYNTH_KEEP_MODULES`), because ABC otherwise maps the flattened controller with one script that recovers area on every path shorter than the design's longest. Flattened, the filter before these steps missed by 0.746 ns in the CI run of 54c76df, with its sum mapped as chains of majority gates. The design, every attempt and its run are in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
+Setup is met, by 0.078 ns at the slow corner. The PI filter's output is combinational from its capture registers on fb's falling edge to the modulator's register on the next div8 edge, half an fb period later, and that path is the worst. The next is the filter's capture itself (0.097 ns), where the TDC code's count and its encoding as a multiple of the gain word are formed in the half period after fb's rising edge. The filter adds the modulator's carry to its sum beside the clamp and hands the modulator the stepped fine code. `flow/config.mk` keeps the count before the capture and the level's sum as modules of their own (`SYNTH_KEEP_MODULES`), because ABC otherwise maps the flattened controller with one script that recovers area on every path shorter than the design's longest. Flattened, the filter before these steps missed by 0.746 ns in the CI run of 54c76df, with its sum mapped as chains of majority gates. The design, every attempt and its run are in `doc/failures/flow-filter-path.md`. The constraints treat ref as asynchronous to fb and div8, with false paths only to the first stage of each two-flop synchroniser and from `rst_n`, and the words that a handshake holds (the command, the reply and the div8 edge counts) bounded by one destination period. fb and div8 come from one divider chain and are timed as related clocks with 100 ps of extra uncertainty for the divider's delay.
 
 ### Planted fault
 
@@ -174,7 +174,7 @@ The layout fault `fault_layout` (`tests/faults/flow_derate_slip.patch`) gives th
 
 ![Routed controller](doc/plots/flow_layout.png)
 
-The picture shows metals M1 to M5 of `6_final.gds` from the run of 3216c34 and is generated by `make flow-plot`.
+The picture shows metals M1 to M5 of `6_final.gds` from the run of c799367 and is generated by `make flow-plot`.
 
 ## Phase-domain model
 

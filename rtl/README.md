@@ -268,6 +268,6 @@ The plant of `sievephase_ctrl_tb` is an ideal DCO with a fine gain of 0.025 % a 
 - The drift switch tolerates a step error of about 7 MHz. A DCO whose neighbouring band steps differ by more needs a better onward estimate. The generated plants of bench `logic`, whose neighbouring steps differ by up to 10 % (8.5 codes, about 10 MHz on the tt plant), peak at 20.05 ps in the model's ramp from -40 to 125 °C.
 - A skipped neighbour keeps BAND_STEP, so the first switch towards it misses by the difference between 85 and the true step, at most 3 codes on the DCO as measured (about 5.6 MHz at the largest fine LSB of 1.88 MHz), within the 7 MHz that a switch tolerates. On a plant whose step is 92 codes the miss of 7 codes gave 21.3 ps in `sievephase_ctrl_tb`.
 - The self-test runs on request only, not at the end of the start-up.
-- The controller meets setup through the stock OpenROAD flow (bench `flow`) by 0.053 ns at the slow corner in a single run of revision 3216c34, with the PI filter's path from its capture registers to the modulator's output register at 0.065 ns. It has not been run in CI yet (`doc/failures/flow-filter-path.md`).
+- The controller meets setup through the stock OpenROAD flow (bench `flow`) by 0.078 ns at the slow corner in a single run of revision c799367, on the PI filter's path from its capture registers to the modulator's output register. It has not been run in CI yet (`doc/failures/flow-filter-path.md`).
 - The calibration measured the loop gain within -5.7 % to +3.8 % at the 14 cold starts of bench `logic` and within -7.8 % to +8.7 % at the 37 starts of `sievephase_ctrl_tb`, against an aim of ±4 % (see `doc/failures/logic-calibration-spread.md`). Every cold start of bench `logic` still gave an operating loop of 6.7 to 8.9 MHz with 60.0° to 61.1°.
 - No clock gating is built, so the start-up blocks stay clocked in operation. The controller is 9,494 generic cells (revision 4eb46da), and the PI filter, drift tracking, the register block, the lock detector and the modulator alone are about 3,600, so the routed controller stays well above 4,000 cells.

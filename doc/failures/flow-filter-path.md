@@ -39,11 +39,16 @@ The level equals the old filter's output except where the integrator sum alone l
 | 8 | attempt 7 with the gain modes formed in the level's module | 0.022 ns at the floorplan (scratch copy of the same logic); -0.016 ns after the repair after the tree and -0.053 ns after the repair after global routing | bench `flow` single, revision 5bdab42, stopped in detailed routing |
 | 9 | attempt 8 with the error encoded before the capture | 0.023 ns on the filter path at the floorplan, -0.050 ns before the capture | floorplan only, revision a79f1ef |
 | 10 | attempt 8 with the modulator's carry fed into the level's module (stepped code) | 0.080 ns at the floorplan | floorplan only, revision b9ec525 |
-| 11 | attempt 10 with the error encoded before the capture | **0.053 ns routed** (0.065 ns on the filter path, the worst on the encoding before the capture), 0.364 ns at the fast corner, hold 0.019 ns, 0 violations | bench `flow` single, revision 3216c34 |
+| 11 | attempt 10 with the error encoded before the capture | 0.053 ns routed (0.065 ns on the filter path, the worst on the encoding before the capture), 0.364 ns at the fast corner, hold 0.019 ns, 0 violations | bench `flow` single, revision 3216c34 |
 | 11, registered modes | attempt 11 with the pull-in's two states held in registers of their own | 0.073 ns on the filter path at the floorplan, against 0.113 ns without them | floorplan only, scratch copy of 3216c34 |
+| 12 | attempt 11 with the final add written as an add, which the stock flow maps as a Kogge-Stone prefix adder | **0.078 ns routed** on the filter path (0.105 ns at the floorplan), 0.097 ns on the encoding before the capture, 0.383 ns at the fast corner, hold 0.020 ns, 0 violations | bench `flow` single, revision c799367 |
 
 The floorplan figures come from the stock flow run only through floorplan (synthesis, and the floorplan's repair by sizing and pin swaps), timed at the slow corner with ideal clocks. They ran 0.05 to 0.08 ns above the routed figure on the filter path, mostly because the clock tree reaches fb's falling-edge registers through an inverter and a deeper tree than div8's, which leaves the filter's launch later than the modulator's capture. The path from the `tdc` port to the capture gains as much after the tree, because its input delay is set against the ideal edge: it was -0.054 ns at the floorplan in attempt 11 and 0.053 ns routed. Keeping the count's module (attempt 7) moved the filter path itself by 65 ps, through the mapping of the rest of the design alone, so a floorplan figure ranks variants only roughly.
 
+## Simulation time
+
+Attempt 11 wrote the level's final add, as before, as a prefix network in a function with two nested loops, and used the same sum for the integrator. Icarus reruns such a function on every change of an input, so `sievephase_ctrl_tb` took 60 s of CPU on revision bed5fc3, against 41 s on the revision before these attempts, and a single run of bench `logic` on bed5fc3 hit its 20 minutes after 19.4 minutes of CPU, before its last cases. Attempt 12 writes the add as an add. The stock flow maps it as a Kogge-Stone prefix adder (its `lcu_kogge_stone.v` map) before ABC, so the explicit network only repeated that, and `sievephase_ctrl_tb` takes 7.6 s. Every Icarus testbench prints the same as with the explicit network.
+
 ## Margin
 
-Attempt 11 meets setup by 0.053 ns at the slow corner, with the filter's path to the modulator at 0.065 ns and the worst path on the error's encoding before the capture. The TDC input delay of 1000 ps is unchanged. Bench `tdc_extras` gives a settling time of 325 ps at ss_hot on the schematic (single run on revision 6dac441), so a smaller input delay would be supported if a later change takes the margin of the path before the capture.
+Attempt 12 meets setup by 0.078 ns at the slow corner, on the filter's path to the modulator, with the error's encoding before the capture at 0.097 ns. The TDC input delay of 1000 ps is unchanged. Bench `tdc_extras` gives a settling time of 325 ps at ss_hot on the schematic (single run on revision 6dac441), so a smaller input delay would be supported if a later change takes the margin of the path before the capture.
