@@ -47,7 +47,7 @@ The floorplan figures come from the stock flow run only through floorplan (synth
 
 ## Simulation time
 
-Attempt 11 wrote the level's final add, as before, as a prefix network in a function with two nested loops, and used the same sum for the integrator. Icarus reruns such a function on every change of an input, so `sievephase_ctrl_tb` took 60 s of CPU on revision bed5fc3, against 41 s on the revision before these attempts, and a single run of bench `logic` on bed5fc3 hit its 20 minutes after 19.4 minutes of CPU, before its last cases. Attempt 12 writes the add as an add. The stock flow maps it as a Kogge-Stone prefix adder (its `lcu_kogge_stone.v` map) before ABC, so the explicit network only repeated that, and `sievephase_ctrl_tb` takes 7.6 s. Every Icarus testbench prints the same as with the explicit network.
+Attempt 11 wrote the level's final add, as before, as a prefix network in a function with two nested loops, and used the same sum for the integrator. Icarus reruns such a function on every change of an input, so `sievephase_ctrl_tb` took 60 s of CPU on revision bed5fc3, against 41 s on the revision before these attempts, and a single run of bench `logic` on bed5fc3 hit its 20 minutes after 19.4 minutes of CPU, before its last cases. Attempt 12 writes the add as an add. The stock flow maps it as a Kogge-Stone prefix adder (its `lcu_kogge_stone.v` map) before ABC, so the explicit network only repeated that, and `sievephase_ctrl_tb` takes 7.6 s. Every Icarus testbench prints the same as with the explicit network. A single run of bench `logic` on c799367 passed its 26 cases with no failure in 4.8 minutes of CPU, against 14.6 in the CI run of 54c76df, and its first 19 cases printed the same lines as the stopped run of bed5fc3.
 
 ## Margin
 
