@@ -101,11 +101,11 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The filter path from the TDC code register to the modulator register is about 165 gate levels against half a reference period.
      - serious
      - The ones count, its encoding as a multiple of the gain word for the plain and the dithered error, and the span-end and slip flags are formed before the capture. The gains are held as words, with one precomputed KP+KI word for each raised setting, so the level is the integrator plus the error times one word in a carry-save sum, with no multiplier or variable shifter on the path and no added loop delay. The modulator takes its carry from the previous fraction, and the filter adds it to the sum's whole part beside the clamp. The flow keeps the count and the level's sum as modules of their own, which ABC maps for delay, where the flattened mapping had left the sum as ripple chains (-0.746 ns in CI of 54c76df). A single run of bench ``flow`` on revision c799367 gave 0.078 ns at the slow corner (``doc/failures/flow-filter-path.md``).
-     - Row flow_setup (met in a single run of bench ``flow`` on revision c799367, not yet in CI).
+     - Row flow_setup, met in the CI run of e8486d3 (0.078 ns at the slow corner, 0.383 ns at the fast one).
    * - 21
      - About 70 % of the controller serves start-up only and runs for the life of the part, and its power assumed 10 % activity on reset and the register port.
      - moderate
-     - Bench ``flow`` prints ``flow.cells`` and the power by group, with the static inputs still and the clocks at their rates. The start-up shares one multiplier, one serial divider and one edge counter, a leading-one detector replaces the normalisation, and the command word is 51 bits and names the gain pair rather than carrying it, which took Yosys's count from 12,095 to 9,494 generic cells. Clock gating is not built, and the filter, drift tracking, registers, lock detector and modulator alone hold about 3,600 generic cells, so the routed controller stays above the aim of 4,000 cells.
+     - Bench ``flow`` prints ``flow.cells`` and the power by group, with the static inputs still and the clocks at their rates. The start-up shares one multiplier, one serial divider and one edge counter, a leading-one detector replaces the normalisation, and the command word is 51 bits and names the gain pair rather than carrying it, which took Yosys's count from 12,095 to 9,494 generic cells. Clock gating is not built, and the filter, drift tracking, registers, lock detector and modulator alone hold about 3,600 generic cells, so the routed controller stays above the aim of 4,000 cells (14,912 cells and 2.43 mW in the CI run of e8486d3).
      - Bench ``flow`` (row logic_power, a stretch row, printed); ``signoff/pending`` (controller_size).
    * - 22
      - Reset gains for 8 MHz at 275 MHz give 9.73 MHz at 300 MHz with a +10 % calibration error alone, and a spread of fine gain over the codes the loop roams widens it further.
@@ -116,9 +116,9 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Gains for 8 MHz slow every relock about 1.8 times, so cold lock would fail if the acquisition ran on them.
      - serious
      - The acquisition pair, not scaled down, serves closing, the learning relocks and recovery, and the operating pair only the final window and operation. The band search counts its three high bits over 16 cycles, and the second fine window stays at 128 cycles.
-     - Row cold_lock at every corner (bench ``model``: 3.847 us at ff_cold in a single run, against 3.879 us in the CI run of 0c80b98).
+     - Row cold_lock at every corner (bench ``model`` in the CI run of e8486d3: 3.299, 3.275 and 3.847 us at tt, ss_hot and ff_cold, against 3.879 us at ff_cold in the CI run of 0c80b98).
    * - 24
      - The CI aims did not add up: the block runs, the flow, the model and the loop came to at least 90 minutes on 8 cores, and the loop deck seemed to cost twice its recorded CPU per ns.
      - serious
-     - Every block bench measures only the figures that a row judges, and the rest moved to ``make BENCH-extras`` targets with recorded tables. The loop deck keeps only its written vectors. Its cost of about 6 s of CPU per ns at tt did not double in runs here (bench ``loop`` at tt took 30.6 minutes in all on revision 27bbd77), so the doubled figure was not reproduced and no cause was found. The slimmer controller routes in 15.4 minutes of wall time alone (21.5 in CI, 32.2 before), bench ``model`` runs no limit cycle in CI, and a loop run at the 2 ps step of ff_cold tightens reltol to 2e-3, since the CI run of 54c76df stopped there on a step too small.
-     - The README's budget table. The CI run of 54c76df gave every bench's figure but the ff_cold loop, which a single run of ef98279 gives; no whole run of the present revision is timed, and from its parts it is expected near 80 minutes (``signoff/pending``, ci_wall_time).
+     - Every block bench measures only the figures that a row judges, and the rest moved to ``make BENCH-extras`` targets with recorded tables. The loop deck keeps only its written vectors. Its cost of about 6 s of CPU per ns at tt did not double in runs here (bench ``loop`` at tt took 30.6 minutes in all on revision 27bbd77), so the doubled figure was not reproduced and no cause was found. The slimmer controller routes in 18.8 minutes of wall time in CI (32.2 before), bench ``logic`` takes 5.0 minutes of CPU, bench ``model`` runs no limit cycle in CI, and a loop run at the 2 ps step of ff_cold tightens reltol to 2e-3, since the CI run of 54c76df stopped there on a step too small.
+     - The README's budget table, with each bench's CPU from the whole ``.ci/run`` of e8486d3 in a clean clone, which passed in 3466 s (58 minutes) on 8 cores.

@@ -36,27 +36,27 @@ Every figure below comes from the schematic (no analog layout exists), from the 
 | Bias start-up | started | started | schematic, bench `bias` CI, every corner at -40 and 125 °C |
 | Duty-cycle flag | 45/55 flagged, 48/52 quiet | met at every corner, 30 seeds | schematic, bench `dcd` CI |
 | Random jitter, 10 kHz to 100 MHz at 4.8 GHz | at most 5 ps (stretch 3.5 ps) | 0.68 ps (tt), 0.82 ps (ss_hot), 0.48 ps (ff_cold), estimate | model, bench `model` CI |
-| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.13 (tt), 6.78 (ss_hot), 7.22 (ff_cold) MHz, the worst of the operating pairs that the controller reads back after its own calibration in the cold starts at 250 and 300 MHz, each start with the operating pair for its reference written, over the fine codes 31 to 224 of the lock band | model and RTL, bench `model` single runs of 6c8aa07 |
-| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.3° (tt), 59.0° (ss_hot), 59.6° (ff_cold), on the same gains | model and RTL, bench `model` single runs of 6c8aa07 |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz | 6.4 to 9.6 MHz | 7.13 (tt), 6.78 (ss_hot), 7.22 (ff_cold) MHz, the worst of the operating pairs that the controller reads back after its own calibration in the cold starts at 250 and 300 MHz, each start with the operating pair for its reference written, over the fine codes 31 to 224 of the lock band | model and RTL, bench `model` CI |
+| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.3° (tt), 59.0° (ss_hot), 59.6° (ff_cold), on the same gains | model and RTL, bench `model` CI |
 | Cold lock, worst over 250 and 300 MHz and the restart spread | at most 4.0 µs | 3.299 µs (tt), 3.275 µs (ss_hot), 3.847 µs (ff_cold) | model, bench `model` CI |
-| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 10.89 ps (tt), 18.53 ps (ss_hot), 7.21 ps (ff_cold), no lol, with the operating pair for 300 MHz written | model, bench `model` single runs of 6c8aa07 |
-| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold on the gains that the controller sets for each corner's plant, lock flag 92.5 ns (tt and ss_hot) and 119.2 ns (ff_cold) after closing, 31 cycles held | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
-| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.91 % (tt), 5.37 % (ss_hot), 19.02 % (ff_cold) | schematic and model, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Peak phase error through the temperature ramp | at most 20 ps, no loss of lock | 10.89 ps (tt), 18.53 ps (ss_hot), 7.21 ps (ff_cold), no lol, with the operating pair for 300 MHz written | model, bench `model` CI |
+| Lock at 4.8 GHz | locked | locked at tt, ss_hot and ff_cold on the gains that the controller sets for each corner's plant, lock flag 92.5 ns (tt and ss_hot) and 119.2 ns (ff_cold) after closing, 31 cycles held | schematic, bench `loop` CI |
+| Model against transistors on a phase step | at most 20 % (stretch 10 %) | 8.91 % (tt), 5.37 % (ss_hot), 19.02 % (ff_cold) | schematic and model, bench `loop` CI |
 | Deterministic jitter, TIE peak-to-peak of an output phase in lock | at most 8 ps at ss_hot | 7.16 ps over the 31 cycles after the lock flag, in which every 24-cycle window of the model's limit cycle (no period within 30 cycles on the operating pair) reaches its whole 5.89 ps; 5.57 ps at tt | schematic and model, bench `loop` CI |
-| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` CI (tt, ss_hot) and single of ef98279 (ff_cold) |
+| Power in lock at 4.8 GHz, samplers included | at most 32 mW (stretch 16 mW) | 4.75 mW (tt), 3.81 mW (ss_hot), 6.16 mW (ff_cold) | schematic, bench `loop` CI |
 | Logic bench failures, cases | 0, at least 6 | 0 of 26 | Icarus around the model's plants, bench `logic` CI |
 | cal_fail flagged for an unreachable reference | 1 | 1 | Icarus, bench `logic` CI |
 | Unknown output bits after reset | 0 | 0 | Icarus, bench `logic` CI |
-| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 0.078 ns, hold 0.020 ns | routed logic, bench `flow` single of c799367 |
-| Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` single of c799367 |
-| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 2.65 mW, with the static inputs still | routed logic, bench `flow` single of c799367 |
-| Analog and controller power (goal) | at most 32 mW | 4.75 + 2.65 = 7.4 mW | schematic and routed logic, CI and single of c799367 |
+| Controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | setup 0.078 ns, hold 0.020 ns | routed logic, bench `flow` CI |
+| Controller router violations, measured derate | 0, at least 5 % | 0, 5.00 % | routed logic, bench `flow` CI |
+| Controller power at 300 MHz, typical corner | at most 2 mW (stretch) | 2.43 mW, with the static inputs still | routed logic, bench `flow` CI |
+| Analog and controller power (goal) | at most 32 mW | 4.75 + 2.43 = 7.17 mW | schematic and routed logic, CI |
 
-"CI" here is the whole `.ci/run` of revision 54c76df in a clean clone (see Continuous integration). That run ended in SIGNOFF ERROR, because the loop run of bench `loop` at ff_cold stopped on a step too small, so the ff_cold figures of bench `loop` come from a single-bench run (`signoff sim ... loop --corner ff_cold -j 1`) of revision ef98279, which tightens that run's tolerance and changes nothing else. The block benches' figures in the table were read from this run and equal those of the CI run of 0c80b98. `make loop-step` is a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
+"CI" here is the whole `.ci/run` of revision e8486d3 in a clean clone (see Continuous integration), which ended in SIGNOFF OPEN with only `tdc_lsb_wire2x` open. Its block benches gave the figures of the CI runs of 54c76df and 0c80b98 again, and its model figures equal those of the single runs of 6c8aa07 in `model/README.md`. `make loop-step` is a single run of an earlier revision with the same loop circuits. `doc/loop-jitter.md` gives the jitter figures at every corner. Over the 10 cycles after the lock flag, the ss_hot loop gives 4.610 ps of TIE peak-to-peak at a 3 ps step and 4.612 ps when `make loop-step` reruns it at 1 ps, so the step does not move the figure.
 
 ## Release
 
-`doc/datasheet.md` is the user guide, with pins, registers, start-up, the results over the three corners and the unmet rows. The release run, `signoff run signoff/sievephase.toml --release`, has not been made. It cannot pass while the binding row `model_agreement` stands open, and a release run takes as long as CI with the model's planted fault added.
+`doc/datasheet.md` is the user guide, with pins, registers, start-up, the results over the three corners and the unmet rows. The release run, `signoff run signoff/sievephase.toml --release`, has not been made. It cannot pass while the binding row `tdc_lsb_wire2x` and the parts that `signoff/pending` lists as not built stand open, and a release run takes as long as CI with the model's planted fault added.
 
 ## Wiring margins
 
@@ -126,18 +126,18 @@ The controller goes through the stock OpenROAD flow for ASAP7 as bench `flow` (`
 | Figure | Bench figure | Limit | Routed logic |
 |---|---|---|---|
 | Worst setup slack, slow and fast corners | `flow.setup_slack_ns` | at least 0 ns | 0.078 ns (slow), 0.383 ns (fast) |
-| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.053 ns (slow), 0.020 ns (fast) |
+| Worst hold slack, slow and fast corners | `flow.hold_slack_ns` | at least 0 ns | 0.048 ns (slow), 0.020 ns (fast) |
 | Router violations | `flow.route_violations` | 0 | 0 |
 | Derate in the timing | `flow.derate_pct` | at least 5 % | 5.00 % (measured) |
-| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 14,817 (besides 26,556 fillers and decaps and 972 taps) |
-| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 2.65 mW |
-| of it in the clock tree | `flow.power_clock_mw` | none | 0.57 mW |
+| Standard cells (fillers, decaps and taps left out) | `flow.cells` | none | 14,912 (besides 26,897 fillers and decaps and 976 taps) |
+| Power at the typical corner | `flow.power_mw` | at most 2 mW (stretch) | 2.43 mW |
+| of it in the clock tree | `flow.power_clock_mw` | none | 0.56 mW |
 | of it in the registers | `flow.power_sequential_mw` | none | 0.36 mW |
-| of it in the gates between them | `flow.power_combinational_mw` | none | 1.72 mW |
+| of it in the gates between them | `flow.power_combinational_mw` | none | 1.51 mW |
 | of it in macros and pads | `flow.power_macro_pad_mw` | none | 0 mW (the block has none) |
-| Analog power plus logic power (goal) | | at most 32 mW | 4.75 + 2.65 = 7.4 mW |
+| Analog power plus logic power (goal) | | at most 32 mW | 4.75 + 2.43 = 7.17 mW |
 
-The figures come from a single run of bench `flow` on revision c799367 (14.7 minutes of wall time and 43.8 of CPU on 4 threads). The analog power is bench `loop`'s figure at tt in CI.
+The figures come from bench `flow` in the CI run of revision e8486d3 (18.8 minutes of wall time and 43.7 of CPU on 4 threads, every core busy). A single run of revision c799367, before the operating pair was taken again at the end of the first acquisition, gave the same slacks with 14,817 cells and 2.65 mW. The analog power is bench `loop`'s figure at tt in CI.
 
 ### Power
 
@@ -162,7 +162,7 @@ The stock flow gives ABC one delay target for the whole design: it reads one per
 | Fill, GDS and the flow's final report | 1.1 min | 1.5 min |
 | Whole flow, as bench `flow` measured it | 14.7 min | 43.8 min |
 
-The stage times are those of the stock flow's logs in the single-bench run of revision c799367 on 4 threads, with other benches running on the machine. In the CI run of revision 54c76df, with every core busy, the flow took 21.5 minutes of wall time and 49.0 of CPU. Detailed routing takes about 65 % of the time. The placement runs at 30 % utilisation and a density of 0.50, which cut detailed routing from 15.2 to 10.9 minutes on the controller before its start-up was slimmed, and cost 12 ps of setup slack. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing.
+The stage times are those of the stock flow's logs in the single-bench run of revision c799367 on 4 threads, with other benches running on the machine. In the CI run of revision e8486d3, with every core busy, the flow took 18.8 minutes of wall time and 43.7 of CPU. Detailed routing takes about 65 % of the time. The placement runs at 30 % utilisation and a density of 0.50, which cut detailed routing from 15.2 to 10.9 minutes on the controller before its start-up was slimmed, and cost 12 ps of setup slack. The metric reports of every stage but the final one are skipped (`SKIP_REPORT_METRICS`), because no row reads them and bench `flow` checks only the final report's worst slacks against its own timing.
 
 ### Setup
 
@@ -201,27 +201,25 @@ Two commands do all the set-up on a fresh machine:
 
 | Bench | Runs | Budget | Measured |
 |---|---|---|---|
-| `loop` | 3 | 105 | 28.9 at tt and 27.6 at ss_hot (20.0 and 18.1 of them in the loop runs); ff_cold stopped in CI, 44.9 alone at a 2 ps step |
-| `model` | 3 | 60 | 50.0 (15.8 at tt, 15.6 at ss_hot, 18.6 at ff_cold) |
-| `flow` | 1 on 4 threads | 100 | 49.0, in 21.5 minutes of wall time |
-| `logic` | 1 | 8 | 14.6, over its budget |
+| `loop` | 3 | 105 | 90.8 (26.3 at tt, 25.4 at ss_hot, 39.1 at ff_cold; 18.8, 17.1 and 29.8 of them in the loop runs) |
+| `model` | 3 | 60 | 37.8 (12.0 at tt, 11.4 at ss_hot, 14.4 at ff_cold) |
+| `flow` | 1 on 4 threads | 100 | 43.7, in 18.8 minutes of wall time |
+| `logic` | 1 | 16 | 5.0 |
 | `dco` | 6 | 24 | 3.0 at ff_cold -40 °C (single, loaded), 9.8 before its extras moved out |
 | `divider` | 12 | 72 | 5.6 at ff_cold -40 °C (single, loaded), 14.3 before, without the restart spread and with its second chain run started at the shorter step once the first stalls |
 | `tdc` | 6 | 36 | 5.1 at ss_hot (single, loaded), 7.1 before, without the centre sweep |
 | `phases` | 6 | 42 | 6.8 at ff_cold with `wire = 2` (single, loaded), 6.4 before with the same decks |
-| `div2` | 4 | 28 | 4.6 at ss_hot 125 °C (single, loaded), 4.9 before with the same decks |
+| `div2` | 4 | 20 | 4.6 at ss_hot 125 °C (single, loaded), 4.9 before with the same decks |
 | `dcd` | 3 | 18 | 3.8 at ss_hot (single, loaded), 4.0 before |
 | `bias` | 6 | 6 | 1.0 at ss_hot -40 °C (single, loaded), 1.1 before with the same runs |
 
-The loop, model, flow and logic figures are those that the benches printed in the CI run of revision 54c76df described below, except the ff_cold loop. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15. Bench `logic` now reads the calibrated register page in each of its 26 cases and checks the operating loop, which took it from 6.4 to 14.6 minutes.
+The loop, model, flow and logic figures are those that the benches printed in the CI run of revision e8486d3 described below. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15. Bench `logic` took 5.0 minutes once the level's final addition was written as one `+` again (Icarus ran its explicit prefix loop about eight times slower), so its budget of 16, which held the 14.6 minutes of the CI run of 54c76df, now has room. The budget of `div2` gave 8 of its unused minutes to it.
 
-The whole `.ci/run` of revision 54c76df in a clean clone on this machine did not reach a verdict of the whole run. Its spec ended in SIGNOFF ERROR after 2781 s (46 minutes), with 31 of 36 items met, three others on the pending list (flow_setup, loop_bandwidth at ss_hot, and tdc_lsb_wire2x), and two without a value at ff_cold (lock_every_corner and model_agreement), because the loop run of bench `loop` at ff_cold stopped on a step too small 112 ns into the run, about 30 minutes after the start. The run was then stopped, so the planted faults did not run to their end and the whole run's wall time was not measured. Revision ef98279 tightens reltol from 3e-3 to 2e-3 for a loop run at the 2 ps step, with which the same deck ran past that point at the same cost (1149 s of wall time to 135 ns beside five other runs, where the old tolerance had stopped at 112 ns after about 17 minutes in CI; the same deck also ran through with gear integration or a 1.8 ps step, and stopped at the same point with itl4 raised to 100), and a single-bench run of bench `loop` at ff_cold on ef98279 ran through and gave the ff_cold figures of the results table. Its model agreement of 19.02 % at ff_cold lies close to the row's 20 %, against 8.59 % in a single run of f9ccd67 on other gains, and is not yet understood. The whole `.ci/run` has not been run on ef98279.
+The whole `.ci/run` of revision e8486d3 in a clean clone on this machine, with no other work running, took 3466 s (58 minutes) and passed: the spec took 2610 s and ended with 35 of 36 items met, `tdc_lsb_wire2x` open as listed, and the three planted faults took 820 s and were all caught. The last line read SIGNOFF OPEN. The ff_cold loop, at 39.1 minutes of CPU, was the longest bench, and the layout fault's second flow the longest fault. The landing run of the previous revision, 319bc1c, passed in 3771 s.
 
-With the ff_cold loop at 44.9 minutes of CPU and the flow at 21.5 minutes of wall time, the spec would end about 55 minutes in and the faults, most of them the layout fault's second flow, about 25 minutes later, so the whole run is expected near 80 minutes, not within the 60 aimed at. This is an estimate from the parts above, not a measured run.
+The loop deck's cost per ns of simulated time, which a review run had found doubled to about 12 s, was measured again on revision 27bbd77 at tt. A 120 ns piece of the loop run took 5.7 s of CPU per ns (3 ps steps, 3.8 Newton iterations a step, 90 % of it in device evaluation), and the whole bench took 30.6 minutes beside three other runs, as in the CI run of 556a67c. The doubling was not seen here and its cause was not found. ngspice also held every node of the 890 devices in memory, 810 MB for 120 ns, so the loop decks now keep only the vectors that they write (39 MB), which saved 4 % of the CPU. A loop run at the 2 ps step of ff_cold uses a relative tolerance of 2e-3, because the CI run of 54c76df stopped there on a step too small at 3e-3.
 
-The loop deck's cost per ns of simulated time, which a review run had found doubled to about 12 s, was measured again on revision 27bbd77 at tt. A 120 ns piece of the loop run took 5.7 s of CPU per ns (3 ps steps, 3.8 Newton iterations a step, 90 % of it in device evaluation), and the whole bench took 30.6 minutes beside three other runs, as in the CI run of 556a67c. The doubling was not seen here and its cause was not found. ngspice also held every node of the 890 devices in memory, 810 MB for 120 ns, so the loop decks now keep only the vectors that they write (39 MB), which saved 4 % of the CPU.
-
-Earlier runs: revision 0c80b98 took 4972 s (83 minutes), 3722 s of it for the spec and 1208 s for the faults, all three caught; revision 556a67c took 5451 s (91 minutes) alone on the machine; revision 65b8b7f took 4314 s (72 minutes).
+Earlier runs: revision 54c76df ended its spec in SIGNOFF ERROR after 2781 s on the ff_cold loop's stop and was not run to its end; revision 0c80b98 took 4972 s (83 minutes), 3722 s of it for the spec and 1208 s for the faults, all three caught; revision 556a67c took 5451 s (91 minutes) alone on the machine; revision 65b8b7f took 4314 s (72 minutes).
 
 ### Figures outside CI
 

@@ -124,7 +124,7 @@ The self-test has been run once end to end on the locked transistor loop at tt (
 
 ## Results
 
-Every figure below comes from the schematic (no layout of the analog blocks exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates, because ngspice has no periodic noise analysis and its devices are silent in a transient. "CI" names the whole `.ci/run` of revision 0c80b98 in a clean clone, whose benches ran the circuits and logic described here and gave the figures of the earlier CI run of revision 556a67c again, except the controller power, which is now worked out with the static inputs still. The controller's timing and power are those of the routed logic, not of an extracted layout.
+Every figure below comes from the schematic (no layout of the analog blocks exists) or from the phase-domain model fitted to schematic runs at the same corner, as its column says. The jitter figures of the model are estimates, because ngspice has no periodic noise analysis and its devices are silent in a transient. "CI" names the whole `.ci/run` of revision e8486d3 in a clean clone, which passed with every row met but the TDC LSB with doubled wiring. The controller's timing and power are those of the routed logic, not of an extracted layout.
 
 | Parameter | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -137,21 +137,21 @@ Every figure below comes from the schematic (no layout of the analog blocks exis
 | TDC LSB | about 4.2 ps (plan) | 3.93 ps | 4.87 ps | 3.06 ps | schematic, bench `tdc`, CI |
 | TDC missing codes, saturation errors | 0 | 0 | 0 | 0 | schematic, bench `tdc`, CI |
 | Duty-cycle flag at 45/55, quiet at 48/52, 30 seeds | flagged, quiet | met | met | met | schematic, bench `dcd`, CI |
-| Lock at 4.8 GHz from preset codes with a phase error | locked | locked, flag 92.5 ns after closing | locked, flag 92.5 ns after closing | locked, flag 89.2 ns after closing | schematic, bench `loop`, CI |
+| Lock at 4.8 GHz from preset codes with a phase error | locked | locked, flag 92.5 ns after closing | locked, flag 92.5 ns after closing | locked, flag 119.2 ns after closing | schematic, bench `loop`, CI |
 | Power in lock at 4.8 GHz, samplers included | at most 32 mW | 4.75 mW | 3.81 mW | 6.16 mW | schematic, bench `loop`, CI |
-| Deterministic jitter, TIE peak-to-peak in lock | at most 8 ps at ss_hot | not judged (model window 76 cycles) | 6.91 ps over 31 cycles | 5.58 ps over 31 cycles | schematic, bench `loop`, CI |
-| Model against transistors on a phase step | at most 20 % | 8.2 % | 6.5 % | 27.6 % | schematic and model, bench `loop`, CI |
-| Random jitter, 10 kHz to 100 MHz at 4.8 GHz (estimate) | at most 5 ps rms | 0.69 ps | 0.83 ps | 0.48 ps | model, bench `model`, CI |
-| Loop bandwidth, worst over 4.0 to 4.8 GHz, operating pair written for the reference | 6.4 to 9.6 MHz | 7.13 MHz (7.13 to 8.50) | 6.78 MHz (6.78 to 8.79) | 7.22 MHz (7.22 to 8.40) | model and RTL, bench `model`, single runs of 6c8aa07 |
-| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.2° | 59.2° | 59.5° | model, bench `model`, CI |
-| Cold lock at 250 and 300 MHz, whole restart spread | at most 4.0 µs | 3.435 µs | 3.379 µs | 3.879 µs | model, bench `model`, CI |
-| Peak phase error, -40 to 125 °C in 1 ms, no loss of lock | at most 20 ps | 8.98 ps, no flag | 15.54 ps, no flag | 7.07 ps, no flag | model, bench `model`, CI |
-| Controller setup slack, slow and fast corners, 5 % derate | at least 0 ns | -1.610 ns (slow), 0.091 ns (fast), not met | | | routed logic, bench `flow`, CI |
-| Controller hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.050 ns (slow), 0.010 ns (fast) | | | routed logic, bench `flow`, CI |
+| Deterministic jitter, TIE peak-to-peak in lock | at most 8 ps at ss_hot | 5.57 ps over 31 cycles, not judged | 7.16 ps over 31 cycles | not judged | schematic, bench `loop`, CI |
+| Model against transistors on a phase step | at most 20 % | 8.91 % | 5.37 % | 19.02 % | schematic and model, bench `loop`, CI |
+| Random jitter, 10 kHz to 100 MHz at 4.8 GHz (estimate) | at most 5 ps rms | 0.68 ps | 0.83 ps | 0.48 ps | model, bench `model`, CI |
+| Loop bandwidth, worst over 4.0 to 4.8 GHz, operating pair written for the reference | 6.4 to 9.6 MHz | 7.13 MHz (7.13 to 8.50) | 6.78 MHz (6.78 to 8.79) | 7.22 MHz (7.22 to 8.40) | model and RTL, bench `model`, CI |
+| Phase margin, worst over 4.0 to 4.8 GHz | at least 55° | 59.3° | 59.0° | 59.6° | model and RTL, bench `model`, CI |
+| Cold lock at 250 and 300 MHz, whole restart spread | at most 4.0 µs | 3.299 µs | 3.275 µs | 3.847 µs | model, bench `model`, CI |
+| Peak phase error, -40 to 125 °C in 1 ms, no loss of lock | at most 20 ps | 10.89 ps, no flag | 18.53 ps, no flag | 7.21 ps, no flag | model, bench `model`, CI |
+| Controller setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0.078 ns (slow), 0.383 ns (fast) | | | routed logic, bench `flow`, CI |
+| Controller hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.048 ns (slow), 0.020 ns (fast) | | | routed logic, bench `flow`, CI |
 | Controller router violations | 0 | 0 | | | routed logic, bench `flow`, CI |
-| Controller power at 300 MHz | at most 2 mW (stretch) | 7.34 mW | | | routed logic, bench `flow`, CI |
-| Total power, analog and controller | at most 32 mW | 4.75 + 7.34 = 12.1 mW | | | schematic and routed logic, CI |
-| Controller bench failures, cases | 0, at least 6 | 0 of 24 | | | Icarus around the model's plants, bench `logic`, CI |
+| Controller power at 300 MHz, static inputs still | at most 2 mW (stretch) | 2.43 mW | | | routed logic, bench `flow`, CI |
+| Total power, analog and controller | at most 32 mW | 4.75 + 2.43 = 7.17 mW | | | schematic and routed logic, CI |
+| Controller bench failures, cases | 0, at least 6 | 0 of 26 | | | Icarus around the model's plants, bench `logic`, CI |
 | Unknown output bits after reset | 0 | 0 | | | Icarus, bench `logic`, CI |
 
 ### Rows not met
@@ -160,11 +160,9 @@ These rows are not met and stand as open in the project's sign-off. The release 
 
 | Row | Limit | Best figure | Cause |
 |---|---|---|---|
-| Model against transistors on a phase step, ff_cold | at most 20 % | 27.6 % in CI, 13.8 to 18.9 % in three earlier runs | the figure at ff_cold follows the start state of the transistor run more than the model accounts for, not yet understood (`doc/failures/loop-model-agreement-ff-cold.md`) |
-| Controller setup slack at the slow corner | at least 0 ns | -1.610 ns in CI (-3.865 ns with the kit's full-adder map) | the filter path from the TDC code register to the modulator has half a reference period and needs about 3.3 ns; a register stage with retuned gains is the fix (`doc/failures/flow-filter-path.md`) |
 | TDC LSB with every wire load doubled, ss_hot | at most 5.5 ps (plan) | 6.61 ps, read from the fine sweep where the bench stops | the one-fin driver of the slow reference line is sensitive to its wire load (`doc/failures/tdc-lsb-doubled-wiring.md`) |
 
-Of the stretch rows, random jitter (3.5 ps) and power (16 mW) are met, while model agreement within 10 % is met at ss_hot only and the controller's power is 7.34 mW against 2 mW. Outside the specification's corners, the divider chain miscounts at the ss process, 0.665 V and 125 °C with resistors and capacitors at 0.85 (`doc/crossings.md`).
+Of the stretch rows, random jitter (3.5 ps) and power (16 mW) are met, while model agreement within 10 % is met at tt and ss_hot only (19.02 % at ff_cold) and the controller's power is 2.43 mW against 2 mW. The schematics are not yet simulated with junction areas, which moves the DCO's range at ss_hot below 4.8 GHz (`doc/failures/junction-capacitance.md`). Outside the specification's corners, the divider chain miscounts at the ss process, 0.665 V and 125 °C with resistors and capacitors at 0.85 (`doc/crossings.md`).
 
 ## Tuning curves
 

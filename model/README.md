@@ -197,7 +197,7 @@ Bench `model_extras` prints `limit_cycle_cycles` and `limit_cycle_repeats` (peri
 
 ## Results
 
-The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1`, three runs and the logic bench at a time beside a flow run, with the controller of the same revision in Icarus, on revision 6c8aa07. Each cold start and the temperature ramp write the operating pair for their reference after the reset. Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
+The bench was run once at each corner with `signoff sim signoff/sievephase.toml model --corner C -j 1`, three runs and the logic bench at a time beside a flow run, with the controller of the same revision in Icarus, on revision 6c8aa07. Each cold start and the temperature ramp write the operating pair for their reference after the reset. The CI run of e8486d3 gave every figure of the table again, with 12.0, 11.4 and 14.4 minutes of CPU. Every figure below is from the model fitted to schematic runs, and the jitter figures are estimates.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|

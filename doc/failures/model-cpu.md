@@ -51,3 +51,5 @@ Single-bench runs, two at a time, of revision 3b673be at tt and 9e2605a at ss_ho
 | `cpu_min` | 14.93 | 11.87 | 14.66 |
 
 At ff_cold the divider restart deck stops at 0.22 ns with ngspice's trtol of 7 ("timestep too small" at the bias node `xbias.vn`), and its fallback with trtol 1 takes 3.0 minutes, against 1.2 at ss_hot. Gear integration and the default sparse solver in place of KLU were tried on the same deck and also stopped, at 2.2 ns without KLU and at 5.3 ns with gear. A restart deck that runs at trtol 7 at ff_cold would save about 1.8 minutes there. CI runs eight simulations at once, which raised the bench's CPU by a quarter to a half over such runs, so the bench is not yet known to meet 15 minutes in CI.
+
+In the CI run of revision e8486d3, with every core busy, bench `model` took 12.0 (tt), 11.4 (ss_hot) and 14.4 (ff_cold) minutes of CPU, within the plan's 15 at every corner, without the limit cycle, which now runs in `make model-extras`.
