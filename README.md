@@ -205,15 +205,15 @@ Two commands do all the set-up on a fresh machine:
 | `model` | 3 | 60 | 37.8 (12.0 at tt, 11.4 at ss_hot, 14.4 at ff_cold) |
 | `flow` | 1 on 4 threads | 100 | 43.7, in 18.8 minutes of wall time |
 | `logic` | 1 | 16 | 5.0 |
-| `dco` | 6 | 24 | 3.0 at ff_cold -40 °C (single, loaded), 9.8 before its extras moved out |
-| `divider` | 12 | 72 | 5.6 at ff_cold -40 °C (single, loaded), 14.3 before, without the restart spread and with its second chain run started at the shorter step once the first stalls |
-| `tdc` | 6 | 36 | 5.1 at ss_hot (single, loaded), 7.1 before, without the centre sweep |
-| `phases` | 6 | 42 | 6.8 at ff_cold with `wire = 2` (single, loaded), 6.4 before with the same decks |
-| `div2` | 4 | 20 | 4.6 at ss_hot 125 °C (single, loaded), 4.9 before with the same decks |
-| `dcd` | 3 | 18 | 3.8 at ss_hot (single, loaded), 4.0 before |
-| `bias` | 6 | 6 | 1.0 at ss_hot -40 °C (single, loaded), 1.1 before with the same runs |
+| `dco` | 6 | 24 | 17.6 (2.5 to 3.3 a run) |
+| `divider` | 12 | 72 | 40.5 (2.3 to 4.9 a run) |
+| `tdc` | 6 | 36 | 27.1 (4.0 to 5.1 a run) |
+| `phases` | 6 | 42 | 28.4 (3.1 to 6.9 a run) |
+| `div2` | 4 | 20 | 18.8 (4.1 to 5.3 a run) |
+| `dcd` | 3 | 18 | 10.5 (3.4 to 3.6 a run) |
+| `bias` | 6 | 6 | 6.4 (1.0 to 1.1 a run), over its budget by the wall time's excess over CPU |
 
-The loop, model, flow and logic figures are those that the benches printed in the CI run of revision e8486d3 described below. The block benches print no CPU, so their figures are from single-bench runs (`signoff sim ... -j 1`) of revisions be4706a (before) and 230507c (after), each beside another bench run, and give one corner and temperature end. Each block bench's `minutes` is about three times that, and at least 15. Bench `logic` took 5.0 minutes once the level's final addition was written as one `+` again (Icarus ran its explicit prefix loop about eight times slower), so its budget of 16, which held the 14.6 minutes of the CI run of 54c76df, now has room. The budget of `div2` gave 8 of its unused minutes to it.
+The loop, model, flow and logic figures are those that the benches printed in the CI run of revision e8486d3 described below. The block benches print no CPU, so their figures are the wall times of their runs in the same CI run, from the first to the last file that each run wrote, one ngspice thread a run with every core busy. Where a bench prints its CPU, that wall time came out 10 to 20 % above it (bench `loop` at tt 30.6 against 26.3 minutes, bench `model` at tt 14.5 against 12.0), so these figures are upper bounds. Each block bench's `minutes` is at least 15. Bench `logic` took 5.0 minutes once the level's final addition was written as one `+` again (Icarus ran its explicit prefix loop about eight times slower), so its budget of 16, which held the 14.6 minutes of the CI run of 54c76df, now has room. The budget of `div2` gave 8 of its unused minutes to it.
 
 The whole `.ci/run` of revision e8486d3 in a clean clone on this machine, with no other work running, took 3466 s (58 minutes) and passed: the spec took 2610 s and ended with 35 of 36 items met, `tdc_lsb_wire2x` open as listed, and the three planted faults took 820 s and were all caught. The last line read SIGNOFF OPEN. The ff_cold loop, at 39.1 minutes of CPU, was the longest bench, and the layout fault's second flow the longest fault. The landing run of the previous revision, 319bc1c, passed in 3771 s.
 
