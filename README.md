@@ -94,6 +94,8 @@ The deck holds 886 transistors, kit inverters included, 420 of them in the TDC, 
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
+The plot comes from `make loop` on a fresh clone of revision 22ded79 with an empty HOME (schematic and model), which ended with exit status 0 after 26 minutes: the loop locked 92.5 ns after closing, model agreement 8.91 %, 4.75 mW. `signoff sim` at tt also judged the deterministic-jitter row, met at 5.57 ps, which the specification states at ss_hot only.
+
 The tuning curves of the DCO at tt, at -40, 25 and 125 °C, are in `doc/plots/dco_tuning_tt.png`, made by `make plots`.
 
 ## Controller
