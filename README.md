@@ -213,7 +213,7 @@ Two commands do all the set-up on a fresh machine:
 | `phases` | 6 | 42 | 28.4 (3.1 to 6.9 a run) |
 | `div2` | 4 | 20 | 18.8 (4.1 to 5.3 a run) |
 | `dcd` | 3 | 18 | 10.5 (3.4 to 3.6 a run) |
-| `bias` | 6 | 6 | 6.4 (1.0 to 1.1 a run), over its budget by the wall time's excess over CPU |
+| `bias` | 6 | 6 | 6.4 (1.0 to 1.1 a run), wall time above its budget of 6; its CPU was not measured |
 
 The loop, model, flow and logic figures are those that the benches printed in the CI run of revision e8486d3 described below. The block benches print no CPU, so their figures are the wall times of their runs in the same CI run, from the first to the last file that each run wrote, one ngspice thread a run with every core busy. Where a bench prints its CPU, that wall time came out 10 to 20 % above it (bench `loop` at tt 30.6 against 26.3 minutes, bench `model` at tt 14.5 against 12.0), so these figures are upper bounds. Each block bench's `minutes` is at least 15. Bench `logic` took 5.0 minutes once the level's final addition was written as one `+` again (Icarus ran its explicit prefix loop about eight times slower), so its budget of 16, which held the 14.6 minutes of the CI run of 54c76df, now has room. The budget of `div2` gave 8 of its unused minutes to it.
 
